@@ -1,0 +1,88 @@
+* Compensation bias
+.subckt comp_bias vcomp s0 s1 s2 s3 ibias_comp vdd vss
+
+* bias input and PMOS mirror
+xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA diode, pin near 0.7 V; L=2 for matching
+xnmir pbias ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the PMOS diode
+xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per unit, wide for a low VSG
+xptref tailref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, reference buffer
+xptamp tailamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, output amplifier
+xprep thr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the threshold replica
+xpsen wi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the sensor
+
+* threshold replica and weak-inversion sensor
+xrep thr thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same L as the capbank device, sits about 45 mV above its Vth at 1.25 uA
+xsen wi wi vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 160 at 1.25 uA, deep weak inversion, about -1 mV/K
+
+* flat reference from vdd
+xrtop vdd flat vss sky130_fd_pr__res_high_po w=0.35 l=577 $ sets flat equal to the sensor at 30 C
+xrbot flat vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 1.8 uA divider
+
+* reference buffer
+xref1 xref thr tailref vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ LVT pair, L=2 for gain, leaves the tail 0.4 V of headroom
+xref2 ref ref tailref vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xref1
+xref3 xref xref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, wide so the diode sits near 0.6 V
+xref4 ref xref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xref3
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of the buffer
+
+* difference network, positive side
+xr1p wi inp vss sky130_fd_pr__res_high_po w=0.35 l=750 $ R1, 750 kOhm
+xr0p inp lp0 vss sky130_fd_pr__res_high_po w=0.35 l=420 $ fixed part, cancels the replica overdrive drift at the PTAT ibias_comp of bias
+xrbp0 lp0 lp1 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ bit 0, 116 kOhm, 20 mV a code over the range
+xrbp1 lp1 lp2 vss sky130_fd_pr__res_high_po w=0.35 l=232 $ bit 1
+xrbp2 lp2 lp3 vss sky130_fd_pr__res_high_po w=0.35 l=464 $ bit 2
+xrbp3 lp3 ref vss sky130_fd_pr__res_high_po w=0.35 l=928 $ bit 3
+
+* difference network, negative side
+xr1n flat inn vss sky130_fd_pr__res_high_po w=0.35 l=603 $ R1 less the divider source resistance
+xr0n inn ln0 vss sky130_fd_pr__res_high_po w=0.35 l=420 $ matched to xr0p
+xrbn0 ln0 ln1 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ bit 0
+xrbn1 ln1 ln2 vss sky130_fd_pr__res_high_po w=0.35 l=232 $ bit 1
+xrbn2 ln2 ln3 vss sky130_fd_pr__res_high_po w=0.35 l=464 $ bit 2
+xrbn3 ln3 vcomp vss sky130_fd_pr__res_high_po w=0.35 l=928 $ bit 3
+
+* slope code inverters
+xi0n s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xi0p s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
+xi1n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xi1p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
+xi2n s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xi2p s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
+xi3n s3b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xi3p s3b s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
+
+* bypass switches, closed when the bit is low
+xsp0n lp0 s0b lp1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT keeps a few kOhm at 1 V and 1.71 V supply, against 105 kOhm
+xsp0p lp0 s0 lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT minimum L, conducts near 1 V
+xsp1n lp1 s1b lp2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsp1p lp1 s1 lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsp2n lp2 s2b lp3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsp2p lp2 s2 lp3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsp3n lp3 s3b ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsp3p lp3 s3 ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as bit 0
+xsn0n ln0 s0b ln1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn0p ln0 s0 ln1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn1n ln1 s1b ln2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn1p ln1 s1 ln2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn2n ln2 s2b ln3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn2p ln2 s2 ln3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn3n ln3 s3b vcomp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+xsn3p ln3 s3 vcomp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
+
+* output amplifier
+xamp1 xamp inp tailamp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ LVT pair, L=2 for gain, leaves the tail 0.4 V of headroom
+xamp2 vcomp inn tailamp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xamp1
+xamp3 xamp xamp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, wide so the diode sits near 0.6 V
+xamp4 vcomp xamp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xamp3
+xcout vcomp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, dominant pole and filter towards the tank
+
+* wire loads
+cwvcomp vcomp vss 20f
+cwref ref vss 5f
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwthr thr vss 2f
+cwwi wi vss 2f
+cwflat flat vss 2f
+
+.ends comp_bias

@@ -1,0 +1,20 @@
+* PLL top level
+.subckt pll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd vss
+
+* bias and reference
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd vss bias
+
+* detector, pump and filter
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb hold vctrl vref09 ibias_cp vdd vss cp
+xlpf vctrl vss lpf
+
+* oscillator
+xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd vss vco
+
+* dividers and output buffer
+xdiv vp vn ip in qp qn ibias_div vdd vss cml_div2
+xbuf ip in clk2g clkdiv ibias_buf vdd vss cml2cmos
+xdiv16 clkdiv fb vdd vss tspc_div16
+xdiv2 fb tap vdd vss tspc_div2
+.ends pll

@@ -1,0 +1,113 @@
+* Detector, pump and filter bench at 125 MHz
+* equal phase, ref leading by 100 ps and ref lagging by 100 ps, three copies
+.include header.spice
+.include cells.spice
+
+* Supplies, split so the equal-phase copy's power can be read
+vsup vdd 0 {vdd}
+vsupd vddd 0 {vdd}
+vsupc vddc 0 {vdd}
+vgnd vss 0 0
+rref1 vdd vref09 100k
+rref2 vref09 0 100k
+vhold hold 0 0
+
+* Clocks, 50 ps edges through 100 ohm
+vref refs 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+vfb0 fbs0 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+vfbl fbsl 0 pulse(0 {vdd} 2.1n 50p 50p 3.95n 8n)
+vfbe fbse 0 pulse(0 {vdd} 1.9n 50p 50p 3.95n 8n)
+rref refs ref 100
+rfb0 fbs0 fb0 100
+rfbl fbsl fbl 100
+rfbe fbse fbe 100
+
+* Equal phase, meter between pump and filter
+xpfd0 ref fb0 up0 upb0 dn0 dnb0 vddd vss pfd
+ib0 vddc ib0 dc 25u
+xcp0 up0 upb0 dn0 dnb0 hold vp0 vref09 ib0 vddc vss cp
+vm0 vp0 vc0 0
+xlpf0 vc0 vss lpf
+
+* Ref leads by 100 ps
+xpfdl ref fbl upl upbl dnl dnbl vdd vss pfd
+ibl vdd ibl dc 25u
+xcpl upl upbl dnl dnbl hold vpl vref09 ibl vdd vss cp
+vml vpl vcl 0
+xlpfl vcl vss lpf
+
+* Ref lags by 100 ps
+xpfde ref fbe upe upbe dne dnbe vdd vss pfd
+ibe vdd ibe dc 25u
+xcpe upe upbe dne dnbe hold vpe vref09 ibe vdd vss cp
+vme vpe vce 0
+xlpfe vce vss lpf
+
+.ic v(vc0)=0.9 v(xlpf0.z)=0.9 v(vcl)=0.9 v(xlpfl.z)=0.9 v(vce)=0.9 v(xlpfe.z)=0.9
+.options method=trap
+
+.control
+echo "bench = pfd, netlist = transistor"
+op
+echo "vdd_V = $&v(vdd)"
+tran 10p 170n
+* Read pulse widths in the last full cycle
+meas tran up_rise when v(up0)=0.9 rise=1 td=153.9n
+meas tran up_fall when v(up0)=0.9 fall=1 td=153.9n
+meas tran dn_rise when v(dn0)=0.9 rise=1 td=153.9n
+meas tran dn_fall when v(dn0)=0.9 fall=1 td=153.9n
+meas tran upb_fall when v(upb0)=0.9 fall=1 td=153.9n
+meas tran dnb_fall when v(dnb0)=0.9 fall=1 td=153.9n
+meas tran ref_rise when v(ref)=0.9 rise=1 td=153.9n
+let wup = 1e12*(up_fall-up_rise)
+let wdn = 1e12*(dn_fall-dn_rise)
+let clk2q = 1e12*(up_rise-ref_rise)
+let skewu = 1e12*(upb_fall-up_rise)
+let skewd = 1e12*(dnb_fall-dn_rise)
+echo "reset_pulse_up_ps = $&wup"
+echo "reset_pulse_dn_ps = $&wdn"
+echo "ref_to_up_ps = $&clk2q"
+echo "up_upb_cross_skew_ps = $&skewu"
+echo "dn_dnb_cross_skew_ps = $&skewd"
+* Read charge per cycle and ripple over cycles 18 to 20
+meas tran q0 integ i(vm0) from=146n to=154n
+meas tran ql integ i(vml) from=146n to=154n
+meas tran qe integ i(vme) from=146n to=154n
+let q0f = 1e15*q0
+let qlf = 1e15*ql
+let qef = 1e15*qe
+let spo = 1e12*q0/100e-6
+echo "net_charge_equal_fC = $&q0f"
+echo "net_charge_ref_leads_100ps_fC = $&qlf"
+echo "net_charge_ref_lags_100ps_fC = $&qef"
+echo "static_phase_offset_ps = $&spo"
+meas tran vmax max v(vc0) from=146n to=154n
+meas tran vmin min v(vc0) from=146n to=154n
+meas tran vstart find v(vc0) at=146n
+meas tran vend find v(vc0) at=154n
+let ripple = 1e3*(vmax-vmin-abs(vend-vstart))
+echo "vctrl_ripple_pp_mV = $&ripple"
+* Estimate the spur from the 125 MHz part of the ripple, Kvco 150 MHz/V assumed
+let vcos = v(vc0)*cos(2*pi*125e6*time)
+let vsin = v(vc0)*sin(2*pi*125e6*time)
+meas tran ac1 integ vcos from=146n to=154n
+meas tran as1 integ vsin from=146n to=154n
+let a125 = 2*sqrt(ac1^2+as1^2)/8e-9
+let a125m = 1e3*a125
+let spur = 20*log10(150e6*a125/(2*125e6))
+echo "vctrl_ripple_125M_amplitude_mV = $&a125m"
+echo "ref_spur_estimate_dBc = $&spur"
+meas tran vc0_end find v(vc0) at=169n
+echo "vctrl_after_21_cycles_V = $&vc0_end"
+meas tran id avg i(vsupd) from=146n to=154n
+meas tran ic avg i(vsupc) from=146n to=154n
+let pd = -1e3*id*v(vdd)[0]
+let pc = -1e3*(ic+25e-6)*v(vdd)[0]
+let pb = 1e3*25e-6*v(vdd)[0]
+let ptot = pd+pc+pb
+echo "power_pfd_mW = $&pd"
+echo "power_cp_mW = $&pc"
+echo "power_cp_bias_input_mW = $&pb"
+echo "power_pfd_cp_lpf_mW = $&ptot"
+.endc
+.end

@@ -1,0 +1,250 @@
+"""The PLL's command benches: vco, spur and loop.
+
+Each reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `name = number`."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import decks, measure
+from .spice import ROOT, Setup, SimulationError, Stopwatch
+
+TARGET_HZ = 4.0e9
+COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
+CONTROL_LOW, CONTROL_MID, CONTROL_HIGH = 0.35, 0.9, 1.45
+TEMPERATURES = [-40, -10, 27, 65, 105]
+TAIL_CODE = 4
+CAPSEL = 3
+SLOPE_CODES = 15
+START_NS, STOP_NS = 6.0, 10.0
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+class Oscillator:
+    """Frequency runs of the loaded oscillator at one corner."""
+
+    def __init__(self, setup, vdd, temperature):
+        self.setup = setup
+        self.vdd = vdd
+        self.temperature = temperature
+        self.count = 0
+
+    def frequencies(self, points, label):
+        """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session."""
+        runs = []
+        for index, (band, control, slope, capsel, temperature) in enumerate(points):
+            levels = decks.code_levels(band, TAIL_CODE, slope, capsel)
+            runs.append((f"{label}_{index}.txt", temperature, control, levels, self.vdd))
+        text = decks.oscillator_deck(self.setup.includes("vco"), runs, STOP_NS)
+        self.setup.run(label, text)
+        self.count += len(runs)
+        found = []
+        for file, *_ in runs:
+            time, differential = measure.read_wrdata(self.setup.folder / file, 1)
+            found.append(measure.frequency(time, differential, 0.0, START_NS * 1e-9, STOP_NS * 1e-9))
+            (self.setup.folder / file).unlink()
+        return found
+
+    def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands"):
+        points = [(band, control, slope, capsel, self.temperature) for band in bands for control in controls]
+        values = iter(self.frequencies(points, label))
+        return {band: [(control, next(values)) for control in controls] for band in bands}
+
+    def search(self):
+        """The logic's band search at 0.9 V: binary, MSB first, then the nearer of c and c + 1."""
+        code = 0
+        for bit in reversed(range(5)):
+            trial = code | (1 << bit)
+            if self.frequencies([(trial, CONTROL_MID, 0, CAPSEL, self.temperature)], f"search{bit}")[0] > TARGET_HZ:
+                code = trial
+        candidates = [code] + ([code + 1] if code < 31 else [])
+        found = self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in candidates], "search_final")
+        return candidates[int(np.argmin([abs(value - TARGET_HZ) for value in found]))]
+
+    def trim(self, band):
+        """Readouts at both temperature ends with slope codes 0 and 15, held at vdd / 2, then the logic's trim."""
+        hold = self.vdd / 2
+        points = [(band, hold, slope, CAPSEL, temperature) for slope in (0, SLOPE_CODES) for temperature in (-40, 105)]
+        cold_low, hot_low, cold_high, hot_high = self.frequencies(points, "trim")
+        code, failed, predicted = measure.trim(cold_low, hot_low, cold_high, hot_high, TARGET_HZ)
+        per_code = ((hot_high - cold_high) - (hot_low - cold_low)) / SLOPE_CODES
+        return code, failed, predicted, per_code
+
+    def drift(self, bands, slope, capsel=CAPSEL, temperatures=TEMPERATURES, label="drift"):
+        points = [(band, CONTROL_MID, slope, capsel, temperature) for band in bands for temperature in temperatures]
+        values = iter(self.frequencies(points, label))
+        return {band: [next(values) for _ in temperatures] for band in bands}
+
+
+def nearest_band(tuning, target):
+    return min(tuning, key=lambda band: abs(dict(tuning[band])[CONTROL_MID] - target))
+
+
+def corner_values():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return vdd, temperature
+
+
+def describe(setup, kind):
+    progress(f"corner {setup.corner}{' sample ' + setup.seed if setup.seed else ''}, netlist {setup.netlist} ({kind})")
+
+
+def vco_bench(setup):
+    vdd, temperature = corner_values()
+    oscillator = Oscillator(setup, vdd, temperature)
+    sample = bool(setup.seed)
+    controls = [CONTROL_MID] if sample else [CONTROL_LOW, CONTROL_MID, CONTROL_HIGH]
+    progress(f"sweeping 32 bands at {controls} V")
+    tuning = oscillator.sweep(range(32), controls)
+    centres = [dict(tuning[band])[CONTROL_MID] for band in range(32)]
+    with open(setup.folder / "tuning.csv", "w") as table:
+        table.write("band,control_v,frequency_hz\n")
+        table.writelines(f"{band},{control},{value:.6e}\n" for band in tuning for control, value in tuning[band])
+    report("band_step_max_mhz", measure.band_step_max(centres, COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
+    if not sample:
+        report("f_lowest_ghz", min(value for _, value in tuning[31]) / 1e9)
+        report("f_highest_ghz", max(value for _, value in tuning[0]) / 1e9)
+        up, down = measure.tuning_reach(tuning)
+        report("tune_up_min_mhz", up / 1e6)
+        report("tune_down_min_mhz", down / 1e6)
+    centre_band = nearest_band(tuning, TARGET_HZ)
+    progress(f"trimming on band {centre_band}")
+    code, failed, predicted, per_code = oscillator.trim(centre_band)
+    bands = [centre_band] if sample else sorted({nearest_band(tuning, target) for target in (COVER_LOW_HZ, TARGET_HZ, COVER_HIGH_HZ)})
+    progress(f"drift at slope code {code} on bands {bands}")
+    drifts = oscillator.drift(bands, code)
+    report("drift_mhz", max(measure.drift(values) for values in drifts.values()) / 1e6)
+    report("trim_code", code)
+    report("trim_failed", int(failed))
+    report("trim_predicted_mhz", predicted / 1e6)
+    report("mhz_per_slope_code", per_code / 1e6)
+    if not sample:
+        uncompensated = oscillator.drift([centre_band], 0, label="uncompensated")[centre_band]
+        report("drift_uncomp_mhz", measure.drift(uncompensated) / 1e6)
+        bare = oscillator.drift([centre_band], 0, capsel=0, temperatures=[-40, 105], label="bare")[centre_band]
+        report("drift_code0_without_comp_mhz", measure.drift(bare) / 1e6)
+        report("drift_code0_with_comp_mhz", abs(uncompensated[-1] - uncompensated[0]) / 1e6)
+        report("band_centre_4g", centre_band)
+    report("oscillator_runs", oscillator.count)
+
+
+def preset(oscillator):
+    """The band nearest 4.0 GHz by the logic's search, and the control voltage that gives 4.0 GHz on it."""
+    band = oscillator.search()
+    controls = [0.6, CONTROL_MID, 1.2]
+    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset")[band]]
+    fit = np.polyfit(controls, values, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
+    if not roots:
+        raise SimulationError(f"band {band} does not reach 4.0 GHz within {CONTROL_LOW} to {CONTROL_HIGH} V")
+    control = min(roots, key=lambda root: abs(root - CONTROL_MID))
+    gain = float(np.polyval(np.polyder(fit), control))
+    return band, control, gain
+
+
+def spur_bench(setup):
+    vdd, temperature = corner_values()
+    oscillator = Oscillator(setup, vdd, temperature)
+    band, control, gain = preset(oscillator)
+    progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
+    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd))
+    time, reference, feedback, vctrl = measure.read_wrdata(setup.folder / "spur.txt", 3)
+    state = measure.lock_state(time, reference, feedback, 1 / decks.REFERENCE_HZ, vdd / 2)
+    if not state["locked"]:
+        raise SimulationError(f"the spur loop did not lock: worst offset {state['worst_offset'] * 1e12:.0f} ps")
+    ripple = measure.tone_amplitude(time, vctrl, decks.REFERENCE_HZ, 32)
+    report("ref_spur_dbc", measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ))
+    report("ripple_uv", ripple * 1e6)
+    report("kvco_mhz_per_v", gain / 1e6)
+    report("static_offset_ps", state["final_offset"] * 1e12)
+    if not setup.seed:
+        log = setup.run("pump", decks.pump_deck(setup.includes(), control))
+        for label in ("m40", "27", "105"):
+            report(f"icp_r1_{label}_v", printed_value(log, f"icp_{label}") * printed_value(log, f"r1_{label}"))
+        report("vctrl_node_ff", printed_value(log, "node_cap") * 1e15)
+
+
+def printed_value(log, name):
+    from .spice import printed
+    return printed(log, name)[-1]
+
+
+def loop_bench(setup, cycles=64, slice_ns=None):
+    vdd, temperature = corner_values()
+    oscillator = Oscillator(setup, vdd, temperature)
+    band, control, gain = preset(oscillator)
+    progress(f"preset band {band}, control {control:.4f} V, Kvco {gain / 1e6:.1f} MHz/V")
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
+    includes = setup.includes("vco", "pll")
+    period = 1e9 / decks.REFERENCE_HZ
+    setup.run("loop_start", decks.loop_deck(includes, levels, control, 0, 3, vdd, reference_on=False))
+    time, _, feedback, _, _ = measure.read_wrdata(setup.folder / "loop.txt", 4)
+    edges = measure.crossings(time, feedback, vdd / 2)
+    edges = edges[edges > 0.5e-9]
+    if len(edges) == 0:
+        raise SimulationError("the feedback clock never rose in the first three reference periods")
+    delay_ns = edges[0] * 1e9 - 0.3
+    progress(f"first feedback edge at {edges[0] * 1e9:.3f} ns, reference leads it by 300 ps")
+    if slice_ns:
+        cycles = max(1, math.ceil(slice_ns / period))
+    setup.run("loop", decks.loop_deck(includes, levels, control, delay_ns, cycles, vdd))
+    time, reference, feedback, vctrl, current = measure.read_wrdata(setup.folder / "loop.txt", 4)
+    report("band", band)
+    report("vctrl_preset_v", control)
+    report("cpu_minutes", setup.cpu_seconds / 60)
+    if slice_ns:
+        report("slice_ns", time[-1] * 1e9)
+        return
+    state = measure.lock_state(time, reference, feedback, period * 1e-9, vdd / 2)
+    window = time >= time[-1] - 20 * period * 1e-9
+    power = -vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    report("locked", int(state["locked"]))
+    report("worst_offset_ps", state["worst_offset"] * 1e12)
+    report("final_offset_ps", state["final_offset"] * 1e12)
+    report("feedback_edges", state["feedback_edges"])
+    report("reference_edges", state["reference_edges"])
+    report("power_mw", power * 1e3)
+    report("vctrl_final_v", float(vctrl[-1]))
+    try:
+        report("settle_us", (measure.settle_time(time, reference, feedback, period * 1e-9, vdd / 2) - delay_ns * 1e-9) * 1e6)
+    except measure.MeasureError as error:
+        progress(f"no settling time: {error}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["vco", "spur", "loop"])
+    parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
+    parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
+    options = parser.parse_args(arguments)
+    watch = Stopwatch()
+    try:
+        setup = Setup.from_environment()
+        describe(setup, "schematic" if "extracted" not in str(setup.netlist) else "extracted")
+        print(f"# corner {setup.corner}, netlist kind schematic", flush=True)
+        if options.bench == "vco":
+            vco_bench(setup)
+        elif options.bench == "spur":
+            spur_bench(setup)
+        else:
+            loop_bench(setup, options.cycles, options.slice_ns)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"bench {options.bench} failed: {error}", file=sys.stderr)
+        return 1
+    report("bench_minutes", watch.minutes())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

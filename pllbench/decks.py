@@ -1,0 +1,163 @@
+"""Decks of the oscillator, spur and loop benches."""
+
+CODE_PINS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "cc0", "cc1"]
+REFERENCE_HZ = 125e6
+DIVIDE = 32
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_levels(band, tail, slope, capsel):
+    """Pin levels, 0 or 1, of every code pin."""
+    return dict(zip(CODE_PINS, bits(band, 5) + bits(tail, 3) + bits(slope, 4) + bits(capsel, 2)))
+
+
+def code_sources(levels):
+    return "\n".join(f"v{pin} {pin} 0 dc {{vdd*{level}}}" for pin, level in levels.items())
+
+
+def code_alters(levels, vdd):
+    return "\n".join(f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items())
+
+
+def oscillator_fixture():
+    """The oscillator loaded by its divider and buffer, fed by the bias block, as in the loop."""
+    return """vsupply vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
+* terminate the pump's bias output as the pump's own input would
+xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd 0 vco
+xdiv vp vn ip in qp qn ibias_div vdd 0 cml_div2
+xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
+xd16 clkdiv fb vdd 0 tspc_div16
+cphy clk2g 0 100f
+vcontrol vcsource 0 dc 0.9
+rcontrol vcsource vctrl 1k
+.ic v(vp)=1.1 v(vn)=0.7
+"""
+
+
+def oscillator_deck(includes, runs, stop_ns, step_ps=5):
+    """One session that runs the oscillator once for each entry of runs.
+
+    Each run is (file, temperature, control volts, levels, vdd). The differential tank voltage is written
+    to the file."""
+    lines = ["* Oscillator frequency runs", includes, oscillator_fixture(), code_sources(runs[0][3]),
+             ".options method=trap reltol=1e-4",
+             f".tran {step_ps}p {stop_ns}n 0 {step_ps}p", ".control"]
+    for file, temperature, control, levels, vdd in runs:
+        lines += [f"option temp={temperature:g}", f"alter vcontrol dc = {control:g}", code_alters(levels, vdd),
+                  "run", f"wrdata {file} v(vp)-v(vn)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def detector_reset(prefix, vdd):
+    """Initial conditions that start the detector's flip-flops cleared, as after a reset."""
+    return " ".join(f"v({prefix}{node})={level:g}" for node, level in (("qu", 0), ("qub", vdd), ("qd", 0), ("qdb", vdd)))
+
+
+def loop_deck(includes, levels, control, reference_delay_ns, cycles, vdd, reference_on=True, step_ps=5, c1_node="xpll.xlpf.z"):
+    """The whole transistor loop from a preset control voltage, with the reference's first edge at a set time."""
+    period = 1e9 / REFERENCE_HZ
+    stop = reference_delay_ns + cycles * period
+    reference = (f"pulse(0 {{vdd}} {reference_delay_ns:g}n 50p 50p {period / 2 - 0.05:g}n {period:g}n)"
+                 if reference_on else "dc 0")
+    return f"""* Transistor loop from a preset
+{includes}
+vsupply vdd 0 dc {{vdd}}
+ven en 0 dc {{vdd}}
+vhold hold 0 dc 0
+vreference refsource 0 {reference}
+rreference refsource ref 100
+xpll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
+cphy clk2g 0 100f
+ctap tap 0 10f
+{code_sources(levels)}
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} v(xpll.vp)=1.1 v(xpll.vn)=0.7 {detector_reset("xpll.xpfd.", vdd)}
+.options method=trap reltol=1e-4
+.tran {step_ps}p {stop:.4f}n 0 {step_ps}p
+.control
+run
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vsupply)
+.endc
+.end
+"""
+
+
+def bias_fixture():
+    """The bias block with its unused outputs ended in diodes, as their blocks would end them."""
+    loads = "\n".join(f"xload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_comp"))
+    return f"""vsupply vdd 0 dc {{vdd}}
+ven en 0 dc {{vdd}}
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
+{loads}
+"""
+
+
+def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20):
+    """Detector, pump and filter on transistors, closed through an oscillator of the measured gain.
+
+    The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles."""
+    return f"""* Reference spur loop
+{includes}
+{bias_fixture()}
+vhold hold 0 dc 0
+vreference refsource 0 pulse(0 {{vdd}} 4n 50p 50p 3.95n 8n)
+rreference refsource ref 100
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb hold vctrl vref09 ibias_cp vdd 0 cp
+xlpf vctrl 0 lpf
+xvaractor tankp tankn vctrl vdd 0 varactor
+vtankp tankp 0 dc 0.9
+vtankn tankn 0 dc 0.9
+bdeviation 0 deviation i={gain:.6e}*(v(vctrl)-{control:.6f})
+cdeviation deviation 0 1
+bfeedback fbsource 0 v={{vdd}}/2*(1+tanh(30*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
+rfeedback fbsource fb 100
+.ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
+.options method=trap reltol=1e-4
+.tran {step_ps}p {stop_ns}n 0 {step_ps}p
+.control
+run
+wrdata spur.txt v(ref) v(fb) v(vctrl)
+.endc
+.end
+"""
+
+
+def pump_deck(includes, control):
+    """Pump current with up held, filter resistance and the control node's own capacitance, at three temperatures."""
+    idle_loads = "\n".join(f"xidleload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+                           for name in ("idle_vco", "idle_div", "idle_buf", "idle_comp"))
+    lines = [f"""* Pump current and filter resistance
+{includes}
+{bias_fixture()}
+vhold hold 0 dc 0
+vup up 0 dc {{vdd}}
+vupb upb 0 dc 0
+vdn dn 0 dc 0
+vdnb dnb 0 dc {{vdd}}
+xcp up upb dn dnb hold pumpout vref09 ibias_cp vdd 0 cp
+vpumpout pumpout 0 dc {control:.6f}
+xlpf filter 0 lpf
+vfilter filter 0 dc 0 ac 1
+* idle pump on a bias block of its own, for the node's capacitance
+xbiasidle en idle_cp idle_vco idle_div idle_buf idle_comp idle_ref vdd 0 bias
+{idle_loads}
+xcpidle 0 vdd 0 vdd hold node idle_ref idle_cp vdd 0 cp
+xvaractor tankp tankn node vdd 0 varactor
+vtankp tankp 0 dc 0.9
+vtankn tankn 0 dc 0.9
+vnode node 0 dc {control:.6f} ac 1
+.control"""]
+    for label, temperature in (("m40", -40), ("27", 27), ("105", 105)):
+        lines += [f"option temp={temperature}", "op", f"let icp_{label} = i(vpumpout)", f"print icp_{label}",
+                  "ac lin 1 100e6 100e6", f"let r1_{label} = 1/real(-i(vfilter))", f"print r1_{label}"]
+    lines += ["option temp=27", "ac lin 1 10e6 10e6", "let node_cap = imag(-i(vnode))/(2*pi*10e6)", "print node_cap",
+              ".endc", ".end", ""]
+    return "\n".join(lines)

@@ -1,0 +1,68 @@
+"""Model header and cell netlist for runs outside signoff (block benches, timing slices)."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from .spice import ROOT
+
+LEAVES = ["pfd", "cp", "lpf", "vco_core", "capbank", "varactor", "comp_bias", "coil",
+          "cml_div2", "cml2cmos", "tspc_div16", "tspc_div2", "bias"]
+
+# name: process, vdd, temperature, passive corner
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typical"),
+    "ss_hot": ("ss", 1.71, 105, "high"),
+    "ff_cold": ("ff", 1.89, -40, "low"),
+}
+
+
+def _section(path, name):
+    """The cards of one section of the kit's combined library, with the sections that it calls written out."""
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SystemExit(f"no section {name} in {path}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(corner, mismatch=False, seed=1):
+    process, vdd, temperature, passive = CORNERS[corner]
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    lines = list(_section(library, process + ("_mm" if mismatch else "")))
+    if passive != "typical":
+        lines = [line.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+                 .replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}") for line in lines]
+    lines += [f".option seed={seed}", f".temp {temperature}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    return "".join((ROOT / "analog" / f"{name}.spice").read_text() + "\n" for name in LEAVES)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("folder", type=Path)
+    options = parser.parse_args(arguments)
+    options.folder.mkdir(parents=True, exist_ok=True)
+    (options.folder / "header.spice").write_text(header(options.corner))
+    (options.folder / "cells.spice").write_text(cells())
+    process, vdd, temperature, _ = CORNERS[options.corner]
+    print(f"export SIGNOFF_HEADER={options.folder.resolve() / 'header.spice'} SIGNOFF_NETLIST={options.folder.resolve() / 'cells.spice'} "
+          f"SIGNOFF_DIR={options.folder.resolve()} SIGNOFF_CORNER={options.corner} SIGNOFF_VDD={vdd} SIGNOFF_TEMP={temperature}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

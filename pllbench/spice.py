@@ -1,0 +1,93 @@
+"""ngspice runs of the PLL benches."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                     r"no such command|Unable to open input file|Too (few|many) parameters", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+class Setup:
+    """Where a bench finds its models and cells, and where it works."""
+
+    def __init__(self, header, netlist, folder, corner="tt", seed=""):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.folder = Path(folder).resolve()
+        self.corner = corner
+        self.seed = seed
+        self.cpu_seconds = 0.0
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls, folder=None):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"{' and '.join(missing)} not set")
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   folder or os.environ.get("SIGNOFF_DIR", "."), os.environ.get("SIGNOFF_CORNER", "tt"),
+                   os.environ.get("SIGNOFF_SEED", ""))
+
+    def includes(self, *upper):
+        """The include lines of a deck: models, the leaf cells, then the named upper levels."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in upper]
+        return "\n".join(lines)
+
+    def run(self, name, text):
+        """Run one deck in the work folder and return its log. Raises on any failure."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        environment = dict(os.environ)
+        if "SPICE_USERINIT_DIR" not in environment:
+            (self.folder / ".spiceinit").write_text(INIT)
+            environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        start = os.times()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        end = os.times()
+        self.cpu_seconds += (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        log.write_text(done.stdout)
+        failure = FAILURE.search(done.stdout)
+        if done.returncode != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
+            raise SimulationError(f"ngspice run {name} failed ({reason}); see {log}")
+        return done.stdout
+
+
+def printed(log, name):
+    """The values that a log prints as 'name = number', in order."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+    if not found:
+        raise SimulationError(f"the log prints no {name}")
+    return [float(value) for value in found]
+
+
+class Stopwatch:
+    """Wall time of a bench, for the minutes that CI prints."""
+
+    def __init__(self):
+        self.start = time.monotonic()
+
+    def minutes(self):
+        return (time.monotonic() - self.start) / 60
