@@ -179,34 +179,34 @@ Xbiasn30 bank30n b4b vss sky130_fd_pr__res_high_po w=0.35 l=80
 * compensation segment cc0, 1 unit
 Xinvc0p cc0b cc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinvc0n cc0b cc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
-Xselectn0 comp0 cc0 vcomp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pass
-Xselectp0 comp0 cc0b vcomp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes vcomp near vdd too
+Xselectn0 comp0 cc0 vcomp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ under 100 ohm, small beside the gate resistors
+Xselectp0 comp0 cc0b vcomp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ passes vcomp near vdd too
 Xpark0 comp0 cc0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls an off segment to vss
 Xcompmim00p outp compgate00p sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ 2.3x the device C
 Xcompcap00p vss compgate00p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28  $ sets MHz per volt of vcomp
-Xcompbias00p compgate00p comp0 vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 95 k, slow node
+Xcompbias00p compgate00p comp0 vss sky130_fd_pr__res_high_po w=0.69 l=2.8  $ about 1.7 k, settles the gate in a few ns at about 10 % of the tank loss
 Xcompmim00n outn compgate00n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xcompcap00n vss compgate00n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28
-Xcompbias00n compgate00n comp0 vss sky130_fd_pr__res_high_po w=0.35 l=100
+Xcompbias00n compgate00n comp0 vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 
 * compensation segment cc1, 2 units
 Xinvc1p cc1b cc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinvc1n cc1b cc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
-Xselectn1 comp1 cc1 vcomp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pass
-Xselectp1 comp1 cc1b vcomp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes vcomp near vdd too
+Xselectn1 comp1 cc1 vcomp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ under 100 ohm, small beside the gate resistors
+Xselectp1 comp1 cc1b vcomp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ passes vcomp near vdd too
 Xpark1 comp1 cc1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls an off segment to vss
 Xcompmim10p outp compgate10p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xcompcap10p vss compgate10p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28
-Xcompbias10p compgate10p comp1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+Xcompbias10p compgate10p comp1 vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 Xcompmim10n outn compgate10n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xcompcap10n vss compgate10n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28
-Xcompbias10n compgate10n comp1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+Xcompbias10n compgate10n comp1 vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 Xcompmim11p outp compgate11p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xcompcap11p vss compgate11p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28
-Xcompbias11p compgate11p comp1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+Xcompbias11p compgate11p comp1 vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 Xcompmim11n outn compgate11n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xcompcap11n vss compgate11n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28
-Xcompbias11n compgate11n comp1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+Xcompbias11n compgate11n comp1 vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 
 * wire loads
 Cwoutp outp vss 15f

@@ -6,7 +6,6 @@ xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 a
 xnmir pbias ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the PMOS diode
 xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per unit, wide for a low VSG
 xptref tailref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, reference buffer
-xptamp tailamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, output amplifier
 xprep thr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the threshold replica
 xpsen wi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the sensor
 
@@ -28,18 +27,18 @@ xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of th
 * difference network, positive side
 xr1p wi inp vss sky130_fd_pr__res_high_po w=0.35 l=750 $ R1, 750 kOhm
 xr0p inp lp0 vss sky130_fd_pr__res_high_po w=0.35 l=420 $ fixed part, cancels the replica overdrive drift at the PTAT ibias_comp of bias
-xrbp0 lp0 lp1 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ bit 0, 116 kOhm, 20 mV a code over the range
-xrbp1 lp1 lp2 vss sky130_fd_pr__res_high_po w=0.35 l=232 $ bit 1
-xrbp2 lp2 lp3 vss sky130_fd_pr__res_high_po w=0.35 l=464 $ bit 2
-xrbp3 lp3 ref vss sky130_fd_pr__res_high_po w=0.35 l=928 $ bit 3
+xrbp0 lp0 lp1 vss sky130_fd_pr__res_high_po w=0.35 l=93 $ bit 0, 93 kOhm, sets about 7 MHz a code with the faster compensation gates
+xrbp1 lp1 lp2 vss sky130_fd_pr__res_high_po w=0.35 l=186 $ bit 1
+xrbp2 lp2 lp3 vss sky130_fd_pr__res_high_po w=0.35 l=371 $ bit 2
+xrbp3 lp3 ref vss sky130_fd_pr__res_high_po w=0.35 l=742 $ bit 3
 
 * difference network, negative side
 xr1n flat inn vss sky130_fd_pr__res_high_po w=0.35 l=603 $ R1 less the divider source resistance
 xr0n inn ln0 vss sky130_fd_pr__res_high_po w=0.35 l=420 $ matched to xr0p
-xrbn0 ln0 ln1 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ bit 0
-xrbn1 ln1 ln2 vss sky130_fd_pr__res_high_po w=0.35 l=232 $ bit 1
-xrbn2 ln2 ln3 vss sky130_fd_pr__res_high_po w=0.35 l=464 $ bit 2
-xrbn3 ln3 vcomp vss sky130_fd_pr__res_high_po w=0.35 l=928 $ bit 3
+xrbn0 ln0 ln1 vss sky130_fd_pr__res_high_po w=0.35 l=93 $ bit 0
+xrbn1 ln1 ln2 vss sky130_fd_pr__res_high_po w=0.35 l=186 $ bit 1
+xrbn2 ln2 ln3 vss sky130_fd_pr__res_high_po w=0.35 l=371 $ bit 2
+xrbn3 ln3 vcomp vss sky130_fd_pr__res_high_po w=0.35 l=742 $ bit 3
 
 * slope code inverters
 xi0n s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
@@ -69,18 +68,26 @@ xsn2p ln2 s2 ln3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 xsn3n ln3 s3b vcomp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
 xsn3p ln3 s3 vcomp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
 
-* output amplifier
-xamp1 xamp inp tailamp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ LVT pair, L=2 for gain, leaves the tail 0.4 V of headroom
-xamp2 vcomp inn tailamp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xamp1
-xamp3 xamp xamp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, wide so the diode sits near 0.6 V
-xamp4 vcomp xamp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xamp3
-xcout vcomp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, dominant pole and filter towards the tank
+* output amplifier, NMOS pair so that its output can sit a follower VGS above vcomp
+xtamp tailamp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA tail, low gm keeps the loop slower than the pole at inn
+xamp1 xamp inp tailamp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ LVT and wide for a low VGS, leaves the tail its headroom
+xamp2 drive inn tailamp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xamp1
+xamp3 xamp xamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT load, so the diode sits near the output level
+xamp4 drive xamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xamp3
+xcdrive drive vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, dominant pole of the loop
+
+* output follower
+* The compensation gates draw a net charge from vcomp whenever the tank amplitude or common mode changes. The follower inside the loop sources that charge at about 0.5 kOhm. Charge pushed back into vcomp is only removed by the 60 uA sink, so that direction recovers more slowly.
+xfollow vdd drive vcomp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near weak inversion at 60 uA, about 2 mS
+xsink vcomp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 uA, 12x the input diode
+xcout vcomp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vcomp against the tank ripple
 
 * wire loads
 cwvcomp vcomp vss 20f
 cwref ref vss 5f
 cwinp inp vss 5f
 cwinn inn vss 5f
+cwdrive drive vss 5f
 cwthr thr vss 2f
 cwwi wi vss 2f
 cwflat flat vss 2f

@@ -4,35 +4,47 @@
 * cross-coupled pairs
 Xpairn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40  $ gm with margin at Q = 8.4 hot
 Xpairn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40  $ same as pairn1
-Xpairp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32  $ balances the NMOS pair, common mode near 1.0 V
-Xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32  $ same as pairp1
+Xpairp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18  $ sets the tank common mode near 0.9 V
+Xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18  $ same as pairp1
 
 * bias diode, one tail finger
 Xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ low overdrive, tail keeps headroom
 
+* tail gate bus, driven from a heavier diode
+* The tail drains couple their start-up step into the 6 pF gate bus. A 50 uA diode takes about 12 ns to pull it back, long enough to move the amplitude and the frequency, so the bus gets its own 400 uA diode.
+Xcopy pmirror ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 50 uA into the PMOS diode
+Xpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ wide for a low VSG
+Xpboost bus pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=32  $ 8x, 400 uA
+Xbusdiode bus bus vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16  $ same 25 uA a finger as the tail, about 4 mS
+
 * always-on tail, 2 mA
-Xtailon tail ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=80  $ 40x the diode
+Xtailon tail bus vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=80  $ 40x the diode
 
 * tail unit t0, 0.5 mA
 Xtail0 tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ 10x the diode
-Xpass0 gate0 t0 ibias_vco vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pass, no current
+Xpass0 gate0 t0 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
 Xclamp0 gate0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
 
 * tail unit t1, 1 mA
 Xtail1 tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40  $ 20x the diode
-Xpass1 gate1 t1 ibias_vco vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pass, no current
+Xpass1 gate1 t1 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
 Xclamp1 gate1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
 
 * tail unit t2, 2 mA
 Xtail2 tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=80  $ 40x the diode
-Xpass2 gate2 t2 ibias_vco vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pass, no current
+Xpass2 gate2 t2 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
 Xclamp2 gate2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
+
+* fixed tank capacitance
+* Puts back the capacitance of the PMOS fingers that were removed to bring the tank common mode down to 0.9 V.
+Xtrimp outp vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9  $ about 0.2 pF, recentres band 19 near 4.0 GHz
+Xtrimn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * wire loads
 Cwoutp outp vss 8f

@@ -19,7 +19,7 @@ TEMPERATURES = [-40, -10, 27, 65, 105]
 TAIL_CODE = 4
 CAPSEL = 3
 SLOPE_CODES = 15
-START_NS, STOP_NS = 6.0, 10.0
+STOP_NS, WINDOW_NS = 20.0, 6.0
 
 
 def report(name, value, unit=""):
@@ -38,27 +38,29 @@ class Oscillator:
         self.vdd = vdd
         self.temperature = temperature
         self.count = 0
+        self.runs = 0
 
     def frequencies(self, points, label):
-        """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session."""
+        """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session.
+
+        Every point starts the oscillator afresh and reads it over the last WINDOW_NS of a STOP_NS run."""
         runs = []
         for index, (band, control, slope, capsel, temperature) in enumerate(points):
             levels = decks.code_levels(band, TAIL_CODE, slope, capsel)
             runs.append((f"{label}_{index}.txt", temperature, control, levels, self.vdd))
-        text = decks.oscillator_deck(self.setup.includes("vco"), runs, STOP_NS)
-        self.setup.run(label, text)
+        self.setup.run(label, decks.oscillator_deck(self.setup.includes("vco"), runs, STOP_NS))
         self.count += len(runs)
         found = []
         for file, *_ in runs:
             time, differential = measure.read_wrdata(self.setup.folder / file, 1)
-            found.append(measure.frequency(time, differential, 0.0, START_NS * 1e-9, STOP_NS * 1e-9))
+            found.append(measure.frequency(time, differential, 0.0, (STOP_NS - WINDOW_NS) * 1e-9, STOP_NS * 1e-9))
             (self.setup.folder / file).unlink()
         return found
 
     def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands"):
-        points = [(band, control, slope, capsel, self.temperature) for band in bands for control in controls]
-        values = iter(self.frequencies(points, label))
-        return {band: [(control, next(values)) for control in controls] for band in bands}
+        points = [(band, control, slope, capsel, self.temperature) for control in controls for band in bands]
+        values = dict(zip([(point[0], point[1]) for point in points], self.frequencies(points, label)))
+        return {band: [(control, values[band, control]) for control in controls] for band in bands}
 
     def search(self):
         """The logic's band search at 0.9 V: binary, MSB first, then the nearer of c and c + 1."""
@@ -188,8 +190,14 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     includes = setup.includes("vco", "pll")
     period = 1e9 / decks.REFERENCE_HZ
-    setup.run("loop_start", decks.loop_deck(includes, levels, control, 0, 3, vdd, reference_on=False))
-    time, _, feedback, _, _ = measure.read_wrdata(setup.folder / "loop.txt", 4)
+    setup.run("loop_level", decks.loop_deck(includes, levels, control, 0, 0.01, vdd, reference_on=False))
+    time, _, feedback, _, _, tank = measure.read_wrdata(setup.folder / "loop.txt", 5)
+    high = bool(feedback[0] > vdd / 2)
+    common = float(tank[0])
+    progress(f"feedback starts {'high' if high else 'low'}, tank common mode {common:.3f} V; the detector starts cleared")
+    start = decks.loop_deck(includes, levels, control, 0, 3, vdd, reference_on=False, feedback_high=high, tank_common=common)
+    setup.run("loop_start", start)
+    time, _, feedback, _, _, _ = measure.read_wrdata(setup.folder / "loop.txt", 5)
     edges = measure.crossings(time, feedback, vdd / 2)
     edges = edges[edges > 0.5e-9]
     if len(edges) == 0:
@@ -198,8 +206,8 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     progress(f"first feedback edge at {edges[0] * 1e9:.3f} ns, reference leads it by 300 ps")
     if slice_ns:
         cycles = max(1, math.ceil(slice_ns / period))
-    setup.run("loop", decks.loop_deck(includes, levels, control, delay_ns, cycles, vdd))
-    time, reference, feedback, vctrl, current = measure.read_wrdata(setup.folder / "loop.txt", 4)
+    setup.run("loop", decks.loop_deck(includes, levels, control, delay_ns, cycles, vdd, feedback_high=high, tank_common=common))
+    time, reference, feedback, vctrl, current, _ = measure.read_wrdata(setup.folder / "loop.txt", 5)
     report("band", band)
     report("vctrl_preset_v", control)
     report("cpu_minutes", setup.cpu_seconds / 60)

@@ -18,14 +18,15 @@ def code_sources(levels):
     return "\n".join(f"v{pin} {pin} 0 dc {{vdd*{level}}}" for pin, level in levels.items())
 
 
-def code_alters(levels, vdd):
-    return "\n".join(f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items())
+def kick(positive, negative):
+    """A differential charge of 60 fC into the tank, which starts it without moving its common mode."""
+    return f"ikick {positive} {negative} pulse(0 1m 0.1n 10p 10p 50p 1)"
 
 
 def oscillator_fixture():
     """The oscillator loaded by its divider and buffer, fed by the bias block, as in the loop."""
-    return """vsupply vdd 0 dc {vdd}
-ven en 0 dc {vdd}
+    return f"""vsupply vdd 0 dc {{vdd}}
+ven en 0 dc {{vdd}}
 xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
 * terminate the pump's bias output as the pump's own input would
 xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,18 +37,21 @@ xd16 clkdiv fb vdd 0 tspc_div16
 cphy clk2g 0 100f
 vcontrol vcsource 0 dc 0.9
 rcontrol vcsource vctrl 1k
-.ic v(vp)=1.1 v(vn)=0.7
+{kick("vp", "vn")}
 """
 
 
+def code_alters(levels, vdd):
+    return "\n".join(f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items())
+
+
 def oscillator_deck(includes, runs, stop_ns, step_ps=5):
-    """One session that runs the oscillator once for each entry of runs.
+    """One session that starts the oscillator afresh for each entry of runs.
 
     Each run is (file, temperature, control volts, levels, vdd). The differential tank voltage is written
     to the file."""
     lines = ["* Oscillator frequency runs", includes, oscillator_fixture(), code_sources(runs[0][3]),
-             ".options method=trap reltol=1e-4",
-             f".tran {step_ps}p {stop_ns}n 0 {step_ps}p", ".control"]
+             ".options method=trap reltol=1e-4", f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control"]
     for file, temperature, control, levels, vdd in runs:
         lines += [f"option temp={temperature:g}", f"alter vcontrol dc = {control:g}", code_alters(levels, vdd),
                   "run", f"wrdata {file} v(vp)-v(vn)", "destroy all"]
@@ -55,15 +59,25 @@ def oscillator_deck(includes, runs, stop_ns, step_ps=5):
     return "\n".join(lines)
 
 
-def detector_reset(prefix, vdd):
-    """Initial conditions that start the detector's flip-flops cleared, as after a reset."""
-    return " ".join(f"v({prefix}{node})={level:g}" for node, level in (("qu", 0), ("qub", vdd), ("qd", 0), ("qdb", vdd)))
+def detector_reset(prefix, vdd, feedback_high=False):
+    """Initial conditions that start the detector's flip-flops cleared, as after a reset.
+
+    A cleared flip-flop of six NAND gates holds a different inner state with its clock high, so the
+    feedback side takes the state that matches its clock at the start."""
+    def cleared(side, clock_high):
+        inner = {"n1": 0, "n2": 1, "n3": 0, "n4": 1} if clock_high else {"n1": 1, "n2": 1, "n3": 1, "n4": 0}
+        levels = {f"{side}_{node}": level for node, level in inner.items()} | {f"q{side}": 0, f"q{side}b": 1}
+        return [f"v({prefix}{node})={level * vdd:g}" for node, level in levels.items()]
+    return " ".join(cleared("u", False) + cleared("d", feedback_high))
 
 
-def loop_deck(includes, levels, control, reference_delay_ns, cycles, vdd, reference_on=True, step_ps=5, c1_node="xpll.xlpf.z"):
+def loop_deck(includes, levels, control, reference_delay_ns, cycles, vdd, reference_on=True, feedback_high=False,
+              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z"):
     """The whole transistor loop from a preset control voltage, with the reference's first edge at a set time."""
     period = 1e9 / REFERENCE_HZ
     stop = reference_delay_ns + cycles * period
+    # kick the tank about its own common mode, so that no AC-coupled bias node starts with a step
+    tank = "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
     reference = (f"pulse(0 {{vdd}} {reference_delay_ns:g}n 50p 50p {period / 2 - 0.05:g}n {period:g}n)"
                  if reference_on else "dc 0")
     return f"""* Transistor loop from a preset
@@ -77,12 +91,12 @@ xpll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold 
 cphy clk2g 0 100f
 ctap tap 0 10f
 {code_sources(levels)}
-.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} v(xpll.vp)=1.1 v(xpll.vn)=0.7 {detector_reset("xpll.xpfd.", vdd)}
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {tank} {detector_reset("xpll.xpfd.", vdd, feedback_high)}
 .options method=trap reltol=1e-4
 .tran {step_ps}p {stop:.4f}n 0 {step_ps}p
 .control
 run
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vsupply)
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp)
 .endc
 .end
 """

@@ -103,8 +103,8 @@ def settle_time(time, reference, feedback, period, level, tolerance=0.02):
     feedback_edges = crossings(time, feedback, level)
     offsets = np.abs(edge_offsets(reference_edges, feedback_edges))
     outside = np.nonzero(offsets > tolerance * period)[0]
-    if len(outside) == len(offsets):
-        raise MeasureError("the offsets never come within tolerance")
+    if len(outside) and outside[-1] == len(offsets) - 1:
+        raise MeasureError("the offsets are outside tolerance at the last edge")
     return float(reference_edges[0] if len(outside) == 0 else reference_edges[outside[-1] + 1])
 
 

@@ -17,7 +17,7 @@ def main():
     source = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll/spec/loop/tt/loop.txt")
     target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/plots/lock_tt.png")
     try:
-        time, reference, feedback, vctrl, _ = measure.read_wrdata(source, 4)
+        time, reference, feedback, vctrl, _, _ = measure.read_wrdata(source, 5)
     except measure.MeasureError as error:
         print(f"{error}; run the loop bench at tt first", file=sys.stderr)
         return 1

@@ -161,3 +161,12 @@ def test_drift_spread():
     assert measure.drift([4.0e9, 4.01e9, 3.995e9]) == pytest.approx(15e6)
     with pytest.raises(measure.MeasureError):
         measure.drift([4.0e9])
+
+
+def test_settle_time():
+    time, reference = clock(4e-9, PERIOD, 40)
+    _, feedback = clock(4e-9 + 100e-12, PERIOD, 40)
+    assert measure.settle_time(time, reference, feedback, PERIOD, 0.9) == pytest.approx(4e-9, abs=1e-11)
+    _, late = clock(4e-9 + 300e-12, PERIOD, 40)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, reference, late, PERIOD, 0.9)

@@ -28,3 +28,89 @@ now.
 **Code 0 drifted with the bias current.** ibias_comp from the constant-gm core rises 44 % over -40 to 105 °C,
 which added 27 mV of drift to the code-0 overdrive. The fixed part of the gain ladder was retuned from 270 kΩ to
 420 kΩ to cancel it. A change of the bias block's temperature coefficient needs this value retuned.
+
+## Oscillator
+
+**Tail in triode at 2.4 mA of 4 mA.** The first tail mirror ran at a high overdrive (0.85 V on the diode), and the
+small NMOS pair needed a large gate-source voltage. The pair is now LVT with W = 200 µm, and the mirror is
+W = 8 µm, L = 0.5 µm at 25 µA a finger, so the tail node sits near 0.33 V.
+
+**The tank did not start in simulation.** The operating point of a balanced oscillator is its unstable
+equilibrium, and starting from an initial condition while the tail gates (about 7 pF) were still charging left the
+tail off. Every bench computes the operating point and then kicks the tank with an initial differential voltage.
+
+**The drift sign depended on the bias current.** With an ideal, constant tail reference the tank ran 86 MHz faster
+at 105 °C than at -40 °C, because its swing falls as the coil loses Q and the pairs' nonlinear capacitance makes
+the frequency fall with swing (about -430 MHz per volt of swing). The real bias block's current rises about
+0.3 %/K, close to the coil's +0.4 %/K loss, which holds the swing nearly flat. With it, band 19 at slope code 0
+falls 18 MHz from -40 to 105 °C, and the compensation sign of the specification (capacitance removed when hot)
+applies. Oscillator benches must use the bias block, never an ideal reference.
+
+**The control node carries 1.1 pF, not 0.15 pF.** The varactor's channel is seen from vctrl at loop frequencies,
+because its gates are AC-grounded through their bias resistors. The spur bench measures 1.12 pF on vctrl at tt
+(pump and varactor). With the plan's C1 of 12 pF the phase margin would fall to about 52 °. C1 is now 20 pF and
+the MIM part of C2 is 0.1 pF, which gives 1.93 MHz and 57 ° by hand calculation (Kvco 150 MHz/V, Icp 100 µA).
+
+## Loop
+
+**The detector woke up with dn asserted.** The loop bench starts from the operating point, where the feedback
+divider may hold FB high. A flip-flop of six NAND gates with its clock high settled with Q set, so the pump sank
+100 µA until the first reference edge and pulled vctrl down 0.43 V before the run had begun. The bench now reads
+FB's level at the start and sets the detector's initial conditions to the cleared state that matches it.
+
+**A slowly settling oscillator showed up as static phase offset.** In the first whole-loop run at tt (64 reference
+cycles) the loop converged to -376 ps, outside the 160 ps lock window, while vctrl was still falling 0.18 mV/ns.
+The oscillator's frequency was still rising 1 MHz every 10 ns through the compensation gates' 190 ns bias time
+constant and the tank's common mode, and the loop needed about 3.8 µA of average pump current to track it, which
+is 304 ps of offset. The cure is in the oscillator, whose slow nodes were made fast (below).
+
+## Oscillator settling
+
+**Slow compensation gates.** Gate bias resistors of 95 kΩ and a 38 kΩ comp_bias output gave a 190 ns recovery
+from the start-up transient, and the gates' rectified charge pumped vcomp by 36 mV. The gate resistors are now
+1.7 kΩ, the segment select switches are 10 µm wide, and comp_bias drives vcomp through an NMOS follower inside its
+loop (about 0.5 kΩ).
+
+**Tail gate bus.** With the gate resistors cut, the tail mirror's gate bus (about 6 pF on a 50 µA diode) became
+the slow node, since the tail's start-up step reaches it through Cgd and it recovers in about 12 ns. The bus has
+its own 400 µA diode now.
+
+**Tank common mode.** The tank ran at 1.02 V while the benches' start-up condition held it at 0.9 V, so every
+MIM-coupled bias node started with a step. The PMOS pair was cut from 32 to 18 fingers, with a 0.2 pF MIM a side in
+place of its capacitance, which puts the common mode at 0.905 V at tt. The benches now kick the tank about its own
+common mode, read from the operating point, so that no corner starts with a step.
+
+**Stepped frequency runs did not work.** Stepping one running oscillator through the bands, to save its start-up,
+gave wrong frequencies: a step from band 15 to 16 read 4.38 GHz 3 to 8 ns later, because the mid nodes of the bank
+units that switch on discharge through their 75 kΩ bias resistors, and a step from band 0 to 19 left a slow mode
+7.5 MHz off. Every oscillator point therefore starts afresh and is read over 14 to 20 ns after the kick. The
+oscillator still creeps after that: band 18 at ss_hot read 3949.8 MHz at 35 to 40 ns and 3952.1 MHz at 95 to
+100 ns, so absolute frequencies are read a few MHz low. Drift and band steps are differences of readings taken at
+the same time after the kick, which cancels most of it. Removing the slow mode is open (pending row
+oscillator_settling).
+
+## Divider chain
+
+**Starved CML latches.** With standard-threshold devices of 4 to 6 µm, the stack of tail, clock pair and data pair
+left the tail in triode (tail node at 0.11 V), and current and swing collapsed. The pairs are LVT now (clock pair
+10 µm, data pairs 8 µm), the load is 800 Ω at 0.6 mA, and the clock gates are AC-coupled onto a 1.1 V bias.
+
+**clk2g duty moved with the corner.** With PMOS to NMOS ratios of 2 and a small first inverter the duty was 48 to
+55 %. Ratio-3 inverters, a larger self-biased first inverter and 1 mA into 1 kΩ of amplifier swing bring it to
+48.4 to 51.3 % (chain bench benches/blocks/cml_div2.sp at tt, ss_hot and ff_cold).
+
+**False duty on the first buffer bench.** The bench measured before the AC-coupled self-bias had settled (5 ns time
+constant) and read 40 to 44 % at ss_hot. It now measures after 20 ns.
+
+## Detector and pump
+
+**Up and down currents differ with vctrl.** Channel-length modulation of the current sources leaves about ±3 %
+at tt and -5.9 % at ss_hot with vctrl at 1.45 V, where the PMOS source has 0.26 V of headroom. An L = 1 µm PMOS
+made it ±8 %, so the PMOS stays at L = 2 µm (W/L 160), the NMOS is L = 6 µm (W/L 30) and the mirror is narrowed 1 %
+to centre the error. A replica branch with an error amplifier on the PMOS gate would remove it and is not built.
+
+**A false 985 ps reset pulse.** The first detector bench used `uic`, so the pump's large bias gates were still
+charging during the run. Solving the operating point with `.ic` gave the true pulse.
+
+**Reset pulse too long.** The true pulse was 465 to 490 ps. Wider clear-path gates and a two-inverter delay brought
+it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from flip-flop output to clear.
