@@ -18,8 +18,11 @@ CONTROL_LOW, CONTROL_MID, CONTROL_HIGH = 0.35, 0.9, 1.45
 TEMPERATURES = [-40, -10, 27, 65, 105]
 TAIL_CODE = 4
 CAPSEL = 3
+SAMPLE_BANDS = (9, 28)
 SLOPE_CODES = 15
 STOP_NS, WINDOW_NS = 20.0, 6.0
+# the preset is read late, because the oscillator creeps up a few MHz after 20 ns and the loop must pull that in
+PRESET_STOP_NS = 80.0
 
 
 def report(name, value, unit=""):
@@ -40,26 +43,26 @@ class Oscillator:
         self.count = 0
         self.runs = 0
 
-    def frequencies(self, points, label):
+    def frequencies(self, points, label, stop_ns=STOP_NS):
         """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session.
 
-        Every point starts the oscillator afresh and reads it over the last WINDOW_NS of a STOP_NS run."""
+        Every point starts the oscillator afresh and reads it over the last WINDOW_NS of the run."""
         runs = []
         for index, (band, control, slope, capsel, temperature) in enumerate(points):
             levels = decks.code_levels(band, TAIL_CODE, slope, capsel)
             runs.append((f"{label}_{index}.txt", temperature, control, levels, self.vdd))
-        self.setup.run(label, decks.oscillator_deck(self.setup.includes("vco"), runs, STOP_NS))
+        self.setup.run(label, decks.oscillator_deck(self.setup.includes("vco"), runs, stop_ns))
         self.count += len(runs)
         found = []
         for file, *_ in runs:
             time, differential = measure.read_wrdata(self.setup.folder / file, 1)
-            found.append(measure.frequency(time, differential, 0.0, (STOP_NS - WINDOW_NS) * 1e-9, STOP_NS * 1e-9))
+            found.append(measure.frequency(time, differential, 0.0, (stop_ns - WINDOW_NS) * 1e-9, stop_ns * 1e-9))
             (self.setup.folder / file).unlink()
         return found
 
-    def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands"):
+    def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands", stop_ns=STOP_NS):
         points = [(band, control, slope, capsel, self.temperature) for control in controls for band in bands]
-        values = dict(zip([(point[0], point[1]) for point in points], self.frequencies(points, label)))
+        values = dict(zip([(point[0], point[1]) for point in points], self.frequencies(points, label, stop_ns)))
         return {band: [(control, values[band, control]) for control in controls] for band in bands}
 
     def search(self):
@@ -107,9 +110,15 @@ def vco_bench(setup):
     oscillator = Oscillator(setup, vdd, temperature)
     sample = bool(setup.seed)
     controls = [CONTROL_MID] if sample else [CONTROL_LOW, CONTROL_MID, CONTROL_HIGH]
-    progress(f"sweeping 32 bands at {controls} V")
-    tuning = oscillator.sweep(range(32), controls)
-    centres = [dict(tuning[band])[CONTROL_MID] for band in range(32)]
+    # a mismatch sample needs only the steps that touch 3.90 to 4.10 GHz, so it starts with the middle bands
+    bands = list(range(SAMPLE_BANDS[0], SAMPLE_BANDS[1] + 1)) if sample else list(range(32))
+    progress(f"sweeping bands {bands[0]} to {bands[-1]} at {controls} V")
+    tuning = oscillator.sweep(bands, controls)
+    centres = [dict(tuning[band])[CONTROL_MID] for band in bands]
+    if sample and not (centres[0] > COVER_HIGH_HZ and centres[-1] < COVER_LOW_HZ):
+        progress("the middle bands do not span 3.90 to 4.10 GHz; sweeping all 32")
+        tuning = oscillator.sweep(range(32), controls)
+        centres = [dict(tuning[band])[CONTROL_MID] for band in range(32)]
     with open(setup.folder / "tuning.csv", "w") as table:
         table.write("band,control_v,frequency_hz\n")
         table.writelines(f"{band},{control},{value:.6e}\n" for band in tuning for control, value in tuning[band])
@@ -132,7 +141,7 @@ def vco_bench(setup):
     report("trim_predicted_mhz", predicted / 1e6)
     report("mhz_per_slope_code", per_code / 1e6)
     if not sample:
-        uncompensated = oscillator.drift([centre_band], 0, label="uncompensated")[centre_band]
+        uncompensated = oscillator.drift([centre_band], 0, temperatures=[-40, 27, 105], label="uncompensated")[centre_band]
         report("drift_uncomp_mhz", measure.drift(uncompensated) / 1e6)
         bare = oscillator.drift([centre_band], 0, capsel=0, temperatures=[-40, 105], label="bare")[centre_band]
         report("drift_code0_without_comp_mhz", measure.drift(bare) / 1e6)
@@ -145,7 +154,7 @@ def preset(oscillator):
     """The band nearest 4.0 GHz by the logic's search, and the control voltage that gives 4.0 GHz on it."""
     band = oscillator.search()
     controls = [0.6, CONTROL_MID, 1.2]
-    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset")[band]]
+    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset", stop_ns=PRESET_STOP_NS)[band]]
     fit = np.polyfit(controls, values, 2)
     roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
     if not roots:

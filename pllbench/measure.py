@@ -72,28 +72,28 @@ def edge_offsets(reference_edges, feedback_edges):
 def lock_state(time, reference, feedback, period, level, cycles=20, tolerance=0.02):
     """Lock by the loop's own criterion over the last `cycles` reference periods.
 
-    Locked means equal counts of rising edges of both clocks in that window, and every
-    reference-to-feedback offset within tolerance times the period."""
+    The window holds the last `cycles` reference edges that lie at least half a period before the end, and
+    reaches half a period either side of them, so a feedback edge a little early or late is never cut off.
+    Locked means as many feedback edges as reference edges in it, and every reference-to-feedback offset
+    within tolerance times the period."""
     time, reference, feedback = _checked(time, reference, feedback)
-    end = time[-1]
-    start = end - cycles * period
-    if start < time[0]:
-        raise MeasureError(f"the run is shorter than {cycles} reference cycles")
     reference_edges = crossings(time, reference, level)
+    reference_edges = reference_edges[reference_edges <= time[-1] - period / 2]
+    if len(reference_edges) < cycles:
+        raise MeasureError(f"the run holds fewer than {cycles} whole reference cycles")
+    window = reference_edges[-cycles:]
+    start, end = window[0] - period / 2, window[-1] + period / 2
     feedback_edges = crossings(time, feedback, level)
-    window_reference = reference_edges[(reference_edges >= start) & (reference_edges < end)]
-    window_feedback = feedback_edges[(feedback_edges >= start) & (feedback_edges < end)]
-    if len(window_reference) == 0:
-        raise MeasureError("no reference edge in the lock window")
-    offsets = edge_offsets(window_reference, feedback_edges) if len(feedback_edges) else np.full(len(window_reference), np.inf)
+    inside = feedback_edges[(feedback_edges >= start) & (feedback_edges < end)]
+    offsets = edge_offsets(window, feedback_edges) if len(feedback_edges) else np.full(len(window), np.inf)
     worst = float(np.max(np.abs(offsets)))
-    same_count = len(window_reference) == len(window_feedback)
+    same_count = len(window) == len(inside)
     return {
         "locked": bool(same_count and worst <= tolerance * period),
         "worst_offset": worst,
         "final_offset": float(offsets[-1]),
-        "reference_edges": len(window_reference),
-        "feedback_edges": len(window_feedback),
+        "reference_edges": len(window),
+        "feedback_edges": len(inside),
     }
 
 

@@ -60,6 +60,17 @@ def test_lock_in_and_out():
     assert state["worst_offset"] == pytest.approx(200e-12, abs=2e-12)
 
 
+def test_lock_with_feedback_early_at_the_window_edge():
+    # the run ends on a reference period, so an early feedback edge sits just before the old window's start
+    time, reference = clock(4e-9, PERIOD, 40)
+    _, feedback = clock(4e-9 - 30e-12, PERIOD, 40)
+    state = measure.lock_state(time[time <= 36 * PERIOD + 4e-9], reference[time <= 36 * PERIOD + 4e-9],
+                               feedback[time <= 36 * PERIOD + 4e-9], PERIOD, 0.9)
+    assert state["locked"]
+    assert state["reference_edges"] == state["feedback_edges"] == 20
+    assert state["final_offset"] == pytest.approx(-30e-12, abs=2e-12)
+
+
 def test_lock_needs_equal_counts():
     time, reference = clock(4e-9, PERIOD, 40)
     _, feedback = clock(4e-9, PERIOD / 2, 40)
