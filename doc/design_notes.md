@@ -114,3 +114,13 @@ charging during the run. Solving the operating point with `.ic` gave the true pu
 
 **Reset pulse too long.** The true pulse was 465 to 490 ps. Wider clear-path gates and a two-inverter delay brought
 it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from flip-flop output to clear.
+
+## CPU time of the transistor loop
+
+The timed slice at ss_hot was taken as a whole loop bench run of 64 reference cycles (0.52 µs of simulated time
+after the preset) with the schematic netlist. It took 17.3 CPU-minutes, preset search included, on one core of
+this machine, with about 14 minutes in the loop itself, which is 27 CPU-minutes a simulated microsecond. The plan's
+3.5 µs would take about 95 minutes a corner, over the 25-minute bound, so the bench does not run that long. From
+a preset read late enough (80 ns after the kick), the loop settles within those 64 cycles at tt, with a worst
+offset of 33 ps over the last 20 cycles, so the whole transistor loop stays the bench and the specification's
+two-run form is not needed. `make slice CORNER=ss_hot` repeats the 0.5 µs measurement.
