@@ -20,7 +20,7 @@ TAIL_CODE = 4
 CAPSEL = 3
 SAMPLE_BANDS = (9, 28)
 SLOPE_CODES = 15
-STOP_NS, WINDOW_NS = 20.0, 6.0
+STOP_NS, WINDOW_NS = 16.0, 6.0
 # the preset is read late, because the oscillator creeps up a few MHz after 20 ns and the loop must pull that in
 PRESET_STOP_NS = 80.0
 
@@ -150,11 +150,11 @@ def vco_bench(setup):
     report("oscillator_runs", oscillator.count)
 
 
-def preset(oscillator):
+def preset(oscillator, stop_ns=PRESET_STOP_NS):
     """The band nearest 4.0 GHz by the logic's search, and the control voltage that gives 4.0 GHz on it."""
     band = oscillator.search()
     controls = [0.6, CONTROL_MID, 1.2]
-    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset", stop_ns=PRESET_STOP_NS)[band]]
+    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset", stop_ns=stop_ns)[band]]
     fit = np.polyfit(controls, values, 2)
     roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
     if not roots:
@@ -167,7 +167,8 @@ def preset(oscillator):
 def spur_bench(setup):
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
-    band, control, gain = preset(oscillator)
+    # the spur loop's oscillator is behavioural and sits at 4.0 GHz by construction, so an early reading serves
+    band, control, gain = preset(oscillator, STOP_NS)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
     setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd))
     time, reference, feedback, vctrl = measure.read_wrdata(setup.folder / "spur.txt", 3)

@@ -83,7 +83,7 @@ common mode, read from the operating point, so that no corner starts with a step
 **Stepped frequency runs did not work.** Stepping one running oscillator through the bands, to save its start-up,
 gave wrong frequencies: a step from band 15 to 16 read 4.38 GHz 3 to 8 ns later, because the mid nodes of the bank
 units that switch on discharge through their 75 kΩ bias resistors, and a step from band 0 to 19 left a slow mode
-7.5 MHz off. Every oscillator point therefore starts afresh and is read over 14 to 20 ns after the kick. The
+7.5 MHz off. Every oscillator point therefore starts afresh and is read over 10 to 16 ns after the kick. The
 oscillator still creeps after that: band 18 at ss_hot read 3949.8 MHz at 35 to 40 ns and 3952.1 MHz at 95 to
 100 ns, so absolute frequencies are read a few MHz low. Drift and band steps are differences of readings taken at
 the same time after the kick, which cancels most of it. Removing the slow mode is open (pending row
