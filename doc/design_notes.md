@@ -43,8 +43,13 @@ tail off. Every bench computes the operating point and then kicks the tank with 
 at 105 °C than at -40 °C, because its swing falls as the coil loses Q and the pairs' nonlinear capacitance makes
 the frequency fall with swing (about -430 MHz per volt of swing). The real bias block's current rises about
 0.3 %/K, close to the coil's +0.4 %/K loss, which holds the swing nearly flat. With it, band 19 at slope code 0
-falls 18 MHz from -40 to 105 °C, and the compensation sign of the specification (capacitance removed when hot)
-applies. Oscillator benches must use the bias block, never an ideal reference.
+fell 18 MHz from -40 to 105 °C, and the compensation sign of the specification (capacitance removed when hot)
+applied. Oscillator benches must use the bias block, never an ideal reference.
+
+**The settling changes moved the drift at code 0 to the slope's side.** After the changes below, the tank at code
+0 runs 3 to 10 MHz faster hot than cold (vco bench in the sign-off run, all three corners), the same sign that the
+slope code adds, so the trim clamps at code 0. The drift rows are met there, but the neutral point of comp_bias
+must be re-centred so that the trim can act both ways (pending row compensation_centre).
 
 **The control node carries 1.1 pF, not 0.15 pF.** The varactor's channel is seen from vctrl at loop frequencies,
 because its gates are AC-grounded through their bias resistors. The spur bench measures 1.12 pF on vctrl at tt
