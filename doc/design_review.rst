@@ -101,6 +101,8 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - high
      - comp_bias scales only the difference between that voltage and a temperature-flat voltage equal to it
        near 30 °C, so all codes meet at mid-range (analog/comp_bias.spice). The remaining shift of the
-       compensation capacitance is budgeted in the band plan.
+       compensation capacitance is budgeted in the band plan. The codes meet near 29 °C at tt, but near 63 °C
+       at ss_hot and -4 °C at ff_cold, because the flat voltage follows vdd; a flat voltage that tracks the
+       threshold instead is open with compensation_centre.
      - comp_bias block bench (vcomp against temperature and code); vco bench drift and trim figures.
      - run
