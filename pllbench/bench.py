@@ -41,7 +41,6 @@ class Oscillator:
         self.vdd = vdd
         self.temperature = temperature
         self.count = 0
-        self.runs = 0
 
     def frequencies(self, points, label, stop_ns=STOP_NS):
         """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session.
