@@ -69,6 +69,16 @@ The oscillator's frequency was still rising 1 MHz every 10 ns through the compen
 constant and the tank's common mode, and the loop needed about 3.8 µA of average pump current to track it, which
 is 304 ps of offset. The cure is in the oscillator, whose slow nodes were made fast (below).
 
+**The lock window cut off an early feedback edge.** A window of the last 20 periods that starts on a reference
+edge missed the FB edge 27 ps before it, so a loop with a worst offset of 33 ps counted 19 FB edges against 20 REF
+edges (loop bench at tt). The window now holds the last 20 whole reference cycles and reaches half a period either
+side of them (tests/test_measure.py covers the case).
+
+**The first clean-clone sign-off timed out.** The vco bench ran more than 30 minutes a corner with every core busy,
+so signoff stopped it and six vco rows gave no value. Its points are now read 10 to 16 ns after the kick (16 ns
+runs), and the bench is allowed 60 minutes. It then took 23 to 26 minutes a corner, and the whole sign-off 35
+minutes on 8 cores.
+
 ## Oscillator settling
 
 **Slow compensation gates.** Gate bias resistors of 95 kΩ and a 38 kΩ comp_bias output gave a 190 ns recovery
