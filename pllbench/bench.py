@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import decks, measure
-from .spice import ROOT, Setup, SimulationError, Stopwatch
+from .spice import ROOT, Setup, SimulationError, Stopwatch, netlist_kind
 
 TARGET_HZ = 4.0e9
 COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
@@ -23,6 +23,8 @@ SLOPE_CODES = 15
 STOP_NS, WINDOW_NS = 16.0, 6.0
 # the preset is read late, because the oscillator creeps up a few MHz after 20 ns and the loop must pull that in
 PRESET_STOP_NS = 80.0
+PREAMBLE_NS, STEP_PS = 150.0, 300.0
+SETTLE_STOP_NS = 110.0
 
 
 def report(name, value, unit=""):
@@ -46,6 +48,10 @@ class Oscillator:
         """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session.
 
         Every point starts the oscillator afresh and reads it over the last WINDOW_NS of the run."""
+        return [values[0] for values in self.readings(points, label, stop_ns, [(stop_ns - WINDOW_NS, stop_ns)])]
+
+    def readings(self, points, label, stop_ns, windows):
+        """Frequency in Hz of each point over each window (start, stop in ns), one fresh start a point."""
         runs = []
         for index, (band, control, slope, capsel, temperature) in enumerate(points):
             levels = decks.code_levels(band, TAIL_CODE, slope, capsel)
@@ -55,9 +61,17 @@ class Oscillator:
         found = []
         for file, *_ in runs:
             time, differential = measure.read_wrdata(self.setup.folder / file, 1)
-            found.append(measure.frequency(time, differential, 0.0, (stop_ns - WINDOW_NS) * 1e-9, stop_ns * 1e-9))
+            found.append([measure.frequency(time, differential, 0.0, start * 1e-9, stop * 1e-9) for start, stop in windows])
             (self.setup.folder / file).unlink()
         return found
+
+    def settle_error(self, band):
+        """Largest difference between the bench's reading window and 100 to 110 ns, at both temperature ends."""
+        points = [(band, CONTROL_MID, 0, CAPSEL, temperature) for temperature in (-40, 105)]
+        found = self.readings(points, "settle", SETTLE_STOP_NS, [(STOP_NS - WINDOW_NS, STOP_NS), (SETTLE_STOP_NS - 10, SETTLE_STOP_NS)])
+        for (early, late), temperature in zip(found, (-40, 105)):
+            progress(f"settling at {temperature} C: {early / 1e6:.2f} MHz early, {late / 1e6:.2f} MHz at 100 to 110 ns")
+        return max(abs(late - early) for early, late in found)
 
     def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands", stop_ns=STOP_NS):
         points = [(band, control, slope, capsel, self.temperature) for control in controls for band in bands]
@@ -143,9 +157,10 @@ def vco_bench(setup):
         uncompensated = oscillator.drift([centre_band], 0, temperatures=[-40, 27, 105], label="uncompensated")[centre_band]
         report("drift_uncomp_mhz", measure.drift(uncompensated) / 1e6)
         bare = oscillator.drift([centre_band], 0, capsel=0, temperatures=[-40, 105], label="bare")[centre_band]
-        report("drift_code0_without_comp_mhz", measure.drift(bare) / 1e6)
-        report("drift_code0_with_comp_mhz", abs(uncompensated[-1] - uncompensated[0]) / 1e6)
+        report("drift_code0_without_comp_mhz", (bare[-1] - bare[0]) / 1e6)
+        report("drift_code0_with_comp_mhz", (uncompensated[-1] - uncompensated[0]) / 1e6)
         report("band_centre_4g", centre_band)
+        report("settle_error_mhz", oscillator.settle_error(centre_band) / 1e6)
     report("oscillator_runs", oscillator.count)
 
 
@@ -199,30 +214,53 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     includes = setup.includes("vco", "pll")
     period = 1e9 / decks.REFERENCE_HZ
-    setup.run("loop_level", decks.loop_deck(includes, levels, control, 0, 0.01, vdd, reference_on=False))
-    time, _, feedback, _, _, tank = measure.read_wrdata(setup.folder / "loop.txt", 5)
+
+    # find the feedback clock's level at the start and its first edge, with the reference held low
+    setup.run("loop_level", decks.loop_deck(includes, levels, control, 0.08, vdd))
+    time, _, feedback, _, _, tank, _, _ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
     high = bool(feedback[0] > vdd / 2)
     common = float(tank[0])
     progress(f"feedback starts {'high' if high else 'low'}, tank common mode {common:.3f} V; the detector starts cleared")
-    start = decks.loop_deck(includes, levels, control, 0, 3, vdd, reference_on=False, feedback_high=high, tank_common=common)
-    setup.run("loop_start", start)
-    time, _, feedback, _, _, _ = measure.read_wrdata(setup.folder / "loop.txt", 5)
+    setup.run("loop_start", decks.loop_deck(includes, levels, control, 3 * period, vdd, feedback_high=high, tank_common=common))
+    time, _, feedback, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
     edges = measure.crossings(time, feedback, vdd / 2)
     edges = edges[edges > 0.5e-9]
     if len(edges) == 0:
         raise SimulationError("the feedback clock never rose in the first three reference periods")
-    delay_ns = edges[0] * 1e9 - 0.3
-    progress(f"first feedback edge at {edges[0] * 1e9:.3f} ns, reference leads it by 300 ps")
+    first_ns = edges[0] * 1e9
+
+    # hold the loop at zero phase error through its start-up, then step the reference 300 ps early
+    held = math.ceil(PREAMBLE_NS / period)
+    step_ns = first_ns + (held - 0.5) * period
     if slice_ns:
         cycles = max(1, math.ceil(slice_ns / period))
-    setup.run("loop", decks.loop_deck(includes, levels, control, delay_ns, cycles, vdd, feedback_high=high, tank_common=common))
-    time, reference, feedback, vctrl, current, _ = measure.read_wrdata(setup.folder / "loop.txt", 5)
+    reference_edges = [first_ns + index * period for index in range(held)]
+    reference_edges += [first_ns + index * period - STEP_PS / 1000 for index in range(held, held + cycles)]
+    stop_ns = step_ns + cycles * period
+    progress(f"reference on the first feedback edge at {first_ns:.3f} ns for {held} cycles, then {STEP_PS} ps early "
+             f"from {step_ns:.2f} ns for {cycles} cycles")
+    setup.run("loop", decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high,
+                                      tank_common=common))
     report("band", band)
     report("vctrl_preset_v", control)
     report("cpu_minutes", setup.cpu_seconds / 60)
     if slice_ns:
-        report("slice_ns", time[-1] * 1e9)
+        time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
+        report("slice_ns", (time[-1] - time[0]) * 1e9)
         return
+    judge_loop(setup.folder / "loop.txt", step_ns, vdd)
+
+
+def judge_loop(path, step_ns, vdd):
+    """Lock, offsets, power and the state at the step, from the transistor loop's waveforms."""
+    period = 1e9 / decks.REFERENCE_HZ
+    time, reference, feedback, vctrl, current, tank_p, tank_n, capacitor = measure.read_wrdata(path, decks.LOOP_COLUMNS)
+    at_step = time >= step_ns * 1e-9
+    report("vctrl_at_step_v", float(np.interp(step_ns * 1e-9, time, vctrl)))
+    report("c1_at_step_v", float(np.interp(step_ns * 1e-9, time, capacitor)))
+    feedback_edges = measure.crossings(time, feedback, vdd / 2)
+    before = measure.edge_offsets(measure.crossings(time[~at_step], reference[~at_step], vdd / 2), feedback_edges)
+    report("offset_before_step_ps", float(before[-1]) * 1e12)
     state = measure.lock_state(time, reference, feedback, period * 1e-9, vdd / 2)
     window = time >= time[-1] - 20 * period * 1e-9
     power = -vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
@@ -233,10 +271,15 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     report("reference_edges", state["reference_edges"])
     report("power_mw", power * 1e3)
     report("vctrl_final_v", float(vctrl[-1]))
+    report("offset_drift_ps", measure.offset_drift_ps(time, reference, feedback, period * 1e-9, vdd / 2))
+    for tone, level in zip(("125", "250"), measure.sidebands_dbc(time, tank_p - tank_n, period * 1e-9)):
+        report(f"sideband_{tone}_dbc", level)
     try:
-        report("settle_us", (measure.settle_time(time, reference, feedback, period * 1e-9, vdd / 2) - delay_ns * 1e-9) * 1e6)
+        settled = measure.settle_time(time[at_step], reference[at_step], feedback[at_step], period * 1e-9, vdd / 2)
+        report("settle_us", settled * 1e6 - step_ns * 1e-3)
     except measure.MeasureError as error:
         progress(f"no settling time: {error}")
+    return time, reference, feedback, vctrl, tank_p - tank_n
 
 
 def main(arguments=None):
@@ -248,8 +291,9 @@ def main(arguments=None):
     watch = Stopwatch()
     try:
         setup = Setup.from_environment()
-        describe(setup, "schematic" if "extracted" not in str(setup.netlist) else "extracted")
-        print(f"# corner {setup.corner}, netlist kind schematic", flush=True)
+        kind = netlist_kind(setup.netlist)
+        describe(setup, kind)
+        print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
         if options.bench == "vco":
             vco_bench(setup)
         elif options.bench == "spur":

@@ -71,15 +71,31 @@ def detector_reset(prefix, vdd, feedback_high=False):
     return " ".join(cleared("u", False) + cleared("d", feedback_high))
 
 
-def loop_deck(includes, levels, control, reference_delay_ns, cycles, vdd, reference_on=True, feedback_high=False,
+LOOP_PROBES = "v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp) v(xpll.vn) v(xpll.xlpf.z)"
+LOOP_COLUMNS = 7
+
+
+def reference_pwl(edges_ns, period_ns, vdd, edge_ps=50):
+    """A reference clock whose rising edges cross mid-level at the given times, with real 50 ps edges."""
+    half = edge_ps / 2000
+    points = [(0.0, 0.0)]
+    for edge in edges_ns:
+        fall = edge + period_ns / 2
+        points += [(edge - half, 0.0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    if points[1][0] <= 0:
+        raise ValueError("the first reference edge must come after the start")
+    return "pwl(" + " ".join(f"{time:.5f}n {level:g}" for time, level in points) + ")"
+
+
+def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), feedback_high=False,
               tank_common=None, step_ps=5, c1_node="xpll.xlpf.z"):
-    """The whole transistor loop from a preset control voltage, with the reference's first edge at a set time."""
+    """The whole transistor loop from a preset control voltage, the reference's rising edges at set times.
+
+    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge."""
     period = 1e9 / REFERENCE_HZ
-    stop = reference_delay_ns + cycles * period
     # kick the tank about its own common mode, so that no AC-coupled bias node starts with a step
     tank = "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
-    reference = (f"pulse(0 {{vdd}} {reference_delay_ns:g}n 50p 50p {period / 2 - 0.05:g}n {period:g}n)"
-                 if reference_on else "dc 0")
+    reference = reference_pwl(reference_edges_ns, period, vdd) if len(reference_edges_ns) else "dc 0"
     return f"""* Transistor loop from a preset
 {includes}
 vsupply vdd 0 dc {{vdd}}
@@ -93,10 +109,10 @@ ctap tap 0 10f
 {code_sources(levels)}
 .ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {tank} {detector_reset("xpll.xpfd.", vdd, feedback_high)}
 .options method=trap reltol=1e-4
-.tran {step_ps}p {stop:.4f}n 0 {step_ps}p
+.tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 .control
 run
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp)
+wrdata loop.txt {LOOP_PROBES}
 .endc
 .end
 """

@@ -14,7 +14,7 @@ def main():
     (folder / "cells.spice").write_text(kit.cells())
     setup = Setup(folder / "header.spice", folder / "cells.spice", folder)
     levels = decks.code_levels(16, 4, 0, 3)
-    text = decks.loop_deck(setup.includes("vco", "pll"), levels, 0.9, 0, 0.01, 1.8, reference_on=False)
+    text = decks.loop_deck(setup.includes("vco", "pll"), levels, 0.9, 0.08, 1.8)
     text = text.replace("wrdata loop.txt", "wrdata elaborate.txt")
     try:
         setup.run("elaborate", text)

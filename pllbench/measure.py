@@ -204,3 +204,164 @@ def drift(frequencies):
     if len(values) < 2 or not np.all(np.isfinite(values)):
         raise MeasureError("drift needs two or more finite frequencies")
     return float(values.max() - values.min())
+
+
+def _integral_to(time, signal, running, moment):
+    """Integral of the piecewise-linear signal from time[0] to moment, exact between samples."""
+    index = max(int(np.searchsorted(time, moment, side="right")) - 1, 0)
+    index = min(index, len(time) - 1)
+    value = np.interp(moment, time, signal)
+    return running[index] + (moment - time[index]) * (signal[index] + value) / 2
+
+
+def cycle_averages(time, signal, start, period, count):
+    """Mean of the signal over each of `count` periods from start, and the middle time of each."""
+    time, signal = _checked(time, signal)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"period must be positive: {period}")
+    bounds = start + period * np.arange(count + 1)
+    if bounds[0] < time[0] - 1e-6 * period or bounds[-1] > time[-1] + 1e-6 * period:
+        raise MeasureError("the waveform does not cover every averaging period")
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    integrals = np.array([_integral_to(time, signal, running, bound) for bound in bounds])
+    return bounds[:-1] + period / 2, np.diff(integrals) / period
+
+
+STEP_FIGURES = ("peak_excursion_v", "rise_time_s", "settling_time_s")
+
+
+def step_metrics(time, signal, step_time, period, baseline=None, tolerance=0.1):
+    """Figures of the control voltage's answer to a reference step, on its reference-cycle averages.
+
+    The signal is averaged over each whole reference period from step_time on, and each average is placed
+    at the middle of its period. The pre-step value is the baseline when given, otherwise the average over
+    the one period before the step, and it is placed at step_time itself. Every time is measured from
+    step_time.
+
+    peak_excursion_v is the average farthest from the pre-step value, minus that value (signed).
+    rise_time_s is the first time the averages reach half the peak excursion, interpolated linearly between
+    neighbouring averages. final_v is the average over the last whole period. settling_time_s is the time
+    after which the averages stay within tolerance times the absolute peak excursion of final_v: the last
+    average outside that band and the next one, inside it, are joined by a straight line, and the line's
+    crossing of the band edge is the settling time. The waveform must hold at least four whole periods
+    after the step, and its next-to-last average must lie inside the band, or it has not settled."""
+    time, signal = _checked(time, signal)
+    if not (math.isfinite(period) and period > 0 and math.isfinite(step_time)):
+        raise MeasureError(f"step needs a finite step time and a positive period: {step_time}, {period}")
+    count = int(math.floor((time[-1] - step_time) / period + 1e-6))
+    if count < 4:
+        raise MeasureError(f"only {max(count, 0)} whole reference periods after the step")
+    if baseline is None:
+        if step_time - period < time[0] - 1e-6 * period:
+            raise MeasureError("no whole reference period before the step to take the pre-step value from")
+        baseline = float(cycle_averages(time, signal, step_time - period, period, 1)[1][0])
+    elif not math.isfinite(baseline):
+        raise MeasureError(f"baseline is not a number: {baseline}")
+    middles, averages = cycle_averages(time, signal, step_time, period, count)
+    moments = np.concatenate([[step_time], middles]) - step_time
+    values = np.concatenate([[baseline], averages])
+
+    # find the peak excursion
+    excursion = values - baseline
+    peak_index = int(np.argmax(np.abs(excursion)))
+    peak = float(excursion[peak_index])
+    if peak == 0:
+        raise MeasureError("the control voltage never leaves its pre-step value")
+
+    # time the half-way rise
+    toward = excursion * math.copysign(1, peak)
+    index = int(np.nonzero(toward >= abs(peak) / 2)[0][0])
+    fraction = (abs(peak) / 2 - toward[index - 1]) / (toward[index] - toward[index - 1])
+    rise = moments[index - 1] + fraction * (moments[index] - moments[index - 1])
+
+    # time the settling into the band around the final value
+    final = float(averages[-1])
+    band = tolerance * abs(peak)
+    error = values - final
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        raise MeasureError("the control voltage never leaves the settling band")
+    last = int(outside[-1])
+    if last >= len(values) - 2:
+        raise MeasureError("the control voltage has not settled by the end of the run")
+    edge = math.copysign(band, error[last])
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    settling = moments[last] + fraction * (moments[last + 1] - moments[last])
+
+    return {
+        "baseline_v": float(baseline),
+        "final_v": final,
+        "peak_excursion_v": peak,
+        "peak_time_s": float(moments[peak_index]),
+        "rise_time_s": float(rise),
+        "settling_time_s": float(settling),
+    }
+
+
+def step_error_pct(model, transistor):
+    """Worst relative difference of the model's step figures from the transistor loop's, in percent."""
+    errors = []
+    for name in STEP_FIGURES:
+        try:
+            ours, theirs = float(model[name]), float(transistor[name])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"step figure {name} is missing or not a number") from None
+        if not (math.isfinite(ours) and math.isfinite(theirs)) or theirs == 0:
+            raise MeasureError(f"step figure {name} can't be compared: model {ours}, transistors {theirs}")
+        errors.append(abs(ours - theirs) / abs(theirs) * 100)
+    return max(errors)
+
+
+def sidebands_dbc(time, tank, period, cycles=20, frequencies_hz=(125e6, 250e6)):
+    """Phase-modulation sidebands of the tank, in dBc, over its last `cycles` reference periods.
+
+    The tank's rising zero crossings give its phase, 2 pi per crossing. A cubic trend and one tone at each
+    frequency are fitted together by least squares, so the oscillator's creep drops out, and each tone's
+    phase amplitude A gives a sideband of A / 2 (narrow-band)."""
+    time, tank = _checked(time, tank)
+    if not (math.isfinite(period) and period > 0) or cycles < 1 or len(frequencies_hz) == 0:
+        raise MeasureError("sidebands need a positive period, a cycle count and a frequency")
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"the waveform is shorter than {cycles} reference periods")
+    edges = crossings(time, tank, 0.0)
+    edges = edges[edges >= start]
+    highest = max(frequencies_hz)
+    if len(edges) < 64 or len(edges) < 8 * highest * cycles * period:
+        raise MeasureError(f"only {len(edges)} tank crossings in the last {cycles} reference periods")
+    intervals = np.diff(edges)
+    middle = float(np.median(intervals))
+    if np.any(np.abs(intervals - middle) > 0.25 * middle):
+        raise MeasureError("the tank's crossings are irregular: a missing or extra crossing")
+    if edges[0] - start > 1.25 * middle or time[-1] - edges[-1] > 1.25 * middle:
+        raise MeasureError("the tank's crossings do not span the whole window: it starts late or stops")
+
+    # fit the trend and tones together
+    phase = 2 * math.pi * np.arange(len(edges))
+    scaled = (edges - (edges[0] + edges[-1]) / 2) / ((edges[-1] - edges[0]) / 2)
+    columns = [scaled ** power for power in range(4)]
+    for tone in frequencies_hz:
+        columns += [np.cos(2 * math.pi * tone * edges), np.sin(2 * math.pi * tone * edges)]
+    solution = np.linalg.lstsq(np.stack(columns, axis=1), phase, rcond=None)[0]
+    amplitudes = np.hypot(solution[4::2], solution[5::2])
+    return [20 * math.log10(max(amplitude / 2, 1e-15)) for amplitude in amplitudes]
+
+
+def offset_drift_ps(time, reference, feedback, period, level, cycles=10):
+    """Change of the REF-to-FB offset over the last `cycles` reference periods, in ps.
+
+    The reference edges are those at least half a period before the end, as for lock_state. The result is
+    the offset at the last of them minus the offset `cycles` edges earlier, so it is positive when feedback
+    is falling further behind reference."""
+    time, reference, feedback = _checked(time, reference, feedback)
+    reference_edges = crossings(time, reference, level)
+    reference_edges = reference_edges[reference_edges <= time[-1] - period / 2]
+    if len(reference_edges) < cycles + 1:
+        raise MeasureError(f"the run holds fewer than {cycles + 1} reference edges")
+    window = reference_edges[-cycles - 1:]
+    feedback_edges = crossings(time, feedback, level)
+    inside = feedback_edges[(feedback_edges >= window[0] - period / 2) & (feedback_edges < window[-1] + period / 2)]
+    if len(inside) != len(window):
+        raise MeasureError(f"{len(inside)} feedback edges against {len(window)} reference edges: a slip")
+    offsets = edge_offsets(window, inside)
+    return float(offsets[-1] - offsets[0]) * 1e12

@@ -83,6 +83,36 @@ def printed(log, name):
     return [float(value) for value in found]
 
 
+def _subcircuits(text):
+    """Each .subckt of a netlist by name, its cards with comments and blank lines dropped."""
+    found, name, cards = {}, None, []
+    for line in text.splitlines():
+        card = line.split("$")[0].strip().lower()
+        if not card or card.startswith("*"):
+            continue
+        words = card.split()
+        if words[0] == ".subckt":
+            name, cards = words[1], []
+        if name:
+            cards.append(" ".join(words))
+        if words[0] == ".ends":
+            found[name], name = cards, None
+    return found
+
+
+def netlist_kind(netlist):
+    """'schematic' where every cell of the netlist is its schematic in analog/, else the cells that differ."""
+    cells = _subcircuits(Path(netlist).read_text(errors="replace"))
+    if not cells:
+        raise SimulationError(f"{netlist} holds no subcircuit")
+    other = []
+    for name, cards in sorted(cells.items()):
+        schematic = ROOT / "analog" / f"{name}.spice"
+        if not schematic.is_file() or _subcircuits(schematic.read_text()).get(name) != cards:
+            other.append(name)
+    return "schematic" if not other else f"extracted or other netlist of {', '.join(other)}"
+
+
 class Stopwatch:
     """Wall time of a bench, for the minutes that CI prints."""
 

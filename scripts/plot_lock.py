@@ -10,14 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pllbench import measure  # noqa: E402
+from pllbench import decks, measure  # noqa: E402
 
 
 def main():
     source = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll/spec/loop/tt/loop.txt")
     target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/plots/lock_tt.png")
     try:
-        time, reference, feedback, vctrl, _, _ = measure.read_wrdata(source, 5)
+        time, reference, feedback, vctrl, *_ = measure.read_wrdata(source, decks.LOOP_COLUMNS)
     except measure.MeasureError as error:
         print(f"{error}; run the loop bench at tt first", file=sys.stderr)
         return 1
@@ -27,7 +27,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     top.plot(time * 1e9, vctrl, linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Transistor loop from a preset, tt, schematic, loop bench")
+    top.set_title("Transistor loop, 300 ps reference step after 150 ns at zero error, tt, schematic")
     top.grid(alpha=0.3)
     bottom.plot(reference_edges * 1e9, offsets * 1e12, "o-", markersize=2)
     bottom.axhspan(-160, 160, color="grey", alpha=0.15, label="lock window, 2 % of 8 ns")

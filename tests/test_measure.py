@@ -181,3 +181,201 @@ def test_settle_time():
     _, late = clock(4e-9 + 300e-12, PERIOD, 40)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, reference, late, PERIOD, 0.9)
+
+
+STEP_AT = 20e-9
+STEP_LEVELS_MV = [20, 60, 100, 80, 40, 9, -5, -12, 3, 0, 0, 0]
+
+
+def staircase(levels_mv, sign=1.0, start=0.0, step=5e-12, ripple=True):
+    """A control voltage at 0.9 V that holds one level each reference period after STEP_AT, with ripple."""
+    time = np.arange(start, STEP_AT + len(levels_mv) * PERIOD + step / 2, step)
+    cycle = np.floor((time - STEP_AT) / PERIOD).astype(int)
+    level = np.where(cycle >= 0, np.take(levels_mv, np.clip(cycle, 0, len(levels_mv) - 1)), 0) * 1e-3 * sign
+    signal = 0.9 + level
+    if ripple:
+        # add ripple that averages out over every reference period
+        signal = signal + 0.03 * np.sin(2 * math.pi * time / PERIOD + 0.4) + 0.02 * np.sin(2 * math.pi * 8e9 * time)
+    return time, signal
+
+
+def test_cycle_averages_remove_the_ripple():
+    time, signal = staircase(STEP_LEVELS_MV)
+    middles, averages = measure.cycle_averages(time, signal, STEP_AT, PERIOD, 4)
+    assert middles == pytest.approx(STEP_AT + PERIOD * np.array([0.5, 1.5, 2.5, 3.5]))
+    assert averages == pytest.approx(0.9 + 1e-3 * np.array([20, 60, 100, 80]), abs=2e-5)
+
+
+def test_step_metrics_known_answer():
+    time, signal = staircase(STEP_LEVELS_MV)
+    figures = measure.step_metrics(time, signal, STEP_AT, PERIOD)
+    print("step figures:", figures)
+    assert figures["baseline_v"] == pytest.approx(0.9, abs=2e-5)
+    assert figures["peak_excursion_v"] == pytest.approx(0.100, abs=5e-5)
+    assert figures["peak_time_s"] == pytest.approx(2.5 * PERIOD)
+    # half of 100 mV falls a quarter of the way from the 60 mV average to the 100 mV one: 1.25 periods
+    assert figures["rise_time_s"] == pytest.approx(1.25 * PERIOD, rel=2e-3)
+    # the last average outside 10 mV is -12 mV at 7.5 periods; the next is +3 mV, so -10 mV at 7.5 + 2/15
+    assert figures["settling_time_s"] == pytest.approx((7.5 + 2 / 15) * PERIOD, rel=2e-3)
+
+
+def test_step_metrics_falling_step():
+    time, signal = staircase(STEP_LEVELS_MV, sign=-1)
+    figures = measure.step_metrics(time, signal, STEP_AT, PERIOD)
+    assert figures["peak_excursion_v"] == pytest.approx(-0.100, abs=5e-5)
+    assert figures["rise_time_s"] == pytest.approx(1.25 * PERIOD, rel=2e-3)
+    assert figures["settling_time_s"] == pytest.approx((7.5 + 2 / 15) * PERIOD, rel=2e-3)
+
+
+def test_step_metrics_with_a_given_baseline():
+    # a model run that starts at the step gives its pre-step value itself
+    time, signal = staircase(STEP_LEVELS_MV, start=STEP_AT, ripple=False)
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(time, signal, STEP_AT, PERIOD)
+    figures = measure.step_metrics(time, signal, STEP_AT, PERIOD, baseline=0.9)
+    assert figures["peak_excursion_v"] == pytest.approx(0.100, abs=5e-5)
+    assert figures["rise_time_s"] == pytest.approx(1.25 * PERIOD, rel=2e-3)
+
+
+def test_step_metrics_bad_runs_fail():
+    time, signal = staircase(STEP_LEVELS_MV)
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(time, np.full_like(time, 0.9), STEP_AT, PERIOD)
+    # still 30 mV out in the next-to-last period
+    unsettled, wobbly = staircase([20, 60, 100, 80, 40, 9, -5, -12, 30, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(unsettled, wobbly, STEP_AT, PERIOD)
+    short = time <= STEP_AT + 3 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(time[short], signal[short], STEP_AT, PERIOD)
+    garbled = signal.copy()
+    garbled[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(time, garbled, STEP_AT, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.step_metrics(time, signal, STEP_AT, 0.0)
+
+
+def test_step_error_picks_the_worst_figure():
+    transistor = {"peak_excursion_v": 0.100, "rise_time_s": 10e-9, "settling_time_s": 60e-9}
+    peak_worst = {"peak_excursion_v": 0.110, "rise_time_s": 10.5e-9, "settling_time_s": 57e-9}
+    rise_worst = {"peak_excursion_v": 0.101, "rise_time_s": 8.5e-9, "settling_time_s": 63e-9}
+    settling_worst = {"peak_excursion_v": 0.095, "rise_time_s": 10.2e-9, "settling_time_s": 48e-9}
+    assert measure.step_error_pct(peak_worst, transistor) == pytest.approx(10.0)
+    assert measure.step_error_pct(rise_worst, transistor) == pytest.approx(15.0)
+    assert measure.step_error_pct(settling_worst, transistor) == pytest.approx(20.0)
+    # the transistor loop is the reference: 48 against 60 is 20 %, 60 against 48 is 25 %
+    assert measure.step_error_pct(transistor, settling_worst) == pytest.approx(25.0)
+    # an excursion of the wrong sign is more than 100 % out
+    flipped = dict(transistor, peak_excursion_v=-0.100)
+    assert measure.step_error_pct(flipped, transistor) == pytest.approx(200.0)
+
+
+def test_step_error_needs_every_figure():
+    transistor = {"peak_excursion_v": 0.100, "rise_time_s": 10e-9, "settling_time_s": 60e-9}
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct({"peak_excursion_v": 0.1, "rise_time_s": 10e-9}, transistor)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(transistor, dict(transistor, rise_time_s=0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(dict(transistor, settling_time_s=math.nan), transistor)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(dict(transistor, settling_time_s="late"), transistor)
+
+
+TANK_HZ = 4.0e9
+
+
+def modulated_tank(first, second, cycles=24, step=1e-12):
+    """A tank at 4.0 GHz with creep, and phase tones of amplitude first at 125 MHz and second at 250 MHz."""
+    time = np.arange(0, cycles * PERIOD, step)
+    # 1 MHz of creep over the run and a slow cubic term, which the trend must remove
+    creep = math.pi * 1e6 / time[-1] * time ** 2 + 0.2 * (time / time[-1]) ** 3
+    tones = first * np.sin(2 * math.pi * 125e6 * time + 0.7) + second * np.cos(2 * math.pi * 250e6 * time + 0.2)
+    return time, 0.4 * np.sin(2 * math.pi * TANK_HZ * time + creep + tones)
+
+
+def test_sidebands_known_answer():
+    # 2 mrad at 125 MHz is -60.0 dBc, 0.5 mrad at 250 MHz is -72.0 dBc
+    time, tank = modulated_tank(2e-3, 0.5e-3)
+    low, high = measure.sidebands_dbc(time, tank, PERIOD, 20)
+    print(f"sidebands {low:.2f} and {high:.2f} dBc")
+    assert low == pytest.approx(-60.0, abs=0.2)
+    assert high == pytest.approx(-72.0, abs=0.2)
+    # the tones swapped give the levels swapped
+    time, tank = modulated_tank(0.5e-3, 2e-3)
+    low, high = measure.sidebands_dbc(time, tank, PERIOD, 20)
+    assert low == pytest.approx(-72.0, abs=0.2)
+    assert high == pytest.approx(-60.0, abs=0.2)
+
+
+def test_sidebands_of_a_clean_tank_are_low():
+    time, tank = modulated_tank(0.0, 0.0)
+    assert max(measure.sidebands_dbc(time, tank, PERIOD, 20)) < -110
+
+
+def test_sidebands_bad_tanks_fail():
+    time, tank = modulated_tank(2e-3, 0.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_dbc(time, tank, PERIOD, 30)
+    dead = time > time[-1] - 10 * PERIOD
+    stopped = np.where(dead, 0.4, tank)
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_dbc(time, stopped, PERIOD, 20)
+    # one crossing lost in a glitch
+    glitched = tank.copy()
+    middle = np.argmin(np.abs(time - 150e-9))
+    glitched[middle - 150:middle + 150] = 0.4
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_dbc(time, glitched, PERIOD, 20)
+    garbled = tank.copy()
+    garbled[-10] = math.inf
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_dbc(time, garbled, PERIOD, 20)
+
+
+def edge_clock(time, edges, period, edge=50e-12, high=1.8):
+    """A clock on the given time axis whose rising edges cross mid-level at the given times."""
+    points_time, points_value = [time[0]], [0.0]
+    for start in edges:
+        points_time += [start - edge / 2, start + edge / 2, start + period / 2 - edge / 2, start + period / 2 + edge / 2]
+        points_value += [0.0, high, high, 0.0]
+    points_time.append(time[-1])
+    points_value.append(0.0)
+    return np.interp(time, points_time, points_value)
+
+
+def drifting_loop(start_ps=-97.0, slope_ps=2.5, cycles=40, skip=None):
+    time = np.arange(0, cycles * PERIOD, 5e-12)
+    reference_edges = 4e-9 + PERIOD * np.arange(cycles)
+    feedback_edges = reference_edges + (start_ps + slope_ps * np.arange(cycles)) * 1e-12
+    if skip is not None:
+        feedback_edges = np.delete(feedback_edges, skip)
+    return time, edge_clock(time, reference_edges, PERIOD), edge_clock(time, feedback_edges, PERIOD)
+
+
+def test_offset_drift_sign_and_size():
+    # feedback falling behind by 2.5 ps a cycle: +25 ps over the last 10 cycles
+    time, reference, feedback = drifting_loop()
+    drift = measure.offset_drift_ps(time, reference, feedback, PERIOD, 0.9)
+    print(f"offset drift {drift:.2f} ps")
+    assert drift == pytest.approx(25.0, abs=0.5)
+    # catching up at 3 ps a cycle from 150 ps late, and the edges taken the other way round
+    time, reference, feedback = drifting_loop(150.0, -3.0)
+    assert measure.offset_drift_ps(time, reference, feedback, PERIOD, 0.9) == pytest.approx(-30.0, abs=0.5)
+    assert measure.offset_drift_ps(time, feedback, reference, PERIOD, 0.9) == pytest.approx(30.0, abs=0.5)
+    assert measure.offset_drift_ps(time, reference, feedback, PERIOD, 0.9, cycles=5) == pytest.approx(-15.0, abs=0.5)
+
+
+def test_offset_drift_bad_runs_fail():
+    time, reference, feedback = drifting_loop(skip=35)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_drift_ps(time, reference, feedback, PERIOD, 0.9)
+    time, reference, feedback = drifting_loop(cycles=8)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_drift_ps(time, reference, feedback, PERIOD, 0.9)
+    time, reference, _ = drifting_loop()
+    with pytest.raises(measure.MeasureError):
+        measure.offset_drift_ps(time, reference, np.zeros_like(time), PERIOD, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_drift_ps(time, reference, reference[:-1], PERIOD, 0.9)
