@@ -18,6 +18,17 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40, "low"),
 }
 
+# Crossings, run outside CI before the corners count as closed
+# The passive crossings sit where they hurt most: low caps at -40 C push band 31 towards its limit, high caps at
+# 105 C pull band 0 towards its limit, and 1.71 V leaves the least headroom in both.
+CROSSINGS = {
+    "ss_cold_lowv": ("ss", 1.71, -40, "typical"),
+    "ff_hot_lowv": ("ff", 1.71, 105, "typical"),
+    "ss_passive_low": ("ss", 1.71, -40, "low"),
+    "ff_passive_high": ("ff", 1.71, 105, "high"),
+}
+CORNERS.update(CROSSINGS)
+
 
 def _section(path, name):
     """The cards of one section of the kit's combined library, with the sections that it calls written out."""

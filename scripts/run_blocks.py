@@ -19,7 +19,9 @@ def main():
         folder = ROOT / "build" / "blocks" / name / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(kit.header(corner))
-        (folder / "cells.spice").write_text(kit.cells())
+        # Append the upper levels, which the oscillator bench instantiates
+        upper = "".join((ROOT / "analog" / f"{level}.spice").read_text() + "\n" for level in ("vco", "pll"))
+        (folder / "cells.spice").write_text(kit.cells() + upper)
         (folder / ".spiceinit").write_text(INIT)
         shutil.copy(ROOT / "benches" / "blocks" / f"{name}.sp", folder / "bench.sp")
         print(f"running block bench {name} at {corner}", flush=True)

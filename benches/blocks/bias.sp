@@ -61,7 +61,8 @@ let idd_en_low = -iblock_en_low
 echo "idd_en_low = $&idd_en_low"
 
 * Settle to 2 % of the value at the end of each enabled stretch
-* A level that is never crossed fails its meas, which then keeps the preset start time.
+* Find the last sample outside the band from the vectors, because a meas on a band edge that is never crossed fails.
+let index = vector(length(time))
 foreach name cp vco div buf comp
   foreach pass 1 2
     if $pass = 1
@@ -72,15 +73,18 @@ foreach name cp vco div buf comp
       let tfinal = 7.15u
     end
     meas tran final find i(vm$name) at=$&tfinal
-    let lower = 0.98*final
-    let upper = 1.02*final
-    let tlow = tstart
-    let thigh = tstart
-    meas tran tlow when i(vm$name)=$&lower cross=last from=$&tstart to=$&tfinal
-    meas tran thigh when i(vm$name)=$&upper cross=last from=$&tstart to=$&tfinal
-    let settle = tlow - tstart
-    if thigh > tlow
-      let settle = thigh - tstart
+    let current = i(vm$name)
+    let outside = (abs(current - final) gt 0.02*abs(final)) and (time ge tstart) and (time le tfinal)
+    let last = vecmax(outside*index)
+    let settle = 0
+    if last > 0
+      let next = last + 1
+      let level = 0.98*final
+      if current[last] > final
+        let level = 1.02*final
+      end
+      let crossing = time[last] + (level - current[last])*(time[next] - time[last])/(current[next] - current[last])
+      let settle = crossing - tstart
     end
     echo "settle_ibias_{$name}_start$pass = $&settle"
   end

@@ -9,10 +9,16 @@ vt16 vdd_t16 0 {vdd}
 vt2 vdd_t2 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
-* Bias stand-ins, 50 uA sourced into each ibias pin
-ibdiv vdd_aux ibias_div dc 50u
-ibbuf vdd_aux ibias_buf dc 50u
-ibq vdd_aux ibias_q dc 50u
+* Bias block on the auxiliary rail, a meter on each output in use
+* Feed the Q buffer from ibias_vco, the same 50 uA mirror as ibias_buf, since the block has one buffer output.
+xbias vdd_aux biascp biasvco biasdiv biasbuf biascomp vref09 vdd_aux 0 bias
+vmdiv biasdiv ibias_div 0
+vmbuf biasbuf ibias_buf 0
+vmq biasvco ibias_q 0
+
+* End the pump and compensation outputs in their blocks' input diodes
+xendcp biascp biascp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xendcomp biascomp biascomp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tank stand-in, 0.5 V a side around 0.9 V through 100 ohm
 vsp srcp 0 dc 0.9 sin(0.9 0.5 4e9) ac 0.5
@@ -46,6 +52,12 @@ let vsup = op1.vs
 let vth = vsup/2
 setplot op1
 echo "supply = $&vsup"
+let ibias_div_ua = 1e6*i(vmdiv)
+let ibias_buf_ua = 1e6*i(vmbuf)
+let ibias_q_ua = 1e6*i(vmq)
+echo "ibias_div_uA = $&ibias_div_ua"
+echo "ibias_buf_uA = $&ibias_buf_ua"
+echo "ibias_q_uA = $&ibias_q_ua"
 ac lin 1 4e9 4e9
 let yin = -i(vsp)/v(inp)
 let cin = imag(yin)/(2*pi*4e9)
@@ -147,6 +159,7 @@ echo "power_tspc_div16_mw = $&p_t16"
 echo "power_tspc_div2_mw = $&p_t2"
 
 * Sweep the input frequency at 0.5 V a side, checking /2 and /32 between the last two fb edges
+* Find the fb edges from the vectors, because past the divider's range fb can stop and a meas would fail.
 foreach fmhz 500 1500 2500 3400 4700 5500 6500 7500 8500
   setplot const
   let amp = 0.5
@@ -163,10 +176,18 @@ foreach fmhz 500 1500 2500 3400 4700 5500 6500 7500 8500
   let tnext = time[1,n-1]
   let ta = 0
   let tb = 0
+  let fbv = v(fb)
+  let rising = ((fbv[1,n-1] gt vth) - (fbv[0,n-2] gt vth)) gt 0.5
+  let index = vector(n-1)
   let tx = tstop - 1.2*32/fin
-  meas tran tb when v(fb)=$&vth rise=1 td=$&tx
-  let tx = tb - 1.2*32/fin
-  meas tran ta when v(fb)=$&vth rise=1 td=$&tx
+  foreach edge b a
+    let after = rising and (tnext gt tx)
+    let k = vecmin(after*index + (1 - after)*n)
+    if k < n
+      let t$edge = time[k] + (vth - fbv[k])*(time[k+1] - time[k])/(fbv[k+1] - fbv[k])
+      let tx = t$edge - 1.2*32/fin
+    end
+  end
   let inwin = (tnext gt ta) and (tnext le tb)
   let b = vin gt 0
   let d = b[1,n-1] - b[0,n-2]
@@ -198,10 +219,18 @@ foreach fmhz 3400 4700
   let tnext = time[1,n-1]
   let ta = 0
   let tb = 0
+  let fbv = v(fb)
+  let rising = ((fbv[1,n-1] gt vth) - (fbv[0,n-2] gt vth)) gt 0.5
+  let index = vector(n-1)
   let tx = tstop - 1.2*32/fin
-  meas tran tb when v(fb)=$&vth rise=1 td=$&tx
-  let tx = tb - 1.2*32/fin
-  meas tran ta when v(fb)=$&vth rise=1 td=$&tx
+  foreach edge b a
+    let after = rising and (tnext gt tx)
+    let k = vecmin(after*index + (1 - after)*n)
+    if k < n
+      let t$edge = time[k] + (vth - fbv[k])*(time[k+1] - time[k])/(fbv[k+1] - fbv[k])
+      let tx = t$edge - 1.2*32/fin
+    end
+  end
   let inwin = (tnext gt ta) and (tnext le tb)
   let b = vin gt 0
   let d = b[1,n-1] - b[0,n-2]

@@ -3,11 +3,21 @@
 .include header.spice
 .include cells.spice
 
-* Supply and a 100 kOhm vref09 divider like the bias block's
+* Pump with a bias block of its own, the block's other outputs ended in their blocks' input diodes
+.subckt biasedcp up upb dn dnb hold vctrl vref09 ibias vdd vbias vss
+xbias vbias ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vbias vss bias
+vinput ibias_cp ibias 0
+xcp up upb dn dnb hold vctrl vref09 ibias vdd vss cp
+xendvco ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xenddiv ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendbuf ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendcomp ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends biasedcp
+
+* Pump supply, and the bias blocks on their own supply so that the pump's figure stays its own
 vsup vdd 0 {vdd}
+vbiassup vbias 0 {vdd}
 vgnd vss 0 0
-rref1 vdd vref09 100k
-rref2 vref09 0 100k
 
 * Static switch levels through 200 ohm
 vhi hi 0 {vdd}
@@ -15,51 +25,37 @@ vlo lo 0 0
 rhi hi h 200
 rlo lo l 200
 
-* One pump copy per state and vctrl, each with an ideal 25 uA bias
-ibu0 vdd ibu0 dc 25u
-xcpu0 h l l h l vcu0 vref09 ibu0 vdd vss cp
+* One pump copy per state and vctrl
+* Each copy has its own bias block, so that every pump input sees the block's own output and its own vref09.
+xcpu0 h l l h l vcu0 refu0 ibu0 vdd vbias vss biasedcp
 vou0 vcu0 0 dc 0.35
-ibd0 vdd ibd0 dc 25u
-xcpd0 l h h l l vcd0 vref09 ibd0 vdd vss cp
+xcpd0 l h h l l vcd0 refd0 ibd0 vdd vbias vss biasedcp
 vod0 vcd0 0 dc 0.35
-ibo0 vdd ibo0 dc 25u
-xcpo0 l h l h l vco0 vref09 ibo0 vdd vss cp
+xcpo0 l h l h l vco0 refo0 ibo0 vdd vbias vss biasedcp
 voo0 vco0 0 dc 0.35 ac 1
-ibu1 vdd ibu1 dc 25u
-xcpu1 h l l h l vcu1 vref09 ibu1 vdd vss cp
+xcpu1 h l l h l vcu1 refu1 ibu1 vdd vbias vss biasedcp
 vou1 vcu1 0 dc 0.6
-ibd1 vdd ibd1 dc 25u
-xcpd1 l h h l l vcd1 vref09 ibd1 vdd vss cp
+xcpd1 l h h l l vcd1 refd1 ibd1 vdd vbias vss biasedcp
 vod1 vcd1 0 dc 0.6
-ibo1 vdd ibo1 dc 25u
-xcpo1 l h l h l vco1 vref09 ibo1 vdd vss cp
+xcpo1 l h l h l vco1 refo1 ibo1 vdd vbias vss biasedcp
 voo1 vco1 0 dc 0.6 ac 1
-ibu2 vdd ibu2 dc 25u
-xcpu2 h l l h l vcu2 vref09 ibu2 vdd vss cp
+xcpu2 h l l h l vcu2 refu2 ibu2 vdd vbias vss biasedcp
 vou2 vcu2 0 dc 0.9
-ibd2 vdd ibd2 dc 25u
-xcpd2 l h h l l vcd2 vref09 ibd2 vdd vss cp
+xcpd2 l h h l l vcd2 refd2 ibd2 vdd vbias vss biasedcp
 vod2 vcd2 0 dc 0.9
-ibo2 vdd ibo2 dc 25u
-xcpo2 l h l h l vco2 vref09 ibo2 vdd vss cp
+xcpo2 l h l h l vco2 refo2 ibo2 vdd vbias vss biasedcp
 voo2 vco2 0 dc 0.9 ac 1
-ibu3 vdd ibu3 dc 25u
-xcpu3 h l l h l vcu3 vref09 ibu3 vdd vss cp
+xcpu3 h l l h l vcu3 refu3 ibu3 vdd vbias vss biasedcp
 vou3 vcu3 0 dc 1.2
-ibd3 vdd ibd3 dc 25u
-xcpd3 l h h l l vcd3 vref09 ibd3 vdd vss cp
+xcpd3 l h h l l vcd3 refd3 ibd3 vdd vbias vss biasedcp
 vod3 vcd3 0 dc 1.2
-ibo3 vdd ibo3 dc 25u
-xcpo3 l h l h l vco3 vref09 ibo3 vdd vss cp
+xcpo3 l h l h l vco3 refo3 ibo3 vdd vbias vss biasedcp
 voo3 vco3 0 dc 1.2 ac 1
-ibu4 vdd ibu4 dc 25u
-xcpu4 h l l h l vcu4 vref09 ibu4 vdd vss cp
+xcpu4 h l l h l vcu4 refu4 ibu4 vdd vbias vss biasedcp
 vou4 vcu4 0 dc 1.45
-ibd4 vdd ibd4 dc 25u
-xcpd4 l h h l l vcd4 vref09 ibd4 vdd vss cp
+xcpd4 l h h l l vcd4 refd4 ibd4 vdd vbias vss biasedcp
 vod4 vcd4 0 dc 1.45
-ibo4 vdd ibo4 dc 25u
-xcpo4 l h l h l vco4 vref09 ibo4 vdd vss cp
+xcpo4 l h l h l vco4 refo4 ibo4 vdd vbias vss biasedcp
 voo4 vco4 0 dc 1.45 ac 1
 
 * Kit R1 alone for Icp*R1
@@ -69,11 +65,9 @@ xr1 rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=124.7
 * Hold from 0.35 V and 1.45 V with the filter attached
 vhold hstep 0 pulse(0 {vdd} 10n 50p 50p 1 2)
 rhold hstep hh 200
-ibh1 vdd ibh1 dc 25u
-xcph1 l h l h hh vh1 vref09 ibh1 vdd vss cp
+xcph1 l h l h hh vh1 refh1 ibh1 vdd vbias vss biasedcp
 xlpfh1 vh1 vss lpf
-ibh2 vdd ibh2 dc 25u
-xcph2 l h l h hh vh2 vref09 ibh2 vdd vss cp
+xcph2 l h l h hh vh2 refh2 ibh2 vdd vbias vss biasedcp
 xlpfh2 vh2 vss lpf
 .ic v(vh1)=0.35 v(xlpfh1.z)=0.35 v(vh2)=1.45 v(xlpfh2.z)=1.45
 
@@ -81,7 +75,9 @@ xlpfh2 vh2 vss lpf
 echo "bench = cp, netlist = transistor"
 op
 echo "vdd_V = $&v(vdd)"
-echo "vref09_V = $&v(vref09)"
+echo "vref09_V = $&v(refo2)"
+let ibias = 1e6*i(v.xcpo2.vinput)
+echo "ibias_cp_uA = $&ibias"
 echo "ibias_node_V = $&v(ibo2)"
 * Print currents and mismatch
 let iu = 1e6*vou0#branch
@@ -124,7 +120,8 @@ echo "iup_uA_1p45 = $&iu"
 echo "idn_uA_1p45 = $&id"
 echo "idle_uA_1p45 = $&io"
 echo "mismatch_pct_1p45 = $&mm"
-let isup = -1e6*vsup#branch/15
+* Count each pump's bias input into its supply, as it was counted with a source from vdd
+let isup = -1e6*vsup#branch/15 + ibias
 echo "supply_per_pump_uA = $&isup"
 * Measure the idle node capacitance at 1 MHz
 ac lin 1 1meg 1meg
@@ -134,47 +131,53 @@ let cn = -1e15*imag(voo2#branch)/(2*pi*1e6)
 echo "cnode_fF_0p9 = $&cn"
 let cn = -1e15*imag(voo4#branch)/(2*pi*1e6)
 echo "cnode_fF_1p45 = $&cn"
-* Settle vctrl in hold
-tran 2n 4u uic
-meas tran vh1_end find v(vh1) at=4u
-meas tran vh2_end find v(vh2) at=4u
-meas tran vref_end find v(vref09) at=4u
-let e1 = abs(v(vh1)-v(vref09))
-let e2 = abs(v(vh2)-v(vref09))
-meas tran t_settle_low when e1=0.01 fall=last
-meas tran t_settle_high when e2=0.01 fall=last
-let tl = 1e6*(t_settle_low-10e-9)
-let th = 1e6*(t_settle_high-10e-9)
-echo "hold_settle_us_from_0p35 = $&tl"
-echo "hold_settle_us_from_1p45 = $&th"
-let d1 = 1e3*(vh1_end-vref_end)
-let d2 = 1e3*(vh2_end-vref_end)
-echo "hold_error_mV_from_0p35 = $&d1"
-echo "hold_error_mV_from_1p45 = $&d2"
-* Print Icp*R1 at three temperatures, Icp the mean of up and dn at 0.9 V
-option temp=-40
-op
-let icp = 1e6*(vou2#branch - vod2#branch)/2
-let r1 = -1e-3/vr#branch
-let icpr = 1e-3*icp*r1
-echo "r1_kohm_m40 = $&r1"
-echo "icp_uA_m40 = $&icp"
-echo "icp_r1_V_m40 = $&icpr"
-option temp=27
-op
-let icp = 1e6*(vou2#branch - vod2#branch)/2
-let r1 = -1e-3/vr#branch
-let icpr = 1e-3*icp*r1
-echo "r1_kohm_27 = $&r1"
-echo "icp_uA_27 = $&icp"
-echo "icp_r1_V_27 = $&icpr"
-option temp=105
-op
-let icp = 1e6*(vou2#branch - vod2#branch)/2
-let r1 = -1e-3/vr#branch
-let icpr = 1e-3*icp*r1
-echo "r1_kohm_105 = $&r1"
-echo "icp_uA_105 = $&icp"
-echo "icp_r1_V_105 = $&icpr"
+* Settle vctrl in hold to 10 mV of its final value
+* Measure from the vectors, because vctrl can end more than 10 mV from vref09 and a meas on that band would fail.
+tran 2n 4u
+let index = vector(length(time))
+foreach side 1 2
+  if $side = 1
+    set label = "0p35"
+  else
+    set label = "1p45"
+  end
+  meas tran final find v(vh$side) at=4u
+  meas tran reference find v(refh$side) at=4u
+  let held = v(vh$side)
+  let outside = (abs(held - final) gt 0.01) and (time ge 10n)
+  let last = vecmax(outside*index)
+  let next = last + 1
+  let level = final - 0.01
+  if held[last] > final
+    let level = final + 0.01
+  end
+  let crossing = time[last] + (level - held[last])*(time[next] - time[last])/(held[next] - held[last])
+  let settle = 1e6*(crossing - 10n)
+  let offset = 1e3*(final - reference)
+  echo "hold_settle_us_from_$label = $&settle"
+  echo "hold_error_mV_from_$label = $&offset"
+end
+
+* Print Icp*R1 at three temperatures
+* Icp is the up current at 0.9 V, as the spur bench's pump deck takes it, with the mean of up and dn beside it
+foreach celsius -40 27 105
+  if $celsius < 0
+    set label = m40
+  else
+    set label = $celsius
+  end
+  option temp=$celsius
+  op
+  let r1 = -1e-3/vr#branch
+  let icp = 1e6*vou2#branch
+  let icpr = 1e-3*icp*r1
+  let icpmean = 1e6*(vou2#branch - vod2#branch)/2
+  let icpmeanr = 1e-3*icpmean*r1
+  echo "r1_kohm_$label = $&r1"
+  echo "icp_uA_$label = $&icp"
+  echo "icp_r1_V_$label = $&icpr"
+  echo "icp_mean_uA_$label = $&icpmean"
+  echo "icp_mean_r1_V_$label = $&icpmeanr"
+end
 .endc
 .end

@@ -3,13 +3,23 @@
 .include header.spice
 .include cells.spice
 
-* Supplies, split so the equal-phase copy's power can be read
+* Pump with a bias block of its own, the block's other outputs ended in their blocks' input diodes
+.subckt biasedcp up upb dn dnb hold vctrl vref09 ibias vdd vbias vss
+xbias vbias ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vbias vss bias
+vinput ibias_cp ibias 0
+xcp up upb dn dnb hold vctrl vref09 ibias vdd vss cp
+xendvco ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xenddiv ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendbuf ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendcomp ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends biasedcp
+
+* Supplies, split so the equal-phase copy's power can be read, the bias blocks on their own
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vdd}
 vsupc vddc 0 {vdd}
+vbiassup vbias 0 {vdd}
 vgnd vss 0 0
-rref1 vdd vref09 100k
-rref2 vref09 0 100k
 vhold hold 0 0
 
 * Clocks, 50 ps edges through 100 ohm
@@ -24,22 +34,19 @@ rfbe fbse fbe 100
 
 * Equal phase, meter between pump and filter
 xpfd0 ref fb0 up0 upb0 dn0 dnb0 vddd vss pfd
-ib0 vddc ib0 dc 25u
-xcp0 up0 upb0 dn0 dnb0 hold vp0 vref09 ib0 vddc vss cp
+xcp0 up0 upb0 dn0 dnb0 hold vp0 vref09 ib0 vddc vbias vss biasedcp
 vm0 vp0 vc0 0
 xlpf0 vc0 vss lpf
 
 * Ref leads by 100 ps
 xpfdl ref fbl upl upbl dnl dnbl vdd vss pfd
-ibl vdd ibl dc 25u
-xcpl upl upbl dnl dnbl hold vpl vref09 ibl vdd vss cp
+xcpl upl upbl dnl dnbl hold vpl refl ibl vdd vbias vss biasedcp
 vml vpl vcl 0
 xlpfl vcl vss lpf
 
 * Ref lags by 100 ps
 xpfde ref fbe upe upbe dne dnbe vdd vss pfd
-ibe vdd ibe dc 25u
-xcpe upe upbe dne dnbe hold vpe vref09 ibe vdd vss cp
+xcpe upe upbe dne dnbe hold vpe refe ibe vdd vbias vss biasedcp
 vme vpe vce 0
 xlpfe vce vss lpf
 
@@ -101,9 +108,10 @@ meas tran vc0_end find v(vc0) at=169n
 echo "vctrl_after_21_cycles_V = $&vc0_end"
 meas tran id avg i(vsupd) from=146n to=154n
 meas tran ic avg i(vsupc) from=146n to=154n
+meas tran ib avg i(v.xcp0.vinput) from=146n to=154n
 let pd = -1e3*id*v(vdd)[0]
-let pc = -1e3*(ic+25e-6)*v(vdd)[0]
-let pb = 1e3*25e-6*v(vdd)[0]
+let pc = -1e3*ic*v(vdd)[0]
+let pb = 1e3*ib*v(vdd)[0]
 let ptot = pd+pc+pb
 echo "power_pfd_mW = $&pd"
 echo "power_cp_mW = $&pc"
