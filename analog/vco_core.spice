@@ -12,6 +12,8 @@ Xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=
 
 * tail gate bus, driven from a heavier diode
 * The tail drains couple their start-up step into the 6 pF gate bus. A 50 uA diode takes about 12 ns to pull it back, long enough to move the amplitude and the frequency, so the bus gets its own 400 uA diode.
+* Each unit's gate joins the bus through a wide pass switch. At 300 ohm the 2 mA unit's gate sat 16 mV above the bus
+* for about 5 ns after start-up, and the tail current and amplitude followed it.
 Xcopy pmirror ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 50 uA into the PMOS diode
 Xpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ wide for a low VSG
 Xpboost bus pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=32  $ 8x, 400 uA
@@ -22,21 +24,21 @@ Xtailon tail bus vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 
 * tail unit t0, 0.5 mA
 Xtail0 tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ 10x the diode
-Xpass0 gate0 t0 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
+Xpass0 gate0 t0 bus vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 30 ohm, so the unit's gate follows the bus through the start-up step
 Xclamp0 gate0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
 
 * tail unit t1, 1 mA
 Xtail1 tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40  $ 20x the diode
-Xpass1 gate1 t1 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
+Xpass1 gate1 t1 bus vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 30 ohm, so the unit's gate follows the bus through the start-up step
 Xclamp1 gate1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size
 
 * tail unit t2, 2 mA
 Xtail2 tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=80  $ 40x the diode
-Xpass2 gate2 t2 bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, keeps the unit on the bus
+Xpass2 gate2 t2 bus vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 30 ohm, so the unit's gate follows the bus through the start-up step
 Xclamp2 gate2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit off
 Xinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code inverter
 Xinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size

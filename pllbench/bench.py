@@ -6,6 +6,8 @@ import argparse
 import math
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,10 +21,13 @@ TEMPERATURES = [-40, -10, 27, 65, 105]
 TAIL_CODE = 4
 CAPSEL = 3
 SAMPLE_BANDS = (9, 28)
+REACH_BANDS = (0, 16, 31)
+REACH_SLACK_HZ = 1e6
 SLOPE_CODES = 15
-STOP_NS, WINDOW_NS = 16.0, 6.0
-# the preset is read late, because the oscillator creeps up a few MHz after 20 ns and the loop must pull that in
-PRESET_STOP_NS = 80.0
+FIRST_NS, DWELL_NS, WINDOW_NS = 56.0, 16.0, 6.0
+# independent oscillator runs of one bench run side by side
+WORKERS = 3
+STOP_NS = FIRST_NS
 PREAMBLE_NS, STEP_PS = 150.0, 300.0
 SETTLE_STOP_NS = 110.0
 
@@ -36,45 +41,86 @@ def progress(text):
 
 
 class Oscillator:
-    """Frequency runs of the loaded oscillator at one corner."""
+    """Frequency readings of the loaded oscillator at one corner.
+
+    Points that share a temperature, slope code and capsel are read in one run: the oscillator starts afresh,
+    settles for FIRST_NS on the first point, then walks through the others, DWELL_NS each, and each point is
+    read over the last WINDOW_NS of its stay. A slope or capsel change moves vcomp's filtered bias, which
+    takes microseconds, so those points always get a fresh start."""
 
     def __init__(self, setup, vdd, temperature):
         self.setup = setup
         self.vdd = vdd
         self.temperature = temperature
         self.count = 0
+        self.simulated_ns = 0.0
+        self.lock = threading.Lock()
 
-    def frequencies(self, points, label, stop_ns=STOP_NS):
-        """Frequency in Hz of each point (band, control, slope, capsel, temperature), in one session.
+    def frequencies(self, points, label, stop_ns=None):
+        """Frequency in Hz of each point (band, control, slope, capsel, temperature), in the order given.
 
-        Every point starts the oscillator afresh and reads it over the last WINDOW_NS of the run."""
-        return [values[0] for values in self.readings(points, label, stop_ns, [(stop_ns - WINDOW_NS, stop_ns)])]
-
-    def readings(self, points, label, stop_ns, windows):
-        """Frequency in Hz of each point over each window (start, stop in ns), one fresh start a point."""
-        runs = []
-        for index, (band, control, slope, capsel, temperature) in enumerate(points):
-            levels = decks.code_levels(band, TAIL_CODE, slope, capsel)
-            runs.append((f"{label}_{index}.txt", temperature, control, levels, self.vdd))
-        self.setup.run(label, decks.oscillator_deck(self.setup.includes("vco"), runs, stop_ns))
-        self.count += len(runs)
-        found = []
-        for file, *_ in runs:
-            time, differential = measure.read_wrdata(self.setup.folder / file, 1)
-            found.append([measure.frequency(time, differential, 0.0, start * 1e-9, stop * 1e-9) for start, stop in windows])
-            (self.setup.folder / file).unlink()
+        stop_ns, where given, replaces FIRST_NS as a fresh start's first stay."""
+        groups = []
+        for index, point in enumerate(points):
+            stay = groups and stay_ns(points[index - 1], point)
+            if stay:
+                groups[-1].append((index, point, stay))
+            else:
+                groups.append([(index, point, stop_ns or FIRST_NS)])
+        found = [math.nan] * len(points)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            runs = [pool.submit(self._staircase, members, f"{label}_{number}") for number, members in enumerate(groups)]
+            for run in runs:
+                for index, value in run.result():
+                    found[index] = value
         return found
 
-    def settle_error(self, band):
-        """Largest difference between the bench's reading window and 100 to 110 ns, at both temperature ends."""
-        points = [(band, CONTROL_MID, 0, CAPSEL, temperature) for temperature in (-40, 105)]
-        found = self.readings(points, "settle", SETTLE_STOP_NS, [(STOP_NS - WINDOW_NS, STOP_NS), (SETTLE_STOP_NS - 10, SETTLE_STOP_NS)])
-        for (early, late), temperature in zip(found, (-40, 105)):
-            progress(f"settling at {temperature} C: {early / 1e6:.2f} MHz early, {late / 1e6:.2f} MHz at 100 to 110 ns")
-        return max(abs(late - early) for early, late in found)
+    def _staircase(self, members, name):
+        _, (_, _, slope, capsel, temperature), _ = members[0]
+        steps = [(control, decks.code_levels(band, TAIL_CODE, slope, capsel)) for _, (band, control, *_), _ in members]
+        stays = [stay for *_, stay in members]
+        file = f"{name}.txt"
+        self.setup.run(name, decks.staircase_deck(self.setup.includes("vco"), temperature, steps, self.vdd, stays, file))
+        time, differential = measure.read_wrdata(self.setup.folder / file, 1)
+        (self.setup.folder / file).unlink()
+        ends = np.cumsum(stays)
+        with self.lock:
+            self.count += len(members)
+            self.simulated_ns += float(ends[-1])
+        return [(index, measure.frequency(time, differential, 0.0, (end - WINDOW_NS) * 1e-9, end * 1e-9))
+                for (index, *_), end in zip(members, ends)]
 
-    def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands", stop_ns=STOP_NS):
-        points = [(band, control, slope, capsel, self.temperature) for control in controls for band in bands]
+    def settle_check(self, band):
+        """Largest error of a reading against the 100 to 110 ns reading of a fresh run, at both temperature ends.
+
+        Two readings are checked at each end: the first point of a run, read as every first point is, and a
+        point reached by the largest step that a tuning sweep makes (one band and 0.55 V of control voltage).
+        Returns the error and the late readings by temperature."""
+        errors, late = [], {}
+        neighbour = band + 1 if band < 31 else band - 1
+        levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
+        for temperature in (-40, 105):
+            runs = [(f"settle_{temperature}.txt", temperature, CONTROL_MID, levels, self.vdd)]
+            self.setup.run(f"settle_{temperature}", decks.oscillator_deck(self.setup.includes("vco"), runs, SETTLE_STOP_NS))
+            time, differential = measure.read_wrdata(self.setup.folder / runs[0][0], 1)
+            (self.setup.folder / runs[0][0]).unlink()
+            first, late[temperature] = [measure.frequency(time, differential, 0.0, start * 1e-9, stop * 1e-9)
+                                        for start, stop in ((FIRST_NS - WINDOW_NS, FIRST_NS), (SETTLE_STOP_NS - 10, SETTLE_STOP_NS))]
+            stepped = self.frequencies([(neighbour, CONTROL_HIGH, 0, CAPSEL, temperature),
+                                        (band, CONTROL_MID, 0, CAPSEL, temperature)], f"settle_step_{temperature}")[1]
+            progress(f"settling at {temperature} C: {late[temperature] / 1e6:.3f} MHz at 100 to 110 ns, first point "
+                     f"{(first - late[temperature]) / 1e6:+.3f} MHz, after a step {(stepped - late[temperature]) / 1e6:+.3f} MHz")
+            errors += [abs(first - late[temperature]), abs(stepped - late[temperature])]
+            self.count += 1
+            self.simulated_ns += SETTLE_STOP_NS
+        return max(errors), late
+
+    def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands", stop_ns=None):
+        """Every band at every control voltage, walked band by band in alternating directions."""
+        points = []
+        for position, control in enumerate(controls):
+            order = bands if position % 2 == 0 else list(reversed(bands))
+            points += [(band, control, slope, capsel, self.temperature) for band in order]
         values = dict(zip([(point[0], point[1]) for point in points], self.frequencies(points, label, stop_ns)))
         return {band: [(control, values[band, control]) for control in controls] for band in bands}
 
@@ -99,9 +145,25 @@ class Oscillator:
         return code, failed, predicted, per_code
 
     def drift(self, bands, slope, capsel=CAPSEL, temperatures=TEMPERATURES, label="drift"):
-        points = [(band, CONTROL_MID, slope, capsel, temperature) for band in bands for temperature in temperatures]
-        values = iter(self.frequencies(points, label))
-        return {band: [next(values) for _ in temperatures] for band in bands}
+        points = [(band, CONTROL_MID, slope, capsel, temperature) for temperature in temperatures for band in bands]
+        values = dict(zip([(point[0], point[4]) for point in points], self.frequencies(points, label)))
+        return {band: [values[band, temperature] for temperature in temperatures] for band in bands}
+
+
+def stay_ns(before, after):
+    """How long a point must stay after a step from the point before, or 0 where it needs a fresh start.
+
+    Switching bank units recharges their nodes through the bias resistors, and a control step recharges the
+    varactor gates, so the stay grows with the units switched and the voltage moved. A temperature, slope or
+    capsel change, a switch of half the bank, or a control step of over 0.6 V gets a fresh start."""
+    if before[2:] != after[2:]:
+        return 0
+    units = before[0] ^ after[0]
+    step = abs(after[1] - before[1])
+    if units >= 16 or step > 0.6:
+        return 0
+    stay = DWELL_NS if units <= 3 else 28.0 if units <= 7 else 40.0
+    return max(stay, 24.0) if step > 0.3 else stay
 
 
 def nearest_band(tuning, target):
@@ -122,26 +184,29 @@ def vco_bench(setup):
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
     sample = bool(setup.seed)
-    controls = [CONTROL_MID] if sample else [CONTROL_LOW, CONTROL_MID, CONTROL_HIGH]
-    # a mismatch sample needs only the steps that touch 3.90 to 4.10 GHz, so it starts with the middle bands
+
+    # read every band at 0.9 V; a mismatch sample needs only the steps that touch 3.90 to 4.10 GHz
     bands = list(range(SAMPLE_BANDS[0], SAMPLE_BANDS[1] + 1)) if sample else list(range(32))
-    progress(f"sweeping bands {bands[0]} to {bands[-1]} at {controls} V")
-    tuning = oscillator.sweep(bands, controls)
-    centres = [dict(tuning[band])[CONTROL_MID] for band in bands]
-    if sample and not (centres[0] > COVER_HIGH_HZ and centres[-1] < COVER_LOW_HZ):
+    progress(f"sweeping bands {bands[0]} to {bands[-1]} at {CONTROL_MID} V")
+    centres = dict(zip(bands, oscillator.frequencies([(band, CONTROL_MID, 0, CAPSEL, temperature) for band in bands], "centres")))
+    if sample and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
         progress("the middle bands do not span 3.90 to 4.10 GHz; sweeping all 32")
-        tuning = oscillator.sweep(range(32), controls)
-        centres = [dict(tuning[band])[CONTROL_MID] for band in range(32)]
-    with open(setup.folder / "tuning.csv", "w") as table:
-        table.write("band,control_v,frequency_hz\n")
-        table.writelines(f"{band},{control},{value:.6e}\n" for band in tuning for control, value in tuning[band])
-    report("band_step_max_mhz", measure.band_step_max(centres, COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
+        bands = list(range(32))
+        centres = dict(zip(bands, oscillator.frequencies([(band, CONTROL_MID, 0, CAPSEL, temperature) for band in bands], "centres_all")))
+    report("band_step_max_mhz", measure.band_step_max([centres[band] for band in bands], COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
+    tuning = {band: [(CONTROL_MID, centres[band])] for band in bands}
     if not sample:
+        tuning = reach_sweep(oscillator, tuning, REACH_BANDS)
         report("f_lowest_ghz", min(value for _, value in tuning[31]) / 1e9)
         report("f_highest_ghz", max(value for _, value in tuning[0]) / 1e9)
-        up, down = measure.tuning_reach(tuning)
+        up, down = measure.tuning_reach({band: tuning[band] for band in tuning if len(tuning[band]) == 3})
         report("tune_up_min_mhz", up / 1e6)
         report("tune_down_min_mhz", down / 1e6)
+    with open(setup.folder / "tuning.csv", "w") as table:
+        table.write("band,control_v,frequency_hz\n")
+        table.writelines(f"{band},{control},{value:.6e}\n" for band in tuning for control, value in sorted(tuning[band]))
+
+    # trim on the 4.0 GHz band, then drift at the trimmed code
     centre_band = nearest_band(tuning, TARGET_HZ)
     progress(f"trimming on band {centre_band}")
     code, failed, predicted, per_code = oscillator.trim(centre_band)
@@ -149,26 +214,56 @@ def vco_bench(setup):
     progress(f"drift at slope code {code} on bands {bands}")
     drifts = oscillator.drift(bands, code)
     report("drift_mhz", max(measure.drift(values) for values in drifts.values()) / 1e6)
+    report("drift_signed_mhz", drifts[centre_band][-1] / 1e6 - drifts[centre_band][0] / 1e6)
     report("trim_code", code)
     report("trim_failed", int(failed))
     report("trim_predicted_mhz", predicted / 1e6)
     report("mhz_per_slope_code", per_code / 1e6)
+
+    # settling, and the drift at code 0 with and without the compensation capacitors
     if not sample:
-        uncompensated = oscillator.drift([centre_band], 0, temperatures=[-40, 27, 105], label="uncompensated")[centre_band]
-        report("drift_uncomp_mhz", measure.drift(uncompensated) / 1e6)
+        error, late = oscillator.settle_check(centre_band)
+        report("settle_error_mhz", error / 1e6)
+        middle = oscillator.frequencies([(centre_band, CONTROL_MID, 0, CAPSEL, 27)], "uncompensated")[0]
+        report("drift_uncomp_mhz", measure.drift([late[-40], middle, late[105]]) / 1e6)
         bare = oscillator.drift([centre_band], 0, capsel=0, temperatures=[-40, 105], label="bare")[centre_band]
         report("drift_code0_without_comp_mhz", (bare[-1] - bare[0]) / 1e6)
-        report("drift_code0_with_comp_mhz", (uncompensated[-1] - uncompensated[0]) / 1e6)
+        report("drift_code0_with_comp_mhz", (late[105] - late[-40]) / 1e6)
         report("band_centre_4g", centre_band)
-        report("settle_error_mhz", oscillator.settle_error(centre_band) / 1e6)
-    report("oscillator_runs", oscillator.count)
+    report("oscillator_points", oscillator.count)
+    report("oscillator_ns", oscillator.simulated_ns)
 
 
-def preset(oscillator, stop_ns=PRESET_STOP_NS):
+def reach_sweep(oscillator, tuning, reach_bands):
+    """The varactor's ends on a spread of bands; every band's ends where the spread does not fall monotonically.
+
+    At a fixed capacitance swing the frequency swing falls as the bank adds capacitance, so the least reach
+    is on the highest band code. The bench reads the ends of a spread of bands and checks that fall; if it
+    fails, it reads every band's ends."""
+    def ends(bands, label):
+        points = [(band, CONTROL_LOW, 0, CAPSEL, oscillator.temperature) for band in reversed(bands)]
+        points += [(band, CONTROL_HIGH, 0, CAPSEL, oscillator.temperature) for band in bands]
+        found = oscillator.frequencies(points, label)
+        result = {band: list(tuning[band]) for band in tuning}
+        for (band, control, *_), value in zip(points, found):
+            result[band].append((control, value))
+        return result
+
+    progress(f"varactor ends on bands {list(reach_bands)}")
+    spread = ends(list(reach_bands), "reach")
+    reach = [measure.tuning_reach({band: spread[band]}) for band in reach_bands]
+    if all(later[0] <= earlier[0] + REACH_SLACK_HZ and later[1] <= earlier[1] + REACH_SLACK_HZ
+           for earlier, later in zip(reach, reach[1:])):
+        return spread
+    progress("the reach does not fall with the band code; reading every band's ends")
+    return ends(sorted(tuning), "reach_all")
+
+
+def preset(oscillator):
     """The band nearest 4.0 GHz by the logic's search, and the control voltage that gives 4.0 GHz on it."""
     band = oscillator.search()
     controls = [0.6, CONTROL_MID, 1.2]
-    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset", stop_ns=stop_ns)[band]]
+    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset")[band]]
     fit = np.polyfit(controls, values, 2)
     roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
     if not roots:
@@ -181,8 +276,7 @@ def preset(oscillator, stop_ns=PRESET_STOP_NS):
 def spur_bench(setup):
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
-    # the spur loop's oscillator is behavioural and sits at 4.0 GHz by construction, so an early reading serves
-    band, control, gain = preset(oscillator, STOP_NS)
+    band, control, gain = preset(oscillator)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
     setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd))
     time, reference, feedback, vctrl = measure.read_wrdata(setup.folder / "spur.txt", 3)

@@ -23,7 +23,7 @@ def kick(positive, negative):
     return f"ikick {positive} {negative} pulse(0 1m 0.1n 10p 10p 50p 1)"
 
 
-def oscillator_fixture():
+def oscillator_fixture(control="dc 0.9"):
     """The oscillator loaded by its divider and buffer, fed by the bias block, as in the loop."""
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
@@ -35,7 +35,7 @@ xdiv vp vn ip in qp qn ibias_div vdd 0 cml_div2
 xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
 xd16 clkdiv fb vdd 0 tspc_div16
 cphy clk2g 0 100f
-vcontrol vcsource 0 dc 0.9
+vcontrol vcsource 0 {control}
 rcontrol vcsource vctrl 1k
 {kick("vp", "vn")}
 """
@@ -57,6 +57,29 @@ def oscillator_deck(includes, runs, stop_ns, step_ps=5):
                   "run", f"wrdata {file} v(vp)-v(vn)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.txt", edge_ps=100):
+    """One fresh start of the oscillator that then walks through steps of (control volts, levels).
+
+    Each step lasts its entry of stays_ns, and each change takes edge_ps. The differential tank voltage is
+    written to file."""
+    edge = edge_ps / 1000
+    times = [0.0]
+    for stay in stays_ns[:-1]:
+        times.append(times[-1] + stay)
+    stop = times[-1] + stays_ns[-1]
+
+    def pwl(values):
+        points = [(0.0, values[0])]
+        for time, before, after in zip(times[1:], values[:-1], values[1:]):
+            points += [(time, before), (time + edge, after)]
+        return "pwl(" + " ".join(f"{time:.4f}n {value:g}" for time, value in points) + ")"
+
+    sources = [f"v{pin} {pin} 0 {pwl([vdd * levels[pin] for _, levels in steps])}" for pin in CODE_PINS]
+    return "\n".join(["* Oscillator staircase", includes, oscillator_fixture(pwl([control for control, _ in steps])),
+                      *sources, ".options method=trap reltol=1e-4", f".tran 5p {stop:g}n 0 5p", ".control",
+                      f"option temp={temperature:g}", "run", f"wrdata {file} v(vp)-v(vn)", ".endc", ".end", ""])
 
 
 def detector_reset(prefix, vdd, feedback_high=False):

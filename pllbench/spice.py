@@ -62,12 +62,14 @@ class Setup:
         if "SPICE_USERINIT_DIR" not in environment:
             (self.folder / ".spiceinit").write_text(INIT)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        start = os.times()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        end = os.times()
-        self.cpu_seconds += (end.children_user - start.children_user) + (end.children_system - start.children_system)
-        log.write_text(done.stdout)
+        # reap the run with wait4, so that its own CPU time is counted even when runs overlap
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        done = subprocess.CompletedProcess(process.args, process.returncode, log.read_text(errors="replace"))
         failure = FAILURE.search(done.stdout)
         if done.returncode != 0 or failure:
             reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"

@@ -26,7 +26,8 @@ module pll_logic (
     output logic       unlock
 );
     // timing in logic cycles of 16 ns
-    localparam int POWER_CYCLES   = 125;
+    // vcomp's low-pass needs about 5 us after the bias starts, so the oscillator waits 6 us
+    localparam int POWER_CYCLES   = 375;
     localparam int SETTLE_CYCLES  = 32;
     localparam int SEARCH_WINDOW  = 512;
     localparam int READOUT_WINDOW = 65536;

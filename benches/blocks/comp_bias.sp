@@ -130,15 +130,16 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
 end
 
 * code step 0 to 15 at -40 C, where the step is largest
+* The output low-pass settles in tens of microseconds, so the run is 150 us long.
 set temp = -40
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
-tran 20n 40u
+tran 50n 150u
 meas tran v_before find v(vcomp) at=9.9u
-meas tran v_after find v(vcomp) at=39.9u
-meas tran v_peak max v(vcomp) from=10u to=40u
+meas tran v_after find v(vcomp) at=149.9u
+meas tran v_peak max v(vcomp) from=10u to=150u
 let error = abs(v(vcomp) - v_after)
 meas tran t_settle when error=0.002 cross=last
 let settle_us = (t_settle - 10u)*1e6

@@ -1,7 +1,7 @@
 # Calibration logic
 
 The logic runs on REF / 2 (62.5 MHz, 16 ns a cycle), divided inside from `ref_clk`. On the rise of pgood
-it enables the analog blocks, waits 2 µs, asserts hold, searches the band, releases hold and waits for
+it enables the analog blocks, waits 6 µs for the bias, vcomp and the oscillator, asserts hold, searches the band, releases hold and waits for
 lock. It never searches again by itself. A new search, the readouts and the trim are register commands
 from the host.
 
