@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build unit signoff test loop bench slice plots blocks clean
+.PHONY: all build unit signoff test loop bench slice plots blocks crossings clean
 
 all: build
 
@@ -41,6 +41,10 @@ slice:
 # the block benches of benches/blocks at one corner
 blocks:
 	$(PYTHON) scripts/run_blocks.py $(CORNER)
+
+# the shortest bench of every block at the crossing corners, outside CI
+crossings:
+	$(PYTHON) scripts/run_crossings.py
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py

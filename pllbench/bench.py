@@ -125,15 +125,28 @@ class Oscillator:
         return {band: [(control, values[band, control]) for control in controls] for band in bands}
 
     def search(self):
-        """The logic's band search at 0.9 V: binary, MSB first, then the nearer of c and c + 1."""
-        code = 0
-        for bit in reversed(range(5)):
-            trial = code | (1 << bit)
-            if self.frequencies([(trial, CONTROL_MID, 0, CAPSEL, self.temperature)], f"search{bit}")[0] > TARGET_HZ:
-                code = trial
+        """The band that the logic's search keeps at 0.9 V: the last code above 4.0 GHz, or the next if nearer.
+
+        The binary search, MSB first, that keeps a bit while the count is above target ends on the highest code
+        whose frequency is above 4.0 GHz, since frequency falls with the code. The bench reads the two end bands,
+        places the crossing by a tank capacitance linear in the code, and reads the bands around it, which gives
+        the same code in a third of the oscillator time."""
+        ends = self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in (0, 31)], "search_ends")
+        found = {0: ends[0], 31: ends[1]}
+        slope = (ends[1] ** -2 - ends[0] ** -2) / 31
+        guess = int(round((TARGET_HZ ** -2 - ends[0] ** -2) / slope)) if slope > 0 else 16
+        low, high = min(max(guess - 2, 0), 31), min(max(guess + 2, 0), 31)
+        while True:
+            missing = [band for band in range(low, high + 1) if band not in found]
+            found.update(zip(missing, self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in missing],
+                                                       f"search_{low}_{high}")))
+            if (low == 0 or found[low] > TARGET_HZ) and (high == 31 or found[high] <= TARGET_HZ):
+                break
+            low, high = (max(low - 4, 0), high) if found[low] <= TARGET_HZ else (low, min(high + 4, 31))
+        above = [band for band in range(low, high + 1) if found[band] > TARGET_HZ]
+        code = max(above) if above else 0
         candidates = [code] + ([code + 1] if code < 31 else [])
-        found = self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in candidates], "search_final")
-        return candidates[int(np.argmin([abs(value - TARGET_HZ) for value in found]))]
+        return min(candidates, key=lambda band: abs(found[band] - TARGET_HZ))
 
     def trim(self, band):
         """Readouts at both temperature ends with slope codes 0 and 15, held at vdd / 2, then the logic's trim."""
@@ -163,7 +176,7 @@ def stay_ns(before, after):
     if units >= 16 or step > 0.6:
         return 0
     stay = DWELL_NS if units <= 3 else 28.0 if units <= 7 else 40.0
-    return max(stay, 24.0) if step > 0.3 else stay
+    return max(stay, 32.0 if step > 0.3 else 24.0 if step > 0.1 else stay)
 
 
 def nearest_band(tuning, target):
@@ -337,7 +350,6 @@ def loop_bench(setup, cycles=64, slice_ns=None):
                                       tank_common=common))
     report("band", band)
     report("vctrl_preset_v", control)
-    report("cpu_minutes", setup.cpu_seconds / 60)
     if slice_ns:
         time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
         report("slice_ns", (time[-1] - time[0]) * 1e9)
@@ -397,6 +409,7 @@ def main(arguments=None):
     except (SimulationError, measure.MeasureError) as error:
         print(f"bench {options.bench} failed: {error}", file=sys.stderr)
         return 1
+    report("cpu_minutes", setup.cpu_seconds / 60)
     report("bench_minutes", watch.minutes())
     return 0
 

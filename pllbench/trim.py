@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import bench, decks, linear, measure
-from .spice import ROOT, SimulationError, Setup, Stopwatch
+from .spice import ROOT, SimulationError, Setup, Stopwatch, netlist_kind
 
 COLD, HOT = -40, 105
 SLOPE_CODES = 15
@@ -166,13 +166,14 @@ def main(arguments=None):
     watch = Stopwatch()
     try:
         setup = Setup.from_environment()
-        kind = "extracted" if "extracted" in str(setup.netlist) else "schematic"
+        kind = netlist_kind(setup.netlist)
         bench.describe(setup, kind)
         print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
         trim_bench(setup)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench trim failed: {error}", file=sys.stderr)
         return 1
+    bench.report("cpu_minutes", setup.cpu_seconds / 60)
     bench.report("bench_minutes", watch.minutes())
     return 0
 

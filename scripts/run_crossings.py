@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllbench import kit  # noqa: E402
 from pllbench.spice import FAILURE, ROOT  # noqa: E402
 
-# Shortest bench of each block
+# Shortest bench of each block, capbank's for the tank leaves since the vco bench takes four times as long
 BENCHES = {
     "bias": "bias",
     "pfd": "pfd",
@@ -46,13 +46,13 @@ def run(bench, corner):
 
 
 def figures(bench, corner):
-    """The figures that one bench printed at one corner, or None if it has no clean log."""
+    """The figures that one bench printed at one corner, or None if it has no log."""
     path = log_path(bench, corner)
     if not path.is_file():
         return None
     text = path.read_text(errors="replace")
     values = {name: value for name, value in FIGURE.findall(text)}
-    values["errors"] = str(len(FAILURE.findall(text)))
+    values["error_lines"] = str(len(FAILURE.findall(text)))
     return values
 
 
@@ -68,15 +68,16 @@ def cell(value):
     return f"{number:.4g}"
 
 
-def table(bench, corners, selection):
+def table(bench, blocks, corners, selection):
     results = {corner: figures(bench, corner) for corner in corners}
-    names = []
+    names = ["error_lines"]
     for values in results.values():
         for name in values or {}:
-            if name not in names and (name == "errors" or selection.search(name)):
+            if name not in names and selection.search(name):
                 names.append(name)
-    lines = [f"### {bench}", "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    for name in ["errors"] + [name for name in names if name != "errors"]:
+    lines = [f"### {bench}", "", f"Blocks: {', '.join(blocks)}", "",
+             "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for name in names:
         row = [cell(results[corner].get(name)) if results[corner] is not None else "no log" for corner in corners]
         lines.append(f"| {name} | " + " | ".join(row) + " |")
     return "\n".join(lines) + "\n"
@@ -114,11 +115,10 @@ def main(arguments=None):
     failed = []
     selection = re.compile(options.figures)
     for bench in options.benches:
-        print(f"Blocks: {', '.join(blocks[bench]) or bench}\n")
-        print(table(bench, corners, selection))
+        print(table(bench, blocks[bench] or [bench], corners, selection))
         for corner in options.corners:
             values = figures(bench, corner)
-            if values is None or values["errors"] != "0" or codes.get((bench, corner)):
+            if values is None or values["error_lines"] != "0" or codes.get((bench, corner)):
                 failed.append(f"{bench} at {corner}")
     print(f"{len(options.benches) * len(options.corners) - len(failed)} runs clean, {len(failed)} failed"
           + (f": {', '.join(failed)}" if failed else ""))
