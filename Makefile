@@ -49,6 +49,7 @@ crossings:
 plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_step.py
 
 clean:
 	rm -rf build

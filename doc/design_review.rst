@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading it against the specification and working concrete
-cases by hand, with no simulation. A second reading later added the cases C1 and C2. Each row gives the failing
+cases by hand, with no simulation. A second reading later added the cases C1 and C2. The first transistor loop
+was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the updated plan once more by hand
+(R16 to R20). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Planned" means that the covering part is not built yet and the case stands on ``signoff/pending``.
 
@@ -105,4 +107,106 @@ tree. "Planned" means that the covering part is not built yet and the case stand
        at ss_hot and -4 °C at ff_cold, because the flat voltage follows vdd; a flat voltage that tracks the
        threshold instead is open with compensation_centre.
      - comp_bias block bench (vcomp against temperature and code); vco bench drift and trim figures.
+     - run
+   * - R10
+     - The oscillator benches read the tank 10 to 16 ns after a fresh start, 31.0 MHz below its 100 to 110 ns
+       reading at -40 °C and 8.2 MHz at 105 °C (tt), so the vco rows, the trim and the presets were early.
+     - high
+     - vcomp is driven by a 360 µA follower that absorbs the start-up charge, and the tail pass switches are
+       30 Ω (analog/comp_bias.spice, analog/vco_core.spice). The remaining common-mode settling sets a 56 ns
+       first reading, and later points are stepped in one run with stays by the bank units and control volts
+       switched (pllbench/bench.py).
+     - vco bench figure ``settle_error_mhz`` at every corner, held to 0.5 MHz by the row and goal
+       ``settle_error`` of signoff/pll.toml.
+     - run; readings at 8 ns not reached (design notes)
+   * - R11
+     - The trim chose code 0 at every corner and sample, so the compensation had never been shown to trim.
+     - medium
+     - On settled readings the code-0 drift is negative; the code-0 resistor of comp_bias went from 420 kΩ to
+       20 kΩ, so the trim lands at codes 5 to 7.
+     - vco bench ``trim_code``, ``drift_code0_with_comp_mhz``, ``drift_code0_without_comp_mhz``,
+       ``mhz_per_slope_code``; trim bench rows ``trim_acts`` and ``slope_step``.
+     - run
+   * - R12
+     - The transistor loop's vctrl carries 56 mV of 8 GHz ripple that the spur bench does not see.
+     - low
+     - None in the circuit: the tank's own sidebands are far below the spur limit.
+     - loop bench ``sideband_125_dbc`` and ``sideband_250_dbc`` from the tank's crossings over the last 20
+       cycles, beside the spur bench's ``ref_spur_dbc``.
+     - run
+   * - R13
+     - Every bench log said "schematic", whatever its netlist was.
+     - low
+     - The benches compare each cell of the netlist with its schematic in analog/ and print the kind
+       (pllbench/spice.py ``netlist_kind``).
+     - tests/test_decks.py; every bench log.
+     - run
+   * - R14
+     - The sign-off took 36 minutes before the model, logic and trim benches existed, with the vco bench at 23 to
+       26 minutes a corner.
+     - medium
+     - Staircase readings, a band search from the end bands, three oscillator runs side by side in a bench, and
+       CPU minutes printed by every bench.
+     - CI's printed bench minutes.
+     - run
+   * - R15
+     - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
+     - medium
+     - The oscillator's creep is removed (R10); the pump's equal-phase charge at fast and hot (4 fC a cycle, half
+       of it the replica buffer's offset) is measured at the crossings.
+     - loop bench ``offset_drift_ps``; the crossing run recorded in the design notes.
+     - run at the crossing
+   * - R16
+     - Lock detection by TAP samples sees cycle slips only, so a loop with the pump off reads as locked.
+     - high
+     - up and dn are sampled 1 ns after REF's rising edge and also 1 ns after TAP's rising edge, because the REF
+       sample alone never sees FB leading (rtl/lock_detect.sv).
+     - logic bench cases pump_off_release and pump_off_lock.
+     - run
+   * - R17
+     - A compensation of the wrong sign fails its trim and keeps code 0, whose drift passes the 20 MHz row.
+     - medium
+     - A short trim bench with rows and goals on ``trim_failed`` and ``mhz_per_slope_code``; clamp cases at 112
+       and 120 MHz.
+     - fault tests/faults/comp_sign.patch against ``slope_step``; logic bench cases trim_clamp_pass and
+       trim_clamp_fail.
+     - run
+   * - R18
+     - The step comparison started from a creeping oscillator.
+     - high
+     - The loop bench holds the transistor loop at zero phase error for 150 ns, then steps the reference by
+       300 ps; the model starts from the state at the step.
+     - loop bench ``step_error_pct`` at every corner.
+     - run
+   * - R19
+     - A Kvco fitted from three control voltages is 10 % low at 0.9 V and up to 20 % high at the ramps' ends.
+     - medium
+     - The model fits the varactor term to nine or more control voltages at each temperature.
+     - model bench ``kvco_fit_mhz_per_v`` beside ``kvco_transistor_mhz_per_v``.
+     - run
+   * - R20
+     - The plan's CI budget did not add up to the measured minutes.
+     - high
+     - Budget in CPU minutes from measured runs; see R14.
+     - CI's printed bench minutes.
+     - run
+   * - R21
+     - The cp, cml_div2 and cml2cmos block benches ran on ideal bias currents.
+     - low
+     - Each bench is fed from the bias block (the pump bench one bias block per pump copy).
+     - ``make blocks`` at tt, ss_hot and ff_cold: Icp·R1 2.906, 2.958 and 3.004 V at tt, within 0.03 % of the
+       spur bench.
+     - run
+   * - R22
+     - The bias block bench failed under ``make blocks`` on measures that fail by design.
+     - low
+     - Settling is computed from the vectors.
+     - ``make blocks`` at tt, ss_hot and ff_cold, 0 failed.
+     - run
+   * - R23
+     - vcomp's noise (183 nV/√Hz at 1 MHz) through its -0.50 MHz/mV gain is 2.6 ps of jitter on its own.
+     - high
+     - comp_bias closes its loop on a replica follower and feeds the output follower through two RC sections
+       outside the loop: 4.4 nV/√Hz at 1 MHz.
+     - trim bench ``comp_jitter_ps`` held to 0.3 ps at tt by the row and goal ``comp_jitter``.
      - run

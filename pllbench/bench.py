@@ -18,9 +18,10 @@ TARGET_HZ = 4.0e9
 COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
 CONTROL_LOW, CONTROL_MID, CONTROL_HIGH = 0.35, 0.9, 1.45
 TEMPERATURES = [-40, -10, 27, 65, 105]
+OUTER_TEMPERATURES = [-40, 27, 105]
 TAIL_CODE = 4
 CAPSEL = 3
-SAMPLE_BANDS = (9, 28)
+SAMPLE_BANDS = (12, 27)
 REACH_BANDS = (0, 16, 31)
 REACH_SLACK_HZ = 1e6
 SLOPE_CODES = 15
@@ -157,10 +158,16 @@ class Oscillator:
         per_code = ((hot_high - cold_high) - (hot_low - cold_low)) / SLOPE_CODES
         return code, failed, predicted, per_code
 
-    def drift(self, bands, slope, capsel=CAPSEL, temperatures=TEMPERATURES, label="drift"):
-        points = [(band, CONTROL_MID, slope, capsel, temperature) for temperature in temperatures for band in bands]
+    def drift(self, bands, slope, capsel=CAPSEL, temperatures=TEMPERATURES, label="drift", outer=None):
+        """Each band's frequency at 0.9 V over temperature; with outer given, the first band alone at the others."""
+        points = []
+        for temperature in temperatures:
+            chosen = bands if outer is None or temperature in outer else bands[:1]
+            chosen = sorted(chosen, key=lambda band: band ^ bands[0])
+            points += [(band, CONTROL_MID, slope, capsel, temperature) for band in chosen]
         values = dict(zip([(point[0], point[4]) for point in points], self.frequencies(points, label)))
-        return {band: [values[band, temperature] for temperature in temperatures] for band in bands}
+        return {band: [values[band, temperature] for temperature in temperatures if (band, temperature) in values]
+                for band in bands}
 
 
 def stay_ns(before, after):
@@ -223,9 +230,9 @@ def vco_bench(setup):
     centre_band = nearest_band(tuning, TARGET_HZ)
     progress(f"trimming on band {centre_band}")
     code, failed, predicted, per_code = oscillator.trim(centre_band)
-    bands = [centre_band] if sample else sorted({nearest_band(tuning, target) for target in (COVER_LOW_HZ, TARGET_HZ, COVER_HIGH_HZ)})
-    progress(f"drift at slope code {code} on bands {bands}")
-    drifts = oscillator.drift(bands, code)
+    bands = [centre_band] + ([] if sample else sorted({nearest_band(tuning, target) for target in (COVER_LOW_HZ, COVER_HIGH_HZ)} - {centre_band}))
+    progress(f"drift at slope code {code} on bands {bands}, the outer ones at {OUTER_TEMPERATURES} C")
+    drifts = oscillator.drift(bands, code, outer=OUTER_TEMPERATURES)
     report("drift_mhz", max(measure.drift(values) for values in drifts.values()) / 1e6)
     report("drift_signed_mhz", drifts[centre_band][-1] / 1e6 - drifts[centre_band][0] / 1e6)
     report("trim_code", code)
@@ -346,15 +353,42 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     stop_ns = step_ns + cycles * period
     progress(f"reference on the first feedback edge at {first_ns:.3f} ns for {held} cycles, then {STEP_PS} ps early "
              f"from {step_ns:.2f} ns for {cycles} cycles")
-    setup.run("loop", decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high,
-                                      tank_common=common))
-    report("band", band)
-    report("vctrl_preset_v", control)
+    deck = decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high, tank_common=common)
     if slice_ns:
+        setup.run("loop", deck)
         time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
         report("slice_ns", (time[-1] - time[0]) * 1e9)
         return
-    judge_loop(setup.folder / "loop.txt", step_ns, vdd)
+
+    # fit the loop model at the corner while the transistor loop runs
+    from . import model as loop_model
+    model_setup = Setup(setup.header, setup.netlist, setup.folder / "model", setup.corner, setup.seed)
+    with ThreadPoolExecutor(1) as pool:
+        fitting = pool.submit(loop_model.characterise, model_setup)
+        setup.run("loop", deck)
+        fitted, _, _ = fitting.result()
+    setup.cpu_seconds += model_setup.cpu_seconds
+    report("band", band)
+    report("vctrl_preset_v", control)
+    time, reference, feedback, vctrl, capacitor = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
+
+    # compare the cycle-averaged control voltage of transistors and model after the step
+    edge = (first_ns + held * period - STEP_PS / 1000) * 1e-9
+    transistor = measure.step_metrics(time, vctrl, edge, period * 1e-9)
+    state = {"band": band, "vctrl": float(np.interp(step_ns * 1e-9, time, vctrl)), "temperature": temperature,
+             "c1": float(np.interp(step_ns * 1e-9, time, capacitor))}
+    model_time, model_vctrl = loop_model.step_response(model_setup, fitted, state, STEP_PS * 1e-12, cycles)
+    model = measure.step_metrics(model_time, model_vctrl, 0.0, period * 1e-9, baseline=transistor["baseline_v"])
+    for name, unit, scale in (("peak_excursion_v", "mv", 1e3), ("rise_time_s", "ns", 1e9), ("settling_time_s", "ns", 1e9)):
+        stem = name.rsplit("_", 1)[0]
+        report(f"step_{stem}_{unit}_transistor", transistor[name] * scale)
+        report(f"step_{stem}_{unit}_model", model[name] * scale)
+    report("step_error_pct", measure.step_error_pct(model, transistor))
+    count = int((time[-1] - edge) / (period * 1e-9))
+    middles, ours = measure.cycle_averages(time, vctrl, edge, period * 1e-9, count)
+    _, theirs = measure.cycle_averages(model_time, model_vctrl, 0.0, period * 1e-9, count)
+    np.savetxt(setup.folder / "step.csv", np.column_stack([middles - edge, ours, theirs]), delimiter=",",
+               header="time from the first stepped reference edge (s), cycle-averaged vctrl of transistors (V), of the model (V)")
 
 
 def judge_loop(path, step_ns, vdd):
@@ -385,7 +419,7 @@ def judge_loop(path, step_ns, vdd):
         report("settle_us", settled * 1e6 - step_ns * 1e-3)
     except measure.MeasureError as error:
         progress(f"no settling time: {error}")
-    return time, reference, feedback, vctrl, tank_p - tank_n
+    return time, reference, feedback, vctrl, capacitor
 
 
 def main(arguments=None):

@@ -21,19 +21,27 @@ def main():
     with open(source) as table:
         for row in csv.DictReader(table):
             curves.setdefault(int(row["band"]), []).append((float(row["control_v"]), float(row["frequency_hz"]) / 1e9))
-    if len(curves) != 32:
-        print(f"{source} holds {len(curves)} bands, not 32", file=sys.stderr)
+    if len(curves) != 32 or any(not any(abs(control - 0.9) < 1e-6 for control, _ in points) for points in curves.values()):
+        print(f"{source} does not hold every band at 0.9 V", file=sys.stderr)
         return 1
-    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 4), dpi=100)
+    centres = [dict(curves[band])[0.9] for band in range(32)]
+    left.plot(range(32), centres, "o-", markersize=3)
+    left.axhspan(3.90, 4.10, color="grey", alpha=0.15, label="3.90 to 4.10 GHz")
+    left.set_xlabel("band code")
+    left.set_ylabel("frequency at 0.9 V (GHz)")
+    left.legend(loc="upper right")
+    left.grid(alpha=0.3)
     for band, points in sorted(curves.items()):
-        points.sort()
-        axes.plot(*zip(*points), color=plt.cm.viridis(band / 31), linewidth=1)
-    axes.axhspan(3.90, 4.10, color="grey", alpha=0.15, label="3.90 to 4.10 GHz")
-    axes.set_xlabel("control voltage (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator bands 0 (top) to 31, tt, schematic, vco bench")
-    axes.legend(loc="lower right")
-    axes.grid(alpha=0.3)
+        if len(points) > 1:
+            points.sort()
+            right.plot(*zip(*points), "o-", color=plt.cm.viridis(band / 31), linewidth=1, markersize=3, label=f"band {band}")
+    right.axhspan(3.90, 4.10, color="grey", alpha=0.15)
+    right.set_xlabel("control voltage (V)")
+    right.set_ylabel("frequency (GHz)")
+    right.legend(loc="lower right")
+    right.grid(alpha=0.3)
+    figure.suptitle("Oscillator bands and varactor reach, tt, schematic, vco bench")
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target} from {source}")

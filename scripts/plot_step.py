@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Plot the loop's answer to the 300 ps reference step, transistors against model, from the loop bench's step.csv."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main():
+    source = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll/spec/loop/tt/step.csv")
+    target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/plots/step_tt.png")
+    try:
+        table = np.loadtxt(source, delimiter=",", ndmin=2)
+    except (OSError, ValueError) as error:
+        print(f"can't read {source}: {error}; run the loop bench at tt first", file=sys.stderr)
+        return 1
+    if table.shape[1] != 3 or table.shape[0] < 4:
+        print(f"{source} is not a step table of three columns", file=sys.stderr)
+        return 1
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.plot(table[:, 0] * 1e9, table[:, 1] * 1e3, "o-", markersize=2, label="transistors")
+    axes.plot(table[:, 0] * 1e9, table[:, 2] * 1e3, "s-", markersize=2, label="model")
+    axes.set_xlabel("time from the stepped reference edge (ns)")
+    axes.set_ylabel("vctrl, averaged over each reference cycle (mV)")
+    axes.set_title("300 ps reference step, tt, schematic and model, loop bench")
+    axes.legend(loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target} from {source}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

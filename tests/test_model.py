@@ -1,0 +1,303 @@
+"""Tests of the loop model's fit and measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import model
+from pllbench.measure import MeasureError
+
+PERIOD = model.PERIOD
+
+
+def known_law():
+    # about 1.6 pF at 4 GHz with 1 nH, a varactor of -0.13 pF/V with some curvature and a temperature tilt
+    return model.FrequencyLaw(fixed=(1.52e-12, 2e-16, 1e-19), bank=(4e-15, 8e-15, 16e-15, 32e-15, 64e-15),
+                              varactor=((-1.3e-13, 1e-16, 0.0), (0.0, 0.0, 0.0), (4e-14, 0.0, 0.0), (0.0, 0.0, 0.0)),
+                              slope=(-2e-16, -4e-18), parked=(-8e-14, 5e-17))
+
+
+def readings(law, controls=model.CONTROLS, band=3):
+    hold = 0.9
+    bank = {code: float(law.frequency(code, model.CENTRE, model.TNOM)) for code in model.BANK_CODES}
+    sweeps = {temperature: (band, [(control, float(law.frequency(band, control, temperature))) for control in controls])
+              for temperature in model.TEMPERATURES}
+    slopes = {(code, temperature): float(law.frequency(band, hold, temperature, code)) for code in (0, 15) for temperature in (-40, 105)}
+    parked = {temperature: float(law.frequency(band, hold, temperature, 0, 0)) for temperature in (-40, 105)}
+    return model.OscillatorData(bank, sweeps, slopes, parked, band, hold)
+
+
+def test_fit_recovers_a_known_law():
+    print("fitting a known tank law")
+    law = known_law()
+    fitted, residuals = model.fit_law(readings(law))
+    for temperature in (-40, 0, 27, 80, 105):
+        for control in (0.4, 0.9, 1.4):
+            assert fitted.frequency(5, control, temperature, 7) == pytest.approx(law.frequency(5, control, temperature, 7), abs=1e3)
+            assert fitted.kvco(5, control, temperature) == pytest.approx(law.kvco(5, control, temperature), rel=1e-4)
+    assert max(abs(value) for values in residuals.values() for value in values) < 1e3
+    assert fitted.frequency(5, 0.9, 27, 3, 0) == pytest.approx(law.frequency(5, 0.9, 27, 3, 0), abs=1e3)
+
+
+def test_bank_between_sweep_bands():
+    print("bank law exact between the sweep bands when the bits do not add")
+    law = known_law()
+    data = readings(law, band=16)
+    data.sweeps[-40] = (15, [(control, float(law.frequency(15, control, -40)) + 5e6) for control in model.CONTROLS])
+    data.sweeps[105] = (15, [(control, float(law.frequency(15, control, 105)) + 5e6) for control in model.CONTROLS])
+    data.bank[15] = float(law.frequency(15, model.CENTRE, model.TNOM)) + 5e6
+    fitted, _ = model.fit_law(data)
+    for temperature in (-40, 27, 105):
+        assert fitted.frequency(15, 0.9, temperature) == pytest.approx(law.frequency(15, 0.9, temperature) + 5e6, abs=0.3e6)
+    assert fitted.frequency(16, 0.9, 27) == pytest.approx(law.frequency(16, 0.9, 27), abs=1e3)
+    del data.bank[15]
+    with pytest.raises(MeasureError):
+        model.fit_law(data)
+
+
+def test_kvco_magnitude_and_sign():
+    print("Kvco of a linear varactor against the hand formula")
+    law = model.FrequencyLaw(fixed=(1.58e-12, 0, 0), bank=(1e-15,) * 5, varactor=((-1.3e-13, 0, 0), (0, 0, 0), (0, 0, 0), (0, 0, 0)),
+                             slope=(0, 0))
+    frequency = float(law.frequency(0, 0.9, 27))
+    # df/dV = -f / (2 C) dC/dV
+    expected = frequency / (2 * 1.58e-12) * 1.3e-13
+    assert law.kvco(0, 0.9, 27) == pytest.approx(expected, rel=1e-4)
+    assert law.kvco(0, 0.9, 27) > 0
+    assert law.control_for(0, frequency + 10e6, 27) > 0.9
+
+
+def test_fit_rejects_missing_readings():
+    print("fits with readings left out")
+    data = readings(known_law())
+    short = readings(known_law(), controls=(0.35, 0.9, 1.45))
+    with pytest.raises(MeasureError):
+        model.fit_law(short)
+    no_bit = model.OscillatorData({k: v for k, v in data.bank.items() if k != 4}, data.sweeps, data.slopes, data.parked, 3, 0.9)
+    with pytest.raises(MeasureError):
+        model.fit_law(no_bit)
+    no_slope = model.OscillatorData(data.bank, data.sweeps, {k: v for k, v in data.slopes.items() if k != (15, 105)}, data.parked, 3, 0.9)
+    with pytest.raises(MeasureError):
+        model.fit_law(no_slope)
+    two_temperatures = model.OscillatorData(data.bank, {t: data.sweeps[t] for t in (-40, 105)}, data.slopes, data.parked, 3, 0.9)
+    with pytest.raises(MeasureError):
+        model.fit_law(two_temperatures)
+    swapped = dict(data.bank)
+    swapped[1], swapped[0] = swapped[0], swapped[1]
+    with pytest.raises(MeasureError):
+        model.fit_law(model.OscillatorData(swapped, data.sweeps, data.slopes, data.parked, 3, 0.9))
+
+
+def test_pump_polynomial():
+    print("pump polynomial against known coefficients")
+    controls, temperatures = np.meshgrid(np.linspace(0.3, 1.5, 13), [-40, 27, 105])
+    truth = 100e-6 + 5e-6 * (controls - 0.9) - 3e-6 * (controls - 0.9) ** 3 + 2e-8 * (temperatures - 27)
+    table = model.polynomial_fit(controls.ravel(), temperatures.ravel(), truth.ravel())
+    assert table[0][0] == pytest.approx(100e-6, rel=1e-9)
+    assert table[1][0] == pytest.approx(5e-6, rel=1e-6)
+    assert table[3][0] == pytest.approx(-3e-6, rel=1e-6)
+    assert model.polynomial_value(table, 1.2, 60) == pytest.approx(100e-6 + 1.5e-6 - 0.081e-6 + 6.6e-7, rel=1e-9)
+
+
+def test_temperature_interpolation():
+    print("quadratic and line through temperatures")
+    c0, c1, c2 = model.quadratic_through((-40, 27, 105), [1 - 67 * 0.01 + 67 ** 2 * 1e-4, 1.0, 1 + 78 * 0.01 + 78 ** 2 * 1e-4])
+    assert (c0, c1, c2) == pytest.approx((1.0, 0.01, 1e-4))
+    assert model.line_through((-40, 105), (2.0, 4.9)) == pytest.approx((2.0 + 67 * 0.02, 0.02))
+    with pytest.raises(MeasureError):
+        model.quadratic_through((27, 27, 105), (1, 2, 3))
+
+
+def test_search_rule():
+    print("band search: binary, then the nearer of c and c + 1")
+    # counts fall by 3 a code from 560 at code 0, so 512 sits between codes 16 (512) and 15 (515)
+    windows, band = model.search_rule(lambda code: 560 - 3 * code)
+    assert [code for code, _ in windows] == [16, 8, 12, 14, 15, 16]
+    assert band == 16
+    # bit 0 kept: c + 1 needs a window of its own
+    windows, band = model.search_rule(lambda code: 563 - 3 * code)
+    assert [code for code, _ in windows] == [16, 24, 20, 18, 17]
+    windows, band = model.search_rule(lambda code: 400)
+    assert [code for code, _ in windows] == [16, 8, 4, 2, 1, 0]
+    assert band == 0
+    # 514 at code 15 and 511 at code 16: 511 is nearer
+    windows, band = model.search_rule(lambda code: 559 - 3 * code)
+    assert band == 16
+    windows, band = model.search_rule(lambda code: 561 - 3 * code)
+    assert band == 16
+    windows, band = model.search_rule(lambda code: 562 - 3 * code)
+    assert band == 17
+    # every code above 512: the search ends at 31 with no further window
+    windows, band = model.search_rule(lambda code: 600)
+    assert band == 31 and len(windows) == 5
+
+
+def test_check_search():
+    print("search check against simulated counts")
+    windows, band = model.search_rule(lambda code: 560 - 3 * code)
+    counts = [count for _, count in windows]
+    assert model.check_search(windows, band, counts) is None
+    # the first window counted high, so its bit would have been kept and the second window is another code
+    assert model.check_search(windows, band, [513] + counts[1:]) == 1
+    # the last window decides the other band
+    windows, band = model.search_rule(lambda code: 561 - 3 * code)
+    counts = [count for _, count in windows]
+    assert band == 16
+    assert model.check_search(windows, band, counts[:-1] + [512]) == len(counts)
+
+
+def test_phase_counts_match_the_target():
+    print("search counts from the integrated phase at exactly 4.0 GHz")
+    law = model.FrequencyLaw(fixed=(float(model.capacitance(4e9)), 0, 0), bank=(1e-30,) * 5,
+                             varactor=((0, 0, 0),) * 4, slope=(0, 0))
+    windows, _ = model.search_with(law, 27, 0.9, 0)
+    assert all(count in (511, 512, 513) for _, count in windows)
+    fast = model.FrequencyLaw(fixed=(float(model.capacitance(4.0e9 * 1.01)), 0, 0), bank=(1e-30,) * 5,
+                              varactor=((0, 0, 0),) * 4, slope=(0, 0))
+    windows, _ = model.search_with(fast, 27, 0.9, 0)
+    assert all(abs(count - 517) <= 1 for _, count in windows)
+
+
+VCD = """$date today $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! ref_d $end
+$var wire 1 " up $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#1000
+1!
+#1200
+1"
+#1600
+0"
+#5000
+0!
+"""
+
+
+def test_read_vcd(tmp_path):
+    print("reading a VCD of two signals")
+    path = tmp_path / "a.vcd"
+    path.write_text(VCD)
+    events = model.read_vcd(path)
+    assert model.rising(events["ref_d"]) == pytest.approx([1e-9])
+    assert list(model.level_at(events["up"], [1.1e-9, 1.3e-9, 2e-9])) == [0, 1, 0]
+    (tmp_path / "bad.vcd").write_text(VCD.replace("#1200", "garbage here"))
+    with pytest.raises(MeasureError):
+        model.read_vcd(tmp_path / "bad.vcd")
+    (tmp_path / "empty.vcd").write_text("")
+    with pytest.raises(MeasureError):
+        model.read_vcd(tmp_path / "empty.vcd")
+    with pytest.raises(MeasureError):
+        model.read_vcd(tmp_path / "missing.vcd")
+
+
+def pulses(edges, width, busy):
+    """Events of a detector output high for `width` after each edge where busy says so."""
+    events = [(0.0, "0")]
+    for edge, flag in zip(edges, busy):
+        if flag:
+            events += [(edge, "1"), (edge + width, "0")]
+    return events
+
+
+def test_lock_flags():
+    print("lock flag after 256 quiet samples, then one loss-of-lock event")
+    edges = np.arange(400) * PERIOD + 1e-9
+    busy = np.arange(400) < 50
+    busy[350:353] = True
+    up = pulses(edges, 2e-9, busy)
+    down = pulses(edges, 0.3e-9, np.ones(400, bool))
+    flag, losses = model.lock_flags(edges, up, down, 0.0)
+    assert flag == pytest.approx(edges[50 + 255] + model.SAMPLE_DELAY)
+    assert losses == 1
+    # the same disturbance on down instead of up
+    flag_down, losses_down = model.lock_flags(edges, pulses(edges, 0.3e-9, np.ones(400, bool)), up, 0.0)
+    assert (flag_down, losses_down) == (flag, losses)
+    flag, losses = model.lock_flags(edges[:200], up, down, 0.0)
+    assert flag is None
+
+
+def test_edge_lock_time():
+    print("edge criterion on a decaying offset, both signs")
+    reference = np.arange(200) * PERIOD + 2e-9
+    for sign in (1, -1):
+        offsets = sign * 1e-9 * np.exp(-np.arange(200) / 10)
+        feedback = reference + offsets
+        found = model.edge_lock_time(reference, feedback)
+        first = np.nonzero(np.abs(offsets) <= 0.02 * PERIOD)[0][0]
+        assert found == pytest.approx(reference[first])
+    with pytest.raises(MeasureError):
+        model.edge_lock_time(reference, np.delete(feedback, 195))
+    with pytest.raises(MeasureError):
+        model.edge_lock_time(reference[:10], feedback[:10])
+
+
+def test_slips():
+    print("cycle slips from edge counts")
+    reference = np.arange(100) * PERIOD
+    assert model.slips(reference, reference + 1e-10, 0.5 * PERIOD, 90.5 * PERIOD) == 0
+    assert model.slips(reference, np.delete(reference, 40) + 1e-10, 0.5 * PERIOD, 90.5 * PERIOD) == 1
+    assert model.slips(np.delete(reference, 40), reference, 0.5 * PERIOD, 90.5 * PERIOD) == 1
+
+
+def test_chain_delay():
+    print("delay back through a divider chain")
+    tank = np.arange(0, 40e-9, 250e-12)
+    half = tank[::2] + 60e-12
+    final = half[::16] + 400e-12
+    assert model.chain_delay([tank, half], final[3]) == pytest.approx(460e-12)
+    assert model.latest_before([1.0, 2.0, 3.0], [2.5]) == pytest.approx([2.0])
+    with pytest.raises(MeasureError):
+        model.latest_before([1.0, 2.0], [0.5])
+
+
+def test_off_code():
+    print("off code in the direction of the larger drift")
+    law = known_law()
+    drift = lambda code: abs(float(law.frequency(3, 0.9, 105, code) - law.frequency(3, 0.9, -40, code)))
+    chosen = model.off_code(law, 3, 7, 0.9)
+    other = 6 if chosen == 8 else 8
+    assert chosen in (6, 8) and drift(chosen) >= drift(other)
+    assert model.off_code(law, 3, 0, 0.9) == 1
+    assert model.off_code(law, 3, 15, 0.9) == 14
+
+
+def example_model(logic=None):
+    pump = model.Pump(np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3), np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3))
+    loop_filter = model.Filter((29e3, 5e-4, 0.0), 20e-12, 0.1e-12, 1.1e-12)
+    delays = model.Delays(218e-12, 217e-12, 408e-12, 590e-12, 142e-12)
+    return model.LoopModel(known_law(), pump, loop_filter, delays, 1.8, logic)
+
+
+def test_every_gate_has_its_delay():
+    print("explicit delays on every XSPICE gate and bridge")
+    scenario, _ = model.scheduled("run", [(16, 520), (24, 500)], 17, -40, 3, ramp_to=105)
+    for deck in (example_model().session(["vco.osdi"], [scenario]),
+                 example_model("logic.vvp").session(["vco.osdi"], [model.logic_scenario("run", -40, 3, ramp_to=105)])):
+        cards = [line for line in deck.splitlines() if line.startswith(".model")]
+        digital = [card for card in cards if any(kind in card for kind in ("d_dff", "d_and", "d_buffer", "adc_bridge"))]
+        assert len(digital) >= 5
+        for card in digital:
+            assert "rise_delay=" in card and "fall_delay=" in card, card
+        for card in cards:
+            if "dac_bridge" in card:
+                assert "t_rise=" in card and "t_fall=" in card, card
+        assert "method=trap" in deck
+    assert "d_cosim" in deck and "preset3" in deck
+
+
+def test_step_start_phase():
+    print("the step run starts with the delayed feedback 300 ps behind the reference")
+    loop = example_model()
+    state = {"band": 5, "vctrl": 0.9, "temperature": 27}
+    deck, reference_delay = loop.step_netlist(["vco.osdi"], state, 300e-12, 64)
+    phase0 = float(deck.split("phase0=")[1].split()[0])
+    frequency = float(loop.law.frequency(5, 0.9, 27))
+    edge = (1 - phase0) * model.DIVIDE / frequency + loop.delays.divider
+    assert edge - reference_delay == pytest.approx(300e-12, abs=1e-15)

@@ -16,6 +16,9 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
  bias (constant-gm, OTA pump current, vref09) ──►   │                                           │ tspc_div16 │──► pfd
                                                                                                └────────────┘
                                                                                TAP 62.5M ◄── tspc_div2 ◄── FB
+ ┌──────────── logic at REF/2 = 62.5 MHz (rtl/) ───────────────────┐               │
+ │ sequencer, band search, lock detect, readout and trim, registers│◄── TAP, up, dn┘
+ └────────► band, tail, slope, capsel, en, hold, lock, unlock ──────┘
 ```
 
 ## Results
@@ -84,30 +87,48 @@ means that everything that failed is on the pending list, which CI accepts while
 | vco_core | analog/vco_core.spice | NMOS and PMOS cross-coupled pairs, 3-bit binary tail |
 | capbank | analog/capbank.spice | 5-bit binary MIM bank and two compensation segments |
 | varactor | analog/varactor.spice | AC-coupled NMOS inversion varactor in four sections with spread gate bias |
-| comp_bias | analog/comp_bias.spice | compensation bias, neutral code 0, 4-bit slope |
+| comp_bias | analog/comp_bias.spice | compensation bias, 4-bit slope, loop closed on a replica follower, vcomp low-passed outside the loop |
 | cml_div2 | analog/cml_div2.spice | CML divide-by-2, I and Q |
 | cml2cmos | analog/cml2cmos.spice | CML-to-CMOS buffer, clk2g and clkdiv |
 | tspc_div16 | analog/tspc_div16.spice | four TSPC divide-by-2 stages |
 | tspc_div2 | analog/tspc_div2.spice | TSPC divide-by-2 for the 62.5 MHz tap |
 | bias | analog/bias.spice | constant-gm core, pump current from an OTA on res_high_po, vref09 |
+| logic | rtl/pll_logic.sv and its modules | sequencer, band search, lock detection, readout and trim, registers (rtl/README.md) |
+| model | model/vco.va, pllbench/model.py | Verilog-A oscillator fitted at -40, 27 and 105 °C, XSPICE detector and dividers, the logic through d_cosim |
 
 The upper levels `analog/vco.spice` and `analog/pll.spice` only instantiate these leaves.
 
 ## Benches
 
-The benches are the command benches of `signoff/pll.toml`, all in `pllbench/bench.py`. Each builds its decks from
-the corner's model header and the cell netlist that signoff supplies, and prints the corner and netlist kind in its
-log.
+The benches are the command benches of `signoff/pll.toml`. Each builds its decks from the corner's model header and
+the cell netlist that signoff supplies, and prints the corner and the netlist kind (schematic, or the cells that
+differ from their schematics) in its log, with its wall and CPU minutes.
 
 | Bench | Work at each corner |
 |---|---|
-| vco | 32 bands at 0.35, 0.9 and 1.45 V; trim by the logic's rule from readouts at -40 and 105 °C; drift at -40, -10, 27, 65 and 105 °C on the bands nearest 3.90, 4.00 and 4.10 GHz; a mismatch sample computes only the band steps and the drift of the 4.0 GHz band |
+| vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 12 to 27 and the 4.0 GHz band's drift |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
-| loop | the band by the logic's search rule and the control voltage for 4.0 GHz, then the whole transistor loop from that preset with the reference leading by 300 ps, for 64 reference cycles |
+| loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz, held at zero phase error for 150 ns, then a 300 ps reference step and 64 cycles; the model, fitted at the corner beside it, from the state at the step; the step comparison, the tank's sidebands and the offset's drift |
+| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the same ramps one slope code off, and bandwidth and margin at every state the ramps visit |
+| trim | the band by the search, the four trim readouts and the logic's rule, vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
+| logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off), a readout pair through d_cosim, and the reset test; no corner bears on it |
+
+An oscillator point is read only once it has settled. A fresh start is read over 50 to 56 ns; later points of the
+same run follow after a step of the codes or the control voltage, and stay 16 to 40 ns by the bank units and control
+volts that the step switched. A change of temperature, slope code or capsel, a switch of half the bank, or a
+control step of over 0.6 V starts afresh. The vco bench's `settle_error_mhz` compares a fresh reading and a stepped
+one with the same point 100 to 110 ns after a fresh start, at -40 and 105 °C.
 
 The loop counts as locked when, over its last 20 reference cycles, every REF-to-FB edge offset is within 2 % of the
 reference period and FB has exactly as many edges as REF. The block benches in `benches/blocks/` are run with
-`make blocks CORNER=tt`.
+`make blocks CORNER=tt`. The project's own goals stand in `signoff/pll.toml` as rows of their own, each with a
+goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code) and
+`comp_jitter` (0.3 ps at tt).
+
+The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
+(tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
+(tests/faults/pump_mirror.patch, caught by bandwidth_low) and the compensation applied with the wrong sign
+(tests/faults/comp_sign.patch, caught by slope_step).
 
 ## Working on it
 
@@ -116,6 +137,7 @@ reference period and FB has exactly as many edges as REF. The block benches in `
 | `make bench BENCH=vco CORNER=ss_hot` | one bench at one corner, no mismatch |
 | `make slice CORNER=ss_hot` | a timed 0.5 µs slice of the transistor loop |
 | `make blocks CORNER=tt` | the block benches |
+| `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make plots` | the tuning-curve and lock plots in `doc/plots/` from the last sign-off run |
 
 Design notes, with each failure met and its fix, are in `doc/design_notes.md`; the review of the plan is in

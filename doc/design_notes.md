@@ -46,10 +46,9 @@ the frequency fall with swing (about -430 MHz per volt of swing). The real bias 
 fell 18 MHz from -40 to 105 °C, and the compensation sign of the specification (capacitance removed when hot)
 applied. Oscillator benches must use the bias block, never an ideal reference.
 
-**The settling changes moved the drift at code 0 to the slope's side.** After the changes below, the tank at code
-0 runs 3 to 10 MHz faster hot than cold (vco bench in the sign-off run, all three corners), the same sign that the
-slope code adds, so the trim clamps at code 0. The drift rows are met there, but the neutral point of comp_bias
-must be re-centred so that the trim can act both ways (pending row compensation_centre).
+**The first loop's code-0 drift had the wrong sign.** Its vco bench read the tank at code 0 running 3 to 10 MHz
+faster hot than cold, so the trim clamped at code 0. That reading was taken before the oscillator had settled (see
+below); settled, the drift at code 0 is negative, the sign that the slope codes correct.
 
 **The control node carries 1.1 pF, not 0.15 pF.** The varactor's channel is seen from vctrl at loop frequencies,
 because its gates are AC-grounded through their bias resistors. The spur bench measures 1.12 pF on vctrl at tt
@@ -95,14 +94,45 @@ MIM-coupled bias node started with a step. The PMOS pair was cut from 32 to 18 f
 place of its capacitance, which puts the common mode at 0.905 V at tt. The benches now kick the tank about its own
 common mode, read from the operating point, so that no corner starts with a step.
 
-**Stepped frequency runs did not work.** Stepping one running oscillator through the bands, to save its start-up,
-gave wrong frequencies: a step from band 15 to 16 read 4.38 GHz 3 to 8 ns later, because the mid nodes of the bank
-units that switch on discharge through their 75 kΩ bias resistors, and a step from band 0 to 19 left a slow mode
-7.5 MHz off. Every oscillator point therefore starts afresh and is read over 10 to 16 ns after the kick. The
-oscillator still creeps after that: band 18 at ss_hot read 3949.8 MHz at 35 to 40 ns and 3952.1 MHz at 95 to
-100 ns, so absolute frequencies are read a few MHz low. Drift and band steps are differences of readings taken at
-the same time after the kick, which cancels most of it. Removing the slow mode is open (pending row
-oscillator_settling).
+**The oscillator was read before it had settled.** Run for 110 ns at tt (band 19, slope code 0), the oscillator
+read 31.0 MHz more over 100 to 110 ns than over 10 to 16 ns at -40 °C and 8.2 MHz more at 105 °C, so the first
+loop's vco rows, trim and presets were early readings, and its code-0 drift of +10 MHz was really -12.8 MHz. Two
+causes were found by probing the bias nodes. The tank's common mode rises about 40 mV as it starts, and the six
+compensation MIMs push that charge into vcomp, where the NMOS follower turned off and only its 60 µA sink removed
+it, so vcomp stood 34 mV high for about 50 ns. The 2 mA tail unit's gate, behind a 300 Ω pass switch, also sat 16 mV
+above the bus for about 5 ns, which dipped the tail current from 1.9 to 1.5 mA. comp_bias now drives vcomp from a
+360 µA follower that stays on through the step, and the pass switches are 30 Ω. With vcomp forced by an ideal
+source, tt at -40 °C is still 6.7 MHz low at 12 to 16 ns, because the common-mode step also moves the varactor
+gates (about 10 ns through the unbypassed ladder), the bank nodes (about 5 ns through 75 kΩ) and the compensation
+gates (3.4 ns). Lowering any of those resistors cost 2 to 9 % of amplitude for a few ns, so none was changed. A
+fresh start is within 0.5 MHz of its 100 to 110 ns reading from a 44 to 50 ns window at every corner and both
+temperature ends (worst ss_hot at -40 °C, 0.47 MHz low), not from the 8 ns that the plan hoped for.
+
+**Readings from staircases.** Fresh starts of 56 ns for every point would have tripled the oscillator benches'
+time. A running oscillator can be stepped to its next point instead, if each step is given the time that its
+bias nodes need. A step from band 15 to 16, which switches half the bank, read 244 MHz off 6 to 10 ns later (bank
+nodes recharging through 75 kΩ), a 7-unit step 1.9 MHz, a 1-unit step 0.06 to 0.3 MHz, and a band-and-0.55 V step
+0.5 MHz after 16 ns. The benches now start afresh for 56 ns, then stay 16 ns after a step of up to 3 units, 28 ns
+up to 7, 40 ns up to 15, and 24 or 32 ns after a control step over 0.1 or 0.3 V. A switch of half the bank, a
+control step over 0.6 V, or a change of temperature, slope code or capsel starts afresh. The vco bench's
+settle_error_mhz checks both a fresh start and a stepped reading against 100 to 110 ns.
+
+**vcomp carried the compensation loop's noise.** comp_bias's loop passed its MΩ network's, its 5 µA amplifier's
+and the bias block's noise out to a few MHz: 183 nV/√Hz at 1 MHz, which at -0.50 MHz/mV is 2.6 ps of jitter on its
+own. The loop now closes on a replica of the output follower, and the output follower's gate is fed through two RC
+sections (1 MΩ with 1.6 pF, then 1 MΩ with 10 pF) outside the loop. vcomp's noise is 341, 35, 4.4 and 2.3 nV/√Hz at
+10 kHz, 100 kHz, 1 MHz and 10 MHz at tt, and the path's estimate 0.09 ps (trim bench). The gain into the tank is
+unchanged.
+
+**The filtered gate took 136 µs to power up.** A start-up timer, started when the bias current appears, now shorts
+the filter for about 4 µs, and vcomp is within 1 mV 3.7 to 5.2 µs after the supply. The sequencer's wait before
+the band search was raised from 2 to 6 µs for it, which moves the lock budget from 58 to 62 µs. A flipped voltage
+follower was tried first for the output and dropped, because its internal node slewed slowly and vcomp rose 43 mV
+at start-up instead of 24 mV.
+
+**The trim could not act.** The code-0 resistor of 420 kΩ already gave about 4.5 codes of compensation, so on
+settled readings the trim landed at code 1 or 2 and the residual drift had no room on one side. At 20 kΩ code 0
+keeps almost none of the sensor's slope and the trim lands at codes 5 to 7 (trim bench at tt, ss_hot and ff_cold).
 
 ## Divider chain
 

@@ -1,0 +1,77 @@
+# Behavioural loop model
+
+The loop model is an ngspice deck that `pllbench/model.py` builds at each corner from block simulations of the
+same corner. It runs the cold starts, the 1 ms temperature ramps and the phase step that the transistor loop is
+compared on. Three Verilog-A blocks are compiled with OpenVAF into the bench's own work folder at run time and
+loaded with `pre_osdi`. The detector and the divider delays are XSPICE gates, and the calibration logic runs through
+d_cosim on Icarus.
+
+| File | Block |
+|---|---|
+| vco.va | oscillator with its dividers: tank law, FB (VCO / 32) and TAP (VCO / 64) |
+| pump.va | charge pump with its hold buffer |
+| reference.va | 125 MHz reference clock |
+
+## Oscillator
+
+The frequency follows the tank's equation, f = 1 / (2π √(L C)), with L fixed at 1 nH and C the sum of four
+parts:
+
+| Part | Depends on | Fitted from |
+|---|---|---|
+| fixed | temperature (quadratic) | the 4.0 GHz band at 0.9 V, -40, 27 and 105 °C |
+| bank | band bits b0 to b4, one capacitance a bit | bands 0, 1, 2, 4, 8 and 16 at 0.9 V and 27 °C |
+| varactor | control voltage (quartic about 0.9 V), each coefficient quadratic in temperature | nine control voltages from 0.35 to 1.45 V on the band nearest 4.0 GHz at each temperature |
+| compensation | slope code and capsel, linear in temperature | slope codes 0 and 15, and capsel 0, at the hold voltage at -40 and 105 °C |
+
+The capacitances are effective values. Only their sum at each reading is measured, so a part can be negative.
+Band 31 is read as well, as a check on the bank's additivity. The temperature input is a node whose voltage is
+the temperature in °C, and code inputs switch at vdd / 2.
+
+The phase is integrated with `idt` and FB and TAP are smooth functions of it, because OpenVAF gets cross, timer,
+transition, idtmod and absdelay wrong. Each edge is resolved by `$bound_step`, which lands one time point 2 ps
+past every rising divider edge. The ADC bridges read an edge only at the first time point beyond it, so without
+this the detector would see the edge up to a whole step late.
+
+## Pump and filter
+
+The up and down currents are cubic in the control voltage and quadratic in temperature, fitted to DC sweeps of
+the transistor pump on the bias block from 0.3 to 1.5 V at -40, 27 and 105 °C. Beyond that range each current
+collapses towards its rail with a cubic knee, as the transistor pump does. With hold asserted the switches are
+off and a 1 mS conductance holds the control node at vdd / 2. That conductance is an assumed value, not a
+measured one.
+
+R1 follows the temperature node with a quadratic fitted to AC runs of the filter at the three temperatures. C1 and
+C2 are read at 27 °C, and C2 carries the control node's own capacitance from the pump and varactor bench.
+
+## Detector, dividers and logic
+
+| Gate | Delay source |
+|---|---|
+| reference flip-flop | REF edge to up rising, transistor detector on its pump |
+| feedback flip-flop | FB edge to down rising |
+| reset through the AND gate | later output rising to both cleared |
+| FB buffer | tank edge to FB rising, through cml_div2, cml2cmos and tspc_div16 on the running tank |
+| TAP buffer | FB rising to TAP rising, tspc_div2 |
+
+Every bridge and gate has an explicit delay (1 ps where no measured delay applies), because XSPICE defaults
+to 1 ns.
+
+The logic is compiled from `rtl/` into the work folder and driven from power-good. It runs in every cold start.
+Note that d_cosim does not restart Icarus after `reset`, so each logic run needs a session of its own. A 1 ms
+ramp through d_cosim costs several times the loop's own CPU time, so the ramps replay the codes and hold that
+the logic set in the cold start at their starting end. Through a ramp the lock detector is emulated by the
+logic's rule: the detector's outputs are sampled 1 ns after each REF edge, lock is 256 cycles with both low,
+and loss of lock is any later sample with either high.
+
+## Runs and figures
+
+Lock time is counted from power-good to the later of the lock flag and the loop's edge criterion (every
+REF-to-FB offset within 2 % of the period to the end of the run, with equal edge counts). A ramp's unlocks
+are its cycle slips (the difference between REF and FB edge counts after lock) plus its loss-of-lock events.
+Bandwidth and phase margin come from `pllbench.linear.Loop` at the filter capacitor's voltage and temperature
+every 10 µs through both nominal ramps, with the detector and divider delays added to the zero-order hold.
+
+For the loop bench, `step_response(setup, model, state)` starts the model from a state at the step (band,
+control voltage, filter capacitor voltage, temperature, slope code and capsel), with the reference leading the
+feedback by 300 ps. It returns the control voltage against time from the first reference edge after the step.
