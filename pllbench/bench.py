@@ -98,7 +98,8 @@ class Oscillator:
         point reached by the largest step that a tuning sweep makes (one band and 0.55 V of control voltage).
         Returns the error and the late readings by temperature."""
         errors, late = [], {}
-        neighbour = band + 1 if band < 31 else band - 1
+        # step from the neighbour that switches the most bank units without forcing a fresh start
+        neighbour = max([code for code in (band - 1, band + 1) if 0 <= code <= 31 and code ^ band < 16], key=lambda code: code ^ band)
         levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
         for temperature in (-40, 105):
             runs = [(f"settle_{temperature}.txt", temperature, CONTROL_MID, levels, self.vdd)]

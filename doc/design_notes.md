@@ -160,6 +160,69 @@ charging during the run. Solving the operating point with `.ic` gave the true pu
 **Reset pulse too long.** The true pulse was 465 to 490 ps. Wider clear-path gates and a two-inverter delay brought
 it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from flip-flop output to clear.
 
+## Logic
+
+**Lock samples on REF alone never see FB leading.** When FB leads, dn rises at FB's edge and falls with the reset
+pulse that REF's edge starts, so a sample of up and dn 1 ns after REF's rising edge always finds dn low. With REF
+samples only, the logic bench's loop with the pump off and the oscillator 5.7 MHz above target read as locked for
+2141 of 4000 cycles, and a 20 MHz step in lock was seen after 1.47 µs. The lock detector now also samples up and dn
+1 ns after TAP's rising edge, which is an FB edge, and retimes that sample into the REF-sample domain. Both residual
+signs then stay unlocked and the step is caught in 0.22 µs (logic bench cases pump_off_release and pump_off_lock).
+
+**d_cosim takes each vector most significant bit first.** With the nodes listed bit 0 first, a counter on input bit
+0 failed at every sample. The wrapper's node lists are reversed, and the counter check matches 57 of 57 samples.
+
+**Exact ties in the trim rule.** At an exact tie between two slope codes, the floating-point division of the
+bench's Python trim rule goes either way, and the RTL takes the even code. The trim cases leave exact ties out.
+
+## Loop model
+
+**The bank bits do not add exactly.** Band 31 read 3.5 MHz (tt) to 13 MHz (ss_hot, at the MSB change between bands 15
+and 16) off a law with one capacitance a bit. Each band that the ramps use is now also read at 27 °C, and the
+difference is put on the highest bit in which it differs, so the law is exact between those bands. That moved the
+ss_hot ramp's lowest control voltage from 0.807 to 0.826 V.
+
+**A B-source pump made the ramps three times slower.** The pump is a Verilog-A block now, with its up and down
+currents cubic in vctrl and quadratic in temperature.
+
+**d_cosim does not survive ngspice's reset.** Each run of the logic gets an ngspice session of its own. A live
+millisecond of logic costs about 32 CPU-seconds for each 80 µs, so the ramps replay the codes and hold that the
+logic set in the cold start at that end, and lock and loss of lock during a ramp come from the model's own rule.
+
+## Block benches
+
+**The bias bench failed by design.** Its settling used `meas ... cross=last` on a ±2 % band edge, which fails when a
+current rises into its band without overshoot. Settling is now found from the vectors. The same was done for the
+divider bench's frequency sweep (no FB edge above the divider's range) and the pump bench's hold settling (at fast
+and hot the hold ends 14 to 17 mV from vref09, outside a fixed 10 mV band).
+
+**Block benches on ideal bias.** The pump, divider, buffer and detector benches now take their bias from the bias
+block, each pump copy from a block of its own. The pump bench's Icp·R1 is 2.906, 2.958 and 3.004 V at -40, 27 and
+105 °C at tt, within 0.03 % of the spur bench. With the mean of up and down currents it would read 1.2 % low at
+105 °C, because the up/down mismatch grows with temperature, so Icp·R1 uses the up current as the spur bench does.
+
+## Crossings
+
+`make crossings` ran the shortest bench of every block at four crossings: ss at 1.71 V and -40 °C, ff at 1.71 V
+and 105 °C, ss at 1.71 V and -40 °C with passives low, and ff at 1.71 V and 105 °C with passives high. All 40 runs
+finished clean and no block stopped working or missed a row (schematic, run before the compensation bias's last
+change for comp_bias, capbank and vco). The spur bench gives -73.3 to -76.8 dBc there. What moved:
+
+- **Pump charge at equal phase.** +4.0 and +4.1 fC a cycle at fast and hot (-54 and -64 ps of static offset in the
+  spur bench, -7 ps at tt), -2.8 and -3.1 fC at slow and cold. An ideal replica buffer halves it at fast and hot,
+  where the buffer sits 12.9 mV above vctrl against 3.9 mV at tt, and the up/down mismatch (3.1 % over the 410 ps
+  reset overlap) gives most of the rest. The loop bench at ff, 1.71 V, 105 °C with passives high locks, with a
+  worst offset of 130 ps over its last 20 cycles, but sits at -94 ps before its step and ends at -99 ps, moving 14 ps
+  over the last 10 cycles. This is open (pending row pump_offset_fast_hot).
+- **Slow hold at slow and cold.** The hold transmission gate (standard threshold) has a dead zone at mid-rail at ss,
+  -40 °C and 1.71 V: vctrl is 49 mV from vref09 after 4 µs and settles near 8 µs (1.9 µs at tt). The band search's
+  final windows come about 45 µs after hold, so the search is not affected. LVT switches settle it within 4 µs and
+  are not yet in the pump, because their leakage at fast and hot was not checked.
+- **Divider range.** cml_div2 divides to 5.1 GHz at ss with passives low, against a highest tank frequency of
+  4.61 GHz there.
+- **coverage_low margin.** Band 31 at 0.35 V reads 3.868 GHz at ss with passives low, 32 MHz inside the 3.90 GHz
+  limit (vco block bench).
+
 ## CPU time of the transistor loop
 
 The timed slice at ss_hot was taken as a whole loop bench run of 64 reference cycles (0.52 µs of simulated time
