@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, decks, measure
-from .spice import ROOT, Setup, SimulationError, Stopwatch, printed
+from .spice import ROOT, Setup, SimulationError, Stopwatch, netlist_kind, printed
 
 TEMPERATURES = (-40, 27, 105)
 CONTROLS = tuple(float(value) for value in np.round(np.linspace(0.35, 1.45, 9), 4))
@@ -1246,8 +1246,9 @@ def main(arguments=None):
     watch = Stopwatch()
     try:
         setup = Setup.from_environment()
-        progress(f"corner {setup.corner}, netlist {setup.netlist}")
-        print(f"# corner {setup.corner}, model fitted to the schematic netlist", flush=True)
+        kind = netlist_kind(setup.netlist)
+        progress(f"corner {setup.corner}, netlist {setup.netlist} ({kind})")
+        print(f"# corner {setup.corner}, model fitted to the {kind} netlist", flush=True)
         model_bench(setup)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench model failed: {error}", file=sys.stderr)
