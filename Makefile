@@ -50,6 +50,7 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
 	$(PYTHON) scripts/plot_step.py
+	$(PYTHON) scripts/plot_ramps.py
 
 clean:
 	rm -rf build

@@ -1222,6 +1222,10 @@ def model_runs(setup, model, data):
             report(f"{result.label}_worst_offset_ps", judged["worst_offset"] * 1e12)
         else:
             margins.append(-abs(margin) if lost else margin)
+    with open(setup.folder / "ramps.csv", "w") as table:
+        table.write("ramp,temperature_c,filter_capacitor_v\n")
+        table.writelines(f"{result.label},{temperature:.3f},{voltage:.6f}\n"
+                         for result in results for voltage, temperature in result.states)
     report("ramp_vctrl_min_v", min(lows))
     report("ramp_vctrl_max_v", max(highs))
     report("ramp_unlocks", unlocks)
