@@ -420,6 +420,7 @@ def run(folder, cases, patterns, cosim=True):
 
     print(f"logic_cycles = {cycles}")
     print(f"wall_seconds = {time.monotonic() - started:.1f}")
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.3f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return failures, unknowns
