@@ -6,7 +6,7 @@ cases by hand, with no simulation. A second reading later added the cases C1 and
 was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the updated plan once more by hand
 (R16 to R20). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
-tree. "Planned" means that the covering part is not built yet and the case stands on ``signoff/pending``.
+tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ tree. "Planned" means that the covering part is not built yet and the case stand
        (analog/bias.spice), so Icp·R1 follows vdd alone.
      - spur bench figures ``icp_r1_m40_v``, ``icp_r1_27_v``, ``icp_r1_105_v`` at every corner; the model's
        bandwidth rows later.
-     - run (spur bench); bandwidth rows planned
+     - run (spur bench, model bench bandwidth rows at every corner)
    * - R2
      - A 64-cycle TAP count as lock detector asserts lock with the pump off and misses slips below 125 MHz.
      - high
@@ -34,7 +34,7 @@ tree. "Planned" means that the covering part is not built yet and the case stand
        loss of lock; lock is judged on the loop's own edge criterion.
      - logic bench cases (pump disabled, varactor clamped in a ramp); the loop bench uses the edge criterion
        now.
-     - edge criterion run (loop bench); logic planned
+     - run (loop bench edge criterion; logic bench; superseded by R16)
    * - R3
      - Keeping a bit on count > 512 leaves the band up to a step above 4.0 GHz, and a ramp at ss_hot from a
        0.855 V hold reaches 0.33 V.
@@ -43,20 +43,21 @@ tree. "Planned" means that the covering part is not built yet and the case stand
        512 sets search failed.
      - The loop bench's preset uses this search rule (pllbench/bench.py); logic bench sweep and model ramp at
        ss_hot later.
-     - search rule run in the loop bench; logic and model planned
+     - run (logic bench band_sweep; the benches' search; model ramps at every corner); the ss_hot ramp with a
+       35 MHz step and Kvco -20 % not run
    * - R4
      - Bandwidth undefined and 1.9 MHz instead of 2.0 MHz with 27 kΩ, 12 pF, 0.8 pF.
      - high
      - Bandwidth is the open-loop unity-gain frequency; R1 29 kΩ, C1 12 pF, C2 0.78 pF including the vctrl
        node (analog/lpf.spice); the -3 dB frequency is printed beside it.
      - model bench bandwidth and margin rows.
-     - filter built; model planned
+     - run (model bench ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``, ``f3db_*``)
    * - R5
      - A stopped TAP hangs the sequencer with hold asserted and lock stuck high.
      - medium
      - Windows timed on the logic clock; a late or zero count reads 0 and sets a failure flag.
      - logic bench with TAP held low and at a quarter rate.
-     - planned
+     - run (logic bench cases tap_low_* and tap_quarter_*)
    * - R6
      - At a fixed vcomp the compensation device's threshold shift makes code 0 add 13 to 33 MHz of drift,
        and 15 codes of 6 MHz can't reach a 90 MHz drift.
@@ -64,8 +65,8 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - vcomp sits on a replica of the device's threshold, so code 0 is neutral; about 7 MHz a code; the trim
        clamps to 0 to 15 and fails only when the predicted drift at the clamped code exceeds 10 MHz.
      - vco bench figures ``drift_code0_with_comp_mhz``, ``drift_code0_without_comp_mhz`` and
-       ``mhz_per_slope_code`` at every corner; trim cases in tests/test_measure.py; logic cases later.
-     - run (vco bench); logic planned
+       ``mhz_per_slope_code`` at every corner; trim cases in tests/test_measure.py and the logic bench.
+     - run (vco bench, trim bench, logic bench trim cases)
    * - R7
      - With band 31 at 3.65 GHz and the full MIM spread, the varactor reaches only 56 MHz on band 31 at
        ss_hot.
@@ -80,7 +81,7 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - The model adds the vctrl node's measured capacitance; the step metric uses peak excursion, 50 % rise
        and 10 % settling time.
      - spur bench figure ``vctrl_node_ff``; ``step_agreement`` with and without the node capacitance later.
-     - node capacitance run; step agreement planned
+     - run; ``step_agreement`` misses (pending) and was not run without the node capacitance
    * - R9
      - The plan's CPU minutes do not add up, and the transistor loop can take 9 to 35 minutes a corner.
      - medium
@@ -96,7 +97,7 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - The logic gets preset inputs for slope, capsel and tail, loaded at reset and valid before the
        sequencer starts; the model's cold start and ramps begin from reset through them.
      - logic bench and model cold start, once built.
-     - planned
+     - run (preset inputs in rtl/pll_logic.sv; model cold starts through d_cosim)
    * - C2
      - Scaling the whole weak-inversion gate-source voltage by the slope code shifts the tank by about
        260 MHz at every temperature and saturates the capacitor.
@@ -148,14 +149,14 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - Staircase readings, a band search from the end bands, three oscillator runs side by side in a bench, and
        CPU minutes printed by every bench.
      - CI's printed bench minutes.
-     - run
+     - open: the whole CI still takes over 60 minutes (pending ci_minutes)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
      - The oscillator's creep is removed (R10); the pump's equal-phase charge at fast and hot (4 fC a cycle, half
        of it the replica buffer's offset) is measured at the crossings.
      - loop bench ``offset_drift_ps``; the crossing run recorded in the design notes.
-     - run at the crossing
+     - open: the crossing still sits at -94 ps (pending pump_offset_fast_hot)
    * - R16
      - Lock detection by TAP samples sees cycle slips only, so a loop with the pump off reads as locked.
      - high
@@ -177,7 +178,7 @@ tree. "Planned" means that the covering part is not built yet and the case stand
      - The loop bench holds the transistor loop at zero phase error for 150 ns, then steps the reference by
        300 ps; the model starts from the state at the step.
      - loop bench ``step_error_pct`` at every corner.
-     - run
+     - run; misses, 21.9 to 35.1 % (pending)
    * - R19
      - A Kvco fitted from three control voltages is 10 % low at 0.9 V and up to 20 % high at the ramps' ends.
      - medium

@@ -25,6 +25,15 @@ def limit(row):
     return " and ".join(part for part in parts if part) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def status(row, found):
+    if not found:
+        return "not built, pending"
+    if row.get("stretch"):
+        return "printed only"
+    met = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf")) for value in found.values())
+    return "met" if met else "missed, pending"
+
+
 def main():
     source = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/pll/spec/values.csv")
     if not source.is_file():
@@ -35,14 +44,14 @@ def main():
         for entry in csv.DictReader(table):
             if entry["value"] not in ("", None):
                 values.setdefault(entry["row"], {})[entry["where"]] = float(entry["value"])
-    print("| Row | Limit | tt | ss_hot | ff_cold | Samples |")
-    print("|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | ss_hot | ff_cold | Samples | Status |")
+    print("|---|---|---|---|---|---|---|")
     for row in rows():
         found = values.get(row["name"], {})
         cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in CORNERS]
         samples = [value for where, value in found.items() if "sample" in where]
         spread = f"{min(samples):.4g} to {max(samples):.4g}" if samples else ""
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {spread} |")
+        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {spread} | {status(row, found)} |")
     return 0
 
 
