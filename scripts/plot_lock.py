@@ -4,12 +4,10 @@
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plotting import label, plt, save  # noqa: E402
 from pllbench import decks, measure  # noqa: E402
 
 
@@ -31,14 +29,8 @@ def main():
     top.grid(alpha=0.3)
     bottom.plot(reference_edges * 1e9, offsets * 1e12, "o-", markersize=2)
     bottom.axhspan(-160, 160, color="grey", alpha=0.15, label="lock window, 2 % of 8 ns")
-    bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("FB minus REF edge (ps)")
-    bottom.legend(loc="upper right")
-    bottom.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target} from {source}")
-    return 0
+    label(bottom, "time (ns)", "FB minus REF edge (ps)", "upper right")
+    return save(figure, target, source)
 
 
 if __name__ == "__main__":

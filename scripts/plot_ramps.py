@@ -5,10 +5,9 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plotting import label, plt, save  # noqa: E402
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
@@ -25,18 +24,12 @@ def main():
         print(f"{source} holds no whole ramp", file=sys.stderr)
         return 1
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for label, points in sorted(curves.items()):
-        axes.plot(*zip(*points), "-" if label.startswith("ramp") else ":", linewidth=1.2, label=label)
+    for name, points in sorted(curves.items()):
+        axes.plot(*zip(*points), "-" if name.startswith("ramp") else ":", linewidth=1.2, label=name)
     axes.axhspan(0.35, 1.45, color="grey", alpha=0.08, label="0.35 to 1.45 V")
-    axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("filter capacitor voltage, every 10 µs (V)")
     axes.set_title("1 ms ramps after a search at each end, tt, model")
-    axes.legend(loc="best", fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target} from {source}")
-    return 0
+    label(axes, "temperature (°C)", "filter capacitor voltage, every 10 µs (V)", "best")
+    return save(figure, target, source)
 
 
 if __name__ == "__main__":

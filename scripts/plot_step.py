@@ -4,10 +4,9 @@
 import sys
 from pathlib import Path
 
-import matplotlib
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plotting import label, plt, save  # noqa: E402
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
@@ -25,15 +24,9 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.plot(table[:, 0] * 1e9, table[:, 1] * 1e3, "o-", markersize=2, label="transistors")
     axes.plot(table[:, 0] * 1e9, table[:, 2] * 1e3, "s-", markersize=2, label="model")
-    axes.set_xlabel("time from the stepped reference edge (ns)")
-    axes.set_ylabel("vctrl, averaged over each reference cycle (mV)")
     axes.set_title("300 ps reference step, tt, schematic and model, loop bench")
-    axes.legend(loc="lower right")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target} from {source}")
-    return 0
+    label(axes, "time from the stepped reference edge (ns)", "vctrl, averaged over each reference cycle (mV)", "lower right")
+    return save(figure, target, source)
 
 
 if __name__ == "__main__":

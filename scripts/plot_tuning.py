@@ -5,10 +5,9 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plotting import label, plt, save  # noqa: E402
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
@@ -28,24 +27,15 @@ def main():
     centres = [dict(curves[band])[0.9] for band in range(32)]
     left.plot(range(32), centres, "o-", markersize=3)
     left.axhspan(3.90, 4.10, color="grey", alpha=0.15, label="3.90 to 4.10 GHz")
-    left.set_xlabel("band code")
-    left.set_ylabel("frequency at 0.9 V (GHz)")
-    left.legend(loc="upper right")
-    left.grid(alpha=0.3)
+    label(left, "band code", "frequency at 0.9 V (GHz)", "upper right")
     for band, points in sorted(curves.items()):
         if len(points) > 1:
             points.sort()
             right.plot(*zip(*points), "o-", color=plt.cm.viridis(band / 31), linewidth=1, markersize=3, label=f"band {band}")
     right.axhspan(3.90, 4.10, color="grey", alpha=0.15)
-    right.set_xlabel("control voltage (V)")
-    right.set_ylabel("frequency (GHz)")
-    right.legend(loc="lower right")
-    right.grid(alpha=0.3)
+    label(right, "control voltage (V)", "frequency (GHz)", "lower right")
     figure.suptitle("Oscillator bands and varactor reach, tt, schematic, vco bench")
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target} from {source}")
-    return 0
+    return save(figure, target, source)
 
 
 if __name__ == "__main__":
