@@ -85,7 +85,11 @@ Figures of the same run beside the rows, at tt unless stated:
   and 250 MHz, against the spur bench's -101.0 dBc. Icp·R1 is 2.906, 2.958 and 3.004 V at -40, 27 and 105 °C
   (pump block bench).
 - **Power.** The locked loop draws 15.6 mW at tt.
-- **Minutes.** CI_MINUTES
+- **Minutes.** The spec rows took 66 minutes on 8 cores, and the whole run about 115. The vco bench takes 28 to
+  31 CPU-minutes a corner, the loop bench 42 with the model fitted beside it, the model bench 31 and the trim bench
+  8. The pump-mirror fault reruns the model bench at every corner, ff_cold after the other two. After that run the
+  model bench's four ramps were made sessions of their own that run side by side; the whole CI was not rerun
+  after that change.
 
 The plots `doc/plots/tuning_tt.png` (bands and varactor reach, vco bench), `doc/plots/lock_tt.png` (the
 transistor loop's step) and `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model)

@@ -232,3 +232,17 @@ this machine, with about 14 minutes in the loop itself, which is 27 CPU-minutes 
 a preset read late enough (80 ns after the kick), the loop settles within those 64 cycles at tt, with a worst
 offset of 33 ps over the last 20 cycles, so the whole transistor loop stays the bench and the specification's
 two-run form is not needed. `make slice CORNER=ss_hot` repeats the 0.5 µs measurement.
+
+## CPU time of the sign-off
+
+**The sign-off outgrew its hour.** With the settled readings, the model, the trim and logic benches and three
+faults, the clean-clone run of `.ci/run` on commit 86945d9 took about 115 minutes on 8 cores: 66 minutes for the
+rows, then the faults. The vco bench took 28 to 31 CPU-minutes a corner and 12 a mismatch sample, the loop bench 42
+(its transistor run with the model's fit beside it), the model bench 31 (16 of them oscillator readings, 12 the
+ramps) and the trim bench 8. Signoff starts the benches in the order of the rows, so the loop and model benches,
+the longest single runs, start after the vco and spur jobs. The pump-mirror fault then reruns the model bench at
+tt and ss_hot together and at ff_cold after them. Three cuts are in: the band search reads the end bands and the
+bands around the crossing instead of five sequential windows, the oscillator decks load cml2cmos with the
+feedback divider's 11 fF clock input instead of the divider itself (the tank reads within 0.01 MHz, a quarter
+faster), and the model's four ramps run as sessions of their own side by side. The last of these came after the
+timed run. The budget is still over the plan's 60 minutes (pending row ci_minutes).
