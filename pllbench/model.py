@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1192,7 +1193,7 @@ def model_runs(setup, model, data):
     report("lock_time_us", max(lock_times) * 1e6)
     minutes_starts = (setup.cpu_seconds - cpu) / 60
 
-    # Ramps both ways, nominal and off code, in one session, after a search at the starting end. The
+    # Ramps both ways, nominal and off code, after a search at the starting end. The
     # codes and hold of each cold start are replayed, because the logic through d_cosim costs several
     # times the loop's own CPU time over a millisecond, so the lock detector is emulated through the ramps.
     cpu = setup.cpu_seconds
@@ -1206,7 +1207,10 @@ def model_runs(setup, model, data):
             else:
                 _, windows, band = made[f"{source}_{name_of(start)}"]
                 ramps.append(scheduled(label, windows, band, start, slope, ramp_to=end)[0])
-    results = run_session(setup, model, osdi, ramps, "model_ramps")
+    # each ramp is a session of its own, and the four run side by side
+    with ThreadPoolExecutor(len(ramps)) as pool:
+        batches = pool.map(lambda scenario: run_session(setup, model, osdi, [scenario], f"model_{scenario.label}"), ramps)
+        results = [result for batch in batches for result in batch]
     minutes_ramps = (setup.cpu_seconds - cpu) / 60
     unlocks, lows, highs, margins = 0, [], [], []
     for result in results:
