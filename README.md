@@ -85,7 +85,7 @@ Figures of the same run beside the rows, at tt unless stated:
   and 250 MHz, against the spur bench's -101.0 dBc. Icp·R1 is 2.906, 2.958 and 3.004 V at -40, 27 and 105 °C
   (pump block bench).
 - **Power.** The locked loop draws 15.6 mW at tt.
-- **Minutes.** The spec rows took 66 minutes on 8 cores, and the whole run about 115. The vco bench takes 28 to
+- **Minutes.** The spec rows took 66 minutes on 8 cores, and the whole run about 117, ending SIGNOFF OPEN with all three faults caught. The vco bench takes 28 to
   31 CPU-minutes a corner, the loop bench 42 with the model fitted beside it, the model bench 31 and the trim bench
   8. The pump-mirror fault reruns the model bench at every corner, ff_cold after the other two. After that run the
   model bench's four ramps were made sessions of their own that run side by side; the whole CI was not rerun

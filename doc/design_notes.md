@@ -236,7 +236,7 @@ two-run form is not needed. `make slice CORNER=ss_hot` repeats the 0.5 µs measu
 ## CPU time of the sign-off
 
 **The sign-off outgrew its hour.** With the settled readings, the model, the trim and logic benches and three
-faults, the clean-clone run of `.ci/run` on commit 86945d9 took about 115 minutes on 8 cores: 66 minutes for the
+faults, the clean-clone run of `.ci/run` on commit 86945d9 took about 117 minutes on 8 cores: 66 minutes for the
 rows, then the faults. The vco bench took 28 to 31 CPU-minutes a corner and 12 a mismatch sample, the loop bench 42
 (its transistor run with the model's fit beside it), the model bench 31 (16 of them oscillator readings, 12 the
 ramps) and the trim bench 8. Signoff starts the benches in the order of the rows, so the loop and model benches,
