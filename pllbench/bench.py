@@ -28,7 +28,6 @@ SLOPE_CODES = 15
 FIRST_NS, DWELL_NS, WINDOW_NS = 56.0, 16.0, 6.0
 # independent oscillator runs of one bench run side by side
 WORKERS = 3
-STOP_NS = FIRST_NS
 PREAMBLE_NS, STEP_PS = 150.0, 300.0
 SETTLE_STOP_NS = 110.0
 
