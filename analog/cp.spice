@@ -5,9 +5,21 @@
 * Mirror ibias_cp into the sink and source biases
 Xnbias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units at 25 uA, long for low DIBL
 Xnsink sn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 12 units = 100 uA, W/L 30 keeps it saturated at vctrl 0.35 V
-Xnmir gp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=14.85 l=6 m=3 ad=4.3065 as=4.3065 pd=30.28 ps=30.28 $ 1 % narrow, centres the up/dn mismatch over vctrl
+Xnmir gp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=14.85 l=6 m=3 ad=4.3065 as=4.3065 pd=30.28 ps=30.28 $ 1 % narrow, centres the mismatch that the match loop trims
 Xpdiode gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 4 units at 25 uA
 Xpsource sp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 units = 100 uA, W/L 160 for 0.25 V headroom at vctrl 1.45 V
+
+* Match the source to the sink at vctrl through a quarter-size replica
+Xrsource rp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units of psource
+Xrswup rp vss vrep vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of swup, same drop
+Xrswdn vrep vdd rn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of swdn
+Xrsink rn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units of nsink
+Xcrep vrep vbuf sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF dominant pole, on vbuf so that vrep moves with vctrl without a trim
+Xmtail mt ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=6 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ tail 4 uA
+Xmn1 md vrep mt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmn2 gp bin mt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bin, not vbuf, so static up or down states still match
+Xmp1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmp2 gp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trims the diode current, so gp stays low impedance
 
 * Gate the switch drives with hold
 Xihn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static level
@@ -68,5 +80,6 @@ Cwupbs upbs vss 2f
 Cwdns dns vss 2f
 Cwdnbs dnbs vss 2f
 Cwbin bin vss 2f
+Cwvrep vrep vss 3f
 
 .ends cp
