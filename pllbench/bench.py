@@ -22,12 +22,14 @@ OUTER_TEMPERATURES = [-40, 27, 105]
 TAIL_CODE = 4
 CAPSEL = 3
 SAMPLE_BANDS = (12, 27)
+# the band nearest 4.0 GHz at typical in the band plan, where the bench's search starts
+PLAN_BAND = 20
 REACH_BANDS = (0, 16, 31)
 REACH_SLACK_HZ = 1e6
 SLOPE_CODES = 15
 FIRST_NS, DWELL_NS, WINDOW_NS = 56.0, 16.0, 6.0
 # independent oscillator runs of one bench run side by side
-WORKERS = 3
+WORKERS = 4
 PREAMBLE_NS, STEP_PS = 150.0, 300.0
 SETTLE_STOP_NS = 110.0
 
@@ -129,14 +131,11 @@ class Oscillator:
         """The band that the logic's search keeps at 0.9 V: the last code above 4.0 GHz, or the next if nearer.
 
         The binary search, MSB first, that keeps a bit while the count is above target ends on the highest code
-        whose frequency is above 4.0 GHz, since frequency falls with the code. The bench reads the two end bands,
-        places the crossing by a tank capacitance linear in the code, and reads the bands around it, which gives
-        the same code in a third of the oscillator time."""
-        ends = self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in (0, 31)], "search_ends")
-        found = {0: ends[0], 31: ends[1]}
-        slope = (ends[1] ** -2 - ends[0] ** -2) / 31
-        guess = int(round((TARGET_HZ ** -2 - ends[0] ** -2) / slope)) if slope > 0 else 16
-        low, high = min(max(guess - 2, 0), 31), min(max(guess + 2, 0), 31)
+        whose frequency is above 4.0 GHz, since frequency falls with the code. The bench reads the bands around
+        the plan's 4.0 GHz band in one run, and widens the window until the crossing lies inside it, which gives
+        the same code at a fraction of the oscillator time."""
+        found = {}
+        low, high = PLAN_BAND - 2, PLAN_BAND + 2
         while True:
             missing = [band for band in range(low, high + 1) if band not in found]
             found.update(zip(missing, self.frequencies([(band, CONTROL_MID, 0, CAPSEL, self.temperature) for band in missing],
@@ -279,24 +278,27 @@ def reach_sweep(oscillator, tuning, reach_bands):
     return ends(sorted(tuning), "reach_all")
 
 
-def preset(oscillator):
-    """The band nearest 4.0 GHz by the logic's search, and the control voltage that gives 4.0 GHz on it."""
+def preset(oscillator, controls=(0.6, CONTROL_MID, 1.2)):
+    """The band nearest 4.0 GHz by the logic's search, the control voltage that gives 4.0 GHz on it, the gain
+    there, and the band's readings at the given control voltages."""
     band = oscillator.search()
-    controls = [0.6, CONTROL_MID, 1.2]
-    values = [frequency for _, frequency in oscillator.sweep([band], controls, label="preset")[band]]
-    fit = np.polyfit(controls, values, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
+    sweep = oscillator.sweep([band], list(controls), label="preset")[band]
+    values = [frequency for _, frequency in sweep]
+    fit = np.polyfit(controls, values, min(len(controls) - 1, 4))
+    shifted = fit.copy()
+    shifted[-1] -= TARGET_HZ
+    roots = [root.real for root in np.roots(shifted) if abs(root.imag) < 1e-9 and CONTROL_LOW <= root.real <= CONTROL_HIGH]
     if not roots:
         raise SimulationError(f"band {band} does not reach 4.0 GHz within {CONTROL_LOW} to {CONTROL_HIGH} V")
     control = min(roots, key=lambda root: abs(root - CONTROL_MID))
     gain = float(np.polyval(np.polyder(fit), control))
-    return band, control, gain
+    return band, control, gain, sweep
 
 
 def spur_bench(setup):
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
-    band, control, gain = preset(oscillator)
+    band, control, gain, _ = preset(oscillator)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
     setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd))
     time, reference, feedback, vctrl = measure.read_wrdata(setup.folder / "spur.txt", 3)
@@ -321,62 +323,79 @@ def printed_value(log, name):
 
 
 def loop_bench(setup, cycles=64, slice_ns=None):
+    from . import model as loop_model
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
-    band, control, gain = preset(oscillator)
+
+    # the preset band's sweep sets the preset and is the model's tank law for the step
+    band, control, gain, sweep = preset(oscillator, loop_model.CONTROLS)
     progress(f"preset band {band}, control {control:.4f} V, Kvco {gain / 1e6:.1f} MHz/V")
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     includes = setup.includes("vco", "pll")
     period = 1e9 / decks.REFERENCE_HZ
-
-    # find the feedback clock's level at the start and its first edge, with the reference held low
-    setup.run("loop_level", decks.loop_deck(includes, levels, control, 0.08, vdd))
-    time, _, feedback, _, _, tank, _, _ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
-    high = bool(feedback[0] > vdd / 2)
-    common = float(tank[0])
-    progress(f"feedback starts {'high' if high else 'low'}, tank common mode {common:.3f} V; the detector starts cleared")
-    setup.run("loop_start", decks.loop_deck(includes, levels, control, 3 * period, vdd, feedback_high=high, tank_common=common))
-    time, _, feedback, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
-    edges = measure.crossings(time, feedback, vdd / 2)
-    edges = edges[edges > 0.5e-9]
-    if len(edges) == 0:
-        raise SimulationError("the feedback clock never rose in the first three reference periods")
-    first_ns = edges[0] * 1e9
-
-    # hold the loop at zero phase error through its start-up, then step the reference 300 ps early
     held = math.ceil(PREAMBLE_NS / period)
-    step_ns = first_ns + (held - 0.5) * period
     if slice_ns:
         cycles = max(1, math.ceil(slice_ns / period))
-    reference_edges = [first_ns + index * period for index in range(held)]
-    reference_edges += [first_ns + index * period - STEP_PS / 1000 for index in range(held, held + cycles)]
-    stop_ns = step_ns + cycles * period
-    progress(f"reference on the first feedback edge at {first_ns:.3f} ns for {held} cycles, then {STEP_PS} ps early "
-             f"from {step_ns:.2f} ns for {cycles} cycles")
-    deck = decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high, tank_common=common)
-    if slice_ns:
-        setup.run("loop", deck)
-        time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
-        report("slice_ns", (time[-1] - time[0]) * 1e9)
-        return
 
-    # fit the loop model at the corner while the transistor loop runs
-    from . import model as loop_model
+    # measure the pump and the gate delays for the model while the transistor loop runs
     model_setup = Setup(setup.header, setup.netlist, setup.folder / "model", setup.corner, setup.seed)
     with ThreadPoolExecutor(1) as pool:
-        fitting = pool.submit(loop_model.characterise, model_setup)
+        fitting = pool.submit(loop_model.characterise_at, model_setup, band, sweep, temperature, vdd)
+
+        # find the feedback clock's level at the start, with the reference held low
+        setup.run("loop_level", decks.loop_deck(includes, levels, control, 0.08, vdd))
+        time, _, feedback, _, _, tank, _, _ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
+        high = bool(feedback[0] > vdd / 2)
+        common = float(tank[0])
+        progress(f"feedback starts {'high' if high else 'low'}, tank common mode {common:.3f} V; the detector starts cleared")
+
+        # Hold vctrl at the preset through the oscillator's start-up, the reference following the feedback clock,
+        # and read the feedback edges. The main run repeats this start with the reference on those edges, so the
+        # loop meets its step settled and at zero phase error, the state that the model starts from.
+        setup.run("loop_start", decks.loop_deck(includes, levels, control, (held + 1.5) * period, vdd, feedback_high=high,
+                                                tank_common=common, release_ns=math.inf, follow_feedback=True))
+        time, _, feedback, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
+        edges = measure.crossings(time, feedback, vdd / 2)
+        edges = edges[edges > 0.5e-9] * 1e9
+        if len(edges) < held:
+            raise SimulationError(f"the feedback clock rose {len(edges)} times in the first {held + 1.5:g} reference periods")
+        reference_edges = list(edges[:held])
+        # the tank in its loop at the preset, from the last eight held cycles (the divider's two edges alternate)
+        inloop_hz = decks.DIVIDE * 8 / ((edges[held - 1] - edges[held - 9]) * 1e-9)
+        step_ns = reference_edges[-1] + period / 2
+        reference_edges += [reference_edges[-1] + (index + 1) * period - STEP_PS / 1000 for index in range(cycles)]
+        stop_ns = step_ns + cycles * period
+        progress(f"reference on the feedback edges from {reference_edges[0]:.3f} ns for {held} cycles, vctrl released at "
+                 f"{step_ns:.2f} ns, then {STEP_PS} ps early for {cycles} cycles")
+        deck = decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high, tank_common=common,
+                               release_ns=step_ns)
         setup.run("loop", deck)
-        fitted, _, _ = fitting.result()
+        if slice_ns:
+            time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
+            report("slice_ns", (time[-1] - time[0]) * 1e9)
+            return
+        fitted, residual = fitting.result()
+
+    # offset the model's tank to the frequency that the oscillator has in its loop at the preset
+    swept_hz = float(fitted.law.frequency(band, control, temperature))
+    fitted.law = loop_model.shifted(fitted.law, band, control, temperature, inloop_hz)
     setup.cpu_seconds += model_setup.cpu_seconds
     report("band", band)
     report("vctrl_preset_v", control)
+    report("kvco_preset_mhz_per_v", gain / 1e6)
+    report("model_fit_residual_max_mhz", residual / 1e6)
+    report("inloop_frequency_mhz", inloop_hz / 1e6)
+    report("inloop_offset_mhz", (inloop_hz - swept_hz) / 1e6)
     time, reference, feedback, vctrl, capacitor = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
 
     # compare the cycle-averaged control voltage of transistors and model after the step
-    edge = (first_ns + held * period - STEP_PS / 1000) * 1e-9
+    edge = reference_edges[held] * 1e-9
     transistor = measure.step_metrics(time, vctrl, edge, period * 1e-9)
-    state = {"band": band, "vctrl": float(np.interp(step_ns * 1e-9, time, vctrl)), "temperature": temperature,
-             "c1": float(np.interp(step_ns * 1e-9, time, capacitor))}
+    # the state at the release, averaged over the half period before it, since vctrl carries the tank's 8 GHz ripple
+    before = (step_ns - period / 2) * 1e-9
+    state = {"band": band, "vctrl": float(measure.cycle_averages(time, vctrl, before, period / 2 * 1e-9, 1)[1][0]),
+             "temperature": temperature, "c1": float(measure.cycle_averages(time, capacitor, before, period / 2 * 1e-9, 1)[1][0])}
+    report("vctrl_model_start_v", state["vctrl"])
     model_time, model_vctrl = loop_model.step_response(model_setup, fitted, state, STEP_PS * 1e-12, cycles)
     model = measure.step_metrics(model_time, model_vctrl, 0.0, period * 1e-9, baseline=transistor["baseline_v"])
     for name, unit, scale in (("peak_excursion_v", "mv", 1e3), ("rise_time_s", "ns", 1e9), ("settling_time_s", "ns", 1e9)):
@@ -439,6 +458,8 @@ def main(arguments=None):
         elif options.bench == "spur":
             spur_bench(setup)
         else:
+            # the transistor loop's chain of runs is the longest of a sign-off
+            setup.urgent = True
             loop_bench(setup, options.cycles, options.slice_ns)
     except (SimulationError, measure.MeasureError) as error:
         print(f"bench {options.bench} failed: {error}", file=sys.stderr)

@@ -3,6 +3,8 @@
 CODE_PINS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "cc0", "cc1"]
 REFERENCE_HZ = 125e6
 DIVIDE = 32
+# KLU runs the loop deck a third faster and the oscillator decks an eighth, with the same waveforms to 1e-7
+OPTIONS = ".options method=trap reltol=1e-4 klu"
 
 
 def bits(value, width):
@@ -56,7 +58,7 @@ def oscillator_deck(includes, runs, stop_ns, step_ps=5):
     Each run is (file, temperature, control volts, levels, vdd). The differential tank voltage is written
     to the file."""
     lines = ["* Oscillator frequency runs", includes, oscillator_fixture(feedback_divider=False), code_sources(runs[0][3]),
-             ".options method=trap reltol=1e-4", f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control"]
+             OPTIONS, f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control"]
     for file, temperature, control, levels, vdd in runs:
         lines += [f"option temp={temperature:g}", f"alter vcontrol dc = {control:g}", code_alters(levels, vdd),
                   "run", f"wrdata {file} v(vp)-v(vn)", "destroy all"]
@@ -83,11 +85,11 @@ def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.
 
     sources = [f"v{pin} {pin} 0 {pwl([vdd * levels[pin] for _, levels in steps])}" for pin in CODE_PINS]
     return "\n".join(["* Oscillator staircase", includes, oscillator_fixture(pwl([control for control, _ in steps]), False),
-                      *sources, ".options method=trap reltol=1e-4", f".tran 5p {stop:g}n 0 5p", ".control",
+                      *sources, OPTIONS, f".tran 5p {stop:g}n 0 5p", ".control",
                       f"option temp={temperature:g}", "run", f"wrdata {file} v(vp)-v(vn)", ".endc", ".end", ""])
 
 
-def detector_reset(prefix, vdd, feedback_high=False):
+def detector_reset(prefix, vdd, feedback_high=False, reference_high=False):
     """Initial conditions that start the detector's flip-flops cleared, as after a reset.
 
     A cleared flip-flop of six NAND gates holds a different inner state with its clock high, so the
@@ -96,7 +98,7 @@ def detector_reset(prefix, vdd, feedback_high=False):
         inner = {"n1": 0, "n2": 1, "n3": 0, "n4": 1} if clock_high else {"n1": 1, "n2": 1, "n3": 1, "n4": 0}
         levels = {f"{side}_{node}": level for node, level in inner.items()} | {f"q{side}": 0, f"q{side}b": 1}
         return [f"v({prefix}{node})={level * vdd:g}" for node, level in levels.items()]
-    return " ".join(cleared("u", False) + cleared("d", feedback_high))
+    return " ".join(cleared("u", reference_high) + cleared("d", feedback_high))
 
 
 LOOP_PROBES = "v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp) v(xpll.vn) v(xpll.xlpf.z)"
@@ -116,11 +118,22 @@ def reference_pwl(edges_ns, period_ns, vdd, edge_ps=50):
 
 
 def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), feedback_high=False,
-              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z"):
+              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z", release_ns=None, follow_feedback=False):
     """The whole transistor loop from a preset control voltage, the reference's rising edges at set times.
 
-    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge."""
+    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge. With
+    follow_feedback the reference is the feedback clock itself, so the detector sees zero phase error.
+    With release_ns, a switch holds vctrl at the preset through 1 kohm until then (math.inf: throughout), as the
+    oscillator benches hold it. A stiffer hold would short the varactor's 8 GHz ripple on vctrl, which moves the
+    tank, and the ripple's return at the release would step the control voltage by tens of mV."""
     period = 1e9 / REFERENCE_HZ
+    clamp = ""
+    if release_ns is not None:
+        gate = "dc 1" if release_ns == float("inf") else f"pwl(0 1 {release_ns:.4f}n 1 {release_ns + 0.01:.4f}n 0)"
+        clamp = f"""vclamp clampsource 0 dc {control:.5f}
+vclampgate clampgate 0 {gate}
+sclamp clampsource vctrl clampgate 0 preset_clamp
+.model preset_clamp sw(vt=0.5 vh=0 ron=1k roff=1e12)"""
     # kick the tank about its own common mode, so that no AC-coupled bias node starts with a step
     tank = "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
     reference = reference_pwl(reference_edges_ns, period, vdd) if len(reference_edges_ns) else "dc 0"
@@ -129,14 +142,15 @@ def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), fe
 vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 vhold hold 0 dc 0
-vreference refsource 0 {reference}
+{"breference refsource 0 v=v(fb)" if follow_feedback else f"vreference refsource 0 {reference}"}
 rreference refsource ref 100
 xpll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
 cphy clk2g 0 100f
 ctap tap 0 10f
 {code_sources(levels)}
-.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {tank} {detector_reset("xpll.xpfd.", vdd, feedback_high)}
-.options method=trap reltol=1e-4
+{clamp}
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {tank} {detector_reset("xpll.xpfd.", vdd, feedback_high, follow_feedback and feedback_high)}
+{OPTIONS}
 .tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 .control
 run
@@ -178,7 +192,7 @@ cdeviation deviation 0 1
 bfeedback fbsource 0 v={{vdd}}/2*(1+tanh(30*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
 rfeedback fbsource fb 100
 .ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
-.options method=trap reltol=1e-4
+{OPTIONS}
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 .control
 run

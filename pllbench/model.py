@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -472,7 +472,7 @@ xpfd ref fbin up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold pumpnode detector_ref detector_cp vdd 0 cp
 vpumpnode pumpnode 0 dc {vdd / 2:.4f}
 .ic {decks.detector_reset("xpfd.", vdd)}
-.options method=trap reltol=1e-4
+{decks.OPTIONS}
 .tran 5p 30n 0 5p
 .control
 option temp={temperature:g}
@@ -1058,23 +1058,47 @@ def characterise(setup, vdd=None, temperature=None):
     # Kvco at the preset: the law against two transistor runs
     windows, band = search_law(law, corner_temperature, CENTRE)
     control = law.control_for(band, TARGET_HZ, corner_temperature)
+    # the two runs go beside the pump and delay benches
     cpu = setup.cpu_seconds
-    pair = oscillator.frequencies([(band, control + sign * KVCO_STEP, 0, bench.CAPSEL, corner_temperature) for sign in (-1, 1)],
-                                  "model_kvco")
-    minutes["kvco"] = (setup.cpu_seconds - cpu) / 60
+    with ThreadPoolExecutor(1) as pool:
+        reading = pool.submit(oscillator.frequencies, [(band, control + sign * KVCO_STEP, 0, bench.CAPSEL, corner_temperature)
+                                                       for sign in (-1, 1)], "model_kvco")
+        pump, loop_filter, pump_residual = measure_pump(setup, vdd)
+        delays = measure_delays(setup, vdd, corner_temperature, band)
+        pair = reading.result()
+    minutes["blocks"] = (setup.cpu_seconds - cpu) / 60
     figures["preset_band"] = band
     figures["preset_vctrl_v"] = control
     figures["kvco_fit_mhz_per_v"] = float(law.kvco(band, control, corner_temperature)) / 1e6
     figures["kvco_transistor_mhz_per_v"] = (pair[1] - pair[0]) / (2 * KVCO_STEP) / 1e6
 
-    cpu = setup.cpu_seconds
-    pump, loop_filter, pump_residual = measure_pump(setup, vdd)
-    delays = measure_delays(setup, vdd, corner_temperature, band)
-    minutes["blocks"] = (setup.cpu_seconds - cpu) / 60
     figures["pump_residual_ua"] = pump_residual * 1e6
     figures["minutes"] = minutes
     figures["oscillator_runs"] = oscillator.count
     return LoopModel(law, pump, loop_filter, delays, vdd, compile_logic(setup.folder)), data, figures
+
+
+def characterise_at(setup, band, sweep, temperature, vdd):
+    """The loop model for a loop that stays on one band at one temperature, from that band's control sweep there.
+
+    The whole tank capacitance on the band goes into the fixed and varactor terms, so the law holds on this band
+    and temperature alone. Returns the model and the law's largest error at the sweep, in Hz."""
+    controls = np.array([control for control, _ in sweep])
+    values = np.array([value for _, value in sweep])
+    if len(controls) < max(9, VARACTOR_ORDER + 2) or controls.min() > CONTROL_LOW + 1e-6 or controls.max() < CONTROL_HIGH - 1e-6:
+        raise measure.MeasureError("the step's tank law needs nine or more controls over 0.35 to 1.45 V")
+    terms = np.polynomial.polynomial.polyfit(controls - CENTRE, capacitance(values), VARACTOR_ORDER)
+    law = FrequencyLaw((float(terms[0]), 0.0, 0.0), (0.0,) * 5, tuple((float(term), 0.0, 0.0) for term in terms[1:]), (0.0, 0.0))
+    residual = float(np.max(np.abs(law.frequency(band, controls, temperature) - values)))
+    pump, loop_filter, _ = measure_pump(setup, vdd)
+    delays = measure_delays(setup, vdd, temperature, band)
+    return LoopModel(law, pump, loop_filter, delays, vdd), residual
+
+
+def shifted(law, band, control, temperature, frequency):
+    """The law with its fixed capacitance moved so that it gives `frequency` on band at control and temperature."""
+    extra = float(capacitance(frequency) - law.capacitance(band, control, temperature))
+    return replace(law, fixed=(law.fixed[0] + extra, *law.fixed[1:]))
 
 
 def step_response(setup, model, state, lead=STEP_LEAD, cycles=64):
@@ -1176,7 +1200,9 @@ def model_runs(setup, model, data):
     labels = [(f"start_{name_of(t)}", t, code) for t in TEMPERATURES] + [(f"offstart_{name_of(t)}", t, worse) for t in (cold, hot)]
     if by_logic:
         # d_cosim does not restart Icarus after a reset, so every logic run has a session of its own
-        results = [run_session(setup, model, osdi, [logic_scenario(label, t, slope)], f"model_{label}")[0] for label, t, slope in labels]
+        with ThreadPoolExecutor(len(labels)) as pool:
+            results = list(pool.map(lambda entry: run_session(setup, model, osdi, [logic_scenario(entry[0], entry[1], entry[2])],
+                                                              f"model_{entry[0]}")[0], labels))
     else:
         results, made = searched(setup, model, osdi, {label: plan(label, t, slope) for label, t, slope in labels}, "model_starts")
     lock_times, starts = [], {}

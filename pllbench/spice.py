@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -14,6 +15,9 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+# niceness of the runs that do not set the sign-off's length
+NICE = 5
 
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such command|Unable to open input file|Too (few|many) parameters", re.M)
@@ -32,7 +36,9 @@ class Setup:
         self.folder = Path(folder).resolve()
         self.corner = corner
         self.seed = seed
+        self.urgent = False
         self.cpu_seconds = 0.0
+        self._accounting = threading.Lock()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
@@ -54,7 +60,10 @@ class Setup:
         return "\n".join(lines)
 
     def run(self, name, text):
-        """Run one deck in the work folder and return its log. Raises on any failure."""
+        """Run one deck in the work folder and return its log. Raises on any failure.
+
+        Runs start at a lower scheduling priority unless the setup is urgent, so that the long chain of runs on
+        which a whole sign-off waits keeps its core when the benches share the machine."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
@@ -65,10 +74,12 @@ class Setup:
         # reap the run with wait4, so that its own CPU time is counted even when runs overlap
         with open(log, "w") as output:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT)
+                                       stdout=output, stderr=subprocess.STDOUT,
+                                       preexec_fn=None if self.urgent else lambda: os.nice(NICE))
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        with self._accounting:
+            self.cpu_seconds += usage.ru_utime + usage.ru_stime
         done = subprocess.CompletedProcess(process.args, process.returncode, log.read_text(errors="replace"))
         failure = FAILURE.search(done.stdout)
         if done.returncode != 0 or failure:

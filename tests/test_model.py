@@ -301,3 +301,13 @@ def test_step_start_phase():
     frequency = float(loop.law.frequency(5, 0.9, 27))
     edge = (1 - phase0) * model.DIVIDE / frequency + loop.delays.divider
     assert edge - reference_delay == pytest.approx(300e-12, abs=1e-15)
+
+
+def test_shifted_law_meets_its_point_and_keeps_its_gain():
+    law = known_law()
+    target = float(law.frequency(19, 0.9, 27)) + 0.8e6
+    moved = model.shifted(law, 19, 0.9, 27, target)
+    assert float(moved.frequency(19, 0.9, 27)) == pytest.approx(target, abs=1.0)
+    assert float(moved.frequency(19, 0.9, 27)) > float(law.frequency(19, 0.9, 27))
+    assert float(moved.kvco(19, 0.9, 27)) == pytest.approx(float(law.kvco(19, 0.9, 27)), rel=1e-3)
+    assert moved.bank == law.bank and moved.varactor == law.varactor

@@ -35,7 +35,35 @@ def test_search_keeps_the_band_of_the_binary_search(shift):
 
 
 def test_search_ends_on_a_band_near_the_target():
+    # this tank crosses 4.0 GHz nine bands from the plan's band, so the window widens twice
     tank = Tank(0.0)
     band = tank.search()
+    assert tank.points == 13
     assert abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "check")[0] - bench.TARGET_HZ) < 20e6
-    assert tank.points <= 12
+
+
+def test_search_reads_five_bands_when_the_plan_holds():
+    # 0.19 pF more puts 4.0 GHz between bands 20 and 21
+    tank = Tank(0.19e-12)
+    assert tank.search() in (bench.PLAN_BAND, bench.PLAN_BAND + 1)
+    assert tank.points == 5
+
+
+class Varactor(bench.Oscillator):
+    """Band 20 at 4.0 GHz at 0.95 V with 165 MHz/V there; other bands 20 MHz a code away."""
+
+    def __init__(self):
+        self.temperature = 27
+
+    def frequencies(self, points, label, stop_ns=None):
+        return [4.0e9 - 20e6 * (band - 20) + 165e6 * (control - 0.95) - 30e6 * (control - 0.95) ** 2
+                for band, control, *_ in points]
+
+
+@pytest.mark.parametrize("controls", [(0.6, 0.9, 1.2), tuple(0.35 + 0.1375 * index for index in range(9))])
+def test_preset_finds_the_control_and_gain_for_4_ghz(controls):
+    band, control, gain, sweep = bench.preset(Varactor(), controls)
+    assert band == 20
+    assert control == pytest.approx(0.95, abs=1e-4)
+    assert gain == pytest.approx(165e6, rel=1e-3)
+    assert [point for point, _ in sweep] == list(controls)
