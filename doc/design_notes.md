@@ -152,7 +152,25 @@ constant) and read 40 to 44 % at ss_hot. It now measures after 20 ns.
 **Up and down currents differ with vctrl.** Channel-length modulation of the current sources leaves about ±3 %
 at tt and -5.9 % at ss_hot with vctrl at 1.45 V, where the PMOS source has 0.26 V of headroom. An L = 1 µm PMOS
 made it ±8 %, so the PMOS stays at L = 2 µm (W/L 160), the NMOS is L = 6 µm (W/L 30) and the mirror is narrowed 1 %
-to centre the error. A replica branch with an error amplifier on the PMOS gate would remove it and is not built.
+to centre the error. The replica servo below now removes most of it.
+
+**Pump charge at equal phase.** At ff, 1.71 V and 105 °C with passives high, the up current ran 3.1 % above the
+down current at the locked vctrl (1.0 % at tt), because channel-length modulation of the source, and of the NMOS
+mirror that feeds its diode, moves with process, supply and temperature. The excess flowed through the idle twins
+into vbuf, where the hold buffer's output resistance of about 5 kΩ turned 2.5 µA into 12 mV of offset, and sp and
+sn shared that offset onto vctrl at every turn-on. Both halves of the +3.5 fC a cycle therefore came from the one
+mismatch, and the buffer's own offset is under 0.5 mV. A quarter-size replica of the source, switches and sink now
+runs beside the pump, and a five-transistor amplifier compares its middle node with bin and trims the PMOS diode's
+current, so the source matches the sink within 0.25 % from 0.6 to 1.2 V at every corner (pump block bench). The
+2.5 pF on the replica node sets the match loop's dominant pole and is tied to vbuf. A grounded capacitor was tried
+first: the replica could then follow a moving vctrl only by trimming, which moved the up current by ±4.8 % on a
+0.6 mV/ns ramp during the phase step, and the loop bench rang (offset drift -44 ps over its last 10 cycles at the
+crossing). The amplifier compares with bin rather than vbuf, so a pump held in a static up or down state still
+matches and Icp·R1 keeps its meaning. The spur bench's static offset at ff, 1.71 V, 105 °C with passives high went
+from -60 to -21 ps (tt +2 ps), Icp·R1 is flat over temperature (2.922, 2.926 and 2.932 V at -40, 27 and 105 °C at
+tt), and the pump draws 209 µA at tt against 177 µA. The hold error after 4 µs fell to a few millivolts except at
+ss with passives low, where the hold from 1.45 V ends 48 mV from vref09 against 24 mV before, since the buffer's
+old offset had happened to speed the slow hold's dead zone (below); the LVT hold switches would address it.
 
 **A false 985 ps reset pulse.** The first detector bench used `uic`, so the pump's large bias gates were still
 charging during the run. Solving the operating point with `.ic` gave the true pulse.
@@ -188,6 +206,32 @@ currents cubic in vctrl and quadratic in temperature.
 **d_cosim does not survive ngspice's reset.** Each run of the logic gets an ngspice session of its own. A live
 millisecond of logic costs about 32 CPU-seconds for each 80 µs, so the ramps replay the codes and hold that the
 logic set in the cold start at that end, and lock and loss of lock during a ramp come from the model's own rule.
+
+## Step comparison
+
+The row step_agreement holds the model's answer to a 300 ps reference step within 20 % of the transistor loop's,
+on the peak excursion, the 50 % rise and the 10 % settling of the cycle-averaged vctrl. Each attempt is
+recorded here.
+
+**First attempt: a loop that had not settled.** The transistor loop ran closed for 150 ns from the preset with the
+reference on a fixed 125 MHz grid, then stepped. The oscillator's fresh start made FB lag that grid by about
+125 ps in its first 50 ns, so the loop pumped C1 away from the preset, and at the step vctrl sat 10 mV below C1
+(906 against 916 mV at tt). Both loops then relaxed through the zero's slow tail (R1·C1 is 0.58 µs) towards
+different levels, the transistors to 914 mV and the model to 909 mV, and the 10 % settling band (6.7 mV) read 294
+ns against 192 ns. The sign-off run on 86945d9 gave 34.6, 21.9 and 35.1 % at tt, ss_hot and ff_cold.
+
+**Second attempt: a held start and the tank in its loop.** The loop bench now holds vctrl at the preset through
+1 kΩ for the 150 ns, as the oscillator benches do, with the reference following FB, and reads FB's edges. The main
+run repeats that start with the reference on those edges, releases vctrl half a period before the step, and
+steps. The loop meets its step settled, at zero phase error and with C1 at the preset. The FB period over the last
+eight held cycles gives the tank's frequency in its loop at the preset, 0.32 MHz below the oscillator bench's
+reading at tt (the divider and the filter load vctrl's 8 GHz ripple differently from the bench's 1 kΩ), and the
+model's fixed capacitance takes that offset. A 10 Ω hold was tried first and failed: it shorted vctrl's 8 GHz
+ripple (50 mV peak to peak, the varactor's second harmonic), which moved the tank 16 MHz, and the ripple's return at
+the release stepped the cycle-averaged vctrl by 20 mV. The model also started from a single sample of vctrl, which
+caught that ripple 20 mV low, so it now starts from vctrl's average over the half period before the release. At tt
+this gives 73.0 against 72.5 mV, 11.9 against 11.1 ns and 194 against 183 ns, a step error of 6.5 % (transistor
+run /work/runs/c6/loop4, model rerun from its state).
 
 ## Block benches
 
