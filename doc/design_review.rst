@@ -153,10 +153,12 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
-     - The oscillator's creep is removed (R10); the pump's equal-phase charge at fast and hot (4 fC a cycle, half
-       of it the replica buffer's offset) is measured at the crossings.
+     - The oscillator's creep is removed (R10). The equal-phase charge at fast and hot (3.5 fC a cycle) came from
+       a 3.1 % up/down mismatch, which the idle twins also turned into the hold buffer's 12 mV offset; a replica
+       servo now matches the source to the sink within 0.25 % (analog/cp.spice), and the charge is 0.5 fC.
      - loop bench ``offset_drift_ps``; the crossing run recorded in the design notes.
-     - open: the crossing still sits at -94 ps (pending pump_offset_fast_hot)
+     - fixed in part: the crossing now settles (drift -1.0 ps) at -54 ps, against -21 ps in the spur bench; the
+       gap between the two benches is not explained (pending pump_offset_fast_hot)
    * - R16
      - Lock detection by TAP samples sees cycle slips only, so a loop with the pump off reads as locked.
      - high
@@ -175,10 +177,11 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R18
      - The step comparison started from a creeping oscillator.
      - high
-     - The loop bench holds the transistor loop at zero phase error for 150 ns, then steps the reference by
-       300 ps; the model starts from the state at the step.
+     - The loop bench holds vctrl at the preset through 1 kΩ for 150 ns with the reference on FB's edges, then
+       releases it and steps the reference by 300 ps; the model is offset to the tank's frequency in its loop and
+       starts from vctrl's average at the release.
      - loop bench ``step_error_pct`` at every corner.
-     - run; misses, 21.9 to 35.1 % (pending)
+     - STEP_STATE
    * - R19
      - A Kvco fitted from three control voltages is 10 % low at 0.9 V and up to 20 % high at the ramps' ends.
      - medium

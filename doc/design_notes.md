@@ -255,9 +255,14 @@ change for comp_bias, capbank and vco). The spur bench gives -73.3 to -76.8 dBc 
 - **Pump charge at equal phase.** +4.0 and +4.1 fC a cycle at fast and hot (-54 and -64 ps of static offset in the
   spur bench, -7 ps at tt), -2.8 and -3.1 fC at slow and cold. An ideal replica buffer halves it at fast and hot,
   where the buffer sits 12.9 mV above vctrl against 3.9 mV at tt, and the up/down mismatch (3.1 % over the 410 ps
-  reset overlap) gives most of the rest. The loop bench at ff, 1.71 V, 105 °C with passives high locks, with a
-  worst offset of 130 ps over its last 20 cycles, but sits at -94 ps before its step and ends at -99 ps, moving 14 ps
-  over the last 10 cycles. This is open (pending row pump_offset_fast_hot).
+  reset overlap) gives most of the rest. The loop bench at ff, 1.71 V, 105 °C with passives high locked, with a
+  worst offset of 130 ps over its last 20 cycles, but sat at -94 ps before its step and ended at -99 ps, moving 14
+  ps over the last 10 cycles. Both parts turned out to be the one mismatch, and the pump's replica servo (above)
+  removes it. Run again after the servo and the held start (loop bench, commit a078914, schematic), the crossing
+  locks with a worst offset of 62 ps, ends at -54 ps and moves 1.0 ps over its last 10 cycles, with a step error of
+  19.0 % and 14.2 mW. The spur bench reads -21 ps there, and the loop bench sat 22 to 34 ps below the spur bench at
+  tt, ss_hot and ff_cold before the servo too, so a part of the loop's offset does not come from the pump's
+  currents. Its cause is not found yet (pending row pump_offset_fast_hot).
 - **Slow hold at slow and cold.** The hold transmission gate (standard threshold) has a dead zone at mid-rail at ss,
   -40 °C and 1.71 V: vctrl is 49 mV from vref09 after 4 µs and settles near 8 µs (1.9 µs at tt). The band search's
   final windows come about 45 µs after hold, so the search is not affected. LVT switches settle it within 4 µs and
