@@ -146,10 +146,11 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - The sign-off took 36 minutes before the model, logic and trim benches existed, with the vco bench at 23 to
        26 minutes a corner.
      - medium
-     - Staircase readings, a band search from the end bands, three oscillator runs side by side in a bench, and
-       CPU minutes printed by every bench.
+     - Staircase readings, a band search that starts at the plan's band, four oscillator runs side by side in a
+       bench, KLU for the transistor decks, the loop bench's model fitted on its own band, the transistor loop's
+       runs at a higher priority than the rest, and CPU minutes printed by every bench.
      - CI's printed bench minutes.
-     - open: the whole CI still takes over 60 minutes (pending ci_minutes)
+     - open: the rows take 52 minutes and the whole CI 70 (pending ci_minutes)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -181,7 +182,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        releases it and steps the reference by 300 ps; the model is offset to the tank's frequency in its loop and
        starts from vctrl's average at the release.
      - loop bench ``step_error_pct`` at every corner.
-     - STEP_STATE
+     - run; misses at ss_hot: 13.4, 20.9 and 9.3 % at tt, ss_hot and ff_cold (pending)
    * - R19
      - A Kvco fitted from three control voltages is 10 % low at 0.9 V and up to 20 % high at the ramps' ends.
      - medium

@@ -24,7 +24,7 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-86945d9, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+453a3cf, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Rows of the oscillator, spur, loop and trim benches are schematic figures; rows of the model
 bench (ramps, lock time, bandwidth, margin) come from the loop model fitted to schematic runs at the same corner;
 logic rows are event-driven. Limits are the specification's; the last four rows are the project's own goals.
@@ -36,25 +36,25 @@ logic rows are event-driven. Limits are the specification's; the last four rows 
 | band_step | ≤ 35 MHz | 20.05 | 24.16 | 17.12 |  | met |
 | band_step_mismatch | ≤ 35 MHz |  |  |  | 19.76 to 20.05 | met |
 | tune_up | ≥ 55 MHz | 71.53 | 67.91 | 73.61 |  | met |
-| tune_down | ≥ 55 MHz | 71.71 | 72.47 | 69.67 |  | met |
-| drift | ≤ 20 MHz | 3.368 | 7.617 | 4.386 |  | met |
+| tune_down | ≥ 55 MHz | 71.71 | 72.47 | 69.66 |  | met |
+| drift | ≤ 20 MHz | 3.367 | 7.617 | 4.376 |  | met |
 | drift_mismatch | ≤ 20 MHz |  |  |  | 1.034 to 3.03 | met |
-| drift_uncompensated | stretch | 44.11 | 58.43 | 33.64 |  | printed only |
-| ref_spur | ≤ -40 dBc | -101 | -88.31 | -85.25 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -95.94 to -80.16 | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.9067 | 0.8792 | 0.8722 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.9232 | 0.8936 | 0.9989 |  | met |
+| drift_uncompensated | stretch | 44.11 | 58.43 | 33.63 |  | printed only |
+| ref_spur | ≤ -40 dBc | -97.69 | -103.2 | -86.01 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.3 to -86.52 | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.9073 | 0.8798 | 0.8725 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.9233 | 0.8931 | 0.9988 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 61.48 | 61.35 | 61.32 |  | met |
-| bandwidth_low | ≥ 1.3 MHz | 2.084 | 2.11 | 2.04 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.145 | 2.123 | 2.165 |  | met |
-| phase_margin | ≥ 50 deg | 54.04 | 51.71 | 55.88 |  | met |
-| ramp_offcode | stretch | 0.5113 | 0.3918 | 0.4269 |  | printed only |
+| lock_time | ≤ 70 us | 61.49 | 61.37 | 61.32 |  | met |
+| bandwidth_low | ≥ 1.3 MHz | 2.063 | 2.098 | 2.008 |  | met |
+| bandwidth_high | ≤ 3 MHz | 2.149 | 2.142 | 2.153 |  | met |
+| phase_margin | ≥ 50 deg | 54.26 | 51.85 | 56 |  | met |
+| ramp_offcode | stretch | 0.5114 | 0.3925 | 0.4267 |  | printed only |
 | jitter | ≤ 1.5 ps |  |  |  |  | not built, pending |
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 34.56 | 21.92 | 35.14 |  | missed, pending |
-| power | ≤ 36 mW | 15.55 |  |  |  | met |
+| step_agreement | ≤ 20 % | 13.36 | 20.88 | 9.272 |  | missed, pending |
+| power | ≤ 36 mW | 15.61 |  |  |  | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 |  |  |  |  | not built, pending |
@@ -63,7 +63,7 @@ logic rows are event-driven. Limits are the specification's; the last four rows 
 | hold_slack | ≥ 0 ns |  |  |  |  | not built, pending |
 | settle_error | ≤ 0.5 MHz | 0.1813 | 0.2847 | 0.04273 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.582 | 8.432 | 6.46 |  | met |
+| slope_step | ≥ 4 MHz | 7.582 | 8.432 | 6.461 |  | met |
 | comp_jitter | ≤ 0.3 ps | 0.09186 |  |  |  | met |
 
 Figures of the same run beside the rows, at tt unless stated:
@@ -76,25 +76,26 @@ Figures of the same run beside the rows, at tt unless stated:
   gain into the tank is -0.49 MHz/mV, and the path's jitter estimate is 0.092 ps (trim bench).
 - **Settling.** settle_error_mhz is 0.18, 0.28 and 0.04 MHz against the 100 to 110 ns reading of a fresh run.
 - **Model fit.** Kvco from the fit is 167.9 MHz/V at the preset, against 164.2 MHz/V from two transistor runs
-  (2.3 %; 3.3 % at ss_hot). The ramps keep the filter capacitor within 0.907 to 0.923 V at tt. Bandwidth is 2.08
-  to 2.15 MHz, with a -3 dB frequency of 3.59 to 3.70 MHz, and the margin is at least 54.0° (51.7° at ss_hot).
+  (2.3 %; 3.3 % at ss_hot). The ramps keep the filter capacitor within 0.907 to 0.923 V at tt. Bandwidth is 2.06
+  to 2.15 MHz, with a -3 dB frequency of 3.55 to 3.70 MHz, and the margin is at least 54.3° (51.8° at ss_hot).
   Lock takes 61.5 µs from power-good, through the logic in d_cosim.
-- **Transistor loop.** Step at tt, transistors against model: peak 67.3 against 73.5 mV, 50 % rise 11.7 against
-  13.5 ns, 10 % settling 294 against 192 ns, so step_error_pct is 34.6 % (21.9 % at ss_hot). Before its step the
-  loop sits at -35 ps of static phase offset (-49 ps at ss_hot). Its tank sidebands are -69.7 and -77.3 dBc at 125
-  and 250 MHz, against the spur bench's -101.0 dBc. Icp·R1 is 2.906, 2.958 and 3.004 V at -40, 27 and 105 °C
-  (pump block bench).
+- **Pump.** With the replica servo, Icp·R1 is 2.920, 2.925 and 2.929 V at -40, 27 and 105 °C (model bench's pump
+  fit), and the spur bench's static offset is +2.0, +4.4 and -1.0 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** Step at tt, transistors against model: peak 75.0 against 71.7 mV, 50 % rise 13.0 against
+  11.2 ns, 10 % settling 187 against 182 ns, so step_error_pct is 13.4 % (20.9 % at ss_hot, where the rise reads
+  16.2 against 12.8 ns). The tank runs 0.34 MHz below the oscillator bench's reading in its loop at the preset.
+  After its step the loop ends at -30.9 ps of static offset (-35.2 ps at ss_hot, -26.7 ps at ff_cold), moving 0.4
+  ps over its last 10 cycles. Its tank sidebands are -71.6 and -78.0 dBc at 125 and 250 MHz, against the spur
+  bench's -97.7 dBc.
 - **Power.** The locked loop draws 15.6 mW at tt.
-- **Minutes.** The spec rows took 66 minutes on 8 cores, and the whole run about 117, ending SIGNOFF OPEN with all three faults caught. The vco bench takes 28 to
-  31 CPU-minutes a corner, the loop bench 42 with the model fitted beside it, the model bench 31 and the trim bench
-  8. The pump-mirror fault reruns the model bench at every corner, ff_cold after the other two. After that run the
-  model bench's four ramps were made sessions of their own that run side by side; the whole CI was not rerun
-  after that change.
+- **Minutes.** The rows took 52 minutes on 8 cores and the whole run 70, ending SIGNOFF OPEN with all three
+  faults caught. With every core busy, the vco bench takes 24 to 26 CPU-minutes a corner and 9 to 10 a mismatch
+  sample, the loop bench 22 to 26, the model bench 33 to 35 and the spur and trim benches 5 to 8.
 
 The plots `doc/plots/tuning_tt.png` (bands and varactor reach, vco bench), `doc/plots/lock_tt.png` (the
-transistor loop's step) and `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model)
-come from the same run. `doc/plots/ramps_tt.png` (the model's ramps) comes from a model bench run at tt outside CI,
-on commit 3b3febf, which added the ramp table. `make plots` redraws them from the last sign-off run.
+transistor loop's step), `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model) and
+`doc/plots/ramps_tt.png` (the model's ramps) come from the same run. `make plots` redraws them from the last
+sign-off run.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason.
 
@@ -145,8 +146,8 @@ The benches are the command benches of `signoff/pll.toml`. Each builds its decks
 the cell netlist that signoff supplies, and prints the corner and the netlist kind (schematic, or the cells that
 differ from their schematics) in its log, with its wall and CPU minutes. The spur, loop and trim benches find the
 4.0 GHz band as the logic's search keeps it: they read bands 18 to 22 in one oscillator run and widen the window
-until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver, and every run but the transistor
-loop's starts at a lower scheduling priority, so that the loop, which sets the sign-off's length, keeps its core.
+until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Every run starts at niceness 5 except the loop bench's own
+oscillator and loop runs, so that the transistor loop, which sets the sign-off's length, keeps its core.
 
 | Bench | Work at each corner |
 |---|---|

@@ -224,14 +224,19 @@ ns against 192 ns. The sign-off run on 86945d9 gave 34.6, 21.9 and 35.1 % at tt,
 1 kΩ for the 150 ns, as the oscillator benches do, with the reference following FB, and reads FB's edges. The main
 run repeats that start with the reference on those edges, releases vctrl half a period before the step, and
 steps. The loop meets its step settled, at zero phase error and with C1 at the preset. The FB period over the last
-eight held cycles gives the tank's frequency in its loop at the preset, 0.32 MHz below the oscillator bench's
+eight held cycles gives the tank's frequency in its loop at the preset, 0.34 MHz below the oscillator bench's
 reading at tt (the divider and the filter load vctrl's 8 GHz ripple differently from the bench's 1 kΩ), and the
 model's fixed capacitance takes that offset. A 10 Ω hold was tried first and failed: it shorted vctrl's 8 GHz
-ripple (50 mV peak to peak, the varactor's second harmonic), which moved the tank 16 MHz, and the ripple's return at
-the release stepped the cycle-averaged vctrl by 20 mV. The model also started from a single sample of vctrl, which
-caught that ripple 20 mV low, so it now starts from vctrl's average over the half period before the release. At tt
-this gives 73.0 against 72.5 mV, 11.9 against 11.1 ns and 194 against 183 ns, a step error of 6.5 % (transistor
-run /work/runs/c6/loop4, model rerun from its state).
+ripple (50 mV peak to peak, the varactor's second harmonic), which moved the tank 16 MHz, and the ripple's return
+at the release stepped the cycle-averaged vctrl by 20 mV. The model also started from a single sample of vctrl,
+which caught that ripple 20 mV low, so it now starts from vctrl's average over the half period before the release.
+With the old pump this gave 6.5 % at tt, 13.0 % at ss_hot and 7.2 % at ff_cold (loop bench outside CI on the
+commit before the pump's replica servo, the tt figure from the model rerun on that run's state). The clean-clone
+sign-off of 453a3cf, with the servo, gives 13.4, 20.9 and 9.3 %. Peak excursion and 10 % settling agree within 5 %
+at every corner (ss_hot: 64.2 against 63.6 mV, 341 against 337 ns), but at ss_hot the transistor loop's
+cycle-averaged vctrl now rises up to 5 mV slower than the model's over the first 40 ns, so its 50 % rise reads 16.2
+ns against 12.8 ns. The model's pump is fitted to static currents, and the servo's dynamics during the first
+pulses are not in it. The row stays open.
 
 ## Block benches
 
@@ -286,12 +291,23 @@ two-run form is not needed. `make slice CORNER=ss_hot` repeats the 0.5 µs measu
 
 **The sign-off outgrew its hour.** With the settled readings, the model, the trim and logic benches and three
 faults, the clean-clone run of `.ci/run` on commit 86945d9 took about 117 minutes on 8 cores: 66 minutes for the
-rows, then the faults. The vco bench took 28 to 31 CPU-minutes a corner and 12 a mismatch sample, the loop bench 42
-(its transistor run with the model's fit beside it), the model bench 31 (16 of them oscillator readings, 12 the
-ramps) and the trim bench 8. Signoff starts the benches in the order of the rows, so the loop and model benches,
-the longest single runs, start after the vco and spur jobs. The pump-mirror fault then reruns the model bench at
-tt and ss_hot together and at ff_cold after them. Three cuts are in: the band search reads the end bands and the
-bands around the crossing instead of five sequential windows, the oscillator decks load cml2cmos with the
-feedback divider's 11 fF clock input instead of the divider itself (the tank reads within 0.01 MHz, a quarter
-faster), and the model's four ramps run as sessions of their own side by side. The last of these came after the
-timed run. The budget is still over the plan's 60 minutes (pending row ci_minutes).
+rows, then 47 for the faults. The benches used 479 CPU-minutes in the rows alone. The vco bench took 28 to 31
+CPU-minutes a corner and 12 a mismatch sample, the loop bench 42 (its transistor run with the whole model fitted
+beside it), the model bench 31 and the trim bench 8.
+
+**What was cut.** The transistor decks now use ngspice's KLU solver, which gives the same waveforms to 1e-7 and runs
+the loop deck about a third faster and the oscillator decks an eighth. The benches' band search reads bands 18 to
+22 in one run and widens from there, instead of reading the two end bands first. The loop bench fits its model on
+the preset band at its own temperature from the nine-point sweep that also sets the preset, since the loop never
+leaves that band, instead of repeating the model bench's whole fit. The model bench runs its five cold starts side
+by side and its Kvco pair beside the pump and delay benches. Run alone at tt, the vco bench takes 17.9
+CPU-minutes (10.2 wall), the model bench 27.8 (10.0 wall), the loop bench 20.5 (19.6 wall), and the spur and trim
+benches 3.7 each.
+
+**What still sets the length.** Signoff starts the benches in the order of the rows, so the vco jobs (three corners
+and six samples) take all eight slots first, then the spur jobs, and the loop bench, whose transistor run is the
+longest single run, starts 25 minutes in. Every run now starts at niceness 5 except the loop bench's own oscillator
+and loop runs, so that the loop keeps its core once it starts. With every core busy the benches' CPU-minutes grow by about a third (the
+vco bench 24 to 26 a corner). The clean-clone run of 453a3cf took 52 minutes for the rows and 18 for the
+faults, 70 minutes in all. The faults run with two slots each, so the pump-mirror fault runs its three model
+benches in two rounds. The sign-off is still over the 60 minutes asked (pending row ci_minutes).
