@@ -1201,8 +1201,8 @@ def model_runs(setup, model, data):
     if by_logic:
         # d_cosim does not restart Icarus after a reset, so every logic run has a session of its own
         with ThreadPoolExecutor(len(labels)) as pool:
-            results = list(pool.map(lambda entry: run_session(setup, model, osdi, [logic_scenario(entry[0], entry[1], entry[2])],
-                                                              f"model_{entry[0]}")[0], labels))
+            results = list(pool.map(lambda entry: run_session(setup, model, osdi, [logic_scenario(*entry)], f"model_{entry[0]}")[0],
+                                    labels))
     else:
         results, made = searched(setup, model, osdi, {label: plan(label, t, slope) for label, t, slope in labels}, "model_starts")
     lock_times, starts = [], {}

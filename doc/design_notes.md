@@ -227,8 +227,8 @@ steps. The loop meets its step settled, at zero phase error and with C1 at the p
 eight held cycles gives the tank's frequency in its loop at the preset, 0.34 MHz below the oscillator bench's
 reading at tt (the divider and the filter load vctrl's 8 GHz ripple differently from the bench's 1 kΩ), and the
 model's fixed capacitance takes that offset. A 10 Ω hold was tried first and failed: it shorted vctrl's 8 GHz
-ripple (50 mV peak to peak, the varactor's second harmonic), which moved the tank 16 MHz, and the ripple's return
-at the release stepped the cycle-averaged vctrl by 20 mV. The model also started from a single sample of vctrl,
+ripple (50 mV peak to peak, the varactor's second harmonic), which moved the tank 0.9 MHz, and the ripple's return
+at the release stepped the cycle-averaged vctrl by 20 mV. The 1 kΩ hold then failed once more while the reference was kept low as FB's edges were read: the detector's dn stayed high, the pump sank 100 µA through the hold, the tank ran 16 MHz slow, and the main run met its step 546 ps off, so the reference now follows FB in that run. The model also started from a single sample of vctrl,
 which caught that ripple 20 mV low, so it now starts from vctrl's average over the half period before the release.
 With the old pump this gave 6.5 % at tt, 13.0 % at ss_hot and 7.2 % at ff_cold (loop bench outside CI on the
 commit before the pump's replica servo, the tt figure from the model rerun on that run's state). The clean-clone
