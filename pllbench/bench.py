@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import decks, measure
-from .spice import ROOT, Setup, SimulationError, Stopwatch, netlist_kind
+from .spice import ROOT, SLOTS, Setup, SimulationError, Stopwatch, netlist_kind
 
 TARGET_HZ = 4.0e9
 COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
@@ -28,8 +28,8 @@ REACH_BANDS = (0, 16, 31)
 REACH_SLACK_HZ = 1e6
 SLOPE_CODES = 15
 FIRST_NS, DWELL_NS, WINDOW_NS = 56.0, 16.0, 6.0
-# independent oscillator runs of one bench run side by side
-WORKERS = 4
+# independent oscillator runs of one bench, queued for the machine's ngspice slots
+WORKERS = SLOTS
 PREAMBLE_NS, STEP_PS = 150.0, 300.0
 SETTLE_STOP_NS = 110.0
 
@@ -349,27 +349,23 @@ def loop_bench(setup, cycles=64, slice_ns=None):
         common = float(tank[0])
         progress(f"feedback starts {'high' if high else 'low'}, tank common mode {common:.3f} V; the detector starts cleared")
 
-        # Hold vctrl at the preset through the oscillator's start-up, the reference following the feedback clock,
-        # and read the feedback edges. The main run repeats this start with the reference on those edges, so the
-        # loop meets its step settled and at zero phase error, the state that the model starts from.
-        setup.run("loop_start", decks.loop_deck(includes, levels, control, (held + 1.5) * period, vdd, feedback_high=high,
-                                                tank_common=common, release_ns=math.inf, follow_feedback=True))
+        # Hold vctrl at the preset through the oscillator's start-up with the reference following the feedback
+        # clock, then put the reference on the last held edge, release vctrl and step, so that the loop meets its
+        # step settled and at zero phase error, the state that the model starts from.
+        log = setup.run("loop", decks.held_loop_deck(includes, levels, control, held * period, cycles, STEP_PS, vdd,
+                                                     feedback_high=high, tank_common=common))
+        held_edge = printed_value(log, "held_edge_s") * 1e9
+        step_ns = printed_value(log, "release_s") * 1e9
+        first_step = held_edge + math.ceil((step_ns - held_edge) / period) * period - STEP_PS / 1000
         time, _, feedback, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
-        edges = measure.crossings(time, feedback, vdd / 2)
-        edges = edges[edges > 0.5e-9] * 1e9
+        edges = measure.crossings(time, feedback, vdd / 2) * 1e9
+        edges = edges[(edges > 0.5) & (edges <= held_edge + 0.05)]
         if len(edges) < held:
-            raise SimulationError(f"the feedback clock rose {len(edges)} times in the first {held + 1.5:g} reference periods")
-        reference_edges = list(edges[:held])
+            raise SimulationError(f"the feedback clock rose {len(edges)} times in the {held * period:g} ns hold")
         # the tank in its loop at the preset, from the last eight held cycles (the divider's two edges alternate)
-        inloop_hz = decks.DIVIDE * 8 / ((edges[held - 1] - edges[held - 9]) * 1e-9)
-        step_ns = reference_edges[-1] + period / 2
-        reference_edges += [reference_edges[-1] + (index + 1) * period - STEP_PS / 1000 for index in range(cycles)]
-        stop_ns = step_ns + cycles * period
-        progress(f"reference on the feedback edges from {reference_edges[0]:.3f} ns for {held} cycles, vctrl released at "
-                 f"{step_ns:.2f} ns, then {STEP_PS} ps early for {cycles} cycles")
-        deck = decks.loop_deck(includes, levels, control, stop_ns, vdd, reference_edges, feedback_high=high, tank_common=common,
-                               release_ns=step_ns)
-        setup.run("loop", deck)
+        inloop_hz = decks.DIVIDE * 8 / ((edges[-1] - edges[-9]) * 1e-9)
+        progress(f"reference on the feedback clock for {len(edges)} cycles, on its edge at {held_edge:.3f} ns after that, "
+                 f"vctrl released at {step_ns:.2f} ns, then {STEP_PS} ps early for {cycles} cycles")
         if slice_ns:
             time, *_ = measure.read_wrdata(setup.folder / "loop.txt", decks.LOOP_COLUMNS)
             report("slice_ns", (time[-1] - time[0]) * 1e9)
@@ -389,7 +385,7 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     time, reference, feedback, vctrl, capacitor = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
 
     # compare the cycle-averaged control voltage of transistors and model after the step
-    edge = reference_edges[held] * 1e-9
+    edge = first_step * 1e-9
     transistor = measure.step_metrics(time, vctrl, edge, period * 1e-9)
     # the state at the release, averaged over the half period before it, since vctrl carries the tank's 8 GHz ripple
     before = (step_ns - period / 2) * 1e-9

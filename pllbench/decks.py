@@ -117,43 +117,99 @@ def reference_pwl(edges_ns, period_ns, vdd, edge_ps=50):
     return "pwl(" + " ".join(f"{time:.5f}n {level:g}" for time, level in points) + ")"
 
 
-def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), feedback_high=False,
-              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z", release_ns=None, follow_feedback=False):
-    """The whole transistor loop from a preset control voltage, the reference's rising edges at set times.
-
-    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge. With
-    follow_feedback the reference is the feedback clock itself, so the detector sees zero phase error.
-    With release_ns, a switch holds vctrl at the preset through 1 kohm until then (math.inf: throughout), as the
-    oscillator benches hold it. A stiffer hold would short the varactor's 8 GHz ripple on vctrl, which moves the
-    tank, and the ripple's return at the release would step the control voltage by tens of mV."""
-    period = 1e9 / REFERENCE_HZ
-    clamp = ""
-    if release_ns is not None:
-        gate = "dc 1" if release_ns == float("inf") else f"pwl(0 1 {release_ns:.4f}n 1 {release_ns + 0.01:.4f}n 0)"
-        clamp = f"""vclamp clampsource 0 dc {control:.5f}
-vclampgate clampgate 0 {gate}
-sclamp clampsource vctrl clampgate 0 preset_clamp
-.model preset_clamp sw(vt=0.5 vh=0 ron=1k roff=1e12)"""
-    # kick the tank about its own common mode, so that no AC-coupled bias node starts with a step
-    tank = "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
-    reference = reference_pwl(reference_edges_ns, period, vdd) if len(reference_edges_ns) else "dc 0"
-    return f"""* Transistor loop from a preset
-{includes}
+def _loop_top(includes, levels, reference):
+    return f"""{includes}
 vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 vhold hold 0 dc 0
-{"breference refsource 0 v=v(fb)" if follow_feedback else f"vreference refsource 0 {reference}"}
+{reference}
 rreference refsource ref 100
 xpll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
 cphy clk2g 0 100f
 ctap tap 0 10f
-{code_sources(levels)}
-{clamp}
-.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {tank} {detector_reset("xpll.xpfd.", vdd, feedback_high, follow_feedback and feedback_high)}
+{code_sources(levels)}"""
+
+
+def _tank_kick(tank_common):
+    # kick the tank about its own common mode, so that no AC-coupled bias node starts with a step
+    return "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
+
+
+def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), feedback_high=False,
+              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z"):
+    """The whole transistor loop from a preset control voltage, the reference's rising edges at set times.
+
+    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge."""
+    period = 1e9 / REFERENCE_HZ
+    reference = reference_pwl(reference_edges_ns, period, vdd) if len(reference_edges_ns) else "dc 0"
+    return f"""* Transistor loop from a preset
+{_loop_top(includes, levels, f"vreference refsource 0 {reference}")}
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {_tank_kick(tank_common)} {detector_reset("xpll.xpfd.", vdd, feedback_high)}
 {OPTIONS}
 .tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 .control
 run
+wrdata loop.txt {LOOP_PROBES}
+.endc
+.end
+"""
+
+
+def held_loop_deck(includes, levels, control, hold_ns, cycles, lead_ps, vdd, feedback_high=False, tank_common=None,
+                   step_ps=5, c1_node="xpll.xlpf.z", edge_ps=50):
+    """The whole transistor loop held at its preset at zero phase error, then released and stepped, in one run.
+
+    A switch holds vctrl at the preset through 1 kohm while the reference is the feedback clock itself. A stiffer
+    hold would short the varactor's 8 GHz ripple on vctrl, which moves the tank, and the ripple's return at the
+    release would step the control voltage by tens of mV. The run pauses after hold_ns and finds the feedback
+    clock's last rising edge. A quarter period after the next held edge that is still to come, the reference
+    becomes a clock on that edge, while both are high, so that the change makes no edge. vctrl is released half a
+    period after the held edge, and every later edge comes lead_ps early, for `cycles` periods. The log prints
+    the held edge (held_edge_s) and the release (release_s)."""
+    period = 1e9 / REFERENCE_HZ
+    lead, half = lead_ps / 1000, edge_ps / 2000
+
+    # clock on the held edge, moved early in its low half, with linear edges centred on its crossings
+    cycle = f"(time*1e9-v(origin)+(time*1e9>v(lead)?{lead:g}:0)+{half:g})"
+    phase = f"({cycle}-{period:g}*floor({cycle}/{period:g}))"
+    clock = f"{{vdd}}*max(0,min(1,min({phase}/{2 * half:g},({period / 2 + 2 * half:g}-{phase})/{2 * half:g})))"
+    reference = f"""vswitch switch 0 dc 1e6
+vorigin origin 0 dc 0
+vrelease release 0 dc 1e6
+vlead lead 0 dc 1e6
+breference refsource 0 v=time*1e9<v(switch)?v(fb):{clock}"""
+    return f"""* Transistor loop held at its preset, then stepped
+{_loop_top(includes, levels, reference)}
+vclamp clampsource 0 dc {control:.5f}
+bclampgate clampgate 0 v=time*1e9<v(release)?1:0
+sclamp clampsource vctrl clampgate 0 preset_clamp
+.model preset_clamp sw(vt=0.5 vh=0 ron=1k roff=1e12)
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {_tank_kick(tank_common)} {detector_reset("xpll.xpfd.", vdd, feedback_high, feedback_high)}
+{OPTIONS}
+.tran {step_ps}p {hold_ns + (cycles + 2) * period:.4f}n 0 {step_ps}p
+.control
+stop when time > {hold_ns:.4f}n
+run
+meas tran last_edge_s when v(fb)={vdd / 2:g} rise=last
+let edge = last_edge_s*1e9
+if edge+{period / 4:g} < {hold_ns + 0.1:.4f}
+  let edge = edge+{period:g}
+end
+let held_edge_s = edge*1e-9
+let release_s = (edge+{period / 2:g})*1e-9
+print held_edge_s
+print release_s
+let switch = edge+{period / 4:g}
+let release = edge+{period / 2:g}
+let early = edge+{period * 5 / 8:g}
+alter vorigin dc = $&edge
+alter vswitch dc = $&switch
+alter vrelease dc = $&release
+alter vlead dc = $&early
+delete all
+let finish = release_s+{cycles * period:g}e-9
+stop when time > $&finish
+resume
 wrdata loop.txt {LOOP_PROBES}
 .endc
 .end

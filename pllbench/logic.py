@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .spice import INIT
+from .spice import INIT, slot
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -220,7 +220,8 @@ def run_spice(folder, name, deck):
     ngspice = tool("ngspice")
     (folder / ".spiceinit").write_text(INIT)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", f"{name}.sp"], capture_output=True, text=True, cwd=folder)
+    with slot():
+        result = subprocess.run([ngspice, "-b", f"{name}.sp"], capture_output=True, text=True, cwd=folder)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = COSIM_FAILURE.search(log)

@@ -1196,8 +1196,8 @@ def model_runs(setup, model, data):
             return scenario, windows, band
         return make
 
-    # cold starts at both ends and mid-range, and at the off code at both ends
-    labels = [(f"start_{name_of(t)}", t, code) for t in TEMPERATURES] + [(f"offstart_{name_of(t)}", t, worse) for t in (cold, hot)]
+    # cold starts at both ends and mid-range, and at the off code cold
+    labels = [(f"start_{name_of(t)}", t, code) for t in TEMPERATURES] + [(f"offstart_{name_of(cold)}", cold, worse)]
     if by_logic:
         # d_cosim does not restart Icarus after a reset, so every logic run has a session of its own
         with ThreadPoolExecutor(len(labels)) as pool:
@@ -1219,13 +1219,16 @@ def model_runs(setup, model, data):
     report("lock_time_us", max(lock_times) * 1e6)
     minutes_starts = (setup.cpu_seconds - cpu) / 60
 
-    # Ramps both ways, nominal and off code, after a search at the starting end. The
+    # Ramps after a search at the starting end: both ways at the trimmed code, and up alone at the off code,
+    # whose row is a stretch and whose extremes lie at the two ends that the one ramp visits. The
     # codes and hold of each cold start are replayed, because the logic through d_cosim costs several
     # times the loop's own CPU time over a millisecond, so the lock detector is emulated through the ramps.
     cpu = setup.cpu_seconds
     ramps = []
-    for prefix, slope, source in (("ramp", code, "start"), ("offramp", worse, "offstart")):
+    for prefix, slope, source, directions in (("ramp", code, "start", ("up", "down")), ("offramp", worse, "offstart", ("up",))):
         for start, end, direction in ((cold, hot, "up"), (hot, cold, "down")):
+            if direction not in directions:
+                continue
             label = f"{prefix}_{direction}"
             recorded = starts[f"{source}_{name_of(start)}"]
             if by_logic:

@@ -1,8 +1,11 @@
 """ngspice runs of the PLL benches."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -19,12 +22,55 @@ set ngbehavior=hsa
 # niceness of the runs that do not set the sign-off's length
 NICE = 5
 
+# ngspice runs at once on the whole machine, shared by every bench and every copy of the project
+SLOTS = len(os.sched_getaffinity(0))
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"pllbench-slots-{os.getuid()}"
+POLL_SECONDS = 0.2
+
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such command|Unable to open input file|Too (few|many) parameters", re.M)
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
+
+
+@contextlib.contextmanager
+def slot(count=SLOTS, folder=SLOT_FOLDER, urgent=False, poll=POLL_SECONDS):
+    """Hold one of `count` slots, each a file lock in `folder`, for as long as the block runs.
+
+    More runs than cores cost far more than they gain: with 16 or 24 oscillator decks on 8 cores each one took 50 to
+    60 % more CPU time than with 8, from the caches that time slicing flushes. Waiting runs queue on one lock, so
+    that one of them at a time looks for a free slot; an urgent run skips the queue and looks more often."""
+    if count < 1:
+        raise ValueError(f"slot count {count} is below 1")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def free():
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+    def wait():
+        while (handle := free()) is None:
+            time.sleep(poll / 4 if urgent else poll)
+        return handle
+
+    if urgent:
+        handle = wait()
+    else:
+        with open(folder / "queue", "a") as queue:
+            fcntl.flock(queue, fcntl.LOCK_EX)
+            handle = wait()
+    try:
+        yield
+    finally:
+        handle.close()
 
 
 class Setup:
@@ -72,7 +118,7 @@ class Setup:
             (self.folder / ".spiceinit").write_text(INIT)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
         # reap the run with wait4, so that its own CPU time is counted even when runs overlap
-        with open(log, "w") as output:
+        with slot(urgent=self.urgent), open(log, "w") as output:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
                                        stdout=output, stderr=subprocess.STDOUT,
                                        preexec_fn=None if self.urgent else lambda: os.nice(NICE))

@@ -146,15 +146,18 @@ The benches are the command benches of `signoff/pll.toml`. Each builds its decks
 the cell netlist that signoff supplies, and prints the corner and the netlist kind (schematic, or the cells that
 differ from their schematics) in its log, with its wall and CPU minutes. The spur, loop and trim benches find the
 4.0 GHz band as the logic's search keeps it: they read bands 18 to 22 in one oscillator run and widen the window
-until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Every run starts at niceness 5 except the loop bench's own
-oscillator and loop runs, so that the transistor loop, which sets the sign-off's length, keeps its core.
+until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Every ngspice run of every bench takes
+one of as many machine-wide slots as the machine has cores (file locks in the temporary folder), because more runs
+than cores cost more CPU time than they gain. Every run starts at niceness 5 except the loop bench's own oscillator
+and loop runs, which also go ahead of the queue for a slot, so that the transistor loop, which sets the sign-off's
+length, keeps its core.
 
 | Bench | Work at each corner |
 |---|---|
 | vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 12 to 27 and the 4.0 GHz band's drift |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
-| loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference on FB's edges, then released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
-| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the same ramps one slope code off, and bandwidth and margin at every state the ramps visit |
+| loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
+| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit |
 | trim | the band by the search, the four trim readouts and the logic's rule, vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off), a readout pair through d_cosim, and the reset test; no corner bears on it |
 
