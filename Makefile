@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build unit signoff test loop bench slice plots blocks crossings clean
+.PHONY: all build layout unit signoff test loop bench slice plots blocks crossings clean
 
 all: build
 
@@ -10,17 +10,41 @@ all: build
 build:
 	$(PYTHON) -m pllbench.elaborate build/elaborate
 
+# the capbank's GDS from its Magic script
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/capbank.gds build/extracted/capbank_reduced.spice
+
+build/layout/capbank.gds: layout/capbank.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/capbank.tcl </dev/null >capbank.log 2>&1 || { cat capbank.log; exit 1; }
+	grep "^capbank:" build/layout/capbank.log
+	test -s build/layout/capbank.gds
+
+# signoff's extraction of the capbank, its parallel fingers merged for the benches
+build/extracted/capbank_reduced.spice: build/layout/capbank.gds
+	signoff extract signoff/capbank.toml capbank -D extracted=
+	$(PYTHON) -m pllbench.reduce build/extracted/capbank.spice $@
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off, every configuration; SIGNOFF OPEN or PASS exits 0
-signoff:
-	@for config in signoff/*.toml; do \
+# the whole sign-off, every configuration side by side; SIGNOFF OPEN or PASS exits 0
+signoff: layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit $$?; \
-	done
-	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@$(PYTHON) scripts/bench_minutes.py build/signoff
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	$(PYTHON) scripts/bench_minutes.py build/signoff || status=1; \
+	exit $$status
 
 test: build unit signoff
 
@@ -51,6 +75,7 @@ plots:
 	$(PYTHON) scripts/plot_lock.py
 	$(PYTHON) scripts/plot_step.py
 	$(PYTHON) scripts/plot_ramps.py
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:
 	rm -rf build

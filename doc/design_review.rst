@@ -140,17 +140,20 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - low
      - The benches compare each cell of the netlist with its schematic in analog/ and print the kind
        (pllbench/spice.py ``netlist_kind``).
-     - tests/test_decks.py; every bench log.
+     - tests/test_decks.py; every bench log, which now reads "extracted or other netlist of capbank" on the
+       drawn bank.
      - run
    * - R14
      - The sign-off took 36 minutes before the model, logic and trim benches existed, with the vco bench at 23 to
        26 minutes a corner.
      - medium
-     - Staircase readings, a band search that starts at the plan's band, four oscillator runs side by side in a
-       bench, KLU for the transistor decks, the loop bench's model fitted on its own band, the transistor loop's
-       runs at a higher priority than the rest, and CPU minutes printed by every bench.
+     - Staircase readings, a band search that starts at the plan's band, KLU for the transistor decks, the loop
+       bench's model fitted on its own band, CPU minutes printed by every bench; then eight machine-wide ngspice
+       slots with the transistor loop first in the queue, the held start and the step in one run, and the
+       off-code ramp one way.
      - CI's printed bench minutes.
-     - open: the rows take 52 minutes and the whole CI 70 (pending ci_minutes)
+     - open after three attempts: 72 minutes on e536751, 49.7 for the rows and 22.0 for the faults (pending
+       ci_minutes)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -178,9 +181,9 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R18
      - The step comparison started from a creeping oscillator.
      - high
-     - The loop bench holds vctrl at the preset through 1 kΩ for 150 ns with the reference on FB's edges, then
-       releases it and steps the reference by 300 ps; the model is offset to the tank's frequency in its loop and
-       starts from vctrl's average at the release.
+     - The loop bench holds vctrl at the preset through 1 kΩ for 150 ns with the reference following FB, then, in
+       the same run, puts the reference on the last held edge, releases vctrl and steps the reference by 300 ps;
+       the model is offset to the tank's frequency in its loop and starts from vctrl's average at the release.
      - loop bench ``step_error_pct`` at every corner.
      - run; misses at ss_hot: 13.4, 20.9 and 9.3 % at tt, ss_hot and ff_cold (pending)
    * - R19

@@ -1,4 +1,4 @@
-"""The PLL's command benches: vco, spur and loop.
+"""The PLL's command benches: vco, spur, loop and bank.
 
 Each reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `name = number`."""
 
@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import decks, measure
-from .spice import ROOT, SLOTS, Setup, SimulationError, Stopwatch, netlist_kind
+from .spice import ROOT, SLOTS, Setup, SimulationError, Stopwatch, netlist_kind, subcircuit_names
 
 TARGET_HZ = 4.0e9
 COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
@@ -21,9 +21,12 @@ TEMPERATURES = [-40, -10, 27, 65, 105]
 OUTER_TEMPERATURES = [-40, 27, 105]
 TAIL_CODE = 4
 CAPSEL = 3
-SAMPLE_BANDS = (12, 27)
-# the band nearest 4.0 GHz at typical in the band plan, where the bench's search starts
-PLAN_BAND = 20
+# the band nearest 4.0 GHz at typical with the drawn bank, where the bench's search starts
+PLAN_BAND = 13
+# the middle bands that a mismatch sample or the bank bench reads first
+SAMPLE_BANDS = (PLAN_BAND - 8, PLAN_BAND + 7)
+# the oscillator's leaves, which the bank bench takes from their schematics where signoff gives only the bank
+OSCILLATOR_LEAVES = ("bias", "coil", "vco_core", "capbank", "varactor", "comp_bias", "cml_div2", "cml2cmos", "tspc_div16")
 REACH_BANDS = (0, 16, 31)
 REACH_SLACK_HZ = 1e6
 SLOPE_CODES = 15
@@ -205,13 +208,7 @@ def vco_bench(setup):
     sample = bool(setup.seed)
 
     # read every band at 0.9 V; a mismatch sample needs only the steps that touch 3.90 to 4.10 GHz
-    bands = list(range(SAMPLE_BANDS[0], SAMPLE_BANDS[1] + 1)) if sample else list(range(32))
-    progress(f"sweeping bands {bands[0]} to {bands[-1]} at {CONTROL_MID} V")
-    centres = dict(zip(bands, oscillator.frequencies([(band, CONTROL_MID, 0, CAPSEL, temperature) for band in bands], "centres")))
-    if sample and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
-        progress("the middle bands do not span 3.90 to 4.10 GHz; sweeping all 32")
-        bands = list(range(32))
-        centres = dict(zip(bands, oscillator.frequencies([(band, CONTROL_MID, 0, CAPSEL, temperature) for band in bands], "centres_all")))
+    bands, centres = band_centres(oscillator, middle=sample)
     report("band_step_max_mhz", measure.band_step_max([centres[band] for band in bands], COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
     tuning = {band: [(CONTROL_MID, centres[band])] for band in bands}
     if not sample:
@@ -251,6 +248,35 @@ def vco_bench(setup):
         report("band_centre_4g", centre_band)
     report("oscillator_points", oscillator.count)
     report("oscillator_ns", oscillator.simulated_ns)
+
+
+def band_centres(oscillator, middle):
+    """Bands and their frequencies at 0.9 V: every band, or the middle bands while they span 3.90 to 4.10 GHz."""
+    bands = list(range(SAMPLE_BANDS[0], SAMPLE_BANDS[1] + 1)) if middle else list(range(32))
+    progress(f"sweeping bands {bands[0]} to {bands[-1]} at {CONTROL_MID} V")
+    points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
+    centres = dict(zip(bands, oscillator.frequencies(points, "centres")))
+    if middle and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
+        progress("the middle bands do not span 3.90 to 4.10 GHz; sweeping all 32")
+        bands = list(range(32))
+        points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
+        centres = dict(zip(bands, oscillator.frequencies(points, "centres_all")))
+    return bands, centres
+
+
+def bank_bench(setup):
+    """Band steps on the middle bands at 0.9 V, the drawn bank's extraction in the oscillator."""
+    vdd, temperature = corner_values()
+    given = set(subcircuit_names(setup.netlist))
+    setup.schematic_leaves = [leaf for leaf in OSCILLATOR_LEAVES if leaf not in given]
+    progress(f"from their schematics: {', '.join(setup.schematic_leaves) or 'none'}")
+    oscillator = Oscillator(setup, vdd, temperature)
+    bands, centres = band_centres(oscillator, middle=True)
+    report("band_step_max_mhz", measure.band_step_max([centres[band] for band in bands], COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
+    report("band_centre_4g", min(bands, key=lambda band: abs(centres[band] - TARGET_HZ)))
+    report("f_band_first_ghz", centres[bands[0]] / 1e9)
+    report("f_band_last_ghz", centres[bands[-1]] / 1e9)
+    report("oscillator_points", oscillator.count)
 
 
 def reach_sweep(oscillator, tuning, reach_bands):
@@ -439,7 +465,7 @@ def judge_loop(path, step_ns, vdd):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["vco", "spur", "loop"])
+    parser.add_argument("bench", choices=["vco", "spur", "loop", "bank"])
     parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
     parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
     options = parser.parse_args(arguments)
@@ -453,6 +479,8 @@ def main(arguments=None):
             vco_bench(setup)
         elif options.bench == "spur":
             spur_bench(setup)
+        elif options.bench == "bank":
+            bank_bench(setup)
         else:
             # the transistor loop's chain of runs is the longest of a sign-off
             setup.urgent = True

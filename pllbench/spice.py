@@ -83,6 +83,7 @@ class Setup:
         self.corner = corner
         self.seed = seed
         self.urgent = False
+        self.schematic_leaves = []
         self.cpu_seconds = 0.0
         self._accounting = threading.Lock()
         for path in (self.header, self.netlist):
@@ -102,6 +103,7 @@ class Setup:
     def includes(self, *upper):
         """The include lines of a deck: models, the leaf cells, then the named upper levels."""
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in self.schematic_leaves]
         lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in upper]
         return "\n".join(lines)
 
@@ -157,6 +159,11 @@ def _subcircuits(text):
         if words[0] == ".ends":
             found[name], name = cards, None
     return found
+
+
+def subcircuit_names(netlist):
+    """The names of the subcircuits that a netlist defines."""
+    return sorted(_subcircuits(Path(netlist).read_text(errors="replace")))
 
 
 def netlist_kind(netlist):

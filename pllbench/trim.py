@@ -135,6 +135,10 @@ def trim_bench(setup):
     bench.report("trim_predicted_mhz", predicted / 1e6)
     bench.report("mhz_per_slope_code", per_code / 1e6)
     bench.report("drift_code0_mhz", drift_low / 1e6)
+    if setup.corner != "tt":
+        bench.progress("the compensation path's jitter is estimated at tt alone, where its row is held")
+        bench.report("oscillator_runs", oscillator.count)
+        return
 
     # measure vcomp's noise
     bench.progress("noise of vcomp")

@@ -34,24 +34,60 @@ def status(row, found):
     return "met" if met else "missed, pending"
 
 
-def main():
-    source = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/pll/spec/values.csv")
-    if not source.is_file():
-        print(f"no {source}; run the sign-off first", file=sys.stderr)
-        return 1
-    values = {}
+def margin(row, found):
+    """How far the worst figure lies inside the limit (negative outside), in the row's unit; None for no bound."""
+    if not found or row.get("stretch") or not ("min" in row or "max" in row):
+        return None
+    sides = []
+    if "min" in row:
+        sides.append(min(found.values()) - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - max(found.values()))
+    return min(sides)
+
+
+def kind(row, netlists):
+    """What made a row's figures: the model fitted to transistor runs, the transistors, or the event-driven logic."""
+    bench = row["figure"].split(".")[0]
+    made = "extracted" if "extracted" in netlists else "schematic" if netlists else ""
+    if bench == "logic":
+        return "event-driven"
+    if bench == "model" and made:
+        return f"model on {made} runs"
+    return made
+
+
+def read_values(source):
+    values, netlists = {}, {}
     with open(source) as table:
         for entry in csv.DictReader(table):
             if entry["value"] not in ("", None):
                 values.setdefault(entry["row"], {})[entry["where"]] = float(entry["value"])
-    print("| Row | Limit | tt | ss_hot | ff_cold | Samples | Status |")
-    print("|---|---|---|---|---|---|---|")
+                netlists.setdefault(entry["row"], set()).add(entry.get("netlist") or "")
+    return values, netlists
+
+
+def main():
+    arguments = [word for word in sys.argv[1:] if not word.startswith("--")]
+    datasheet = "--datasheet" in sys.argv[1:]
+    source = Path(arguments[0] if arguments else ROOT / "build/signoff/pll/spec/values.csv")
+    if not source.is_file():
+        print(f"no {source}; run the sign-off first", file=sys.stderr)
+        return 1
+    values, netlists = read_values(source)
+    extra = " Margin | Kind |" if datasheet else ""
+    print("| Row | Limit | tt | ss_hot | ff_cold | Samples | Status |" + extra)
+    print("|---|---|---|---|---|---|---|" + ("---|---|" if datasheet else ""))
     for row in rows():
         found = values.get(row["name"], {})
         cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in CORNERS]
         samples = [value for where, value in found.items() if "sample" in where]
         spread = f"{min(samples):.4g} to {max(samples):.4g}" if samples else ""
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {spread} | {status(row, found)} |")
+        line = f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {spread} | {status(row, found)} |"
+        if datasheet:
+            inside = margin(row, found)
+            line += f" {'' if inside is None else f'{inside:.3g}'} | {kind(row, netlists.get(row['name'], set()))} |"
+        print(line)
     return 0
 
 

@@ -34,17 +34,21 @@ def test_search_keeps_the_band_of_the_binary_search(shift):
     assert Tank(shift).search() == binary_search(Tank(shift))
 
 
+def crossing_at(band):
+    """The shift that puts 4.0 GHz at this fractional band code."""
+    return 1 / ((2 * math.pi * bench.TARGET_HZ) ** 2 * 1e-9) - 0.95e-12 - 22e-15 * band
+
+
 def test_search_ends_on_a_band_near_the_target():
     # this tank crosses 4.0 GHz nine bands from the plan's band, so the window widens twice
-    tank = Tank(0.0)
+    tank = Tank(crossing_at(bench.PLAN_BAND + 9.4))
     band = tank.search()
     assert tank.points == 13
     assert abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "check")[0] - bench.TARGET_HZ) < 20e6
 
 
 def test_search_reads_five_bands_when_the_plan_holds():
-    # 0.19 pF more puts 4.0 GHz between bands 20 and 21
-    tank = Tank(0.19e-12)
+    tank = Tank(crossing_at(bench.PLAN_BAND + 0.4))
     assert tank.search() in (bench.PLAN_BAND, bench.PLAN_BAND + 1)
     assert tank.points == 5
 

@@ -50,3 +50,23 @@ def test_zero_slots_fail(tmp_path):
     with pytest.raises(ValueError):
         with spice.slot(0, tmp_path):
             pass
+
+
+def test_subcircuit_names_and_schematic_leaves(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt capbank outp outn\nC1 outp outn 1f\n.ends capbank\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    assert spice.subcircuit_names(netlist) == ["capbank"]
+    setup = spice.Setup(header, netlist, tmp_path / "run")
+    setup.schematic_leaves = ["coil"]
+    lines = setup.includes("vco").splitlines()
+    assert lines[1].endswith('cells.spice"') and lines[2].endswith('analog/coil.spice"') and lines[3].endswith('analog/vco.spice"')
+
+
+def test_subcircuit_names_of_an_empty_netlist_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    assert spice.subcircuit_names(netlist) == []
+    with pytest.raises(spice.SimulationError):
+        spice.netlist_kind(netlist)

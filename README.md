@@ -127,7 +127,7 @@ means that everything that failed is on the pending list, which CI accepts while
 | lpf | analog/lpf.spice | R1 29 kΩ res_high_po, C1 20 pF and C2 cap_mim_m3_1 |
 | coil | analog/coil.spice | pi model, 1 nH differential, Q of 11 at 4 GHz and 27 °C |
 | vco_core | analog/vco_core.spice | NMOS and PMOS cross-coupled pairs, 3-bit binary tail |
-| capbank | analog/capbank.spice | 5-bit binary MIM bank and two compensation segments |
+| capbank | analog/capbank.spice, layout/capbank.tcl | 5-bit binary MIM bank and two compensation segments, drawn in Magic |
 | varactor | analog/varactor.spice | AC-coupled NMOS inversion varactor in four sections with spread gate bias |
 | comp_bias | analog/comp_bias.spice | compensation bias, 4-bit slope, loop closed on a replica follower, vcomp low-passed outside the loop |
 | cml_div2 | analog/cml_div2.spice | CML divide-by-2, I and Q |
@@ -145,7 +145,7 @@ The upper levels `analog/vco.spice` and `analog/pll.spice` only instantiate thes
 The benches are the command benches of `signoff/pll.toml`. Each builds its decks from the corner's model header and
 the cell netlist that signoff supplies, and prints the corner and the netlist kind (schematic, or the cells that
 differ from their schematics) in its log, with its wall and CPU minutes. The spur, loop and trim benches find the
-4.0 GHz band as the logic's search keeps it: they read bands 18 to 22 in one oscillator run and widen the window
+4.0 GHz band as the logic's search keeps it: they read bands 11 to 15 in one oscillator run and widen the window
 until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Every ngspice run of every bench takes
 one of as many machine-wide slots as the machine has cores (file locks in the temporary folder), because more runs
 than cores cost more CPU time than they gain. Every run starts at niceness 5 except the loop bench's own oscillator
@@ -154,11 +154,12 @@ length, keeps its core.
 
 | Bench | Work at each corner |
 |---|---|
-| vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 12 to 27 and the 4.0 GHz band's drift |
+| vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 5 to 20 (all bands if they do not span 3.90 to 4.10 GHz) and the 4.0 GHz band's drift |
+| bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, bands 5 to 20 at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
 | loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
 | model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit |
-| trim | the band by the search, the four trim readouts and the logic's rule, vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
+| trim | the band by the search, the four trim readouts and the logic's rule; at tt also vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off), a readout pair through d_cosim, and the reset test; no corner bears on it |
 
 An oscillator point is read only once it has settled. A fresh start is read over 50 to 56 ns; later points of the
@@ -176,7 +177,25 @@ goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_st
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
 (tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
 (tests/faults/pump_mirror.patch, caught by bandwidth_low) and the compensation applied with the wrong sign
-(tests/faults/comp_sign.patch, caught by slope_step).
+(tests/faults/comp_sign.patch, caught by slope_step). A fourth, in `signoff/capbank.toml`, wires one unit of
+band bit 1 to the b2 line in the layout script (tests/faults/bank_bit_layout.patch, caught by lvs).
+
+## Layout
+
+The capbank is the one drawn block: the switched bank and the compensation capacitors, whose drawn capacitance
+sets the band plan and the compensation. `layout/capbank.tcl` places the kit's device generators in Magic and
+wires them, and `make layout` writes `build/layout/capbank.gds` (never committed). The cell is a mirror image
+about its centre line, the bank switches on that line, outp's MIMs above and outn's below, each tank net reaching
+only MIM top plates through a met5 bus. The 31 bank units stand in binary-ruler order (bit 4 on every second
+column, bit 3 on every fourth, bit 0 in the middle), so every bit's centroid falls on the middle column.
+
+`signoff/capbank.toml` judges the drawn cell: Magic's full DRC and the kit's KLayout deck, LVS with netgen,
+capacitance extraction, the row extracted_band_step from the bank bench (the oscillator with the extracted bank
+and the other leaves from their schematics), and the layout fault. `signoff/pll.toml` gives the capbank the same
+layout, so that every bench of the loop simulates its extraction. Magic writes every finger and multiplied unit
+as an instance of its own, so `make layout` also merges parallel transistors of signoff's extraction into one
+instance each (`pllbench/reduce.py`), and both configurations name that netlist as the capbank's `extracted`,
+which signoff checks against the schematic and Magic's capacitance. `make plots` draws `doc/plots/layout_capbank.png`.
 
 ## Working on it
 
@@ -186,7 +205,8 @@ The planted faults, each a patch that signoff applies to a copy: the band search
 | `make slice CORNER=ss_hot` | a timed 0.5 µs slice of the transistor loop |
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
-| `make plots` | the tuning-curve and lock plots in `doc/plots/` from the last sign-off run |
+| `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
+| `make plots` | the tuning-curve, lock, ramp and layout plots in `doc/plots/` from the last sign-off run |
 
-Design notes, with each failure met and its fix, are in `doc/design_notes.md`; the review of the plan is in
-`doc/design_review.rst`.
+The datasheet for integrators is `doc/datasheet.md`. Design notes, with each failure met and its fix, are in
+`doc/design_notes.md`; the review of the plan is in `doc/design_review.rst`.

@@ -277,6 +277,36 @@ change for comp_bias, capbank and vco). The spur bench gives -73.3 to -76.8 dBc 
 - **coverage_low margin.** Band 31 at 0.35 V reads 3.868 GHz at ss with passives low, 32 MHz inside the 3.90 GHz
   limit (vco block bench).
 
+## Capbank layout
+
+**Bottom plates on the tank.** The schematic had outn on the met3 bottom plate of every bank MIM and outp on the
+top plates, so the two tank nets could not be drawn alike, and a first drawing carried 299 fF of extracted
+capacitance on outp against 375 fF on outn. Every bank MIM now has its top plate on the tank net and its bottom
+plate on the switch's inner node, which changes nothing in simulation (the kit's MIM model is a capacitor in
+series with the plate and via resistance). The cell is drawn as a mirror image about its centre line, with the
+switches on that line, the MIMs on both sides and each tank bus on met5 over its top plates. Signoff's
+extraction gives 279.51 fF on outp and on outn, equal to 0.001 fF, and 0.30 fF between them.
+
+**Magic counts each MIM's plate overlap as wiring.** Extracted alone with the same capacitance-only commands, a
+generator MIM of 26 by 26 µm gets 59.7 fF from its top plate to its bottom plate besides the device (4.4 % of the
+model's 1369 fF), and one of 4.25 by 4.25 µm gets 1.95 fF (5.0 %). This is the met4 of the top-plate contact over
+the met3 bottom plate at 84.03 aF/µm², which Magic's rules count because capm, the top plate itself, is not a
+shield between them. In silicon capm lies between the two at the met4 potential, and the model's area and
+perimeter terms already hold the plate's fringe. Of the 279.5 fF on each tank net, 239.5 fF is this overlap
+(31 units and 3 couplers), about 21 fF is top plate to substrate that the bottom plate mostly shields, and about
+19 fF is the buses and tabs. The benches simulate signoff's extraction as it is, so every extracted figure sees
+the MIMs 4 to 5 % large, and the tank about 140 MHz low. The generator's contact coverage (ccov) would shrink the
+overlap, but it adds top-plate resistance that neither the model nor a capacitance-only extraction holds, so it
+is not used. Pending item mim_overlap_extraction keeps this open.
+
+**Every finger an instance.** Magic's extraction writes each finger of the switches and each unit of the 28-unit
+MOS capacitors as an instance of its own, 281 transistors where the schematic has 57, and the oscillator decks
+took 2.2 times as long (the bank bench 24 CPU-minutes for 48 points at tt). `pllbench.reduce` merges transistors
+of one model and size whose gate, bulk and source-drain pair are the same into one instance with m set to their
+count and their junction areas averaged, which leaves the netlist's currents and charges unchanged. Signoff
+checks the merged netlist against the schematic and against Magic's capacitance before it is simulated
+(`extracted` in both configurations).
+
 ## CPU time of the transistor loop
 
 The timed slice at ss_hot was taken as a whole loop bench run of 64 reference cycles (0.52 µs of simulated time
@@ -311,3 +341,18 @@ and loop runs, so that the loop keeps its core once it starts. With every core b
 vco bench 24 to 26 a corner). The clean-clone run of 453a3cf took 52 minutes for the rows and 18 for the
 faults, 70 minutes in all. The faults run with two slots each, so the pump-mirror fault runs its three model
 benches in two rounds. The sign-off is still over the 60 minutes asked (pending row ci_minutes).
+
+**Third attempt: slots, one loop run, one off-code ramp.** On this machine, 1, 8, 16 and 24 copies of one 20 ns
+oscillator deck run at once took 11.2, 13.1, 19.7 and 21.0 CPU-seconds each, so the benches' many workers, up to
+32 runs on 8 cores, cost up to 60 % more CPU time than they gained. Every ngspice run of every bench now takes one of
+eight machine-wide slots (file locks), and the loop bench's runs go ahead in the queue. The held start and the step
+are one ngspice run: it pauses after the hold (`stop when`), finds FB's last edge, moves the reference onto it and
+resumes, which saves the 164 ns start run of every corner. At tt it gives the same step to 0.2 % (13.56 against
+13.36 %, final offset -30.9 ps in both, offset before the step -1.3 against -4.0 ps). The off-code ramp, a stretch
+row, runs up only, since both temperature ends lie on it. The clean-clone run of e536751 took 49.7 minutes for the
+rows (356 CPU-minutes) and 22.0 for the faults, 72 minutes in all. The vco bench fell to 21 to 23 CPU-minutes a
+corner and the mismatch samples from 10 to 8, but with all eight slots busy the transistor loop took 24 to 28
+CPU-minutes (18.4 beside one model bench), the loops start about 20 minutes in, and the pump-mirror fault's third
+model bench ran alone for 12 minutes after the other two. After this third attempt the sign-off stays over its
+hour and ci_minutes stays open with these figures. The trim bench now estimates the compensation path's jitter
+at tt alone, where its row is held.

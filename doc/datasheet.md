@@ -1,0 +1,98 @@
+# Lewtra PLL datasheet
+
+Lewtra is a 4.0 GHz integer-N charge-pump PLL for the PHY of a wide stacked-DRAM interface on SKY130 at 1.8 V. It
+multiplies a 125 MHz reference by 32 in a complementary cross-coupled LC oscillator and gives the PHY a 2.0 GHz
+clock from a CML divider. A temperature-compensation capacitor on the tank keeps the free-running frequency within a
+few MHz from -40 to 105 °C, so a loop that locks at one end holds lock while the stack heats or cools, without a new
+band search during traffic. Calibration logic at REF / 2 runs the band search, detects lock and trims the
+compensation slope from two frequency readouts.
+
+```
+ REF 125M ──►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────────────────────┐ 4.0G ┌─────────┐ 2.0G ┌──────────┐──► CLK2G to PHY
+ FB 125M ───►│ pfd │──────►│ cp + hold│──┬───►│ vco: coil, core, capbank,    │─────►│cml_div2 │─────►│ cml2cmos │
+             └─────┘       └──────────┘  │    │ varactor;  comp_bias ► vcomp │      └─────────┘ I,Q  └────┬─────┘
+                              ┌─────┐    │    └──────────────────────────────┘                          │ 2.0G
+                              │ lpf │◄───┘         ▲ band, tail, slope, capsel                           ▼
+                              └─────┘              │                                           ┌────────────┐ FB 125M
+ bias (constant-gm, OTA pump current, vref09) ──►   │                                           │ tspc_div16 │──► pfd
+                                                                                               └────────────┘
+                                                                               TAP 62.5M ◄── tspc_div2 ◄── FB
+ ┌──────────── logic at REF/2 = 62.5 MHz (rtl/) ───────────────────┐               │
+ │ sequencer, band search, lock detect, readout and trim, registers│◄── TAP, up, dn┘
+ └────────► band, tail, slope, capsel, en, hold, lock, unlock ──────┘
+```
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V (1.8 V ± 5 %) |
+| Junction temperature | -40 to 105 °C |
+| Reference | 125 MHz CMOS clock, through about 100 Ω, 50 ps edges |
+| Divide ratio | 32 (4.0 GHz), 2.0 GHz at clk2g |
+| Load on clk2g | 100 fF (the PHY's clock input) |
+| Coil | 1 nH differential, Q of 11 at 4 GHz, outside the drawn blocks (pi model) |
+| Sign-off corners | tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 105 °C, res and cap high), ff_cold (ff, 1.89 V, -40 °C, res and cap low) |
+
+## Pins of the analog top level
+
+The analog top level is the subcircuit `pll` in `analog/pll.spice`. Codes are static CMOS levels from the logic,
+bit 0 first.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 125 MHz reference |
+| clk2g | out | 2.0 GHz CMOS clock to the PHY |
+| fb | out | 125 MHz feedback clock (VCO / 32), also to the detector |
+| tap | out | 62.5 MHz tap (VCO / 64) for the logic's counters |
+| vctrl | inout | control voltage, for observation only |
+| b0 to b4 | in | band code, 5 bits; code 0 is the highest frequency, about 20 MHz a code |
+| t0 to t2 | in | tail current code, 3 bits |
+| s0 to s3 | in | compensation slope code, 4 bits |
+| cc0, cc1 | in | compensation segments (capsel), 2 bits |
+| en | in | enable of the bias and the blocks |
+| hold | in | holds vctrl at 0.9 V through the pump's hold buffer |
+| vdd, vss | supply | 1.8 V and ground |
+
+## Logic ports and registers
+
+The logic (`rtl/pll_logic.sv`) runs on REF / 2, divided inside from ref_clk. Its ports and its register map are
+given in full in `rtl/README.md`. The ports that you connect at the PHY are these.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | the 125 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| pgood | in | 1 | supplies good; its rise starts the sequence |
+| preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | codes loaded at reset, stable until the first logic cycle after it |
+| reg_addr, reg_wdata, reg_we, reg_rdata | in, in, in, out | 4, 8, 1, 8 | register bus on the logic clock |
+| lock | out | 1 | lock flag |
+| unlock | out | 1 | sticky loss-of-lock flag |
+
+| Address | Register | Use |
+|---|---|---|
+| 0x0 | control | start a band search, a cold or hot readout, a trim; manual codes |
+| 0x1 to 0x4 | band, tail, slope, capsel | the codes to the analog blocks |
+| 0x5 | status | lock, unlock (write 1 to clear), search, readout and trim done and failed, busy |
+| 0x6 to 0x8 | count | the last window's TAP count |
+| 0x9 | select | which readout 0xA to 0xC shows |
+| 0xA to 0xC | readout | the selected readout count |
+
+## Start-up and calibration
+
+1. Hold rst_n low and set the preset inputs. A new part uses slope code 0 and capsel 3; a trimmed part uses the slope
+   code stored from its trim.
+2. Release rst_n and raise pgood once the supply is good. The logic enables the blocks, waits 6 µs for the bias,
+   vcomp and the oscillator, and asserts hold, which holds vctrl at 0.9 V.
+3. The band search runs with hold asserted: a binary search, MSB first, over 512-cycle TAP windows, then one more
+   window on the next code, keeping the band whose count is nearer 512. A final count more than 6 from 512 sets
+   search failed.
+4. The logic releases hold and the loop pulls in. Lock rises after 256 reference cycles with the detector quiet.
+   Lock takes about 61 µs from power-good (model, every corner).
+5. Calibrate the compensation once per part, at production test or at the first power-up at each temperature end:
+   write readout cold at the cold end and readout hot at the hot end (each counts over 65,536 cycles at slope codes 0
+   and 15, with hold asserted), then write trim. The trim keeps the code from 0 to 15 where the interpolated drift
+   is nearest zero, and fails without changing the slope register if a count is out of range or the drift left
+   exceeds 10 MHz. Store the slope code and give it as preset_slope from then on.
+
+The logic never searches again by itself. Unlock tells you that lock was lost. A new search is a register command.
