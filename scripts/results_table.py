@@ -46,14 +46,24 @@ def margin(row, found):
     return min(sides)
 
 
-def kind(row, netlists):
-    """What made a row's figures: the model fitted to transistor runs, the transistors, or the event-driven logic."""
+def drawn_cells(name="signoff/pll.toml"):
+    """The cells that a configuration simulates from a layout or an extraction of their own."""
+    config = tomllib.loads((ROOT / name).read_text())
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted"))
+
+
+def kind(row, netlists, drawn=()):
+    """What made a row's figures: the model fitted to transistor runs, the transistors, or the event-driven logic.
+
+    Signoff marks a row schematic while any of its cells is one, so the drawn cells are named beside it."""
     bench = row["figure"].split(".")[0]
-    made = "extracted" if "extracted" in netlists else "schematic" if netlists else ""
+    made = "extracted" if netlists == {"extracted"} else "schematic" if netlists else ""
+    if made == "schematic" and drawn:
+        made = f"schematic with {', '.join(drawn)} extracted"
     if bench == "logic":
         return "event-driven"
     if bench == "model" and made:
-        return f"model on {made} runs"
+        return f"model fitted to {made}"
     return made
 
 
@@ -75,6 +85,7 @@ def main():
         print(f"no {source}; run the sign-off first", file=sys.stderr)
         return 1
     values, netlists = read_values(source)
+    drawn = drawn_cells()
     extra = " Margin | Kind |" if datasheet else ""
     print("| Row | Limit | tt | ss_hot | ff_cold | Samples | Status |" + extra)
     print("|---|---|---|---|---|---|---|" + ("---|---|" if datasheet else ""))
@@ -86,7 +97,7 @@ def main():
         line = f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {spread} | {status(row, found)} |"
         if datasheet:
             inside = margin(row, found)
-            line += f" {'' if inside is None else f'{inside:.3g}'} | {kind(row, netlists.get(row['name'], set()))} |"
+            line += f" {'' if inside is None else f'{inside:.3g}'} | {kind(row, netlists.get(row['name'], set()), drawn)} |"
         print(line)
     return 0
 

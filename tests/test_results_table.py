@@ -28,6 +28,11 @@ def test_no_margin_without_figures_or_for_a_stretch_row():
 
 
 def test_kind_names_the_model_and_the_netlist():
-    assert results_table.kind({"figure": "model.bw_min_mhz"}, {"extracted"}) == "model on extracted runs"
+    assert results_table.kind({"figure": "model.bw_min_mhz"}, {"extracted"}) == "model fitted to extracted"
     assert results_table.kind({"figure": "vco.drift_mhz"}, {"schematic"}) == "schematic"
     assert results_table.kind({"figure": "logic.failures"}, {"schematic"}) == "event-driven"
+
+
+def test_kind_names_the_drawn_cells_beside_the_schematic():
+    assert results_table.kind({"figure": "vco.drift_mhz"}, {"schematic"}, ["capbank"]) == "schematic with capbank extracted"
+    assert results_table.kind({"figure": "model.bw_min_mhz"}, {"schematic"}, ["capbank"]) == "model fitted to schematic with capbank extracted"

@@ -96,3 +96,27 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
    exceeds 10 MHz. Store the slope code and give it as preset_slope from then on.
 
 The logic never searches again by itself. Unlock tells you that lock was lost. A new search is a register command.
+
+## Drawn capbank
+
+The switched bank and the compensation capacitors are drawn in Magic (`layout/capbank.tcl`) and signed off by
+`signoff run signoff/capbank.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match
+with netgen, and capacitance extraction. Every bench of the loop simulates that extraction. The coil, the
+varactor and the other blocks are schematics with estimated wire loads.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 272.5 × 194.6 µm | layout |
+| capbank.area_um2 | 53,028 µm² | signoff, capbank configuration |
+| capbank.wiring_fF | 1,752 fF over the whole cell | signoff's capacitance extraction |
+| outp and outn, every extracted capacitor on the net | 279.5 fF each, equal to 0.001 fF | signoff's extraction |
+| outp to outn | 0.30 fF | signoff's extraction |
+
+Note that 239.5 fF of the 279.5 fF on each tank net is Magic counting each MIM's top-plate contact over its own
+bottom plate, which the kit's MIM model already holds. The extracted figures below therefore see every MIM 4 to
+5 % larger than the model, and the band nearest 4.0 GHz moves from 20 on the schematic to 13. The wiring of the
+tank buses themselves is about 19 fF a side.
+
+![capbank layout](plots/layout_capbank.png)
+
+The picture is drawn from the GDS by `scripts/plot_layout.py` (`make plots`).
