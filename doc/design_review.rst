@@ -152,8 +152,8 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        slots with the transistor loop first in the queue, the held start and the step in one run, and the
        off-code ramp one way.
      - CI's printed bench minutes.
-     - open after three attempts: 72 minutes on e536751, 49.7 for the rows and 22.0 for the faults (pending
-       ci_minutes)
+     - open after three attempts: 76 minutes on a9bc21e with the drawn bank, 51.9 for the rows and 23.3 for the
+       faults (pending ci_minutes)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -185,7 +185,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        the same run, puts the reference on the last held edge, releases vctrl and steps the reference by 300 ps;
        the model is offset to the tank's frequency in its loop and starts from vctrl's average at the release.
      - loop bench ``step_error_pct`` at every corner.
-     - run; misses at ss_hot: 13.4, 20.9 and 9.3 % at tt, ss_hot and ff_cold (pending)
+     - run; met on the extracted bank: 15.5, 19.9 and 11.3 % at tt, ss_hot and ff_cold (run of a9bc21e)
    * - R19
      - A Kvco fitted from three control voltages is 10 % low at 0.9 V and up to 20 % high at the ramps' ends.
      - medium

@@ -25,7 +25,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     top.plot(time * 1e9, vctrl, linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Transistor loop, 300 ps step after a 150 ns hold, tt, schematic")
+    top.set_title("Transistor loop, 300 ps step, tt, extracted bank")
     top.grid(alpha=0.3)
     bottom.plot(reference_edges * 1e9, offsets * 1e12, "o-", markersize=2)
     bottom.axhspan(-160, 160, color="grey", alpha=0.15, label="lock window, 2 % of 8 ns")

@@ -27,7 +27,7 @@ def main():
     for name, points in sorted(curves.items()):
         axes.plot(*zip(*points), "-" if name.startswith("ramp") else ":", linewidth=1.2, label=name)
     axes.axhspan(0.35, 1.45, color="grey", alpha=0.08, label="0.35 to 1.45 V")
-    axes.set_title("1 ms ramps after a search at each end, tt, model")
+    axes.set_title("1 ms ramps after a search at each end, tt, model, extracted bank")
     label(axes, "temperature (°C)", "filter capacitor voltage, every 10 µs (V)", "best")
     return save(figure, target, source)
 

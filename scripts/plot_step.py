@@ -24,7 +24,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.plot(table[:, 0] * 1e9, table[:, 1] * 1e3, "o-", markersize=2, label="transistors")
     axes.plot(table[:, 0] * 1e9, table[:, 2] * 1e3, "s-", markersize=2, label="model")
-    axes.set_title("300 ps reference step, tt, schematic and model, loop bench")
+    axes.set_title("300 ps step, tt, transistors and model, extracted bank")
     label(axes, "time from the stepped reference edge (ns)", "vctrl, averaged over each reference cycle (mV)", "lower right")
     return save(figure, target, source)
 

@@ -34,7 +34,7 @@ def main():
             right.plot(*zip(*points), "o-", color=plt.cm.viridis(band / 31), linewidth=1, markersize=3, label=f"band {band}")
     right.axhspan(3.90, 4.10, color="grey", alpha=0.15)
     label(right, "control voltage (V)", "frequency (GHz)", "lower right")
-    figure.suptitle("Oscillator bands and varactor reach, tt, schematic, vco bench")
+    figure.suptitle("Oscillator bands and varactor reach, tt, capbank extracted, vco bench")
     return save(figure, target, source)
 
 

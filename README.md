@@ -24,36 +24,38 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-453a3cf, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
-`spec/values.csv`. Rows of the oscillator, spur, loop and trim benches are schematic figures; rows of the model
-bench (ramps, lock time, bandwidth, margin) come from the loop model fitted to schematic runs at the same corner;
-logic rows are event-driven. Limits are the specification's; the last four rows are the project's own goals.
+a9bc21e, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+`spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
+its parallel fingers merged) and the other blocks from their schematics. Rows of the oscillator, spur, loop and
+trim benches are transistor figures; rows of the model bench (ramps, lock time, bandwidth, margin) come from the
+loop model fitted to transistor runs at the same corner; logic rows are event-driven. Limits are the
+specification's; the last four rows are the project's own goals.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | ≤ 3.9 GHz | 3.735 | 3.61 | 3.821 |  | met |
-| coverage_high | ≥ 4.1 GHz | 4.535 | 4.5 | 4.551 |  | met |
-| band_step | ≤ 35 MHz | 20.05 | 24.16 | 17.12 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 19.76 to 20.05 | met |
-| tune_up | ≥ 55 MHz | 71.53 | 67.91 | 73.61 |  | met |
-| tune_down | ≥ 55 MHz | 71.71 | 72.47 | 69.66 |  | met |
-| drift | ≤ 20 MHz | 3.367 | 7.617 | 4.376 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 1.034 to 3.03 | met |
-| drift_uncompensated | stretch | 44.11 | 58.43 | 33.63 |  | printed only |
-| ref_spur | ≤ -40 dBc | -97.69 | -103.2 | -86.01 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.3 to -86.52 | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.9073 | 0.8798 | 0.8725 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.9233 | 0.8931 | 0.9988 |  | met |
+| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met |
+| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.86 |  | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.46 to 18.82 | met |
+| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.91 |  | met |
+| tune_down | ≥ 55 MHz | 67.5 | 68.47 | 65.18 |  | met |
+| drift | ≤ 20 MHz | 2.693 | 6.594 | 5.002 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 1.086 to 5.347 | met |
+| drift_uncompensated | stretch | 43.65 | 57.72 | 33.71 |  | printed only |
+| ref_spur | ≤ -40 dBc | -100.7 | -103.4 | -85.32 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -109.4 to -86.54 | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8784 | 0.9311 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.8953 | 0.8857 | 0.9598 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 61.49 | 61.37 | 61.32 |  | met |
-| bandwidth_low | ≥ 1.3 MHz | 2.063 | 2.098 | 2.008 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.149 | 2.142 | 2.153 |  | met |
-| phase_margin | ≥ 50 deg | 54.26 | 51.85 | 56 |  | met |
-| ramp_offcode | stretch | 0.5114 | 0.3925 | 0.4267 |  | printed only |
+| lock_time | ≤ 70 us | 52.12 | 61.32 | 61.09 |  | met |
+| bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met |
+| bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met |
+| phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met |
+| ramp_offcode | stretch | 0.5113 | 0.3951 | 0.4661 |  | printed only |
 | jitter | ≤ 1.5 ps |  |  |  |  | not built, pending |
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 13.36 | 20.88 | 9.272 |  | missed, pending |
+| step_agreement | ≤ 20 % | 15.53 | 19.87 | 11.27 |  | met |
 | power | ≤ 36 mW | 15.61 |  |  |  | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
@@ -61,41 +63,79 @@ logic rows are event-driven. Limits are the specification's; the last four rows 
 | antenna_violations | ≤ 0 |  |  |  |  | not built, pending |
 | setup_slack | ≥ 0 ns |  |  |  |  | not built, pending |
 | hold_slack | ≥ 0 ns |  |  |  |  | not built, pending |
-| settle_error | ≤ 0.5 MHz | 0.1813 | 0.2847 | 0.04273 |  | met |
+| settle_error | ≤ 0.5 MHz | 0.2369 | 0.3579 | 0.1512 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.582 | 8.432 | 6.461 |  | met |
-| comp_jitter | ≤ 0.3 ps | 0.09186 |  |  |  | met |
+| slope_step | ≥ 4 MHz | 7.398 | 8.239 | 6.332 |  | met |
+| comp_jitter | ≤ 0.3 ps | 0.08936 |  |  |  | met |
 
 Figures of the same run beside the rows, at tt unless stated:
 
-- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 6 over the six mismatch samples; 7.6, 8.4 and 6.5
-  MHz a code. Drift at code 0 is -44.1, -58.4 and -33.6 MHz with the compensation capacitors biased, and -60.4,
-  -73.3 and -48.5 MHz with them parked. Drift after trim is 3.4, 7.6 and 4.4 MHz, and 1.0 to 3.0 MHz over the
+- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 7 over the six mismatch samples; 7.4, 8.2 and 6.3
+  MHz a code. Drift at code 0 is -43.6, -57.7 and -33.7 MHz with the compensation capacitors biased, and -59.3,
+  -72.1 and -48.5 MHz with them parked. Drift after trim is 2.7, 6.6 and 5.0 MHz, and 1.1 to 5.3 MHz over the
   samples.
 - **Compensation path.** vcomp's noise is 341, 35, 4.4 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
-  gain into the tank is -0.49 MHz/mV, and the path's jitter estimate is 0.092 ps (trim bench).
-- **Settling.** settle_error_mhz is 0.18, 0.28 and 0.04 MHz against the 100 to 110 ns reading of a fresh run.
-- **Model fit.** Kvco from the fit is 167.9 MHz/V at the preset, against 164.2 MHz/V from two transistor runs
-  (2.3 %; 3.3 % at ss_hot). The ramps keep the filter capacitor within 0.907 to 0.923 V at tt. Bandwidth is 2.06
-  to 2.15 MHz, with a -3 dB frequency of 3.55 to 3.70 MHz, and the margin is at least 54.3° (51.8° at ss_hot).
-  Lock takes 61.5 µs from power-good, through the logic in d_cosim.
-- **Pump.** With the replica servo, Icp·R1 is 2.920, 2.925 and 2.929 V at -40, 27 and 105 °C (model bench's pump
-  fit), and the spur bench's static offset is +2.0, +4.4 and -1.0 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 75.0 against 71.7 mV, 50 % rise 13.0 against
-  11.2 ns, 10 % settling 187 against 182 ns, so step_error_pct is 13.4 % (20.9 % at ss_hot, where the rise reads
-  16.2 against 12.8 ns). The tank runs 0.34 MHz below the oscillator bench's reading in its loop at the preset.
-  After its step the loop ends at -30.9 ps of static offset (-35.2 ps at ss_hot, -26.7 ps at ff_cold), moving 0.4
-  ps over its last 10 cycles. Its tank sidebands are -71.6 and -78.0 dBc at 125 and 250 MHz, against the spur
-  bench's -97.7 dBc.
+  gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
+- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.15 MHz against the 100 to 110 ns reading of a fresh run.
+- **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
+  (2.5 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.895 V at tt. Bandwidth is 2.06
+  to 2.15 MHz, with a -3 dB frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot).
+  Lock takes 52.1 µs from power-good at tt and 61.3 µs at ss_hot, through the logic in d_cosim.
+- **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
+  offset is +3.0, +4.4 and +0.1 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** Step at tt, transistors against model: peak 75.8 against 72.0 mV, 50 % rise 13.3 against
+  11.2 ns, 10 % settling 188 against 183 ns, so step_error_pct is 15.5 % (19.9 % at ss_hot, where the rise reads
+  16.3 against 13.0 ns). After its step the loop ends at -30.0 ps of static offset (-35.3 ps at ss_hot, -24.8 ps
+  at ff_cold), moving 0.2 ps over its last 10 cycles. Its tank sidebands are -71.5 and -83.0 dBc at 125 and 250
+  MHz, against the spur bench's -100.7 dBc.
 - **Power.** The locked loop draws 15.6 mW at tt.
-- **Minutes.** The rows took 52 minutes on 8 cores and the whole run 70, ending SIGNOFF OPEN with all three
-  faults caught. With every core busy, the vco bench takes 24 to 26 CPU-minutes a corner and 9 to 10 a mismatch
-  sample, the loop bench 22 to 26, the model bench 33 to 35 and the spur and trim benches 5 to 8.
+- **Minutes.** The pll rows took 51.9 minutes on 8 cores and its faults 23.3, with the capbank configuration run
+  beside them, 76 minutes in all. The pll run ended SIGNOFF OPEN with all three faults caught, the capbank run
+  SIGNOFF PASS. With every core busy the vco bench takes 16 to 17 CPU-minutes a corner and 5 to 8 a mismatch
+  sample, the loop bench 26 to 33, the model bench 25 to 30, the spur bench 3 to 4 and the trim bench 5 to 6.
+- **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
+  and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
+  capbank.wiring_fF is 1,752 fF.
+
+The extraction moved the figures of the schematic run (e536751) as below, printed by `scripts/compare_runs.py`.
+Shifts over 10 % are explained in the design notes (section Capbank layout).
+
+| Row | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
+|---|---|---|---|---|---|---|
+| coverage_low | 3.735 | 3.657 | 3.61 | 3.534 | 3.821 | 3.738 |
+| coverage_high | 4.535 | 4.345 | 4.5 | 4.31 | 4.551 | 4.359 |
+| band_step | 20.05 | 18.68 | 24.16 | 22.93 | 17.12 | 15.86 |
+| tune_up | 71.53 | 67.22 | 67.91 | 64.05 | 73.61 | 68.91 |
+| tune_down | 71.71 | 67.5 | 72.47 | 68.47 | 69.66 | 65.18 |
+| drift | 3.367 | 2.693 * | 7.617 | 6.594 * | 4.376 | 5.002 * |
+| drift_uncompensated | 44.11 | 43.65 | 58.43 | 57.72 | 33.63 | 33.71 |
+| ref_spur | -97.69 | -100.7 | -103.2 | -103.4 | -86.01 | -85.32 |
+| ramp_vctrl_low | 0.9073 | 0.8836 | 0.8798 | 0.8784 | 0.8725 | 0.9311 |
+| ramp_vctrl_high | 0.9233 | 0.8953 | 0.8931 | 0.8857 | 0.9988 | 0.9598 |
+| ramp_unlocks | 0 | 0 | 0 | 0 | 0 | 0 |
+| lock_time | 61.49 | 52.12 * | 61.37 | 61.32 | 61.32 | 61.09 |
+| bandwidth_low | 2.063 | 2.057 | 2.098 | 2.092 | 2.008 | 2.024 |
+| bandwidth_high | 2.149 | 2.151 | 2.142 | 2.141 | 2.153 | 2.157 |
+| phase_margin | 54.26 | 54.31 | 51.85 | 51.92 | 56 | 55.98 |
+| ramp_offcode | 0.5114 | 0.5113 | 0.3925 | 0.3951 | 0.4267 | 0.4661 |
+| lock_typical | 1 | 1 |  |  |  |  |
+| loop_lock | 1 | 1 | 1 | 1 | 1 | 1 |
+| step_agreement | 13.56 | 15.53 * | 20.17 | 19.87 | 8.897 | 11.27 * |
+| power | 15.61 | 15.61 |  |  |  |  |
+| logic_failures | 0 | 0 |  |  |  |  |
+| logic_reset | 0 | 0 |  |  |  |  |
+| settle_error | 0.1813 | 0.2369 * | 0.2847 | 0.3579 * | 0.04273 | 0.1512 * |
+| trim_acts | 0 | 0 | 0 | 0 | 0 | 0 |
+| slope_step | 7.582 | 7.398 | 8.432 | 8.239 | 6.461 | 6.332 |
+| comp_jitter | 0.09186 | 0.08936 |  |  |  |  |
+| trim_code | 6 | 6 | 7 | 7 | 5 | 5 |
+
+`*`: moved by more than 10%.
 
 The plots `doc/plots/tuning_tt.png` (bands and varactor reach, vco bench), `doc/plots/lock_tt.png` (the
-transistor loop's step), `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model) and
-`doc/plots/ramps_tt.png` (the model's ramps) come from the same run. `make plots` redraws them from the last
-sign-off run.
+transistor loop's step), `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model),
+`doc/plots/ramps_tt.png` (the model's ramps) and `doc/plots/layout_capbank.png` come from the same run and layout.
+`make plots` redraws them from the last sign-off run.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason.
 

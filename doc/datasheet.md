@@ -97,6 +97,68 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 
 The logic never searches again by itself. Unlock tells you that lock was lost. A new search is a register command.
 
+## Performance
+
+Every figure below comes from the sign-off run of commit a9bc21e (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone) and is printed by `scripts/results_table.py --datasheet` from that run's
+`spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
+schematics with estimated wire loads; the model rows come from the behavioural loop fitted to those transistor
+runs at the same corner. Margin is the worst corner's distance inside the limit, in the row's unit. The last four
+rows are the project's own goals.
+
+| Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
+|---|---|---|---|---|---|---|---|---|
+| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met | 0.21 | schematic with capbank extracted |
+| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.86 |  | met | 12.1 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.46 to 18.82 | met | 16.2 | schematic with capbank extracted |
+| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.91 |  | met | 9.05 | schematic with capbank extracted |
+| tune_down | ≥ 55 MHz | 67.5 | 68.47 | 65.18 |  | met | 10.2 | schematic with capbank extracted |
+| drift | ≤ 20 MHz | 2.693 | 6.594 | 5.002 |  | met | 13.4 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 1.086 to 5.347 | met | 14.7 | schematic with capbank extracted |
+| drift_uncompensated | stretch | 43.65 | 57.72 | 33.71 |  | printed only |  | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -100.7 | -103.4 | -85.32 |  | met | 45.3 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -109.4 to -86.54 | met | 46.5 | schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8784 | 0.9311 |  | met | 0.528 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_high | ≤ 1.45 V | 0.8953 | 0.8857 | 0.9598 |  | met | 0.49 | model fitted to schematic with capbank extracted |
+| ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
+| lock_time | ≤ 70 us | 52.12 | 61.32 | 61.09 |  | met | 8.68 | model fitted to schematic with capbank extracted |
+| bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met | 0.724 | model fitted to schematic with capbank extracted |
+| bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
+| phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met | 1.92 | model fitted to schematic with capbank extracted |
+| ramp_offcode | stretch | 0.5113 | 0.3951 | 0.4661 |  | printed only |  | model fitted to schematic with capbank extracted |
+| jitter | ≤ 1.5 ps |  |  |  |  | not built, pending |  |  |
+| lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
+| loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.53 | 19.87 | 11.27 |  | met | 0.133 | schematic with capbank extracted |
+| power | ≤ 36 mW | 15.61 |  |  |  | met | 20.4 | schematic with capbank extracted |
+| logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
+| logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
+| route_violations | ≤ 0 |  |  |  |  | not built, pending |  |  |
+| antenna_violations | ≤ 0 |  |  |  |  | not built, pending |  |  |
+| setup_slack | ≥ 0 ns |  |  |  |  | not built, pending |  |  |
+| hold_slack | ≥ 0 ns |  |  |  |  | not built, pending |  |  |
+| settle_error | ≤ 0.5 MHz | 0.2369 | 0.3579 | 0.1512 |  | met | 0.142 | schematic with capbank extracted |
+| trim_acts | ≤ 0 | 0 | 0 | 0 |  | met | 0 | schematic with capbank extracted |
+| slope_step | ≥ 4 MHz | 7.398 | 8.239 | 6.332 |  | met | 2.33 | schematic with capbank extracted |
+| comp_jitter | ≤ 0.3 ps | 0.08936 |  |  |  | met | 0.211 | schematic with capbank extracted |
+
+The integrated jitter is not estimated yet (its noise budget is not built), and the logic has not been through
+the OpenROAD flow, so its four timing and routing rows have no figure. These rows stand open in the project's
+pending list. The jitter of a noiseless transient is never quoted as random jitter.
+
+Other figures of the same run, at tt unless stated:
+
+| Figure | Value |
+|---|---|
+| Lock time from power-good | 52.1 µs at tt, 61.3 µs at ss_hot (model, band search through the logic) |
+| Loop bandwidth | 2.06 to 2.15 MHz, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
+| Static phase offset after a 300 ps step | -30.0 ps (-35.3 ps at ss_hot, -24.8 ps at ff_cold, transistor loop) |
+| Reference sidebands on the tank | -71.5 and -83.0 dBc at 125 and 250 MHz (transistor loop) |
+| Kvco at the preset | 163.7 MHz/V (transistors), 176.6 at ss_hot, 155.9 at ff_cold |
+| Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.4 MHz a code at tt |
+| Power, locked | 15.6 mW at tt, 14.3 at ss_hot, 17.3 at ff_cold (transistor loop, whole vdd) |
+
 ## Drawn capbank
 
 The switched bank and the compensation capacitors are drawn in Magic (`layout/capbank.tcl`) and signed off by
@@ -120,3 +182,14 @@ tank buses themselves is about 19 fF a side.
 ![capbank layout](plots/layout_capbank.png)
 
 The picture is drawn from the GDS by `scripts/plot_layout.py` (`make plots`).
+
+## Plots
+
+| Plot | Shows | Source |
+|---|---|---|
+| ![tuning](plots/tuning_tt.png) | bands at 0.9 V and the varactor's reach, tt | vco bench, extracted capbank |
+| ![lock](plots/lock_tt.png) | the transistor loop's held start, release and 300 ps step, tt | loop bench |
+| ![step](plots/step_tt.png) | cycle-averaged vctrl after the step, transistors and model, tt | loop bench |
+| ![ramps](plots/ramps_tt.png) | the filter capacitor's voltage through the 1 ms temperature ramps, tt | model bench |
+
+Each is drawn by its script in `scripts/` (`make plots`) from the same sign-off run as the table.

@@ -236,7 +236,9 @@ sign-off of 453a3cf, with the servo, gives 13.4, 20.9 and 9.3 %. Peak excursion 
 at every corner (ss_hot: 64.2 against 63.6 mV, 341 against 337 ns), but at ss_hot the transistor loop's
 cycle-averaged vctrl now rises up to 5 mV slower than the model's over the first 40 ns, so its 50 % rise reads 16.2
 ns against 12.8 ns. The model's pump is fitted to static currents, and the servo's dynamics during the first
-pulses are not in it. The row stays open.
+pulses are not in it. The row stayed open on the schematic. On the extracted bank (sign-off run of a9bc21e) it
+reads 15.5, 19.9 and 11.3 %, met at every corner, with the 50 % rise still setting the figure (16.3 against 13.0
+ns at ss_hot).
 
 ## Block benches
 
@@ -307,6 +309,27 @@ count and their junction areas averaged, which leaves the netlist's currents and
 checks the merged netlist against the schematic and against Magic's capacitance before it is simulated
 (`extracted` in both configurations).
 
+**Reruns on the extraction.** Every row was rerun on the extracted bank (sign-off run of a9bc21e, against the
+schematic run of e536751). The tank runs about 140 MHz lower at 0.9 V, so the band nearest 4.0 GHz is 13 at tt,
+9 at ss_hot and 16 at ff_cold, against 20, 15 and 24, and coverage, band step and reach fall with the frequency,
+all inside their limits. Four rows moved by more than 10 %:
+
+- Drift after trim, 3.4 to 2.7, 7.6 to 6.6 and 4.4 to 5.0 MHz. It is the curvature over temperature plus what
+  is left of the linear part at the chosen code (7.4 MHz a code at tt). The codes are the same (6, 7, 5), and
+  code-0 drift and MHz per code moved by under 3 %, so the small residual moved by under 1 MHz.
+- Lock time at tt, 61.5 to 52.1 µs. The search now ends with bit 0 dropped (band 12 kept, 13 counted last and kept
+  as the nearer), so no extra window on c + 1 is counted, and hold is released one window (8.8 µs) earlier. Lock
+  follows the release by 2.1 µs, as before.
+- step_agreement, 13.6 to 15.5 % at tt and 8.9 to 11.3 % at ff_cold (19.9 % at ss_hot, against 20.2). The 50 %
+  rise sets the figure at every corner. The transistor loop on band 13 rises 0.3 ns slower than on band 20, and
+  the model's rise is unchanged. The row is now met at every corner, with 0.13 % to spare at ss_hot.
+- settle_error, 0.18 to 0.24, 0.28 to 0.36 and 0.04 to 0.15 MHz. The extraction adds about 9 fF to each bank
+  unit's inner nodes, which recharge through their 75 kΩ bias resistors after a start or a band step. The goal
+  of 0.5 MHz still holds.
+
+The ramps were rerun on the refitted model: the filter capacitor stays within 0.878 to 0.960 V over every corner
+(0.873 to 0.999 V on the schematic), with no unlock.
+
 ## CPU time of the transistor loop
 
 The timed slice at ss_hot was taken as a whole loop bench run of 64 reference cycles (0.52 µs of simulated time
@@ -355,4 +378,6 @@ corner and the mismatch samples from 10 to 8, but with all eight slots busy the 
 CPU-minutes (18.4 beside one model bench), the loops start about 20 minutes in, and the pump-mirror fault's third
 model bench ran alone for 12 minutes after the other two. After this third attempt the sign-off stays over its
 hour and ci_minutes stays open with these figures. The trim bench now estimates the compensation path's jitter
-at tt alone, where its row is held.
+at tt alone, where its row is held. With the drawn bank (clean-clone run of a9bc21e, the capbank configuration
+beside the pll one) the rows took 51.9 minutes and the faults 23.3, 76 minutes in all; the merged extraction
+keeps the oscillator benches at the schematic's speed, and the transistor loops took 26 to 33 CPU-minutes.
