@@ -103,8 +103,7 @@ class Setup:
     def includes(self, *upper):
         """The include lines of a deck: models, the leaf cells, then the named upper levels."""
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in self.schematic_leaves]
-        lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in upper]
+        lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in (*self.schematic_leaves, *upper)]
         return "\n".join(lines)
 
     def run(self, name, text):
