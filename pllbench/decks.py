@@ -105,18 +105,6 @@ LOOP_PROBES = "v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp) v(xpll.vn) v(xpll.xlp
 LOOP_COLUMNS = 7
 
 
-def reference_pwl(edges_ns, period_ns, vdd, edge_ps=50):
-    """A reference clock whose rising edges cross mid-level at the given times, with real 50 ps edges."""
-    half = edge_ps / 2000
-    points = [(0.0, 0.0)]
-    for edge in edges_ns:
-        fall = edge + period_ns / 2
-        points += [(edge - half, 0.0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
-    if points[1][0] <= 0:
-        raise ValueError("the first reference edge must come after the start")
-    return "pwl(" + " ".join(f"{time:.5f}n {level:g}" for time, level in points) + ")"
-
-
 def _loop_top(includes, levels, reference):
     return f"""{includes}
 vsupply vdd 0 dc {{vdd}}
@@ -135,16 +123,12 @@ def _tank_kick(tank_common):
     return "" if tank_common is None else f"v(xpll.vp)={tank_common + 0.05:.4f} v(xpll.vn)={tank_common - 0.05:.4f}"
 
 
-def loop_deck(includes, levels, control, stop_ns, vdd, reference_edges_ns=(), feedback_high=False,
-              tank_common=None, step_ps=5, c1_node="xpll.xlpf.z"):
-    """The whole transistor loop from a preset control voltage, the reference's rising edges at set times.
-
-    With no edges the reference stays low, for the runs that find the feedback clock's level and first edge."""
-    period = 1e9 / REFERENCE_HZ
-    reference = reference_pwl(reference_edges_ns, period, vdd) if len(reference_edges_ns) else "dc 0"
+def loop_deck(includes, levels, control, stop_ns, vdd, step_ps=5, c1_node="xpll.xlpf.z"):
+    """The whole transistor loop from a preset control voltage with the reference held low, for the run that finds
+    the feedback clock's level at the start."""
     return f"""* Transistor loop from a preset
-{_loop_top(includes, levels, f"vreference refsource 0 {reference}")}
-.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {_tank_kick(tank_common)} {detector_reset("xpll.xpfd.", vdd, feedback_high)}
+{_loop_top(includes, levels, "vreference refsource 0 dc 0")}
+.ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {detector_reset("xpll.xpfd.", vdd)}
 {OPTIONS}
 .tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 .control
