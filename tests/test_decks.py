@@ -1,9 +1,8 @@
-"""Deck pieces and the netlist kind that the bench logs print."""
-
+"""The netlist kind that the bench logs print."""
 
 import pytest
 
-from pllbench import decks, spice
+from pllbench import spice
 
 
 def test_netlist_kind_names_a_cell_that_is_not_its_schematic(tmp_path):
