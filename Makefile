@@ -48,12 +48,12 @@ signoff: layout
 
 test: build unit signoff
 
-# the main job: the transistor loop locking at typical
-loop:
+# the main job: the transistor loop locking at typical, on the drawn bank's extraction
+loop: layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 # one bench at one corner while working
-bench:
+bench: layout
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # timed 0.5 us slice of the transistor loop, for the CPU estimate of a whole run

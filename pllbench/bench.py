@@ -23,8 +23,10 @@ TAIL_CODE = 4
 CAPSEL = 3
 # the band nearest 4.0 GHz at typical with the drawn bank, where the bench's search starts
 PLAN_BAND = 13
-# the middle bands that a mismatch sample or the bank bench reads first
-SAMPLE_BANDS = (PLAN_BAND - 8, PLAN_BAND + 7)
+# the middle bands that a mismatch sample reads first
+SAMPLE_BANDS = range(PLAN_BAND - 8, PLAN_BAND + 8)
+# bands either side of the searched band that the bank bench reads; 3.90 to 4.10 GHz spans under 7 steps each way
+BANK_WINDOW = 8
 # the oscillator's leaves, which the bank bench takes from their schematics where signoff gives only the bank
 OSCILLATOR_LEAVES = ("bias", "coil", "vco_core", "capbank", "varactor", "comp_bias", "cml_div2", "cml2cmos", "tspc_div16")
 REACH_BANDS = (0, 16, 31)
@@ -208,7 +210,7 @@ def vco_bench(setup):
     sample = bool(setup.seed)
 
     # read every band at 0.9 V; a mismatch sample needs only the steps that touch 3.90 to 4.10 GHz
-    bands, centres = band_centres(oscillator, middle=sample)
+    bands, centres = band_centres(oscillator, SAMPLE_BANDS if sample else None)
     report("band_step_max_mhz", measure.band_step_max([centres[band] for band in bands], COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
     tuning = {band: [(CONTROL_MID, centres[band])] for band in bands}
     if not sample:
@@ -250,14 +252,14 @@ def vco_bench(setup):
     report("oscillator_ns", oscillator.simulated_ns)
 
 
-def band_centres(oscillator, middle):
-    """Bands and their frequencies at 0.9 V: every band, or the middle bands while they span 3.90 to 4.10 GHz."""
-    bands = list(range(SAMPLE_BANDS[0], SAMPLE_BANDS[1] + 1)) if middle else list(range(32))
+def band_centres(oscillator, window=None):
+    """Bands and their frequencies at 0.9 V: the window's bands while they span 3.90 to 4.10 GHz, else all 32."""
+    bands = list(window) if window else list(range(32))
     progress(f"sweeping bands {bands[0]} to {bands[-1]} at {CONTROL_MID} V")
     points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
     centres = dict(zip(bands, oscillator.frequencies(points, "centres")))
-    if middle and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
-        progress("the middle bands do not span 3.90 to 4.10 GHz; sweeping all 32")
+    if window and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
+        progress(f"bands {bands[0]} to {bands[-1]} do not span 3.90 to 4.10 GHz; sweeping all 32")
         bands = list(range(32))
         points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
         centres = dict(zip(bands, oscillator.frequencies(points, "centres_all")))
@@ -265,13 +267,17 @@ def band_centres(oscillator, middle):
 
 
 def bank_bench(setup):
-    """Band steps on the middle bands at 0.9 V, the drawn bank's extraction in the oscillator."""
+    """Band steps at 0.9 V around the band that the search keeps, the drawn bank's extraction in the oscillator."""
     vdd, temperature = corner_values()
     given = set(subcircuit_names(setup.netlist))
     setup.schematic_leaves = [leaf for leaf in OSCILLATOR_LEAVES if leaf not in given]
     progress(f"from their schematics: {', '.join(setup.schematic_leaves) or 'none'}")
     oscillator = Oscillator(setup, vdd, temperature)
-    bands, centres = band_centres(oscillator, middle=True)
+
+    # window the bands around the one that the search keeps, so that one sweep spans 3.90 to 4.10 GHz at every corner
+    searched = oscillator.search()
+    progress(f"the search keeps band {searched}")
+    bands, centres = band_centres(oscillator, range(max(searched - BANK_WINDOW, 0), min(searched + BANK_WINDOW, 31) + 1))
     report("band_step_max_mhz", measure.band_step_max([centres[band] for band in bands], COVER_LOW_HZ, COVER_HIGH_HZ) / 1e6)
     report("band_centre_4g", min(bands, key=lambda band: abs(centres[band] - TARGET_HZ)))
     report("f_band_first_ghz", centres[bands[0]] / 1e9)

@@ -1,33 +1,76 @@
 #!/usr/bin/env python3
-"""Print each command bench's minutes at each corner and sample, from the logs that signoff keeps."""
+"""Bench minutes of a sign-off run."""
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+# signoff's time-out for a bench that sets no minutes
+DEFAULT_LIMIT = 30.0
 
-def main():
-    top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
-    logs = sorted(top.glob("*/spec/*/*/command.log"))
-    if not logs:
-        print(f"no bench logs under {top}", file=sys.stderr)
-        return 1
-    total_wall = total_cpu = 0.0
-    print("== bench minutes (wall and CPU)")
-    for log in logs:
+
+def limits(config):
+    """Each bench's time-out in minutes, from one configuration."""
+    settings = tomllib.loads(Path(config).read_text())
+    return {bench["name"]: float(bench.get("minutes", DEFAULT_LIMIT)) for bench in settings.get("bench", [])}
+
+
+def runs(top):
+    """(configuration, fault, bench, point, log) of every command log under a sign-off folder; fault is '' for rows."""
+    for log in sorted(top.glob("*/spec/*/*/command.log")):
+        yield log.parts[-5], "", log.parts[-3], log.parts[-2], log
+    for log in sorted(top.glob("*/faults/*/run/spec/*/*/command.log")):
+        yield log.parts[-8], log.parts[-6], log.parts[-3], log.parts[-2], log
+
+
+def last_value(text, name):
+    found = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)$", text)
+    return float(found[-1]) if found else None
+
+
+def table(top, configs):
+    """Rows of (where, wall, cpu, limit) and the totals of the rows' and the faults' CPU minutes."""
+    bounds = {Path(config).stem: limits(config) for config in configs}
+    rows, totals = [], {"rows": 0.0, "faults": 0.0}
+    for config, fault, bench, point, log in runs(top):
+        if config not in bounds or bench not in bounds[config]:
+            raise ValueError(f"{log}: no bench {bench} in signoff/{config}.toml")
         text = log.read_text(errors="replace")
-        wall = re.findall(r"(?m)^bench_minutes = ([0-9.eE+-]+)$", text)
-        cpu = re.findall(r"(?m)^cpu_minutes = ([0-9.eE+-]+)$", text)
-        where = f"{log.parts[-5]} {log.parts[-3]} {log.parts[-2]}"
-        if wall:
-            total_wall += float(wall[-1])
-            total_cpu += float(cpu[-1]) if cpu else 0.0
-            print(f"{where:40s} {float(wall[-1]):7.2f} {float(cpu[-1]) if cpu else float('nan'):7.2f}")
-        else:
-            print(f"{where:40s}  failed or unfinished")
-    print(f"{'total':40s} {total_wall:7.2f} {total_cpu:7.2f}")
+        wall, cpu = last_value(text, "bench_minutes"), last_value(text, "cpu_minutes")
+        where = f"{config} {fault + ' ' if fault else ''}{bench} {point}"
+        rows.append((where, wall, cpu, bounds[config][bench]))
+        totals["faults" if fault else "rows"] += cpu or 0.0
+    return rows, totals
+
+
+def main(arguments):
+    top = Path(arguments[0] if arguments else "build/signoff")
+    configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    try:
+        rows, totals = table(top, configs)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"bench minutes: {error}", file=sys.stderr)
+        return 1
+    if not rows:
+        print(f"bench minutes: no bench logs under {top}", file=sys.stderr)
+        return 1
+    print("== bench minutes: wall, CPU, time-out")
+    over = 0
+    for where, wall, cpu, limit in rows:
+        if wall is None:
+            print(f"{where:48s}  failed or unfinished, time-out {limit:g}")
+            over += 1
+            continue
+        flag = "  over half its time-out" if wall > limit / 2 else ""
+        over += bool(flag)
+        cpu_text = f"{cpu:7.2f}" if cpu is not None else "      -"
+        print(f"{where:48s} {wall:7.2f} {cpu_text} {limit:5g}{flag}")
+    print(f"CPU minutes of the rows {totals['rows']:.1f}, of the faults {totals['faults']:.1f}")
+    print(f"benches over half their time-out or unfinished = {over}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

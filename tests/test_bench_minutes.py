@@ -1,0 +1,85 @@
+"""Bench minutes against their time-outs."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("bench_minutes", Path(__file__).resolve().parent.parent / "scripts/bench_minutes.py")
+bench_minutes = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench_minutes)
+
+CONFIG = """include = "signoff/pll.limits.toml"
+
+[[bench]]
+name = "loop"
+command = "python3 -m pllbench.bench loop"
+minutes = 90
+
+[[bench]]
+name = "trim"
+command = "python3 -m pllbench.trim"
+"""
+
+
+def write_log(top, *parts, text):
+    path = top.joinpath(*parts, "command.log")
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+@pytest.fixture
+def config(tmp_path):
+    path = tmp_path / "pll.toml"
+    path.write_text(CONFIG)
+    return path
+
+
+def test_limits_read_minutes_or_signoffs_default(config):
+    assert bench_minutes.limits(config) == {"loop": 90.0, "trim": 30.0}
+
+
+def test_rows_and_faults_with_their_time_outs(tmp_path, config):
+    top = tmp_path / "signoff"
+    write_log(top, "pll", "spec", "loop", "tt", text="# corner tt\ncpu_minutes = 31.5\nbench_minutes = 50.25\n")
+    write_log(top, "pll", "spec", "trim", "ss_hot", text="cpu_minutes = 5\nbench_minutes = 14\n")
+    write_log(top, "pll", "faults", "comp_sign", "run", "spec", "trim", "tt", text="cpu_minutes = 4\nbench_minutes = 16\n")
+    rows, totals = bench_minutes.table(top, [config])
+    assert rows == [("pll loop tt", 50.25, 31.5, 90.0), ("pll trim ss_hot", 14.0, 5.0, 30.0),
+                    ("pll comp_sign trim tt", 16.0, 4.0, 30.0)]
+    assert totals == {"rows": 36.5, "faults": 4.0}
+
+
+def test_an_unfinished_bench_has_no_minutes(tmp_path, config):
+    top = tmp_path / "signoff"
+    write_log(top, "pll", "spec", "loop", "tt", text="bench loop failed: timed out\n")
+    assert bench_minutes.table(top, [config])[0] == [("pll loop tt", None, None, 90.0)]
+
+
+def test_a_bench_missing_from_its_configuration_fails(tmp_path, config):
+    top = tmp_path / "signoff"
+    write_log(top, "pll", "spec", "noise", "tt", text="bench_minutes = 3\n")
+    with pytest.raises(ValueError):
+        bench_minutes.table(top, [config])
+
+
+def test_no_logs_or_a_garbled_configuration_fails(tmp_path):
+    assert bench_minutes.main([str(tmp_path / "nothing")]) == 1
+    garbled = tmp_path / "bad.toml"
+    garbled.write_text("[[bench]\nname = ")
+    with pytest.raises(bench_minutes.tomllib.TOMLDecodeError):
+        bench_minutes.limits(garbled)
+
+
+def test_over_half_the_time_out_is_flagged(tmp_path, capsys, monkeypatch):
+    top = tmp_path / "build"
+    write_log(top, "pll", "spec", "loop", "tt", text="cpu_minutes = 40\nbench_minutes = 46\n")
+    write_log(top, "pll", "spec", "trim", "tt", text="cpu_minutes = 4\nbench_minutes = 14\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pll.toml").write_text(CONFIG)
+    monkeypatch.setattr(bench_minutes, "ROOT", tmp_path)
+    assert bench_minutes.main([str(top)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("pll loop tt") and line.endswith("over half its time-out") for line in printed)
+    assert any(line.startswith("pll trim tt") and not line.endswith("time-out") for line in printed)
+    assert "benches over half their time-out or unfinished = 1" in printed
