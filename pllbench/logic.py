@@ -33,6 +33,8 @@ CASES = [
     "trim_both_ends", "trim_impossible", "trim_clamp_pass", "trim_clamp_fail",
     "tap_low_search", "tap_quarter_search", "tap_low_readout", "tap_quarter_readout",
     "tap_low_lock", "tap_quarter_lock", "pump_off_release", "pump_off_lock", "manual_then_search",
+    "pgood_glitch_lock", "pgood_drop_lock", "tap_stall_monitor", "search_out_of_range", "search_failed_band_write",
+    "band_one_nearer", "trim_readout_low", "trim_readout_high",
 ]
 QUICK_CASES = ["cold_start_27", "tap_low_search", "pump_off_lock"]
 
@@ -83,8 +85,8 @@ def trim_cases(seed=7, count=400):
         code, failed, _ = measure.trim(*readings, EXPECTED_HZ, previous=0)
         rows.append((cold_low, hot_low, cold_high, hot_high, code, int(failed)))
 
-    # the range limits, a flat slope and both clamps
-    for limit in (0, 32767, 32768, 131072, 131073):
+    # the range limits (0.85 and 1.15 of 65,536, rounded inwards), a flat slope and both clamps
+    for limit in (0, 55705, 55706, 75366, 75367):
         add(limit, 65536, 65536, 65536)
         add(65536, 65536, 65536, limit)
     add(65536, 65536, 65536, 65536)

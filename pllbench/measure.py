@@ -179,13 +179,16 @@ def count_hz(count):
     return count * TAP_DIVIDE * LOGIC_HZ / READOUT_CYCLES
 
 
-def trim(cold_low, hot_low, cold_high, hot_high, expected_hz, previous=0, codes=15, limit_hz=10e6):
+def trim(cold_low, hot_low, cold_high, hot_high, expected_hz, previous=0, codes=15, limit_hz=10e6,
+         bounds=(0.85, 1.15)):
     """The compensation trim from four readouts: codes 0 and `codes`, at the cold and hot ends.
 
-    Returns (code, failed, predicted drift at the chosen code in Hz). Drift is hot minus cold."""
+    Returns (code, failed, predicted drift at the chosen code in Hz). Drift is hot minus cold. A readout
+    outside `bounds` times the expected count fails the trim, as in the logic."""
     counts = [readout_count(value) for value in (cold_low, hot_low, cold_high, hot_high)]
     expected = readout_count(expected_hz)
-    if any(count == 0 or count < expected / 2 or count > 2 * expected for count in counts):
+    lowest, highest = bounds[0] * expected, bounds[1] * expected
+    if any(count == 0 or count < lowest or count > highest for count in counts):
         return previous, True, math.nan
     drift_low = count_hz(counts[1]) - count_hz(counts[0])
     drift_high = count_hz(counts[3]) - count_hz(counts[2])

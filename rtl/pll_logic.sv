@@ -35,6 +35,7 @@ module pll_logic (
     localparam int TARGET         = 512;
     localparam int TOLERANCE      = 6;
     localparam int WIDTH          = 18;
+    localparam int PGOOD_CYCLES   = 64;
 
     // register addresses
     localparam logic [3:0] CONTROL = 4'h0, BAND = 4'h1, TAIL = 4'h2, SLOPE = 4'h3, CAPSEL = 4'h4,
@@ -72,8 +73,27 @@ module pll_logic (
                           .up(up), .dn(dn), .locked(detector_locked));
     sync2 locked_sync (.clk(clk), .rst_n(reset_n), .d(detector_locked), .q(locked));
 
-    logic powered;
-    sync2 pgood_sync (.clk(clk), .rst_n(reset_n), .d(pgood), .q(powered));
+    // supplies good, ignoring lows shorter than PGOOD_CYCLES
+    logic pgood_seen, power_held, powered;
+    logic [$clog2(PGOOD_CYCLES)-1:0] pgood_low;
+
+    sync2 pgood_sync (.clk(clk), .rst_n(reset_n), .d(pgood), .q(pgood_seen));
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            power_held <= 1'b0;
+            pgood_low  <= '0;
+        end else if (pgood_seen) begin
+            power_held <= 1'b1;
+            pgood_low  <= '0;
+        end else if (power_held) begin
+            pgood_low <= pgood_low + 1'b1;
+            if (pgood_low == PGOOD_CYCLES - 2) power_held <= 1'b0;
+        end
+
+    // The rise passes at once, so the filter adds no delay at power-up. powered falls in the 64th cycle
+    // of a low, so shorter lows go unseen.
+    assign powered = pgood_seen || power_held;
 
     // registers
     logic [4:0]       band_reg, trial, code;
@@ -88,7 +108,7 @@ module pll_logic (
     job_t             job;
     logic [16:0]      timer;
     logic [2:0]       bit_index;
-    logic             final_window, kept_any, high_slope, tap_bad, holding;
+    logic             final_window, kept_any, high_slope, tap_bad, holding, armed, lock_barred;
 
     logic trim_start, trim_busy, trim_finished, trim_rejected;
     logic [3:0] trim_code;
@@ -128,10 +148,12 @@ module pll_logic (
             timer         <= '0;
             go            <= 1'b0;
             acknowledged  <= 1'b0;
+            armed         <= 1'b0;
             en            <= 1'b0;
             holding       <= 1'b0;
             tracking      <= 1'b0;
             tap_bad       <= 1'b0;
+            lock_barred   <= 1'b0;
             trial         <= '0;
             code          <= '0;
             bit_index     <= '0;
@@ -160,7 +182,10 @@ module pll_logic (
             if (reg_we)
                 case (reg_addr)
                     CONTROL: manual     <= reg_wdata[4];
-                    BAND:    band_reg   <= reg_wdata[4:0];
+                    BAND: begin
+                        band_reg    <= reg_wdata[4:0];
+                        lock_barred <= 1'b0;
+                    end
                     TAIL:    tail_reg   <= reg_wdata[2:0];
                     SLOPE:   slope_reg  <= reg_wdata[3:0];
                     CAPSEL:  capsel_reg <= reg_wdata[1:0];
@@ -175,7 +200,12 @@ module pll_logic (
                 if (!trim_rejected) slope_reg <= trim_code;
             end
 
-            if (state == COUNT && !done) acknowledged <= 1'b1;
+            // Take the start as acknowledged only when done is seen high and then low in this window. A done
+            // already low at the start is left from a window whose counter stopped with its old count.
+            if (state == COUNT) begin
+                if (done)       armed        <= 1'b1;
+                else if (armed) acknowledged <= 1'b1;
+            end
 
             case (state)
                 LOAD: begin
@@ -195,9 +225,10 @@ module pll_logic (
                 POWER:
                     if (timer != 0)
                         timer <= timer - 1'b1;
-                    else if (manual)
+                    else if (manual) begin
+                        lock_barred <= 1'b0;
                         start_tracking();
-                    else
+                    end else
                         start_search();
 
                 SETTLE:
@@ -254,6 +285,7 @@ module pll_logic (
     task automatic start_window(input int cycles);
         state        <= COUNT;
         go           <= 1'b1;
+        armed        <= 1'b0;
         acknowledged <= 1'b0;
         timer        <= 17'(cycles - 1);
     endtask
@@ -330,15 +362,19 @@ module pll_logic (
                 else
                     finish_search(code, kept_count);
             end else begin
-                // nothing kept: band 0 is at or below target and has not been counted alone
+                // nothing kept: band 1 was the last trial, so keep its count for band 0 to be compared with
+                kept_count   <= count;
                 final_window <= 1'b1;
                 trial        <= 5'd0;
                 start_settle();
             end
         end else begin
-            if (!kept_any) begin
+            if (!kept_any && distance(count) <= distance(kept_count)) begin
                 chosen       = 5'd0;
                 chosen_count = count;
+            end else if (!kept_any) begin
+                chosen       = 5'd1;
+                chosen_count = kept_count;
             end else if (distance(count) < distance(kept_count)) begin
                 chosen       = trial;
                 chosen_count = count;
@@ -354,6 +390,7 @@ module pll_logic (
         band_reg      <= chosen;
         search_done   <= 1'b1;
         search_failed <= distance(count) > TOLERANCE;
+        lock_barred   <= distance(count) > TOLERANCE;
         start_tracking();
     endtask
 
@@ -373,8 +410,11 @@ module pll_logic (
     endtask
 
     // lock and the sticky loss of lock
+    // A failed search bars lock until the host writes the band or the logic starts from manual codes. Every
+    // fall of lock sets unlock except one caused by a host search or readout, which raises holding in the
+    // cycle that it stops tracking.
     logic healthy;
-    assign healthy = tracking && locked && !tap_bad;
+    assign healthy = tracking && locked && !tap_bad && !lock_barred;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -384,7 +424,7 @@ module pll_logic (
             lock <= healthy;
             if (write_status && reg_wdata[1])
                 unlock <= 1'b0;
-            else if (lock && tracking && !healthy)
+            else if (lock && !healthy && !holding)
                 unlock <= 1'b1;
         end
 

@@ -4,7 +4,8 @@
 
 // The window comes from the logic clock as the level go. Its start and stop cross into the TAP domain
 // through two flops, and done returns the same way. The count is held still from the edge that sets done
-// until go rises again, so the logic clock may read it once done is synchronised.
+// until go rises again, so the logic clock may read it once done is synchronised. Done resets high, so the
+// logic can take its fall as the counter's acknowledgement of a start even for the first window.
 module tap_counter #(
     parameter int WIDTH = 18
 ) (
@@ -31,6 +32,6 @@ module tap_counter #(
 
     // flag the stop, clear it at the next start
     always_ff @(posedge tap or negedge rst_n)
-        if (!rst_n) done <= 1'b0;
+        if (!rst_n) done <= 1'b1;
         else        done <= (done || go_second) && !go_first;
 endmodule

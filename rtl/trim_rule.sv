@@ -9,7 +9,10 @@ module trim_rule #(
     parameter int WIDTH    = 18,
     parameter int EXPECTED = 65536,
     // 10 MHz times 15 codes, in counts of 61.035 kHz
-    parameter int LIMIT    = 2457
+    parameter int LIMIT    = 2457,
+    // readouts from 0.85 to 1.15 of EXPECTED, rounded inwards
+    parameter int LOWEST   = (EXPECTED * 17 + 19) / 20,
+    parameter int HIGHEST  = EXPECTED * 23 / 20
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -30,7 +33,7 @@ module trim_rule #(
     logic                  range_bad, judge;
 
     function automatic logic out_of_range(input logic [WIDTH-1:0] count);
-        return count == '0 || count < EXPECTED / 2 || count > 2 * EXPECTED;
+        return count < LOWEST || count > HIGHEST;
     endfunction
 
     function automatic logic signed [SUM-1:0] magnitude(input logic signed [SUM-1:0] value);

@@ -168,6 +168,26 @@ def test_trim_clamps_and_fails():
     assert (code, failed) == (5, True)
 
 
+def test_trim_readout_bounds():
+    # every readout must lie within 0.85 to 1.15 of the expected count
+    for scale in (0.8, 1.2):
+        code, failed, predicted = measure.trim(*(scale * value for value in (4.03e9, 3.97e9, 3.985e9, 4.015e9)),
+                                               4.0e9, previous=6)
+        assert (code, failed) == (6, True) and math.isnan(predicted)
+    code, failed, _ = measure.trim(4.03e9, 3.97e9, 3.2e9, 4.015e9, 4.0e9, previous=6)
+    assert (code, failed) == (6, True)
+    for scale in (0.86, 1.14):
+        code, failed, _ = measure.trim(*(scale * value for value in (4.03e9, 3.97e9, 3.985e9, 4.015e9)),
+                                       4.0e9, previous=6)
+        assert (code, failed) == (10, False)
+    # the edges in counts: 55,706 and 75,366 pass, one count further fails
+    for inside, outside in ((55706, 55705), (75366, 75367)):
+        readings = [measure.count_hz(inside)] * 4
+        assert measure.trim(*readings, 4.0e9, previous=6)[:2] == (0, False)
+        readings[1] = measure.count_hz(outside)
+        assert measure.trim(*readings, 4.0e9, previous=6)[:2] == (6, True)
+
+
 def test_drift_spread():
     assert measure.drift([4.0e9, 4.01e9, 3.995e9]) == pytest.approx(15e6)
     with pytest.raises(measure.MeasureError):

@@ -43,6 +43,12 @@ module pll_logic_tb;
         end
     end
 
+    // first lock rise after pgood, in logic cycles
+    longint pgood_at = 0, lock_at = -1;
+
+    always @(posedge lock)
+        if (lock_at < 0) lock_at = cycles;
+
     task automatic check(input string what, input bit good, input string detail);
         $display("check %s %s: %s", what, good ? "pass" : "fail", detail);
         if (!good) failures = failures + 1;
@@ -103,6 +109,8 @@ module pll_logic_tb;
         rst_n = 1'b1;
         repeat (8) @(posedge ref_clk);
         pgood = 1'b1;
+        pgood_at = cycles;
+        lock_at = -1;
     endtask
 
     // the band nearest 4.0 GHz at the hold voltage, by the model
@@ -124,6 +132,10 @@ module pll_logic_tb;
 
     function automatic real compensation_hz();
         return (model.drift_code0_hz + model.per_code_hz * slope * capsel / 3.0) * (model.temperature - 32.5) / 145.0;
+    endfunction
+
+    function automatic real band_error_signed_hz(input int code);
+        return model.band_hz(code) + model.offset_hz + compensation_hz() - 4.0e9;
     endfunction
 
     function automatic real band_error_hz(input int code);
@@ -148,7 +160,8 @@ module pll_logic_tb;
                         band_error_hz(band) / 1e6, expected, band_error_hz(expected) / 1e6, temperature));
         check("released", !hold && en, $sformatf("hold %b en %b", hold, en));
         wait_status(0, 1'b1, 2000, waited);
-        check("lock", waited >= 0, $sformatf("lock %0d cycles (%.2f us) after search done", waited, waited * 0.016));
+        check("lock", waited >= 0, $sformatf("lock %0d cycles (%.2f us) after search done, %0d cycles (%.2f us) after pgood",
+                                             waited, waited * 0.016, lock_at - pgood_at, (lock_at - pgood_at) * 0.016));
         repeat (1000) @(posedge dut.clk);
         check("lock_holds", lock && !unlock, $sformatf("lock %b unlock %b after 16 us more", lock, unlock));
     endtask
@@ -190,10 +203,67 @@ module pll_logic_tb;
               $sformatf("count %0d, expected %.1f from the model's %.3f MHz", count, expected, frequency_hz / 1e6));
     endtask
 
-    int  waited, code, value, count_now, step_cycle;
+    // lock monitor windows against the TAP edges since each window started
+    localparam logic [1:0] MONITOR = 2'd3;
+
+    bit      watching = 0, stalled = 0, stall_flagged = 0;
+    longint  tap_rises = 0, rises_at_go = 0;
+    longint  window_from = 0, window_to = 0, stall_from = -1, stall_to = -1, overlap;
+    int      windows = 0, stale = 0, stall_windows = 0, stall_accepted = 0, lock_on_stall = 0, grace = 0;
+    string   stale_detail = "";
+
+    always @(posedge tap) tap_rises = tap_rises + 1;
+
+    always @(posedge dut.go) begin
+        rises_at_go = tap_rises;
+        window_from = cycles;
+    end
+
+    always @(negedge dut.go) window_to = cycles;
+
+    // cycles of a window's count lost to the stall
+    function automatic longint stall_overlap();
+        longint from, to;
+        if (stall_from < 0) return 0;
+        from = stall_from > window_from ? stall_from : window_from;
+        to = stalled || stall_to > window_to ? window_to : stall_to;
+        return to - from;
+    endfunction
+
+    always @(negedge dut.clk)
+        if (watching) begin
+            // lock and unlock update two cycles after the window's end
+            if (grace > 0) grace--;
+            else if (stall_flagged && lock) lock_on_stall++;
+            if (dut.window_over && dut.job == MONITOR) begin
+                windows++;
+                if (dut.result > tap_rises - rises_at_go) begin
+                    stale++;
+                    stale_detail = $sformatf(", read %0d with %0d TAP edges since its start", dut.result,
+                                             tap_rises - rises_at_go);
+                end
+                // a stall of a few cycles costs fewer counts than the tolerance, so only longer ones must fail
+                overlap = stall_overlap();
+                if (overlap > 8) begin
+                    stall_windows++;
+                    if (off_target(dut.result) <= 6) stall_accepted++;
+                    stall_flagged = 1;
+                    grace = 2;
+                end else begin
+                    stall_flagged = 0;
+                end
+            end
+        end
+
+    function automatic int off_target(input int count);
+        return count > 512 ? count - 512 : 512 - count;
+    endfunction
+
+    int  waited, code, value, count_now, step_cycle, hold_count, en_count, changed, detector_count;
     bit  failed;
     real fraction;
-    logic [7:0] data;
+    logic [7:0] data, status_before;
+    logic [13:0] codes_before;
 
     initial begin
         if (!$value$plusargs("case=%s", name)) name = "cold_start_27";
@@ -371,6 +441,194 @@ module pll_logic_tb;
                 end
                 check("loss", !lock && unlock && step_cycle <= 62,
                       $sformatf("lock fell %.3f us after the step, unlock %b", step_cycle * 0.016, unlock));
+            end
+
+            // pgood lows of 1 and 60 cycles in lock change nothing
+            else if (name == "pgood_glitch_lock") begin
+                start(27.0);
+                wait_status(0, 1'b1, 20000, waited);
+                check("locked", waited >= 0, "lock before the glitches");
+                repeat (200) @(posedge dut.clk);
+                read(4'h5, status_before);
+                codes_before = {band, tail, slope, capsel};
+                for (int glitch = 0; glitch < 2; glitch++) begin
+                    step_cycle = glitch == 0 ? 1 : 60;
+                    count_now = 0;
+                    en_count = 0;
+                    hold_count = 0;
+                    changed = 0;
+                    for (int cycle = 0; cycle < 1500; cycle++) begin
+                        @(negedge dut.clk);
+                        if (cycle == 0) pgood = 1'b0;
+                        if (cycle == step_cycle) pgood = 1'b1;
+                        if (!lock) count_now++;
+                        if (!en) en_count++;
+                        if (hold) hold_count++;
+                        if ({band, tail, slope, capsel} != codes_before) changed++;
+                    end
+                    read(4'h5, data);
+                    check($sformatf("glitch_%0d", step_cycle),
+                          count_now == 0 && en_count == 0 && hold_count == 0 && changed == 0 && data == status_before,
+                          $sformatf("over 1500 cycles: lock low %0d, en low %0d, hold high %0d, codes changed %0d, status %08b (before %08b)",
+                                    count_now, en_count, hold_count, changed, data, status_before));
+                end
+            end
+
+            // pgood low for 200 cycles in lock: idle, unlock, then a new search and lock
+            else if (name == "pgood_drop_lock") begin
+                start(27.0);
+                wait_status(0, 1'b1, 20000, waited);
+                check("locked", waited >= 0, "lock before the drop");
+                repeat (200) @(posedge dut.clk);
+                code = band;
+                step_cycle = -1;
+                for (int cycle = 0; cycle < 200; cycle++) begin
+                    @(negedge dut.clk);
+                    if (cycle == 0) pgood = 1'b0;
+                    if (!en && step_cycle < 0) step_cycle = cycle;
+                end
+                check("idle", step_cycle >= 64 && step_cycle <= 70 && !lock && !hold,
+                      $sformatf("en fell %0d cycles after pgood, lock %b hold %b", step_cycle, lock, hold));
+                check("unlock", unlock, $sformatf("unlock %b after power was lost in lock", unlock));
+                pgood = 1'b1;
+                hold_count = 0;
+                waited = -1;
+                for (int cycle = 0; cycle < 20000; cycle++) begin
+                    @(negedge dut.clk);
+                    if (hold) hold_count++;
+                    if (lock) begin
+                        waited = cycle;
+                        break;
+                    end
+                end
+                read(4'h5, data);
+                check("restart", waited >= 0 && hold_count > 2000 && band == code && data[2] && !data[3],
+                      $sformatf("lock %0d cycles after pgood returned, hold high %0d cycles, band %0d (before %0d), status %08b",
+                                waited, hold_count, band, code, data));
+                check("unlock_kept", data[1] && unlock, $sformatf("status %08b, unlock %b after the restart", data, unlock));
+            end
+
+            // TAP stopped for 309 cycles at several points of a lock monitor window, then for 525 cycles, which
+            // brings a stale count near target
+            else if (name == "tap_stall_monitor") begin
+                start(27.0);
+                watching = 1;
+                for (int point = 0; point < 7; point++) begin
+                    value = point == 0 ? 100 : point == 1 ? 300 : point == 2 ? 450 : point == 3 ? 505 : point == 4 ? 511 : point == 5 ? 514 : 300;
+                    step_cycle = point == 6 ? 525 : 309;
+                    wait_status(0, 1'b1, 20000, waited);
+                    write(4'h5, 8'h02);
+                    repeat (600) @(posedge dut.clk);
+                    windows = 0;
+                    stale = 0;
+                    stall_windows = 0;
+                    stall_accepted = 0;
+                    lock_on_stall = 0;
+                    stall_flagged = 0;
+                    stale_detail = "";
+                    @(posedge dut.go);
+                    repeat (value) @(posedge dut.clk);
+                    model.tap_mode = 1;
+                    stall_from = cycles;
+                    stalled = 1;
+                    repeat (step_cycle) @(posedge dut.clk);
+                    model.tap_mode = 0;
+                    stall_to = cycles;
+                    stalled = 0;
+                    waited = -1;
+                    for (int cycle = 0; cycle < 4000; cycle++) begin
+                        @(negedge dut.clk);
+                        if (stall_windows > 0 && lock && !stall_flagged && grace == 0) begin
+                            waited = cycle;
+                            break;
+                        end
+                    end
+                    check($sformatf("stall_%0d_at_%0d", step_cycle, value),
+                          stale == 0 && stall_windows >= 1 && stall_accepted == 0 && lock_on_stall == 0,
+                          $sformatf("%0d of %0d windows overlap the stall, %0d accepted, %0d stale counts%s, lock high %0d cycles on them",
+                                    stall_windows, windows, stall_accepted, stale, stale_detail, lock_on_stall));
+                    check($sformatf("relock_%0d_at_%0d", step_cycle, value), waited >= 0 && unlock,
+                          $sformatf("lock back %0d cycles after TAP resumed, unlock %b", waited, unlock));
+                    stall_from = -1;
+                end
+                watching = 0;
+            end
+
+            // the tank 60 MHz above target on band 31: the search fails and lock stays low
+            else if (name == "search_out_of_range" || name == "search_failed_band_write") begin
+                model.offset_hz = 4.06e9 - model.band_hz(31) - compensation_hz_at(27.0);
+                start(27.0);
+                wait_status(2, 1'b1, 20000, waited);
+                repeat (2) @(posedge dut.clk);
+                read(4'h5, data);
+                read_count(4'h6, value);
+                check("search_failed", waited >= 0 && data[3] && band == 5'd31,
+                      $sformatf("band %0d, count %0d, status %08b", band, value, data));
+                count_now = 0;
+                detector_count = 0;
+                for (int cycle = 0; cycle < 2000; cycle++) begin
+                    @(negedge dut.clk);
+                    if (lock) count_now++;
+                    if (dut.locked) detector_count++;
+                end
+                check("no_lock", count_now == 0 && !unlock,
+                      $sformatf("lock high %0d of 2000 cycles (detector locked %0d), unlock %b", count_now, detector_count, unlock));
+
+                // the tank back in range, and the host writes the nearest band
+                if (name == "search_failed_band_write") begin
+                    model.offset_hz = 0.0;
+                    model.update();
+                    code = nearest_band();
+                    write(4'h1, 8'(code));
+                    waited = -1;
+                    count_now = 0;
+                    for (int cycle = 0; cycle < 1000; cycle++) begin
+                        @(negedge dut.clk);
+                        if (lock && waited < 0) waited = cycle;
+                        if (!lock) begin
+                            waited = -1;
+                            count_now++;
+                        end
+                    end
+                    check("lock_after_write", waited >= 0 && waited <= 313,
+                          $sformatf("lock for good %0d cycles (%.2f us) after band %0d was written, low %0d of 1000 cycles",
+                                    waited, waited * 0.016, code, count_now));
+                    repeat (1000) @(posedge dut.clk);
+                    read(4'h5, data);
+                    check("lock_holds", lock && data[3], $sformatf("lock %b, status %08b 16 us later", lock, data));
+                end
+            end
+
+            // the top band step: band 1 nearer to target than band 0, then band 0 nearer
+            else if (name == "band_one_nearer") begin
+                for (int side = 0; side < 2; side++) begin
+                    code = side == 0 ? 1 : 0;
+                    model.offset_hz = 4.0e9 + (side == 0 ? -0.7 : 0.5) * COUNT_HZ - model.band_hz(code)
+                                      - compensation_hz_at(27.0);
+                    start(27.0);
+                    wait_status(2, 1'b1, 20000, waited);
+                    repeat (2) @(posedge dut.clk);
+                    read(4'h5, data);
+                    check($sformatf("band_%0d_kept", code), waited >= 0 && band == code && !data[3],
+                          $sformatf("band %0d, status %08b, band 0 at %.1f counts, band 1 at %.1f counts", band, data,
+                                    (band_error_signed_hz(0) + 4.0e9) / COUNT_HZ, (band_error_signed_hz(1) + 4.0e9) / COUNT_HZ));
+                    wait_status(0, 1'b1, 2000, waited);
+                    check($sformatf("lock_on_%0d", code), waited >= 0, $sformatf("lock %0d cycles after search done", waited));
+                end
+            end
+
+            // every readout at 0.8 or 1.2 of the expected count: the trim fails and keeps the preset code
+            else if (name == "trim_readout_low" || name == "trim_readout_high") begin
+                preset_slope = 4'd5;
+                start(27.0);
+                wait_status(0, 1'b1, 20000, waited);
+                check("locked", waited >= 0, "lock before the readouts");
+                model.offset_hz = (name == "trim_readout_low" ? 0.8 : 1.2) * 4.0e9 - model.band_hz(band)
+                                  - compensation_hz_at(27.0);
+                model.update();
+                calibrate(code, failed);
+                check("trim", failed && code == 5, $sformatf("code %0d failed %0d", code, failed));
+                check("slope_output", slope == 4'd5, $sformatf("slope output %0d", slope));
             end
 
             else begin

@@ -5,6 +5,10 @@ it enables the analog blocks, waits 6 µs for the bias, vcomp and the oscillator
 lock. It never searches again by itself. A new search, the readouts and the trim are register commands
 from the host.
 
+pgood is filtered after its synchroniser. Its rise is passed at once, so the sequence starts without
+delay. A low is passed only once it has lasted 64 logic cycles (1.0 µs), and it then drops en and returns
+the sequencer to idle. Shorter lows change nothing.
+
 | File | Contents |
 |---|---|
 | pll_logic.sv | top level: clock divider, sequencer, band search, registers, lock and unlock flags |
@@ -29,7 +33,7 @@ sky130_fd_sc_hd library, so the two delay cells are known.
 | tap | in | 1 | VCO / 64, asynchronous until lock |
 | up, dn | in | 1, 1 | detector outputs, sampled for lock detection |
 | rst_n | in | 1 | asynchronous reset, active low |
-| pgood | in | 1 | supplies good, synchronised; its rise starts the sequence, its fall returns to idle |
+| pgood | in | 1 | supplies good, synchronised and filtered; its rise starts the sequence, a low of 64 cycles returns to idle |
 | preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | loaded into the slope, capsel and tail registers in the first logic cycle after reset |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register bus, written on the rising edge of the logic clock |
 | reg_rdata | out | 8 | read data, combinational from reg_addr |
@@ -52,14 +56,14 @@ searches at its own slope code.
 | | | 3 | W | trim from the stored pairs |
 | | | 4 | R/W | manual codes: at power-up skip the search and use the band register as written |
 | | | 7 | R | busy (a search, readout or trim in progress) |
-| 0x1 | band | 4:0 | R/W | band code, written by the search |
+| 0x1 | band | 4:0 | R/W | band code, written by the search; a write also lifts the bar on lock after a failed search |
 | 0x2 | tail | 2:0 | R/W | tail code |
 | 0x3 | slope | 3:0 | R/W | slope code, written by a trim that succeeds |
 | 0x4 | capsel | 1:0 | R/W | compensation segments |
 | 0x5 | status | 0 | R | lock |
 | | | 1 | R, W1C | unlock, sticky; write 1 to clear |
 | | | 2 | R | search done |
-| | | 3 | R | search failed |
+| | | 3 | R | search failed, cleared only when a search starts |
 | | | 4 | R | trim done |
 | | | 5 | R | trim failed |
 | | | 6 | R | readout done |
@@ -80,21 +84,28 @@ Band code 0 is the highest frequency. The search is binary, MSB first, with hold
 sets the trial code, waits 0.5 µs (32 cycles) and counts TAP over 512 cycles, so 4.0 GHz counts 512 and
 one count is 7.8125 MHz. A bit is kept when the count is above 512. One more window counts c + 1 (it is
 the last trial already when bit 0 was dropped, and band 0 itself is counted when no bit was kept), and
-the band whose count is nearer 512 is kept, c on a tie. A final count more than 6 from 512 sets search
-failed. Hold is then released and the lock detector started, whether or not the search failed.
+the band whose count is nearer 512 is kept, c on a tie. When no bit was kept, band 1 was the last trial,
+so its count is kept and band 0 is compared with it in the extra window in the same way (band 0 on a tie).
+A final count more than 6 from 512 sets search failed. Hold is then released and the lock detector
+started, whether or not the search failed.
 
 ## Counting windows
 
 Every window is timed on the logic clock. The counter runs on TAP. Its start and stop cross through
-two-flop synchronisers, and done returns the same way. A window whose done does not return within 16
-cycles of its end, or whose counter never acknowledged its start, reads 0. A stopped or slow TAP
-therefore gives a zero or low count and a failure flag, never a hang.
+two-flop synchronisers, and done returns the same way. The counter's done resets high and falls when the
+counter has seen the start and cleared its count. Each window is armed when the logic sees done high
+after the window's start, and the start counts as acknowledged only when done then falls. A done that is
+already low at the start belongs to an earlier window whose counter stopped, and it is never taken as an
+acknowledgement, because that counter still holds the old count. A window whose done does not return within
+16 cycles of its end, or whose counter never acknowledged its start, reads 0. A stopped or slow TAP
+therefore gives a zero or low count and a failure flag, never a hang, and a count never includes edges
+from before its window.
 
 ## Lock detection
 
 The detector's up and dn are sampled 1 ns after each REF rising edge and 1 ns after each TAP rising
 edge. In lock both read low, because both pulses end with the 420 ps reset pulse. Lock rises after 256
-REF cycles with every sample low, and drops at the first high sample, which sets unlock.
+REF cycles with every sample low, and drops at the first high sample.
 
 The TAP-edge sample is there because the REF-edge sample alone never sees FB leading. dn then rises
 before REF and always ends with the reset pulse that REF starts, so it is low at REF + 1 ns whatever the
@@ -102,7 +113,15 @@ lead. With only the REF-edge sample, a loop with the pump off and the oscillator
 reads as locked, and a 20 MHz step upward in lock is seen only after 1.5 µs.
 
 While tracking, the lock monitor also counts TAP over 512-cycle windows. A count more than 6 from 512
-drops lock and sets unlock, so a stopped divider is flagged even though up and dn stay quiet.
+(or a window that reads 0) drops lock, so a stopped divider is flagged even though up and dn stay quiet.
+
+Unlock is set whenever lock falls, except when the fall is caused by a search or readout command from
+the host. A detector miss, a bad monitor window, a band write that moves the loop and a pgood low of 64
+cycles all set it. It stays set until you write 1 to status bit 1.
+
+After a failed search, lock is held low even when the loop settles, and search failed stays set. Lock is
+released when you write the band register or when the logic starts from manual codes at power-up. The bar
+does not apply after a search that succeeds, so the normal path locks as soon as the detector does.
 
 ## Readout and trim
 
@@ -112,8 +131,9 @@ hold. Run the cold readout at the cold end and the hot readout at the hot end.
 
 The trim takes the drift (hot minus cold) at codes 0 and 15, interpolates it linearly and keeps the code
 from 0 to 15 where it is nearest zero. An exact tie between two codes goes to the even one. The trim
-fails if any count is zero, below 32,768 or above 131,072, or if the drift predicted at the chosen code
-exceeds 10 MHz (2,457 counts times 15 codes). After a failure the slope register keeps its value.
+fails if any count is outside 0.85 to 1.15 times 65,536 (below 55,706 or above 75,366), or if the drift
+predicted at the chosen code exceeds 10 MHz (2,457 counts times 15 codes). After a failure the slope
+register keeps its value.
 
 ## Timing
 
