@@ -85,17 +85,27 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 2. Release rst_n and raise pgood once the supply is good. The logic enables the blocks, waits 6 µs for the bias,
    vcomp and the oscillator, and asserts hold, which holds vctrl at 0.9 V.
 3. The band search runs with hold asserted: a binary search, MSB first, over 512-cycle TAP windows, then one more
-   window on the next code, keeping the band whose count is nearer 512. A final count more than 6 from 512 sets
-   search failed.
+   window on the next code, keeping the band whose count is nearer 512. When no bit is kept, band 1's count is
+   compared with band 0's in that window. A final count more than 6 from 512 sets search failed.
 4. The logic releases hold and the loop pulls in. Lock rises after 256 reference cycles with the detector quiet.
-   Lock takes about 61 µs from power-good (model, every corner).
-5. Calibrate the compensation once per part, at production test or at the first power-up at each temperature end:
+   Lock takes 52 to 61 µs from power-good, depending on the path of the search. The search ends with the extra
+   window on the next code (about 61 µs) unless its last trial was already that code (about 52 µs). The model
+   bench's worst figure is 61.3 µs at ss_hot, and the logic bench's cold starts lock at 60.9 µs (-40 °C) and
+   52.5 µs (27 °C).
+5. After a failed search, lock stays low and search failed stays set. Write the band register (for example with
+   a band found by your own search), or power up from manual codes, and lock returns within about 5 µs of the
+   write once the loop has settled.
+6. Calibrate the compensation once per part, at production test or at the first power-up at each temperature end:
    write readout cold at the cold end and readout hot at the hot end (each counts over 65,536 cycles at slope codes 0
    and 15, with hold asserted), then write trim. The trim keeps the code from 0 to 15 where the interpolated drift
-   is nearest zero, and fails without changing the slope register if a count is out of range or the drift left
-   exceeds 10 MHz. Store the slope code and give it as preset_slope from then on.
+   is nearest zero, and fails without changing the slope register if a count lies outside 0.85 to 1.15 of 65,536
+   or the drift left exceeds 10 MHz. Store the slope code and give it as preset_slope from then on.
 
-The logic never searches again by itself. Unlock tells you that lock was lost. A new search is a register command.
+The logic never searches again by itself, and a new search is a register command. pgood lows shorter than 64 logic
+cycles (1 µs) are ignored, so a supply monitor's glitch never restarts a locked loop. A longer low returns the
+logic to idle, and the sequence reruns when pgood rises. Unlock is set whenever lock falls for any cause other than
+a search or readout command from the host: a detector miss, a monitor window off target, a band write that moves
+the loop, or a long pgood low.
 
 ## Performance
 
@@ -151,7 +161,7 @@ Other figures of the same run, at tt unless stated:
 
 | Figure | Value |
 |---|---|
-| Lock time from power-good | 52.1 µs at tt, 61.3 µs at ss_hot (model, band search through the logic) |
+| Lock time from power-good | 52.1 µs at tt, 61.3 µs at ss_hot (model, band search through the logic); about 61 µs at every corner when the search ends with its extra window |
 | Loop bandwidth | 2.06 to 2.15 MHz, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
 | Static phase offset after a 300 ps step | -30.0 ps (-35.3 ps at ss_hot, -24.8 ps at ff_cold, transistor loop) |
 | Reference sidebands on the tank | -71.5 and -83.0 dBc at 125 and 250 MHz (transistor loop) |
