@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build layout unit signoff test loop bench slice plots blocks crossings clean
+.PHONY: all build layout unit signoff test loop bench slice flow plots blocks crossings clean
 
 all: build
 
@@ -61,6 +61,11 @@ slice:
 	mkdir -p build/slice
 	$(PYTHON) -m pllbench.kit $(CORNER) build/slice/$(CORNER) > build/slice/$(CORNER).env
 	. build/slice/$(CORNER).env && $(PYTHON) -m pllbench.bench loop --slice-ns 500
+
+# the logic through the stock OpenROAD flow on sky130hd
+FLOW_FOLDER ?= build/flow
+flow:
+	$(PYTHON) -m pllbench.flow --folder $(FLOW_FOLDER)
 
 # the block benches of benches/blocks at one corner
 blocks:

@@ -149,8 +149,9 @@ python3 -m pip install -r requirements.txt && make loop    # the main job: the t
 bash .ci/run                                                # installs what it needs, then the tests and the sign-off
 ```
 
-`make loop` runs the loop bench at the typical corner and prints `locked = 1` when the loop holds lock by the
-criterion below, with the model's step beside it. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+`make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
+on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
+the model's step beside it. It takes about 17 minutes on this machine. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 
@@ -190,17 +191,19 @@ until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Eve
 one of as many machine-wide slots as the machine has cores (file locks in the temporary folder), because more runs
 than cores cost more CPU time than they gain. Every run starts at niceness 5 except the loop bench's own oscillator
 and loop runs, which also go ahead of the queue for a slot, so that the transistor loop, which sets the sign-off's
-length, keeps its core.
+length, keeps its core. `make test` ends with each bench's wall and CPU minutes beside its time-out
+(`scripts/bench_minutes.py`), flagging any bench that took over half its time-out.
 
 | Bench | Work at each corner |
 |---|---|
 | vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 5 to 20 (all bands if they do not span 3.90 to 4.10 GHz) and the 4.0 GHz band's drift |
-| bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, bands 5 to 20 at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
+| bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, the band search, then the 17 bands around the band that it keeps at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
 | loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
 | model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit |
 | trim | the band by the search, the four trim readouts and the logic's rule; at tt also vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
-| logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off), a readout pair through d_cosim, and the reset test; no corner bears on it |
+| logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off, pgood glitches and drops, a TAP stall inside a window, a failed search and its recovery by a band write, band 1 against band 0, implausible readouts), a readout pair through d_cosim, and the reset test; no corner bears on it |
+| flow | (no corners) the logic through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc), then each of the slow and fast corners timed alone on the routed design with a 5 % derate; route and antenna violations from the flow's own reports, the worst setup and hold slack, cell count, area and power |
 
 An oscillator point is read only once it has settled. A fresh start is read over 50 to 56 ns; later points of the
 same run follow after a step of the codes or the control voltage, and stay 16 to 40 ns by the bank units and control
@@ -211,12 +214,13 @@ one with the same point 100 to 110 ns after a fresh start, at -40 and 105 °C.
 The loop counts as locked when, over its last 20 reference cycles, every REF-to-FB edge offset is within 2 % of the
 reference period and FB has exactly as many edges as REF. The block benches in `benches/blocks/` are run with
 `make blocks CORNER=tt`. The project's own goals stand in `signoff/pll.toml` as rows of their own, each with a
-goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code) and
-`comp_jitter` (0.3 ps at tt).
+goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code),
+`comp_jitter` (0.3 ps at tt) and `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
+same figure that `bandwidth_low` holds at every corner).
 
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
 (tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
-(tests/faults/pump_mirror.patch, caught by bandwidth_low) and the compensation applied with the wrong sign
+(tests/faults/pump_mirror.patch, caught by bandwidth_tt, so that the fault reruns one model bench) and the compensation applied with the wrong sign
 (tests/faults/comp_sign.patch, caught by slope_step). A fourth, in `signoff/capbank.toml`, wires one unit of
 band bit 1 to the b2 line in the layout script (tests/faults/bank_bit_layout.patch, caught by lvs).
 
@@ -246,6 +250,7 @@ which signoff checks against the schematic and Magic's capacitance. `make plots`
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
+| `make flow` | the logic through the stock OpenROAD flow in `build/flow`, with its figures (about 10 minutes on 3 cores) |
 | `make plots` | the tuning-curve, lock, ramp and layout plots in `doc/plots/` from the last sign-off run |
 
 The datasheet for integrators is `doc/datasheet.md`. Design notes, with each failure met and its fix, are in

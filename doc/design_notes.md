@@ -193,6 +193,19 @@ signs then stay unlocked and the step is caught in 0.22 µs (logic bench cases p
 **Exact ties in the trim rule.** At an exact tie between two slope codes, the floating-point division of the
 bench's Python trim rule goes either way, and the RTL takes the even code. The trim cases leave exact ties out.
 
+**Cases at limits and mode changes.** Seven new logic bench cases each failed on the earlier RTL, and each fault
+was mended where it arose. A one-cycle pgood low in lock reran the whole sequence, because pgood went straight to the
+sequencer. pgood now passes its rise at once and a low only after 64 logic cycles (pgood_glitch_lock,
+pgood_drop_lock). A window was acknowledged whenever done was low, so a counter that had stopped with its old count
+acknowledged the next window, and a TAP stopped for 309 cycles read 731 counts. The counter's done now resets high,
+and a window counts only once done has been seen high and then low after its start (tap_stall_monitor). After a
+failed search lock rose for 1,859 of 2,000 cycles, because starting to track cleared the bad-count flag. Lock is now
+barred until a band write or a start from manual codes (search_out_of_range, search_failed_band_write). With no bit
+kept, band 0 won unchecked, since band 1's count was never stored (band_one_nearer). Readouts at 0.8 and 1.2 of the
+expected count passed the trim, whose bounds were 0.5 to 2 (trim_readout_low, trim_readout_high). Lock time is
+unchanged by the mending: 60.85, 52.50 and 52.13 µs in the cold starts at -40, 27 and 105 °C. The whole bench now
+takes about 3 minutes.
+
 ## Loop model
 
 **The bank bits do not add exactly.** Band 31 read 3.5 MHz (tt) to 13 MHz (ss_hot, at the MSB change between bands 15
