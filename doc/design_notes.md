@@ -55,6 +55,18 @@ because its gates are AC-grounded through their bias resistors. The spur bench m
 (pump and varactor). With the plan's C1 of 12 pF the phase margin would fall to about 52 °. C1 is now 20 pF and
 the MIM part of C2 is 0.1 pF, which gives 1.93 MHz and 57 ° by hand calculation (Kvco 150 MHz/V, Icp 100 µA).
 
+**The bias chain's noise rode on the tail current.** The noise budget's impulse-sensitivity estimate put the
+free-running oscillator at -83.5 dBc/Hz at 1 MHz at tt, and the PLL's jitter at 3.2 ps against 1.5 ps, 94 % of it
+from the oscillator. The constant-gm core and the 50 µA mirror reached the 4 mA tail about 80 times over, with 2.2
+nA/√Hz at 1 MHz, and the tail moves the tank by -40 kHz/µA (a run with ±100 µA added to the tail agreed with the
+impulse sensitivity function). The boost mirror's gate is now fed through a 2.8 MΩ and 37 pF low-pass (1.5 kHz) with
+a start-up bypass timer, and the bus diode runs at 800 µA, which halves its own flicker on the bus. The tail noise is
+now 0.64, 0.26 and 0.14 nA/√Hz at 100 kHz, 1 MHz and 10 MHz (from 4.5, 2.2 and 0.81), L(1 MHz) is -102.0 dBc/Hz, and
+settle_error is unchanged at 0.24 MHz at tt, for 0.7 mW more. A transient of the tail chain from bias enable, with the
+tank held, settles the tail within 0.1 % by 1.6, 2.6 and 1.3 µs at tt, ss_hot and ff_cold, and the timer ends at 2.7
+to 3.1 µs with no step after it, inside the logic's 6 µs wait. The remaining noise is the bus diode's and the tail
+devices' own; reaching -110 dBc/Hz needs about six times their gate area.
+
 ## Loop
 
 **The detector woke up with dn asserted.** The loop bench starts from the operating point, where the feedback
