@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, decks, measure
+from . import bench, decks, measure, ramp_judge
 from .spice import ROOT, Setup, SimulationError, Stopwatch, netlist_kind, printed
 
 TEMPERATURES = (-40, 27, 105)
@@ -52,6 +52,16 @@ STEP_LEAD = 300e-12
 RESET_RELEASE = 20e-9
 POWER_GOOD = 100e-9
 TAIL_CODE = bench.TAIL_CODE
+# the logic's view of rst_n and pgood: mid-edge of their 50 ps ramps, then the bridge
+LOGIC_RESET = RESET_RELEASE + 25e-12 + GATE_DELAY
+LOGIC_POWER_GOOD = POWER_GOOD + 25e-12 + GATE_DELAY
+RELEASE_SLACK = 4 / LOGIC_HZ
+
+# planted loss of lock: pump off and a current into vctrl, some time after the cold start has locked
+PLANTED_CURRENT = 1e-6
+PLANTED_SETTLE = 5e-6
+PLANTED_SPAN = 2e-6
+PLANTED_TEMPERATURE = 27
 
 MODEL = ROOT / "model"
 
@@ -579,6 +589,7 @@ class Scenario:
     windows: list = field(default_factory=list)    # [(start, stop)] of the search windows
     ramp: tuple = ()                 # (start, stop) of the temperature ramp
     by_logic: bool = False           # the logic through d_cosim sets the codes and hold
+    disturbance: tuple = ()          # (time, amperes): pump inputs forced low and the current into vctrl from then on
 
     def search_end(self):
         """When the scheduled search releases hold; with the logic, the latest that it may."""
@@ -689,6 +700,7 @@ class LoopModel:
         r1 = self.filter.r1
         delays = self.delays
         codes = dict(zip(["s0", "s1", "s2", "s3", "cc0", "cc1"], bit_levels(scenario.slope, 4) + bit_levels(scenario.capsel, 2)))
+        pump_inputs = "up_on dn_on" if scenario.disturbance else "up dn"
         lines = ["* Behavioural loop model", f"vtemperature temp 0 {pwl(scenario.temperature)}"]
         if self.logic and scenario.by_logic:
             lines += self.logic_block(scenario)
@@ -720,7 +732,7 @@ class LoopModel:
             f".model down_flop d_dff(clk_delay={delays.down - GATE_DELAY:.4e} set_delay={GATE_DELAY:g} reset_delay={delays.reset - 2 * GATE_DELAY:.4e} ic=0 rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
             "aclear [up dn] clear clear_gate",
             f".model clear_gate d_and(rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
-            "aswitch [up dn] [up_a dn_a] pump_switch",
+            f"aswitch [{pump_inputs}] [up_a dn_a] pump_switch",
             f".model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={PUMP_EDGE:g} t_fall={PUMP_EDGE:g})",
             "* pump and hold buffer",
             "npump up_a dn_a hold temp vctrl charge_pump",
@@ -733,6 +745,28 @@ class LoopModel:
             f".ic v(vctrl)={control:.6f} v(z)={integrator:.6f}",
             ".options method=trap reltol=1e-4",
         ]
+        if scenario.disturbance:
+            at, current = scenario.disturbance
+            lines += [
+                "* planted loss of lock: the pump's inputs forced low and a current into vctrl",
+                f"vpumpon pump_on_a 0 pwl(0 {vdd:g} {at:.6e} {vdd:g} {at + 50e-12:.6e} 0)",
+                "apumpon [pump_on_a] [pump_on] edge_bridge",
+                "agateup [up pump_on] up_on pump_gate",
+                "agatedown [dn pump_on] dn_on pump_gate",
+                f".model pump_gate d_and(rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
+                f"iplanted 0 vctrl pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {current:g})",
+                # Keep a time point every nanosecond once the pump is quiet. The reference and the oscillator
+                # bound their steps only to land past their rising edges, and without the pump's edges a step
+                # can span a whole low half, so the bridges would lose edges. A PULSE source's corners did not
+                # hold the steps reliably, while a bridge's edges do.
+                "vtickcontrol tick_control 0 0",
+                "aclock %v(tick_control) tick_free tick_clock",
+                f".model tick_clock d_osc(cntl_array=[-1 1] freq_array=[500e6 500e6] duty_cycle=0.5 init_phase=0 "
+                f"rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
+                "agatetick [tick_free ~pump_on] tick_d pump_gate",
+                "atick [tick_d] [tick] tick_drive",
+                f".model tick_drive dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={PUMP_EDGE:g} t_fall={PUMP_EDGE:g})",
+                "rtick tick 0 1k"]
         return "\n".join(lines)
 
     def session(self, osdi, scenarios, sample=10e-6):
@@ -743,6 +777,8 @@ class LoopModel:
         logic = bool(self.logic and first.by_logic)
         if any(bool(self.logic and scenario.by_logic) != logic for scenario in scenarios):
             raise SimulationError("one session runs either the logic or scheduled codes, not both")
+        if any(scenario.disturbance for scenario in scenarios[1:]):
+            raise SimulationError("a disturbed run must be the first of its session, whose deck it sets")
         probes = "ref_d fb_d tap_d up dn" + (" hold_d lock_d unlock_d " + " ".join(f"band{bit}_d" for bit in range(5)) if logic else "")
         # the VCD's time unit follows the transient's print step, so a 1 ns step gives edges to 1 ps
         lines = [self.netlist(first, control, control),
@@ -866,7 +902,8 @@ def level_at(events, times):
 def lock_flags(reference_edges, up, down, start):
     """The logic's lock detector on the detector's outputs, sampled SAMPLE_DELAY after each reference edge.
 
-    Counts only edges after start (the release of hold). Returns the time the lock flag rises (None if it
+    It lacks the logic's TAP-edge sample and TAP monitor, so it never sees FB leading, and it judges only runs
+    without the logic. Counts only edges after start (the release of hold). Returns the time the lock flag rises (None if it
     never does) and the number of loss-of-lock events after it (runs of samples with up or down high)."""
     edges = np.asarray(reference_edges, dtype=float)
     edges = edges[edges >= start]
@@ -980,16 +1017,25 @@ def run_session(setup, model, osdi, scenarios, name, sample=10e-6):
     return results
 
 
-def judge_lock(result):
+def judge_lock(result, verdict=None):
     """Lock time from power-good by the edge criterion and the lock flag, and the unlocks after it.
 
-    With the logic through d_cosim the flags are its own; otherwise the lock detector is emulated on the
-    detector's outputs and power-good is at time zero."""
+    With the logic through d_cosim the flags are its own. A verdict gives the flags of the logic run in Icarus
+    on the recording. Otherwise the lock detector is emulated on the detector's outputs. Power-good is at
+    time zero in both of the latter."""
     events = result.events
     reference = rising(events["ref_d"])
     feedback = rising(events["fb_d"])
     end = result.scenario.stop
-    if result.scenario.by_logic:
+    if verdict is not None:
+        power_good = 0.0
+        release = verdict.release()
+        if release is None:
+            raise measure.MeasureError(f"{result.label}: the logic in Icarus never released hold")
+        flag = verdict.first_lock(release)
+        losses = verdict.losses(flag) if flag is not None else 0
+        band = verdict.band
+    elif result.scenario.by_logic:
         power_good = POWER_GOOD
         falls = [time for time, level in events["hold_d"] if level == "0" and time > power_good]
         if not falls:
@@ -1021,6 +1067,73 @@ def judge_lock(result):
     offsets = measure.edge_offsets(reference[(reference > start) & (reference < end - PERIOD)], feedback)
     found["worst_offset"] = float(np.max(np.abs(offsets))) if len(offsets) else math.inf
     return found
+
+
+def judge_settings(scenario):
+    """What the logic in Icarus sees besides a run's edges, as the d_cosim block of the deck gives it."""
+    return ramp_judge.Settings(LOGIC_RESET, LOGIC_POWER_GOOD, scenario.stop, scenario.slope, scenario.capsel, TAIL_CODE)
+
+
+def cosim_mismatch(result, verdict):
+    """How the logic in Icarus departs from the same logic through d_cosim on a run's recording, or None when it
+    keeps the same band, and releases hold and flags lock within RELEASE_SLACK of it."""
+    cosim = judge_lock(result)
+    release = verdict.release()
+    flag = verdict.first_lock(release) if release is not None else None
+    expected_release = cosim["release"] + POWER_GOOD
+    expected_flag = None if cosim["flag_time"] is None else cosim["flag_time"] + POWER_GOOD
+    if verdict.band != cosim["band"]:
+        return f"band {verdict.band} against {cosim['band']}"
+    if not near(release, expected_release):
+        return f"hold released at {time_text(release)} against {time_text(expected_release)}"
+    if not near(flag, expected_flag):
+        return f"lock flagged at {time_text(flag)} against {time_text(expected_flag)}"
+    return None
+
+
+def near(time, expected):
+    if time is None or expected is None:
+        return time is None and expected is None
+    return abs(time - expected) <= RELEASE_SLACK
+
+
+def replay_check(result, verdict, logic_run):
+    """Compare the logic in Icarus on a replayed run with the logic run whose codes and hold it replays.
+
+    The replay's TAP phase is not the logic run's, because the loop slews on band 0 before the search, so a
+    window can count one more or one less, and the band nearest 4.0 GHz counts about 512 by design. A search
+    that parts from the logic run's at such a window is noted, and its release then moves by a window.
+    Returns (failure, note), each a text or None."""
+    scenario = result.scenario
+    band, release = scenario.bands[-1][1], scenario.hold[-1][0]
+    found = verdict.release()
+    if verdict.band != band:
+        return f"the logic keeps band {verdict.band}, the replay band {band}", None
+    if found is None:
+        return "the logic never releases hold", None
+    parted = None
+    for index, ((_, code, count), (_, own_code, own_count)) in enumerate(zip(logic_run.windows, verdict.windows)):
+        if own_code != code:
+            parted = index
+            break
+        if abs(own_count - count) > 1:
+            return (f"window {index + 1} on band {code} counts {own_count} against {count} in the logic run", None)
+    if parted is None and len(verdict.windows) != len(logic_run.windows):
+        parted = min(len(verdict.windows), len(logic_run.windows))
+    if parted is None:
+        if abs(found - release) > RELEASE_SLACK:
+            return f"the logic releases hold at {time_text(found)}, the replay at {time_text(release)}", None
+        return None, None
+    flag = verdict.first_lock(found)
+    if flag is not None and flag < release:
+        return f"the logic flags lock at {time_text(flag)}, before the replay releases hold at {time_text(release)}", None
+    return None, (f"the search parts from the logic run's after window {parted} (replay {window_text(verdict)}; "
+                  f"logic run {window_text(logic_run)}) and releases hold at {time_text(found)} against "
+                  f"{time_text(release)}")
+
+
+def window_text(verdict):
+    return ", ".join(f"band {code} {count}" for _, code, count in verdict.windows)
 
 
 def searched(setup, model, osdi, plans, name, attempts=3):
@@ -1113,6 +1226,59 @@ def step_response(setup, model, state, lead=STEP_LEAD, cycles=64):
     return time - reference_delay, vctrl
 
 
+def time_text(time):
+    return "never" if time is None else f"{time * 1e6:.3f} us"
+
+
+def planted(label, recorded, at, temperature, slope, capsel=3):
+    """A replay of a cold start at its own temperature, whose pump is turned off at `at` while PLANTED_CURRENT
+    flows into vctrl, run PLANTED_SPAN on."""
+    scenario = replay(label, recorded, temperature, slope, temperature, capsel)
+    return replace(scenario, temperature=[(0.0, temperature)], ramp=(), stop=at + PLANTED_SPAN,
+                   disturbance=(at, PLANTED_CURRENT))
+
+
+def planted_case(setup, model, osdi, judge, recorded, flag, slope):
+    """Run the planted loss of lock PLANTED_SETTLE after the recorded lock flag, on an account of its own so that
+    the ramps' CPU time stays apart; returns the result, the logic's verdict and the CPU seconds."""
+    own = Setup(setup.header, setup.netlist, setup.folder, setup.corner, setup.seed)
+    own.urgent, own.schematic_leaves = setup.urgent, setup.schematic_leaves
+    scenario = planted(f"planted_{name_of(PLANTED_TEMPERATURE)}", recorded, flag + PLANTED_SETTLE, PLANTED_TEMPERATURE, slope)
+    result = run_session(own, model, osdi, [scenario], f"model_{scenario.label}")[0]
+    verdict, seconds = ramp_judge.judge(judge, setup.folder, scenario.label, result.events, judge_settings(scenario))
+    return result, verdict, own.cpu_seconds + seconds
+
+
+def judge_planted(result, verdict, logic_run):
+    """Print the planted case's figures; returns what failed.
+
+    The logic must be locked when the pump stops and must flag the loss. The REF-edge emulation is run on
+    the same edges beside it, for the record: FB leads, so it is not expected to see the loss."""
+    at = result.scenario.disturbance[0]
+    failures = []
+    mismatch, note = replay_check(result, verdict, logic_run)
+    if note:
+        progress(f"planted: {note}")
+    if mismatch:
+        failures.append(f"the planted case's replay is not the logic's run: {mismatch}")
+    flag = verdict.first_lock(verdict.release() or at)
+    locked = verdict.level("lock", at) == 1
+    losses = verdict.losses(at)
+    loss = verdict.falls("lock", at)
+    python_flag, python_losses = lock_flags(rising(result.events["ref_d"]), result.events["up"], result.events["dn"],
+                                            result.scenario.hold[-1][0])
+    progress(f"planted: pump off at {at * 1e6:.3f} us; the logic flags lock at {time_text(flag)} and drops it at "
+             f"{time_text(loss[0] if loss else None)}, {losses} losses; the REF-edge emulation flags lock at "
+             f"{time_text(python_flag)} with {python_losses} losses")
+    report("planted_loss_unlocks", losses)
+    report("planted_loss_python", python_losses)
+    if not locked:
+        failures.append(f"the planted case was not locked when the pump stopped at {at * 1e6:.3f} us")
+    elif losses < 1:
+        failures.append("the logic never flagged the planted loss of lock")
+    return failures
+
+
 def name_of(temperature):
     return f"{temperature:g}".replace("-", "m")
 
@@ -1149,11 +1315,13 @@ def model_bench(setup):
                                                           in zip(sorted(data.bank), figures["residuals"]["bank"])))
     report("pump_residual_max_ua", figures["pump_residual_ua"])
     report_blocks(model)
-    model_runs(setup, model, data)
+    failures = model_runs(setup, model, data)
     for name, value in figures["minutes"].items():
         report(f"cpu_minutes_{name}", value)
     report("oscillator_runs", figures["oscillator_runs"])
     report("cpu_minutes", setup.cpu_seconds / 60)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 def report_blocks(model):
@@ -1196,19 +1364,39 @@ def model_runs(setup, model, data):
             return scenario, windows, band
         return make
 
+    # the logic in plain Icarus, which judges the ramps, is first checked against d_cosim on the cold starts
+    judge = ramp_judge.compile_judge(setup.folder) if by_logic else None
+    judge_seconds, failures, logic_runs = [], [], {}
+
+    def judged_run(scenario):
+        result = run_session(setup, model, osdi, [scenario], f"model_{scenario.label}")[0]
+        if judge is None:
+            return result, None
+        verdict, seconds = ramp_judge.judge(judge, setup.folder, scenario.label, result.events, judge_settings(scenario))
+        judge_seconds.append(seconds)
+        return result, verdict
+
     # cold starts at both ends and mid-range, and at the off code cold
     labels = [(f"start_{name_of(t)}", t, code) for t in TEMPERATURES] + [(f"offstart_{name_of(cold)}", cold, worse)]
     if by_logic:
         # d_cosim does not restart Icarus after a reset, so every logic run has a session of its own
         with ThreadPoolExecutor(len(labels)) as pool:
-            results = list(pool.map(lambda entry: run_session(setup, model, osdi, [logic_scenario(*entry)], f"model_{entry[0]}")[0],
-                                    labels))
+            runs = list(pool.map(lambda entry: judged_run(logic_scenario(*entry)), labels))
+        results = [result for result, _ in runs]
+        logic_runs = {result.label: verdict for result, verdict in runs}
+        for result, verdict in runs:
+            disagreement = cosim_mismatch(result, verdict)
+            if disagreement:
+                progress(f"{result.label}: the logic in Icarus is not the run through d_cosim: {disagreement}")
+                failures.append(f"{result.label}: the ramps' judge disagrees with d_cosim: {disagreement}")
+        setup.cpu_seconds += sum(judge_seconds)
     else:
         results, made = searched(setup, model, osdi, {label: plan(label, t, slope) for label, t, slope in labels}, "model_starts")
-    lock_times, starts = [], {}
+    lock_times, starts, flags = [], {}, {}
     for result in results:
         judged = judge_lock(result)
         starts[result.label] = result
+        flags[result.label] = judged["flag_time"]
         flag = judged["flag_time"] * 1e6 if judged["flag_time"] is not None else math.nan
         progress(f"{result.label}: band {judged['band']}, hold released at {judged['release'] * 1e6:.2f} us, "
                  f"edge criterion {judged['edge_time'] * 1e6:.2f} us, flag {flag:.2f} us")
@@ -1222,51 +1410,86 @@ def model_runs(setup, model, data):
     # Ramps after a search at the starting end: both ways at the trimmed code, and up alone at the off code,
     # whose row is a stretch and whose extremes lie at the two ends that the one ramp visits. The
     # codes and hold of each cold start are replayed, because the logic through d_cosim costs several
-    # times the loop's own CPU time over a millisecond, so the lock detector is emulated through the ramps.
+    # times the loop's own CPU time over a millisecond. The logic then runs in plain Icarus on each ramp's
+    # recorded edges, which is the same run while it tracks, because it changes no output then.
     cpu = setup.cpu_seconds
-    ramps = []
+    ramps, sources = [], {}
     for prefix, slope, source, directions in (("ramp", code, "start", ("up", "down")), ("offramp", worse, "offstart", ("up",))):
         for start, end, direction in ((cold, hot, "up"), (hot, cold, "down")):
             if direction not in directions:
                 continue
             label = f"{prefix}_{direction}"
             recorded = starts[f"{source}_{name_of(start)}"]
+            sources[label] = recorded.label
             if by_logic:
                 ramps.append(replay(label, recorded, start, slope, end))
             else:
                 _, windows, band = made[f"{source}_{name_of(start)}"]
                 ramps.append(scheduled(label, windows, band, start, slope, ramp_to=end)[0])
-    # each ramp is a session of its own, and the four run side by side
-    with ThreadPoolExecutor(len(ramps)) as pool:
-        batches = pool.map(lambda scenario: run_session(setup, model, osdi, [scenario], f"model_{scenario.label}"), ramps)
-        results = [result for batch in batches for result in batch]
+    judge_seconds.clear()
+
+    # each ramp is a session of its own, and they run side by side with the planted case
+    planted_label = f"start_{name_of(PLANTED_TEMPERATURE)}"
+    with ThreadPoolExecutor(len(ramps) + 1) as pool:
+        planted_run = None
+        if by_logic and flags.get(planted_label) is not None:
+            planted_run = pool.submit(planted_case, setup, model, osdi, judge, starts[planted_label],
+                                      flags[planted_label] + POWER_GOOD, code)
+        runs = list(pool.map(judged_run, ramps))
+    setup.cpu_seconds += sum(judge_seconds)
     minutes_ramps = (setup.cpu_seconds - cpu) / 60
-    unlocks, lows, highs, margins = 0, [], [], []
-    for result in results:
-        judged = judge_lock(result)
+    unlocks, mismatches, divergences, lows, highs, margins, states = 0, 0, 0, [], [], [], []
+    for result, verdict in runs:
+        judged = judge_lock(result, verdict)
         lost = judged["slips"] + judged["losses"] + int(judged["lock_time"] >= result.scenario.stop - POWER_GOOD)
         progress(f"{result.label}: vctrl {result.low:.4f} to {result.high:.4f} V, {judged['slips']} slips, "
                  f"{judged['losses']} loss-of-lock events, worst offset {judged['worst_offset'] * 1e12:.1f} ps")
+        if verdict is not None:
+            python_flag, python_losses = lock_flags(rising(result.events["ref_d"]), result.events["up"], result.events["dn"],
+                                                    result.scenario.hold[-1][0])
+            progress(f"{result.label}: the logic in Icarus keeps band {verdict.band} ({verdict.bands()}), releases hold at "
+                     f"{verdict.release() * 1e6:.3f} us and flags lock at {time_text(judged['flag_time'])}; the REF-edge "
+                     f"emulation flags it at {time_text(python_flag)} with {python_losses} losses")
+            mismatch, note = replay_check(result, verdict, logic_runs[sources[result.label]])
+            if note:
+                progress(f"{result.label}: {note}")
+                divergences += 1
+            if mismatch:
+                progress(f"{result.label}: the replay is not the logic's run: {mismatch}")
+                mismatches += 1
+                lost += 1
         margin = min(result.low - CONTROL_LOW, CONTROL_HIGH - result.high)
         if result.label.startswith("ramp"):
             unlocks += lost
             lows.append(result.low)
             highs.append(result.high)
+            states.append((result, judged["band"]))
             report(f"{result.label}_worst_offset_ps", judged["worst_offset"] * 1e12)
         else:
             margins.append(-abs(margin) if lost else margin)
     with open(setup.folder / "ramps.csv", "w") as table:
         table.write("ramp,temperature_c,filter_capacitor_v\n")
         table.writelines(f"{result.label},{temperature:.3f},{voltage:.6f}\n"
-                         for result in results for voltage, temperature in result.states)
+                         for result, _ in runs for voltage, temperature in result.states)
     report("ramp_vctrl_min_v", min(lows))
     report("ramp_vctrl_max_v", max(highs))
     report("ramp_unlocks", unlocks)
+    report("ramp_replay_mismatches", mismatches)
+    report("ramp_search_divergences", divergences)
     report("offcode_vctrl_margin_v", min(margins))
 
+    # planted loss of lock, judged by the same logic run
+    if planted_run is None:
+        failures.append("the planted loss of lock did not run: it needs the logic through d_cosim and a cold start "
+                        f"at {PLANTED_TEMPERATURE} C that locked")
+    else:
+        result, verdict, seconds = planted_run.result()
+        setup.cpu_seconds += seconds
+        failures += judge_planted(result, verdict, logic_runs[planted_label])
+        report("cpu_minutes_planted", seconds / 60)
+
     # linearised loop over the ramps' states
-    points = np.concatenate([loop_points(model, result.states, judge_lock(result)["band"], code)
-                             for result in results if result.label.startswith("ramp")])
+    points = np.concatenate([loop_points(model, result.states, band, code) for result, band in states])
     report("loop_points", len(points))
     report("bw_min_mhz", points[:, 2].min() / 1e6)
     report("bw_max_mhz", points[:, 2].max() / 1e6)
@@ -1275,6 +1498,8 @@ def model_runs(setup, model, data):
     report("f3db_max_mhz", points[:, 4].max() / 1e6)
     report("cpu_minutes_starts", minutes_starts)
     report("cpu_minutes_ramps", minutes_ramps)
+    report("cpu_minutes_ramp_judge", sum(judge_seconds) / 60)
+    return failures
 
 
 def main(arguments=None):

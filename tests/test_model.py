@@ -311,3 +311,119 @@ def test_shifted_law_meets_its_point_and_keeps_its_gain():
     assert float(moved.frequency(19, 0.9, 27)) > float(law.frequency(19, 0.9, 27))
     assert float(moved.kvco(19, 0.9, 27)) == pytest.approx(float(law.kvco(19, 0.9, 27)), rel=1e-3)
     assert moved.bank == law.bank and moved.varactor == law.varactor
+
+
+def recorded_start(release=60e-6, band=13):
+    """A logic run's recording that searched bands 16 and 12 and kept `band`, with hold falling at `release`."""
+    codes = [(0.0, 0), (6.2e-6, 16), (15e-6, 12), (release, band)]
+    events = {f"band{bit}_d": [(time, str((code >> bit) & 1)) for time, code in codes] for bit in range(5)}
+    events["hold_d"] = [(0.0, "0"), (6.2e-6, "1"), (release, "0")]
+    scenario = model.logic_scenario("start_27", 27, 6)
+    return model.RunResult("start_27", 0.9, 0.9, events, [], scenario)
+
+
+def test_planted_deck():
+    print("the planted case stops the pump's inputs and drives its current into vctrl from its time")
+    scenario = model.planted("planted_27", recorded_start(), 70e-6, 27, 6)
+    assert scenario.disturbance == (70e-6, model.PLANTED_CURRENT)
+    assert scenario.stop == pytest.approx(70e-6 + model.PLANTED_SPAN)
+    assert scenario.bands[-1] == (60e-6, 13) and scenario.hold[-1] == (60e-6, 0)
+    assert scenario.temperature == [(0.0, 27)] and not scenario.ramp
+    deck = example_model().session(["vco.osdi"], [scenario])
+    assert "aswitch [up_on dn_on] [up_a dn_a] pump_switch" in deck
+    assert "agateup [up pump_on] up_on pump_gate" in deck and "agatedown [dn pump_on] dn_on pump_gate" in deck
+    assert "iplanted 0 vctrl pwl(0 0 7.000000e-05 0 7.000005e-05 1e-06)" in deck
+    for name in ("pump_gate", "tick_clock"):
+        card = [line for line in deck.splitlines() if line.startswith(f".model {name} ")][0]
+        assert "rise_delay=" in card and "fall_delay=" in card
+    card = [line for line in deck.splitlines() if line.startswith(".model tick_drive ")][0]
+    assert "t_rise=" in card and "t_fall=" in card
+    plain = example_model().session(["vco.osdi"], [model.replay("ramp_up", recorded_start(), -40, 6, 105)])
+    assert "aswitch [up dn] [up_a dn_a] pump_switch" in plain and "iplanted" not in plain
+    with pytest.raises(model.SimulationError):
+        example_model().session(["vco.osdi"], [model.replay("ramp_up", recorded_start(), -40, 6, 105), scenario])
+
+
+def verdict(lines):
+    return model.ramp_judge.read_verdict(lines)
+
+
+WINDOWS = ["window 16 count 505 at 14905003", "window 8 count 523 at 23657003", "window 12 count 514 at 32425003",
+           "window 14 count 510 at 41193003", "window 13 count 513 at 49961003"]
+
+
+def test_lock_from_the_logic_verdict():
+    print("lock time and losses of a replayed run from the logic's own flags")
+    scenario = model.planted("planted_27", recorded_start(), 70e-6, 27, 6)
+    reference = np.arange(9000) * PERIOD + 1e-9
+    events = {"ref_d": [(time, "1") for time in reference], "fb_d": [(time + 20e-12, "1") for time in reference]}
+    result = model.RunResult("planted_27", 0.9, 0.9, events, [], scenario)
+    found = verdict(["hold 1 at 6154000", "band 13 at 60000000", "hold 0 at 60010000", "lock 1 at 62000000",
+                     "lock 0 at 70400000", "unlock 1 at 70400000",
+                     "final band 13 hold 0 lock 0 unlock 1 events 5 at 73000000"])
+    judged = model.judge_lock(result, found)
+    assert judged["flag_time"] == pytest.approx(62e-6, abs=1e-15)
+    assert judged["release"] == pytest.approx(60.01e-6, abs=1e-15)
+    assert judged["losses"] == 1 and judged["band"] == 13
+    assert found.level("lock", 70e-6) == 1 and found.losses(70e-6) == 1
+    held = verdict(["hold 1 at 6154000", "final band 13 hold 1 lock 0 unlock 0 events 5 at 73000000"])
+    with pytest.raises(MeasureError):
+        model.judge_lock(result, held)
+
+
+def test_replay_against_the_logic_run():
+    print("the logic on a replay against the logic run it replays, window by window")
+    scenario = model.planted("planted_27", recorded_start(release=58.77e-6), 70e-6, 27, 6)
+    result = model.RunResult("planted_27", 0.9, 0.9, {}, [], scenario)
+    end = "final band 13 hold 0 lock 1 unlock 0 events 5 at 73000000"
+    logic_run = verdict(WINDOWS + ["window 14 count 510 at 58729003", "hold 0 at 58761003", end])
+
+    # the same windows and release
+    same = verdict(WINDOWS + ["window 14 count 511 at 58729003", "hold 0 at 58761003", "lock 1 at 61000000", end])
+    assert model.replay_check(result, same, logic_run) == (None, None)
+    late = verdict(WINDOWS + ["window 14 count 511 at 58729003", "hold 0 at 58861003", end])
+    assert "releases hold" in model.replay_check(result, late, logic_run)[0]
+
+    # band 13 counts 512 in the replay, so bit 0 is dropped and the search ends a window early
+    parted = verdict(WINDOWS[:-1] + ["window 13 count 512 at 49961003", "hold 0 at 49993003", "lock 1 at 61000000", end])
+    failure, note = model.replay_check(result, parted, logic_run)
+    assert failure is None and "after window 5" in note
+
+    # a count two apart, another band, a lock before the replay releases hold, or no release
+    apart = verdict(WINDOWS[:2] + ["window 12 count 516 at 32425003"] + WINDOWS[3:] + ["hold 0 at 58761003", end])
+    assert "window 3 on band 12 counts 516 against 514" in model.replay_check(result, apart, logic_run)[0]
+    other = verdict(WINDOWS + ["hold 0 at 58761003", end.replace("band 13", "band 14")])
+    assert "band 14" in model.replay_check(result, other, logic_run)[0]
+    early = verdict(WINDOWS[:-1] + ["window 13 count 512 at 49961003", "hold 0 at 49993003", "lock 1 at 52000000", end])
+    assert "before the replay releases hold" in model.replay_check(result, early, logic_run)[0]
+    held = verdict(WINDOWS + ["hold 1 at 58761003", end.replace("hold 0", "hold 1")])
+    assert "never" in model.replay_check(result, held, logic_run)[0]
+
+
+def test_judge_settings_follow_the_deck():
+    print("the logic in Icarus gets the deck's reset, power-good and presets")
+    scenario = model.replay("ramp_up", recorded_start(), -40, 9, 105, capsel=2)
+    settings = model.judge_settings(scenario)
+    arguments = settings.arguments()
+    assert "+reset=20026" in arguments and "+pgood=100026" in arguments
+    assert f"+stop={round(scenario.stop * 1e12)}" in arguments
+    assert {"+slope=9", "+capsel=2", f"+tail={model.TAIL_CODE}"} <= set(arguments)
+
+
+def test_judge_against_cosim():
+    print("the logic in Icarus against the flags of the same logic through d_cosim")
+    recorded = recorded_start()
+    reference = np.arange(9000) * PERIOD + 1e-9
+    recorded.events.update({"ref_d": [(time, "1") for time in reference], "fb_d": [(time + 20e-12, "1") for time in reference],
+                            "lock_d": [(0.0, "0"), (62.001e-6, "1")], "unlock_d": [(0.0, "0")]})
+    recorded.scenario.stop = 70e-6
+    same = verdict(["hold 1 at 6153000", "hold 0 at 59999000", "lock 1 at 62000000",
+                    "final band 13 hold 0 lock 1 unlock 0 events 5 at 70000000"])
+    assert model.cosim_mismatch(recorded, same) is None
+    late = verdict(["hold 1 at 6153000", "hold 0 at 59999000", "lock 1 at 62200000",
+                    "final band 13 hold 0 lock 1 unlock 0 events 5 at 70000000"])
+    assert "lock flagged" in model.cosim_mismatch(recorded, late)
+    never = verdict(["hold 1 at 6153000", "hold 0 at 59999000", "final band 13 hold 0 lock 0 unlock 0 events 5 at 70000000"])
+    assert "lock flagged at never" in model.cosim_mismatch(recorded, never)
+    other = verdict(["hold 1 at 6153000", "hold 0 at 59999000", "final band 14 hold 0 lock 0 unlock 0 events 5 at 70000000"])
+    assert "band 14" in model.cosim_mismatch(recorded, other)
