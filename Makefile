@@ -80,6 +80,7 @@ plots:
 	$(PYTHON) scripts/plot_lock.py
 	$(PYTHON) scripts/plot_step.py
 	$(PYTHON) scripts/plot_ramps.py
+	$(PYTHON) scripts/plot_phase_noise.py
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:

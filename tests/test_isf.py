@@ -1,0 +1,201 @@
+"""Known answers for the oscillator's ISF and phase noise."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllbench import isf
+from pllbench.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "isf"
+CARRIER = 4.0e9
+PERIOD = 1 / CARRIER
+STEP = 0.5e-12
+
+
+def tank(phases_at, stop, amplitude=1.2):
+    """A tank voltage A cos(w t + phi(t)) on a fine time axis, phi stepping by each (time, step) of phases_at."""
+    time = np.arange(0, stop, STEP)
+    phase = np.zeros_like(time)
+    for moment, step in phases_at:
+        phase += np.where(time >= moment, step, 0.0)
+    return time, amplitude * np.cos(2 * math.pi * CARRIER * time + phase)
+
+
+def kicked_tank(share=0.01, count=12):
+    """Kicks placed on a tank whose phase steps by -share sin(theta) at each, as an ideal LC tank's would, theta
+    being the kick's phase on the kicked tank."""
+    slots = 2e-9 + 1.5e-9 * np.arange(count)
+    time, reference = tank([], slots[-1] + 1.5e-9)
+    targets = 2 * math.pi * (np.arange(count) + 0.25) / count
+    kicks = isf.place_kicks(isf.measure.crossings(time, reference, 0.0), PERIOD, slots, targets)
+    steps = []
+    for target in targets:
+        steps.append(-share * math.sin(target + sum(steps)))
+    steps = np.array(steps)
+    _, kicked = tank(list(zip(kicks, steps)), slots[-1] + 1.5e-9)
+    return time, reference, kicked, slots, kicks, targets, steps
+
+
+def test_spice_numbers():
+    assert isf.spice_number("0.5n") == pytest.approx(0.5e-9)
+    assert isf.spice_number("20f") == pytest.approx(20e-15)
+    assert isf.spice_number("2meg") == pytest.approx(2e6)
+    assert isf.spice_number("1.1424") == pytest.approx(1.1424)
+    with pytest.raises(MeasureError):
+        isf.spice_number("ten")
+
+
+def test_coil_q_and_tank():
+    resistors, inductance = isf.coil_elements((CASES / "coil.spice").read_text())
+    assert inductance == pytest.approx(1e-9)
+    typical = isf.coil_figures(resistors, inductance, 4e9, 27)
+    assert typical["q"] == pytest.approx(11.0, abs=0.05)
+    # the loss rises 0.4 %/K, so Q falls by 1 + 0.004 * 78 at 105 C
+    hot = isf.coil_figures(resistors, inductance, 4e9, 105)
+    assert hot["q"] == pytest.approx(typical["q"] / 1.312, rel=1e-9)
+    assert typical["conductance_s"] == pytest.approx(1 / (typical["resistance_ohm"] * (1 + typical["q"] ** 2)), rel=1e-12)
+    capacitance = isf.tank_capacitance(4e9, 1e-9, 11.0)
+    assert capacitance == pytest.approx(1 / ((2 * math.pi * 4e9) ** 2 * 1e-9 * (1 + 1 / 121)), rel=1e-12)
+
+
+def test_isf_of_an_ideal_tank_from_crossings():
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank()
+    times, phase = isf.phase_difference(isf.zero_crossings(time, reference), isf.zero_crossings(time, kicked), PERIOD)
+    found = isf.phase_steps(times, phase, slots, slots[-1] + 1.5e-9, 0.5e-9)
+    # a factor of 2 or a swapped sign is far outside this
+    assert found == pytest.approx(steps, abs=2e-5)
+    # each kick lands on its target phase, moved by the steps of the kicks before it
+    phases = isf.kick_phases(isf.measure.crossings(time, kicked, 0.0), kicks, PERIOD)
+    moved = targets + np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    assert np.angle(np.exp(1j * (phases - moved))) == pytest.approx(np.zeros(len(targets)), abs=2e-3)
+    # Gamma = -sin(theta) for charge into an ideal LC tank whose voltage is A cos(theta)
+    assert found / 0.01 == pytest.approx(-np.sin(phases), abs=0.02)
+
+
+def test_a_later_kicked_run_lags():
+    time, reference = tank([], 6e-9)
+    _, late = tank([(3e-9, -0.05)], 6e-9)
+    times, phase = isf.phase_difference(isf.zero_crossings(time, reference), isf.zero_crossings(time, late), PERIOD)
+    assert phase[times < 2.9e-9] == pytest.approx(0.0, abs=1e-6)
+    assert phase[times > 3.1e-9] == pytest.approx(-0.05, abs=1e-5)
+
+
+def test_phase_of_a_peak_and_a_rising_crossing():
+    rising = np.array([0.75, 1.75, 2.75]) * PERIOD
+    phases = isf.kick_phases(rising, np.array([1.0, 1.75, 2.25, 2.5]) * PERIOD, PERIOD)
+    assert phases == pytest.approx([0.0, 1.5 * math.pi, 0.5 * math.pi, math.pi])
+
+
+def test_cycle_profile_of_a_cosine():
+    time, voltage = tank([], 5e-9)
+    rising = isf.measure.crossings(time, voltage, 0.0)
+    peak, trough, falling = isf.cycle_profile(time, [voltage], rising, [0.0, math.pi, 0.5 * math.pi])[0]
+    assert (peak, trough, falling) == pytest.approx((1.2, -1.2, 0.0), abs=1e-4)
+
+
+def ideal_isf(dc=0.0, count=360):
+    phases = 2 * math.pi * np.arange(count) / count
+    return phases, dc - np.sin(phases)
+
+
+def test_white_phase_noise_of_an_ideal_tank():
+    isf_phases, gamma = ideal_isf()
+    noise_phases = 2 * math.pi * np.arange(16) / 16
+    white = np.full(16, 1e-22)
+    low_hz = np.logspace(3, 8, 11)
+    low = np.zeros((11, 1, 16))
+    low[:, 0, :] = 1e-20 * np.sqrt(1e4 / low_hz)[:, None] * (1 - np.sin(noise_phases))
+    result = isf.phase_noise([1e6], isf_phases, gamma, noise_phases, white, np.sqrt(white)[None, :], low_hz, low,
+                             [True], 1e-12)
+    # Gamma_rms^2 = 1/2: L = 10 log10(0.5 * 1e-22 / (2 * 1e-24 * (2 pi 1e6)^2)) = -121.98 dBc/Hz
+    assert result["l_dbc_hz"][0] == pytest.approx(-121.984, abs=0.01)
+    assert result["isf_rms"] == pytest.approx(math.sqrt(0.5), rel=1e-3)
+
+
+def test_flicker_up_conversion_and_corner():
+    isf_phases, gamma = ideal_isf(dc=0.2)
+    noise_phases = 2 * math.pi * np.arange(16) / 16
+    white = np.full(16, 1e-22)
+    low_hz = np.logspace(3, 8, 11)
+    # harmonic power is (0.04 + 0.5 - 0.04) * 1e-22, and the flicker's dc power 0.04 F^2 (1e4 / f) meets it at 1 MHz
+    flicker = math.sqrt(1250 * 1e-22)
+    low = np.zeros((11, 2, 16))
+    low[:, 0, :] = flicker * np.sqrt(1e4 / low_hz)[:, None]
+    low[:, 1, :] = 1e-18 * np.cos(noise_phases)
+    offsets = np.array([1e4, 1e6])
+    result = isf.phase_noise(offsets, isf_phases, gamma, noise_phases, white, np.sqrt(white)[None, :], low_hz, low,
+                             [True, False], 1e-12)
+    expected = (0.5e-22 + 0.04 * flicker ** 2 * 1e4 / offsets) / (2e-24 * (2 * math.pi * offsets) ** 2)
+    assert result["l_dbc_hz"] == pytest.approx(10 * np.log10(expected), abs=0.01)
+    assert result["flicker_corner_hz"] == pytest.approx(1e6, rel=0.01)
+    assert result["isf_dc"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_common_mode_step_adds_its_differential_current():
+    differential = np.array([[1.0, -1.0, 1.0, -1.0]])
+    common = np.array([[2.0, 2.0, 2.0, 2.0]])
+    hold_differential = np.array([0.5, -0.5, 0.5, -0.5])
+    hold_common = np.array([4.0, 4.0, 4.0, 4.0])
+    # the common mode steps -2 / 4 V, which adds -0.25 and +0.25 in turn
+    balanced = isf.common_mode_balanced(differential, common, hold_differential, hold_common)
+    assert balanced[0] == pytest.approx([0.75, -0.75, 0.75, -0.75])
+
+
+def test_raw_file_and_its_sources():
+    vectors = isf.read_raw(CASES / "noise.raw")
+    assert vectors["frequency"] == pytest.approx([1e4, 1e6])
+    sources = isf.noise_components(vectors)
+    assert sorted(sources) == [("m.x1.mnfet", "1overf"), ("m.x1.mnfet", "id"), ("r.x2.rbody", "thermal")]
+    assert sources["m.x1.mnfet", "1overf"] == pytest.approx([3e-9, 3e-10])
+
+
+def test_paths_into_the_tank():
+    assert isf.path_of("m.xvco.xcore.xpairn1.msky130_fd_pr__nfet_01v8_lvt") == "pairn1"
+    assert isf.path_of("m.xvco.xcore.xtailon.msky130_fd_pr__nfet_01v8") == "tail"
+    assert isf.path_of("r.xbias.xcorers.rbody") == "tail"
+    assert isf.path_of("m.xvco.xvaractor.xvar0p.msky130_fd_pr__nfet_01v8_lvt") == "coupled"
+
+
+def test_garbled_inputs_raise():
+    time, reference, kicked, slots, *_ = kicked_tank(count=4)
+    edges = isf.zero_crossings(time, reference)
+    kicked_edges = isf.zero_crossings(time, kicked)
+
+    # a lost crossing, too few crossings in a window, mismatched lengths
+    with pytest.raises(MeasureError):
+        isf.phase_difference(edges, np.delete(kicked_edges, 20), PERIOD)
+    times, phase = isf.phase_difference(edges, kicked_edges, PERIOD)
+    with pytest.raises(MeasureError):
+        isf.phase_steps(times, phase, slots, slots[-1] + 1.5e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        isf.phase_steps(times, phase[:-1], slots, slots[-1] + 1.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        isf.phase_difference(edges[:3], kicked_edges[:3], PERIOD)
+
+    # a NaN or a short row in the phase-noise inputs
+    isf_phases, gamma = ideal_isf()
+    noise_phases = 2 * math.pi * np.arange(8) / 8
+    white = np.full(8, 1e-22)
+    low_hz = np.logspace(3, 8, 11)
+    low = np.full((11, 1, 8), 1e-20)
+    bad = white.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        isf.phase_noise([1e6], isf_phases, gamma, noise_phases, bad, np.sqrt(white)[None, :], low_hz, low, [True], 1e-12)
+    with pytest.raises(MeasureError):
+        isf.phase_noise([1e6], isf_phases, gamma, noise_phases, white[:-1], np.sqrt(white)[None, :], low_hz, low, [True], 1e-12)
+    with pytest.raises(MeasureError):
+        isf.phase_noise([1e9], isf_phases, gamma, noise_phases, white, np.sqrt(white)[None, :], low_hz, low, [True], 1e-12)
+    with pytest.raises(MeasureError):
+        isf.periodic_grid(isf_phases[:2], gamma[:2])
+
+    # a raw file cut short, and sources that do not add up to the total
+    with pytest.raises(MeasureError):
+        isf.read_raw(CASES / "truncated.raw")
+    vectors = isf.read_raw(CASES / "noise.raw")
+    vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
+    with pytest.raises(MeasureError):
+        isf.noise_components(vectors)
