@@ -39,6 +39,10 @@ VARACTOR_SECTIONS = 4
 # route is printed as a check and left out of the total.
 COUNTED_BY_ISF = ("tail",)
 BIAS_SOURCES = ("vcomp", "varactor", "tail", "bank")
+# KLU stops the offset decks at their first time point (timestep too small) at tt and ss_hot on the drawn bank's
+# extraction, even with every offset at 0 V, while the same circuit without the series sources runs. The default
+# sparse solver runs them.
+OFFSET_OPTIONS = decks.OPTIONS.replace(" klu", "")
 
 
 # spectra and shaping
@@ -314,8 +318,11 @@ def bias_gains(setup, oscillator, band, control):
         cells.write_text(offset_cells(netlist, vco, plan[index]))
         includes = setup.includes() + f'\n.include "{cells}"'
         file = f"offset_{index}.txt"
-        setup.run(f"offset_{index}", decks.oscillator_deck(
-            includes, [(file, oscillator.temperature, control, levels, oscillator.vdd)], trim.SETTLED_STOP_NS))
+        deck = decks.oscillator_deck(includes, [(file, oscillator.temperature, control, levels, oscillator.vdd)],
+                                     trim.SETTLED_STOP_NS)
+        if decks.OPTIONS not in deck:
+            raise SimulationError("the oscillator deck no longer carries the options line that the offset runs replace")
+        setup.run(f"offset_{index}", deck.replace(decks.OPTIONS, OFFSET_OPTIONS))
         time, differential = measure.read_wrdata(setup.folder / file, 1)
         (setup.folder / file).unlink()
         with oscillator.lock:

@@ -53,7 +53,7 @@ def drawn_cells(name="signoff/pll.toml"):
 
 
 def kind(row, netlists, drawn=()):
-    """What made a row's figures: the model fitted to transistor runs, the transistors, or the event-driven logic.
+    """What made a row's figures: the model fitted to transistor runs, the transistors, the noise budget, the flow or the logic.
 
     Signoff marks a row schematic while any of its cells is one, so the drawn cells are named beside it."""
     bench = row["figure"].split(".")[0]
@@ -62,8 +62,12 @@ def kind(row, netlists, drawn=()):
         made = f"schematic with {', '.join(drawn)} extracted"
     if bench == "logic":
         return "event-driven"
+    if bench == "flow":
+        return "routed logic, slow and fast corners"
     if bench == "model" and made:
         return f"model fitted to {made}"
+    if bench == "noise" and made:
+        return f"estimate: noise budget on {made} and the model's loop"
     return made
 
 

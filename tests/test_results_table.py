@@ -36,3 +36,10 @@ def test_kind_names_the_model_and_the_netlist():
 def test_kind_names_the_drawn_cells_beside_the_schematic():
     assert results_table.kind({"figure": "vco.drift_mhz"}, {"schematic"}, ["capbank"]) == "schematic with capbank extracted"
     assert results_table.kind({"figure": "model.bw_min_mhz"}, {"schematic"}, ["capbank"]) == "model fitted to schematic with capbank extracted"
+
+
+def test_kind_names_the_estimate_and_the_flow():
+    assert results_table.kind({"figure": "noise.jitter_ps"}, {"schematic"}, ["capbank"]) == \
+        "estimate: noise budget on schematic with capbank extracted and the model's loop"
+    assert results_table.kind({"figure": "flow.setup_slack_ns"}, set()) == "routed logic, slow and fast corners"
+    assert results_table.kind({"figure": "noise.jitter_ps"}, set()) == ""

@@ -200,7 +200,8 @@ length, keeps its core. `make test` ends with each bench's wall and CPU minutes 
 | bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, the band search, then the 17 bands around the band that it keeps at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
 | loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
-| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit |
+| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit; the ramps replay the cold starts' codes, and the RTL, run in Icarus on each ramp's recorded REF, TAP, up and dn (checked against d_cosim on the cold starts), gives their lock and unlock flags; a planted loss (pump off and 1 µA into vctrl after lock) must raise the RTL's unlock |
+| noise | the locked band and control voltage, the model's loop at the corner, the oscillator's phase noise from its impulse sensitivity function (20 charge kicks) and .noise at 16 points of its cycle, .noise of the pump, filter and every bias node that moves the tank with its measured gain, the dividers' and buffer's edge noise, and an assumed reference; each shaped by the loop and integrated from 10 kHz to 40 MHz at the 2.0 GHz output (an estimate) |
 | trim | the band by the search, the four trim readouts and the logic's rule; at tt also vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off, pgood glitches and drops, a TAP stall inside a window, a failed search and its recovery by a band write, band 1 against band 0, implausible readouts), a readout pair through d_cosim, and the reset test; no corner bears on it |
 | flow | (no corners) the logic through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc), then each of the slow and fast corners timed alone on the routed design with a 5 % derate; route and antenna violations from the flow's own reports, the worst setup and hold slack, cell count, area and power |
@@ -215,7 +216,7 @@ The loop counts as locked when, over its last 20 reference cycles, every REF-to-
 reference period and FB has exactly as many edges as REF. The block benches in `benches/blocks/` are run with
 `make blocks CORNER=tt`. The project's own goals stand in `signoff/pll.toml` as rows of their own, each with a
 goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code),
-`comp_jitter` (0.3 ps at tt) and `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
+`comp_jitter` (0.3 ps at tt), `ramp_loss_flagged` (the planted loss raises the RTL's unlock) and `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
 same figure that `bandwidth_low` holds at every corner).
 
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted

@@ -230,7 +230,23 @@ currents cubic in vctrl and quadratic in temperature.
 
 **d_cosim does not survive ngspice's reset.** Each run of the logic gets an ngspice session of its own. A live
 millisecond of logic costs about 32 CPU-seconds for each 80 µs, so the ramps replay the codes and hold that the
-logic set in the cold start at that end, and lock and loss of lock during a ramp come from the model's own rule.
+logic set in the cold start at that end. Lock and loss of lock through a ramp first came from a Python copy of the
+lock detector, which lacked the RTL's TAP-edge sample and its monitor. The RTL now runs in plain Icarus on each
+ramp's recorded REF, TAP, up and dn, and gives the flags itself. On the four cold starts it matches d_cosim edge for
+edge (1.001 ns earlier, d_cosim's output delay), and the bench checks that on every run.
+
+**A replay does not count exactly as its cold start did.** Before the search the loop slews on band 0, so the
+replay's TAP phase differs from the logic run's, and a window can count one more or one less. The band nearest 4.0
+GHz counts about 512 by design, so on ramp_up at tt the replay's window read 512 against the logic run's 513, the
+search skipped its extra window, kept the same band 13 and released hold 8.8 µs earlier. Taken as a mismatch, that
+gave ramp_unlocks = 1. The check is now window by window: a different band, a count more than one apart, a release
+more than 4 logic cycles off on the same path, or lock before the replay releases hold fails the ramp, and a path
+that parts at a window whose counts are one apart is counted in ramp_search_divergences.
+
+**The model's clocks lost edges with the pump quiet.** In the planted case, with the pump's inputs held low, REF
+stayed high for 60 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
+rising edges, and in normal runs the pump's bridge edges supply the other time points. The planted deck adds a 500
+MHz digital clock through a bridge from the disturbance on. The sources themselves are not mended yet.
 
 ## Step comparison
 

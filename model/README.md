@@ -60,9 +60,11 @@ to 1 ns.
 The logic is compiled from `rtl/` into the work folder and driven from power-good. It runs in every cold start.
 Note that d_cosim does not restart Icarus after `reset`, so each logic run needs a session of its own. A 1 ms
 ramp through d_cosim costs several times the loop's own CPU time, so the ramps replay the codes and hold that
-the logic set in the cold start at their starting end. Through a ramp the lock detector is emulated by the
-logic's rule: the detector's outputs are sampled 1 ns after each REF edge, lock is 256 cycles with both low,
-and loss of lock is any later sample with either high.
+the logic set in the cold start at their starting end. While it tracks the logic changes no output, so the
+RTL then runs in plain Icarus (rtl/bench/ramp_judge_tb.sv, pllbench/ramp_judge.py) on each ramp's recorded REF,
+TAP, up and dn, and its lock and unlock flags judge the ramp. The same judge is checked against d_cosim on every
+cold start. A planted case turns the pump off and drives 1 µA into vctrl after lock, so that FB leads and only
+the RTL's TAP-edge sample can see it; the RTL must raise unlock.
 
 ## Runs and figures
 

@@ -19,7 +19,7 @@ the sequencer to idle. Shorter lows change nothing.
 | edge_delay.sv | two sky130_fd_sc_hd__dlygate4sd3_1 cells, about 1 ns at tt (synthesis only) |
 | sim/edge_delay.sv | behavioural 1.0 ns delay with the same ports (simulation only) |
 | cosim/pll_logic_cosim.sv | wrapper for ngspice d_cosim, one input and one output vector |
-| bench/ | testbenches run by `python3 -m pllbench.logic` |
+| bench/ | testbenches run by `python3 -m pllbench.logic`, and ramp_judge_tb.sv, which the model bench runs on recorded edges |
 
 Synthesise `edge_delay.sv` with the other sources and never `sim/edge_delay.sv`. Simulate with the
 opposite choice. Yosys reads the synthesis set with `read_slang` after `read_liberty -lib` of the
