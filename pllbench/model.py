@@ -1102,13 +1102,13 @@ def replay_check(result, verdict, logic_run):
 
     The replay's TAP phase is not the logic run's, because the loop slews on band 0 before the search, so a
     window can count one more or one less, and the band nearest 4.0 GHz counts about 512 by design. A search
-    that parts from the logic run's at such a window is noted, and its release then moves by a window.
+    that parts from the logic run's at such a window is noted. Its release then moves by a window, and its band
+    can differ from the replay's, since every later window counts a code that the replay did not take; its lock
+    flags still judge the replayed loop, whose TAP and detector outputs they read.
     Returns (failure, note), each a text or None."""
     scenario = result.scenario
     band, release = scenario.bands[-1][1], scenario.hold[-1][0]
     found = verdict.release()
-    if verdict.band != band:
-        return f"the logic keeps band {verdict.band}, the replay band {band}", None
     if found is None:
         return "the logic never releases hold", None
     parted = None
@@ -1121,6 +1121,8 @@ def replay_check(result, verdict, logic_run):
     if parted is None and len(verdict.windows) != len(logic_run.windows):
         parted = min(len(verdict.windows), len(logic_run.windows))
     if parted is None:
+        if verdict.band != band:
+            return f"the logic keeps band {verdict.band}, the replay band {band}", None
         if abs(found - release) > RELEASE_SLACK:
             return f"the logic releases hold at {time_text(found)}, the replay at {time_text(release)}", None
         return None, None
@@ -1128,8 +1130,8 @@ def replay_check(result, verdict, logic_run):
     if flag is not None and flag < release:
         return f"the logic flags lock at {time_text(flag)}, before the replay releases hold at {time_text(release)}", None
     return None, (f"the search parts from the logic run's after window {parted} (replay {window_text(verdict)}; "
-                  f"logic run {window_text(logic_run)}) and releases hold at {time_text(found)} against "
-                  f"{time_text(release)}")
+                  f"logic run {window_text(logic_run)}), keeps band {verdict.band} against the replay's {band} and "
+                  f"releases hold at {time_text(found)} against {time_text(release)}")
 
 
 def window_text(verdict):

@@ -389,10 +389,16 @@ def test_replay_against_the_logic_run():
     failure, note = model.replay_check(result, parted, logic_run)
     assert failure is None and "after window 5" in note
 
+    # a path that parts at such a window may end on another band, since its later windows count codes the replay never took
+    elsewhere = verdict(WINDOWS[:-1] + ["window 13 count 512 at 49961003", "hold 0 at 49993003", "lock 1 at 61000000",
+                                        end.replace("band 13", "band 12")])
+    failure, note = model.replay_check(result, elsewhere, logic_run)
+    assert failure is None and "keeps band 12 against the replay's 13" in note
+
     # a count two apart, another band, a lock before the replay releases hold, or no release
     apart = verdict(WINDOWS[:2] + ["window 12 count 516 at 32425003"] + WINDOWS[3:] + ["hold 0 at 58761003", end])
     assert "window 3 on band 12 counts 516 against 514" in model.replay_check(result, apart, logic_run)[0]
-    other = verdict(WINDOWS + ["hold 0 at 58761003", end.replace("band 13", "band 14")])
+    other = verdict(WINDOWS + ["window 14 count 511 at 58729003", "hold 0 at 58761003", end.replace("band 13", "band 14")])
     assert "band 14" in model.replay_check(result, other, logic_run)[0]
     early = verdict(WINDOWS[:-1] + ["window 13 count 512 at 49961003", "hold 0 at 49993003", "lock 1 at 52000000", end])
     assert "before the replay releases hold" in model.replay_check(result, early, logic_run)[0]
