@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reading it against the specification and working concrete
 cases by hand, with no simulation. A second reading later added the cases C1 and C2. The first transistor loop
 was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the updated plan once more by hand
-(R16 to R20). Each row gives the failing
+(R16 to R20). The tree with the logic, the model and the drawn capbank was rerun with its own decks and cases at
+limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
@@ -218,3 +219,125 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        outside the loop: 4.4 nV/√Hz at 1 MHz.
      - trim bench ``comp_jitter_ps`` held to 0.3 ps at tt by the row and goal ``comp_jitter``.
      - run
+   * - R24
+     - A one-cycle pgood low in lock reruns the whole sequence: lock is lost for 60.9 µs and unlock never rises.
+     - high
+     - pgood lows shorter than 64 logic cycles are ignored; a longer low returns to idle. Every fall of lock
+       that no search or readout command caused sets unlock.
+     - logic bench cases pgood_glitch_lock (1- and 60-cycle lows) and pgood_drop_lock (a 200-cycle low).
+     - run
+   * - R25
+     - TAP stopped for 309 cycles inside a monitor window and resumed: the next window reads stale counts and
+       lock returns.
+     - high
+     - The counter's done resets high; a window is armed when done is seen high after its start and counts
+       only once done then falls, else it reads 0.
+     - logic bench case tap_stall_monitor (six stop points and a 525-cycle stop).
+     - run
+   * - R26
+     - After a failed search (TAP 1.5 times fast, band 31) lock rises for 313 cycles.
+     - medium
+     - A failed search bars lock until the host writes the band or the logic starts from manual codes;
+       search failed stays set.
+     - logic bench case search_out_of_range (lock low for 32 µs although the detector locks).
+     - run
+   * - R27
+     - When no bit is kept, band 0 wins the final window without a comparison with band 1.
+     - medium
+     - Band 1's count is kept and compared with band 0's in the final window.
+     - logic bench case band_one_nearer (both orders).
+     - run
+   * - R28
+     - Readouts at 1.5 times the expected count pass the trim and overwrite the slope code.
+     - low
+     - A readout outside 0.85 to 1.15 of 65,536 fails the trim and keeps the code, in rtl/trim_rule.sv and in
+       the benches' ``measure.trim``.
+     - logic bench cases trim_readout_low and trim_readout_high; the trim case file's boundary rows.
+     - run
+   * - R29
+     - The ramps count unlocks with a Python copy of the detector, which lacks the TAP-edge sample and the
+       512-cycle monitor.
+     - medium
+     - The RTL judges each ramp from its recorded REF, TAP, up and dn in plain Icarus.
+     - ramp_unlocks from the RTL's flags (pllbench/ramp_judge.py, rtl/bench/ramp_judge_tb.sv), the judge
+       checked against d_cosim on every cold start; a planted loss (R40).
+     - run: ramp_unlocks 0 from the RTL at tt (model bench, signoff sim on 8936aac's tree)
+   * - R30
+     - step_agreement is 19.87 % at ss_hot and 23.0 % at a hot crossing, set by the 50 % rise.
+     - medium
+     - Fit the model's pump to the charge that 50 to 500 ps pulses deliver.
+     - step_agreement at every corner, aim 10 %.
+     - pending (model_pump_charge)
+   * - R31
+     - The locked loop sits 25 to 39 ps below the spur bench's static offset, with sidebands 29 dB higher.
+     - medium
+     - Find the cause with the measured 8 GHz ripple added to the spur bench as a diagnostic, and remove it.
+     - the loop bench's final offset against the spur bench's at every corner.
+     - pending (pump_offset_fast_hot)
+   * - R32
+     - ``make loop`` stops on a fresh clone: the capbank's extraction is not built.
+     - medium
+     - ``make loop`` and ``make bench`` depend on the layout and its merged extraction.
+     - the README's two commands on a clean clone with an empty HOME (design notes).
+     - run
+   * - R33
+     - CI took 76 minutes; the pump-mirror fault reran the model bench at three corners.
+     - medium
+     - The fault aims at the project row ``bandwidth_tt`` (model.bw_min_mhz at tt alone, with a goal); the
+       locked rows stand longest bench first.
+     - CI's printed bench minutes.
+     - see R41 for the figures
+   * - R34
+     - Lock time at tt covers only the search path without the extra window.
+     - low
+     - None needed for the row. The datasheet gives both paths (about 52 and 61 µs).
+     - datasheet, start-up and calibration.
+     - done
+   * - R35
+     - pllbench/model.py is a fifth of the code, and it and pllbench/bench.py import each other.
+     - low
+     - Split the model into its fit, its decks and its bench, with the step helpers beside the measurements.
+     - no two modules import each other; the model bench's figures unchanged.
+     - pending (model_bench_shape)
+   * - R36
+     - R33's first fix left no circuit fault on a row of the model.
+     - high
+     - The pump-mirror fault fails the model row ``bandwidth_tt``.
+     - fault tests/faults/pump_mirror.patch.
+     - run
+   * - R37
+     - The logic through d_cosim in every ramp would cost about 22 CPU-minutes a corner.
+     - medium
+     - The RTL runs in plain Icarus on the ramps' recorded waveforms (R29).
+     - the model bench's printed minutes.
+     - run: about 960,000 events and 9 to 13 CPU-seconds a ramp; the ramps' CPU minutes 8.66 before and 8.17
+       after at tt
+   * - R38
+     - After a failed search the lock bar would never release under manual codes.
+     - medium
+     - A band write or a start from manual codes releases the bar.
+     - logic bench case search_failed_band_write (lock 2.3 µs after the write).
+     - run
+   * - R39
+     - A ripple cure that adds a pole between the filter and the varactors can cost phase margin that the model
+       does not see.
+     - medium
+     - A pole above 100 MHz, or the pole in the model's filter; phase_margin and step_agreement rerun at three
+       corners.
+     - phase_margin and the loop bench's offset at every corner.
+     - pending (pump_offset_fast_hot)
+   * - R40
+     - A mid-ramp loss with the pump off never tests the TAP-edge sample.
+     - medium
+     - Pump off and 1 µA into vctrl, so FB leads within 1 µs; the RTL's unlock must rise.
+     - the model bench's planted case, held by the project row ``ramp_loss_flagged`` (at least 1).
+     - run: at tt the RTL drops lock and raises unlock 0.47 µs after the pump stops; the REF-edge copy of the
+       detector and a copy of lock_detect.sv without the TAP-edge sample see nothing
+   * - R41
+     - Under load the bank bench at ff_cold timed out at 30 minutes behind the pll benches' ngspice slots.
+     - high
+     - The bank bench windows its bands around the band that the search keeps (one sweep of 17 bands at
+       every corner, 26 oscillator points and 6.5 CPU-minutes at ff_cold alone); every bench's time-out is at
+       least twice its worst wall time in CI; CI prints each bench's wall minutes beside its time-out.
+     - CI's printed bench minutes, every bench under half its time-out.
+     - run; the clean-clone run's minutes are in the design notes (CPU time of the sign-off)
