@@ -145,7 +145,7 @@ def test_common_mode_step_adds_its_differential_current():
 
 
 def test_raw_file_and_its_sources():
-    vectors = isf.read_raw(CASES / "noise.raw")
+    vectors = isf.read_raw(CASES / "noise_raw.txt")
     assert vectors["frequency"] == pytest.approx([1e4, 1e6])
     sources = isf.noise_components(vectors)
     assert sorted(sources) == [("m.x1.mnfet", "1overf"), ("m.x1.mnfet", "id"), ("r.x2.rbody", "thermal")]
@@ -194,8 +194,8 @@ def test_garbled_inputs_raise():
 
     # a raw file cut short, and sources that do not add up to the total
     with pytest.raises(MeasureError):
-        isf.read_raw(CASES / "truncated.raw")
-    vectors = isf.read_raw(CASES / "noise.raw")
+        isf.read_raw(CASES / "truncated_raw.txt")
+    vectors = isf.read_raw(CASES / "noise_raw.txt")
     vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
     with pytest.raises(MeasureError):
         isf.noise_components(vectors)
