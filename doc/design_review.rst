@@ -153,8 +153,8 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        slots with the transistor loop first in the queue, the held start and the step in one run, and the
        off-code ramp one way.
      - CI's printed bench minutes.
-     - open after three attempts: 76 minutes on a9bc21e with the drawn bank, 51.9 for the rows and 23.3 for the
-       faults (pending ci_minutes)
+     - met on the fourth attempt against the 60 minutes asked: 45.9 minutes on fe84fda (76 on a9bc21e); the
+       later aim of 45 minutes stays open (pending ci_minutes, see R41)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -267,7 +267,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - Fit the model's pump to the charge that 50 to 500 ps pulses deliver.
      - step_agreement at every corner, aim 10 %.
-     - pending (model_pump_charge)
+     - pending (model_pump_charge): 15.1, 19.5 and 11.0 % at tt, ss_hot and ff_cold on fe84fda
    * - R31
      - The locked loop sits 25 to 39 ps below the spur bench's static offset, with sidebands 29 dB higher.
      - medium
@@ -279,14 +279,14 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - ``make loop`` and ``make bench`` depend on the layout and its merged extraction.
      - the README's two commands on a clean clone with an empty HOME (design notes).
-     - run
+     - run: ``make loop`` locks (locked=1) and ``.ci/run`` passes on clean clones
    * - R33
      - CI took 76 minutes; the pump-mirror fault reran the model bench at three corners.
      - medium
      - The fault aims at the project row ``bandwidth_tt`` (model.bw_min_mhz at tt alone, with a goal); the
        locked rows stand longest bench first.
      - CI's printed bench minutes.
-     - see R41 for the figures
+     - run: the fault reads 0.68 MHz on bandwidth_tt and is caught; one model bench of 6.5 minutes
    * - R34
      - Lock time at tt covers only the search path without the extra window.
      - low
@@ -331,7 +331,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - Pump off and 1 µA into vctrl, so FB leads within 1 µs; the RTL's unlock must rise.
      - the model bench's planted case, held by the project row ``ramp_loss_flagged`` (at least 1).
-     - run: at tt the RTL drops lock and raises unlock 0.47 µs after the pump stops; the REF-edge copy of the
+     - run (1 at every corner on fe84fda): at tt the RTL drops lock and raises unlock 0.47 µs after the pump stops; the REF-edge copy of the
        detector and a copy of lock_detect.sv without the TAP-edge sample see nothing
    * - R41
      - Under load the bank bench at ff_cold timed out at 30 minutes behind the pll benches' ngspice slots.
@@ -340,4 +340,5 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        every corner, 26 oscillator points and 6.5 CPU-minutes at ff_cold alone); every bench's time-out is at
        least twice its worst wall time in CI; CI prints each bench's wall minutes beside its time-out.
      - CI's printed bench minutes, every bench under half its time-out.
-     - run; the clean-clone run's minutes are in the design notes (CPU time of the sign-off)
+     - run: 45.9 minutes on a clean clone of fe84fda, every bench under half its time-out, both configurations
+       SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes)

@@ -24,80 +24,95 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-a9bc21e, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+fe84fda, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics. Rows of the oscillator, spur, loop and
 trim benches are transistor figures; rows of the model bench (ramps, lock time, bandwidth, margin) come from the
-loop model fitted to transistor runs at the same corner; logic rows are event-driven. Limits are the
-specification's; the last four rows are the project's own goals.
+loop model fitted to transistor runs at the same corner; the jitter row is an estimate from the noise budget on
+those transistor runs and the model's loop; logic rows are event-driven, and the flow rows come from the routed
+logic at the slow and fast corners. Limits are the specification's; the last six rows are the project's own goals.
+Both configurations ended SIGNOFF PASS, with every fault caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.86 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.46 to 18.82 | met |
-| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.91 |  | met |
-| tune_down | ≥ 55 MHz | 67.5 | 68.47 | 65.18 |  | met |
-| drift | ≤ 20 MHz | 2.693 | 6.594 | 5.002 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 1.086 to 5.347 | met |
-| drift_uncompensated | stretch | 43.65 | 57.72 | 33.71 |  | printed only |
-| ref_spur | ≤ -40 dBc | -100.7 | -103.4 | -85.32 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -109.4 to -86.54 | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8784 | 0.9311 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8953 | 0.8857 | 0.9598 |  | met |
+| lock_typical | ≥ 1 | 1 |  |  |  | met |
+| loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
+| step_agreement | ≤ 20 % | 15.08 | 19.46 | 11.03 |  | met |
+| power | ≤ 36 mW | 16.33 |  |  |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.884 | 0.8785 | 0.9334 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.8958 | 0.8857 | 0.9616 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 52.12 | 61.32 | 61.09 |  | met |
+| lock_time | ≤ 70 us | 61.33 | 61.37 | 61.32 |  | met |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met |
 | bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met |
 | phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met |
-| ramp_offcode | stretch | 0.5113 | 0.3951 | 0.4661 |  | printed only |
-| jitter | ≤ 1.5 ps |  |  |  |  | not built, pending |
-| lock_typical | ≥ 1 | 1 |  |  |  | met |
-| loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.53 | 19.87 | 11.27 |  | met |
-| power | ≤ 36 mW | 15.61 |  |  |  | met |
+| ramp_offcode | stretch | 0.5116 | 0.3953 | 0.4648 |  | printed only |
+| jitter | ≤ 1.5 ps | 0.8441 | 1.062 | 0.6692 |  | met |
+| coverage_low | ≤ 3.9 GHz | 3.656 | 3.534 | 3.738 |  | met |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
+| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.84 |  | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.64 to 18.88 | met |
+| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.9 |  | met |
+| tune_down | ≥ 55 MHz | 67.5 | 68.46 | 65.18 |  | met |
+| drift | ≤ 20 MHz | 2.754 | 6.579 | 4.796 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.9953 to 4.993 | met |
+| drift_uncompensated | stretch | 43.57 | 57.72 | 33.49 |  | printed only |
+| ref_spur | ≤ -40 dBc | -100.8 | -103.3 | -85.28 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.9 to -86.47 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
-| route_violations | ≤ 0 |  |  |  |  | not built, pending |
-| antenna_violations | ≤ 0 |  |  |  |  | not built, pending |
-| setup_slack | ≥ 0 ns |  |  |  |  | not built, pending |
-| hold_slack | ≥ 0 ns |  |  |  |  | not built, pending |
-| settle_error | ≤ 0.5 MHz | 0.2369 | 0.3579 | 0.1512 |  | met |
+| route_violations | ≤ 0 | 0 |  |  |  | met |
+| antenna_violations | ≤ 0 | 0 |  |  |  | met |
+| setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met |
+| hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met |
+| settle_error | ≤ 0.5 MHz | 0.237 | 0.3528 | 0.1532 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.398 | 8.239 | 6.332 |  | met |
-| comp_jitter | ≤ 0.3 ps | 0.08936 |  |  |  | met |
+| slope_step | ≥ 4 MHz | 7.396 | 8.236 | 6.33 |  | met |
+| comp_jitter | ≤ 0.3 ps | 0.08939 |  |  |  | met |
+| bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met |
+| ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
 
 Figures of the same run beside the rows, at tt unless stated:
 
 - **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 7 over the six mismatch samples; 7.4, 8.2 and 6.3
-  MHz a code. Drift at code 0 is -43.6, -57.7 and -33.7 MHz with the compensation capacitors biased, and -59.3,
-  -72.1 and -48.5 MHz with them parked. Drift after trim is 2.7, 6.6 and 5.0 MHz, and 1.1 to 5.3 MHz over the
+  MHz a code. Drift at code 0 is -43.6, -57.7 and -33.5 MHz with the compensation capacitors biased, and -59.2,
+  -72.1 and -48.4 MHz with them parked. Drift after trim is 2.8, 6.6 and 4.8 MHz, and 1.0 to 5.0 MHz over the
   samples.
 - **Compensation path.** vcomp's noise is 341, 35, 4.4 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
   gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
-- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.15 MHz against the 100 to 110 ns reading of a fresh run.
+- **Settling.** settle_error_mhz is 0.24, 0.35 and 0.15 MHz against the 100 to 110 ns reading of a fresh run.
 - **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
-  (2.5 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.895 V at tt. Bandwidth is 2.06
-  to 2.15 MHz, with a -3 dB frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot).
-  Lock takes 52.1 µs from power-good at tt and 61.3 µs at ss_hot, through the logic in d_cosim.
+  (2.6 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging
+  each ramp's recorded edges in Icarus, flags no loss of lock; the planted loss raises its unlock at every corner.
+  Bandwidth is 2.06 to 2.15 MHz, with a -3 dB frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3°
+  (51.9° at ss_hot). Lock takes 61.3 µs from power-good at -40 °C and 52.1 µs at 27 °C, through the logic in
+  d_cosim; the worst is 61.4 µs at ss_hot.
+- **Jitter (estimate).** 0.84, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
+  output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot), the oscillator 0.40 ps, the filter 0.12 ps,
+  vcomp 0.10 ps and the assumed reference 0.075 ps. The free-running oscillator is at -102.0 dBc/Hz at 1 MHz
+  (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
 - **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
-  offset is +3.0, +4.4 and +0.1 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 75.8 against 72.0 mV, 50 % rise 13.3 against
-  11.2 ns, 10 % settling 188 against 183 ns, so step_error_pct is 15.5 % (19.9 % at ss_hot, where the rise reads
-  16.3 against 13.0 ns). After its step the loop ends at -30.0 ps of static offset (-35.3 ps at ss_hot, -24.8 ps
-  at ff_cold), moving 0.2 ps over its last 10 cycles. Its tank sidebands are -71.5 and -83.0 dBc at 125 and 250
-  MHz, against the spur bench's -100.7 dBc.
-- **Power.** The locked loop draws 15.6 mW at tt.
-- **Minutes.** The pll rows took 51.9 minutes on 8 cores and its faults 23.3, with the capbank configuration run
-  beside them, 76 minutes in all. The pll run ended SIGNOFF OPEN with all three faults caught, the capbank run
-  SIGNOFF PASS. With every core busy the vco bench takes 16 to 17 CPU-minutes a corner and 5 to 8 a mismatch
-  sample, the loop bench 26 to 33, the model bench 25 to 30, the spur bench 3 to 4 and the trim bench 5 to 6.
+  offset is +2.9, +4.4 and -0.2 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** Step at tt, transistors against model: peak 75.9 against 72.3 mV, 50 % rise 13.3 against
+  11.3 ns, 10 % settling 188 against 183 ns, so step_error_pct is 15.1 % (19.5 % at ss_hot, where the rise reads
+  16.3 against 13.1 ns). After its step the loop ends at -30.0 ps of static offset (-35.2 ps at ss_hot, -25.0 ps
+  at ff_cold), moving 0.2 ps over its last 10 cycles. Its tank sidebands are -71.6 and -82.9 dBc at 125 and 250
+  MHz, against the spur bench's -100.8 dBc.
+- **Power.** The locked loop draws 16.3 mW at tt (14.9 at ss_hot, 18.1 at ff_cold). The logic, from the flow's
+  power report at the fast corner, adds at most 6.3 mW, with TAP counted at the SDC's 13.6 ns.
+- **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
+  worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
+- **Minutes.** `.ci/run` took 45.9 minutes on 8 cores in all, the pll sign-off's rows 39 and its faults 6.6, with
+  the capbank configuration beside it. The rows used 274 CPU-minutes and the faults 28. With every core busy the
+  transistor loop takes 12 to 14 minutes of wall time a corner, the model bench 18 to 22, the noise bench 14 to 17,
+  the vco bench 17 to 18 and 4 to 7 a mismatch sample, the spur bench 3 to 6, the trim bench 3 and the flow 6.
+  Every bench stayed under half its time-out.
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
-  and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
+  and extracted_band_step at 18.7, 23.0 and 15.8 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
 
-The extraction moved the figures of the schematic run (e536751) as below, printed by `scripts/compare_runs.py`.
+When the capbank was first drawn, its extraction moved the figures of the schematic run (e536751) to those of
+the run of a9bc21e as below, printed by `scripts/compare_runs.py`.
 Shifts over 10 % are explained in the design notes (section Capbank layout).
 
 | Row | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
@@ -134,7 +149,8 @@ Shifts over 10 % are explained in the design notes (section Capbank layout).
 
 The plots `doc/plots/tuning_tt.png` (bands and varactor reach, vco bench), `doc/plots/lock_tt.png` (the
 transistor loop's step), `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model),
-`doc/plots/ramps_tt.png` (the model's ramps) and `doc/plots/layout_capbank.png` come from the same run and layout.
+`doc/plots/ramps_tt.png` (the model's ramps), `doc/plots/phase_noise_tt.png` (the noise budget by source, an
+estimate) and `doc/plots/layout_capbank.png` come from the run of fe84fda and its layout.
 `make plots` redraws them from the last sign-off run.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason.

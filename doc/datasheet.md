@@ -109,65 +109,125 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit a9bc21e (`signoff run signoff/pll.toml`, made by
+Every figure below comes from the sign-off run of commit fe84fda (`signoff run signoff/pll.toml`, made by
 `.ci/run` on a clean clone) and is printed by `scripts/results_table.py --datasheet` from that run's
 `spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads; the model rows come from the behavioural loop fitted to those transistor
-runs at the same corner. Margin is the worst corner's distance inside the limit, in the row's unit. The last four
-rows are the project's own goals.
+runs at the same corner; the jitter row is an estimate. Margin is the worst corner's distance inside the limit, in
+the row's unit. The last six rows are the project's own goals.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
-| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met | 0.21 | schematic with capbank extracted |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.86 |  | met | 12.1 | schematic with capbank extracted |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.46 to 18.82 | met | 16.2 | schematic with capbank extracted |
-| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.91 |  | met | 9.05 | schematic with capbank extracted |
-| tune_down | ≥ 55 MHz | 67.5 | 68.47 | 65.18 |  | met | 10.2 | schematic with capbank extracted |
-| drift | ≤ 20 MHz | 2.693 | 6.594 | 5.002 |  | met | 13.4 | schematic with capbank extracted |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 1.086 to 5.347 | met | 14.7 | schematic with capbank extracted |
-| drift_uncompensated | stretch | 43.65 | 57.72 | 33.71 |  | printed only |  | schematic with capbank extracted |
-| ref_spur | ≤ -40 dBc | -100.7 | -103.4 | -85.32 |  | met | 45.3 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -109.4 to -86.54 | met | 46.5 | schematic with capbank extracted |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8784 | 0.9311 |  | met | 0.528 | model fitted to schematic with capbank extracted |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8953 | 0.8857 | 0.9598 |  | met | 0.49 | model fitted to schematic with capbank extracted |
+| lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
+| loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.08 | 19.46 | 11.03 |  | met | 0.539 | schematic with capbank extracted |
+| power | ≤ 36 mW | 16.33 |  |  |  | met | 19.7 | schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.884 | 0.8785 | 0.9334 |  | met | 0.529 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_high | ≤ 1.45 V | 0.8958 | 0.8857 | 0.9616 |  | met | 0.488 | model fitted to schematic with capbank extracted |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| lock_time | ≤ 70 us | 52.12 | 61.32 | 61.09 |  | met | 8.68 | model fitted to schematic with capbank extracted |
+| lock_time | ≤ 70 us | 61.33 | 61.37 | 61.32 |  | met | 8.63 | model fitted to schematic with capbank extracted |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met | 0.724 | model fitted to schematic with capbank extracted |
 | bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
 | phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met | 1.92 | model fitted to schematic with capbank extracted |
-| ramp_offcode | stretch | 0.5113 | 0.3951 | 0.4661 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps |  |  |  |  | not built, pending |  |  |
-| lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
-| loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.53 | 19.87 | 11.27 |  | met | 0.133 | schematic with capbank extracted |
-| power | ≤ 36 mW | 15.61 |  |  |  | met | 20.4 | schematic with capbank extracted |
+| ramp_offcode | stretch | 0.5116 | 0.3953 | 0.4648 |  | printed only |  | model fitted to schematic with capbank extracted |
+| jitter | ≤ 1.5 ps | 0.8441 | 1.062 | 0.6692 |  | met | 0.438 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| coverage_low | ≤ 3.9 GHz | 3.656 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met | 0.21 | schematic with capbank extracted |
+| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.84 |  | met | 12.1 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.64 to 18.88 | met | 16.1 | schematic with capbank extracted |
+| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.9 |  | met | 9.05 | schematic with capbank extracted |
+| tune_down | ≥ 55 MHz | 67.5 | 68.46 | 65.18 |  | met | 10.2 | schematic with capbank extracted |
+| drift | ≤ 20 MHz | 2.754 | 6.579 | 4.796 |  | met | 13.4 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.9953 to 4.993 | met | 15 | schematic with capbank extracted |
+| drift_uncompensated | stretch | 43.57 | 57.72 | 33.49 |  | printed only |  | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -100.8 | -103.3 | -85.28 |  | met | 45.3 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.9 to -86.47 | met | 46.5 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
-| route_violations | ≤ 0 |  |  |  |  | not built, pending |  |  |
-| antenna_violations | ≤ 0 |  |  |  |  | not built, pending |  |  |
-| setup_slack | ≥ 0 ns |  |  |  |  | not built, pending |  |  |
-| hold_slack | ≥ 0 ns |  |  |  |  | not built, pending |  |  |
-| settle_error | ≤ 0.5 MHz | 0.2369 | 0.3579 | 0.1512 |  | met | 0.142 | schematic with capbank extracted |
+| route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
+| antenna_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
+| setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met | 0.509 | routed logic, slow and fast corners |
+| hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met | 0.151 | routed logic, slow and fast corners |
+| settle_error | ≤ 0.5 MHz | 0.237 | 0.3528 | 0.1532 |  | met | 0.147 | schematic with capbank extracted |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met | 0 | schematic with capbank extracted |
-| slope_step | ≥ 4 MHz | 7.398 | 8.239 | 6.332 |  | met | 2.33 | schematic with capbank extracted |
-| comp_jitter | ≤ 0.3 ps | 0.08936 |  |  |  | met | 0.211 | schematic with capbank extracted |
-
-The integrated jitter is not estimated yet (its noise budget is not built), and the logic has not been through
-the OpenROAD flow, so its four timing and routing rows have no figure. These rows stand open in the project's
-pending list. The jitter of a noiseless transient is never quoted as random jitter.
+| slope_step | ≥ 4 MHz | 7.396 | 8.236 | 6.33 |  | met | 2.33 | schematic with capbank extracted |
+| comp_jitter | ≤ 0.3 ps | 0.08939 |  |  |  | met | 0.211 | schematic with capbank extracted |
+| bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met | 0.757 | model fitted to schematic with capbank extracted |
+| ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met | 0 | model fitted to schematic with capbank extracted |
 
 Other figures of the same run, at tt unless stated:
 
 | Figure | Value |
 |---|---|
-| Lock time from power-good | 52.1 µs at tt, 61.3 µs at ss_hot (model, band search through the logic); about 61 µs at every corner when the search ends with its extra window |
-| Loop bandwidth | 2.06 to 2.15 MHz, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
-| Static phase offset after a 300 ps step | -30.0 ps (-35.3 ps at ss_hot, -24.8 ps at ff_cold, transistor loop) |
-| Reference sidebands on the tank | -71.5 and -83.0 dBc at 125 and 250 MHz (transistor loop) |
-| Kvco at the preset | 163.7 MHz/V (transistors), 176.6 at ss_hot, 155.9 at ff_cold |
+| Lock time from power-good | 61.3 µs at -40 °C and 52.1 µs at 27 °C at tt, at most 61.4 µs at any corner (model, band search through the logic); about 61 µs whenever the search ends with its extra window |
+| Loop bandwidth | 2.02 to 2.16 MHz over every corner, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
+| Static phase offset after a 300 ps step | -30.0 ps (-35.2 ps at ss_hot, -25.0 ps at ff_cold, transistor loop) |
+| Kvco at the preset | 163.7 MHz/V (two transistor runs), 176.5 at ss_hot, 156.0 at ff_cold |
 | Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.4 MHz a code at tt |
-| Power, locked | 15.6 mW at tt, 14.3 at ss_hot, 17.3 at ff_cold (transistor loop, whole vdd) |
+| Power, locked | 16.3 mW at tt, 14.9 at ss_hot, 18.1 at ff_cold (transistor loop, whole vdd, logic not included) |
+
+### Reference spur
+
+The specification judges the reference spur on the detector-and-pump bench: the pump, detector, filter and bias on
+transistors close a loop through a behavioural oscillator with the Kvco measured at the corner, and the spur is
+taken from the control voltage's ripple at 125 MHz. That gives -100.8, -103.3 and -85.3 dBc at tt, ss_hot and
+ff_cold (ref_spur above). The spur that the PHY sees is the transistor loop's own: its tank sidebands, read from
+the tank's zero crossings over the last 20 reference cycles with a cubic trend removed, are -71.6 dBc at 125 MHz
+and -82.9 dBc at 250 MHz at tt (-73.5 and -84.8 at ss_hot, -69.1 and -82.1 at ff_cold). The gap comes with the
+varactors' 8 GHz common mode on vctrl (about 50 mV peak to peak), which the spur bench's behavioural oscillator
+lacks; its cause is still open.
+
+### Jitter budget
+
+The integrated jitter from 10 kHz to 40 MHz at the 2.0 GHz output is an estimate from the noise bench: `.noise` of
+the pump, filter and every bias node that moves the tank, the oscillator's impulse sensitivity function from 20
+charge kicks with `.noise` at 16 points of its cycle, the dividers' and buffer's edge noise, and a reference assumed
+at -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz floor, each shaped by the model's loop at the corner. ngspice's
+devices are silent in transient, so no figure here comes from a transient's jitter.
+
+| Source | tt (ps) | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|---|
+| charge pump | 0.721 | 1.013 | 0.527 |
+| oscillator (impulse sensitivity) | 0.399 | 0.227 | 0.384 |
+| loop filter | 0.123 | 0.160 | 0.094 |
+| vcomp | 0.102 | 0.122 | 0.076 |
+| reference (assumed) | 0.075 | 0.075 | 0.076 |
+| feedback dividers | 0.033 | 0.045 | 0.028 |
+| varactor bias | 0.028 | 0.037 | 0.025 |
+| output path | 0.024 | 0.032 | 0.020 |
+| bank bias | 0.007 | 0.006 | 0.007 |
+| **total (root sum of squares)** | **0.844** | **1.062** | **0.669** |
+
+The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.8 at ff_cold), and the
+locked output at 2.0 GHz at -108.2 dBc/Hz at 1 MHz. The pump sets most of the figure, through its replica servo's
+own devices during the 5 % of each period that both branches conduct.
+
+![phase noise by source](plots/phase_noise_tt.png)
+
+### Logic
+
+The calibration logic goes through the stock OpenROAD-flow-scripts flow on sky130hd (`make flow`, or the flow bench
+of the sign-off), with the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners each timed alone on the
+routed design with a 5 % derate. REF is 125 MHz on ref_clk and the logic clock is REF / 2, generated on the
+divider's register. TAP is constrained at 13.6 ns (the dividers' 4.7 GHz limit) and is asynchronous to both, since
+every crossing goes through a two-flop synchroniser or a synchronised done. up and dn are checked on the same
+delayed REF or TAP edge that samples them, within the detector's 0.42 ns reset pulse. Host, preset and pgood inputs
+and every output get 30 % of the logic period.
+
+| Figure | Value |
+|---|---|
+| Standard cells | 3,113, 28,471 µm² (fill, tap and antenna cells left out) |
+| Route and antenna violations | 0 and 0 |
+| Worst setup and hold slack | +0.51 ns and +0.15 ns, both at the fast corner |
+| Power | 6.3 mW at the fast corner from the flow's report, with TAP counted at 13.6 ns (an upper estimate) |
+
+LVS of the logic is not claimed, because the flow's `make lvs` fails as installed.
+
+### Totals
+
+At tt the analog blocks draw 16.3 mW in lock and the logic at most 6.3 mW more, about 22.6 mW against the
+specification's 36 mW, which it sets for the analog loop on transistors. The drawn capbank is 53,028 µm² and the
+logic's standard cells 28,471 µm²; the other blocks are not drawn, so no total area is given for them.
 
 ## Drawn capbank
 
@@ -201,5 +261,6 @@ The picture is drawn from the GDS by `scripts/plot_layout.py` (`make plots`).
 | ![lock](plots/lock_tt.png) | the transistor loop's held start, release and 300 ps step, tt | loop bench |
 | ![step](plots/step_tt.png) | cycle-averaged vctrl after the step, transistors and model, tt | loop bench |
 | ![ramps](plots/ramps_tt.png) | the filter capacitor's voltage through the 1 ms temperature ramps, tt | model bench |
+| ![phase noise](plots/phase_noise_tt.png) | phase noise at the 2.0 GHz output by source, tt (an estimate) | noise bench |
 
 Each is drawn by its script in `scripts/` (`make plots`) from the same sign-off run as the table.

@@ -218,6 +218,19 @@ expected count passed the trim, whose bounds were 0.5 to 2 (trim_readout_low, tr
 unchanged by the mending: 60.85, 52.50 and 52.13 µs in the cold starts at -40, 27 and 105 °C. The whole bench now
 takes about 3 minutes.
 
+**The logic through the stock flow.** `python3 -m pllbench.flow` runs rtl/ (with the two-cell edge_delay.sv)
+through OpenROAD-flow-scripts on sky130hd with CORNERS = slow fast (ss 100 °C 1.60 V and ff -40 °C 1.95 V), a
+5 % derate at both, HOLD_SLACK_MARGIN 0.10 ns and OR_SEED 1, then times 6_final.odb at each corner alone. The stock
+flow's own final report mixes the two corners, and on one path it read -0.50 ns of hold where each corner alone
+reads +1.39 ns, so the bench reads neither that report nor a mixed session. The first try, at 45 % utilisation,
+missed hold by 0.62 ns on rst_n's removal against the delayed-REF clock of the lock detector's sample registers.
+Each of those registers holds its reset value at D or samples up and dn when reset is released, so removal is not
+checked there (a false path in flow/constraint.sdc, on the pending list as reset_release until a test shows it).
+Padding the cells by two sites in global placement cut the detailed router's time from about 9.5 to 4 to 6
+minutes. The flow reads the SDC's first period as picoseconds for ABC, so ABC_CLOCK_PERIOD_IN_PS is given as 16,000.
+The power report counts TAP at the SDC's 13.6 ns (the dividers' 4.7 GHz limit), not at 62.5 MHz, so the logic's
+power is an upper estimate.
+
 ## Loop model
 
 **The bank bits do not add exactly.** Band 31 read 3.5 MHz (tt) to 13 MHz (ss_hot, at the MSB change between bands 15
@@ -247,6 +260,43 @@ that parts at a window whose counts are one apart is counted in ramp_search_dive
 stayed high for 60 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
 rising edges, and in normal runs the pump's bridge edges supply the other time points. The planted deck adds a 500
 MHz digital clock through a bridge from the disturbance on. The sources themselves are not mended yet.
+
+## Noise budget
+
+The noise bench (`python3 -m pllbench.noise`) estimates the integrated jitter at the 2.0 GHz output from 10 kHz to
+40 MHz at each corner. It finds the band by the logic's search and the control voltage for 4.0 GHz, fits the model's
+loop there, and shapes every source by that loop: the oscillator's phase noise from its impulse sensitivity
+function (20 differential charge kicks of 1 % of q_max in one transient, against an identical run without them)
+and `.noise` at 16 points of its settled cycle; the pump's `.noise` with both branches on, scaled by the measured
+reset overlap; the filter's `.noise` at vctrl; every bias node that moves the tank (vcomp, the four varactor gate
+feeds, the tail bus and the bank's switch bias), each with its gain from eight settled offset runs; the dividers'
+and the buffer's edge noise over their slew; and the reference, assumed at -140 dBc/Hz at 10 kHz falling as 1/f to
+a -155 dBc/Hz floor. ngspice's devices are silent in transient, so every figure is an estimate, and the jitter of a
+noiseless run is never quoted.
+
+**The first estimate missed by a factor of two.** On the schematic cells at tt the bench gave 3.16 ps against the
+specification's 1.5 ps, 94 % of it from the oscillator: the tail current's noise (see Oscillator). With the tail's
+low-pass the clean-clone run of fe84fda gives the figures below. The oscillator's own term and the tail check
+(the tail bus's measured gain times its `.noise`) agree within 0.3 dB from 1 kHz to 100 MHz, because the impulse
+sensitivity function already carries every device that reaches the tank through the tail, so the tail check is
+printed and left out of the total.
+
+| Corner | jitter_ps | pump | oscillator | filter | vcomp | reference | free-running L(1 MHz) | tank Q | swing |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.844 | 0.721 | 0.399 | 0.123 | 0.102 | 0.075 | -102.0 dBc/Hz | 11.0 | 1.12 V |
+| ss_hot | 1.062 | 1.013 | 0.227 | 0.160 | 0.122 | 0.075 | -107.5 dBc/Hz | 8.4 | 0.92 V |
+| ff_cold | 0.669 | 0.527 | 0.384 | 0.094 | 0.076 | 0.076 | -101.8 dBc/Hz | 15.0 | 1.36 V |
+
+The pump is now the largest share: 18 pA/√Hz with both branches on at tt, mostly the replica servo's own devices
+(xrsink 12.6 and xrsource 7.6 pA/√Hz), which the servo copies into the output, during a 5.1 % duty (6.6 % at
+ss_hot, where Icp is 81 µA). The duty scaling is taken as linear for the flicker part too, which overstates it. The
+free-running oscillator at tt, band 13 and 0.885 V, has Γ_rms 0.81 and Γ_dc 0.43 (a kick near the peak moves the
+amplitude, and the amplitude the frequency), a 1/f³ corner at 5.3 MHz, and the vco cell draws 9.4 mW (the
+impulse-sensitivity run on the schematic cells at tt, band 20). The bench takes 11 to 13 CPU-minutes a corner.
+
+**KLU stopped the offset runs.** On the drawn bank's extraction the eight offset decks failed at their first time
+point (timestep too small) at tt and ss_hot, even with every offset at 0 V, while the same circuit without the
+series sources ran. The offset decks run on ngspice's default sparse solver instead.
 
 ## Step comparison
 
@@ -422,3 +472,41 @@ hour and ci_minutes stays open with these figures. The trim bench now estimates 
 at tt alone, where its row is held. With the drawn bank (clean-clone run of a9bc21e, the capbank configuration
 beside the pll one) the rows took 51.9 minutes and the faults 23.3, 76 minutes in all; the merged extraction
 keeps the oscillator benches at the schematic's speed, and the transistor loops took 26 to 33 CPU-minutes.
+
+**Fourth attempt: rows longest bench first, one model bench for its fault, one bank sweep.** The locked rows now
+stand with the transistor loop first, then the model, the noise bench and the oscillator, so signoff starts the
+three loops at once; their urgent runs then took 12 to 14 minutes of wall time instead of 25 to 33. The pump-mirror
+fault aims at the project row bandwidth_tt, the model's least bandwidth at tt alone, so it reruns one model bench
+instead of three (it reads 0.68 MHz there, caught). The bank bench reads the band search's band and the 17 bands
+around it, one sweep at every corner (26 oscillator points and 6.5 CPU-minutes at ff_cold alone, where it used to
+sweep twice). Every bench's time-out is at least twice its worst wall time in CI, and `make test` prints each
+bench's wall minutes beside its time-out. The clean-clone run of fe84fda, with an empty HOME, took 45.9 minutes on
+8 cores in all: 39.0 for the pll rows, 6.6 for its faults, the capbank configuration beside them (its bank benches
+4.4 to 9.3 minutes), and about 1.5 minutes for the build, the unit tests, the layout and its extraction. That
+includes the noise bench and the flow, which were added at the same time. Both configurations ended SIGNOFF PASS,
+and no bench took more than half its time-out. The aim of 45 minutes is missed by 0.9 minutes, so ci_minutes stays
+open with this figure.
+
+The budget, measured in that run (CPU-minutes as the benches count their ngspice runs; the logic bench's Icarus and
+the flow's OpenROAD are not counted by their benches):
+
+| Bench | Runs | CPU-minutes | Wall minutes a run |
+|---|---|---|---|
+| loop | 3 corners | 37.1 | 12.0 to 13.8 |
+| model | 3 corners | 57.5 | 17.7 to 22.1 |
+| noise | 3 corners | 36.5 | 14.0 to 17.1 |
+| vco | 3 corners and 6 samples | 49.8 and 38.4 | 16.6 to 17.6, and 4.2 to 7.4 |
+| spur | 3 corners and 6 samples | 12.0 and 20.8 | 5.1 to 5.6, and 3.4 to 3.9 |
+| trim | 3 corners | 10.4 | 2.5 to 3.1 |
+| logic | no corners | not counted (Icarus) | 1.7 |
+| flow | no corners | not counted (3 cores; about 21 CPU-minutes run alone) | 6.0 |
+| bank (capbank configuration) | 3 corners | 11.9 | 4.4 to 9.3 |
+| fault pump_mirror (model at tt) | 1 | 18.2 | 6.5 |
+| fault comp_sign (trim) | 3 corners | 9.4 | 2.0 to 2.6 |
+| fault search_compare (logic) | 1 | not counted (Icarus) | 2.1 |
+| fault bank_bit_layout (lvs) | 1 | seconds | seconds |
+
+That is 274 CPU-minutes for the rows and 28 for the faults that the benches count, about 325 with the flow and
+Icarus, or 41 minutes on 8 cores with perfect packing. A machine three times slower would need about 140 minutes,
+so the CI would not land there. The longest chain on this machine, a transistor loop and then the fault's model
+bench, takes about 20 minutes.
