@@ -469,6 +469,24 @@ def judge_loop(path, step_ns, vdd):
     return time, reference, feedback, vctrl, capacitor
 
 
+def run_command_bench(name, body, description, arguments=None):
+    """Run one corner of a command bench: the corner and netlist kind in its log, its figures, then its minutes."""
+    argparse.ArgumentParser(description=description).parse_args(arguments)
+    watch = Stopwatch()
+    try:
+        setup = Setup.from_environment()
+        kind = netlist_kind(setup.netlist)
+        describe(setup, kind)
+        print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
+        body(setup)
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"bench {name} failed: {error}", file=sys.stderr)
+        return 1
+    report("cpu_minutes", setup.cpu_seconds / 60)
+    report("bench_minutes", watch.minutes())
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["vco", "spur", "loop", "bank"])

@@ -1,6 +1,5 @@
 """Jitter budget bench."""
 
-import argparse
 import math
 import re
 import sys
@@ -9,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import bench, decks, linear, measure, model, trim
-from .spice import ROOT, SimulationError, Setup, Stopwatch, netlist_kind
+from .spice import ROOT, SimulationError, Setup
 
 BAND_HZ = (10e3, 40e6)
 OUTPUT_DIVIDE = 2
@@ -735,21 +734,7 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(arguments)
-    watch = Stopwatch()
-    try:
-        setup = Setup.from_environment()
-        kind = netlist_kind(setup.netlist)
-        bench.describe(setup, kind)
-        print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
-        noise_bench(setup)
-    except (SimulationError, measure.MeasureError, ValueError) as error:
-        print(f"bench noise failed: {error}", file=sys.stderr)
-        return 1
-    bench.report("cpu_minutes", setup.cpu_seconds / 60)
-    bench.report("bench_minutes", watch.minutes())
-    return 0
+    return bench.run_command_bench("noise", noise_bench, __doc__, arguments)
 
 
 if __name__ == "__main__":

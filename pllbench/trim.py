@@ -1,6 +1,5 @@
 """Compensation trim bench."""
 
-import argparse
 import math
 import re
 import sys
@@ -8,7 +7,7 @@ import sys
 import numpy as np
 
 from . import bench, decks, linear, measure
-from .spice import ROOT, SimulationError, Setup, Stopwatch, netlist_kind
+from .spice import ROOT, SimulationError
 
 COLD, HOT = -40, 105
 SLOPE_CODES = 15
@@ -165,21 +164,7 @@ def trim_bench(setup):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(arguments)
-    watch = Stopwatch()
-    try:
-        setup = Setup.from_environment()
-        kind = netlist_kind(setup.netlist)
-        bench.describe(setup, kind)
-        print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
-        trim_bench(setup)
-    except (SimulationError, measure.MeasureError, ValueError) as error:
-        print(f"bench trim failed: {error}", file=sys.stderr)
-        return 1
-    bench.report("cpu_minutes", setup.cpu_seconds / 60)
-    bench.report("bench_minutes", watch.minutes())
-    return 0
+    return bench.run_command_bench("trim", trim_bench, __doc__, arguments)
 
 
 if __name__ == "__main__":
