@@ -167,7 +167,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. It takes about 17 minutes on this machine. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. It took 10.8 minutes on an idle machine of this kind. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 

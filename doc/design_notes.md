@@ -510,3 +510,14 @@ That is 274 CPU-minutes for the rows and 28 for the faults that the benches coun
 Icarus, or 41 minutes on 8 cores with perfect packing. A machine three times slower would need about 140 minutes,
 so the CI would not land there. The longest chain on this machine, a transistor loop and then the fault's model
 bench, takes about 20 minutes.
+
+## The README's commands on a fresh clone
+
+`make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
+`make test` built the capbank's layout and extraction. `make loop` and `make bench` now depend on `make layout`. On a
+clean clone of fe84fda with ../shared beside it and an empty HOME, `python3 -m pip install -r requirements.txt &&
+make loop` drew the capbank (272.50 × 194.60 µm), extracted and merged it (281 transistors in 57 instances), ran the
+loop bench at tt and printed `locked=1`, step_agreement 15.08 % and power 16.33 mW, in 10.8 minutes with the machine
+otherwise idle (17.4 minutes on 0c4b07a, beside other work). `bash .ci/run` on another clean clone of the same commit,
+with an empty HOME and CI=true, installed its packages, passed 221 unit tests and ended both configurations with
+SIGNOFF PASS in 45.9 minutes.
