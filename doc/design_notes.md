@@ -520,4 +520,6 @@ make loop` drew the capbank (272.50 × 194.60 µm), extracted and merged it (281
 loop bench at tt and printed `locked=1`, step_agreement 15.08 % and power 16.33 mW, in 10.8 minutes with the machine
 otherwise idle (17.4 minutes on 0c4b07a, beside other work). `bash .ci/run` on another clean clone of the same commit,
 with an empty HOME and CI=true, installed its packages, passed 221 unit tests and ended both configurations with
-SIGNOFF PASS in 45.9 minutes.
+SIGNOFF PASS in 45.9 minutes. A second clean-clone run of 1ef152b, after the trim and noise benches were given one
+shared runner, printed the same results table, passed both configurations and took 45.9 minutes again (269 CPU-minutes
+for the rows and 29 for the faults).
