@@ -469,9 +469,8 @@ def judge_loop(path, step_ns, vdd):
     return time, reference, feedback, vctrl, capacitor
 
 
-def run_command_bench(name, body, description, arguments=None):
+def run_corner(name, body, errors=(SimulationError, measure.MeasureError, ValueError)):
     """Run one corner of a command bench: the corner and netlist kind in its log, its figures, then its minutes."""
-    argparse.ArgumentParser(description=description).parse_args(arguments)
     watch = Stopwatch()
     try:
         setup = Setup.from_environment()
@@ -479,12 +478,18 @@ def run_command_bench(name, body, description, arguments=None):
         describe(setup, kind)
         print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
         body(setup)
-    except (SimulationError, measure.MeasureError, ValueError) as error:
+    except errors as error:
         print(f"bench {name} failed: {error}", file=sys.stderr)
         return 1
     report("cpu_minutes", setup.cpu_seconds / 60)
     report("bench_minutes", watch.minutes())
     return 0
+
+
+def run_command_bench(name, body, description, arguments=None):
+    """A command bench that takes no options."""
+    argparse.ArgumentParser(description=description).parse_args(arguments)
+    return run_corner(name, body)
 
 
 def main(arguments=None):
@@ -493,12 +498,8 @@ def main(arguments=None):
     parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
     parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
     options = parser.parse_args(arguments)
-    watch = Stopwatch()
-    try:
-        setup = Setup.from_environment()
-        kind = netlist_kind(setup.netlist)
-        describe(setup, kind)
-        print(f"# corner {setup.corner}, netlist kind {kind}", flush=True)
+
+    def body(setup):
         if options.bench == "vco":
             vco_bench(setup)
         elif options.bench == "spur":
@@ -509,12 +510,8 @@ def main(arguments=None):
             # the transistor loop's chain of runs is the longest of a sign-off
             setup.urgent = True
             loop_bench(setup, options.cycles, options.slice_ns)
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"bench {options.bench} failed: {error}", file=sys.stderr)
-        return 1
-    report("cpu_minutes", setup.cpu_seconds / 60)
-    report("bench_minutes", watch.minutes())
-    return 0
+
+    return run_corner(options.bench, body, (SimulationError, measure.MeasureError))
 
 
 if __name__ == "__main__":
