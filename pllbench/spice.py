@@ -109,35 +109,51 @@ class Setup:
     def run(self, name, text):
         """Run one deck in the work folder and return its log. Raises on any failure.
 
+        ngspice's output stream goes to NAME.log and its error stream to NAME.err, both scanned for failures. A
+        note on the error stream can land in the middle of a printed line when both share one file, so they never
+        do. The returned log holds the output stream with the error stream after it.
+
         Runs start at a lower scheduling priority unless the setup is urgent, so that the long chain of runs on
         which a whole sign-off waits keeps its core when the benches share the machine."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        notes = self.folder / f"{name}.err"
         deck.write_text(text)
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:
             (self.folder / ".spiceinit").write_text(INIT)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
         # reap the run with wait4, so that its own CPU time is counted even when runs overlap
-        with slot(urgent=self.urgent), open(log, "w") as output:
+        with slot(urgent=self.urgent), open(log, "w") as output, open(notes, "w") as errors:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT,
+                                       stdout=output, stderr=errors,
                                        preexec_fn=None if self.urgent else lambda: os.nice(NICE))
             _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        returncode = os.waitstatus_to_exitcode(status)
         with self._accounting:
             self.cpu_seconds += usage.ru_utime + usage.ru_stime
-        done = subprocess.CompletedProcess(process.args, process.returncode, log.read_text(errors="replace"))
-        failure = FAILURE.search(done.stdout)
-        if done.returncode != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
-            raise SimulationError(f"ngspice run {name} failed ({reason}); see {log}")
-        return done.stdout
+        result = Log(log.read_text(errors="replace"), notes.read_text(errors="replace"))
+        for path, stream in ((log, result.output), (notes, result.errors)):
+            if failure := FAILURE.search(stream):
+                raise SimulationError(f"ngspice run {name} failed ({failure.group(0).strip()}); see {path}")
+        if returncode != 0:
+            raise SimulationError(f"ngspice run {name} failed (exit code {returncode}); see {log} and {notes}")
+        return result
+
+
+class Log(str):
+    """The text of one run: its output stream, then its error stream. printed() reads the output stream alone."""
+
+    def __new__(cls, output, errors=""):
+        joined = output if not errors else output + ("" if output.endswith("\n") or not output else "\n") + errors
+        text = super().__new__(cls, joined)
+        text.output, text.errors = output, errors
+        return text
 
 
 def printed(log, name):
     """The values that a log prints as 'name = number', in order."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", getattr(log, "output", log))
     if not found:
         raise SimulationError(f"the log prints no {name}")
     return [float(value) for value in found]
