@@ -34,7 +34,7 @@ def rtl_copy(folder, patch=None):
     for name in reset_release.SOURCES:
         shutil.copy(ROOT / "rtl" / name, copy / name)
     if patch:
-        subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
+        subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, check=True)
     return copy
 
 
