@@ -21,6 +21,9 @@ RESET = "rst_n"
 # against ref_clk and clk, so they are left to the flow's timing checks.
 TIMED = ("clk", "reset_first", "reset_n")
 
+# instances whose registers take rst_n without a synchroniser
+INSTANCES = ("counter", "detector")
+
 # registers that sample the detector's outputs directly, with the port each one samples
 SAMPLES = {"detector.up_sample": "up", "detector.dn_sample": "dn",
            "detector.tap_up_sample": "up", "detector.tap_dn_sample": "dn"}
@@ -165,7 +168,9 @@ def trace(module, bit, driven=None):
     inverted = False
     for _ in range(len(module["cells"]) + 1):
         cell, index = driven.get(bit, (None, 0))
-        if cell is None or cell["type"] not in PASS_THROUGH or len(cell["connections"]["A"]) != len(cell["connections"]["Y"]):
+        if cell is None or cell["type"] not in PASS_THROUGH:
+            return bit, inverted
+        if len(cell["connections"]["A"]) != len(cell["connections"]["Y"]):
             return bit, inverted
         inverted ^= PASS_THROUGH[cell["type"]]
         bit = cell["connections"]["A"][index]
@@ -245,65 +250,68 @@ def constant_outcome(register):
     return None
 
 
-def check(rtl=RTL, folder=None, samples=None, timed=TIMED, instances=("counter", "detector")):
+def check(rtl=RTL, folder=None, samples=None, timed=TIMED, instances=INSTANCES):
     """A verdict for every register that rst_n releases without a synchroniser."""
     samples = SAMPLES if samples is None else samples
-    with tempfile.TemporaryDirectory(prefix="reset_release_") as scratch:
-        folder = Path(folder or scratch)
-        folder.mkdir(parents=True, exist_ok=True)
-        module = elaborate(rtl, folder)
-        found = registers(module)
-        released = released_by_reset(module, found)
-        names = {register.name for register in released}
-        progress(f"{len(found)} registers, {len(released)} of them released by {RESET} directly")
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="reset_release_") as scratch:
+            return check(rtl, scratch, samples, timed, instances)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    module = elaborate(rtl, folder)
+    found = registers(module)
+    released = released_by_reset(module, found)
+    names = {register.name for register in released}
+    progress(f"{len(found)} registers, {len(released)} of them released by {RESET} directly")
 
-        # every register of the named instances must be among them
-        for register in found:
-            if register.name.split(".")[0] in instances and register.name not in names:
-                raise CheckError(f"{register.name} ({register.kind}) is not reset by {RESET}")
-        for name in (*samples, *timed):
-            if name not in names:
-                raise CheckError(f"{name} is listed but is no register released by {RESET}")
-        unlisted = [name for name in names if name.split(".")[0] not in instances and name not in timed]
-        if unlisted:
-            raise CheckError(f"{', '.join(sorted(unlisted))} take {RESET} directly but belong to no checked instance")
+    # every register of the named instances must be among them
+    for register in found:
+        if register.name.split(".")[0] in instances and register.name not in names:
+            raise CheckError(f"{register.name} ({register.kind}) is not reset by {RESET}")
+    for name in (*samples, *timed):
+        if name not in names:
+            raise CheckError(f"{name} is listed but is no register released by {RESET}")
+    unlisted = [name for name in names if name.split(".")[0] not in instances and name not in timed]
+    if unlisted:
+        raise CheckError(f"{', '.join(sorted(unlisted))} take {RESET} directly outside the checked instances")
 
-        verdicts, goals = [], []
-        driven = drivers(module)
-        for register in sorted(released, key=lambda register: register.name):
-            if register.name in timed:
-                verdicts.append(Verdict(register.name, "timed", "removal timed by the flow"))
-            elif register.name in samples:
-                port = samples[register.name]
-                sources = [trace(module, bit, driven) for bit in register.d]
-                if sources == [(bit, False) for bit in port_bits(module, port)]:
-                    verdicts.append(Verdict(register.name, "sample", f"D is the port {port}"))
-                else:
-                    verdicts.append(Verdict(register.name, "failed", f"listed as a sample of {port}, but D is not that port"))
-            elif register.reset is None:
-                verdicts.append(Verdict(register.name, "failed", "no constant reset value"))
-            elif (outcome := constant_outcome(register)) is not None:
-                verdicts.append(Verdict(register.name, "proved" if outcome else "failed",
-                                        "D is a constant" + ("" if outcome else " other than the reset value")))
+    verdicts, goals = [], []
+    driven = drivers(module)
+    for register in sorted(released, key=lambda register: register.name):
+        if register.name in timed:
+            verdicts.append(Verdict(register.name, "timed", "removal timed by the flow"))
+        elif register.name in samples:
+            port = samples[register.name]
+            sources = [trace(module, bit, driven) for bit in register.d]
+            if sources == [(bit, False) for bit in port_bits(module, port)]:
+                verdicts.append(Verdict(register.name, "sample", f"D is the port {port}"))
             else:
-                goals.append(register)
+                verdicts.append(Verdict(register.name, "failed", f"listed as a sample of {port}, but D is not {port}"))
+        elif register.reset is None:
+            verdicts.append(Verdict(register.name, "failed", "no constant reset value"))
+        elif (outcome := constant_outcome(register)) is not None:
+            verdicts.append(Verdict(register.name, "proved" if outcome else "failed",
+                                    "D is a constant" + ("" if outcome else " other than the reset value")))
+        else:
+            goals.append(register)
 
-        if goals:
-            log = run_yosys(proof_script(module, found, goals), folder, "prove")
-            for register, (name, proved) in zip(goals, proof_outcomes(log, goals).items()):
-                value = "".join(reversed(register.reset))
-                detail = (f"D = {len(register.reset)}'b{value}, the reset value, whenever every register is at reset" if proved
-                          else f"D can differ from the reset value {len(register.reset)}'b{value}; see {folder / 'prove.log'}")
-                verdicts.append(Verdict(name, "proved" if proved else "failed", detail))
-        if folder == Path(scratch):
-            folder = None
+    if goals:
+        log = run_yosys(proof_script(module, found, goals), folder, "prove")
+        outcomes = proof_outcomes(log, goals)
+        for register in goals:
+            value = f"{len(register.reset)}'b{''.join(reversed(register.reset))}"
+            if outcomes[register.name]:
+                detail = f"D = {value}, the reset value, with every register at reset"
+            else:
+                detail = f"D can differ from the reset value {value}; see the counterexample in {folder / 'prove.log'}"
+            verdicts.append(Verdict(register.name, "proved" if outcomes[register.name] else "failed", detail))
     return sorted(verdicts, key=lambda verdict: verdict.name)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the RTL sources")
-    parser.add_argument("--work", type=Path, help="folder for the netlist and the Yosys logs (default: a temporary one)")
+    parser.add_argument("--work", type=Path, help="folder for the netlist and Yosys logs (default: a temporary one)")
     options = parser.parse_args()
     try:
         verdicts = check(options.rtl, options.work)

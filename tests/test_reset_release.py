@@ -99,9 +99,9 @@ def test_proof_outcomes_need_exactly_one_result_each():
     assert reset_release.proof_outcomes(log, goals) == {"first": True, "second": False}
     log = f"{mark} second\n{reset_release.DISPROVED}\n{mark} first\n{reset_release.PROVED}\n"
     assert reset_release.proof_outcomes(log, goals) == {"first": True, "second": False}
-    for broken in (f"{mark} first\n{reset_release.PROVED}\n", f"{mark} first\n\n{mark} second\n{reset_release.PROVED}\n",
-                   f"{mark} first\n{reset_release.PROVED}\n{reset_release.DISPROVED}\n{mark} second\n{reset_release.PROVED}\n",
-                   "ERROR: garbled"):
+    proved, disproved = reset_release.PROVED, reset_release.DISPROVED
+    for broken in (f"{mark} first\n{proved}\n", f"{mark} first\n\n{mark} second\n{proved}\n",
+                   f"{mark} first\n{proved}\n{disproved}\n{mark} second\n{proved}\n", "ERROR: garbled"):
         with pytest.raises(reset_release.CheckError):
             reset_release.proof_outcomes(broken, goals)
 
