@@ -27,6 +27,8 @@ SLOTS = len(os.sched_getaffinity(0))
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"pllbench-slots-{os.getuid()}"
 POLL_SECONDS = 0.2
 
+# "Too many iterations without convergence" is left out on purpose. ngspice prints it at the first pause after an
+# operating point that gmin or source stepping recovered, and every fatal case ends in "Timestep too small".
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such command|Unable to open input file|Too (few|many) parameters", re.M)
 
