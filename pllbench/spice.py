@@ -28,7 +28,7 @@ SLOT_FOLDER = Path(tempfile.gettempdir()) / f"pllbench-slots-{os.getuid()}"
 POLL_SECONDS = 0.2
 
 # "Too many iterations without convergence" is left out on purpose. ngspice prints it at the first pause after an
-# operating point that gmin or source stepping recovered, and every fatal case ends in "Timestep too small".
+# operating point that gmin or source stepping recovered. A fatal one ends in "Timestep too small" and an abort.
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such command|Unable to open input file|Too (few|many) parameters", re.M)
 
