@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import bench, decks, measure
+from . import decks, measure
+from .oscillator import CAPSEL, TAIL_CODE
 from .spice import ROOT, SimulationError, printed
 
 BOLTZMANN = 1.380649e-23
@@ -480,7 +481,7 @@ def kick_slots():
 def reference_run(setup, vdd, temperature, band, control, label="isf"):
     """The run without kicks: its waveforms and crossings, the carrier, swing and power after SETTLE_NS, and the
     carrier's drift from its first to its last SETTLE_WINDOW_NS, which must stay within SETTLE_LIMIT_HZ."""
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     _, end_ns, stop_ns = kick_slots()
     file = f"{label}_reference.txt"
     setup.run(f"{label}_reference", transient_deck(setup.includes("vco"), levels, control, temperature, stop_ns, file))
@@ -518,7 +519,7 @@ def tank_figures(reference, temperature):
 
 def kick_response(setup, vdd, temperature, band, control, reference, share=KICK_SHARE, label="isf"):
     """Gamma at each kick of a run with kicks of share q_max, read against the reference run."""
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     slots, end_ns, stop_ns = kick_slots()
     period = 1 / reference["carrier_hz"]
     _, q_max = tank_figures(reference, temperature)
@@ -659,7 +660,7 @@ def oscillator_noise(setup, vdd, temperature, band, control):
     every caller reads, the result gives l_tank_1mhz_dbc_hz (the noise near the carrier and its harmonics
     alone, without the up-converted low-frequency noise), isf_raw_rms and isf_raw_dc (Gamma itself) and
     settle_drift_mhz (the reference run's carrier over its last SETTLE_WINDOW_NS less its first)."""
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     reference = reference_run(setup, vdd, temperature, band, control)
     carrier = reference["carrier_hz"]
     coil, q_max = tank_figures(reference, temperature)

@@ -7,12 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import bench, decks, linear, measure, model, trim
+from . import bench, decks, fit, linear, measure, trim
+from .oscillator import CAPSEL, TAIL_CODE, TARGET_HZ, WINDOW_NS, WORKERS, Oscillator, corner_values, progress, report
 from .spice import ROOT, SimulationError, Setup
 
 BAND_HZ = (10e3, 40e6)
 OUTPUT_DIVIDE = 2
-OUTPUT_HZ = bench.TARGET_HZ / OUTPUT_DIVIDE
+OUTPUT_HZ = TARGET_HZ / OUTPUT_DIVIDE
 FEEDBACK_HZ = decks.REFERENCE_HZ
 TANK_COMMON = 0.9
 SPECTRUM = "dec 20 1e3 1e8"
@@ -308,7 +309,7 @@ def offset_cells(netlist_text, vco_text, offsets):
 def bias_gains(setup, oscillator, band, control):
     """Gain of every bias node into the tank's frequency, from the plan's fresh runs read settled."""
     plan = offset_plan(OFFSETS)
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     netlist = setup.netlist.read_text(errors="replace")
     vco = (ROOT / "analog" / "vco.spice").read_text()
 
@@ -327,12 +328,12 @@ def bias_gains(setup, oscillator, band, control):
         with oscillator.lock:
             oscillator.count += 1
             oscillator.simulated_ns += trim.SETTLED_STOP_NS
-        return measure.frequency(time, differential, 0.0, (trim.SETTLED_STOP_NS - bench.WINDOW_NS) * 1e-9,
+        return measure.frequency(time, differential, 0.0, (trim.SETTLED_STOP_NS - WINDOW_NS) * 1e-9,
                                  trim.SETTLED_STOP_NS * 1e-9)
 
-    with ThreadPoolExecutor(bench.WORKERS) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         readings = list(pool.map(reading, range(len(plan))))
-    bench.progress("offset runs: " + ", ".join(f"{value / 1e6:.3f}" for value in readings) + " MHz")
+    progress("offset runs: " + ", ".join(f"{value / 1e6:.3f}" for value in readings) + " MHz")
     return plan_gains(plan, readings)
 
 
@@ -409,7 +410,7 @@ def bank_unit_bits(units=31):
     return [int(math.log2(unit + 1)) for unit in range(units)]
 
 
-def fm_terms(gains, band, capsel=bench.CAPSEL):
+def fm_terms(gains, band, capsel=CAPSEL):
     """For each bias source, the nodes whose weighted sum is its frequency noise (Hz), by the measured gains.
 
     A gain moves every node of its group together, so each node of a group of n equal nodes takes gain / n. The
@@ -538,7 +539,7 @@ def locked_loop(fitted, band, control, temperature):
     """The linear loop at the locked point, built as the model bench builds its loop points."""
     return linear.Loop(float(fitted.pump.mean(control, temperature)), float(fitted.law.kvco(band, control, temperature)),
                        float(fitted.filter.resistance(temperature)), fitted.filter.c1, fitted.filter.c2 + fitted.filter.node,
-                       divide=model.DIVIDE, reference_hz=model.REFERENCE_HZ,
+                       divide=decks.DIVIDE, reference_hz=decks.REFERENCE_HZ,
                        delay_s=fitted.delays.up + fitted.delays.divider)
 
 
@@ -547,7 +548,7 @@ def oscillator_spectrum(result):
     missing = [key for key in ("offsets_hz", "l_dbc_hz", "carrier_hz", "l_1mhz_dbc_hz") if key not in result]
     if missing:
         raise measure.MeasureError(f"the oscillator noise lacks {', '.join(missing)}")
-    if not (math.isfinite(result["carrier_hz"]) and abs(result["carrier_hz"] / bench.TARGET_HZ - 1) < 0.05):
+    if not (math.isfinite(result["carrier_hz"]) and abs(result["carrier_hz"] / TARGET_HZ - 1) < 0.05):
         raise measure.MeasureError(f"the oscillator noise is for {result['carrier_hz']:g} Hz, not the 4.0 GHz tank")
     return checked_spectrum(result["offsets_hz"], dbc_to_rad2(result["l_dbc_hz"]), "oscillator phase noise")
 
@@ -597,30 +598,30 @@ def noise_bench(setup):
     transient, so each source is a .noise density or an ISF estimate shaped by the linear loop, and the reference
     is an assumption (see reference_l_dbc_hz)."""
     from .isf import oscillator_noise
-    vdd, temperature = bench.corner_values()
-    oscillator = bench.Oscillator(setup, vdd, temperature)
-    bench.progress("jitter here is an estimate from .noise, measured gains, the ISF and an assumed reference; "
+    vdd, temperature = corner_values()
+    oscillator = Oscillator(setup, vdd, temperature)
+    progress("jitter here is an estimate from .noise, measured gains, the ISF and an assumed reference; "
                    "a noiseless transient holds no random jitter")
-    bench.progress(f"reference assumed: {REFERENCE_AT_10KHZ_DBC_HZ:g} dBc/Hz at 10 kHz falling as 1/f to a "
+    progress(f"reference assumed: {REFERENCE_AT_10KHZ_DBC_HZ:g} dBc/Hz at 10 kHz falling as 1/f to a "
                    f"{REFERENCE_FLOOR_DBC_HZ:g} dBc/Hz floor out to 125 MHz")
 
     # find the locked point as the loop bench presets it
-    band, control, gain, sweep = bench.preset(oscillator, model.CONTROLS)
-    bench.progress(f"band {band}, {control:.4f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V from the sweep")
-    bench.report("cpu_minutes_preset", setup.cpu_seconds / 60)
+    band, control, gain, sweep = bench.preset(oscillator, fit.CONTROLS)
+    progress(f"band {band}, {control:.4f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V from the sweep")
+    report("cpu_minutes_preset", setup.cpu_seconds / 60)
     estimate(setup, oscillator, band, control, sweep, oscillator_noise)
 
 
 def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
     """The budget at a preset point: every source's noise, shaped by the loop there, and the total."""
     vdd, temperature = oscillator.vdd, oscillator.temperature
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     model_setup = Setup(setup.header, setup.netlist, setup.folder / "model", setup.corner, setup.seed)
     isf_setup = Setup(setup.header, setup.netlist, setup.folder / "isf", setup.corner, setup.seed)
 
     # run the loop model, the gains, the edges, the ISF and the loop-free noise decks side by side
     with ThreadPoolExecutor(5) as pool:
-        fitting = pool.submit(model.characterise_at, model_setup, band, sweep, temperature, vdd)
+        fitting = pool.submit(fit.characterise_at, model_setup, band, sweep, temperature, vdd)
         isf = pool.submit(oscillator_noise, isf_setup, vdd, temperature, band, control)
         gains = pool.submit(bias_gains, setup, oscillator, band, control)
         edges = pool.submit(setup.run, "edges", edge_deck(setup.includes("vco"), levels, control, temperature))
@@ -634,28 +635,28 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
         pump_log.result()
         isf = isf.result()
     setup.cpu_seconds += model_setup.cpu_seconds + isf_setup.cpu_seconds
-    bench.report("cpu_minutes_model", model_setup.cpu_seconds / 60)
-    bench.report("cpu_minutes_isf", isf_setup.cpu_seconds / 60)
+    report("cpu_minutes_model", model_setup.cpu_seconds / 60)
+    report("cpu_minutes_isf", isf_setup.cpu_seconds / 60)
 
     # the loop at the locked point
     loop = locked_loop(fitted, band, control, temperature)
     icp = loop.icp_a
     duty = fitted.delays.reset * decks.REFERENCE_HZ
-    bench.report("band", band)
-    bench.report("vctrl_v", control)
-    bench.report("kvco_mhz_per_v", loop.kvco_hz_per_v / 1e6)
-    bench.report("icp_ua", icp * 1e6)
-    bench.report("bandwidth_mhz", loop.unity_gain_hz() / 1e6)
-    bench.report("phase_margin_deg", loop.phase_margin_deg())
-    bench.report("pump_duty_pct", duty * 100)
-    bench.report("model_fit_residual_max_mhz", residual / 1e6)
+    report("band", band)
+    report("vctrl_v", control)
+    report("kvco_mhz_per_v", loop.kvco_hz_per_v / 1e6)
+    report("icp_ua", icp * 1e6)
+    report("bandwidth_mhz", loop.unity_gain_hz() / 1e6)
+    report("phase_margin_deg", loop.phase_margin_deg())
+    report("pump_duty_pct", duty * 100)
+    report("model_fit_residual_max_mhz", residual / 1e6)
 
     # read the gains; a gain far below the largest is reported, and said to be negligible
     largest = max(abs(value) for value in gains.values())
     for name, value in gains.items():
-        bench.report(f"gain_{name}_mhz_per_mv", value / 1e9)
+        report(f"gain_{name}_mhz_per_mv", value / 1e9)
         if abs(value) < TINY_GAIN_SHARE * largest:
-            bench.progress(f"{name}'s gain is under {TINY_GAIN_SHARE:.0%} of the largest, within the offset runs' "
+            progress(f"{name}'s gain is under {TINY_GAIN_SHARE:.0%} of the largest, within the offset runs' "
                            "resolution; its term is negligible")
 
     # the bias nodes' frequency noise, weighted by the gains
@@ -669,15 +670,15 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
     sources = {name: spectrum(setup.folder / f"fm_{name}.txt") for name in terms}
     sources = {name: (frequencies, density ** 2) for name, (frequencies, density) in sources.items()}
     for name, (frequencies, density) in sources.items():
-        bench.progress(f"{name}: {math.sqrt(float(np.interp(6, np.log10(frequencies), density))):.3g} Hz/rtHz at 1 MHz")
+        progress(f"{name}: {math.sqrt(float(np.interp(6, np.log10(frequencies), density))):.3g} Hz/rtHz at 1 MHz")
 
     # the pump and the filter
     frequencies, current = spectrum(setup.folder / "pump_noise.txt")
     sources["pump"] = (frequencies, current ** 2, duty, icp)
     frequencies, voltage = spectrum(setup.folder / "filter_noise.txt")
     sources["filter"] = (frequencies, voltage ** 2, loop.kvco_hz_per_v)
-    bench.report("pump_noise_1mhz_pa", float(np.interp(6, np.log10(sources["pump"][0]), current)) * 1e12)
-    bench.report("filter_noise_1mhz_nv", float(np.interp(6, np.log10(sources["filter"][0]), voltage)) * 1e9)
+    report("pump_noise_1mhz_pa", float(np.interp(6, np.log10(sources["pump"][0]), current)) * 1e12)
+    report("filter_noise_1mhz_nv", float(np.interp(6, np.log10(sources["filter"][0]), voltage)) * 1e9)
 
     # The dividers' and buffer's edges, each a white-floor estimate. The divider's output at its balance is read
     # over its own slew. The buffer is read referred to its input over the divider's slew, because held at its
@@ -687,7 +688,7 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
     start = EDGE_START_NS * 1e-9
     divided_slew = crossing_slew(time, divided, 0.0, start, (True, False))
     feedback_slew = crossing_slew(time, feedback, vdd / 2, start)
-    bench.progress(f"slews at the crossings: divider {divided_slew / 1e9:.1f} V/ns, feedback clock {feedback_slew / 1e9:.1f} V/ns")
+    progress(f"slews at the crossings: divider {divided_slew / 1e9:.1f} V/ns, feedback clock {feedback_slew / 1e9:.1f} V/ns")
     frequencies, output, _ = measure.read_wrdata(setup.folder / "edge_divider.txt", 2)
     edge = {"divider": edge_jitter_s(frequencies, output, divided_slew)}
     for name in ("output_buffer", "feedback_buffer"):
@@ -696,16 +697,16 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
     frequencies, output, _ = measure.read_wrdata(setup.folder / "edge_tspc.txt", 2)
     edge["tspc"] = math.sqrt(TSPC_STAGES) * edge_jitter_s(frequencies, output, feedback_slew)
     for name, value in edge.items():
-        bench.report(f"edge_{name}_fs", value * 1e15)
+        report(f"edge_{name}_fs", value * 1e15)
     sources["feedback_dividers"] = math.sqrt(edge["divider"] ** 2 + edge["feedback_buffer"] ** 2 + edge["tspc"] ** 2)
     sources["output_path"] = math.sqrt(edge["divider"] ** 2 + edge["output_buffer"] ** 2)
 
     # the oscillator's own noise
     sources["oscillator"] = oscillator_spectrum(isf)
-    bench.report("l_free_1mhz_dbc_hz", isf["l_1mhz_dbc_hz"])
+    report("l_free_1mhz_dbc_hz", isf["l_1mhz_dbc_hz"])
     for key in ("isf_rms", "isf_dc", "tank_q", "swing_v", "flicker_corner_hz"):
         if key in isf:
-            bench.report(key, isf[key])
+            report(key, isf[key])
 
     # shape every source by the loop and integrate at the 2.0 GHz output
     grid = integration_grid()
@@ -714,23 +715,23 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
     checks = {name: jitters.pop(name) for name in COUNTED_BY_ISF if name in jitters}
     total, shares = budget(jitters)
     for name in jitters:
-        bench.report(f"jitter_{name}_ps", jitters[name])
-        bench.report(f"share_{name}_pct", shares[name])
+        report(f"jitter_{name}_ps", jitters[name])
+        report(f"share_{name}_pct", shares[name])
     for name, value in checks.items():
-        bench.report(f"jitter_{name}_check_ps", value)
-        bench.progress(f"{name} bias through its measured gain: {value:.3f} ps, beside the ISF estimate's "
+        report(f"jitter_{name}_check_ps", value)
+        progress(f"{name} bias through its measured gain: {value:.3f} ps, beside the ISF estimate's "
                        f"{jitters['oscillator']:.3f} ps, which holds the same noise; the total counts it once, in the oscillator")
     locked = sum(phase for name, phase in shaped.items() if name not in checks)
-    bench.report("l_locked_1mhz_dbc_hz", float(rad2_to_dbc(np.interp(6, np.log10(grid), locked))))
-    bench.report("jitter_ps", total)
+    report("l_locked_1mhz_dbc_hz", float(rad2_to_dbc(np.interp(6, np.log10(grid), locked))))
+    report("jitter_ps", total)
     leader = max(shares, key=shares.get)
-    bench.progress(f"jitter estimate {total:.3f} ps, {leader} the largest share at {shares[leader]:.0f} %")
+    progress(f"jitter estimate {total:.3f} ps, {leader} the largest share at {shares[leader]:.0f} %")
 
     # write the spectra on the sweep's own grid, 1 kHz to 100 MHz
     table_grid = np.logspace(3, 8, 101)
     table = shaped_spectra(table_grid, loop, sources)
     write_table(setup.folder / "phase_noise.csv", table_grid, {name: phase for name, phase in table.items() if name not in checks})
-    bench.report("oscillator_runs", oscillator.count)
+    report("oscillator_runs", oscillator.count)
 
 
 def main(arguments=None):

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from . import bench, decks, linear, measure
+from .oscillator import CAPSEL, CONTROL_MID, TAIL_CODE, TARGET_HZ, WINDOW_NS, Oscillator, corner_values, progress, report
 from .spice import ROOT, SimulationError
 
 COLD, HOT = -40, 105
@@ -89,13 +90,13 @@ def gain_hz_per_volt(low_hz, high_hz, offset):
 def trim_readouts(oscillator, band):
     """The four readouts of the logic's trim on `band`: slope codes 0 and 15 at both ends, held at vdd / 2."""
     hold = oscillator.vdd / 2
-    points = [(band, hold, slope, bench.CAPSEL, temperature) for slope in (0, SLOPE_CODES) for temperature in (COLD, HOT)]
+    points = [(band, hold, slope, CAPSEL, temperature) for slope in (0, SLOPE_CODES) for temperature in (COLD, HOT)]
     return oscillator.frequencies(points, "trim", SETTLED_STOP_NS)
 
 
 def trim_figures(cold_low, hot_low, cold_high, hot_high):
     """The logic's trim and the figures beside it: (code, failed, predicted Hz, Hz per code, drift at code 0 Hz)."""
-    code, failed, predicted = measure.trim(cold_low, hot_low, cold_high, hot_high, bench.TARGET_HZ)
+    code, failed, predicted = measure.trim(cold_low, hot_low, cold_high, hot_high, TARGET_HZ)
     drift_low, drift_high = hot_low - cold_low, hot_high - cold_high
     return code, failed, predicted, (drift_high - drift_low) / SLOPE_CODES, drift_low
 
@@ -106,61 +107,61 @@ def offset_frequency(setup, oscillator, band, offset):
     label = f"offset_{'plus' if offset > 0 else 'minus'}"
     (setup.folder / f"{label}_vco.spice").write_text(vco)
     includes = setup.includes() + f'\n.include "{setup.folder / (label + "_vco.spice")}"'
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     file = f"{label}.txt"
-    setup.run(label, decks.oscillator_deck(includes, [(file, oscillator.temperature, bench.CONTROL_MID, levels, oscillator.vdd)],
+    setup.run(label, decks.oscillator_deck(includes, [(file, oscillator.temperature, CONTROL_MID, levels, oscillator.vdd)],
                                           SETTLED_STOP_NS))
     time, differential = measure.read_wrdata(setup.folder / file, 1)
     (setup.folder / file).unlink()
     oscillator.count += 1
-    return measure.frequency(time, differential, 0.0, (SETTLED_STOP_NS - bench.WINDOW_NS) * 1e-9, SETTLED_STOP_NS * 1e-9)
+    return measure.frequency(time, differential, 0.0, (SETTLED_STOP_NS - WINDOW_NS) * 1e-9, SETTLED_STOP_NS * 1e-9)
 
 
 def trim_bench(setup):
-    vdd, temperature = bench.corner_values()
-    oscillator = bench.Oscillator(setup, vdd, temperature)
+    vdd, temperature = corner_values()
+    oscillator = Oscillator(setup, vdd, temperature)
 
     # find the band by the logic's search
     band = oscillator.search()
-    bench.progress(f"band {band} by the search at {temperature:g} C")
+    progress(f"band {band} by the search at {temperature:g} C")
 
     # run the four readouts and the logic's rule
     readouts = trim_readouts(oscillator, band)
     code, failed, predicted, per_code, drift_low = trim_figures(*readouts)
-    bench.progress(f"readouts {', '.join(f'{value / 1e6:.2f}' for value in readouts)} MHz (code 0 cold, hot, code 15 cold, hot)")
-    bench.report("band", band)
-    bench.report("trim_code", code)
-    bench.report("trim_failed", int(failed))
-    bench.report("trim_predicted_mhz", predicted / 1e6)
-    bench.report("mhz_per_slope_code", per_code / 1e6)
-    bench.report("drift_code0_mhz", drift_low / 1e6)
+    progress(f"readouts {', '.join(f'{value / 1e6:.2f}' for value in readouts)} MHz (code 0 cold, hot, code 15 cold, hot)")
+    report("band", band)
+    report("trim_code", code)
+    report("trim_failed", int(failed))
+    report("trim_predicted_mhz", predicted / 1e6)
+    report("mhz_per_slope_code", per_code / 1e6)
+    report("drift_code0_mhz", drift_low / 1e6)
     if setup.corner != "tt":
-        bench.progress("the compensation path's jitter is estimated at tt alone, where its row is held")
-        bench.report("oscillator_runs", oscillator.count)
+        progress("the compensation path's jitter is estimated at tt alone, where its row is held")
+        report("oscillator_runs", oscillator.count)
         return
 
     # measure vcomp's noise
-    bench.progress("noise of vcomp")
+    progress("noise of vcomp")
     setup.run("noise", noise_deck(setup.includes(), vdd))
     frequencies, density = measure.read_wrdata(setup.folder / "noise.txt", 1)
     for name, value in zip(("10khz", "100khz", "1mhz", "10mhz"), noise_at(frequencies, density)):
-        bench.report(f"vcomp_noise_{name}_nv", value * 1e9)
+        report(f"vcomp_noise_{name}_nv", value * 1e9)
 
     # measure the gain from vcomp and the oscillator's own gain
-    bench.progress(f"gain from vcomp, +-{VCOMP_OFFSET * 1e3:g} mV on band {band}")
+    progress(f"gain from vcomp, +-{VCOMP_OFFSET * 1e3:g} mV on band {band}")
     low = offset_frequency(setup, oscillator, band, -VCOMP_OFFSET)
     high = offset_frequency(setup, oscillator, band, VCOMP_OFFSET)
     gain = gain_hz_per_volt(low, high, VCOMP_OFFSET)
-    controls = [bench.CONTROL_MID - CONTROL_STEP, bench.CONTROL_MID + CONTROL_STEP]
+    controls = [CONTROL_MID - CONTROL_STEP, CONTROL_MID + CONTROL_STEP]
     tuning = oscillator.sweep([band], controls, label="kvco", stop_ns=SETTLED_STOP_NS)[band]
     kvco = (tuning[1][1] - tuning[0][1]) / (2 * CONTROL_STEP)
-    bench.report("vcomp_gain_mhz_per_mv", gain / 1e9)
-    bench.report("kvco_mhz_per_v", kvco / 1e6)
+    report("vcomp_gain_mhz_per_mv", gain / 1e9)
+    report("kvco_mhz_per_v", kvco / 1e6)
 
     # shape the path's FM noise by the linear loop
     loop = linear.Loop(PUMP_A * vdd / 1.8, kvco, FILTER_R1, FILTER_C1, FILTER_C2)
-    bench.report("comp_jitter_ps", linear.fm_jitter_ps(frequencies, density, abs(gain), loop))
-    bench.report("oscillator_runs", oscillator.count)
+    report("comp_jitter_ps", linear.fm_jitter_ps(frequencies, density, abs(gain), loop))
+    report("oscillator_runs", oscillator.count)
 
 
 def main(arguments=None):

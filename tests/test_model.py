@@ -5,33 +5,33 @@ import math
 import numpy as np
 import pytest
 
-from pllbench import model
+from pllbench import fit, loopdeck, model
 from pllbench.measure import MeasureError
 
-PERIOD = model.PERIOD
+PERIOD = loopdeck.PERIOD
 
 
 def known_law():
     # about 1.6 pF at 4 GHz with 1 nH, a varactor of -0.13 pF/V with some curvature and a temperature tilt
-    return model.FrequencyLaw(fixed=(1.52e-12, 2e-16, 1e-19), bank=(4e-15, 8e-15, 16e-15, 32e-15, 64e-15),
+    return fit.FrequencyLaw(fixed=(1.52e-12, 2e-16, 1e-19), bank=(4e-15, 8e-15, 16e-15, 32e-15, 64e-15),
                               varactor=((-1.3e-13, 1e-16, 0.0), (0.0, 0.0, 0.0), (4e-14, 0.0, 0.0), (0.0, 0.0, 0.0)),
                               slope=(-2e-16, -4e-18), parked=(-8e-14, 5e-17))
 
 
-def readings(law, controls=model.CONTROLS, band=3):
+def readings(law, controls=fit.CONTROLS, band=3):
     hold = 0.9
-    bank = {code: float(law.frequency(code, model.CENTRE, model.TNOM)) for code in model.BANK_CODES}
+    bank = {code: float(law.frequency(code, loopdeck.CENTRE, loopdeck.TNOM)) for code in fit.BANK_CODES}
     sweeps = {temperature: (band, [(control, float(law.frequency(band, control, temperature))) for control in controls])
-              for temperature in model.TEMPERATURES}
+              for temperature in fit.TEMPERATURES}
     slopes = {(code, temperature): float(law.frequency(band, hold, temperature, code)) for code in (0, 15) for temperature in (-40, 105)}
     parked = {temperature: float(law.frequency(band, hold, temperature, 0, 0)) for temperature in (-40, 105)}
-    return model.OscillatorData(bank, sweeps, slopes, parked, band, hold)
+    return fit.OscillatorData(bank, sweeps, slopes, parked, band, hold)
 
 
 def test_fit_recovers_a_known_law():
     print("fitting a known tank law")
     law = known_law()
-    fitted, residuals = model.fit_law(readings(law))
+    fitted, residuals = fit.fit_law(readings(law))
     for temperature in (-40, 0, 27, 80, 105):
         for control in (0.4, 0.9, 1.4):
             assert fitted.frequency(5, control, temperature, 7) == pytest.approx(law.frequency(5, control, temperature, 7), abs=1e3)
@@ -44,21 +44,21 @@ def test_bank_between_sweep_bands():
     print("bank law exact between the sweep bands when the bits do not add")
     law = known_law()
     data = readings(law, band=16)
-    data.sweeps[-40] = (15, [(control, float(law.frequency(15, control, -40)) + 5e6) for control in model.CONTROLS])
-    data.sweeps[105] = (15, [(control, float(law.frequency(15, control, 105)) + 5e6) for control in model.CONTROLS])
-    data.bank[15] = float(law.frequency(15, model.CENTRE, model.TNOM)) + 5e6
-    fitted, _ = model.fit_law(data)
+    data.sweeps[-40] = (15, [(control, float(law.frequency(15, control, -40)) + 5e6) for control in fit.CONTROLS])
+    data.sweeps[105] = (15, [(control, float(law.frequency(15, control, 105)) + 5e6) for control in fit.CONTROLS])
+    data.bank[15] = float(law.frequency(15, loopdeck.CENTRE, loopdeck.TNOM)) + 5e6
+    fitted, _ = fit.fit_law(data)
     for temperature in (-40, 27, 105):
         assert fitted.frequency(15, 0.9, temperature) == pytest.approx(law.frequency(15, 0.9, temperature) + 5e6, abs=0.3e6)
     assert fitted.frequency(16, 0.9, 27) == pytest.approx(law.frequency(16, 0.9, 27), abs=1e3)
     del data.bank[15]
     with pytest.raises(MeasureError):
-        model.fit_law(data)
+        fit.fit_law(data)
 
 
 def test_kvco_magnitude_and_sign():
     print("Kvco of a linear varactor against the hand formula")
-    law = model.FrequencyLaw(fixed=(1.58e-12, 0, 0), bank=(1e-15,) * 5, varactor=((-1.3e-13, 0, 0), (0, 0, 0), (0, 0, 0), (0, 0, 0)),
+    law = fit.FrequencyLaw(fixed=(1.58e-12, 0, 0), bank=(1e-15,) * 5, varactor=((-1.3e-13, 0, 0), (0, 0, 0), (0, 0, 0), (0, 0, 0)),
                              slope=(0, 0))
     frequency = float(law.frequency(0, 0.9, 27))
     # df/dV = -f / (2 C) dC/dV
@@ -73,75 +73,75 @@ def test_fit_rejects_missing_readings():
     data = readings(known_law())
     short = readings(known_law(), controls=(0.35, 0.9, 1.45))
     with pytest.raises(MeasureError):
-        model.fit_law(short)
-    no_bit = model.OscillatorData({k: v for k, v in data.bank.items() if k != 4}, data.sweeps, data.slopes, data.parked, 3, 0.9)
+        fit.fit_law(short)
+    no_bit = fit.OscillatorData({k: v for k, v in data.bank.items() if k != 4}, data.sweeps, data.slopes, data.parked, 3, 0.9)
     with pytest.raises(MeasureError):
-        model.fit_law(no_bit)
-    no_slope = model.OscillatorData(data.bank, data.sweeps, {k: v for k, v in data.slopes.items() if k != (15, 105)}, data.parked, 3, 0.9)
+        fit.fit_law(no_bit)
+    no_slope = fit.OscillatorData(data.bank, data.sweeps, {k: v for k, v in data.slopes.items() if k != (15, 105)}, data.parked, 3, 0.9)
     with pytest.raises(MeasureError):
-        model.fit_law(no_slope)
-    two_temperatures = model.OscillatorData(data.bank, {t: data.sweeps[t] for t in (-40, 105)}, data.slopes, data.parked, 3, 0.9)
+        fit.fit_law(no_slope)
+    two_temperatures = fit.OscillatorData(data.bank, {t: data.sweeps[t] for t in (-40, 105)}, data.slopes, data.parked, 3, 0.9)
     with pytest.raises(MeasureError):
-        model.fit_law(two_temperatures)
+        fit.fit_law(two_temperatures)
     swapped = dict(data.bank)
     swapped[1], swapped[0] = swapped[0], swapped[1]
     with pytest.raises(MeasureError):
-        model.fit_law(model.OscillatorData(swapped, data.sweeps, data.slopes, data.parked, 3, 0.9))
+        fit.fit_law(fit.OscillatorData(swapped, data.sweeps, data.slopes, data.parked, 3, 0.9))
 
 
 def test_pump_polynomial():
     print("pump polynomial against known coefficients")
     controls, temperatures = np.meshgrid(np.linspace(0.3, 1.5, 13), [-40, 27, 105])
     truth = 100e-6 + 5e-6 * (controls - 0.9) - 3e-6 * (controls - 0.9) ** 3 + 2e-8 * (temperatures - 27)
-    table = model.polynomial_fit(controls.ravel(), temperatures.ravel(), truth.ravel())
+    table = fit.polynomial_fit(controls.ravel(), temperatures.ravel(), truth.ravel())
     assert table[0][0] == pytest.approx(100e-6, rel=1e-9)
     assert table[1][0] == pytest.approx(5e-6, rel=1e-6)
     assert table[3][0] == pytest.approx(-3e-6, rel=1e-6)
-    assert model.polynomial_value(table, 1.2, 60) == pytest.approx(100e-6 + 1.5e-6 - 0.081e-6 + 6.6e-7, rel=1e-9)
+    assert fit.polynomial_value(table, 1.2, 60) == pytest.approx(100e-6 + 1.5e-6 - 0.081e-6 + 6.6e-7, rel=1e-9)
 
 
 def test_temperature_interpolation():
     print("quadratic and line through temperatures")
-    c0, c1, c2 = model.quadratic_through((-40, 27, 105), [1 - 67 * 0.01 + 67 ** 2 * 1e-4, 1.0, 1 + 78 * 0.01 + 78 ** 2 * 1e-4])
+    c0, c1, c2 = fit.quadratic_through((-40, 27, 105), [1 - 67 * 0.01 + 67 ** 2 * 1e-4, 1.0, 1 + 78 * 0.01 + 78 ** 2 * 1e-4])
     assert (c0, c1, c2) == pytest.approx((1.0, 0.01, 1e-4))
-    assert model.line_through((-40, 105), (2.0, 4.9)) == pytest.approx((2.0 + 67 * 0.02, 0.02))
+    assert fit.line_through((-40, 105), (2.0, 4.9)) == pytest.approx((2.0 + 67 * 0.02, 0.02))
     with pytest.raises(MeasureError):
-        model.quadratic_through((27, 27, 105), (1, 2, 3))
+        fit.quadratic_through((27, 27, 105), (1, 2, 3))
 
 
 def test_search_rule():
     print("band search: binary, then the nearer of c and c + 1")
     # counts fall by 3 a code from 560 at code 0, so 512 sits between codes 16 (512) and 15 (515)
-    windows, band = model.search_rule(lambda code: 560 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 560 - 3 * code)
     assert [code for code, _ in windows] == [16, 8, 12, 14, 15, 16]
     assert band == 16
     # bit 0 kept: c + 1 needs a window of its own
-    windows, band = model.search_rule(lambda code: 563 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 563 - 3 * code)
     assert [code for code, _ in windows] == [16, 24, 20, 18, 17]
-    windows, band = model.search_rule(lambda code: 400)
+    windows, band = fit.search_rule(lambda code: 400)
     assert [code for code, _ in windows] == [16, 8, 4, 2, 1, 0]
     assert band == 0
     # 514 at code 15 and 511 at code 16: 511 is nearer
-    windows, band = model.search_rule(lambda code: 559 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 559 - 3 * code)
     assert band == 16
-    windows, band = model.search_rule(lambda code: 561 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 561 - 3 * code)
     assert band == 16
-    windows, band = model.search_rule(lambda code: 562 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 562 - 3 * code)
     assert band == 17
     # every code above 512: the search ends at 31 with no further window
-    windows, band = model.search_rule(lambda code: 600)
+    windows, band = fit.search_rule(lambda code: 600)
     assert band == 31 and len(windows) == 5
 
 
 def test_check_search():
     print("search check against simulated counts")
-    windows, band = model.search_rule(lambda code: 560 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 560 - 3 * code)
     counts = [count for _, count in windows]
     assert model.check_search(windows, band, counts) is None
     # the first window counted high, so its bit would have been kept and the second window is another code
     assert model.check_search(windows, band, [513] + counts[1:]) == 1
     # the last window decides the other band
-    windows, band = model.search_rule(lambda code: 561 - 3 * code)
+    windows, band = fit.search_rule(lambda code: 561 - 3 * code)
     counts = [count for _, count in windows]
     assert band == 16
     assert model.check_search(windows, band, counts[:-1] + [512]) == len(counts)
@@ -149,11 +149,11 @@ def test_check_search():
 
 def test_phase_counts_match_the_target():
     print("search counts from the integrated phase at exactly 4.0 GHz")
-    law = model.FrequencyLaw(fixed=(float(model.capacitance(4e9)), 0, 0), bank=(1e-30,) * 5,
+    law = fit.FrequencyLaw(fixed=(float(fit.capacitance(4e9)), 0, 0), bank=(1e-30,) * 5,
                              varactor=((0, 0, 0),) * 4, slope=(0, 0))
     windows, _ = model.search_with(law, 27, 0.9, 0)
     assert all(count in (511, 512, 513) for _, count in windows)
-    fast = model.FrequencyLaw(fixed=(float(model.capacitance(4.0e9 * 1.01)), 0, 0), bank=(1e-30,) * 5,
+    fast = fit.FrequencyLaw(fixed=(float(fit.capacitance(4.0e9 * 1.01)), 0, 0), bank=(1e-30,) * 5,
                               varactor=((0, 0, 0),) * 4, slope=(0, 0))
     windows, _ = model.search_with(fast, 27, 0.9, 0)
     assert all(abs(count - 517) <= 1 for _, count in windows)
@@ -251,10 +251,10 @@ def test_chain_delay():
     tank = np.arange(0, 40e-9, 250e-12)
     half = tank[::2] + 60e-12
     final = half[::16] + 400e-12
-    assert model.chain_delay([tank, half], final[3]) == pytest.approx(460e-12)
-    assert model.latest_before([1.0, 2.0, 3.0], [2.5]) == pytest.approx([2.0])
+    assert fit.chain_delay([tank, half], final[3]) == pytest.approx(460e-12)
+    assert fit.latest_before([1.0, 2.0, 3.0], [2.5]) == pytest.approx([2.0])
     with pytest.raises(MeasureError):
-        model.latest_before([1.0, 2.0], [0.5])
+        fit.latest_before([1.0, 2.0], [0.5])
 
 
 def test_off_code():
@@ -269,17 +269,17 @@ def test_off_code():
 
 
 def example_model(logic=None):
-    pump = model.Pump(np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3), np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3))
-    loop_filter = model.Filter((29e3, 5e-4, 0.0), 20e-12, 0.1e-12, 1.1e-12)
-    delays = model.Delays(218e-12, 217e-12, 408e-12, 590e-12, 142e-12)
-    return model.LoopModel(known_law(), pump, loop_filter, delays, 1.8, logic)
+    pump = fit.Pump(np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3), np.array([[100e-6, 0, 0]] + [[0, 0, 0]] * 3))
+    loop_filter = fit.Filter((29e3, 5e-4, 0.0), 20e-12, 0.1e-12, 1.1e-12)
+    delays = fit.Delays(218e-12, 217e-12, 408e-12, 590e-12, 142e-12)
+    return loopdeck.LoopModel(known_law(), pump, loop_filter, delays, 1.8, logic)
 
 
 def test_every_gate_has_its_delay():
     print("explicit delays on every XSPICE gate and bridge")
-    scenario, _ = model.scheduled("run", [(16, 520), (24, 500)], 17, -40, 3, ramp_to=105)
+    scenario, _ = loopdeck.scheduled("run", [(16, 520), (24, 500)], 17, -40, 3, ramp_to=105)
     for deck in (example_model().session(["vco.osdi"], [scenario]),
-                 example_model("logic.vvp").session(["vco.osdi"], [model.logic_scenario("run", -40, 3, ramp_to=105)])):
+                 example_model("logic.vvp").session(["vco.osdi"], [loopdeck.logic_scenario("run", -40, 3, ramp_to=105)])):
         cards = [line for line in deck.splitlines() if line.startswith(".model")]
         digital = [card for card in cards if any(kind in card for kind in ("d_dff", "d_and", "d_buffer", "adc_bridge"))]
         assert len(digital) >= 5
@@ -299,14 +299,14 @@ def test_step_start_phase():
     deck, reference_delay = loop.step_netlist(["vco.osdi"], state, 300e-12, 64)
     phase0 = float(deck.split("phase0=")[1].split()[0])
     frequency = float(loop.law.frequency(5, 0.9, 27))
-    edge = (1 - phase0) * model.DIVIDE / frequency + loop.delays.divider
+    edge = (1 - phase0) * loopdeck.DIVIDE / frequency + loop.delays.divider
     assert edge - reference_delay == pytest.approx(300e-12, abs=1e-15)
 
 
 def test_shifted_law_meets_its_point_and_keeps_its_gain():
     law = known_law()
     target = float(law.frequency(19, 0.9, 27)) + 0.8e6
-    moved = model.shifted(law, 19, 0.9, 27, target)
+    moved = fit.shifted(law, 19, 0.9, 27, target)
     assert float(moved.frequency(19, 0.9, 27)) == pytest.approx(target, abs=1.0)
     assert float(moved.frequency(19, 0.9, 27)) > float(law.frequency(19, 0.9, 27))
     assert float(moved.kvco(19, 0.9, 27)) == pytest.approx(float(law.kvco(19, 0.9, 27)), rel=1e-3)
@@ -318,7 +318,7 @@ def recorded_start(release=60e-6, band=13):
     codes = [(0.0, 0), (6.2e-6, 16), (15e-6, 12), (release, band)]
     events = {f"band{bit}_d": [(time, str((code >> bit) & 1)) for time, code in codes] for bit in range(5)}
     events["hold_d"] = [(0.0, "0"), (6.2e-6, "1"), (release, "0")]
-    scenario = model.logic_scenario("start_27", 27, 6)
+    scenario = loopdeck.logic_scenario("start_27", 27, 6)
     return model.RunResult("start_27", 0.9, 0.9, events, [], scenario)
 
 
@@ -340,7 +340,7 @@ def test_planted_deck():
     assert "t_rise=" in card and "t_fall=" in card
     plain = example_model().session(["vco.osdi"], [model.replay("ramp_up", recorded_start(), -40, 6, 105)])
     assert "aswitch [up dn] [up_a dn_a] pump_switch" in plain and "iplanted" not in plain
-    with pytest.raises(model.SimulationError):
+    with pytest.raises(loopdeck.SimulationError):
         example_model().session(["vco.osdi"], [model.replay("ramp_up", recorded_start(), -40, 6, 105), scenario])
 
 
@@ -413,7 +413,7 @@ def test_judge_settings_follow_the_deck():
     arguments = settings.arguments()
     assert "+reset=20026" in arguments and "+pgood=100026" in arguments
     assert f"+stop={round(scenario.stop * 1e12)}" in arguments
-    assert {"+slope=9", "+capsel=2", f"+tail={model.TAIL_CODE}"} <= set(arguments)
+    assert {"+slope=9", "+capsel=2", f"+tail={loopdeck.TAIL_CODE}"} <= set(arguments)
 
 
 def test_judge_against_cosim():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pllbench import model, ramp_judge
+from pllbench import loopdeck, model, ramp_judge
 from pllbench.ramp_judge import JudgeError
 
 CASES = Path(__file__).resolve().parent / "cases" / "ramp_judge"
@@ -76,12 +76,12 @@ def synthetic(stop, lead_from=None, lead=1e-9):
     while edge < stop:
         feedback = edge - (lead if lead_from is not None and edge >= lead_from else 0.0)
         clear = max(edge + 218e-12, feedback + 217e-12) + 408e-12
-        ref += [(edge, "1"), (edge + model.PERIOD / 2, "0")]
+        ref += [(edge, "1"), (edge + loopdeck.PERIOD / 2, "0")]
         if cycle % 2 == 0:
-            tap += [(feedback + 142e-12, "1"), (feedback + 142e-12 + model.PERIOD, "0")]
+            tap += [(feedback + 142e-12, "1"), (feedback + 142e-12 + loopdeck.PERIOD, "0")]
         up += [(edge + 218e-12, "1"), (clear, "0")]
         down += [(feedback + 217e-12, "1"), (clear, "0")]
-        edge += model.PERIOD
+        edge += loopdeck.PERIOD
         cycle += 1
     start = [(0.0, "0")]
     return {"ref_d": start + ref, "tap_d": start + tap, "up": start + up, "dn": start + down}
@@ -91,7 +91,7 @@ def synthetic(stop, lead_from=None, lead=1e-9):
 def test_logic_flags_feedback_leading(tmp_path):
     print("the logic in Icarus on locked edges, then with FB leading by 1 ns")
     vvp = ramp_judge.compile_judge(tmp_path)
-    settings = ramp_judge.Settings(model.LOGIC_RESET, model.LOGIC_POWER_GOOD, 80e-6, 6, 3, model.TAIL_CODE)
+    settings = ramp_judge.Settings(model.LOGIC_RESET, model.LOGIC_POWER_GOOD, 80e-6, 6, 3, loopdeck.TAIL_CODE)
     found = {}
     for label, lead_from in (("aligned", None), ("leading", 70e-6)):
         events = synthetic(80e-6, lead_from)
@@ -122,6 +122,6 @@ def test_logic_run_rejects_bad_events(tmp_path):
     found = ramp_judge.event_list(synthetic(2e-6))
     path = tmp_path / "reversed.events"
     path.write_text("".join(f"{time} {index} {level}\n" for time, index, level in reversed(found)))
-    settings = ramp_judge.Settings(model.LOGIC_RESET, model.LOGIC_POWER_GOOD, 2e-6, 6, 3, model.TAIL_CODE)
+    settings = ramp_judge.Settings(model.LOGIC_RESET, model.LOGIC_POWER_GOOD, 2e-6, 6, 3, loopdeck.TAIL_CODE)
     with pytest.raises(JudgeError):
         ramp_judge.judge_file(vvp, tmp_path, "reversed", path, len(found), settings)

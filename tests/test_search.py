@@ -5,9 +5,10 @@ import math
 import pytest
 
 from pllbench import bench
+from pllbench.oscillator import PLAN_BAND, TARGET_HZ, Oscillator
 
 
-class Tank(bench.Oscillator):
+class Tank(Oscillator):
     """A tank of 1 nH whose bank adds 22 fF a code, with no simulation behind it."""
 
     def __init__(self, shift):
@@ -23,10 +24,10 @@ class Tank(bench.Oscillator):
 def binary_search(tank):
     code = 0
     for bit in reversed(range(5)):
-        if tank.frequencies([(code | 1 << bit, 0.9, 0, 3, 27)], "search")[0] > bench.TARGET_HZ:
+        if tank.frequencies([(code | 1 << bit, 0.9, 0, 3, 27)], "search")[0] > TARGET_HZ:
             code |= 1 << bit
     candidates = [code] + ([code + 1] if code < 31 else [])
-    return min(candidates, key=lambda band: abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "search")[0] - bench.TARGET_HZ))
+    return min(candidates, key=lambda band: abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "search")[0] - TARGET_HZ))
 
 
 @pytest.mark.parametrize("shift", [step * 1e-14 for step in range(-40, 40, 3)])
@@ -36,24 +37,24 @@ def test_search_keeps_the_band_of_the_binary_search(shift):
 
 def crossing_at(band):
     """The shift that puts 4.0 GHz at this fractional band code."""
-    return 1 / ((2 * math.pi * bench.TARGET_HZ) ** 2 * 1e-9) - 0.95e-12 - 22e-15 * band
+    return 1 / ((2 * math.pi * TARGET_HZ) ** 2 * 1e-9) - 0.95e-12 - 22e-15 * band
 
 
 def test_search_ends_on_a_band_near_the_target():
     # this tank crosses 4.0 GHz nine bands from the plan's band, so the window widens twice
-    tank = Tank(crossing_at(bench.PLAN_BAND + 9.4))
+    tank = Tank(crossing_at(PLAN_BAND + 9.4))
     band = tank.search()
     assert tank.points == 13
-    assert abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "check")[0] - bench.TARGET_HZ) < 20e6
+    assert abs(tank.frequencies([(band, 0.9, 0, 3, 27)], "check")[0] - TARGET_HZ) < 20e6
 
 
 def test_search_reads_five_bands_when_the_plan_holds():
-    tank = Tank(crossing_at(bench.PLAN_BAND + 0.4))
-    assert tank.search() in (bench.PLAN_BAND, bench.PLAN_BAND + 1)
+    tank = Tank(crossing_at(PLAN_BAND + 0.4))
+    assert tank.search() in (PLAN_BAND, PLAN_BAND + 1)
     assert tank.points == 5
 
 
-class Varactor(bench.Oscillator):
+class Varactor(Oscillator):
     """Band 20 at 4.0 GHz at 0.95 V with 165 MHz/V there; other bands 20 MHz a code away."""
 
     def __init__(self):
