@@ -231,6 +231,16 @@ minutes. The flow reads the SDC's first period as picoseconds for ABC, so ABC_CL
 The power report counts TAP at the SDC's 13.6 ns (the dividers' 4.7 GHz limit), not at 62.5 MHz, so the logic's
 power is an upper estimate.
 
+**Reset release without a synchroniser.** rst_n reaches tap_counter and lock_detect without a reset synchroniser,
+and flow/constraint.sdc leaves its removal against the delayed-REF registers unchecked. `scripts/reset_release.py`
+shows that this is safe: Yosys flattens pll_logic, finds the 19 registers whose asynchronous reset traces back to
+rst_n, sets every register to its reset value with the inputs free, and proves by SAT that D equals the reset value
+for each of the 12 registers of the counter and the detector. The four up and dn samples take their ports directly,
+and the sequencer's clk, reset_first and reset_n are timed by the flow. The claim holds only at pll_logic's level:
+counter.go_first and the detector's enable synchroniser hold because go and tracking are sequencer registers that
+reset_n keeps at 0 for two logic-clock edges after release. A planted patch that lets the clean-cycle counter run
+without its enable is caught (tests/test_reset_release.py).
+
 ## Loop model
 
 **The bank bits do not add exactly.** Band 31 read 3.5 MHz (tt) to 13 MHz (ss_hot, at the MSB change between bands 15
@@ -260,6 +270,15 @@ that parts at a window whose counts are one apart is counted in ramp_search_dive
 stayed high for 60 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
 rising edges, and in normal runs the pump's bridge edges supply the other time points. The planted deck adds a 500
 MHz digital clock through a bridge from the disturbance on. The sources themselves are not mended yet.
+
+**The model and the loop bench imported each other.** pllbench/model.py had grown to 1,525 lines holding the fit,
+the decks and the bench, and it took the oscillator from bench.py while the loop bench took its step helpers from
+the model. The model is now three modules below the benches: pllbench/fit.py (the block measurements, the frequency
+law and the step helpers that the loop bench uses), pllbench/loopdeck.py (the model's ngspice decks and scenarios) and
+pllbench/model.py (the bench), with the oscillator in pllbench/oscillator.py under all of them. tests/test_imports.py
+fails on any import cycle in pllbench. Every function body moved unchanged, and the model, trim and loop benches at tt
+printed the same figures and wrote the same decks as the clean-clone run of 1ef152b (47, 14 and 28 figures, run
+after the split on its own branch).
 
 ## Noise budget
 
@@ -330,6 +349,19 @@ ns against 12.8 ns. The model's pump is fitted to static currents, and the servo
 pulses are not in it. The row stayed open on the schematic. On the extracted bank (sign-off run of a9bc21e) it
 reads 15.5, 19.9 and 11.3 %, met at every corner, with the 50 % rise still setting the figure (16.3 against 13.0
 ns at ss_hot).
+
+## ngspice
+
+**A note on the error stream split a printed value.** ngspice's output and error streams went to one log, and a
+note on the error stream once landed inside a printed `name = value` line. Each run now writes its output to
+NAME.log and its error stream to NAME.err, both are scanned for failures, and printed values are read from the output
+alone (tests/test_spice.py, with a stand-in ngspice that writes a note in the middle of a value).
+
+**"Too many iterations without convergence" is no failure.** Every transistor loop run prints it at its first pause.
+ngspice keeps the text of an operating point that ran out of iterations before gmin or source stepping recovered it,
+and prints it at the next `stop` in place of "pause requested". A fatal convergence failure always ends in
+"Timestep too small" and "simulation(s) aborted", which the failure pattern matches, so the message is left out of
+it. tests/cases/ngspice holds a deck of each kind.
 
 ## Block benches
 
