@@ -90,12 +90,13 @@ module vco(vctrl, b0, b1, b2, b3, b4, s0, s1, s2, s3, cc0, cc1, temp, fb, tap, p
         // the start phase is added outside idt, whose initial condition the OSDI transient does not apply
         cycles = phase0 + idt(f / divide, 0);
 
-        // Land one step just past every rising divider edge, because the bridges that read these outputs
-        // see an edge only at the first time point beyond it.
-        remaining = (floor(cycles) + 1 - cycles) * divide / f;
+        // Land one step just past every edge of FB and TAP, rising and falling, because the bridges that read
+        // these outputs see an edge only at the first time point beyond it. Without the pump's pulses nothing
+        // else keeps the steps short, and a step over a whole low half would lose the edge.
+        remaining = (floor(2 * cycles) + 1 - 2 * cycles) * divide / (2 * f);
         $bound_step(remaining + edge_step);
 
-        // divider outputs rise where the cycle count passes an integer
+        // FB rises where the cycle count passes an integer and falls half way, TAP changes at every integer
         V(fb) <+ vdd / 2 * (1 + tanh(sharpness * sin(2 * `M_PI * cycles)));
         V(tap) <+ vdd / 2 * (1 + tanh(sharpness * sin(`M_PI * cycles)));
         V(phase) <+ cycles;

@@ -754,19 +754,7 @@ class LoopModel:
                 "agateup [up pump_on] up_on pump_gate",
                 "agatedown [dn pump_on] dn_on pump_gate",
                 f".model pump_gate d_and(rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
-                f"iplanted 0 vctrl pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {current:g})",
-                # Keep a time point every nanosecond once the pump is quiet. The reference and the oscillator
-                # bound their steps only to land past their rising edges, and without the pump's edges a step
-                # can span a whole low half, so the bridges would lose edges. A PULSE source's corners did not
-                # hold the steps reliably, while a bridge's edges do.
-                "vtickcontrol tick_control 0 0",
-                "aclock %v(tick_control) tick_free tick_clock",
-                f".model tick_clock d_osc(cntl_array=[-1 1] freq_array=[500e6 500e6] duty_cycle=0.5 init_phase=0 "
-                f"rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
-                "agatetick [tick_free ~pump_on] tick_d pump_gate",
-                "atick [tick_d] [tick] tick_drive",
-                f".model tick_drive dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={PUMP_EDGE:g} t_fall={PUMP_EDGE:g})",
-                "rtick tick 0 1k"]
+                f"iplanted 0 vctrl pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {current:g})"]
         return "\n".join(lines)
 
     def session(self, osdi, scenarios, sample=10e-6):

@@ -333,11 +333,9 @@ def test_planted_deck():
     assert "aswitch [up_on dn_on] [up_a dn_a] pump_switch" in deck
     assert "agateup [up pump_on] up_on pump_gate" in deck and "agatedown [dn pump_on] dn_on pump_gate" in deck
     assert "iplanted 0 vctrl pwl(0 0 7.000000e-05 0 7.000005e-05 1e-06)" in deck
-    for name in ("pump_gate", "tick_clock"):
-        card = [line for line in deck.splitlines() if line.startswith(f".model {name} ")][0]
-        assert "rise_delay=" in card and "fall_delay=" in card
-    card = [line for line in deck.splitlines() if line.startswith(".model tick_drive ")][0]
-    assert "t_rise=" in card and "t_fall=" in card
+    card = [line for line in deck.splitlines() if line.startswith(".model pump_gate ")][0]
+    assert "rise_delay=" in card and "fall_delay=" in card
+    assert "tick" not in deck and "d_osc" not in deck
     plain = example_model().session(["vco.osdi"], [model.replay("ramp_up", recorded_start(), -40, 6, 105)])
     assert "aswitch [up dn] [up_a dn_a] pump_switch" in plain and "iplanted" not in plain
     with pytest.raises(model.SimulationError):
