@@ -1269,6 +1269,210 @@ def judge_planted(result, verdict, logic_run):
     return failures
 
 
+# logic cases through d_cosim on the model loop
+
+CASE_TEMPERATURE = PLANTED_TEMPERATURE
+OUT_OF_RANGE_HZ = 4.06e9
+RELEASE_RESIDUAL_HZ = 6e6
+RESIDUAL_MIN_HZ = 5e6
+FAILED_CYCLES = 2000
+RELEASE_CYCLES = 4000
+LOCKED_CYCLES = 200
+LOSS_CYCLES = 62
+STATUS_ADDRESS = 5
+STATUS_BITS = {2: "search_done", 3: "search_failed"}
+
+
+class CaseModel(LoopModel):
+    """The loop model with the logic's register bus addressed to its status, whose search bits are recorded."""
+
+    def logic_block(self, scenario):
+        lines = super().logic_block(scenario)
+        idle = " ".join(["low"] * 13)
+        # register bus, most significant bit first: reg_wdata, reg_addr, reg_we
+        address = ["high" if (STATUS_ADDRESS >> bit) & 1 else "low" for bit in (3, 2, 1, 0)]
+        bus = " ".join(["low"] * 8 + address + ["low"])
+        found = [index for index, line in enumerate(lines) if line.startswith("acosim ") and idle in line]
+        if len(found) != 1:
+            raise SimulationError("the logic block's register bus is not where the logic cases expect it")
+        lines[found[0]] = lines[found[0]].replace(idle, bus)
+        lines += [f"astatus{bit} logic{bit} {name}_d flag_buffer" for bit, name in STATUS_BITS.items()]
+        return lines
+
+    def session(self, osdi, scenarios, sample=10e-6):
+        text = super().session(osdi, scenarios, sample)
+        record = f" > {scenarios[0].label}.vcd"
+        if text.count(record) != 1:
+            raise SimulationError("the logic case's recording is not where the logic cases expect it")
+        return text.replace(record, " " + " ".join(f"{name}_d" for name in STATUS_BITS.values()) + record)
+
+
+def law_at(law, band, control, temperature, slope, frequency, capsel=3):
+    """The law with its fixed capacitance moved so that band gives `frequency` at this control, temperature and codes."""
+    extra = float(capacitance(frequency) - law.capacitance(band, control, temperature, slope, capsel))
+    return replace(law, fixed=(law.fixed[0] + extra, *law.fixed[1:]))
+
+
+def changes(events, name):
+    """A recorded signal's changes as (time, 0 or 1), unknown as 1."""
+    if name not in events:
+        raise measure.MeasureError(f"the recording holds no {name}")
+    return [(time, 0 if level == "0" else 1) for time, level in events[name]]
+
+
+def level_of(events, name, instant):
+    level = 0
+    for time, value in changes(events, name):
+        if time > instant:
+            break
+        level = value
+    return level
+
+
+def edges_of(events, name, value, after=0.0):
+    return [time for time, level in changes(events, name) if level == value and time > after]
+
+
+def high_time(events, name, start, stop):
+    """How long a signal is high between start and stop."""
+    total, level, since = 0.0, level_of(events, name, start), start
+    for time, value in changes(events, name):
+        if time <= start or time >= stop:
+            continue
+        if level:
+            total += time - since
+        level, since = value, time
+    return total + (stop - since if level else 0.0)
+
+
+def band_of(events, instant):
+    return sum(level_of(events, f"band{bit}_d", instant) << bit for bit in range(5))
+
+
+def cycles_text(seconds):
+    return f"{seconds * LOGIC_HZ:.0f} cycles"
+
+
+def judge_search_failure(events, stop):
+    """A search on a tank out of the bank's reach: it must end failed on band 31, and lock and unlock must stay low
+    for FAILED_CYCLES after it. Returns [(check, passed, detail)]."""
+    done = edges_of(events, "search_done_d", 1, POWER_GOOD)
+    failed = level_of(events, "search_failed_d", stop)
+    band = band_of(events, stop)
+    checks = [("search_failed", bool(done) and failed == 1 and band == 31,
+               f"search done at {time_text(done[0] if done else None)}, failed {failed}, band {band}")]
+    locked = high_time(events, "lock_d", POWER_GOOD, stop)
+    unlocked = high_time(events, "unlock_d", POWER_GOOD, stop)
+    watched = stop - done[0] if done else 0.0
+    checks.append(("no_lock", bool(done) and watched * LOGIC_HZ >= FAILED_CYCLES and locked == 0 and unlocked == 0,
+                   f"lock high {cycles_text(locked)} and unlock high {cycles_text(unlocked)} over the "
+                   f"{cycles_text(watched)} watched after the search"))
+    return checks
+
+
+def judge_pump_off_release(events, stop, residual):
+    """A search with the pump off: the kept band must miss 4.0 GHz by RESIDUAL_MIN_HZ or more, and lock must stay low
+    for RELEASE_CYCLES after hold falls. residual(band) gives the band's signed error at the hold voltage, in Hz."""
+    falls = edges_of(events, "hold_d", 0, POWER_GOOD)
+    release = falls[-1] if falls and level_of(events, "hold_d", stop) == 0 else None
+    band = band_of(events, stop)
+    error = residual(band)
+    checks = [("residual", release is not None and abs(error) >= RESIDUAL_MIN_HZ,
+               f"band {band}, {abs(error) / 1e6:.2f} MHz {'above' if error > 0 else 'below'} target, "
+               f"hold released at {time_text(release)}")]
+    watched = stop - release if release is not None else 0.0
+    locked = high_time(events, "lock_d", release, stop) if release is not None else 0.0
+    checks.append(("no_lock", release is not None and watched * LOGIC_HZ >= RELEASE_CYCLES and locked == 0,
+                   f"lock high {cycles_text(locked)} of the {cycles_text(watched)} after release"))
+    return checks
+
+
+def judge_pump_off_lock(events, at):
+    """The pump stopped in lock at `at`: lock must be high then, and must fall with unlock risen within LOSS_CYCLES."""
+    locked = level_of(events, "lock_d", at) == 1
+    checks = [("locked", locked, f"lock {int(locked)} when the pump stops")]
+    falls = edges_of(events, "lock_d", 0, at)
+    rises = edges_of(events, "unlock_d", 1, at)
+    limit = at + LOSS_CYCLES / LOGIC_HZ
+    checks.append(("loss", locked and bool(falls) and bool(rises) and falls[0] <= limit and rises[0] <= limit,
+                   f"lock fell {cycles_text(falls[0] - at) if falls else 'never'} and unlock rose "
+                   f"{cycles_text(rises[0] - at) if rises else 'never'} after the pump stopped"))
+    return checks
+
+
+def logic_cases(setup, model, osdi, slope, flag):
+    """The logic bench's failure cases through d_cosim on the model loop at CASE_TEMPERATURE, on an account of their
+    own; flag is when the cold start there flagged lock, from power-good, or None. Prints every check and the
+    number that failed, and returns that number and the CPU seconds."""
+    own = Setup(setup.header, setup.netlist, setup.folder, setup.corner, setup.seed)
+    own.urgent, own.schematic_leaves = setup.urgent, setup.schematic_leaves
+    hold = model.vdd / 2
+    temperature = CASE_TEMPERATURE
+    name = name_of(temperature)
+    checks = []
+    if model.logic is None:
+        report("logic_case_failures", 1)
+        progress("logic cases: check logic fail: no logic wrapper in rtl/, so no case ran")
+        return 1, 0.0
+
+    def loop(law):
+        return CaseModel(law, model.pump, model.filter, model.delays, model.vdd, model.logic)
+
+    base = logic_scenario(f"case_{name}", temperature, slope)
+    latest = base.search_end()
+    cases = []
+
+    # every band above target
+    law = law_at(model.law, 31, hold, temperature, slope, OUT_OF_RANGE_HZ)
+    stop = latest + FAILED_CYCLES / LOGIC_HZ + 1e-6
+    cases.append((loop(law), replace(base, label=f"search_out_of_range_{name}", stop=stop),
+                  lambda events, stop=stop: judge_search_failure(events, stop)))
+
+    # the pump off throughout, 4.0 GHz between two bands
+    _, band = search_law(model.law, temperature, hold, slope)
+    for side, sign in (("above", 1), ("below", -1)):
+        law = law_at(model.law, band, hold, temperature, slope, TARGET_HZ + sign * RELEASE_RESIDUAL_HZ)
+        stop = latest + RELEASE_CYCLES / LOGIC_HZ + 1e-6
+        residual = lambda code, law=law: float(law.frequency(code, hold, temperature, slope)) - TARGET_HZ
+        cases.append((loop(law), replace(base, label=f"pump_off_release_{side}_{name}", stop=stop,
+                                         disturbance=(RESET_RELEASE, 0.0)),
+                      lambda events, stop=stop, residual=residual: judge_pump_off_release(events, stop, residual)))
+
+    # the pump off in lock, with PLANTED_CURRENT into vctrl so that FB leads
+    if flag is None:
+        checks.append(("pump_off_lock", "locked", False, f"the cold start at {temperature:g} C never flagged lock"))
+    else:
+        at = POWER_GOOD + flag + LOCKED_CYCLES / LOGIC_HZ
+        stop = max(at, latest) + PLANTED_SPAN
+        cases.append((loop(model.law), replace(base, label=f"pump_off_lock_{name}", stop=stop,
+                                               disturbance=(at, PLANTED_CURRENT)),
+                      lambda events, at=at: judge_pump_off_lock(events, at)))
+
+    # d_cosim does not restart Icarus after a reset, so every case has a session of its own
+    with ThreadPoolExecutor(len(cases)) as pool:
+        results = list(pool.map(lambda case: run_session(own, case[0], osdi, [case[1]], f"model_{case[1].label}")[0], cases))
+    for (_, scenario, judge), result in zip(cases, results):
+        try:
+            found = judge(result.events)
+        except measure.MeasureError as error:
+            found = [("recording", False, str(error))]
+        checks += [(scenario.label, *check) for check in found]
+        reference, feedback = rising(result.events["ref_d"]), rising(result.events["fb_d"])
+        try:
+            edge_time = time_text(edge_lock_time(reference[reference < scenario.stop - PERIOD], feedback))
+        except measure.MeasureError:
+            edge_time = "never"
+        progress(f"logic case {scenario.label}: vctrl {result.low:.4f} to {result.high:.4f} V after the search, "
+                 f"the loop locked by the edge criterion from {edge_time}")
+    for label, check, passed, detail in checks:
+        progress(f"logic case {label}: check {check} {'pass' if passed else 'fail'}: {detail}")
+    failed = sum(not passed for _, _, passed, _ in checks)
+    report("logic_case_checks", len(checks))
+    report("logic_case_failures", failed)
+    report("cpu_minutes_logic_cases", own.cpu_seconds / 60)
+    return failed, own.cpu_seconds
+
+
 def name_of(temperature):
     return f"{temperature:g}".replace("-", "m")
 
@@ -1420,7 +1624,8 @@ def model_runs(setup, model, data):
 
     # each ramp is a session of its own, and they run side by side with the planted case
     planted_label = f"start_{name_of(PLANTED_TEMPERATURE)}"
-    with ThreadPoolExecutor(len(ramps) + 1) as pool:
+    with ThreadPoolExecutor(len(ramps) + 2) as pool:
+        case_run = pool.submit(logic_cases, setup, model, osdi, code, flags.get(planted_label))
         planted_run = None
         if by_logic and flags.get(planted_label) is not None:
             planted_run = pool.submit(planted_case, setup, model, osdi, judge, starts[planted_label],
@@ -1477,6 +1682,9 @@ def model_runs(setup, model, data):
         setup.cpu_seconds += seconds
         failures += judge_planted(result, verdict, logic_runs[planted_label])
         report("cpu_minutes_planted", seconds / 60)
+
+    # logic cases on the model loop, judged by their own figure
+    setup.cpu_seconds += case_run.result()[1]
 
     # linearised loop over the ramps' states
     points = np.concatenate([loop_points(model, result.states, band, code) for result, band in states])

@@ -431,3 +431,132 @@ def test_judge_against_cosim():
     assert "lock flagged at never" in model.cosim_mismatch(recorded, never)
     other = verdict(["hold 1 at 6153000", "hold 0 at 59999000", "final band 14 hold 0 lock 0 unlock 0 events 5 at 70000000"])
     assert "band 14" in model.cosim_mismatch(recorded, other)
+
+
+CYCLE = 1 / model.LOGIC_HZ
+
+
+def case_events(search_done=None, failed=0, band=13, hold=((0.0, "0"), (2.1e-6, "1"), (50e-6, "0")), lock=(), unlock=()):
+    """A logic case's recording: status bits, band, hold, and lock and unlock as (time, level) changes."""
+    events = {f"band{bit}_d": [(0.0, "0"), (2.1e-6, str((band >> bit) & 1))] for bit in range(5)}
+    events["hold_d"] = list(hold)
+    events["search_done_d"] = [(0.0, "0")] + ([(search_done, "1")] if search_done is not None else [])
+    events["search_failed_d"] = [(0.0, "0")] + ([(search_done, str(failed))] if search_done is not None else [])
+    events["lock_d"] = [(0.0, "0")] + list(lock)
+    events["unlock_d"] = [(0.0, "0")] + list(unlock)
+    return events
+
+
+def outcome(checks):
+    return {name: passed for name, passed, _ in checks}
+
+
+def test_high_time_counts_only_inside_the_span():
+    print("time a signal is high between two instants")
+    events = {"lock_d": [(0.0, "0"), (10e-6, "1"), (12e-6, "0"), (20e-6, "x"), (21e-6, "0")]}
+    assert model.high_time(events, "lock_d", 0.0, 30e-6) == pytest.approx(3e-6)
+    assert model.high_time(events, "lock_d", 11e-6, 30e-6) == pytest.approx(2e-6)
+    assert model.high_time(events, "lock_d", 0.0, 11e-6) == pytest.approx(1e-6)
+    assert model.high_time(events, "lock_d", 12e-6, 20e-6) == 0.0
+    with pytest.raises(MeasureError):
+        model.high_time(events, "unlock_d", 0.0, 1e-6)
+
+
+def test_search_failure_judge():
+    print("a failed search on band 31 with lock and unlock low passes; a good search, lock or a short watch fails")
+    stop = 60e-6 + model.FAILED_CYCLES * CYCLE + 1e-6
+    good = case_events(search_done=60e-6, failed=1, band=31)
+    assert outcome(model.judge_search_failure(good, stop)) == {"search_failed": True, "no_lock": True}
+    assert outcome(model.judge_search_failure(case_events(search_done=60e-6, failed=0, band=31), stop))["search_failed"] is False
+    assert outcome(model.judge_search_failure(case_events(search_done=60e-6, failed=1, band=30), stop))["search_failed"] is False
+    assert outcome(model.judge_search_failure(case_events(failed=1, band=31), stop)) == {"search_failed": False, "no_lock": False}
+    locked = case_events(search_done=60e-6, failed=1, band=31, lock=[(70e-6, "1"), (70e-6 + CYCLE, "0")])
+    assert outcome(model.judge_search_failure(locked, stop))["no_lock"] is False
+    flagged = case_events(search_done=60e-6, failed=1, band=31, unlock=[(80e-6, "1")])
+    assert outcome(model.judge_search_failure(flagged, stop))["no_lock"] is False
+    short = 60e-6 + (model.FAILED_CYCLES - 2) * CYCLE
+    assert outcome(model.judge_search_failure(good, short))["no_lock"] is False
+    del good["search_failed_d"]
+    with pytest.raises(MeasureError):
+        model.judge_search_failure(good, stop)
+
+
+def test_pump_off_release_judge():
+    print("6 MHz off either side with lock low passes; 4 MHz, a lock pulse, hold held or a short watch fails")
+    stop = 50e-6 + model.RELEASE_CYCLES * CYCLE + 1e-6
+    for error in (6e6, -6e6):
+        checks = model.judge_pump_off_release(case_events(), stop, lambda band, error=error: error if band == 13 else 0.0)
+        assert outcome(checks) == {"residual": True, "no_lock": True}
+        assert ("above" if error > 0 else "below") in checks[0][2]
+    for error in (4e6, -4e6):
+        assert outcome(model.judge_pump_off_release(case_events(), stop, lambda band, error=error: error))["residual"] is False
+    assert outcome(model.judge_pump_off_release(case_events(band=12), stop, lambda band: 6e6 if band == 13 else 0.0))["residual"] is False
+    pulse = case_events(lock=[(80e-6, "1"), (80e-6 + 2 * CYCLE, "0")])
+    checks = model.judge_pump_off_release(pulse, stop, lambda band: 6e6)
+    assert outcome(checks)["no_lock"] is False and "lock high 2 cycles" in checks[1][2]
+    # lock before the release is the search's business, not this check's
+    early = case_events(lock=[(30e-6, "1"), (31e-6, "0")])
+    assert outcome(model.judge_pump_off_release(early, stop, lambda band: 6e6))["no_lock"] is True
+    held = case_events(hold=((0.0, "0"), (2.1e-6, "1")))
+    assert outcome(model.judge_pump_off_release(held, stop, lambda band: 6e6)) == {"residual": False, "no_lock": False}
+    short = 50e-6 + (model.RELEASE_CYCLES - 2) * CYCLE
+    assert outcome(model.judge_pump_off_release(case_events(), short, lambda band: 6e6))["no_lock"] is False
+    garbled = case_events()
+    del garbled["band3_d"]
+    with pytest.raises(MeasureError):
+        model.judge_pump_off_release(garbled, stop, lambda band: 6e6)
+
+
+def test_pump_off_lock_judge():
+    print("lock falling with unlock within 62 logic cycles passes; 64 cycles, no unlock or no lock fails")
+    at = 55e-6
+
+    def run(fall, rise=None, locked_at=52e-6):
+        rise = fall if rise is None else rise
+        lock = [(locked_at, "1")] + ([(at + fall * CYCLE, "0")] if fall is not None else [])
+        unlock = [(at + rise * CYCLE, "1")] if rise is not None else []
+        return outcome(model.judge_pump_off_lock(case_events(lock=lock, unlock=unlock), at))
+
+    assert run(30) == {"locked": True, "loss": True}
+    assert run(60) == {"locked": True, "loss": True}
+    assert run(64)["loss"] is False
+    assert run(30, rise=64)["loss"] is False
+    assert run(None, rise=30)["loss"] is False
+    assert run(30, locked_at=56e-6) == {"locked": False, "loss": False}
+    events = case_events(lock=[(52e-6, "1")])
+    del events["unlock_d"]
+    with pytest.raises(MeasureError):
+        model.judge_pump_off_lock(events, at)
+
+
+def test_law_at_places_the_band():
+    print("the moved law puts the band at its frequency with the slope code, and keeps its step and gain")
+    law = known_law()
+    moved = model.law_at(law, 13, 0.9, 27, 6, 4.006e9)
+    assert float(moved.frequency(13, 0.9, 27, 6)) == pytest.approx(4.006e9, abs=1.0)
+    assert float(moved.frequency(13, 0.9, 27, 0)) != pytest.approx(4.006e9, abs=1e3)
+    assert float(moved.kvco(13, 0.9, 27, 6)) == pytest.approx(float(law.kvco(13, 0.9, 27, 6)), rel=2e-2)
+
+
+def test_logic_case_deck_reads_the_status():
+    print("the logic cases address the status register and record its search bits")
+    scenario = replace_label(model.logic_scenario("case_27", 27, 6), "pump_off_release_above_27", (model.RESET_RELEASE, 0.0))
+    loop = example_model("logic.vvp")
+    deck = model.CaseModel(loop.law, loop.pump, loop.filter, loop.delays, 1.8, "logic.vvp").session(["vco.osdi"], [scenario])
+    cosim = [line for line in deck.splitlines() if line.startswith("acosim ")][0]
+    inputs = cosim.split("[")[1].split("]")[0].split()
+    assert len(inputs) == 28
+    # input bits 7 to 10 are reg_addr, bit 6 reg_we; the list runs from bit 27 down
+    bits = {27 - index: name for index, name in enumerate(inputs)}
+    assert [bits[bit] for bit in (10, 9, 8, 7)] == ["low", "high", "low", "high"]
+    assert bits[6] == "low" and all(bits[bit] == "low" for bit in range(11, 19))
+    assert "astatus2 logic2 search_done_d flag_buffer" in deck and "astatus3 logic3 search_failed_d flag_buffer" in deck
+    record = [line for line in deck.splitlines() if line.startswith("eprvcd ")][0]
+    assert record.endswith("search_done_d search_failed_d > pump_off_release_above_27.vcd")
+    assert "aswitch [up_on dn_on] [up_a dn_a] pump_switch" in deck
+    plain = loop.session(["vco.osdi"], [model.logic_scenario("start_27", 27, 6)])
+    assert "search_done_d" not in plain and " ".join(["low"] * 13) in plain
+
+
+def replace_label(scenario, label, disturbance):
+    return model.replace(scenario, label=label, disturbance=disturbance)
