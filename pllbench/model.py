@@ -1288,10 +1288,10 @@ class CaseModel(LoopModel):
 
     def logic_block(self, scenario):
         lines = super().logic_block(scenario)
-        idle = " ".join(["low"] * 13)
+        idle = " ".join(["preset0"] + ["low"] * 13 + ["pgood"])
         # register bus, most significant bit first: reg_wdata, reg_addr, reg_we
         address = ["high" if (STATUS_ADDRESS >> bit) & 1 else "low" for bit in (3, 2, 1, 0)]
-        bus = " ".join(["low"] * 8 + address + ["low"])
+        bus = " ".join(["preset0"] + ["low"] * 8 + address + ["low", "pgood"])
         found = [index for index, line in enumerate(lines) if line.startswith("acosim ") and idle in line]
         if len(found) != 1:
             raise SimulationError("the logic block's register bus is not where the logic cases expect it")
