@@ -267,9 +267,21 @@ more than 4 logic cycles off on the same path, or lock before the replay release
 that parts at a window whose counts are one apart is counted in ramp_search_divergences.
 
 **The model's clocks lost edges with the pump quiet.** In the planted case, with the pump's inputs held low, REF
-stayed high for 60 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
-rising edges, and in normal runs the pump's bridge edges supply the other time points. The planted deck adds a 500
-MHz digital clock through a bridge from the disturbance on. The sources themselves are not mended yet.
+stayed high for 64 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
+rising edges, and in normal runs the pump's bridge edges supply the other time points. A 500 MHz digital clock
+through a bridge first stood in. Both sources now land a time point 2 ps past every half cycle of their integrated
+phase, so every edge of REF, FB and TAP has one, and the stand-in is gone. The longest REF interval in the planted
+deck is 8.002 ns again, and the RTL flags the loss at 57.657 µs as before. The ramps take 10 to 16 % more time points
+at tt and about 30 % more at ss_hot and ff_cold, and every other model figure is unchanged to its printed digits
+except one edge offset read at the recording's 1 ps resolution (model bench at three corners, run on its own branch
+before the merge). The missing points had also made the model's step rise about 0.16 ns slow at the step deck's
+10 ns largest step (see Step comparison).
+
+**The logic's failure cases through the model.** The logic bench closes its loops around a behavioural analog
+model in Icarus. The search that can't succeed and the two pump-off cases now also run through d_cosim on the
+ngspice model at each corner (model/README.md). The out-of-range search phase-locks the loop itself on band 31,
+so only the failed-search bar keeps the lock flag low there. The four sessions cost 1.4 to 1.6 CPU-minutes a corner,
+run beside the ramps.
 
 **The model and the loop bench imported each other.** pllbench/model.py had grown to 1,525 lines holding the fit,
 the decks and the bench, and it took the oscillator from bench.py while the loop bench took its step helpers from

@@ -30,8 +30,9 @@ the temperature in °C, and code inputs switch at vdd / 2.
 
 The phase is integrated with `idt` and FB and TAP are smooth functions of it, because OpenVAF gets cross, timer,
 transition, idtmod and absdelay wrong. Each edge is resolved by `$bound_step`, which lands one time point 2 ps
-past every rising divider edge. The ADC bridges read an edge only at the first time point beyond it, so without
-this the detector would see the edge up to a whole step late.
+past every rising and falling edge of FB, TAP and REF (reference.va does the same). The ADC bridges read an edge
+only at the first time point beyond it, so without this the detector would see the edge up to a whole step late,
+and with the pump quiet a step could span a whole low half and lose the edge.
 
 ## Pump and filter
 
@@ -65,6 +66,18 @@ RTL then runs in plain Icarus (rtl/bench/ramp_judge_tb.sv, pllbench/ramp_judge.p
 TAP, up and dn, and its lock and unlock flags judge the ramp. The same judge is checked against d_cosim on every
 cold start. A planted case turns the pump off and drives 1 µA into vctrl after lock, so that FB leads and only
 the RTL's TAP-edge sample can see it; the RTL must raise unlock.
+
+The logic's failure cases also run through d_cosim on the model loop at 27 °C, one session each, and are judged as
+the logic bench judges them (`logic_case_failures`):
+
+| Case | Set-up | Must hold |
+|---|---|---|
+| search out of range | band 31 at 4.06 GHz at the hold voltage | search done and failed on band 31, no lock or unlock for 2,000 logic cycles |
+| pump off at release, above and below | pump inputs low, the searched band 6 MHz off 4.0 GHz | residual of at least 5 MHz, no lock for 4,000 logic cycles after release |
+| pump off in lock | pump inputs low and 1 µA into vctrl 200 cycles after lock | lock falls and unlock rises within 62 logic cycles |
+
+In the out-of-range case the loop itself phase-locks, since the varactor reaches 4.0 GHz on band 31, so the case
+shows that a failed search keeps the lock flag low on a loop that is really locked.
 
 ## Runs and figures
 
