@@ -2,11 +2,11 @@
 
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import decks, measure
+from . import decks, measure, pump_charge
 from .loopdeck import (CENTRE, PERIOD, PUMP_RANGE, SEARCH_TARGET, SEARCH_WINDOW, STEP_LEAD, TNOM, LoopModel, bit_levels,
                        compile_logic, compile_models, pwl)
 from .oscillator import CAPSEL, CONTROL_HIGH, CONTROL_LOW, TAIL_CODE, TARGET_HZ, Oscillator, corner_values, progress
@@ -187,13 +187,26 @@ def polynomial_value(coefficients, control, temperature):
 
 @dataclass
 class Pump:
-    """Up and down currents (A, both positive) against control voltage and temperature."""
+    """Up and down currents (A, both positive) against control voltage and temperature, and the onset time (s)
+    by which each pulse falls short of its static current."""
 
     up: np.ndarray
     down: np.ndarray
+    onset_up: np.ndarray = field(default_factory=lambda: np.zeros((3, 3)))
+    onset_down: np.ndarray = field(default_factory=lambda: np.zeros((3, 3)))
+    pulse_error: float = 0.0
 
     def currents(self, control, temperature):
         return polynomial_value(self.up, control, temperature), polynomial_value(self.down, control, temperature)
+
+    def onsets(self, control, temperature):
+        return polynomial_value(self.onset_up, control, temperature), polynomial_value(self.onset_down, control, temperature)
+
+    def parameters(self):
+        tables = (("up", self.up), ("down", self.down), ("onset_up", self.onset_up), ("onset_down", self.onset_down))
+        text = " ".join(f"{name}_{k}_{j}={value:.9e}" for name, table in tables for k, row in enumerate(table)
+                        for j, value in enumerate(row))
+        return f"{text} period={PERIOD:.6e}"
 
     def mean(self, control, temperature):
         up, down = self.currents(control, temperature)
@@ -360,6 +373,16 @@ def measure_pump(setup, vdd):
     pump = Pump(polynomial_fit(controls, temperatures, ups), polynomial_fit(controls, temperatures, downs))
     residual = max(np.max(np.abs(polynomial_value(pump.up, controls, temperatures) - ups)),
                    np.max(np.abs(polynomial_value(pump.down, controls, temperatures) - downs)))
+
+    # fit each direction's onset to the charge of short pulses
+    pulses = pump_charge.measure_pulses(setup, vdd, pump_charge.fit_schedule())
+    held, heat, late_up, late_down = pump_charge.onsets(pulses, pump.currents)
+    pump.onset_up = polynomial_fit(held, heat, late_up, order=2)
+    pump.onset_down = polynomial_fit(held, heat, late_down, order=2)
+    pump.pulse_error = float(np.max(np.abs(pump_charge.pair_errors(pulses, pump.currents, pump.onsets))))
+    progress(f"pump onsets {np.min(late_up) * 1e12:.1f} to {np.max(late_up) * 1e12:.1f} ps up, "
+             f"{np.min(late_down) * 1e12:.1f} to {np.max(late_down) * 1e12:.1f} ps down; "
+             f"pairs within {pump.pulse_error * 1e15:.2f} fC")
     r1 = quadratic_through(TEMPERATURES, resistances)
     r1 = (r1[0], r1[1] / r1[0], r1[2] / r1[0])
     total, c2 = capacitors[TEMPERATURES.index(27)]
@@ -507,6 +530,7 @@ def characterise(setup, vdd=None, temperature=None):
     figures["kvco_transistor_mhz_per_v"] = (pair[1] - pair[0]) / (2 * KVCO_STEP) / 1e6
 
     figures["pump_residual_ua"] = pump_residual * 1e6
+    figures["pump_pulse_error_fc"] = pump.pulse_error * 1e15
     figures["minutes"] = minutes
     figures["oscillator_runs"] = oscillator.count
     return LoopModel(law, pump, loop_filter, delays, vdd, compile_logic(setup.folder)), data, figures

@@ -26,6 +26,8 @@ CROSSINGS = {
     "ff_hot_lowv": ("ff", 1.71, 105, "typical"),
     "ss_passive_low": ("ss", 1.71, -40, "low"),
     "ff_passive_high": ("ff", 1.71, 105, "high"),
+    # the loop's step agreement was worst here: slow devices hot, with the most supply and high passives
+    "ss_hot_highv": ("ss", 1.89, 105, "high"),
 }
 CORNERS.update(CROSSINGS)
 

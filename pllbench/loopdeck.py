@@ -189,8 +189,7 @@ class LoopModel:
     def netlist(self, scenario, control, integrator, phase0=0.0, reference_delay=1e-9):
         vdd = self.vdd
         law = " ".join(f"{name}={value:.9e}" for name, value in self.law.parameters().items())
-        pump = " ".join(f"{name}_{k}_{j}={value:.9e}" for name, table in (("up", self.pump.up), ("down", self.pump.down))
-                        for k, row in enumerate(table) for j, value in enumerate(row))
+        pump = self.pump.parameters()
         r1 = self.filter.r1
         delays = self.delays
         codes = dict(zip(["s0", "s1", "s2", "s3", "cc0", "cc1"], bit_levels(scenario.slope, 4) + bit_levels(scenario.capsel, 2)))

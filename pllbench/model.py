@@ -661,6 +661,7 @@ def model_bench(setup):
     progress("bank residuals by band (MHz): " + ", ".join(f"{band} {value / 1e6:+.2f}" for band, value
                                                           in zip(sorted(data.bank), figures["residuals"]["bank"])))
     report("pump_residual_max_ua", figures["pump_residual_ua"])
+    report("pump_pulse_pair_error_max_fc", figures["pump_pulse_error_fc"])
     report_blocks(model)
     failures = model_runs(setup, model, data)
     for name, value in figures["minutes"].items():
