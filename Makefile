@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build layout unit signoff test loop bench slice flow plots blocks crossings clean
+.PHONY: all build layout unit signoff test loop bench slice flow plots blocks crossings ripple clean
 
 all: build
 
@@ -74,6 +74,12 @@ blocks:
 # the shortest bench of every block at the crossing corners, outside CI
 crossings:
 	$(PYTHON) scripts/run_crossings.py
+
+# the spur bench with a locked loop run's tank on its varactor, for the control node's 8 GHz ripple; never a sign-off bench
+RIPPLE_LOOP ?= build/signoff/pll/spec/loop/$(CORNER)
+RIPPLE_FOLDER ?= build/ripple/$(CORNER)
+ripple:
+	$(PYTHON) -m pllbench.ripple $(CORNER) $(RIPPLE_LOOP) $(RIPPLE_FOLDER)
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py

@@ -211,10 +211,16 @@ xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
 """
 
 
-def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20):
+SPUR_TANK = """vtankp tankp 0 dc 0.9
+vtankn tankn 0 dc 0.9"""
+
+
+def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20, tank=SPUR_TANK, probes="v(ref) v(fb) v(vctrl)"):
     """Detector, pump and filter on transistors, closed through an oscillator of the measured gain.
 
-    The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles."""
+    The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles.
+    tank holds the sources of the varactor's tank nodes, tankp and tankn; v(deviation) is the carrier's phase
+    error in cycles, for a tank that follows the loop's phase."""
     return f"""* Reference spur loop
 {includes}
 {bias_fixture()}
@@ -225,8 +231,7 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold vctrl vref09 ibias_cp vdd 0 cp
 xlpf vctrl 0 lpf
 xvaractor tankp tankn vctrl vdd 0 varactor
-vtankp tankp 0 dc 0.9
-vtankn tankn 0 dc 0.9
+{tank}
 bdeviation 0 deviation i={gain:.6e}*(v(vctrl)-{control:.6f})
 cdeviation deviation 0 1
 bfeedback fbsource 0 v={{vdd}}/2*(1+tanh(30*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
@@ -236,7 +241,7 @@ rfeedback fbsource fb 100
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 .control
 run
-wrdata spur.txt v(ref) v(fb) v(vctrl)
+wrdata spur.txt {probes}
 .endc
 .end
 """
