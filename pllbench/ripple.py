@@ -82,6 +82,21 @@ def tank_expression(coefficients, scale=1.0):
     return "".join(terms)
 
 
+def step_tail_ps(time, vctrl, capacitor, period, icp_r1, cycles=4):
+    """The part of a loop's offset that still drives the filter capacitor, in ps.
+
+    The mean of vctrl less the capacitor's voltage over the last `cycles` periods, over R1, is the charge that
+    the pump delivers each cycle while C1 settles from the step; at Icp it takes this much phase error."""
+    time, vctrl, capacitor = measure._checked(time, vctrl, capacitor)
+    if not icp_r1 > 0:
+        raise measure.MeasureError("the tail needs a positive Icp R1")
+    if time[-1] - time[0] < cycles * period:
+        raise measure.MeasureError(f"the waveform is shorter than {cycles} periods")
+    grid = np.linspace(time[-1] - cycles * period, time[-1], 8000 * cycles, endpoint=False)
+    difference = np.mean(np.interp(grid, time, vctrl) - np.interp(grid, time, capacitor))
+    return float(difference * period / icp_r1 * 1e12)
+
+
 def loop_record(folder, vdd):
     """The locked loop's preset, gain, tank series and vctrl series from a loop bench folder."""
     folder = Path(folder)
@@ -92,9 +107,20 @@ def loop_record(folder, vdd):
     control = printed(log, "vctrl_preset_v")[-1]
     gain = printed(log, "kvco_preset_mhz_per_v")[-1] * 1e6
     offset = printed(log, "final_offset_ps")[-1]
-    time, _, feedback, vctrl, _, tank_p, tank_n, _ = measure.read_wrdata(folder / "loop.txt", decks.LOOP_COLUMNS)
+    time, _, feedback, vctrl, _, tank_p, tank_n, capacitor = measure.read_wrdata(folder / "loop.txt", decks.LOOP_COLUMNS)
     series_p, series_n, series_vctrl = carrier_fit(time, feedback, [tank_p, tank_n, vctrl], vdd / 2, 1 / decks.REFERENCE_HZ)
-    return {"control": control, "gain": gain, "offset_ps": offset, "p": series_p, "n": series_n, "vctrl": series_vctrl}
+    return {"control": control, "gain": gain, "offset_ps": offset, "p": series_p, "n": series_n, "vctrl": series_vctrl,
+            "waveforms": (time, vctrl, capacitor)}
+
+
+def spur_record(folder, temperature):
+    """The spur bench's static offset and its Icp R1 at the corner's temperature, from its run folder."""
+    try:
+        log = (Path(folder) / "command.log").read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"can't read the spur bench's log: {error}") from None
+    label = f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+    return printed(log, "static_offset_ps")[-1], printed(log, f"icp_r1_{label}_v")[-1]
 
 
 def tone(time, signal, frequency_hz, span, points_per_ns=1000):
@@ -146,11 +172,12 @@ def main(arguments=None):
     parser.add_argument("corner", choices=sorted(kit.CORNERS))
     parser.add_argument("loop", type=Path, help="a loop bench's run folder at the same corner")
     parser.add_argument("folder", type=Path, help="work folder")
-    parser.add_argument("--cases", nargs="+", choices=CASES, default=list(CASES))
+    parser.add_argument("--cases", nargs="*", choices=CASES, default=list(CASES), help="none for the comparison alone")
     parser.add_argument("--scale", type=float, default=1.0, help="factor on the tank's harmonics")
+    parser.add_argument("--spur", type=Path, help="the spur bench's run folder at the same corner, for the comparison")
     options = parser.parse_args(arguments)
 
-    _, vdd, _, _ = kit.CORNERS[options.corner]
+    _, vdd, temperature, _ = kit.CORNERS[options.corner]
     folder = options.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(kit.header(options.corner))
@@ -158,6 +185,9 @@ def main(arguments=None):
     (folder / ".spiceinit").write_text(INIT)
     try:
         record = loop_record(options.loop, vdd)
+        if options.spur:
+            spur_offset, icp_r1 = spur_record(options.spur, temperature)
+            tail = step_tail_ps(*record["waveforms"], 1 / decks.REFERENCE_HZ, icp_r1)
     except (SimulationError, measure.MeasureError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
@@ -168,6 +198,13 @@ def main(arguments=None):
     report("loop_final_offset_ps", record["offset_ps"])
     report("loop_ripple_8g_mv", harmonic(record["vctrl"], 2) * 1e3)
     report("tank_scale", options.scale)
+    if options.spur:
+        report("spur_static_offset_ps", spur_offset)
+        report("loop_step_tail_ps", tail)
+        report("loop_offset_less_tail_ps", record["offset_ps"] - tail)
+        report("loop_less_tail_minus_spur_ps", record["offset_ps"] - tail - spur_offset)
+    if not options.cases:
+        return 0
 
     setup = Setup(folder / "header.spice", folder / "cells.spice", folder, options.corner)
 

@@ -89,3 +89,24 @@ def test_loop_record_refuses_a_garbled_waveform(tmp_path):
     (tmp_path / "loop.txt").write_text("0 1 2\n1 2 3\n")
     with pytest.raises(measure.MeasureError):
         ripple.loop_record(tmp_path, 1.8)
+
+
+def test_step_tail_reads_the_r1_current_with_its_sign():
+    time = np.arange(0, 10 * PERIOD, 5e-12)
+    capacitor = 0.89 - 1e4 * time
+    vctrl = capacitor - 6e-3 + 0.025 * np.cos(2 * math.pi * 8e9 * time)
+    assert ripple.step_tail_ps(time, vctrl, capacitor, PERIOD, 2.92) == pytest.approx(-6e-3 * PERIOD / 2.92 * 1e12, rel=1e-3)
+    assert ripple.step_tail_ps(time, capacitor, vctrl, PERIOD, 2.92) == pytest.approx(6e-3 * PERIOD / 2.92 * 1e12, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        ripple.step_tail_ps(time, vctrl, capacitor, PERIOD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        ripple.step_tail_ps(time[:100], vctrl[:100], capacitor[:100], PERIOD, 2.92)
+
+
+def test_spur_record_reads_the_corner_temperature(tmp_path):
+    (tmp_path / "command.log").write_text("static_offset_ps = 2.9\nicp_r1_m40_v = 3.07\nicp_r1_27_v = 2.925\nicp_r1_105_v = 2.776\n")
+    assert ripple.spur_record(tmp_path, -40) == (2.9, 3.07)
+    assert ripple.spur_record(tmp_path, 105) == (2.9, 2.776)
+    (tmp_path / "command.log").write_text("static_offset_ps = 2.9\n")
+    with pytest.raises(SimulationError):
+        ripple.spur_record(tmp_path, 27)
