@@ -42,14 +42,10 @@ Xgdbp0 dnbs dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xgdbp1 dnbs holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Steering switches
-Xswup pout upbs sp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 15 mV drop at 100 uA
+Xswup vctrl upbs sp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 15 mV drop at 100 uA
 Xswupi vbuf ups sp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ idle twin of swup
-Xswdn pout dns sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 15 mV drop at 100 uA
+Xswdn vctrl dns sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 15 mV drop at 100 uA
 Xswdni vbuf dnbs sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ idle twin of swdn
-
-* Isolate the switches from the varactors' 8 GHz ripple on vctrl
-* Without it the switch nodes sample the ripple at fixed phase every cycle, which moved the loop's offset by about -9 ps.
-Xrout pout vctrl vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ about 500 ohm, 50 mV at 100 uA
 
 * Select the buffer input
 Xtinn vctrl holdb bin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows vctrl in normal mode
@@ -76,7 +72,6 @@ Xtholdp vbuf holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * Wire loads
 Cwvctrl vctrl vss 5f
-Cwpout pout vss 3f
 Cwvbuf vbuf vss 5f
 Cwsp sp vss 3f
 Cwsn sn vss 3f
