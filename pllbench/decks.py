@@ -215,12 +215,14 @@ SPUR_TANK = """vtankp tankp 0 dc 0.9
 vtankn tankn 0 dc 0.9"""
 
 
-def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20, tank=SPUR_TANK, probes="v(ref) v(fb) v(vctrl)"):
+def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20, tank=SPUR_TANK, probes="v(ref) v(fb) v(vctrl)",
+              sharpness=30):
     """Detector, pump and filter on transistors, closed through an oscillator of the measured gain.
 
     The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles.
     tank holds the sources of the varactor's tank nodes, tankp and tankn; v(deviation) is the carrier's phase
-    error in cycles, for a tank that follows the loop's phase."""
+    error in cycles, for a tank that follows the loop's phase. sharpness sets the feedback clock's edge: its slope at
+    vdd / 2 is vdd / 2 times sharpness times 2 pi times the reference frequency."""
     return f"""* Reference spur loop
 {includes}
 {bias_fixture()}
@@ -234,7 +236,7 @@ xvaractor tankp tankn vctrl vdd 0 varactor
 {tank}
 bdeviation 0 deviation i={gain:.6e}*(v(vctrl)-{control:.6f})
 cdeviation deviation 0 1
-bfeedback fbsource 0 v={{vdd}}/2*(1+tanh(30*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
+bfeedback fbsource 0 v={{vdd}}/2*(1+tanh({sharpness:g}*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
 rfeedback fbsource fb 100
 .ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
 {OPTIONS}

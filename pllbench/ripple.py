@@ -82,6 +82,18 @@ def tank_expression(coefficients, scale=1.0):
     return "".join(terms)
 
 
+def feedback_sharpness(time, feedback, vdd, period, cycles=FIT_CYCLES):
+    """The spur deck's feedback sharpness that gives the mean slope of the last rising edges at vdd / 2."""
+    time, feedback = measure._checked(time, feedback)
+    above = feedback > vdd / 2
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    index = index[time[index] >= time[-1] - (cycles + 0.5) * period]
+    if len(index) < cycles:
+        raise measure.MeasureError(f"only {len(index)} rising feedback edges in the last {cycles} periods")
+    slope = np.mean((feedback[index + 1] - feedback[index]) / (time[index + 1] - time[index]))
+    return float(slope / (vdd / 2 * 2 * math.pi / period))
+
+
 def step_tail_ps(time, vctrl, capacitor, period, icp_r1, cycles=4):
     """The part of a loop's offset that still drives the filter capacitor, in ps.
 
@@ -110,7 +122,8 @@ def loop_record(folder, vdd):
     time, _, feedback, vctrl, _, tank_p, tank_n, capacitor = measure.read_wrdata(folder / "loop.txt", decks.LOOP_COLUMNS)
     series_p, series_n, series_vctrl = carrier_fit(time, feedback, [tank_p, tank_n, vctrl], vdd / 2, 1 / decks.REFERENCE_HZ)
     return {"control": control, "gain": gain, "offset_ps": offset, "p": series_p, "n": series_n, "vctrl": series_vctrl,
-            "waveforms": (time, vctrl, capacitor)}
+            "waveforms": (time, vctrl, capacitor),
+            "sharpness": feedback_sharpness(time, feedback, vdd, 1 / decks.REFERENCE_HZ)}
 
 
 def spur_record(folder, temperature):
@@ -157,14 +170,15 @@ def judge(path, gain, vdd):
             "sn_minus_vctrl_mv": (mean(sink) - mean(vctrl)) * 1e3}
 
 
-def tank_sources(case, record, scale):
-    """The tank nodes' sources of one case: the spur bench's own, held at the loop's level, or the loop's tank."""
+def case_deck(case, record, scale, sharpness):
+    """Tank sources, time step and feedback sharpness of one case: the spur bench's deck as it is, the tank held at
+    the loop's level, or the loop's tank; the last two with the given feedback edge."""
     if case == "bench":
-        return decks.SPUR_TANK, 20
+        return decks.SPUR_TANK, 20, 30
     if case == "flat":
-        return f"vtankp tankp 0 dc {record['p'][0]:.6f}\nvtankn tankn 0 dc {record['n'][0]:.6f}", STEP_PS
+        return f"vtankp tankp 0 dc {record['p'][0]:.6f}\nvtankn tankn 0 dc {record['n'][0]:.6f}", STEP_PS, sharpness
     return (f"btankp tankp 0 v={tank_expression(record['p'], scale)}\n"
-            f"btankn tankn 0 v={tank_expression(record['n'], scale)}"), STEP_PS
+            f"btankn tankn 0 v={tank_expression(record['n'], scale)}"), STEP_PS, sharpness
 
 
 def main(arguments=None):
@@ -174,6 +188,9 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path, help="work folder")
     parser.add_argument("--cases", nargs="*", choices=CASES, default=list(CASES), help="none for the comparison alone")
     parser.add_argument("--scale", type=float, default=1.0, help="factor on the tank's harmonics")
+    parser.add_argument("--feedback", choices=["loop", "bench"], default="loop",
+                        help="the feedback edge of the flat and ripple cases: the loop's divider or the spur bench's")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
     parser.add_argument("--spur", type=Path, help="the spur bench's run folder at the same corner, for the comparison")
     options = parser.parse_args(arguments)
 
@@ -198,6 +215,8 @@ def main(arguments=None):
     report("loop_final_offset_ps", record["offset_ps"])
     report("loop_ripple_8g_mv", harmonic(record["vctrl"], 2) * 1e3)
     report("tank_scale", options.scale)
+    report("loop_feedback_sharpness", record["sharpness"])
+    edge = record["sharpness"] if options.feedback == "loop" else 30
     if options.spur:
         report("spur_static_offset_ps", spur_offset)
         report("loop_step_tail_ps", tail)
@@ -209,15 +228,15 @@ def main(arguments=None):
     setup = Setup(folder / "header.spice", folder / "cells.spice", folder, options.corner)
 
     def run(case):
-        tank, step = tank_sources(case, record, options.scale)
-        deck = decks.spur_deck(setup.includes(), record["control"], record["gain"], vdd, STOP_NS, step, tank, PROBES)
+        tank, step, sharpness = case_deck(case, record, options.scale, edge)
+        deck = decks.spur_deck(setup.includes(), record["control"], record["gain"], vdd, STOP_NS, step, tank, PROBES, sharpness)
         deck = deck.replace("wrdata spur.txt", f"wrdata {case}.txt")
         progress(f"running case {case}")
         setup.run(case, deck)
         return judge(folder / f"{case}.txt", record["gain"], vdd)
 
     try:
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(options.jobs) as pool:
             results = dict(zip(options.cases, pool.map(run, options.cases)))
     except (SimulationError, measure.MeasureError) as error:
         print(f"ripple: {error}", file=sys.stderr)
@@ -225,6 +244,13 @@ def main(arguments=None):
     for case, figures in results.items():
         for name, value in figures.items():
             report(f"{case}_{name}", value)
+    offsets = {case: figures["static_offset_ps"] for case, figures in results.items()}
+    if "bench" in offsets and "flat" in offsets:
+        report("feedback_edge_shift_ps", offsets["flat"] - offsets["bench"])
+    if "flat" in offsets and "ripple" in offsets:
+        report("ripple_shift_ps", offsets["ripple"] - offsets["flat"])
+    if options.spur and "ripple" in offsets:
+        report("loop_less_tail_minus_ripple_case_ps", record["offset_ps"] - tail - offsets["ripple"])
     report("cpu_minutes", setup.cpu_seconds / 60)
     return 0
 

@@ -110,3 +110,12 @@ def test_spur_record_reads_the_corner_temperature(tmp_path):
     (tmp_path / "command.log").write_text("static_offset_ps = 2.9\n")
     with pytest.raises(SimulationError):
         ripple.spur_record(tmp_path, 27)
+
+
+def test_feedback_sharpness_reads_the_rising_edges():
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    for sharpness in (15.0, 30.0):
+        feedback = 0.9 * (1 + np.tanh(sharpness * np.sin(2 * math.pi * 125e6 * time)))
+        assert ripple.feedback_sharpness(time, feedback, 1.8, PERIOD) == pytest.approx(sharpness, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        ripple.feedback_sharpness(time, np.full(len(time), 0.2), 1.8, PERIOD)
