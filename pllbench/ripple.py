@@ -1,8 +1,4 @@
-"""Spur bench with the transistor loop's tank on the varactor.
-
-The tank waveform of a locked loop run, referred to the carrier's phase at the feedback clock's edge, drives the
-varactor's tank nodes in the spur bench's deck, so that vctrl carries the loop's 8 GHz ripple at the loop's phase
-against the detector's edges. This is a diagnostic and never part of the bench that judges ref_spur."""
+"""Spur bench with a locked loop's tank on the varactor, a diagnostic of the 8 GHz ripple on vctrl."""
 
 import argparse
 import math
