@@ -77,9 +77,10 @@ crossings:
 
 # the spur bench with a locked loop run's tank on its varactor, for the control node's 8 GHz ripple; never a sign-off bench
 RIPPLE_LOOP ?= build/signoff/pll/spec/loop/$(CORNER)
+RIPPLE_SPUR ?= build/signoff/pll/spec/spur/$(CORNER)
 RIPPLE_FOLDER ?= build/ripple/$(CORNER)
 ripple:
-	$(PYTHON) -m pllbench.ripple $(CORNER) $(RIPPLE_LOOP) $(RIPPLE_FOLDER)
+	$(PYTHON) -m pllbench.ripple $(CORNER) $(RIPPLE_LOOP) $(RIPPLE_FOLDER) --spur $(RIPPLE_SPUR)
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py
