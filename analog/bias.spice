@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd vss
+.subckt bias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd vss
 
 * Invert enable
 Xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter, not critical
@@ -27,6 +27,7 @@ Xstartinj pg kick ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 Xoutvco ibias_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units, 50 uA
 Xoutdiv ibias_div pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units, 50 uA
 Xoutbuf ibias_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units, 50 uA
+Xoutbufq ibias_bufq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xoutbuf, for the Q buffer
 Xoutcomp ibias_comp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 5 uA
 
 * Divide vdd by two for vref09
@@ -58,6 +59,7 @@ Cwcp ibias_cp vss 20f
 Cwvco ibias_vco vss 20f
 Cwdiv ibias_div vss 20f
 Cwbuf ibias_buf vss 20f
+Cwbufq ibias_bufq vss 20f
 Cwcomp ibias_comp vss 20f
 
 .ends bias

@@ -1,8 +1,8 @@
 * PLL top level
-.subckt pll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd vss
+.subckt pll ref clk2g clk2g_q tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd vss
 
 * bias and reference
-xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd vss bias
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd vss bias
 
 * detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd
@@ -17,4 +17,10 @@ xdiv vp vn ip in qp qn ibias_div vdd vss cml_div2
 xbuf ip in clk2g clkdiv ibias_buf vdd vss cml2cmos
 xdiv16 clkdiv fb vdd vss tspc_div16
 xdiv2 fb tap vdd vss tspc_div2
+
+* quadrature buffer
+* The Q buffer's divider clock drives a second tspc_div16, whose output is left open, so that both buffers
+* carry the same load and the I/Q skew is set by matching alone.
+xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd vss cml2cmos
+xdiv16q clkdiv_q fb_q vdd vss tspc_div16
 .ends pll

@@ -26,22 +26,27 @@ def kick(positive, negative):
 
 
 def oscillator_fixture(control="dc 0.9", feedback_divider=True):
-    """The oscillator loaded by its divider and buffer, fed by the bias block, as in the loop.
+    """The oscillator loaded by its divider and both buffers, fed by the bias block, as in the loop.
 
-    Without the feedback divider, clkdiv carries the divider's clock input instead: 11 fF, the charge that
-    tspc_div16's clock pin draws a 2 GHz edge at tt, wire load included. The tank reads within 0.01 MHz of the
-    same run with the divider, and the run is about a quarter faster."""
-    divider = "xd16 clkdiv fb vdd 0 tspc_div16" if feedback_divider else "cdividerinput clkdiv 0 11f"
+    Without the feedback dividers, clkdiv and clkdiv_q carry the divider's clock input instead: 11 fF, the charge
+    that tspc_div16's clock pin draws a 2 GHz edge at tt, wire load included. The tank reads within 0.01 MHz of the
+    same run with the dividers, and the run is about a quarter faster."""
+    if feedback_divider:
+        dividers = "xd16 clkdiv fb vdd 0 tspc_div16\nxd16q clkdiv_q fb_q vdd 0 tspc_div16"
+    else:
+        dividers = "cdividerinput clkdiv 0 11f\ncdividerinputq clkdiv_q 0 11f"
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
-xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd 0 bias
 * terminate the pump's bias output as the pump's own input would
 xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd 0 vco
 xdiv vp vn ip in qp qn ibias_div vdd 0 cml_div2
 xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
-{divider}
+xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
+{dividers}
 cphy clk2g 0 100f
+cphyq clk2g_q 0 100f
 vcontrol vcsource 0 {control}
 rcontrol vcsource vctrl 1k
 {kick("vp", "vn")}
@@ -112,8 +117,9 @@ ven en 0 dc {{vdd}}
 vhold hold 0 dc 0
 {reference}
 rreference refsource ref 100
-xpll ref clk2g tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
+xpll ref clk2g clk2g_q tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
 cphy clk2g 0 100f
+cphyq clk2g_q 0 100f
 ctap tap 0 10f
 {code_sources(levels)}"""
 
@@ -203,10 +209,10 @@ wrdata loop.txt {LOOP_PROBES}
 def bias_fixture():
     """The bias block with its unused outputs ended in diodes, as their blocks would end them."""
     loads = "\n".join(f"xload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_comp"))
+                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"))
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
-xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd 0 bias
+xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd 0 bias
 {loads}
 """
 
@@ -245,7 +251,7 @@ wrdata spur.txt v(ref) v(fb) v(vctrl)
 def pump_deck(includes, control):
     """Pump current with up held, filter resistance and the control node's own capacitance, at three temperatures."""
     idle_loads = "\n".join(f"xidleload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                           for name in ("idle_vco", "idle_div", "idle_buf", "idle_comp"))
+                           for name in ("idle_vco", "idle_div", "idle_buf", "idle_bufq", "idle_comp"))
     lines = [f"""* Pump current and filter resistance
 {includes}
 {bias_fixture()}
@@ -259,7 +265,7 @@ vpumpout pumpout 0 dc {control:.6f}
 xlpf filter 0 lpf
 vfilter filter 0 dc 0 ac 1
 * idle pump on a bias block of its own, for the node's capacitance
-xbiasidle en idle_cp idle_vco idle_div idle_buf idle_comp idle_ref vdd 0 bias
+xbiasidle en idle_cp idle_vco idle_div idle_buf idle_bufq idle_comp idle_ref vdd 0 bias
 {idle_loads}
 xcpidle 0 vdd 0 vdd hold node idle_ref idle_cp vdd 0 cp
 xvaractor tankp tankn node vdd 0 varactor

@@ -458,20 +458,24 @@ e{name}n {negative} {name}common {name} 0 -0.5"""
 def block_noise_deck(includes, temperature):
     """The divider and the buffer held at their switching points, and the TSPC divider in one of its states.
 
-    cml_div2's clock inputs sit at the tank's common mode with no difference, and its outputs drive the buffer.
-    A second buffer, on a bias block of its own, has both inputs held at the divider's output common mode, which
-    the run reads first. Each of these has its noise input on its own clock input, so that the spectra give the
-    block's gain too. The TSPC divider has no static switching point, so its clock is held low and its output
+    cml_div2's clock inputs sit at the tank's common mode with no difference, and its I and Q outputs drive their
+    buffers. A third buffer, on a bias block of its own, has both inputs held at the divider's output common mode,
+    which the run reads first. Each of these has its noise input on its own clock input, so that the spectra give
+    the block's gain too. The TSPC divider has no static switching point, so its clock is held low and its output
     node's noise stands for one stage's."""
     return f"""* Divider and buffer noise at their switching points
 {includes}
-{bias_block(dropped=("ibias_div", "ibias_buf"))}
+{bias_block(dropped=("ibias_div", "ibias_buf", "ibias_bufq"))}
 {differential_drive("tank", "tankp", "tankn", TANK_COMMON)}
 xdiv tankp tankn ip in qp qn ibias_div vdd 0 cml_div2
 xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
 cphy clk2g 0 100f
 cdividerinput clkdiv 0 11f
-xbiasalone en alone_cp alone_vco alone_div ibias_alone alone_comp alone_ref vdd 0 bias
+xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
+cphyq clk2g_q 0 100f
+cdividerinputq clkdiv_q 0 11f
+xbiasalone en alone_cp alone_vco alone_div ibias_alone alone_bufq alone_comp alone_ref vdd 0 bias
+xalonebufq alone_bufq alone_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xalonecp alone_cp alone_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xalonevco alone_vco alone_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xalonediv alone_div alone_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -15,18 +15,20 @@ xdrv2p en enmid vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xdrv2n en enmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Device under test
-xdut en cp vco div buf comp vref09 vddb 0 bias
+xdut en cp vco div buf bufq comp vref09 vddb 0 bias
 
 * Load every output with a diode nfet_01v8 W = 4 um, L = 1 um
 vmcp cp cpl 0
 vmvco vco vcol 0
 vmdiv div divl 0
 vmbuf buf bufl 0
+vmbufq bufq bufql 0
 vmcomp comp compl 0
 xlcp cpl cpl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlvco vcol vcol 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldiv divl divl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlbuf bufl bufl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbufq bufql bufql 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcomp compl compl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Load vref09 with a pump input gate
@@ -54,6 +56,7 @@ meas tran ibias_cp_en_low find i(vmcp) at=0.15u
 meas tran ibias_vco_en_low find i(vmvco) at=0.15u
 meas tran ibias_div_en_low find i(vmdiv) at=0.15u
 meas tran ibias_buf_en_low find i(vmbuf) at=0.15u
+meas tran ibias_bufq_en_low find i(vmbufq) at=0.15u
 meas tran ibias_comp_en_low find i(vmcomp) at=0.15u
 meas tran vref09_en_low find v(vref09) at=0.15u
 meas tran iblock_en_low find i(vblock) at=0.15u
@@ -63,7 +66,7 @@ echo "idd_en_low = $&idd_en_low"
 * Settle to 2 % of the value at the end of each enabled stretch
 * Find the last sample outside the band from the vectors, because a meas on a band edge that is never crossed fails.
 let index = vector(length(time))
-foreach name cp vco div buf comp
+foreach name cp vco div buf bufq comp
   foreach pass 1 2
     if $pass = 1
       let tstart = t_en_rise
@@ -111,6 +114,7 @@ foreach t -40 27 105
   echo "ibias_vco_t$tname = $&i(vmvco)"
   echo "ibias_div_t$tname = $&i(vmdiv)"
   echo "ibias_buf_t$tname = $&i(vmbuf)"
+  echo "ibias_bufq_t$tname = $&i(vmbufq)"
   echo "ibias_comp_t$tname = $&i(vmcomp)"
   echo "pin_cp_t$tname = $&v(cp)"
   echo "pin_vco_t$tname = $&v(vco)"

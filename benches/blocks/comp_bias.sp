@@ -8,11 +8,12 @@ rsupply vsrc vdd 1
 vmeter vdd vddblock 0
 
 * bias block as the source of ibias_comp, other outputs into diode loads
-xbias vdd ibcp ibvco ibdiv ibbuf ibias vref09 vdd 0 bias
+xbias vdd ibcp ibvco ibdiv ibbuf ibbufq ibias vref09 vdd 0 bias
 xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbufq ibbufq ibbufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vibias ibias ibiasblock 0
 
 * slope code drivers, 2 kOhm logic output and 200 ps edges
