@@ -435,10 +435,11 @@ def delay_deck(includes, vdd, temperature, band):
 {decks.code_sources(decks.code_levels(band, TAIL_CODE, 0, CAPSEL))}
 xd2 fb tap vdd 0 tspc_div2
 ctap tap 0 10f
-xbiasdetector en detector_cp idle_vco idle_div idle_buf idle_comp detector_ref vdd 0 bias
+xbiasdetector en detector_cp idle_vco idle_div idle_buf idle_bufq idle_comp detector_ref vdd 0 bias
 xloadvco idle_vco idle_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloaddiv idle_div idle_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadbuf idle_buf idle_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadbufq idle_bufq idle_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadcomp idle_comp idle_comp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vhold hold 0 dc 0
 vreference refsource 0 {clock_pwl(REFERENCE_EDGES, vdd)}

@@ -90,12 +90,12 @@ def drive_text(includes, vdd, slots):
     """The deck's head: models and cells, the pump with a bias block of its own, the supply and the drive."""
     up, down = pulse_points(slots, "up", vdd), pulse_points(slots, "down", vdd)
     loads = "\n".join(f"xload{name} {name} {name} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_comp"))
+                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"))
     return f"""{includes}
 
 * Pump with a bias block of its own
 .subckt pulsedcp up upb dn dnb out vdd vss
-xbias vdd ibias_cp ibias_vco ibias_div ibias_buf ibias_comp vref09 vdd vss bias
+xbias vdd ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd vss bias
 {loads}
 xcp up upb dn dnb vss out vref09 ibias_cp vdd vss cp
 .ends pulsedcp
