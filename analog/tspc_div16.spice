@@ -50,13 +50,23 @@ xmn4c s4b c4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmp4d q4 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up, 1.5x for the PMOS mobility
 xmn4d q4 c4 s4c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked output pull-down
 xmn4e s4c y4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pull-down
-xmpi4 fb q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pfd and tspc_div2, about 20 fF
-xmni4 fb q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width
+xmpi4 fbi q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buffers the dynamic q node
+xmni4 fbi q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width
+
+* Drive FB with an edge as fast as REF's
+* The detector's clock inputs sit mid-stack and switch well above vdd / 2, so a 160 ps FB edge against REF's 40 ps
+* settled the loop 13 to 18 ps early at FB's vdd / 2 crossing.
+xmpb1 fbj fbi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout 2
+xmnb1 fbj fbi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS width
+xmpb2 fb fbj vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 40 ps into the pfd and tspc_div2
+xmnb2 fb fbj vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the PMOS width
 
 * Wire loads
 Cwclk clk vss 4f
 Cwc2 c2 vss 2f
 Cwc3 c3 vss 2f
 Cwc4 c4 vss 2f
+Cwfbi fbi vss 1f
+Cwfbj fbj vss 1f
 Cwfb fb vss 5f
 .ends tspc_div16
