@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import decks, fit, measure
+from . import decks, fit, measure, ripple
 from .oscillator import (CAPSEL, CONTROL_HIGH, CONTROL_LOW, CONTROL_MID, PLAN_BAND, TAIL_CODE, TARGET_HZ, Oscillator,
                          corner_values, progress, report)
 from .spice import Setup, SimulationError, Stopwatch, netlist_kind, subcircuit_names
@@ -245,6 +245,15 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     report("inloop_frequency_mhz", inloop_hz / 1e6)
     report("inloop_offset_mhz", (inloop_hz - swept_hz) / 1e6)
     time, reference, feedback, vctrl, capacitor = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
+
+    # Split off the part of the final offset that still drives C1 from the step, at the fitted pump and R1. The
+    # spur bench has no step, so its static offset compares with the remainder.
+    up, _ = fitted.pump.currents(float(vctrl[-1]), temperature)
+    icp_r1 = float(up) * float(fitted.filter.resistance(temperature))
+    tail = ripple.step_tail_ps(time, vctrl, capacitor, period * 1e-9, icp_r1)
+    final = measure.lock_state(time, reference, feedback, period * 1e-9, vdd / 2)["final_offset"] * 1e12
+    report("step_tail_ps", tail)
+    report("static_offset_ps", final - tail)
 
     # compare the cycle-averaged control voltage of transistors and model after the step
     edge = first_step * 1e-9

@@ -159,6 +159,29 @@ left the tail in triode (tail node at 0.11 V), and current and swing collapsed. 
 **False duty on the first buffer bench.** The bench measured before the AC-coupled self-bias had settled (5 ns time
 constant) and read 40 to 44 % at ss_hot. It now measures after 20 ns.
 
+## Quadrature output
+
+cml_div2's Q outputs drive a second cml2cmos, whose clk2g_q is the PHY's second 2.0 GHz clock, 90° after clk2g.
+Its divider-clock output drives a second tspc_div16 whose output is left open, so the I and Q latches and buffers
+carry the same loads. The oscillator benches' fixture has the real Q buffer, and the loop bench's power includes it
+(3.9 mW more at tt). The quadrature bench (`python3 -m pllbench.quadrature`) finds the 4.0 GHz band, runs the
+oscillator with its divider, both buffers and both dividers for 60 ns, and reads the rising edges of both clocks
+from 40 to 60 ns. A reading over 140 to 160 ns agreed within 0.012 ps on the worst mismatch sample.
+
+**Two buffers on one bias output.** cml2cmos carries its own mirror diode on ibias_buf, so a second buffer on the
+same output would split its 50 µA between two diodes and halve both tails. The bias block has a second 50 µA output
+(ibias_bufq) for the Q buffer, and its other outputs are unchanged.
+
+**Mismatch skew of 3.5 ps rms through the buffer.** Without mismatch I and Q were 0.01 ps apart, but over twelve
+mismatch seeds at tt the rising-edge skew had a standard deviation of 3.48 ps and reached 6.2 ps. The first
+self-biased inverter set it: its gate swings only ±0.44 V, it fought the keepers, took 72 to 88 ps and switched near
+the end of its input's swing, so a few percent of drive or tail current moved its delay by picoseconds. Halving the
+keepers gave 2.46 ps, doubling the first inverters with 200 fF couplers 1.89 ps, and both 1.74 ps. With the
+amplifier's pair widened to 24 µm and its tail mirror lengthened to 1 µm as well, the deviation is 0.96 ps and the
+worst of twelve seeds 1.76 ps, and the buffer is 20 % faster at the same current. clk2g's duty is 47.5 to 51.2 % at
+the three corners (chain bench), against 48.4 to 51.3 % before. These runs were made on the quadrature work's own
+branch before the merge, on the schematic cells with the capbank extracted.
+
 ## Detector and pump
 
 **Up and down currents differ with vctrl.** Channel-length modulation of the current sources leaves about ±3 %
