@@ -90,6 +90,38 @@ so signoff stopped it and six vco rows gave no value. Its points are now read 10
 runs), and the bench is allowed 60 minutes. It then took 23 to 26 minutes a corner, and the whole sign-off 35
 minutes on 8 cores.
 
+**The loop's final offset sat 25 to 40 ps below the spur bench's.** The locked transistor loop ended its step at
+-30.0, -35.2 and -25.0 ps at tt, ss_hot and ff_cold (clean-clone run of fe84fda), where the spur bench reads +2.9,
++4.4 and -0.2 ps. `make ripple` reruns the spur bench's deck with the locked loop's own tank waveform driven onto
+the varactor, phase-locked to FB, which gives vctrl the loop's 8 GHz ripple (24.3 against 24.5 mV at tt), and with
+the loop's own FB edge. Three parts were found:
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Step tail: C1 still settling 64 cycles after the step | -17.0 ps | -15.2 ps | -17.0 ps |
+| tspc_div16's slow FB edge at the detector | -13.1 ps | -18.2 ps | -9.6 ps |
+| The varactors' 8 GHz ripple at the pump's switches | -4.7 ps | -3.4 ps | -6.2 ps |
+
+FB rose in 159 ps (10 to 90 %) against REF's 40 ps, and the detector's clock inputs are the middle devices of
+three-high stacks, so they switch well above vdd / 2 and the loop settled with FB's vdd / 2 crossing early, with
+no charge imbalance behind it. tspc_div16 now drives FB through two more inverters (4/2 and 12/6 µm), a 42 ps
+edge, for 30 to 60 ps more delay and 0.02 mW. The tail is the charge that still flows from C1 through R1 at the end
+of the run (vctrl 6 mV below C1 at tt); the model's own step shows it too. The loop bench prints it
+(`step_tail_ps`, from vctrl less C1 over the last four cycles at the fitted Icp·R1) and its final offset less the
+tail (`static_offset_ps`). The ripple acts at the steering switches: their drains are joined to vctrl while a switch
+conducts and are left at vctrl's instantaneous value when it opens, at the same phase of the 8 GHz ripple every
+cycle. Three cures of the ripple were tried. A 500 Ω resistor between the switches and vctrl cut its effect from
+-9.3 to -2.3 ps in the diagnostic, but the loop did not move (-31.6 and -35.7 ps at tt and ss_hot) and the up
+current lost 6 % at 1.45 V and ss_hot, so it was reverted. A low-pass ahead of the replica buffer and the servo's
+sense gained 0.4 ps and raised the diagnostic's spur from -102 to -89 dBc. A resistor between vctrl and the
+varactors' channels left the pump on about 0.2 pF, and the offset went to +18.6 ps with a -67.8 dBc spur. With the
+FB buffer and the quadrature buffer in, the loop bench ends at -11.2, -7.3 and -17.9 ps (loop bench runs of
+e2ba339 at tt, ss_hot and ff_cold, transistor, capbank extracted), and less the tail at +4.8, +6.6 and -1.8 ps,
+within 2.2 ps of the spur bench. The final offset itself stays 11.7 to 17.7 ps from the spur bench's, outside the
+aim of 10 ps, because reading the tail out would take about 1.2 µs more of the transistor loop (pending item
+pump_offset_fast_hot). The loop's 125 MHz sidebands (-71.9, -74.3 and -68.4 dBc) follow the tail's charge, which
+vctrl's 125 MHz content predicts to 1.5 dB, not the ripple.
+
 ## Oscillator settling
 
 **Slow compensation gates.** Gate bias resistors of 95 kΩ and a 38 kΩ comp_bias output gave a 190 ns recovery
@@ -384,6 +416,29 @@ ns against 12.8 ns. The model's pump is fitted to static currents, and the servo
 pulses are not in it. The row stayed open on the schematic. On the extracted bank (sign-off run of a9bc21e) it
 reads 15.5, 19.9 and 11.3 %, met at every corner, with the 50 % rise still setting the figure (16.3 against 13.0
 ns at ss_hot).
+
+
+**Third attempt: the pump's short pulses.** The model's pump now carries an onset time a direction, fitted to
+the charge that pulses of 450 to 900 ps deliver on the pump at five held outputs and three temperatures
+(`pllbench/pump_charge.py`, run inside the model and loop benches). Pulses up to 100 ps deliver nothing, 200 ps
+pulses about half, and from 450 ps on each pulse falls short of its static charge by 0 to 33 ps. The detector's
+reset pulse (406, 529 and 326 ps at tt, ss_hot and ff_cold) keeps the loop out of the dead zone. The onsets move
+step_error_pct by under a point (15.80, 19.24 and 11.98 % on the loop bench, run on its own branch before the
+merge), because they shift only the model's static balance. Into a moving vctrl the first stepped pulse
+delivers about 18 % less than on a held output at ss_hot and 105 °C, since the switch nodes follow vctrl while on
+and the replica buffer lags it. A model with those switch nodes and the replica buffer resolved pulse by pulse,
+fitted to a pulse train into the filter, brought the rise within 8 to 12 % but the peak 16 to 18 % low, and made
+the model bench 2.6 times dearer (best 16.2 % at ss_hot, 17.6 % at tt), so it was dropped. Spreading the same
+loss over the period made every corner worse (19.6 and 22.0 %). The onsets stay, and the aim of 10 % is not reached
+(pending item model_pump_charge). With the quadrature buffer and the FB buffer in, the loop bench gives 15.50,
+19.07 and 12.09 % (loop bench runs of e2ba339). The crossing at ss, 1.89 V and 105 °C with passives high
+(`ss_hot_highv` in pllbench/kit.py, schematic capbank, outside CI) gives 21.97 %, 22.59 % with the static pump.
+
+**The model step's own time step.** With the model's clocks landing a point past every edge, the model step's rise
+moved 0.1 ns towards its converged value. Cut from a 10 ns to a 20 ps largest step, the ss_hot model's 10 %
+settling moves from 333 to 190 ns, because its undershoot sits at the edge of the 10 % band, and the figure
+would read 44 %. The row compares the bench's model at its 10 ns step, and this sensitivity stays a hazard of the
+metric.
 
 ## ngspice
 
