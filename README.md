@@ -188,12 +188,12 @@ means that everything that failed is on the pending list, which CI accepts while
 | varactor | analog/varactor.spice | AC-coupled NMOS inversion varactor in four sections with spread gate bias |
 | comp_bias | analog/comp_bias.spice | compensation bias, 4-bit slope, loop closed on a replica follower, vcomp low-passed outside the loop |
 | cml_div2 | analog/cml_div2.spice | CML divide-by-2, I and Q |
-| cml2cmos | analog/cml2cmos.spice | CML-to-CMOS buffer, clk2g and clkdiv |
-| tspc_div16 | analog/tspc_div16.spice | four TSPC divide-by-2 stages |
+| cml2cmos | analog/cml2cmos.spice | CML-to-CMOS buffer, clk2g and clkdiv; a second one on the Q outputs gives clk2g_q |
+| tspc_div16 | analog/tspc_div16.spice | four TSPC divide-by-2 stages and an FB buffer with REF's edge rate |
 | tspc_div2 | analog/tspc_div2.spice | TSPC divide-by-2 for the 62.5 MHz tap |
-| bias | analog/bias.spice | constant-gm core, pump current from an OTA on res_high_po, vref09 |
+| bias | analog/bias.spice | constant-gm core, pump current from an OTA on res_high_po, vref09, one output for each buffer |
 | logic | rtl/pll_logic.sv and its modules | sequencer, band search, lock detection, readout and trim, registers (rtl/README.md) |
-| model | model/vco.va, pllbench/model.py | Verilog-A oscillator fitted at -40, 27 and 105 °C, XSPICE detector and dividers, the logic through d_cosim |
+| model | model/*.va, pllbench/fit.py, loopdeck.py, model.py | Verilog-A oscillator fitted at -40, 27 and 105 °C, a pump fitted to static currents and short pulses, XSPICE detector and dividers, the logic through d_cosim |
 
 The upper levels `analog/vco.spice` and `analog/pll.spice` only instantiate these leaves.
 
@@ -215,11 +215,12 @@ length, keeps its core. `make test` ends with each bench's wall and CPU minutes 
 | vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 5 to 20 (all bands if they do not span 3.90 to 4.10 GHz) and the 4.0 GHz band's drift |
 | bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, the band search, then the 17 bands around the band that it keeps at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
 | spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
-| loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands and the offset's drift |
-| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit; the ramps replay the cold starts' codes, and the RTL, run in Icarus on each ramp's recorded REF, TAP, up and dn (checked against d_cosim on the cold starts), gives their lock and unlock flags; a planted loss (pump off and 1 µA into vctrl after lock) must raise the RTL's unlock |
+| loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands, the offset's drift, and the final offset split into the step's tail (C1 still settling) and the rest |
+| model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit; the ramps replay the cold starts' codes, and the RTL, run in Icarus on each ramp's recorded REF, TAP, up and dn (checked against d_cosim on the cold starts), gives their lock and unlock flags; a planted loss (pump off and 1 µA into vctrl after lock) must raise the RTL's unlock; the logic's failure cases (a search out of the bank's reach, the pump off at release with 6 MHz left either way, the pump off in lock) run through d_cosim on the model loop; the model's pump is fitted to static currents and to the charge of 450 to 900 ps pulses |
 | noise | the locked band and control voltage, the model's loop at the corner, the oscillator's phase noise from its impulse sensitivity function (20 charge kicks) and .noise at 16 points of its cycle, .noise of the pump, filter and every bias node that moves the tank with its measured gain, the dividers' and buffer's edge noise, and an assumed reference; each shaped by the loop and integrated from 10 kHz to 40 MHz at the 2.0 GHz output (an estimate) |
 | trim | the band by the search, the four trim readouts and the logic's rule; at tt also vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off, pgood glitches and drops, a TAP stall inside a window, a failed search and its recovery by a band write, band 1 against band 0, implausible readouts), a readout pair through d_cosim, and the reset test; no corner bears on it |
+| quadrature | the band by the search, one 60 ns run of the oscillator with its divider, both buffers and both feedback dividers, and the rising edges of clk2g and clk2g_q over 40 to 60 ns; the I/Q skew is the Q edge's mean deviation from a quarter period; six mismatch samples at tt |
 | flow | (no corners) the logic through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc), then each of the slow and fast corners timed alone on the routed design with a 5 % derate; route and antenna violations from the flow's own reports, the worst setup and hold slack, cell count, area and power |
 
 An oscillator point is read only once it has settled. A fresh start is read over 50 to 56 ns; later points of the
@@ -232,8 +233,8 @@ The loop counts as locked when, over its last 20 reference cycles, every REF-to-
 reference period and FB has exactly as many edges as REF. The block benches in `benches/blocks/` are run with
 `make blocks CORNER=tt`. The project's own goals stand in `signoff/pll.toml` as rows of their own, each with a
 goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code),
-`comp_jitter` (0.3 ps at tt), `ramp_loss_flagged` (the planted loss raises the RTL's unlock) and `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
-same figure that `bandwidth_low` holds at every corner).
+`comp_jitter` (0.3 ps at tt), `ramp_loss_flagged` (the planted loss raises the RTL's unlock), `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
+same figure that `bandwidth_low` holds at every corner), `logic_cases_model` (no failed check of the logic's cases on the model loop), and `iq_skew` and `iq_skew_mismatch` (the I/Q skew within ±2 ps, about ±1.4° at 2.0 GHz, at every corner and mismatch sample).
 
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
 (tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
@@ -267,6 +268,7 @@ which signoff checks against the schematic and Magic's capacitance. `make plots`
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
+| `make ripple CORNER=tt` | the spur bench's deck with a locked loop's tank driven onto the varactor and the loop's own FB edge, against the same deck without them (a diagnostic, never in the sign-off; it reads the loop bench's folder) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, with its figures (about 10 minutes on 3 cores) |
 | `make plots` | the tuning-curve, lock, ramp and layout plots in `doc/plots/` from the last sign-off run |
 

@@ -2,7 +2,7 @@
 
 Lewtra is a 4.0 GHz integer-N charge-pump PLL for the PHY of a wide stacked-DRAM interface on SKY130 at 1.8 V. It
 multiplies a 125 MHz reference by 32 in a complementary cross-coupled LC oscillator and gives the PHY a 2.0 GHz
-clock from a CML divider. A temperature-compensation capacitor on the tank keeps the free-running frequency within a
+clock from a CML divider, with a second 2.0 GHz clock 90° after it for the PHY's second clock domain. A temperature-compensation capacitor on the tank keeps the free-running frequency within a
 few MHz from -40 to 105 °C, so a loop that locks at one end holds lock while the stack heats or cools, without a new
 band search during traffic. Calibration logic at REF / 2 runs the band search, detects lock and trims the
 compensation slope from two frequency readouts.
@@ -30,7 +30,7 @@ compensation slope from two frequency readouts.
 | Junction temperature | -40 to 105 °C |
 | Reference | 125 MHz CMOS clock, through about 100 Ω, 50 ps edges |
 | Divide ratio | 32 (4.0 GHz), 2.0 GHz at clk2g |
-| Load on clk2g | 100 fF (the PHY's clock input) |
+| Load on clk2g and clk2g_q | 100 fF each (the PHY's clock inputs) |
 | Coil | 1 nH differential, Q of 11 at 4 GHz, outside the drawn blocks (pi model) |
 | Sign-off corners | tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 105 °C, res and cap high), ff_cold (ff, 1.89 V, -40 °C, res and cap low) |
 
@@ -43,6 +43,7 @@ bit 0 first.
 |---|---|---|
 | ref | in | 125 MHz reference |
 | clk2g | out | 2.0 GHz CMOS clock to the PHY |
+| clk2g_q | out | 2.0 GHz CMOS clock to the PHY's second domain, 90° after clk2g |
 | fb | out | 125 MHz feedback clock (VCO / 32), also to the detector |
 | tap | out | 62.5 MHz tap (VCO / 64) for the logic's counters |
 | vctrl | inout | control voltage, for observation only |

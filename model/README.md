@@ -42,6 +42,14 @@ collapses towards its rail with a cubic knee, as the transistor pump does. With 
 off and a 1 mS conductance holds the control node at vdd / 2. That conductance is an assumed value, not a
 measured one.
 
+A pulse of the transistor pump falls short of its static charge: pulses up to 100 ps deliver nothing, and from
+450 ps on each falls short by an onset of 0 to 33 ps that depends on direction, control voltage and temperature.
+`pllbench/pump_charge.py` drives lone and paired pulses of 450 to 900 ps into five held outputs at the three
+temperatures, and each direction's onset is fitted as a quadratic in control voltage and temperature. The
+detector's reset pulse (330 to 530 ps) keeps the loop's pulses in that range. Since every reference period brings
+one pulse each way, the onsets enter `pump.va` as a current, the source current times its onset less the sink
+current times its onset, over the period, while hold is off.
+
 R1 follows the temperature node with a quadratic fitted to AC runs of the filter at the three temperatures. C1 and
 C2 are read at 27 °C, and C2 carries the control node's own capacitance from the pump and varactor bench.
 
