@@ -20,6 +20,9 @@ SPECTRUM = "dec 20 1e3 1e8"
 # Block noise out to 100 GHz, past the bandwidth of every edge here (20 ps and slower). Above that the kit's
 # devices show a slowly falling tail that no edge sees.
 EDGE_SPECTRUM = "dec 10 1e3 1e11"
+# FB's output inverter holds its node through about 100 ohm into some 15 fF, so that node's noise is flat to about
+# 100 GHz and its kT/C integral needs the sweep out to 10 THz.
+FEEDBACK_SPECTRUM = "dec 10 1e3 1e13"
 EDGE_ROLLOFF = 5
 TSPC_STAGES = 4
 EDGE_STOP_NS = 30.0
@@ -506,7 +509,7 @@ wrdata edge_output_buffer.txt onoise_spectrum inoise_spectrum
 noise v(clkdiv_alone) vbuffer {EDGE_SPECTRUM}
 setplot noise5
 wrdata edge_feedback_buffer.txt onoise_spectrum inoise_spectrum
-noise v(fb) vclock {EDGE_SPECTRUM}
+noise v(fb) vclock {FEEDBACK_SPECTRUM}
 setplot noise7
 wrdata edge_tspc.txt onoise_spectrum inoise_spectrum
 .endc
