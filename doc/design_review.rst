@@ -261,19 +261,19 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - The RTL judges each ramp from its recorded REF, TAP, up and dn in plain Icarus.
      - ramp_unlocks from the RTL's flags (pllbench/ramp_judge.py, rtl/bench/ramp_judge_tb.sv), the judge
        checked against d_cosim on every cold start; a planted loss (R40).
-     - run: ramp_unlocks 0 from the RTL at tt (model bench, signoff sim on 8936aac's tree)
+     - run: ramp_unlocks 0 from the RTL at every corner (sign-off run of 03c8212)
    * - R30
      - step_agreement is 19.87 % at ss_hot and 23.0 % at a hot crossing, set by the 50 % rise.
      - medium
-     - Fit the model's pump to the charge that 50 to 500 ps pulses deliver.
+     - The model's pump carries an onset a direction, fitted to the charge that 450 to 900 ps pulses deliver on the pump (pllbench/pump_charge.py); pulses up to 100 ps deliver nothing, and the detector's reset pulse keeps the loop's pulses above 330 ps.
      - step_agreement at every corner, aim 10 %.
-     - pending (model_pump_charge): 15.1, 19.5 and 11.0 % at tt, ss_hot and ff_cold on fe84fda
+     - pending (model_pump_charge): the onsets are in the model; 15.5, 19.1 and 12.1 % at tt, ss_hot and ff_cold (sign-off run of 03c8212), three attempts in the design notes
    * - R31
      - The locked loop sits 25 to 39 ps below the spur bench's static offset, with sidebands 29 dB higher.
      - medium
-     - Find the cause with the measured 8 GHz ripple added to the spur bench as a diagnostic, and remove it.
+     - Found with ``make ripple``: the step's tail (C1 still settling, 14 to 17 ps), tspc_div16's slow FB edge at the detector (10 to 18 ps) and the ripple at the pump's switches (3 to 6 ps). FB is now buffered to REF's edge rate; the loop bench prints the tail and the offset less it. Three cures of the ripple were tried and dropped (design notes).
      - the loop bench's final offset against the spur bench's at every corner.
-     - pending (pump_offset_fast_hot)
+     - pending (pump_offset_fast_hot): final offset -11.2, -7.3 and -17.9 ps, less the step's tail +4.8, +6.6 and -1.8 ps, against the spur bench's +2.9, +4.4 and -0.2 ps (sign-off run of 03c8212)
    * - R32
      - ``make loop`` stops on a fresh clone: the capbank's extraction is not built.
      - medium
@@ -296,9 +296,9 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R35
      - pllbench/model.py is a fifth of the code, and it and pllbench/bench.py import each other.
      - low
-     - Split the model into its fit, its decks and its bench, with the step helpers beside the measurements.
+     - The model is pllbench/fit.py (block measurements, the law and the loop bench's step helpers), pllbench/loopdeck.py (decks) and pllbench/model.py (the bench), with the oscillator in pllbench/oscillator.py below them.
      - no two modules import each other; the model bench's figures unchanged.
-     - pending (model_bench_shape)
+     - run: the model, trim and loop benches at tt printed the same figures after the split; tests/test_imports.py fails on any import cycle
    * - R36
      - R33's first fix left no circuit fault on a row of the model.
      - high
@@ -310,8 +310,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - The RTL runs in plain Icarus on the ramps' recorded waveforms (R29).
      - the model bench's printed minutes.
-     - run: about 960,000 events and 9 to 13 CPU-seconds a ramp; the ramps' CPU minutes 8.66 before and 8.17
-       after at tt
+     - run: the ramps' RTL judge takes 0.38 to 0.49 CPU-minutes a corner; the model bench took 18.4, 17.9 and 19.2 CPU-minutes at tt, ss_hot and ff_cold before this tree's additions and 27.9, 27.7 and 31.5 with them (sign-off run of 03c8212: edge-bounded clocks, the pump's pulse deck, the logic cases and the quadrature buffer)
    * - R38
      - After a failed search the lock bar would never release under manual codes.
      - medium
@@ -325,14 +324,13 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - A pole above 100 MHz, or the pole in the model's filter; phase_margin and step_agreement rerun at three
        corners.
      - phase_margin and the loop bench's offset at every corner.
-     - pending (pump_offset_fast_hot)
+     - run: no pole was added between the filter and the varactors; phase margin 54.3, 51.9 and 56.0° and step_agreement 15.5, 19.1 and 12.1 % (sign-off run of 03c8212)
    * - R40
      - A mid-ramp loss with the pump off never tests the TAP-edge sample.
      - medium
      - Pump off and 1 µA into vctrl, so FB leads within 1 µs; the RTL's unlock must rise.
      - the model bench's planted case, held by the project row ``ramp_loss_flagged`` (at least 1).
-     - run (1 at every corner on fe84fda): at tt the RTL drops lock and raises unlock 0.47 µs after the pump stops; the REF-edge copy of the
-       detector and a copy of lock_detect.sv without the TAP-edge sample see nothing
+     - run (1 at every corner, sign-off run of 03c8212): the RTL drops lock and raises unlock after the pump stops; the model's clocks now land a time point past every edge, so the planted deck needs no extra clock
    * - R41
      - Under load the bank bench at ff_cold timed out at 30 minutes behind the pll benches' ngspice slots.
      - high

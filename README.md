@@ -74,41 +74,39 @@ Both configurations ended SIGNOFF PASS, with every fault caught.
 
 Figures of the same run beside the rows, at tt unless stated:
 
-- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 7 over the six mismatch samples; 7.4, 8.2 and 6.3
-  MHz a code. Drift at code 0 is -43.6, -57.7 and -33.5 MHz with the compensation capacitors biased, and -59.2,
-  -72.1 and -48.4 MHz with them parked. Drift after trim is 2.8, 6.6 and 4.8 MHz, and 1.0 to 5.0 MHz over the
+- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 6 over the six mismatch samples; 7.4, 8.2 and 6.3
+  MHz a code. Drift at code 0 is -43.7, -57.8 and -33.8 MHz with the compensation capacitors biased, and -59.4,
+  -72.3 and -48.6 MHz with them parked. Drift after trim is 2.7, 6.5 and 5.0 MHz, and 0.6 to 2.8 MHz over the
   samples.
-- **Compensation path.** vcomp's noise is 341, 35, 4.4 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
+- **Compensation path.** vcomp's noise is 341, 35, 4.3 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
   gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
 - **Settling.** settle_error_mhz is 0.24, 0.35 and 0.15 MHz against the 100 to 110 ns reading of a fresh run.
-- **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
-  (2.6 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging
-  each ramp's recorded edges in Icarus, flags no loss of lock; the planted loss raises its unlock at every corner.
-  Bandwidth is 2.06 to 2.15 MHz, with a -3 dB frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3°
-  (51.9° at ss_hot). Lock takes 61.3 µs from power-good at -40 °C and 52.1 µs at 27 °C, through the logic in
-  d_cosim; the worst is 61.4 µs at ss_hot.
-- **Jitter (estimate).** 0.84, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
-  output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot), the oscillator 0.40 ps, the filter 0.12 ps,
-  vcomp 0.10 ps and the assumed reference 0.075 ps. The free-running oscillator is at -102.0 dBc/Hz at 1 MHz
-  (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
+- **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.6 MHz/V from two transistor runs
+  (2.6 %; 3.0 % at ss_hot). The pump's onsets predict the short pulse pairs within 2.1 fC (2.4 fC at ff_cold). The
+  ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging each ramp's recorded edges in
+  Icarus, flags no loss of lock; the planted loss raises its unlock at every corner, and the logic's four failure
+  cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.06 to 2.15 MHz, with a -3 dB
+  frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot). Lock takes 52.5 µs from
+  power-good at tt and at most 61.3 µs at any corner, through the logic in d_cosim.
+- **Jitter (estimate).** JITTER_TEXT
 - **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
-  offset is +2.9, +4.4 and -0.2 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 75.9 against 72.3 mV, 50 % rise 13.3 against
-  11.3 ns, 10 % settling 188 against 183 ns, so step_error_pct is 15.1 % (19.5 % at ss_hot, where the rise reads
-  16.3 against 13.1 ns). After its step the loop ends at -30.0 ps of static offset (-35.2 ps at ss_hot, -25.0 ps
-  at ff_cold), moving 0.2 ps over its last 10 cycles. Its tank sidebands are -71.6 and -82.9 dBc at 125 and 250
-  MHz, against the spur bench's -100.8 dBc.
-- **Power.** The locked loop draws 16.3 mW at tt (14.9 at ss_hot, 18.1 at ff_cold). The logic, from the flow's
-  power report at the fast corner, adds at most 6.3 mW, with TAP counted at the SDC's 13.6 ns.
+  offset is +3.0, +4.4 and +0.1 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** Step at tt, transistors against model: peak 70.7 against 68.2 mV, 50 % rise 13.3 against
+  11.2 ns, 10 % settling 189 against 182 ns, so step_error_pct is 15.5 % (19.1 % at ss_hot, where the rise reads
+  16.3 against 13.2 ns). After its step the loop ends at -11.2 ps (-7.3 ps at ss_hot, -17.9 ps at ff_cold), moving
+  0.4 ps over its last 10 cycles. Of that, -16.0, -13.9 and -16.1 ps is the step's tail, the charge that C1 still
+  gives up 64 cycles after the step, and the rest (+4.8, +6.6 and -1.8 ps) lies within 2.3 ps of the spur bench.
+  Its tank sidebands are -71.9 and -82.6 dBc at 125 and 250 MHz, against the spur bench's -100.5 dBc.
+- **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
+  clk2g and clk2g_q duty 47.5 to 51.2 % (quadrature bench).
+- **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
+  buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
+  with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 45.9 minutes on 8 cores in all, the pll sign-off's rows 39 and its faults 6.6, with
-  the capbank configuration beside it. The rows used 274 CPU-minutes and the faults 28. With every core busy the
-  transistor loop takes 12 to 14 minutes of wall time a corner, the model bench 18 to 22, the noise bench 14 to 17,
-  the vco bench 17 to 18 and 4 to 7 a mismatch sample, the spur bench 3 to 6, the trim bench 3 and the flow 6.
-  Every bench stayed under half its time-out.
+- **Minutes.** MINUTES_TEXT
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
-  and extracted_band_step at 18.7, 23.0 and 15.8 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
+  and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
 
 When the capbank was first drawn, its extraction moved the figures of the schematic run (e536751) to those of

@@ -169,14 +169,32 @@ Other figures of the same run, at tt unless stated:
 
 ### Reference spur
 
-The specification judges the reference spur on the detector-and-pump bench: the pump, detector, filter and bias on
-transistors close a loop through a behavioural oscillator with the Kvco measured at the corner, and the spur is
-taken from the control voltage's ripple at 125 MHz. That gives -100.8, -103.3 and -85.3 dBc at tt, ss_hot and
-ff_cold (ref_spur above). The spur that the PHY sees is the transistor loop's own: its tank sidebands, read from
-the tank's zero crossings over the last 20 reference cycles with a cubic trend removed, are -71.6 dBc at 125 MHz
-and -82.9 dBc at 250 MHz at tt (-73.5 and -84.8 at ss_hot, -69.1 and -82.1 at ff_cold). The gap comes with the
-varactors' 8 GHz common mode on vctrl (about 50 mV peak to peak), which the spur bench's behavioural oscillator
-lacks; its cause is still open.
+| Spur at 125 MHz | tt | ss_hot | ff_cold | Method |
+|---|---|---|---|---|
+| ref_spur, the specification's figure | -100.5 dBc | -103.2 dBc | -85.4 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner; the spur from vctrl's ripple at 125 MHz |
+| Tank sideband of the transistor loop | -71.9 dBc | -74.3 dBc | -68.4 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
+
+The loop's sideband is what the PHY sees right after a phase step, and it is larger because the step's tail still
+drives C1: 64 cycles after the step the pump delivers about 1.7 fC a cycle into it, worth -16 ps of phase error at
+tt, and vctrl's 125 MHz content then predicts the sideband within 1.5 dB. The varactors' 8 GHz ripple on vctrl
+(about 50 mV peak to peak) moves the pump's offset by 3 to 6 ps and is not what sets the sideband. The loop's final
+offset after its step is -11.2, -7.3 and -17.9 ps, and -16.0, -13.9 and -16.1 ps of it is the tail, so the settled
+offset, +4.8, +6.6 and -1.8 ps, lies within 2.3 ps of the spur bench's +3.0, +4.4 and +0.1 ps.
+
+### Quadrature output
+
+clk2g_q comes from cml_div2's Q outputs through a second cml2cmos with the same loads as the I path, each buffer on
+its own 50 µA bias output.
+
+| Figure | tt | ss_hot | ff_cold | Mismatch samples at tt |
+|---|---|---|---|---|
+| I/Q skew (Q edge less a quarter period, rising edges) | +0.0005 ps | +0.003 ps | +0.010 ps | -0.97 to +1.56 ps |
+| clk2g_q duty | 49.8 % | 51.1 % | 47.5 % | 49.6 to 50.2 % |
+| Quadrature buffer and its divider load, supply power | 3.9 mW | | | |
+
+The skew is read over 40 to 60 ns of a run on the 4.0 GHz band with both buffers and both dividers (quadrature
+bench, schematic with the capbank extracted). The falling edges are not judged; over twelve mismatch seeds of the buffer alone they were at
+most 2.3 ps apart.
 
 ### Jitter budget
 
