@@ -24,13 +24,13 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-fe84fda, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+03c8212, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics. Rows of the oscillator, spur, loop and
 trim benches are transistor figures; rows of the model bench (ramps, lock time, bandwidth, margin) come from the
 loop model fitted to transistor runs at the same corner; the jitter row is an estimate from the noise budget on
 those transistor runs and the model's loop; logic rows are event-driven, and the flow rows come from the routed
-logic at the slow and fast corners. Limits are the specification's; the last six rows are the project's own goals.
+logic at the slow and fast corners. Limits are the specification's; the last nine rows are the project's own goals.
 Both configurations ended SIGNOFF PASS, with every fault caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
@@ -88,7 +88,10 @@ Figures of the same run beside the rows, at tt unless stated:
   cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.06 to 2.15 MHz, with a -3 dB
   frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot). Lock takes 52.5 µs from
   power-good at tt and at most 61.3 µs at any corner, through the logic in d_cosim.
-- **Jitter (estimate).** JITTER_TEXT
+- **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
+  output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot), the oscillator 0.40 ps, the filter 0.12 ps,
+  vcomp 0.10 ps and the assumed reference 0.075 ps. The free-running oscillator is at -102.0 dBc/Hz at 1 MHz
+  (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
 - **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
   offset is +3.0, +4.4 and +0.1 ps at tt, ss_hot and ff_cold.
 - **Transistor loop.** Step at tt, transistors against model: peak 70.7 against 68.2 mV, 50 % rise 13.3 against
@@ -148,7 +151,7 @@ Shifts over 10 % are explained in the design notes (section Capbank layout).
 The plots `doc/plots/tuning_tt.png` (bands and varactor reach, vco bench), `doc/plots/lock_tt.png` (the
 transistor loop's step), `doc/plots/step_tt.png` (cycle-averaged vctrl after the step, transistors and model),
 `doc/plots/ramps_tt.png` (the model's ramps), `doc/plots/phase_noise_tt.png` (the noise budget by source, an
-estimate) and `doc/plots/layout_capbank.png` come from the run of fe84fda and its layout.
+estimate) and `doc/plots/layout_capbank.png` come from the run of 03c8212 and its layout.
 `make plots` redraws them from the last sign-off run.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason.
@@ -165,7 +168,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. It took 10.8 minutes on an idle machine of this kind. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. On a clean clone it took about 20 minutes beside a running sign-off. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 

@@ -110,12 +110,12 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit fe84fda (`signoff run signoff/pll.toml`, made by
+Every figure below comes from the sign-off run of commit 03c8212 (`signoff run signoff/pll.toml`, made by
 `.ci/run` on a clean clone) and is printed by `scripts/results_table.py --datasheet` from that run's
 `spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads; the model rows come from the behavioural loop fitted to those transistor
 runs at the same corner; the jitter row is an estimate. Margin is the worst corner's distance inside the limit, in
-the row's unit. The last six rows are the project's own goals.
+the row's unit. The last nine rows are the project's own goals.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
@@ -160,12 +160,12 @@ Other figures of the same run, at tt unless stated:
 
 | Figure | Value |
 |---|---|
-| Lock time from power-good | 61.3 µs at -40 °C and 52.1 µs at 27 °C at tt, at most 61.4 µs at any corner (model, band search through the logic); about 61 µs whenever the search ends with its extra window |
+| Lock time from power-good | 52.5 µs at -40 °C and 52.1 µs at 27 °C at tt, at most 61.3 µs at any corner (model, band search through the logic); about 61 µs whenever the search ends with its extra window |
 | Loop bandwidth | 2.02 to 2.16 MHz over every corner, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
-| Static phase offset after a 300 ps step | -30.0 ps (-35.2 ps at ss_hot, -25.0 ps at ff_cold, transistor loop) |
-| Kvco at the preset | 163.7 MHz/V (two transistor runs), 176.5 at ss_hot, 156.0 at ff_cold |
+| Phase offset after a 300 ps step | -11.2 ps at 64 cycles (-7.3 ps at ss_hot, -17.9 ps at ff_cold, transistor loop), of which -16.0, -13.9 and -16.1 ps is the step's tail still settling; +4.8, +6.6 and -1.8 ps without it |
+| Kvco at the preset | 163.6 MHz/V (two transistor runs), 176.5 at ss_hot, 155.7 at ff_cold |
 | Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.4 MHz a code at tt |
-| Power, locked | 16.3 mW at tt, 14.9 at ss_hot, 18.1 at ff_cold (transistor loop, whole vdd, logic not included) |
+| Power, locked | 20.3 mW at tt, 18.6 at ss_hot, 22.4 at ff_cold (transistor loop with the quadrature buffer, whole vdd, logic not included) |
 
 ### Reference spur
 
@@ -211,12 +211,13 @@ devices are silent in transient, so no figure here comes from a transient's jitt
 | loop filter | 0.123 | 0.160 | 0.094 |
 | vcomp | 0.102 | 0.122 | 0.076 |
 | reference (assumed) | 0.075 | 0.075 | 0.076 |
-| feedback dividers | 0.033 | 0.045 | 0.028 |
+| feedback dividers | 0.047 | 0.070 | 0.037 |
+| output path | 0.035 | 0.051 | 0.027 |
 | varactor bias | 0.028 | 0.037 | 0.025 |
-| output path | 0.024 | 0.032 | 0.020 |
 | bank bias | 0.007 | 0.006 | 0.007 |
-| **total (root sum of squares)** | **0.844** | **1.062** | **0.669** |
+| **total (root sum of squares)** | **0.845** | **1.065** | **0.670** |
 
+These come from the sign-off run of 03c8212.
 The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.8 at ff_cold), and the
 locked output at 2.0 GHz at -108.2 dBc/Hz at 1 MHz. The pump sets most of the figure, through its replica servo's
 own devices during the 5 % of each period that both branches conduct.
@@ -244,8 +245,8 @@ LVS of the logic is not claimed, because the flow's `make lvs` fails as installe
 
 ### Totals
 
-At tt the analog blocks draw 16.3 mW in lock and the logic at most 6.3 mW more, about 22.6 mW against the
-specification's 36 mW, which it sets for the analog loop on transistors. The drawn capbank is 53,028 µm² and the
+At tt the analog blocks draw 20.3 mW in lock, 3.9 mW of it the quadrature path, and the logic at most 6.3 mW more,
+about 26.6 mW against the specification's 36 mW, which it sets for the analog loop on transistors. The drawn capbank is 53,028 µm² and the
 logic's standard cells 28,471 µm²; the other blocks are not drawn, so no total area is given for them.
 
 ## Drawn capbank
