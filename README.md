@@ -168,7 +168,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. On a clean clone it took about 20 minutes beside a running sign-off. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. On a clean clone of 7a5a93c, with an empty HOME and a sign-off running beside it, it printed `locked=1` after 17.5 minutes. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 
