@@ -37,40 +37,43 @@ Both configurations ended SIGNOFF PASS, with every fault caught.
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.08 | 19.46 | 11.03 |  | met |
-| power | ≤ 36 mW | 16.33 |  |  |  | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.884 | 0.8785 | 0.9334 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8958 | 0.8857 | 0.9616 |  | met |
+| step_agreement | ≤ 20 % | 15.5 | 19.07 | 12.09 |  | met |
+| power | ≤ 36 mW | 20.28 |  |  |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8835 | 0.8782 | 0.9304 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.896 | 0.8864 | 0.9611 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 61.33 | 61.37 | 61.32 |  | met |
+| lock_time | ≤ 70 us | 52.5 | 61.27 | 61.13 |  | met |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met |
-| phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met |
-| ramp_offcode | stretch | 0.5116 | 0.3953 | 0.4648 |  | printed only |
-| jitter | ≤ 1.5 ps | 0.8441 | 1.062 | 0.6692 |  | met |
-| coverage_low | ≤ 3.9 GHz | 3.656 | 3.534 | 3.738 |  | met |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.84 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.64 to 18.88 | met |
-| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.9 |  | met |
-| tune_down | ≥ 55 MHz | 67.5 | 68.46 | 65.18 |  | met |
-| drift | ≤ 20 MHz | 2.754 | 6.579 | 4.796 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.9953 to 4.993 | met |
-| drift_uncompensated | stretch | 43.57 | 57.72 | 33.49 |  | printed only |
-| ref_spur | ≤ -40 dBc | -100.8 | -103.3 | -85.28 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.9 to -86.47 | met |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.156 |  | met |
+| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.97 |  | met |
+| ramp_offcode | stretch | 0.5113 | 0.395 | 0.4652 |  | printed only |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met |
+| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met |
+| band_step | ≤ 35 MHz | 18.67 | 22.93 | 15.86 |  | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.54 to 18.89 | met |
+| tune_up | ≥ 55 MHz | 67.2 | 64.04 | 68.89 |  | met |
+| tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met |
+| drift | ≤ 20 MHz | 2.677 | 6.507 | 5.006 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6242 to 2.77 | met |
+| drift_uncompensated | stretch | 43.67 | 57.81 | 33.76 |  | printed only |
+| ref_spur | ≤ -40 dBc | -100.5 | -103.2 | -85.35 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -104.4 to -80.92 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met |
-| settle_error | ≤ 0.5 MHz | 0.237 | 0.3528 | 0.1532 |  | met |
+| settle_error | ≤ 0.5 MHz | 0.2361 | 0.3495 | 0.1528 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.396 | 8.236 | 6.33 |  | met |
-| comp_jitter | ≤ 0.3 ps | 0.08939 |  |  |  | met |
+| slope_step | ≥ 4 MHz | 7.393 | 8.236 | 6.328 |  | met |
+| comp_jitter | ≤ 0.3 ps | 0.08933 |  |  |  | met |
 | bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
+| logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met |
+| iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.9734 to 1.563 | met |
 
 Figures of the same run beside the rows, at tt unless stated:
 

@@ -121,40 +121,43 @@ the row's unit. The last nine rows are the project's own goals.
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.08 | 19.46 | 11.03 |  | met | 0.539 | schematic with capbank extracted |
-| power | ≤ 36 mW | 16.33 |  |  |  | met | 19.7 | schematic with capbank extracted |
-| ramp_vctrl_low | ≥ 0.35 V | 0.884 | 0.8785 | 0.9334 |  | met | 0.529 | model fitted to schematic with capbank extracted |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8958 | 0.8857 | 0.9616 |  | met | 0.488 | model fitted to schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.5 | 19.07 | 12.09 |  | met | 0.93 | schematic with capbank extracted |
+| power | ≤ 36 mW | 20.28 |  |  |  | met | 15.7 | schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8835 | 0.8782 | 0.9304 |  | met | 0.528 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_high | ≤ 1.45 V | 0.896 | 0.8864 | 0.9611 |  | met | 0.489 | model fitted to schematic with capbank extracted |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| lock_time | ≤ 70 us | 61.33 | 61.37 | 61.32 |  | met | 8.63 | model fitted to schematic with capbank extracted |
+| lock_time | ≤ 70 us | 52.5 | 61.27 | 61.13 |  | met | 8.73 | model fitted to schematic with capbank extracted |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met | 0.724 | model fitted to schematic with capbank extracted |
-| bandwidth_high | ≤ 3 MHz | 2.151 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
-| phase_margin | ≥ 50 deg | 54.31 | 51.92 | 55.98 |  | met | 1.92 | model fitted to schematic with capbank extracted |
-| ramp_offcode | stretch | 0.5116 | 0.3953 | 0.4648 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps | 0.8441 | 1.062 | 0.6692 |  | met | 0.438 | estimate: noise budget on schematic with capbank extracted and the model's loop |
-| coverage_low | ≤ 3.9 GHz | 3.656 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met | 0.21 | schematic with capbank extracted |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.84 |  | met | 12.1 | schematic with capbank extracted |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.64 to 18.88 | met | 16.1 | schematic with capbank extracted |
-| tune_up | ≥ 55 MHz | 67.22 | 64.05 | 68.9 |  | met | 9.05 | schematic with capbank extracted |
-| tune_down | ≥ 55 MHz | 67.5 | 68.46 | 65.18 |  | met | 10.2 | schematic with capbank extracted |
-| drift | ≤ 20 MHz | 2.754 | 6.579 | 4.796 |  | met | 13.4 | schematic with capbank extracted |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.9953 to 4.993 | met | 15 | schematic with capbank extracted |
-| drift_uncompensated | stretch | 43.57 | 57.72 | 33.49 |  | printed only |  | schematic with capbank extracted |
-| ref_spur | ≤ -40 dBc | -100.8 | -103.3 | -85.28 |  | met | 45.3 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -107.9 to -86.47 | met | 46.5 | schematic with capbank extracted |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.156 |  | met | 0.844 | model fitted to schematic with capbank extracted |
+| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.97 |  | met | 1.88 | model fitted to schematic with capbank extracted |
+| ramp_offcode | stretch | 0.5113 | 0.395 | 0.4652 |  | printed only |  | model fitted to schematic with capbank extracted |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met | 0.21 | schematic with capbank extracted |
+| band_step | ≤ 35 MHz | 18.67 | 22.93 | 15.86 |  | met | 12.1 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.54 to 18.89 | met | 16.1 | schematic with capbank extracted |
+| tune_up | ≥ 55 MHz | 67.2 | 64.04 | 68.89 |  | met | 9.04 | schematic with capbank extracted |
+| tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met | 10.2 | schematic with capbank extracted |
+| drift | ≤ 20 MHz | 2.677 | 6.507 | 5.006 |  | met | 13.5 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6242 to 2.77 | met | 17.2 | schematic with capbank extracted |
+| drift_uncompensated | stretch | 43.67 | 57.81 | 33.76 |  | printed only |  | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -100.5 | -103.2 | -85.35 |  | met | 45.3 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -104.4 to -80.92 | met | 40.9 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met | 0.509 | routed logic, slow and fast corners |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met | 0.151 | routed logic, slow and fast corners |
-| settle_error | ≤ 0.5 MHz | 0.237 | 0.3528 | 0.1532 |  | met | 0.147 | schematic with capbank extracted |
+| settle_error | ≤ 0.5 MHz | 0.2361 | 0.3495 | 0.1528 |  | met | 0.15 | schematic with capbank extracted |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met | 0 | schematic with capbank extracted |
-| slope_step | ≥ 4 MHz | 7.396 | 8.236 | 6.33 |  | met | 2.33 | schematic with capbank extracted |
-| comp_jitter | ≤ 0.3 ps | 0.08939 |  |  |  | met | 0.211 | schematic with capbank extracted |
+| slope_step | ≥ 4 MHz | 7.393 | 8.236 | 6.328 |  | met | 2.33 | schematic with capbank extracted |
+| comp_jitter | ≤ 0.3 ps | 0.08933 |  |  |  | met | 0.211 | schematic with capbank extracted |
 | bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met | 0.757 | model fitted to schematic with capbank extracted |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met | 0 | model fitted to schematic with capbank extracted |
+| logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
+| iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met | 1.99 | schematic with capbank extracted |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.9734 to 1.563 | met | 0.437 | schematic with capbank extracted |
 
 Other figures of the same run, at tt unless stated:
 

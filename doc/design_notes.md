@@ -116,8 +116,9 @@ current lost 6 % at 1.45 V and ss_hot, so it was reverted. A low-pass ahead of t
 sense gained 0.4 ps and raised the diagnostic's spur from -102 to -89 dBc. A resistor between vctrl and the
 varactors' channels left the pump on about 0.2 pF, and the offset went to +18.6 ps with a -67.8 dBc spur. With the
 FB buffer and the quadrature buffer in, the loop bench ends at -11.2, -7.3 and -17.9 ps (loop bench runs of
-e2ba339 at tt, ss_hot and ff_cold, transistor, capbank extracted), and less the tail at +4.8, +6.6 and -1.8 ps,
-within 2.2 ps of the spur bench. The final offset itself stays 11.7 to 17.7 ps from the spur bench's, outside the
+e2ba339 at tt, ss_hot and ff_cold, transistor, capbank extracted, and the same in the sign-off run of 03c8212), and
+less the tail at +4.8, +6.6 and -1.8 ps, within 2.3 ps of the spur bench's +3.0, +4.4 and +0.1 ps in that run. The
+final offset itself stays 11.7 to 18.0 ps from the spur bench's, outside the
 aim of 10 ps, because reading the tail out would take about 1.2 µs more of the transistor loop (pending item
 pump_offset_fast_hot). The loop's 125 MHz sidebands (-71.9, -74.3 and -68.4 dBc) follow the tail's charge, which
 vctrl's 125 MHz content predicts to 1.5 dB, not the ripple.
