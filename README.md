@@ -110,7 +110,12 @@ Figures of the same run beside the rows, at tt unless stated:
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** MINUTES_TEXT
+- **Minutes.** `.ci/run` took 68.0 minutes on 8 cores in all, the pll sign-off's rows 57.6 and its faults 9.8,
+  with the capbank configuration beside it and a loop bench on another clone for its first 17 minutes. The rows
+  used 412 CPU-minutes and the faults 37. With every core busy the transistor loop takes 20 to 23 minutes of wall
+  time a corner, the model bench 29 to 33, the noise bench 20 to 22, the vco bench 23 and 6 to 10 a mismatch
+  sample, the spur bench 5 to 8, the trim bench 6, the quadrature bench 2 to 5 and the flow 7. Every bench stayed
+  under half its time-out.
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.

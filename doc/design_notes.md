@@ -634,6 +634,18 @@ Icarus, or 41 minutes on 8 cores with perfect packing. A machine three times slo
 so the CI would not land there. The longest chain on this machine, a transistor loop and then the fault's model
 bench, takes about 20 minutes.
 
+**The sign-off grew again.** The clean-clone run of 03c8212 took 68.0 minutes on 8 cores (57.6 for the pll rows and
+9.8 for its faults, both configurations SIGNOFF PASS, every bench under half its time-out), with a loop bench on
+another clone running beside it for its first 17 minutes. The rows used 412 CPU-minutes against 274. The model
+bench went from 18 to 19 to 26 to 30 CPU-minutes a corner: its clocks now land a point past every edge (10 to 30 %
+more time points in the ramps), the pump's pulse deck adds about 1.7, the logic's failure cases 1.5, and its
+oscillator runs carry the quadrature buffer (about 12 % more each, 13.6 against 9.2 CPU-minutes at tt). The loop
+bench went from 11 to 13 to 20 to 25 (the same buffer, the FB buffer and the pulse deck in its model fit), the vco
+bench from 15 to 17 to 20 to 24, and the quadrature bench adds 23 CPU-minutes with its samples. The pump-mirror
+fault's model bench alone took 25 CPU-minutes. A stand-in for the Q buffer's input in the oscillator fixture, a
+pulse deck measured once per corner instead of in both the model and loop benches, and a cheaper form of the
+edge-bounded clocks are the next cuts; none is made yet, so ci_minutes stays open.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
