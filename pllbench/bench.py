@@ -244,14 +244,14 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     report("model_fit_residual_max_mhz", residual / 1e6)
     report("inloop_frequency_mhz", inloop_hz / 1e6)
     report("inloop_offset_mhz", (inloop_hz - swept_hz) / 1e6)
-    time, reference, feedback, vctrl, capacitor = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
+    time, vctrl, capacitor, state = judge_loop(setup.folder / "loop.txt", step_ns, vdd)
 
     # Split off the part of the final offset that still drives C1 from the step, at the fitted pump and R1. The
     # spur bench has no step, so its static offset compares with the remainder.
     up, _ = fitted.pump.currents(float(vctrl[-1]), temperature)
     icp_r1 = float(up) * float(fitted.filter.resistance(temperature))
     tail = ripple.step_tail_ps(time, vctrl, capacitor, period * 1e-9, icp_r1)
-    final = measure.lock_state(time, reference, feedback, period * 1e-9, vdd / 2)["final_offset"] * 1e12
+    final = state["final_offset"] * 1e12
     report("step_tail_ps", tail)
     report("static_offset_ps", final - tail)
 
@@ -278,7 +278,8 @@ def loop_bench(setup, cycles=64, slice_ns=None):
 
 
 def judge_loop(path, step_ns, vdd):
-    """Lock, offsets, power and the state at the step, from the transistor loop's waveforms."""
+    """Lock, offsets, power and the state at the step, from the transistor loop's waveforms. Returns time, vctrl,
+    the filter capacitor's voltage and the lock state."""
     period = 1e9 / decks.REFERENCE_HZ
     time, reference, feedback, vctrl, current, tank_p, tank_n, capacitor = measure.read_wrdata(path, decks.LOOP_COLUMNS)
     at_step = time >= step_ns * 1e-9
@@ -305,7 +306,7 @@ def judge_loop(path, step_ns, vdd):
         report("settle_us", settled * 1e6 - step_ns * 1e-3)
     except measure.MeasureError as error:
         progress(f"no settling time: {error}")
-    return time, reference, feedback, vctrl, capacitor
+    return time, vctrl, capacitor, state
 
 
 def run_corner(name, body, errors=(SimulationError, measure.MeasureError, ValueError)):

@@ -1,5 +1,7 @@
 """Decks of the oscillator, spur and loop benches."""
 
+import re
+
 CODE_PINS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "cc0", "cc1"]
 REFERENCE_HZ = 125e6
 DIVIDE = 32
@@ -7,8 +9,32 @@ DIVIDE = 32
 OPTIONS = ".options method=trap reltol=1e-4 klu"
 
 
+def save_card(*expressions):
+    """A .save card of every node voltage and branch current that the given output expressions read.
+
+    Without one, ngspice keeps every node of the circuit at every time point: an oscillator staircase then held
+    446 MB against 170 MB and took 4 to 11 % more CPU time, for the same readings to every digit."""
+    vectors = []
+    for text in expressions:
+        for vector in re.findall(r"\b[vi]\([^()]*\)", text):
+            if vector not in vectors:
+                vectors.append(vector)
+    if not vectors:
+        raise ValueError(f"no node or branch to save in {expressions}")
+    return ".save " + " ".join(vectors)
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
+
+
+# a bias output ended in a diode, as the input mirror of the block that it feeds would end it
+BIAS_DIODE = "sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+
+def diode_loads(names, prefix="xload", ground="0"):
+    """A diode load on each named bias line, one instance line each."""
+    return "\n".join(f"{prefix}{name} {name} {name} {ground} {ground} {BIAS_DIODE}" for name in names)
 
 
 def code_levels(band, tail, slope, capsel):
@@ -25,32 +51,57 @@ def kick(positive, negative):
     return f"ikick {positive} {negative} pulse(0 1m 0.1n 10p 10p 50p 1)"
 
 
-def oscillator_fixture(control="dc 0.9", feedback_divider=True):
+# Each clock buffer's input where a bench reads the tank alone: its mirror diode on its bias line, and per input
+# pin the capacitance that leaves the tank within 0.04 MHz of the same staircase with both buffers (bands 11 to 15
+# at 0.35 to 1.45 V; tt, ss_hot and ff_cold at a 2.5 ps step; scripts/buffer_standin.py). Its CMOS stages'
+# fast edges cost an oscillator run about a fifth of its CPU time.
+BUFFER_INPUT_FF = 62
+BUFFER_MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+
+def oscillator_fixture(control="dc 0.9", feedback_divider=True, buffers=True):
     """The oscillator loaded by its divider and both buffers, fed by the bias block, as in the loop.
 
     Without the feedback dividers, clkdiv and clkdiv_q carry the divider's clock input instead: 11 fF, the charge
     that tspc_div16's clock pin draws a 2 GHz edge at tt, wire load included. The tank reads within 0.01 MHz of the
-    same run with the dividers, and the run is about a quarter faster."""
-    if feedback_divider:
-        dividers = "xd16 clkdiv fb vdd 0 tspc_div16\nxd16q clkdiv_q fb_q vdd 0 tspc_div16"
+    same run with the dividers, and the run is about a quarter faster. Without the buffers, which implies no
+    dividers, cml_div2's outputs carry the buffers' inputs (BUFFER_INPUT_FF) and the buffers' bias lines their
+    mirror diodes."""
+    if not buffers:
+        c = f"{BUFFER_INPUT_FF}f"
+        loads = "\n".join([f"cbufferip ip 0 {c}", f"cbufferin in 0 {c}", f"cbufferqp qp 0 {c}", f"cbufferqn qn 0 {c}",
+                           f"xbuffermirror ibias_buf ibias_buf 0 0 {BUFFER_MIRROR}",
+                           f"xbuffermirrorq ibias_bufq ibias_bufq 0 0 {BUFFER_MIRROR}"])
+    elif feedback_divider:
+        loads = """xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
+xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
+xd16 clkdiv fb vdd 0 tspc_div16
+xd16q clkdiv_q fb_q vdd 0 tspc_div16
+cphy clk2g 0 100f
+cphyq clk2g_q 0 100f"""
     else:
-        dividers = "cdividerinput clkdiv 0 11f\ncdividerinputq clkdiv_q 0 11f"
+        loads = """xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
+xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
+cdividerinput clkdiv 0 11f
+cdividerinputq clkdiv_q 0 11f
+cphy clk2g 0 100f
+cphyq clk2g_q 0 100f"""
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd 0 bias
 * terminate the pump's bias output as the pump's own input would
-xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpload ibias_cp ibias_cp 0 0 {BIAS_DIODE}
 xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd 0 vco
 xdiv vp vn ip in qp qn ibias_div vdd 0 cml_div2
-xbuf ip in clk2g clkdiv ibias_buf vdd 0 cml2cmos
-xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
-{dividers}
-cphy clk2g 0 100f
-cphyq clk2g_q 0 100f
+{loads}
 vcontrol vcsource 0 {control}
 rcontrol vcsource vctrl 1k
 {kick("vp", "vn")}
 """
+
+
+# the differential tank voltage that every oscillator reading is taken from
+TANK = "v(vp)-v(vn)"
 
 
 def code_alters(levels, vdd):
@@ -62,20 +113,20 @@ def oscillator_deck(includes, runs, stop_ns, step_ps=5):
 
     Each run is (file, temperature, control volts, levels, vdd). The differential tank voltage is written
     to the file."""
-    lines = ["* Oscillator frequency runs", includes, oscillator_fixture(feedback_divider=False), code_sources(runs[0][3]),
-             OPTIONS, f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control"]
+    lines = ["* Oscillator frequency runs", includes, oscillator_fixture(feedback_divider=False, buffers=False), code_sources(runs[0][3]),
+             save_card(TANK), OPTIONS, f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control"]
     for file, temperature, control, levels, vdd in runs:
         lines += [f"option temp={temperature:g}", f"alter vcontrol dc = {control:g}", code_alters(levels, vdd),
-                  "run", f"wrdata {file} v(vp)-v(vn)", "destroy all"]
+                  "run", f"wrdata {file} {TANK}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.txt", edge_ps=100):
+def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.txt", edge_ps=100, buffers=False, step_ps=5):
     """One fresh start of the oscillator that then walks through steps of (control volts, levels).
 
     Each step lasts its entry of stays_ns, and each change takes edge_ps. The differential tank voltage is
-    written to file."""
+    written to file. The buffers are their inputs' stand-in unless asked for."""
     edge = edge_ps / 1000
     times = [0.0]
     for stay in stays_ns[:-1]:
@@ -89,9 +140,9 @@ def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.
         return "pwl(" + " ".join(f"{time:.4f}n {value:g}" for time, value in points) + ")"
 
     sources = [f"v{pin} {pin} 0 {pwl([vdd * levels[pin] for _, levels in steps])}" for pin in CODE_PINS]
-    return "\n".join(["* Oscillator staircase", includes, oscillator_fixture(pwl([control for control, _ in steps]), False),
-                      *sources, OPTIONS, f".tran 5p {stop:g}n 0 5p", ".control",
-                      f"option temp={temperature:g}", "run", f"wrdata {file} v(vp)-v(vn)", ".endc", ".end", ""])
+    return "\n".join(["* Oscillator staircase", includes, oscillator_fixture(pwl([control for control, _ in steps]), False, buffers),
+                      *sources, save_card(TANK), OPTIONS, f".tran {step_ps:g}p {stop:g}n 0 {step_ps:g}p", ".control",
+                      f"option temp={temperature:g}", "run", f"wrdata {file} {TANK}", ".endc", ".end", ""])
 
 
 def detector_reset(prefix, vdd, feedback_high=False, reference_high=False):
@@ -135,6 +186,7 @@ def loop_deck(includes, levels, control, stop_ns, vdd, step_ps=5, c1_node="xpll.
     return f"""* Transistor loop from a preset
 {_loop_top(includes, levels, "vreference refsource 0 dc 0")}
 .ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {detector_reset("xpll.xpfd.", vdd)}
+{save_card(LOOP_PROBES)}
 {OPTIONS}
 .tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 .control
@@ -175,6 +227,7 @@ bclampgate clampgate 0 v=time*1e9<v(release)?1:0
 sclamp clampsource vctrl clampgate 0 preset_clamp
 .model preset_clamp sw(vt=0.5 vh=0 ron=1k roff=1e12)
 .ic v(vctrl)={control:.5f} v({c1_node})={control:.5f} {_tank_kick(tank_common)} {detector_reset("xpll.xpfd.", vdd, feedback_high, feedback_high)}
+{save_card(LOOP_PROBES, "v(fb)")}
 {OPTIONS}
 .tran {step_ps}p {hold_ns + (cycles + 2) * period:.4f}n 0 {step_ps}p
 .control
@@ -208,8 +261,7 @@ wrdata loop.txt {LOOP_PROBES}
 
 def bias_fixture():
     """The bias block with its unused outputs ended in diodes, as their blocks would end them."""
-    loads = "\n".join(f"xload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"))
+    loads = diode_loads(("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"))
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd 0 bias
@@ -245,6 +297,7 @@ cdeviation deviation 0 1
 bfeedback fbsource 0 v={{vdd}}/2*(1+tanh({sharpness:g}*sin(2*pi*(125e6*time+v(deviation)/32)-pi)))
 rfeedback fbsource fb 100
 .ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
+{save_card(probes)}
 {OPTIONS}
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 .control
@@ -255,22 +308,27 @@ wrdata spur.txt {probes}
 """
 
 
-def pump_deck(includes, control):
-    """Pump current with up held, filter resistance and the control node's own capacitance, at three temperatures."""
-    idle_loads = "\n".join(f"xidleload{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                           for name in ("idle_vco", "idle_div", "idle_buf", "idle_bufq", "idle_comp"))
-    lines = [f"""* Pump current and filter resistance
-{includes}
-{bias_fixture()}
+def pump_fixture(output):
+    """The pump on its bias block with up held, its output held at `output` volts (text), and the loop filter
+    driven from a source of its own."""
+    return f"""{bias_fixture()}
 vhold hold 0 dc 0
 vup up 0 dc {{vdd}}
 vupb upb 0 dc 0
 vdn dn 0 dc 0
 vdnb dnb 0 dc {{vdd}}
 xcp up upb dn dnb hold pumpout vref09 ibias_cp vdd 0 cp
-vpumpout pumpout 0 dc {control:.6f}
+vpumpout pumpout 0 dc {output}
 xlpf filter 0 lpf
-vfilter filter 0 dc 0 ac 1
+vfilter filter 0 dc 0 ac 1"""
+
+
+def pump_deck(includes, control):
+    """Pump current with up held, filter resistance and the control node's own capacitance, at three temperatures."""
+    idle_loads = diode_loads(("idle_vco", "idle_div", "idle_buf", "idle_bufq", "idle_comp"), "xidleload")
+    lines = [f"""* Pump current and filter resistance
+{includes}
+{pump_fixture(f"{control:.6f}")}
 * idle pump on a bias block of its own, for the node's capacitance
 xbiasidle en idle_cp idle_vco idle_div idle_buf idle_bufq idle_comp idle_ref vdd 0 bias
 {idle_loads}

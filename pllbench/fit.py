@@ -10,7 +10,7 @@ from . import decks, measure, pump_charge
 from .loopdeck import (CENTRE, PERIOD, PUMP_RANGE, SEARCH_TARGET, SEARCH_WINDOW, STEP_LEAD, TNOM, LoopModel, bit_levels,
                        compile_logic, compile_models, pwl)
 from .oscillator import CAPSEL, CONTROL_HIGH, CONTROL_LOW, TAIL_CODE, TARGET_HZ, Oscillator, corner_values, progress
-from .spice import printed
+from .spice import Setup, printed
 
 TEMPERATURES = (-40, 27, 105)
 CONTROLS = tuple(float(value) for value in np.round(np.linspace(0.35, 1.45, 9), 4))
@@ -327,16 +327,7 @@ def pump_deck(includes, vdd, temperatures=TEMPERATURES):
     """Pump currents against the control voltage with up or down held, and the filter's admittance."""
     lines = [f"""* Pump currents and loop filter
 {includes}
-{decks.bias_fixture()}
-vhold hold 0 dc 0
-vup up 0 dc {{vdd}}
-vupb upb 0 dc 0
-vdn dn 0 dc 0
-vdnb dnb 0 dc {{vdd}}
-xcp up upb dn dnb hold pumpout vref09 ibias_cp vdd 0 cp
-vpumpout pumpout 0 dc {vdd / 2:.4f}
-xlpf filter 0 lpf
-vfilter filter 0 dc 0 ac 1
+{decks.pump_fixture(f"{vdd / 2:.4f}")}
 .control"""]
     for temperature in temperatures:
         label = f"{temperature:g}".replace("-", "m")
@@ -352,8 +343,15 @@ vfilter filter 0 dc 0 ac 1
     return "\n".join(lines)
 
 
-def measure_pump(setup, vdd):
-    log = setup.run("model_pump", pump_deck(setup.includes(), vdd))
+def measure_pump(setup, vdd, onsets=True):
+    """The pump's static currents, the filter and the control node, and unless onsets is False the onsets fitted
+    to short pulses; a model used only for its linearised loop needs no onsets."""
+    # the static sweep, the short pulses and the node's capacitance are independent runs, so they go side by side
+    with ThreadPoolExecutor(2) as pool:
+        pulsing = pool.submit(pump_charge.measure_pulses, setup, vdd, pump_charge.fit_schedule()) if onsets else None
+        node_run = pool.submit(setup.run, "model_node", decks.pump_deck(setup.includes(), vdd / 2))
+        log = setup.run("model_pump", pump_deck(setup.includes(), vdd))
+        pulses, node_log = pulsing.result() if onsets else None, node_run.result()
     controls, temperatures, ups, downs = [], [], [], []
     resistances, capacitors = [], []
     for temperature in TEMPERATURES:
@@ -375,18 +373,19 @@ def measure_pump(setup, vdd):
                    np.max(np.abs(polynomial_value(pump.down, controls, temperatures) - downs)))
 
     # fit each direction's onset to the charge of short pulses
-    pulses = pump_charge.measure_pulses(setup, vdd, pump_charge.fit_schedule())
-    held, heat, late_up, late_down = pump_charge.onsets(pulses, pump.currents)
-    pump.onset_up = polynomial_fit(held, heat, late_up, order=2)
-    pump.onset_down = polynomial_fit(held, heat, late_down, order=2)
-    pump.pulse_error = float(np.max(np.abs(pump_charge.pair_errors(pulses, pump.currents, pump.onsets))))
-    progress(f"pump onsets {np.min(late_up) * 1e12:.1f} to {np.max(late_up) * 1e12:.1f} ps up, "
-             f"{np.min(late_down) * 1e12:.1f} to {np.max(late_down) * 1e12:.1f} ps down; "
-             f"pairs within {pump.pulse_error * 1e15:.2f} fC")
+    if onsets:
+        held, heat, late_up, late_down = pump_charge.onsets(pulses, pump.currents)
+        pump.onset_up = polynomial_fit(held, heat, late_up, order=2)
+        pump.onset_down = polynomial_fit(held, heat, late_down, order=2)
+        pump.pulse_error = float(np.max(np.abs(pump_charge.pair_errors(pulses, pump.currents, pump.onsets))))
+        progress(f"pump onsets {np.min(late_up) * 1e12:.1f} to {np.max(late_up) * 1e12:.1f} ps up, "
+                 f"{np.min(late_down) * 1e12:.1f} to {np.max(late_down) * 1e12:.1f} ps down; "
+                 f"pairs within {pump.pulse_error * 1e15:.2f} fC")
+    else:
+        pump.pulse_error = math.nan
     r1 = quadratic_through(TEMPERATURES, resistances)
     r1 = (r1[0], r1[1] / r1[0], r1[2] / r1[0])
     total, c2 = capacitors[TEMPERATURES.index(27)]
-    node_log = setup.run("model_node", decks.pump_deck(setup.includes(), vdd / 2))
     node = printed(node_log, "node_cap")[-1]
     if not (0 < c2 < total and node > 0):
         raise measure.MeasureError(f"filter capacitances out of order: C1 + C2 {total:g}, C2 {c2:g}, node {node:g}")
@@ -427,6 +426,9 @@ REFERENCE_EDGES = (2e-9, 10e-9, 18e-9, 26e-9)
 FEEDBACK_EDGES = (3e-9, 11e-9, 17e-9, 25e-9)
 
 
+DELAY_PROBES = "v(ref) v(fbin) v(up) v(dn) v(vp)-v(vn) v(ip)-v(in) v(clkdiv) v(xd16.c2) v(xd16.c3) v(xd16.c4) v(fb) v(tap)"
+
+
 def delay_deck(includes, vdd, temperature, band):
     """Detector on its pump, and the dividers on the running tank."""
     return f"""* Detector and divider delays
@@ -436,11 +438,7 @@ def delay_deck(includes, vdd, temperature, band):
 xd2 fb tap vdd 0 tspc_div2
 ctap tap 0 10f
 xbiasdetector en detector_cp idle_vco idle_div idle_buf idle_bufq idle_comp detector_ref vdd 0 bias
-xloadvco idle_vco idle_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloaddiv idle_div idle_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadbuf idle_buf idle_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadbufq idle_bufq idle_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadcomp idle_comp idle_comp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+{decks.diode_loads(("idle_vco", "idle_div", "idle_buf", "idle_bufq", "idle_comp"))}
 vhold hold 0 dc 0
 vreference refsource 0 {clock_pwl(REFERENCE_EDGES, vdd)}
 rreference refsource ref 100
@@ -450,12 +448,13 @@ xpfd ref fbin up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold pumpnode detector_ref detector_cp vdd 0 cp
 vpumpnode pumpnode 0 dc {vdd / 2:.4f}
 .ic {decks.detector_reset("xpfd.", vdd)}
+{decks.save_card(DELAY_PROBES)}
 {decks.OPTIONS}
 .tran 5p 30n 0 5p
 .control
 option temp={temperature:g}
 run
-wrdata delays.txt v(ref) v(fbin) v(up) v(dn) v(vp)-v(vn) v(ip)-v(in) v(clkdiv) v(xd16.c2) v(xd16.c3) v(xd16.c4) v(fb) v(tap)
+wrdata delays.txt {DELAY_PROBES}
 .endc
 .end
 """
@@ -507,23 +506,29 @@ def characterise(setup, vdd=None, temperature=None):
     vdd, corner_temperature = corner_values() if vdd is None else (vdd, temperature)
     figures = {}
     minutes = {}
-    cpu = setup.cpu_seconds
-    data, oscillator = measure_oscillator(setup, vdd)
-    law, residuals = fit_law(data)
-    minutes["oscillator"] = (setup.cpu_seconds - cpu) / 60
-    figures["residuals"] = residuals
-
-    # Kvco at the preset: the law against two transistor runs
-    windows, band = search_law(law, corner_temperature, CENTRE)
-    control = law.control_for(band, TARGET_HZ, corner_temperature)
-    # the two runs go beside the pump and delay benches
-    cpu = setup.cpu_seconds
+    # The pump's runs need nothing from the oscillator's, so they start with them; their CPU time is counted
+    # apart, in a setup of their own on the same folder.
+    pump_setup = Setup(setup.header, setup.netlist, setup.folder, setup.corner, setup.seed)
+    pump_setup.urgent, pump_setup.schematic_leaves = setup.urgent, list(setup.schematic_leaves)
     with ThreadPoolExecutor(1) as pool:
-        reading = pool.submit(oscillator.frequencies, [(band, control + sign * KVCO_STEP, 0, CAPSEL, corner_temperature)
-                                                       for sign in (-1, 1)], "model_kvco")
-        pump, loop_filter, pump_residual = measure_pump(setup, vdd)
-        delays = measure_delays(setup, vdd, corner_temperature, band)
-        pair = reading.result()
+        pumping = pool.submit(measure_pump, pump_setup, vdd)
+        cpu = setup.cpu_seconds
+        data, oscillator = measure_oscillator(setup, vdd)
+        law, residuals = fit_law(data)
+        minutes["oscillator"] = (setup.cpu_seconds - cpu) / 60
+        figures["residuals"] = residuals
+
+        # Kvco at the preset: the law against two transistor runs, beside the delay bench
+        windows, band = search_law(law, corner_temperature, CENTRE)
+        control = law.control_for(band, TARGET_HZ, corner_temperature)
+        cpu = setup.cpu_seconds
+        with ThreadPoolExecutor(1) as kvco_pool:
+            reading = kvco_pool.submit(oscillator.frequencies, [(band, control + sign * KVCO_STEP, 0, CAPSEL, corner_temperature)
+                                                                for sign in (-1, 1)], "model_kvco")
+            delays = measure_delays(setup, vdd, corner_temperature, band)
+            pair = reading.result()
+        pump, loop_filter, pump_residual = pumping.result()
+    setup.cpu_seconds += pump_setup.cpu_seconds
     minutes["blocks"] = (setup.cpu_seconds - cpu) / 60
     figures["preset_band"] = band
     figures["preset_vctrl_v"] = control
@@ -537,7 +542,7 @@ def characterise(setup, vdd=None, temperature=None):
     return LoopModel(law, pump, loop_filter, delays, vdd, compile_logic(setup.folder)), data, figures
 
 
-def characterise_at(setup, band, sweep, temperature, vdd):
+def characterise_at(setup, band, sweep, temperature, vdd, onsets=True):
     """The loop model for a loop that stays on one band at one temperature, from that band's control sweep there.
 
     The whole tank capacitance on the band goes into the fixed and varactor terms, so the law holds on this band
@@ -549,7 +554,7 @@ def characterise_at(setup, band, sweep, temperature, vdd):
     terms = np.polynomial.polynomial.polyfit(controls - CENTRE, capacitance(values), VARACTOR_ORDER)
     law = FrequencyLaw((float(terms[0]), 0.0, 0.0), (0.0,) * 5, tuple((float(term), 0.0, 0.0) for term in terms[1:]), (0.0, 0.0))
     residual = float(np.max(np.abs(law.frequency(band, controls, temperature) - values)))
-    pump, loop_filter, _ = measure_pump(setup, vdd)
+    pump, loop_filter, _ = measure_pump(setup, vdd, onsets)
     delays = measure_delays(setup, vdd, temperature, band)
     return LoopModel(law, pump, loop_filter, delays, vdd), residual
 

@@ -357,7 +357,7 @@ def bias_block(dropped=(), pump=False):
     if len(kept) != len(lines) - len(dropped):
         raise SimulationError(f"the bias fixture no longer loads {', '.join(dropped)}")
     if not pump:
-        kept.append("xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+        kept.append(f"xcpload ibias_cp ibias_cp 0 0 {decks.BIAS_DIODE}")
     return "\n".join(kept)
 
 
@@ -479,11 +479,7 @@ xbufq qp qn clk2g_q clkdiv_q ibias_bufq vdd 0 cml2cmos
 cphyq clk2g_q 0 100f
 cdividerinputq clkdiv_q 0 11f
 xbiasalone en alone_cp alone_vco alone_div ibias_alone alone_bufq alone_comp alone_ref vdd 0 bias
-xalonebufq alone_bufq alone_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xalonecp alone_cp alone_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xalonevco alone_vco alone_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xalonediv alone_div alone_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xalonecomp alone_comp alone_comp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+{decks.diode_loads(("alone_bufq", "alone_cp", "alone_vco", "alone_div", "alone_comp"), "xalone")}
 {differential_drive("buffer", "inputp", "inputn", 1.5)}
 xbufalone inputp inputn clk2g_alone clkdiv_alone ibias_alone vdd 0 cml2cmos
 cphyalone clk2g_alone 0 100f
@@ -517,11 +513,14 @@ wrdata edge_tspc.txt onoise_spectrum inoise_spectrum
 """
 
 
+EDGE_PROBES = "v(ip)-v(in) v(fb)"
+
+
 def edge_deck(includes, levels, control, temperature, stop_ns=EDGE_STOP_NS):
     """The oscillator at the locked point with its divider, buffer and feedback divider, for their slew rates."""
     return "\n".join(["* Divider and buffer edges", includes, decks.oscillator_fixture(f"dc {control:.6f}"),
-                      decks.code_sources(levels), decks.OPTIONS, f".tran 5p {stop_ns:g}n 0 5p", ".control",
-                      f"option temp={temperature:g}", "run", "wrdata edges.txt v(ip)-v(in) v(fb)",
+                      decks.code_sources(levels), decks.save_card(EDGE_PROBES), decks.OPTIONS, f".tran 5p {stop_ns:g}n 0 5p",
+                      ".control", f"option temp={temperature:g}", "run", f"wrdata edges.txt {EDGE_PROBES}",
                       ".endc", ".end", ""])
 
 
@@ -628,7 +627,8 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
 
     # run the loop model, the gains, the edges, the ISF and the loop-free noise decks side by side
     with ThreadPoolExecutor(5) as pool:
-        fitting = pool.submit(fit.characterise_at, model_setup, band, sweep, temperature, vdd)
+        # the noise budget shapes every source by the linearised loop, which the pump's onsets do not enter
+        fitting = pool.submit(fit.characterise_at, model_setup, band, sweep, temperature, vdd, onsets=False)
         isf = pool.submit(oscillator_noise, isf_setup, vdd, temperature, band, control)
         gains = pool.submit(bias_gains, setup, oscillator, band, control)
         edges = pool.submit(setup.run, "edges", edge_deck(setup.includes("vco"), levels, control, temperature))

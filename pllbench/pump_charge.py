@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,8 +90,7 @@ def label_of(temperature):
 def drive_text(includes, vdd, slots):
     """The deck's head: models and cells, the pump with a bias block of its own, the supply and the drive."""
     up, down = pulse_points(slots, "up", vdd), pulse_points(slots, "down", vdd)
-    loads = "\n".join(f"xload{name} {name} {name} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-                      for name in ("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"))
+    loads = decks.diode_loads(("ibias_vco", "ibias_div", "ibias_buf", "ibias_bufq", "ibias_comp"), ground="vss")
     return f"""{includes}
 
 * Pump with a bias block of its own
@@ -117,7 +117,7 @@ def charge_deck(includes, vdd, slots, temperatures=TEMPERATURES, held=HELD, step
         wave = f" sin({level:.4f} {ripple[0]:g} {ripple[1]:g})" if ripple else ""
         lines += [f"x{index} up upb dn dnb out{index} vdd 0 pulsedcp", f"vout{index} out{index} 0 dc {level:.4f}{wave}"]
     currents = " ".join(f"i(vout{index})" for index in range(len(held)))
-    lines += [decks.OPTIONS, ".control"]
+    lines += [decks.save_card(currents), decks.OPTIONS, ".control"]
     for temperature in temperatures:
         lines += [f"option temp={temperature:g}", f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
                   f"wrdata pulses_{label_of(temperature)}.txt {currents}", "destroy all"]
@@ -187,8 +187,13 @@ def measure_pulses(setup, vdd, slots=None, temperatures=TEMPERATURES, ripple=Non
     slots = schedule() if slots is None else slots
     if ripple and abs(SLOT * ripple[1] - round(SLOT * ripple[1])) > 1e-6:
         raise ValueError(f"a {ripple[1]:g} Hz ripple does not fit a {SLOT:g} s slot a whole number of times")
-    log = setup.run("pump_pulses", charge_deck(setup.includes(), vdd, slots, temperatures, ripple=ripple))
-    printed(log, "pulses_done")
+    # one run a temperature, side by side: the same decks as one session, a third of the wall time
+    def run(temperature):
+        log = setup.run(f"pump_pulses_{label_of(temperature)}", charge_deck(setup.includes(), vdd, slots, [temperature], ripple=ripple))
+        printed(log, "pulses_done")
+
+    with ThreadPoolExecutor(len(temperatures)) as pool:
+        list(pool.map(run, temperatures))
     return read_table(setup.folder, slots, temperatures=temperatures)
 
 
@@ -245,6 +250,9 @@ def train_schedule(lead=300e-12, before=2, during=16, after=6):
     return [balanced] * before + [stepped] * during + [balanced] * after
 
 
+TRAIN_PROBES = "i(vsense) i(vheld) v(control)"
+
+
 def train_deck(includes, vdd, slots, start=CENTRE_START, temperatures=TEMPERATURES, step=5e-12):
     """The pump into the loop filter and a varactor (its tank held at 0.9 V, where the model's node capacitance
     is measured), with the charge through a sense source, and a second pump on an output held at the start,
@@ -254,10 +262,10 @@ def train_deck(includes, vdd, slots, start=CENTRE_START, temperatures=TEMPERATUR
              "x0 up upb dn dnb out vdd 0 pulsedcp", "vsense out control dc 0", "xlpf control 0 lpf",
              "xvaractor tankp tankn control vdd 0 varactor", "vtankp tankp 0 dc 0.9", "vtankn tankn 0 dc 0.9",
              "x1 up upb dn dnb held vdd 0 pulsedcp", f"vheld held 0 dc {start:.4f}",
-             f".ic v(control)={start:.4f} v(xlpf.z)={start:.4f}", decks.OPTIONS, ".control"]
+             f".ic v(control)={start:.4f} v(xlpf.z)={start:.4f}", decks.save_card(TRAIN_PROBES), decks.OPTIONS, ".control"]
     for temperature in temperatures:
         lines += [f"option temp={temperature:g}", f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
-                  f"wrdata train_{label_of(temperature)}.txt i(vsense) i(vheld) v(control)", "destroy all"]
+                  f"wrdata train_{label_of(temperature)}.txt {TRAIN_PROBES}", "destroy all"]
     lines += ["echo train_done = 1", ".endc", ".end", ""]
     return "\n".join(lines)
 

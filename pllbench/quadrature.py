@@ -14,11 +14,14 @@ LEAST_EDGES = 8
 PERIOD_TOLERANCE = 1e-3
 
 
+PROBES = "v(clk2g) v(clk2g_q)"
+
+
 def quadrature_deck(includes, levels, temperature, stop_ns, step_ps=5):
     """The oscillator with its divider, both buffers and both feedback dividers, from a fresh start."""
     return "\n".join(["* Quadrature outputs", includes, decks.oscillator_fixture(), decks.code_sources(levels),
-                      decks.OPTIONS, f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control",
-                      f"option temp={temperature:g}", "run", "wrdata quadrature.txt v(clk2g) v(clk2g_q)",
+                      decks.save_card(PROBES), decks.OPTIONS, f".tran {step_ps}p {stop_ns:g}n 0 {step_ps}p", ".control",
+                      f"option temp={temperature:g}", "run", f"wrdata quadrature.txt {PROBES}",
                       ".endc", ".end", ""])
 
 

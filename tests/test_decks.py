@@ -21,3 +21,27 @@ def test_netlist_kind_fails_on_a_netlist_without_cells(tmp_path):
     empty.write_text("* nothing here\n")
     with pytest.raises(spice.SimulationError):
         spice.netlist_kind(empty)
+
+
+def test_save_card_keeps_each_vector_that_the_outputs_read_once_in_order():
+    from pllbench import decks
+    assert decks.save_card("v(vp)-v(vn)") == ".save v(vp) v(vn)"
+    assert decks.save_card("v(ref) i(vsupply) v(xpll.xlpf.z)", "v(ref) v(fb)") == ".save v(ref) i(vsupply) v(xpll.xlpf.z) v(fb)"
+
+
+def test_save_card_fails_on_outputs_that_read_no_vector():
+    from pllbench import decks
+    with pytest.raises(ValueError):
+        decks.save_card("onoise_spectrum")
+
+
+def test_every_transient_deck_saves_what_it_writes():
+    """A deck with a .save card writes only saved vectors; the oscillator and loop decks each carry one."""
+    from pllbench import decks
+    levels = decks.code_levels(13, 4, 0, 3)
+    oscillator = decks.oscillator_deck("* models", [("f.txt", 27, 0.9, levels, 1.8)], 60)
+    assert ".save v(vp) v(vn)" in oscillator and "wrdata f.txt v(vp)-v(vn)" in oscillator
+    loop = decks.held_loop_deck("* models", levels, 0.9, 100, 4, 50, 1.8)
+    saved = next(line for line in loop.splitlines() if line.startswith(".save")).split()[1:]
+    written = next(line for line in loop.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert set(written) <= set(saved) and "v(fb)" in saved

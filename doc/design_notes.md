@@ -179,6 +179,28 @@ at start-up instead of 24 mV.
 settled readings the trim landed at code 1 or 2 and the residual drift had no room on one side. At 20 kΩ code 0
 keeps almost none of the sensor's slope and the trim lands at codes 5 to 7 (trim bench at tt, ss_hot and ff_cold).
 
+**The benches' 5 ps step reads the tank about 6 MHz low.** The same staircase (bands 11 to 15 at 0.35 to 1.45 V,
+scripts/buffer_standin.py) read 4.6 MHz higher at a 2.5 ps largest step than at the benches' 5 ps, at tt, ss_hot
+and ff_cold alike. That is the trapezoidal rule's frequency warping, about (ωh)²/12 of the frequency: 6.1 MHz at
+5 ps and 1.5 MHz at 2.5 ps at 4.19 GHz, so the tank itself runs about 6 MHz (0.15 %) above every oscillator figure.
+Every bench reads the tank at the same step, the transistor loop included, and the model is fitted to those
+readings, so the loop's figures and the model agree among themselves; coverage_low and coverage_high keep over
+240 MHz of margin, and the tuning reach and band steps scale by 0.15 %. No step was changed.
+
+**The clock buffers cost a fifth of every oscillator run.** The quadrature buffer doubled the CMOS clock stages on
+cml_div2's outputs, and their 55 ps edges force short time points. Where a bench reads the tank alone (the
+oscillator staircases and single runs of the vco, model, trim, spur, loop and noise benches), each buffer is now
+its input's stand-in: 62 fF on each of cml_div2's four outputs and the buffer's mirror diode on its bias line
+(decks.BUFFER_INPUT_FF). At a 2.5 ps step the stand-in reads within +0.013, -0.020 and +0.041 MHz of both real
+buffers at tt, ss_hot and ff_cold (scripts/buffer_standin.py, five points each). At the benches' 5 ps it reads
+within 0.016 MHz at tt and 0.026 MHz at ss_hot, but 0.14 to 0.52 MHz low at ff_cold: there the buffers' edges move
+the step sequence, which shifts the warping above by that much, so at 5 ps the real buffers' readings carry that
+much step noise at ff_cold. The first stand-in, capacitors alone with the bias lines left open, read the same at
+ff_cold, and so did the buffer's amplifier stage with its loads, which ruled out the load's shape. Eight copies of
+one tt staircase run side by side took 82 to 88 CPU-seconds with the buffers and 64 to 70 with the stand-in. The
+quadrature and loop benches, the noise bench's edge, ISF and delay decks, and the model's delay deck keep both
+buffers.
+
 ## Divider chain
 
 **Starved CML latches.** With standard-threshold devices of 4 to 6 µm, the stack of tail, clock pair and data pair
