@@ -153,8 +153,9 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        slots with the transistor loop first in the queue, the held start and the step in one run, and the
        off-code ramp one way.
      - CI's printed bench minutes.
-     - met on the fourth attempt against the 60 minutes asked: 45.9 minutes on fe84fda (76 on a9bc21e); the
-       later aim of 45 minutes stays open (pending ci_minutes, see R41)
+     - met against the 60 minutes asked: 45.9 minutes on fe84fda (76 on a9bc21e), then 68.0 on 03c8212 once
+       the quadrature path and the pump's pulse fit were added, and 54.2 on eb295d1 after the buffers' input
+       stand-in in the oscillator runs; the aim of 45 minutes stays open (pending ci_minutes, see R41)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -267,13 +268,13 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - The model's pump carries an onset a direction, fitted to the charge that 450 to 900 ps pulses deliver on the pump (pllbench/pump_charge.py); pulses up to 100 ps deliver nothing, and the detector's reset pulse keeps the loop's pulses above 330 ps.
      - step_agreement at every corner, aim 10 %.
-     - pending (model_pump_charge): the onsets are in the model; 15.5, 19.1 and 12.1 % at tt, ss_hot and ff_cold (sign-off run of 03c8212), three attempts in the design notes
+     - pending (model_pump_charge): the onsets are in the model; 15.4, 18.9 and 12.9 % at tt, ss_hot and ff_cold (sign-off run of eb295d1), three attempts in the design notes
    * - R31
      - The locked loop sits 25 to 39 ps below the spur bench's static offset, with sidebands 29 dB higher.
      - medium
      - Found with ``make ripple``: the step's tail (C1 still settling, 14 to 17 ps), tspc_div16's slow FB edge at the detector (10 to 18 ps) and the ripple at the pump's switches (3 to 6 ps). FB is now buffered to REF's edge rate; the loop bench prints the tail and the offset less it. Three cures of the ripple were tried and dropped (design notes).
      - the loop bench's final offset against the spur bench's at every corner.
-     - pending (pump_offset_fast_hot): final offset -11.2, -7.3 and -17.9 ps, less the step's tail +4.8, +6.6 and -1.8 ps, against the spur bench's +2.9, +4.4 and -0.2 ps (sign-off run of 03c8212)
+     - pending (pump_offset_fast_hot): final offset -11.3, -7.5 and -18.7 ps, less the step's tail +4.8, +6.7 and -0.9 ps, against the spur bench's +2.9, +4.3 and -0.2 ps (sign-off run of eb295d1)
    * - R32
      - ``make loop`` stops on a fresh clone: the capbank's extraction is not built.
      - medium
@@ -310,7 +311,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - The RTL runs in plain Icarus on the ramps' recorded waveforms (R29).
      - the model bench's printed minutes.
-     - run: the ramps' RTL judge takes 0.38 to 0.49 CPU-minutes a corner; the model bench took 18.4, 17.9 and 19.2 CPU-minutes at tt, ss_hot and ff_cold before this tree's additions and 27.9, 27.7 and 31.5 with them (sign-off run of 03c8212: edge-bounded clocks, the pump's pulse deck, the logic cases and the quadrature buffer)
+     - run: the ramps' RTL judge takes 0.38 to 0.49 CPU-minutes a corner; the model bench took 18.4, 17.9 and 19.2 CPU-minutes at tt, ss_hot and ff_cold before this tree's additions and 27.9, 27.7 and 31.5 with them (sign-off run of 03c8212: edge-bounded clocks, the pump's pulse deck, the logic cases and the quadrature buffer), and 23.0, 22.3 and 26.1 after the buffers' input stand-in and the pump's runs side by side (sign-off run of eb295d1)
    * - R38
      - After a failed search the lock bar would never release under manual codes.
      - medium
@@ -338,5 +339,5 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        every corner, 26 oscillator points and 6.5 CPU-minutes at ff_cold alone); every bench's time-out is at
        least twice its worst wall time in CI; CI prints each bench's wall minutes beside its time-out.
      - CI's printed bench minutes, every bench under half its time-out.
-     - run: 45.9 minutes on a clean clone of fe84fda, every bench under half its time-out, both configurations
-       SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes)
+     - run: 54.2 minutes on a clean clone of eb295d1 (45.9 on fe84fda, 68.0 on 03c8212), every bench under half
+       its time-out, both configurations SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes)

@@ -24,7 +24,7 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-03c8212, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+eb295d1, with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics. Rows of the oscillator, spur, loop and
 trim benches are transistor figures; rows of the model bench (ramps, lock time, bandwidth, margin) come from the
@@ -37,39 +37,39 @@ Both configurations ended SIGNOFF PASS, with every fault caught.
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.5 | 19.07 | 12.09 |  | met |
+| step_agreement | ≤ 20 % | 15.41 | 18.95 | 12.89 |  | met |
 | power | ≤ 36 mW | 20.28 |  |  |  | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8835 | 0.8782 | 0.9304 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.896 | 0.8864 | 0.9611 |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 52.5 | 61.27 | 61.13 |  | met |
-| bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.092 | 2.024 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.156 |  | met |
-| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.97 |  | met |
-| ramp_offcode | stretch | 0.5113 | 0.395 | 0.4652 |  | printed only |
+| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.35 |  | met |
+| bandwidth_low | ≥ 1.3 MHz | 2.034 | 2.092 | 2.023 |  | met |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met |
+| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met |
+| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |
 | jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met |
 | coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.359 |  | met |
-| band_step | ≤ 35 MHz | 18.67 | 22.93 | 15.86 |  | met |
+| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
+| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met |
 | band_step_mismatch | ≤ 35 MHz |  |  |  | 18.54 to 18.89 | met |
-| tune_up | ≥ 55 MHz | 67.2 | 64.04 | 68.89 |  | met |
+| tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met |
 | tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met |
-| drift | ≤ 20 MHz | 2.677 | 6.507 | 5.006 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6242 to 2.77 | met |
-| drift_uncompensated | stretch | 43.67 | 57.81 | 33.76 |  | printed only |
-| ref_spur | ≤ -40 dBc | -100.5 | -103.2 | -85.35 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -104.4 to -80.92 | met |
+| drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met |
+| drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |
+| ref_spur | ≤ -40 dBc | -100.7 | -103.2 | -85.28 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -104.3 to -80.92 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met |
-| settle_error | ≤ 0.5 MHz | 0.2361 | 0.3495 | 0.1528 |  | met |
+| settle_error | ≤ 0.5 MHz | 0.2362 | 0.3579 | 0.1565 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.393 | 8.236 | 6.328 |  | met |
-| comp_jitter | ≤ 0.3 ps | 0.08933 |  |  |  | met |
-| bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met |
+| slope_step | ≥ 4 MHz | 7.392 | 8.235 | 6.328 |  | met |
+| comp_jitter | ≤ 0.3 ps | 0.08926 |  |  |  | met |
+| bandwidth_tt | ≥ 1.3 MHz | 2.034 |  |  |  | met |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
 | logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met |
 | iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met |
@@ -78,31 +78,32 @@ Both configurations ended SIGNOFF PASS, with every fault caught.
 Figures of the same run beside the rows, at tt unless stated:
 
 - **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 6 over the six mismatch samples; 7.4, 8.2 and 6.3
-  MHz a code. Drift at code 0 is -43.7, -57.8 and -33.8 MHz with the compensation capacitors biased, and -59.4,
-  -72.3 and -48.6 MHz with them parked. Drift after trim is 2.7, 6.5 and 5.0 MHz, and 0.6 to 2.8 MHz over the
+  MHz a code. Drift at code 0 is -43.6, -57.9 and -33.4 MHz with the compensation capacitors biased, and -59.4,
+  -72.3 and -48.2 MHz with them parked. Drift after trim is 2.7, 6.5 and 4.7 MHz, and 0.7 to 2.8 MHz over the
   samples.
 - **Compensation path.** vcomp's noise is 341, 35, 4.3 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
   gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
-- **Settling.** settle_error_mhz is 0.24, 0.35 and 0.15 MHz against the 100 to 110 ns reading of a fresh run.
-- **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.6 MHz/V from two transistor runs
-  (2.6 %; 3.0 % at ss_hot). The pump's onsets predict the short pulse pairs within 2.1 fC (2.4 fC at ff_cold). The
+- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.16 MHz against the 100 to 110 ns reading of a fresh run.
+- **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
+  (2.5 %; 3.0 % at ss_hot). The pump's onsets predict the short pulse pairs within 2.1 fC (2.4 fC at ff_cold). The
   ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging each ramp's recorded edges in
   Icarus, flags no loss of lock; the planted loss raises its unlock at every corner, and the logic's four failure
-  cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.06 to 2.15 MHz, with a -3 dB
-  frequency of 3.54 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot). Lock takes 52.5 µs from
-  power-good at tt and at most 61.3 µs at any corner, through the logic in d_cosim.
+  cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.03 to 2.15 MHz, with a -3 dB
+  frequency of 3.50 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot). Lock takes 52.1 µs from
+  power-good at 27 °C at tt and at most 61.4 µs at any corner and temperature, through the logic in d_cosim: a
+  start whose band counts 513 against the 512 target takes one more search window (design notes, Loop model).
 - **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
   output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot), the oscillator 0.40 ps, the filter 0.12 ps,
   vcomp 0.10 ps and the assumed reference 0.075 ps. The free-running oscillator is at -102.0 dBc/Hz at 1 MHz
   (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
 - **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
-  offset is +3.0, +4.4 and +0.1 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 70.7 against 68.2 mV, 50 % rise 13.3 against
-  11.2 ns, 10 % settling 189 against 182 ns, so step_error_pct is 15.5 % (19.1 % at ss_hot, where the rise reads
-  16.3 against 13.2 ns). After its step the loop ends at -11.2 ps (-7.3 ps at ss_hot, -17.9 ps at ff_cold), moving
-  0.4 ps over its last 10 cycles. Of that, -16.0, -13.9 and -16.1 ps is the step's tail, the charge that C1 still
-  gives up 64 cycles after the step, and the rest (+4.8, +6.6 and -1.8 ps) lies within 2.3 ps of the spur bench.
-  Its tank sidebands are -71.9 and -82.6 dBc at 125 and 250 MHz, against the spur bench's -100.5 dBc.
+  offset is +2.9, +4.3 and -0.2 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** Step at tt, transistors against model: peak 70.6 against 68.2 mV, 50 % rise 13.3 against
+  11.2 ns, 10 % settling 189 against 182 ns, so step_error_pct is 15.4 % (18.9 % at ss_hot, where the rise reads
+  16.2 against 13.2 ns). After its step the loop ends at -11.3 ps (-7.5 ps at ss_hot, -18.7 ps at ff_cold), moving
+  0.4 ps over its last 10 cycles. Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
+  gives up 64 cycles after the step, and the rest (+4.8, +6.7 and -0.9 ps) lies within 2.4 ps of the spur bench.
+  Its tank sidebands are -71.9 and -82.5 dBc at 125 and 250 MHz, against the spur bench's -100.7 dBc.
 - **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
   clk2g and clk2g_q duty 47.5 to 51.2 % (quadrature bench).
 - **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
@@ -110,12 +111,11 @@ Figures of the same run beside the rows, at tt unless stated:
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 68.0 minutes on 8 cores in all, the pll sign-off's rows 57.6 and its faults 9.8,
-  with the capbank configuration beside it and a loop bench on another clone for its first 17 minutes. The rows
-  used 412 CPU-minutes and the faults 37. With every core busy the transistor loop takes 20 to 23 minutes of wall
-  time a corner, the model bench 29 to 33, the noise bench 20 to 22, the vco bench 23 and 6 to 10 a mismatch
-  sample, the spur bench 5 to 8, the trim bench 6, the quadrature bench 2 to 5 and the flow 7. Every bench stayed
-  under half its time-out.
+- **Minutes.** `.ci/run` took 54.2 minutes on 8 cores in all, the pll sign-off's rows 45.4 and its faults 8.2,
+  with the capbank configuration beside it and nothing else on the machine. The rows used 337 CPU-minutes and the
+  faults 37. With every core busy the transistor loop takes 16 to 21 minutes of wall time a corner, the model bench
+  22 to 24, the noise bench 17 to 20, the vco bench 15 to 17 and 5 to 8 a mismatch sample, the spur bench 4 to 6,
+  the trim bench 3 to 4, the quadrature bench 2 to 4 and the flow 7. Every bench stayed under half its time-out.
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.

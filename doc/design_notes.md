@@ -344,6 +344,14 @@ gave ramp_unlocks = 1. The check is now window by window: a different band, a co
 more than 4 logic cycles off on the same path, or lock before the replay releases hold fails the ramp, and a path
 that parts at a window whose counts are one apart is counted in ramp_search_divergences.
 
+**A cold start's search sits on the 512 count.** The band nearest 4.0 GHz counts about 512, so whether the search
+takes its extra window on the next code turns on a count of 512 or 513, and a lock time is about 52 or about 61 µs
+accordingly. The buffers' stand-in moved the model's law at -40 °C at tt by a few kHz, and the cold start there
+now counts 513 and takes the extra window: lock_time at tt went from 52.5 to 61.3 µs (sign-off runs of 03c8212 and
+eb295d1, model), as at ss_hot and ff_cold already, against the 70 µs limit. The off code chosen for ramp_offcode at
+ss_hot moved from 8 to 6 in the same way, and that stretch figure from 0.395 to 0.497 V. Both are the design's
+search, not a change in the loop; the 70 µs limit holds either path.
+
 **The model's clocks lost edges with the pump quiet.** In the planted case, with the pump's inputs held low, REF
 stayed high for 64 ns, because model/reference.va and model/vco.va bound their time steps only to land just past
 rising edges, and in normal runs the pump's bridge edges supply the other time points. A 500 MHz digital clock
@@ -667,6 +675,28 @@ bench from 15 to 17 to 20 to 24, and the quadrature bench adds 23 CPU-minutes wi
 fault's model bench alone took 25 CPU-minutes. A stand-in for the Q buffer's input in the oscillator fixture, a
 pulse deck measured once per corner instead of in both the model and loop benches, and a cheaper form of the
 edge-bounded clocks are the next cuts; none is made yet, so ci_minutes stays open.
+
+**Back under 60 minutes.** The clean-clone run of eb295d1 took 54.2 minutes on 8 cores with nothing else on the
+machine (45.4 for the pll rows, 8.2 for its faults, both configurations SIGNOFF PASS, 37 of 37 rows and 3 of 3 faults,
+every bench under half its time-out); the rows used 337 CPU-minutes against 412. Four changes made it, none of which
+moves a figure beyond the stand-in's own hundredths of a MHz:
+
+- The clock buffers' input stand-in in every run that reads the tank alone (section Oscillator settling): the vco
+  bench went from 20 to 24 to 15 to 17 CPU-minutes a corner and from 8.1 to 9.0 to 6.2 to 6.5 a mismatch sample, the
+  model bench's oscillator runs from 11.8 to 13.5 to 8.9 to 9.2, the trim bench from 4.4 to 4.9 to 3.2 to 3.6.
+- A .save card on every transient deck (decks.save_card), so that ngspice keeps only what the bench writes: an
+  oscillator staircase held 170 MB instead of 446 MB and took 4 to 11 % less CPU time, with the same readings to every
+  digit.
+- The noise bench's loop model no longer runs the pump's pulse deck, whose onsets only the model's transient uses:
+  its model fit went from 3.2 to 0.7 CPU-minutes at tt (run beside six other benches, then alone).
+- The pump's static sweep, its node capacitance and its pulse deck (one run a temperature) run side by side, and in
+  the model bench they start with the oscillator runs. This moves wall time, not CPU time: the pump-mirror fault's
+  model bench took 8.1 minutes against 9.6, and the faults 8.2 against 9.8.
+
+The pulse deck still runs in both the model and the loop bench at each corner (about 2.5 CPU-minutes each), since
+each bench runs the block simulations that it needs. The changed benches at tt were run side by side before the
+sign-off (runs cut1 to cut3) and printed the same figures as the sign-off of 03c8212, but for two figures that sit on
+a search's edge (section Loop model). ci_minutes stays open against its aim of 45 minutes.
 
 ## The README's commands on a fresh clone
 
