@@ -34,6 +34,8 @@ RAMP_TIME = 1e-3
 RAMP_TAIL = 20e-6
 PUMP_RANGE = (0.3, 1.5)
 STEP_LEAD = 300e-12
+STEP_EDGE = 0.1e-12
+STEP_LARGEST = 5e-12
 RESET_RELEASE = 20e-9
 POWER_GOOD = 100e-9
 
@@ -186,8 +188,9 @@ class LoopModel:
         lines += [f"aband{bit} logic{8 + bit} band{bit}_d flag_buffer" for bit in range(5)]
         return lines
 
-    def netlist(self, scenario, control, integrator, phase0=0.0, reference_delay=1e-9):
+    def netlist(self, scenario, control, integrator, phase0=0.0, reference_delay=1e-9, edge_step=None):
         vdd = self.vdd
+        landing = f" edge_step={edge_step:g}" if edge_step else ""
         law = " ".join(f"{name}={value:.9e}" for name, value in self.law.parameters().items())
         pump = self.pump.parameters()
         r1 = self.filter.r1
@@ -204,9 +207,9 @@ class LoopModel:
         lines += [
             "* oscillator with its dividers, and the reference",
             "nvco vctrl b0 b1 b2 b3 b4 s0 s1 s2 s3 cc0 cc1 temp fb tap phase freq oscillator",
-            f".model oscillator vco vdd={vdd:g} phase0={phase0:.9f} {law}",
+            f".model oscillator vco vdd={vdd:g} phase0={phase0:.9f}{landing} {law}",
             "nreference ref reference_clock",
-            f".model reference_clock reference vdd={vdd:g} frequency={REFERENCE_HZ:g} delay={reference_delay:.6e}",
+            f".model reference_clock reference vdd={vdd:g} frequency={REFERENCE_HZ:g} delay={reference_delay:.6e}{landing}",
             "* bridges and divider delays",
             "abridge [ref fb tap] [ref_d fb_raw tap_raw] edge_bridge",
             # One threshold for both levels: a time point can land on an edge, where a band between two
@@ -308,9 +311,12 @@ class LoopModel:
         phase0 = 1 - feedback_edge * frequency / DIVIDE
         stop = reference_delay + cycles * PERIOD
         scenario = Scenario("step", [(0.0, band)], [(0.0, 0)], [(0.0, temperature)], slope, capsel, stop, [], ())
-        lines = [self.netlist(scenario, state["vctrl"], state.get("c1", state["vctrl"]), phase0, reference_delay),
+        # Run the step converged. Late in its tail the pulses are a few tens of ps wide, so the clocks land
+        # 0.1 ps past each edge rather than 2 ps and the step is held to 5 ps; 1 ps gives the same figures.
+        lines = [self.netlist(scenario, state["vctrl"], state.get("c1", state["vctrl"]), phase0, reference_delay,
+                              STEP_EDGE),
                  ".save v(vctrl) v(z)",
-                 f".tran 1n {stop:.6e} 0 10n",
+                 f".tran {STEP_LARGEST:g} {stop:.6e} 0 {STEP_LARGEST:g}",
                  ".control", "set noaskquit"]
         lines += [f"pre_osdi {path}" for path in osdi]
         lines += ["run", "wrdata step.txt v(vctrl)", "eprvcd ref_d fb_d up dn > step.vcd", ".endc", ".end", ""]

@@ -303,6 +303,19 @@ def test_step_start_phase():
     assert edge - reference_delay == pytest.approx(300e-12, abs=1e-15)
 
 
+def test_step_runs_converged():
+    print("the step run lands its clocks 0.1 ps past each edge and holds its step to 5 ps")
+    loop = example_model()
+    deck, _ = loop.step_netlist(["vco.osdi"], {"band": 5, "vctrl": 0.9, "temperature": 27}, 300e-12, 64)
+    for model in ("oscillator vco", "reference_clock reference"):
+        card = next(line for line in deck.splitlines() if line.startswith(f".model {model} "))
+        assert float(card.split("edge_step=")[1].split()[0]) == pytest.approx(1e-13)
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[1]) == pytest.approx(5e-12) and float(tran[4]) == pytest.approx(5e-12)
+    scenario_deck = loop.netlist(loopdeck.Scenario("lock", [(0.0, 5)], [(0.0, 0)], [(0.0, 27)], 0, 3, 1e-6, [], ()), 0.9, 0.9)
+    assert "edge_step" not in scenario_deck
+
+
 def test_shifted_law_meets_its_point_and_keeps_its_gain():
     law = known_law()
     target = float(law.frequency(19, 0.9, 27)) + 0.8e6

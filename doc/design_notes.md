@@ -361,7 +361,7 @@ deck is 8.002 ns again, and the RTL flags the loss at 57.657 µs as before. The 
 at tt and about 30 % more at ss_hot and ff_cold, and every other model figure is unchanged to its printed digits
 except one edge offset read at the recording's 1 ps resolution (model bench at three corners, run on its own branch
 before the merge). The missing points had also made the model's step rise about 0.16 ns slow at the step deck's
-10 ns largest step (see Step comparison).
+then 10 ns largest step (see Step comparison).
 
 **The logic's failure cases through the model.** The logic bench closes its loops around a behavioural analog
 model in Icarus. The search that can't succeed and the two pump-off cases now also run through d_cosim on the
@@ -465,11 +465,46 @@ loss over the period made every corner worse (19.6 and 22.0 %). The onsets stay,
 19.07 and 12.09 % (loop bench runs of e2ba339). The crossing at ss, 1.89 V and 105 °C with passives high
 (`ss_hot_highv` in pllbench/kit.py, schematic capbank, outside CI) gives 21.97 %, 22.59 % with the static pump.
 
-**The model step's own time step.** With the model's clocks landing a point past every edge, the model step's rise
-moved 0.1 ns towards its converged value. Cut from a 10 ns to a 20 ps largest step, the ss_hot model's 10 %
-settling moves from 333 to 190 ns, because its undershoot sits at the edge of the 10 % band, and the figure
-would read 44 %. The row compares the bench's model at its 10 ns step, and this sensitivity stays a hazard of the
-metric.
+**The model step ran unconverged.** The model's step ran with a 10 ns largest step, and its clocks landed a
+time point 2 ps past each edge. Cut to 20 ps on ci2's decks, the ss_hot model's 10 % settling moved from 333 to
+190 ns and the figure would have read 44 %, so the row was judged at a setting that had not converged. Two errors
+were at work. Steps of up to 4 ns between edges deepen the undershoot by 1.5 to 1.9 mV. Any time point that falls
+between an edge and its landing point makes that edge early by up to 2 ps. Late in the tail the pulses are 20 to 40
+ps wide, so 2 ps moves the undershoot by a few percent, and at a 5 ps largest step the edges scatter by ±2 ps. The
+step deck now lands its clocks 0.1 ps past each edge and holds its step to 5 ps. On the states of the loop bench runs
+ts/new_tt, ts/new_ss_hot and ts/new_ff_cold (model, the step deck rerun at each setting), 1 ps gives the same peak to
+0.003 mV, the same rise to 0.001 ns and the same settling to 0.7 ns at every corner.
+
+| corner | setting | peak (mV) | 50 % rise (ns) | 10 % settling (ns) | undershoot (mV) | band (mV) |
+|---|---|---|---|---|---|---|
+| tt | 10 ns, 2 ps landing (before) | 68.15 | 11.25 | 181.7 | -5.92 | 6.82 |
+| tt | 5 ps, 0.1 ps landing | 68.44 | 11.18 | 186.4 | -4.20 | 6.84 |
+| tt | 1 ps, 0.1 ps landing | 68.44 | 11.18 | 186.5 | -4.20 | 6.84 |
+| ss_hot | 10 ns, 2 ps landing (before) | 61.66 | 13.17 | 303.1 | -8.83 | 6.17 |
+| ss_hot | 5 ps, 2 ps landing | 61.50 | 12.95 | 299.2 | -6.67 | 6.15 |
+| ss_hot | 5 ps, 0.1 ps landing | 61.47 | 13.04 | 306.5 | -6.91 | 6.15 |
+| ss_hot | 1 ps, 0.1 ps landing | 61.47 | 13.04 | 305.8 | -6.91 | 6.15 |
+| ff_cold | 10 ns, 2 ps landing (before) | 74.77 | 9.22 | 178.8 | -4.03 | 7.48 |
+| ff_cold | 5 ps, 0.1 ps landing | 74.57 | 9.22 | 184.8 | -2.47 | 7.46 |
+| ff_cold | 1 ps, 0.1 ps landing | 74.57 | 9.22 | 184.9 | -2.45 | 7.46 |
+
+Against the transistor loop (loop bench runs ts/new_*), step_error_pct moves from 15.41, 18.95 and 12.89 % to
+15.91, 19.73 and 12.89 % at tt, ss_hot and ff_cold. The row is still met at every corner. At ss_hot it has 0.27
+points to spare, and the 50 % rise sets it (16.25 ns on transistors against 13.04 ns). The settling figure no longer
+depends on the band edge, because the converged undershoot (6.91 mV at ss_hot) lies 0.76 mV outside a 6.15 mV band,
+and the transistor loop's own undershoot is 8.87 mV. The model's converged undershoot is shallower than the
+transistors' at every corner (4.19 against 5.81 mV at tt, 2.44 against 7.17 mV at ff_cold). The deck costs about 12 CPU-seconds a corner against 1 before. The transistor loop's
+own 5 ps step was not varied in this study.
+
+**The transistor pump's charge per cycle after the step.** The charge that each reference cycle moves onto the
+filter was read from C1's and vctrl's averages over 1.25 ns before consecutive REF edges, with the model's C1 and
+C2 for both loops (ss_hot, run ts/loop_ss_hot, the model's step rerun at 5 ps). Over the first four cycles, at 300
+to 270 ps of phase error, the transistors move 18.9 to 20.0 fC a cycle and the model 20.8 to 23.1 fC, about
+0.066 against 0.077 fC a ps of error. From 160 to 77 ps of error the transistors move 0.078 to 0.080 fC a ps and
+the model 0.074 to 0.064, since its onsets move its balance by about 12 ps of error. The transistors' shortfall grows
+with the pulse's width, while the model's onsets take a fixed charge from every pulse. A model of that shortfall,
+or of the vctrl node's charge into the varactors' gates, which this reading can't tell apart,
+is where a fourth attempt at the rise would start.
 
 ## ngspice
 
