@@ -268,7 +268,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - The model's pump carries an onset a direction, fitted to the charge that 450 to 900 ps pulses deliver on the pump (pllbench/pump_charge.py); pulses up to 100 ps deliver nothing, and the detector's reset pulse keeps the loop's pulses above 330 ps.
      - step_agreement at every corner, aim 10 %.
-     - pending (model_pump_charge): the onsets are in the model; 15.4, 18.9 and 12.9 % at tt, ss_hot and ff_cold (sign-off run of eb295d1), three attempts in the design notes
+     - pending (model_pump_charge): the onsets are in the model; 15.9, 19.7 and 12.9 % at tt, ss_hot and ff_cold with the model's step converged (loop bench of the clean-clone run of fe2562d), three attempts in the design notes
    * - R31
      - The locked loop sits 25 to 39 ps below the spur bench's static offset, with sidebands 29 dB higher.
      - medium
@@ -340,4 +340,6 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        least twice its worst wall time in CI; CI prints each bench's wall minutes beside its time-out.
      - CI's printed bench minutes, every bench under half its time-out.
      - run: 54.2 minutes on a clean clone of eb295d1 (45.9 on fe84fda, 68.0 on 03c8212), every bench under half
-       its time-out, both configurations SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes)
+       its time-out, both configurations SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes); on a slower
+       machine the run of fe2562d took 2 hours 20 minutes for its rows and its noise bench at ss_hot timed out at
+       60 minutes, so the loop, model, noise and vco time-outs are now twice that run's worst wall times

@@ -32,12 +32,16 @@ loop model fitted to transistor runs at the same corner; the jitter row is an es
 those transistor runs and the model's loop; logic rows are event-driven, and the flow rows come from the routed
 logic at the slow and fast corners. Limits are the specification's; the last nine rows are the project's own goals.
 Both configurations ended SIGNOFF PASS, with every fault caught.
+The step_agreement row alone comes from the loop bench of the clean-clone run of fe2562d (run ci6), which runs the
+model's step converged (design notes, section Step comparison). That run's other figures equal this table's to
+their printed digits, with jitter at ss_hot taken from a separate noise bench run of fe2562d, because the CI's ran
+past its time-out on a slower machine (section Minutes below).
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.41 | 18.95 | 12.89 |  | met |
+| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met |
 | power | ≤ 36 mW | 20.28 |  |  |  | met |
 | ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met |
 | ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met |
@@ -98,9 +102,9 @@ Figures of the same run beside the rows, at tt unless stated:
   (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
 - **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
   offset is +2.9, +4.3 and -0.2 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 70.6 against 68.2 mV, 50 % rise 13.3 against
-  11.2 ns, 10 % settling 189 against 182 ns, so step_error_pct is 15.4 % (18.9 % at ss_hot, where the rise reads
-  16.2 against 13.2 ns). After its step the loop ends at -11.3 ps (-7.5 ps at ss_hot, -18.7 ps at ff_cold), moving
+- **Transistor loop.** Step at tt, transistors against model: peak 70.6 against 68.4 mV, 50 % rise 13.3 against
+  11.2 ns, 10 % settling 189 against 186 ns, so step_error_pct is 15.9 % (19.7 % at ss_hot, where the rise reads
+  16.2 against 13.0 ns). The model's step runs converged (5 ps largest step, edges landed to 0.1 ps). After its step the loop ends at -11.3 ps (-7.5 ps at ss_hot, -18.7 ps at ff_cold), moving
   0.4 ps over its last 10 cycles. Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
   gives up 64 cycles after the step, and the rest (+4.8, +6.7 and -0.9 ps) lies within 2.4 ps of the spur bench.
   Its tank sidebands are -71.9 and -82.5 dBc at 125 and 250 MHz, against the spur bench's -100.7 dBc.
@@ -116,6 +120,10 @@ Figures of the same run beside the rows, at tt unless stated:
   faults 37. With every core busy the transistor loop takes 16 to 21 minutes of wall time a corner, the model bench
   22 to 24, the noise bench 17 to 20, the vco bench 15 to 17 and 5 to 8 a mismatch sample, the spur bench 4 to 6,
   the trim bench 3 to 4, the quadrature bench 2 to 4 and the flow 7. Every bench stayed under half its time-out.
+  That was eb295d1's run. On a slower machine, whose 8 processors do about a third of that work with every one busy,
+  the clean-clone run of fe2562d took 2 hours 20 minutes for its rows and failed, because the noise bench at ss_hot
+  ran past its 60-minute time-out. The loop, model, noise and vco benches now have time-outs of 120, 150, 150 and
+  120 minutes, twice that run's worst wall times (design notes, section CPU time of the sign-off).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
@@ -176,7 +184,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. On a clean clone of 7a5a93c, with an empty HOME and a sign-off running beside it, it printed `locked=1` after 17.5 minutes. `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. On a clean clone of fe2562d, with an empty HOME and the whole CI running beside it on the slower machine, it printed `locked=1` after 48.0 minutes (17.5 minutes on 7a5a93c, on the earlier machine). `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 

@@ -116,12 +116,14 @@ Every figure below comes from the sign-off run of commit eb295d1 (`signoff run s
 schematics with estimated wire loads; the model rows come from the behavioural loop fitted to those transistor
 runs at the same corner; the jitter row is an estimate. Margin is the worst corner's distance inside the limit, in
 the row's unit. The last nine rows are the project's own goals.
+step_agreement alone comes from the loop bench of the clean-clone run of fe2562d, which runs the model's step
+converged. That run's other figures equal this table's to their printed digits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.41 | 18.95 | 12.89 |  | met | 1.05 | schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met | 0.273 | schematic with capbank extracted |
 | power | ≤ 36 mW | 20.28 |  |  |  | met | 15.7 | schematic with capbank extracted |
 | ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met | 0.528 | model fitted to schematic with capbank extracted |
 | ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met | 0.489 | model fitted to schematic with capbank extracted |
@@ -286,4 +288,4 @@ The picture is drawn from the GDS by `scripts/plot_layout.py` (`make plots`).
 | ![ramps](plots/ramps_tt.png) | the filter capacitor's voltage through the 1 ms temperature ramps, tt | model bench |
 | ![phase noise](plots/phase_noise_tt.png) | phase noise at the 2.0 GHz output by source, tt (an estimate) | noise bench |
 
-Each is drawn by its script in `scripts/` (`make plots`) from the same sign-off run as the table.
+Each is drawn by its script in `scripts/` (`make plots`) from the sign-off run of 03c8212.

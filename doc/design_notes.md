@@ -733,6 +733,19 @@ each bench runs the block simulations that it needs. The changed benches at tt w
 sign-off (runs cut1 to cut3) and printed the same figures as the sign-off of 03c8212, but for two figures that sit on
 a search's edge (section Loop model). ci_minutes stays open against its aim of 45 minutes.
 
+**A slower machine.** The clean-clone run of fe2562d (run ci6, an empty HOME, CI=true) met a machine with the
+same 8 processors that does about a third of the earlier machines' work when all eight are busy. Its rows took
+2 hours 20 minutes. The loop bench, which that commit changes by 12 CPU-seconds a corner, took 51.9, 55.9 and
+64.6 CPU-minutes at tt, ss_hot and ff_cold against 18.3, 17.9 and 22.4 on eb295d1, and the model bench 60.1,
+54.4 and 59.9 against 23.0, 22.3 and 26.1. Alone on the same machine, the loop bench of eb295d1 took 35.3
+CPU-minutes at ss_hot, twice the old machine's figure with every core busy. The noise bench at ss_hot ran past its
+60-minute time-out (58.4 minutes at tt), so the jitter row was not measured there and the run failed. Every other
+figure equals the eb295d1 run's to its printed digits, except step_agreement, which the converged step moves. A
+separate noise bench run of fe2562d at ss_hot gives jitter 1.065 ps, as before. The time-outs of the loop, model,
+noise and vco benches are now 120, 150, 150 and 120 minutes, twice the worst wall time of that run (58.3, 70.8,
+over 60 and 58.5 minutes). No bench was shortened, so on such a machine CI needs about 2.5 hours, past the 120
+minutes in which it lands. ci_minutes stays open.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
@@ -745,3 +758,6 @@ with an empty HOME and CI=true, installed its packages, passed 221 unit tests an
 SIGNOFF PASS in 45.9 minutes. A second clean-clone run of 1ef152b, after the trim and noise benches were given one
 shared runner, printed the same results table, passed both configurations and took 45.9 minutes again (269 CPU-minutes
 for the rows and 29 for the faults).
+
+On a clean clone of fe2562d on the slower machine, with an empty HOME and the whole CI running beside it, the first
+command printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 48.0 minutes.
