@@ -734,8 +734,8 @@ sign-off (runs cut1 to cut3) and printed the same figures as the sign-off of 03c
 a search's edge (section Loop model). ci_minutes stays open against its aim of 45 minutes.
 
 **A slower machine.** The clean-clone run of fe2562d (run ci6, an empty HOME, CI=true) met a machine with the
-same 8 processors that does about a third of the earlier machines' work when all eight are busy. Its rows took
-2 hours 20 minutes. The loop bench, which that commit changes by 12 CPU-seconds a corner, took 51.9, 55.9 and
+same 8 processors that does about a third of the earlier machines' work when all eight are busy. It took 158
+minutes in all, 141 for the pll rows (928 CPU-minutes against 337) and 16 for the faults, which were all caught. The loop bench, which that commit changes by 12 CPU-seconds a corner, took 51.9, 55.9 and
 64.6 CPU-minutes at tt, ss_hot and ff_cold against 18.3, 17.9 and 22.4 on eb295d1, and the model bench 60.1,
 54.4 and 59.9 against 23.0, 22.3 and 26.1. Alone on the same machine, the loop bench of eb295d1 took 35.3
 CPU-minutes at ss_hot, twice the old machine's figure with every core busy. The noise bench at ss_hot ran past its
