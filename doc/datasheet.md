@@ -117,7 +117,9 @@ schematics with estimated wire loads; the model rows come from the behavioural l
 runs at the same corner; the jitter row is an estimate. Margin is the worst corner's distance inside the limit, in
 the row's unit. The last nine rows are the project's own goals.
 step_agreement alone comes from the loop bench of the clean-clone run of fe2562d, which runs the model's step
-converged. That run's other figures equal this table's to their printed digits.
+converged. That run's other figures equal this table's to their printed digits. It gave no jitter figure at ss_hot,
+because its noise bench there ran past its time-out on a slower machine, and a separate noise bench run of fe2562d
+at ss_hot gives 1.065 ps, as in the table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
