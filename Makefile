@@ -30,8 +30,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, every configuration side by side; SIGNOFF OPEN or PASS exits 0
+# benches that simulate the same deck share one run of it, kept for this sign-off alone (pllbench/shared_runs.py)
 signoff: layout
-	@mkdir -p build/logs; status=0; pids=""; \
+	@rm -rf build/shared_runs; mkdir -p build/logs build/shared_runs; status=0; pids=""; \
+	export PLLBENCH_RUN_CACHE=$(CURDIR)/build/shared_runs; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \

@@ -73,7 +73,7 @@ class Oscillator:
         steps = [(control, decks.code_levels(band, TAIL_CODE, slope, capsel)) for _, (band, control, *_), _ in members]
         stays = [stay for *_, stay in members]
         file = f"{name}.txt"
-        self.setup.run(name, decks.staircase_deck(self.setup.includes("vco"), temperature, steps, self.vdd, stays, file))
+        self.setup.run(name, decks.staircase_deck(self.setup.includes("vco"), temperature, steps, self.vdd, stays, file), shared=True)
         time, differential = measure.read_wrdata(self.setup.folder / file, 1)
         (self.setup.folder / file).unlink()
         ends = np.cumsum(stays)
@@ -95,7 +95,7 @@ class Oscillator:
         levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
         for temperature in (-40, 105):
             runs = [(f"settle_{temperature}.txt", temperature, CONTROL_MID, levels, self.vdd)]
-            self.setup.run(f"settle_{temperature}", decks.oscillator_deck(self.setup.includes("vco"), runs, SETTLE_STOP_NS))
+            self.setup.run(f"settle_{temperature}", decks.oscillator_deck(self.setup.includes("vco"), runs, SETTLE_STOP_NS), shared=True)
             time, differential = measure.read_wrdata(self.setup.folder / runs[0][0], 1)
             (self.setup.folder / runs[0][0]).unlink()
             first, late[temperature] = [measure.frequency(time, differential, 0.0, start * 1e-9, stop * 1e-9)

@@ -10,6 +10,8 @@ import threading
 import time
 from pathlib import Path
 
+from . import shared_runs
+
 ROOT = Path(__file__).resolve().parent.parent
 
 INIT = """set num_threads=1
@@ -108,7 +110,7 @@ class Setup:
         lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in (*self.schematic_leaves, *upper)]
         return "\n".join(lines)
 
-    def run(self, name, text):
+    def run(self, name, text, shared=False):
         """Run one deck in the work folder and return its log. Raises on any failure.
 
         ngspice's output stream goes to NAME.log and its error stream to NAME.err, both scanned for failures. A
@@ -116,24 +118,42 @@ class Setup:
         do. The returned log holds the output stream with the error stream after it.
 
         Runs start at a lower scheduling priority unless the setup is urgent, so that the long chain of runs on
-        which a whole sign-off waits keeps its core when the benches share the machine."""
+        which a whole sign-off waits keeps its core when the benches share the machine. A shared deck is taken
+        from the sign-off's shared runs where another bench has already run it (shared_runs)."""
         deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        notes = self.folder / f"{name}.err"
         deck.write_text(text)
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:
             (self.folder / ".spiceinit").write_text(INIT)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        root = shared_runs.folder() if shared else None
+        if root is None:
+            return self._run(name, environment)
+
+        shared_runs.check_shareable(text)
+        init = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        files = shared_runs.data_files(text)
+        key = shared_runs.deck_key(text, self.header, init.read_text() if init.is_file() else "")
+        with shared_runs.Entry(root, key) as entry:
+            if entry.ready():
+                result = Log(*entry.take(self.folder, name, files))
+                self._count(name, 0.0, "taken")
+                return result
+            result = self._run(name, environment)
+            entry.keep(self.folder, name, files, self.folder / name)
+            return result
+
+    def _run(self, name, environment):
+        log = self.folder / f"{name}.log"
+        notes = self.folder / f"{name}.err"
         # reap the run with wait4, so that its own CPU time is counted even when runs overlap
         with slot(urgent=self.urgent), open(log, "w") as output, open(notes, "w") as errors:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=environment,
                                        stdout=output, stderr=errors,
                                        preexec_fn=None if self.urgent else lambda: os.nice(NICE))
             _, status, usage = os.wait4(process.pid, 0)
         returncode = os.waitstatus_to_exitcode(status)
-        with self._accounting:
-            self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        self._count(name, usage.ru_utime + usage.ru_stime, "ran")
         result = Log(log.read_text(errors="replace"), notes.read_text(errors="replace"))
         for path, stream in ((log, result.output), (notes, result.errors)):
             if failure := FAILURE.search(stream):
@@ -141,6 +161,13 @@ class Setup:
         if returncode != 0:
             raise SimulationError(f"ngspice run {name} failed (exit code {returncode}); see {log} and {notes}")
         return result
+
+    def _count(self, name, seconds, how):
+        """Add a run's CPU time to the bench's, and list it in runs.txt."""
+        with self._accounting:
+            self.cpu_seconds += seconds
+            with open(self.folder / "runs.txt", "a") as table:
+                table.write(f"{name} {how} {seconds:.1f}\n")
 
 
 class Log(str):

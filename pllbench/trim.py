@@ -15,8 +15,8 @@ SLOPE_CODES = 15
 NOISE_POINTS = (10e3, 100e3, 1e6, 10e6)
 VCOMP_OFFSET = 0.01
 CONTROL_STEP = 0.05
-# Read the trim and both gains over 44 to 50 ns. The bias nodes that the tank's start-up moves come within
-# 0.5 MHz of their 100 ns reading only by then at ss_hot and -40 C. The band search keeps the bench's short runs.
+# Read both gains over 44 to 50 ns. The bias nodes that the tank's start-up moves come within 0.5 MHz of their
+# 100 ns reading only by then at ss_hot and -40 C. The trim's readouts are the vco bench's, 50 to 56 ns.
 SETTLED_STOP_NS = 50.0
 
 # loop values at tt; Icp*R1 follows vdd alone, so the pump current is scaled by vdd
@@ -91,7 +91,7 @@ def trim_readouts(oscillator, band):
     """The four readouts of the logic's trim on `band`: slope codes 0 and 15 at both ends, held at vdd / 2."""
     hold = oscillator.vdd / 2
     points = [(band, hold, slope, CAPSEL, temperature) for slope in (0, SLOPE_CODES) for temperature in (COLD, HOT)]
-    return oscillator.frequencies(points, "trim", SETTLED_STOP_NS)
+    return oscillator.frequencies(points, "trim")
 
 
 def trim_figures(cold_low, hot_low, cold_high, hot_high):
