@@ -45,3 +45,46 @@ def test_every_transient_deck_saves_what_it_writes():
     saved = next(line for line in loop.splitlines() if line.startswith(".save")).split()[1:]
     written = next(line for line in loop.splitlines() if line.startswith("wrdata")).split()[2:]
     assert set(written) <= set(saved) and "v(fb)" in saved
+
+
+ROOT = spice.ROOT
+
+
+def held_text(comp_bias=None):
+    from pllbench import decks
+    return decks.held_vco((ROOT / "analog" / "vco.spice").read_text(),
+                          comp_bias if comp_bias is not None else (ROOT / "analog" / "comp_bias.spice").read_text())
+
+
+def test_held_vco_instantiates_the_stand_in_with_the_block_sizes():
+    text = held_text()
+    assert "comp_bias_held\n.ends vco" in text and ".subckt comp_bias_held" in text
+    assert " comp_bias\n" not in text
+
+
+@pytest.mark.parametrize("old, new", [("w=10 l=0.5 m=24", "w=10 l=0.5 m=20"), ("w=4 l=2 m=72", "w=4 l=2 m=70")])
+def test_held_vco_fails_on_a_resized_follower_or_sink(old, new):
+    comp_bias = (ROOT / "analog" / "comp_bias.spice").read_text()
+    assert old in comp_bias
+    with pytest.raises(ValueError, match="stand-in"):
+        held_text(comp_bias.replace(old, new))
+
+
+def test_held_vco_fails_without_comp_bias():
+    with pytest.raises(ValueError, match="no single comp_bias"):
+        held_text("* no cells\n")
+
+
+def test_held_staircase_sets_filter1_and_a_whole_one_does_not():
+    from pllbench import decks
+    steps = [(0.9, decks.code_levels(13, 4, 0, 3))]
+    held = decks.staircase_deck("* includes", 27, steps, 1.8, [56], held_filter1=1.3953712345)
+    whole = decks.staircase_deck("* includes", 27, steps, 1.8, [56])
+    assert ".param comp_filter1_v=1.39537123\n" in held
+    assert "comp_filter1_v" not in whole
+
+
+def test_held_operating_point_prints_filter1():
+    from pllbench import decks
+    deck = decks.held_operating_point_deck("* includes", -40, decks.code_levels(13, 4, 15, 3), 0.9, 1.8)
+    assert "option temp=-40\nop\nlet comp_filter1_v = v(xvco.xcompbias.filter1)\nprint comp_filter1_v" in deck
