@@ -155,7 +155,9 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - CI's printed bench minutes.
      - met against the 60 minutes asked: 45.9 minutes on fe84fda (76 on a9bc21e), then 68.0 on 03c8212 once
        the quadrature path and the pump's pulse fit were added, and 54.2 on eb295d1 after the buffers' input
-       stand-in in the oscillator runs; the aim of 45 minutes stays open (pending ci_minutes, see R41)
+       stand-in in the oscillator runs; on a machine three times slower, 158 minutes on fe2562d and then 101.6 on
+       08297bf, with runs shared between benches and comp_bias held in every oscillator staircase; the aim of 45
+       minutes stays open (pending ci_minutes, see R41)
    * - R15
      - At ff, 1.71 V, 105 °C with passives high the loop overshoots to -164 ps and ends at -97 ps, still moving.
      - medium
@@ -274,7 +276,7 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - medium
      - Found with ``make ripple``: the step's tail (C1 still settling, 14 to 17 ps), tspc_div16's slow FB edge at the detector (10 to 18 ps) and the ripple at the pump's switches (3 to 6 ps). FB is now buffered to REF's edge rate; the loop bench prints the tail and the offset less it. Three cures of the ripple were tried and dropped (design notes).
      - the loop bench's final offset against the spur bench's at every corner.
-     - pending (pump_offset_fast_hot): final offset -11.3, -7.5 and -18.7 ps, less the step's tail +4.8, +6.7 and -0.9 ps, against the spur bench's +2.9, +4.3 and -0.2 ps (sign-off run of eb295d1)
+     - pending (pump_offset_fast_hot): final offset -11.3, -7.5 and -18.7 ps, less the step's tail +4.8, +6.7 and -0.9 ps, against the spur bench's +3.0, +4.3 and -0.0 ps (sign-off run of 08297bf)
    * - R32
      - ``make loop`` stops on a fresh clone: the capbank's extraction is not built.
      - medium
@@ -342,4 +344,6 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - run: 54.2 minutes on a clean clone of eb295d1 (45.9 on fe84fda, 68.0 on 03c8212), every bench under half
        its time-out, both configurations SIGNOFF PASS; the aim of 45 minutes stays open (pending ci_minutes); on a slower
        machine the run of fe2562d took 2 hours 20 minutes for its rows and its noise bench at ss_hot timed out at
-       60 minutes, so the loop, model, noise and vco time-outs are now twice that run's worst wall times
+       60 minutes, so the loop, model, noise and vco time-outs are now twice that run's worst wall times; on the
+       same machine the clean-clone run of 08297bf took 101.6 minutes, both configurations SIGNOFF PASS, every
+       bench under half its time-out

@@ -23,13 +23,31 @@ STAYS_NS = (56, 24, 32, 40, 32)
 WINDOW_NS = 6.0
 
 
-def readings(setup, temperature, vdd, buffers, step_ps):
-    steps = [(control, decks.code_levels(band, 4, 0, 3)) for band, control in zip(BANDS, CONTROLS)]
-    setup.run("staircase", decks.staircase_deck(setup.includes("vco"), temperature, steps, vdd, STAYS_NS, "staircase.txt",
-                                                buffers=buffers, step_ps=step_ps))
-    time, differential = measure.read_wrdata(setup.folder / "staircase.txt", 1)
+def staircase_steps(slope=0):
+    return [(control, decks.code_levels(band, 4, slope, 3)) for band, control in zip(BANDS, CONTROLS)]
+
+
+def read_points(setup, name, deck):
+    """Run one staircase deck that writes NAME.txt, and read each point over the last WINDOW_NS of its stay."""
+    setup.run(name, deck)
+    time, differential = measure.read_wrdata(setup.folder / f"{name}.txt", 1)
     ends = np.cumsum(STAYS_NS)
     return [measure.frequency(time, differential, 0.0, (end - WINDOW_NS) * 1e-9, end * 1e-9) for end in ends]
+
+
+def study_setups(corner, folder, kinds):
+    """The corner's supply and temperature, and one setup a kind in its own folder, on the schematic cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(kit.header(corner))
+    (folder / "cells.spice").write_text(kit.cells())
+    _, vdd, temperature, _ = kit.CORNERS[corner]
+    return vdd, temperature, {kind: Setup(folder / "header.spice", folder / "cells.spice", folder / kind, corner) for kind in kinds}
+
+
+def readings(setup, temperature, vdd, buffers, step_ps):
+    deck = decks.staircase_deck(setup.includes("vco"), temperature, staircase_steps(), vdd, STAYS_NS, "staircase.txt",
+                                buffers=buffers, step_ps=step_ps)
+    return read_points(setup, "staircase", deck)
 
 
 def main(arguments=None):
@@ -38,12 +56,7 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--step-ps", type=float, default=5.0)
     options = parser.parse_args(arguments)
-    options.folder.mkdir(parents=True, exist_ok=True)
-    (options.folder / "header.spice").write_text(kit.header(options.corner))
-    (options.folder / "cells.spice").write_text(kit.cells())
-    _, vdd, temperature, _ = kit.CORNERS[options.corner]
-    setups = {kind: Setup(options.folder / "header.spice", options.folder / "cells.spice", options.folder / kind, options.corner)
-              for kind in ("buffers", "standin")}
+    vdd, temperature, setups = study_setups(options.corner, options.folder, ("buffers", "standin"))
     with ThreadPoolExecutor(2) as pool:
         runs = {kind: pool.submit(readings, setup, temperature, vdd, kind == "buffers", options.step_ps)
                 for kind, setup in setups.items()}

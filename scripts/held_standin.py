@@ -10,31 +10,22 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pllbench import decks, kit, measure  # noqa: E402
+from buffer_standin import BANDS, CONTROLS, STAYS_NS, read_points, staircase_steps, study_setups  # noqa: E402
+from pllbench import decks, kit  # noqa: E402
 from pllbench.oscillator import Oscillator  # noqa: E402
-from pllbench.spice import Setup  # noqa: E402
 
-BANDS = (11, 12, 13, 14, 15)
-CONTROLS = (0.9, 0.9, 0.35, 1.45, 0.9)
-STAYS_NS = (56, 24, 32, 40, 32)
-WINDOW_NS = 6.0
 CASES = [(temperature, slope) for temperature in (-40, 105) for slope in (0, 15)]
 
 
 def readings(setup, oscillator, temperature, slope, held):
-    steps = [(control, decks.code_levels(band, 4, slope, 3)) for band, control in zip(BANDS, CONTROLS)]
     name = f"{'held' if held else 'whole'}_{temperature}_{slope}".replace("-", "m")
     includes = oscillator.held_includes() if held else setup.includes("vco")
     filter1 = oscillator.held_filter1(temperature, slope, 3) if held else None
-    setup.run(name, decks.staircase_deck(includes, temperature, steps, oscillator.vdd, STAYS_NS, f"{name}.txt",
-                                         held_filter1=filter1))
-    time, differential = measure.read_wrdata(setup.folder / f"{name}.txt", 1)
-    ends = np.cumsum(STAYS_NS)
-    return [measure.frequency(time, differential, 0.0, (end - WINDOW_NS) * 1e-9, end * 1e-9) for end in ends]
+    return read_points(setup, name, decks.staircase_deck(includes, temperature, staircase_steps(slope), oscillator.vdd,
+                                                         STAYS_NS, f"{name}.txt", held_filter1=filter1))
 
 
 def main(arguments=None):
@@ -42,12 +33,7 @@ def main(arguments=None):
     parser.add_argument("corner", choices=sorted(kit.CORNERS))
     parser.add_argument("folder", type=Path)
     options = parser.parse_args(arguments)
-    options.folder.mkdir(parents=True, exist_ok=True)
-    (options.folder / "header.spice").write_text(kit.header(options.corner))
-    (options.folder / "cells.spice").write_text(kit.cells())
-    _, vdd, temperature, _ = kit.CORNERS[options.corner]
-    setups = {kind: Setup(options.folder / "header.spice", options.folder / "cells.spice", options.folder / kind, options.corner)
-              for kind in ("whole", "held")}
+    vdd, temperature, setups = study_setups(options.corner, options.folder, ("whole", "held"))
     oscillator = Oscillator(setups["held"], vdd, temperature)
     with ThreadPoolExecutor(len(CASES) * 2) as pool:
         runs = {(kind, case): pool.submit(readings, setups[kind], oscillator, *case, kind == "held")

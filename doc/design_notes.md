@@ -201,6 +201,23 @@ one tt staircase run side by side took 82 to 88 CPU-seconds with the buffers and
 quadrature and loop benches, the noise bench's edge, ISF and delay decks, and the model's delay deck keep both
 buffers.
 
+**comp_bias cost over a third of every oscillator run.** On the 56 ns trim readout at tt, run alone, the deck took
+61 CPU-seconds with the whole oscillator, 32 with vcomp forced by an ideal source and 48 with cml_div2 replaced by
+capacitors, with the same number of time points and Newton iterations in each: comp_bias's 66 transistors were
+about half of the device evaluations. Its replica loop senses a copy of the output follower and never vcomp, and
+the follower's gate sits behind two 1 MΩ sections of 1.6 and 10 µs, so over a staircase of a few hundred ns filter1
+stays at its operating point whatever the tank does. Every oscillator staircase now holds comp_bias
+(decks.COMP_BIAS_HELD): the follower, the sink, the output capacitor, both gate filters and the input diode, with
+the second section fed from filter1's operating point. That point comes from an operating-point run of the whole
+oscillator at the staircase's temperature, slope code and capsel, and every run checks the held devices against
+the netlist's comp_bias. `scripts/held_standin.py` runs one five-point staircase (bands 11 to 15, 0.35 to 1.45 V)
+both ways at -40 and 105 °C and slope codes 0 and 15. Held reads within 0.001 MHz of the whole block at tt and
+ss_hot and within 0.015 MHz at ff_cold (step noise, as with the buffers' stand-in), for 37, 41 and 45 % less CPU
+time at tt, ss_hot and ff_cold. The whole block stays in the settle check's 110 ns runs, the offset runs of the trim
+and noise benches, and the ISF, quadrature, spur and loop decks. settle_error now also reads the held first point
+against the whole oscillator's 100 to 110 ns reading, and the vco bench prints held_error_mhz, the held first point
+against the whole one.
+
 ## Divider chain
 
 **Starved CML latches.** With standard-threshold devices of 4 to 6 µm, the stack of tail, clock pair and data pair
@@ -745,6 +762,50 @@ separate noise bench run of fe2562d at ss_hot gives jitter 1.065 ps, as before. 
 noise and vco benches are now 120, 150, 150 and 120 minutes, twice the worst wall time of that run (58.3, 70.8,
 over 60 and 58.5 minutes). No bench was shortened, so on such a machine CI needs about 2.5 hours, past the 120
 minutes in which it lands. ci_minutes stays open.
+
+**Sixth attempt: shared runs and comp_bias held.** On the slower machine CI could not land, so the sign-off's
+CPU time had to fall by a third or more without moving a figure beyond its settled reading. Two changes made it.
+
+- Several benches simulated the same decks at a corner: the band search in five (loop, noise, spur, trim and
+  quadrature), the preset band's sweep in three (loop, noise and model), the trim readouts in three (vco, trim and
+  model), and the pump's pulse, delay, pump and node decks in two or three. Matched by their cards, these repeats took
+  157 of the 776 CPU-minutes that the run of fe2562d timed run by run. `make signoff` now names a folder of shared
+  runs (build/shared_runs, emptied at every sign-off), and a bench takes a kept run where its deck has the same
+  cards (data file names aside), the same header text, the same subcircuits reached from its instances, and the same
+  ngspice start-up file and version (pllbench/shared_runs.py). A deck that reads or writes any other file is never
+  shared. Faults share the same way, so a patch moves the key of every deck that reaches the patched cell. The
+  pump-mirror patch is in the bias block, which every oscillator run reaches, so that fault's model bench reran all
+  of its decks. The trim bench now reads its trim over the vco bench's 50 to 56 ns instead of 44 to 50 ns, so that
+  its four readouts are the vco and model benches' decks. slope_step moved from 7.392, 8.235 and 6.328 MHz to
+  7.390, 8.189 and 6.327 MHz, and now equals the vco bench's mhz_per_slope_code.
+- comp_bias is held in every oscillator staircase (section Oscillator settling), 37 to 45 % less CPU time a run.
+
+The clean-clone run of 08297bf (run ci7, an empty HOME, CI=true, the same slower machine as ci6) took 101.6 minutes
+against 158: 89.3 for the pll rows, 11.0 for its faults, and about 2 for the build, the unit tests, the layout and
+its extraction, with the capbank configuration beside them. Both configurations ended SIGNOFF PASS, with 37 of 37
+rows, 11 of 11 goals and every fault caught, and no bench took over half its time-out. The rows used 648
+CPU-minutes against 928, and the faults 54 against 81. Of the 564 ngspice runs of the rows, 137 were taken from
+another bench. The vco bench fell from 47 to 51 to 33 to 40 CPU-minutes a corner and from 18 to 22 to 13 to 14 a
+mismatch sample, the model bench from 54 to 60 to 38 to 42, the spur bench from 12 to 14 to 6 to 6.5 a corner and
+from 9 to 11 to 7 to 9 a sample, the trim bench from 10 to 12 to 3 at tt and to nothing at ss_hot and ff_cold, whose
+runs were all taken, and the quadrature bench from 5 to 9 to 2 to 3. The loop bench, whose transistor loop keeps
+the whole comp_bias, took 38 to 53. Its transistor run, the longest single run, now sets the first 50 minutes, and
+the flow (12.7 minutes, started 76 minutes in) ended the rows. At the corners the oscillator figures moved by at
+most 0.006 MHz and the other figures in their third or fourth digit (`scripts/compare_runs.py` on the spec folders
+of ci6 and ci7), except slope_step at ss_hot (above) and step_agreement at ff_cold, 12.89 to 12.64 %, through the
+preset sweep that the loop's model is fitted to. On
+the earlier machine, where eb295d1's run took 54.2 minutes, the same change would bring CI to about 35 minutes; no
+run there was made. ci_minutes stays open against its aim of 45 minutes on the slower machine.
+
+In a mismatch sample the held staircases draw the held devices' mismatch afresh. ngspice draws each instance's
+mismatch in netlist order, so the bias block, the core, the bank and the varactor, which come before comp_bias,
+keep their draws (an operating point of tt_sample_1 reads the same tank and bias voltages to ten digits held and
+whole), while the follower, the sink and cml_div2 after them take other draws from the same distribution. vcomp then
+sat 2.8 mV apart in that sample. Each sample's staircases are one consistent die, as the spur deck's devices, which
+come in another order, always were; it is a different die in those devices from the same sample's whole-oscillator
+runs. The mismatch rows moved within their spreads: band_step_mismatch from 18.54 to 18.89 MHz to 18.47 to 18.63
+MHz, drift_mismatch from 0.66 to 2.77 MHz to 0.78 to 2.81 MHz, and ref_spur_mismatch from -104.3 to -80.9 dBc to
+-105.2 to -80.4 dBc.
 
 ## The README's commands on a fresh clone
 
