@@ -821,4 +821,5 @@ shared runner, printed the same results table, passed both configurations and to
 for the rows and 29 for the faults).
 
 On a clean clone of fe2562d on the slower machine, with an empty HOME and the whole CI running beside it, the first
-command printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 48.0 minutes.
+command printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 48.0 minutes. On a clean clone of 08297bf on the same machine, with an empty
+HOME and nothing else running, it printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 23.9 minutes.
