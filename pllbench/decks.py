@@ -107,9 +107,9 @@ TANK = "v(vp)-v(vn)"
 # comp_bias in an oscillator staircase: its output follower, sink and output capacitor, with the follower's gate
 # filter fed from filter1's operating point. Its replica loop senses a copy of the follower, never vcomp, and
 # filter1 sits between two 1 Mohm sections with microsecond time constants, so over a staircase of a few hundred
-# ns filter1 stays at its operating point whatever the tank does. The held stand-in reads within a kHz of the whole
-# block and saves the staircase about 45 % of its CPU time (section Oscillator settling of the design notes);
-# settle_check reads it against the whole block at both temperature ends.
+# ns filter1 stays at its operating point whatever the tank does. The held stand-in reads within 0.001 MHz of the
+# whole block at tt and ss_hot and 0.016 MHz at ff_cold, and saves a staircase 37 to 45 % of its CPU time (section
+# Oscillator settling of the design notes); settle_check reads it against the whole block at both temperature ends.
 HELD_FILTER1 = "comp_filter1_v"
 COMP_BIAS_HELD = f""".subckt comp_bias_held vcomp s0 s1 s2 s3 ibias_comp vdd vss
 xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
