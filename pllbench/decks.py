@@ -2,6 +2,8 @@
 
 import re
 
+from .shared_runs import definitions
+
 CODE_PINS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "cc0", "cc1"]
 REFERENCE_HZ = 125e6
 DIVIDE = 32
@@ -132,7 +134,6 @@ def held_vco(vco_text, netlist_text):
     """The upper level vco with comp_bias held, and the held subcircuit. Each device of the stand-in must be the
     netlist's comp_bias device of the same name and sizes, so that a resized comp_bias fails here instead of
     reading a stale copy."""
-    from .shared_runs import definitions
     pattern = re.compile(r"^(Xcompbias\s.*\s)comp_bias\s*$", re.M | re.I)
     if len(pattern.findall(vco_text)) != 1:
         raise ValueError("the vco netlist has no single comp_bias instance")

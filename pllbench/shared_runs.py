@@ -36,21 +36,22 @@ def ngspice_version():
 
 
 def definitions(text):
-    """The cards outside any subcircuit, and each subcircuit's cards by name, comments and blank lines left out."""
-    top, subcircuits, name = [], {}, None
+    """The cards outside any subcircuit, and every definition of each subcircuit by name, in order, each a list of
+    its cards with comments and blank lines left out. A subcircuit counts once its .ends is read."""
+    top, subcircuits, name, cards = [], {}, None, []
     for line in text.splitlines():
         card = " ".join(line.split("$")[0].split()).lower()
         if not card or card.startswith("*"):
             continue
         words = card.split()
         if words[0] == ".subckt":
-            name = words[1]
-            subcircuits.setdefault(name, []).append([])
+            name, cards = words[1], []
         if name is None:
             top.append(card)
         else:
-            subcircuits[name][-1].append(card)
-        if words[0] == ".ends":
+            cards.append(card)
+        if words[0] == ".ends" and name is not None:
+            subcircuits.setdefault(name, []).append(cards)
             name = None
     return top, subcircuits
 

@@ -189,20 +189,9 @@ def printed(log, name):
 
 
 def _subcircuits(text):
-    """Each .subckt of a netlist by name, its cards with comments and blank lines dropped."""
-    found, name, cards = {}, None, []
-    for line in text.splitlines():
-        card = line.split("$")[0].strip().lower()
-        if not card or card.startswith("*"):
-            continue
-        words = card.split()
-        if words[0] == ".subckt":
-            name, cards = words[1], []
-        if name:
-            cards.append(" ".join(words))
-        if words[0] == ".ends":
-            found[name], name = cards, None
-    return found
+    """Each .subckt of a netlist by name, its cards with comments and blank lines dropped; where a name is defined
+    twice, the last definition stands."""
+    return {name: bodies[-1] for name, bodies in shared_runs.definitions(text)[1].items()}
 
 
 def subcircuit_names(netlist):
