@@ -285,6 +285,14 @@ charging during the run. Solving the operating point with `.ic` gave the true pu
 **Reset pulse too long.** The true pulse was 465 to 490 ps. Wider clear-path gates and a two-inverter delay brought
 it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from flip-flop output to clear.
 
+**The spur bench's figure is still falling at 1500 ns.** Reading the spur bench's own waveforms of the run of fe2562d
+(ci6) with the window ending earlier, ref_spur at tt is -89.8, -91.9, -95.5, -98.4 and -100.7 dBc at 600, 800, 1000,
+1200 and 1500 ns, and the static offset 4.5, 3.8, 3.4, 3.3 and 2.9 ps; ss_hot falls the same way (-95.2 to -103.2
+dBc), while ff_cold is flat from 1000 ns (-85.2 to -85.3 dBc). Removing a linear or quadratic trend before the tone
+sum changes nothing, so it is the 125 MHz ripple itself that shrinks as the pump's offset settles. The printed figure
+is therefore an upper bound on the settled spur, 45 dB inside the -40 dBc limit, and a shorter run would only raise
+it. A run long enough to show the settled spur was not made; the item stands in signoff/pending (ref_spur_settling).
+
 ## Logic
 
 **Lock samples on REF alone never see FB leading.** When FB leads, dn rises at FB's edge and falls with the reset
