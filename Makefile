@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build layout unit signoff test loop bench slice flow plots blocks crossings ripple clean
+.PHONY: all build layout unit reference signoff test loop bench slice flow plots blocks crossings ripple clean
 
 all: build
 
@@ -29,11 +29,13 @@ build/extracted/capbank_reduced.spice: build/layout/capbank.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the machine's speed: one 56 ns oscillator deck at tt, run alone before the sign-off
+reference:
+	$(PYTHON) scripts/reference_run.py build/reference
+
 # the whole sign-off, every configuration side by side; SIGNOFF OPEN or PASS exits 0
-# benches that simulate the same deck share one run of it, kept for this sign-off alone (pllbench/shared_runs.py)
 signoff: layout
-	@rm -rf build/shared_runs; mkdir -p build/logs build/shared_runs; status=0; pids=""; \
-	export PLLBENCH_RUN_CACHE=$(CURDIR)/build/shared_runs; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
@@ -48,7 +50,7 @@ signoff: layout
 	$(PYTHON) scripts/bench_minutes.py build/signoff || status=1; \
 	exit $$status
 
-test: build unit signoff
+test: build unit reference signoff
 
 # the main job: the transistor loop locking at typical, on the drawn bank's extraction
 loop: layout

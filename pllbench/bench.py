@@ -71,9 +71,8 @@ def vco_bench(setup):
 
     # settling, and the drift at code 0 with and without the compensation capacitors
     if not sample:
-        error, late, held_error = oscillator.settle_check(centre_band)
+        error, late = oscillator.settle_check(centre_band)
         report("settle_error_mhz", error / 1e6)
-        report("held_error_mhz", held_error / 1e6)
         middle = oscillator.frequencies([(centre_band, CONTROL_MID, 0, CAPSEL, 27)], "uncompensated")[0]
         report("drift_uncomp_mhz", measure.drift([late[-40], middle, late[105]]) / 1e6)
         bare = oscillator.drift([centre_band], 0, capsel=0, temperatures=[-40, 105], label="bare")[centre_band]

@@ -2,7 +2,6 @@
 
 import re
 
-from .shared_runs import definitions
 
 CODE_PINS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "cc0", "cc1"]
 REFERENCE_HZ = 125e6
@@ -106,57 +105,6 @@ rcontrol vcsource vctrl 1k
 TANK = "v(vp)-v(vn)"
 
 
-# comp_bias in an oscillator staircase: its output follower, sink and output capacitor, with the follower's gate
-# filter fed from filter1's operating point. Its replica loop senses a copy of the follower, never vcomp, and
-# filter1 sits between two 1 Mohm sections with microsecond time constants, so over a staircase of a few hundred
-# ns filter1 stays at its operating point whatever the tank does. The held stand-in reads within 0.001 MHz of the
-# whole block at tt and ss_hot and 0.016 MHz at ff_cold, and saves a staircase 37 to 45 % of its CPU time (section
-# Oscillator settling of the design notes); settle_check reads it against the whole block at both temperature ends.
-HELD_FILTER1 = "comp_filter1_v"
-COMP_BIAS_HELD = f""".subckt comp_bias_held vcomp s0 s1 s2 s3 ibias_comp vdd vss
-xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vfilter1 filter1 vss dc {{{HELD_FILTER1}}}
-xfilt2 filter1 gate vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfollow vdd gate vcomp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsinkfilt ibias_comp sinkgate vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcsink vss sinkgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink vcomp sinkgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcout vcomp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cwvcomp vcomp vss 20f
-cwgate gate vss 5f
-.ends comp_bias_held
-"""
-HELD_DEVICES = ("xnin", "xfilt2", "xcfilt2", "xfollow", "xsinkfilt", "xcsink", "xsink", "xcout", "cwvcomp", "cwgate")
-
-
-def held_vco(vco_text, netlist_text):
-    """The upper level vco with comp_bias held, and the held subcircuit. Each device of the stand-in must be the
-    netlist's comp_bias device of the same name and sizes, so that a resized comp_bias fails here instead of
-    reading a stale copy."""
-    pattern = re.compile(r"^(Xcompbias\s.*\s)comp_bias\s*$", re.M | re.I)
-    if len(pattern.findall(vco_text)) != 1:
-        raise ValueError("the vco netlist has no single comp_bias instance")
-    _, subcircuits = definitions(netlist_text)
-    if len(subcircuits.get("comp_bias", [])) != 1:
-        raise ValueError("the netlist has no single comp_bias")
-    cards = {card.split()[0]: card for card in subcircuits["comp_bias"][0]}
-    held = definitions(COMP_BIAS_HELD)[1]["comp_bias_held"][0]
-    for card in held:
-        name = card.split()[0]
-        if name in HELD_DEVICES and cards.get(name) != card:
-            raise ValueError(f"comp_bias's {name} is not the held stand-in's")
-    return pattern.sub(r"\1comp_bias_held", vco_text) + "\n" + COMP_BIAS_HELD
-
-
-def held_operating_point_deck(includes, temperature, levels, control, vdd):
-    """The whole oscillator at its operating point, printing comp_bias's filter1 for the held stand-in."""
-    return "\n".join(["* comp_bias operating point for the held stand-in", includes,
-                      oscillator_fixture(f"dc {control:g}", False, False), code_sources(levels), OPTIONS, ".control",
-                      f"option temp={temperature:g}", "op", f"let {HELD_FILTER1} = v(xvco.xcompbias.filter1)",
-                      f"print {HELD_FILTER1}", ".endc", ".end", ""])
-
-
 def code_alters(levels, vdd):
     return "\n".join(f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items())
 
@@ -175,13 +123,11 @@ def oscillator_deck(includes, runs, stop_ns, step_ps=5):
     return "\n".join(lines)
 
 
-def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.txt", edge_ps=100, buffers=False, step_ps=5,
-                   held_filter1=None):
+def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.txt", edge_ps=100, buffers=False, step_ps=5):
     """One fresh start of the oscillator that then walks through steps of (control volts, levels).
 
     Each step lasts its entry of stays_ns, and each change takes edge_ps. The differential tank voltage is
-    written to file. The buffers are their inputs' stand-in unless asked for. held_filter1, where given, is the
-    operating point of comp_bias's filter1 for includes that hold comp_bias (held_vco)."""
+    written to file. The buffers are their inputs' stand-in unless asked for."""
     edge = edge_ps / 1000
     times = [0.0]
     for stay in stays_ns[:-1]:
@@ -195,8 +141,7 @@ def staircase_deck(includes, temperature, steps, vdd, stays_ns, file="staircase.
         return "pwl(" + " ".join(f"{time:.4f}n {value:g}" for time, value in points) + ")"
 
     sources = [f"v{pin} {pin} 0 {pwl([vdd * levels[pin] for _, levels in steps])}" for pin in CODE_PINS]
-    held = [] if held_filter1 is None else [f".param {HELD_FILTER1}={held_filter1:.9g}"]
-    return "\n".join(["* Oscillator staircase", includes, *held, oscillator_fixture(pwl([control for control, _ in steps]), False, buffers),
+    return "\n".join(["* Oscillator staircase", includes, oscillator_fixture(pwl([control for control, _ in steps]), False, buffers),
                       *sources, save_card(TANK), OPTIONS, f".tran {step_ps:g}p {stop:g}n 0 {step_ps:g}p", ".control",
                       f"option temp={temperature:g}", "run", f"wrdata {file} {TANK}", ".endc", ".end", ""])
 

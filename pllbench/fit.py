@@ -349,8 +349,8 @@ def measure_pump(setup, vdd, onsets=True):
     # the static sweep, the short pulses and the node's capacitance are independent runs, so they go side by side
     with ThreadPoolExecutor(2) as pool:
         pulsing = pool.submit(pump_charge.measure_pulses, setup, vdd, pump_charge.fit_schedule()) if onsets else None
-        node_run = pool.submit(setup.run, "model_node", decks.pump_deck(setup.includes(), vdd / 2), shared=True)
-        log = setup.run("model_pump", pump_deck(setup.includes(), vdd), shared=True)
+        node_run = pool.submit(setup.run, "model_node", decks.pump_deck(setup.includes(), vdd / 2))
+        log = setup.run("model_pump", pump_deck(setup.includes(), vdd))
         pulses, node_log = pulsing.result() if onsets else None, node_run.result()
     controls, temperatures, ups, downs = [], [], [], []
     resistances, capacitors = [], []
@@ -461,7 +461,7 @@ wrdata delays.txt {DELAY_PROBES}
 
 
 def measure_delays(setup, vdd, temperature, band):
-    setup.run("model_delays", delay_deck(setup.includes("vco"), vdd, temperature, band), shared=True)
+    setup.run("model_delays", delay_deck(setup.includes("vco"), vdd, temperature, band))
     level = vdd / 2
     lag = read_columns(setup.folder / "delays.txt", 12)
     time, reference, feedback, up, down = lag[:5]

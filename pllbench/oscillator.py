@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import decks, measure
-from .spice import ROOT, SLOTS, printed
+from .spice import SLOTS
 
 TARGET_HZ = 4.0e9
 CONTROL_LOW, CONTROL_MID, CONTROL_HIGH = 0.35, 0.9, 1.45
@@ -48,28 +48,6 @@ class Oscillator:
         self.count = 0
         self.simulated_ns = 0.0
         self.lock = threading.Lock()
-        self.held_points = {}
-        self.held_locks = {}
-        self.held_file = setup.folder / "vco_held.spice"
-        cells = [setup.netlist.read_text()] + [(ROOT / "analog" / f"{leaf}.spice").read_text() for leaf in setup.schematic_leaves]
-        self.held_file.write_text(decks.held_vco((ROOT / "analog" / "vco.spice").read_text(), "\n".join(cells)))
-
-    def held_includes(self):
-        return self.setup.includes() + f'\n.include "{self.held_file}"'
-
-    def held_filter1(self, temperature, slope, capsel):
-        """comp_bias's filter1 at its operating point for a temperature, slope code and capsel, read once a bench."""
-        key = (temperature, slope, capsel)
-        with self.lock:
-            guard = self.held_locks.setdefault(key, threading.Lock())
-        with guard:
-            if key not in self.held_points:
-                levels = decks.code_levels(PLAN_BAND, TAIL_CODE, slope, capsel)
-                name = f"held_{temperature:g}_{slope}_{capsel}".replace("-", "m")
-                log = self.setup.run(name, decks.held_operating_point_deck(self.setup.includes("vco"), temperature, levels,
-                                                                          CONTROL_MID, self.vdd), shared=True)
-                self.held_points[key] = printed(log, decks.HELD_FILTER1)[-1]
-            return self.held_points[key]
 
     def frequencies(self, points, label, stop_ns=None):
         """Frequency in Hz of each point (band, control, slope, capsel, temperature), in the order given.
@@ -95,9 +73,7 @@ class Oscillator:
         steps = [(control, decks.code_levels(band, TAIL_CODE, slope, capsel)) for _, (band, control, *_), _ in members]
         stays = [stay for *_, stay in members]
         file = f"{name}.txt"
-        filter1 = self.held_filter1(temperature, slope, capsel)
-        self.setup.run(name, decks.staircase_deck(self.held_includes(), temperature, steps, self.vdd, stays, file,
-                                                  held_filter1=filter1), shared=True)
+        self.setup.run(name, decks.staircase_deck(self.setup.includes("vco"), temperature, steps, self.vdd, stays, file))
         time, differential = measure.read_wrdata(self.setup.folder / file, 1)
         (self.setup.folder / file).unlink()
         ends = np.cumsum(stays)
@@ -108,35 +84,30 @@ class Oscillator:
                 for (index, *_), end in zip(members, ends)]
 
     def settle_check(self, band):
-        """Largest error of a reading against the 100 to 110 ns reading of a fresh run of the whole oscillator, at
-        both temperature ends.
+        """Largest error of a reading against the 100 to 110 ns reading of a fresh run, at both temperature ends.
 
-        Three readings are checked at each end: the first point of the whole oscillator's run, the same point as
-        every staircase reads it (comp_bias held), and a point reached by the largest step that a tuning sweep makes
-        (one band and 0.55 V of control voltage). Returns the error, the late readings by temperature and the
-        largest difference between held and whole first points."""
-        errors, late, held_errors = [], {}, []
+        Two readings are checked at each end: the first point of the run, and a point reached by the largest step
+        that a tuning sweep makes (one band and 0.55 V of control voltage). Returns the error and the late readings
+        by temperature."""
+        errors, late = [], {}
         # step from the neighbour that switches the most bank units without forcing a fresh start
         neighbour = max([code for code in (band - 1, band + 1) if 0 <= code <= 31 and code ^ band < 16], key=lambda code: code ^ band)
         levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
         for temperature in (-40, 105):
             runs = [(f"settle_{temperature}.txt", temperature, CONTROL_MID, levels, self.vdd)]
-            self.setup.run(f"settle_{temperature}", decks.oscillator_deck(self.setup.includes("vco"), runs, SETTLE_STOP_NS), shared=True)
+            self.setup.run(f"settle_{temperature}", decks.oscillator_deck(self.setup.includes("vco"), runs, SETTLE_STOP_NS))
             time, differential = measure.read_wrdata(self.setup.folder / runs[0][0], 1)
             (self.setup.folder / runs[0][0]).unlink()
             first, late[temperature] = [measure.frequency(time, differential, 0.0, start * 1e-9, stop * 1e-9)
                                         for start, stop in ((FIRST_NS - WINDOW_NS, FIRST_NS), (SETTLE_STOP_NS - 10, SETTLE_STOP_NS))]
             stepped = self.frequencies([(neighbour, CONTROL_HIGH, 0, CAPSEL, temperature),
                                         (band, CONTROL_MID, 0, CAPSEL, temperature)], f"settle_step_{temperature}")[1]
-            held = self.frequencies([(band, CONTROL_MID, 0, CAPSEL, temperature)], f"settle_held_{temperature}")[0]
             progress(f"settling at {temperature} C: {late[temperature] / 1e6:.3f} MHz at 100 to 110 ns, first point "
-                     f"{(first - late[temperature]) / 1e6:+.3f} MHz, held {(held - late[temperature]) / 1e6:+.3f} MHz, "
-                     f"after a step {(stepped - late[temperature]) / 1e6:+.3f} MHz")
-            errors += [abs(first - late[temperature]), abs(held - late[temperature]), abs(stepped - late[temperature])]
-            held_errors.append(abs(held - first))
+                     f"{(first - late[temperature]) / 1e6:+.3f} MHz, after a step {(stepped - late[temperature]) / 1e6:+.3f} MHz")
+            errors += [abs(first - late[temperature]), abs(stepped - late[temperature])]
             self.count += 1
             self.simulated_ns += SETTLE_STOP_NS
-        return max(errors), late, max(held_errors)
+        return max(errors), late
 
     def sweep(self, bands, controls, slope=0, capsel=CAPSEL, label="bands", stop_ns=None):
         """Every band at every control voltage, walked band by band in alternating directions."""

@@ -189,8 +189,7 @@ def measure_pulses(setup, vdd, slots=None, temperatures=TEMPERATURES, ripple=Non
         raise ValueError(f"a {ripple[1]:g} Hz ripple does not fit a {SLOT:g} s slot a whole number of times")
     # one run a temperature, side by side: the same decks as one session, a third of the wall time
     def run(temperature):
-        log = setup.run(f"pump_pulses_{label_of(temperature)}", charge_deck(setup.includes(), vdd, slots, [temperature], ripple=ripple),
-                        shared=True)
+        log = setup.run(f"pump_pulses_{label_of(temperature)}", charge_deck(setup.includes(), vdd, slots, [temperature], ripple=ripple))
         printed(log, "pulses_done")
 
     with ThreadPoolExecutor(len(temperatures)) as pool:

@@ -10,8 +10,6 @@ import threading
 import time
 from pathlib import Path
 
-from . import shared_runs
-
 ROOT = Path(__file__).resolve().parent.parent
 
 INIT = """set num_threads=1
@@ -110,7 +108,7 @@ class Setup:
         lines += [f'.include "{ROOT / "analog" / (name + ".spice")}"' for name in (*self.schematic_leaves, *upper)]
         return "\n".join(lines)
 
-    def run(self, name, text, shared=False):
+    def run(self, name, text):
         """Run one deck in the work folder and return its log. Raises on any failure.
 
         ngspice's output stream goes to NAME.log and its error stream to NAME.err, both scanned for failures. A
@@ -118,30 +116,14 @@ class Setup:
         do. The returned log holds the output stream with the error stream after it.
 
         Runs start at a lower scheduling priority unless the setup is urgent, so that the long chain of runs on
-        which a whole sign-off waits keeps its core when the benches share the machine. A shared deck is taken
-        from the sign-off's shared runs where another bench has already run it (shared_runs)."""
+        which a whole sign-off waits keeps its core when the benches share the machine."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:
             (self.folder / ".spiceinit").write_text(INIT)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        root = shared_runs.folder() if shared else None
-        if root is None:
-            return self._run(name, environment)
-
-        shared_runs.check_shareable(text)
-        init = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        files = shared_runs.data_files(text)
-        key = shared_runs.deck_key(text, self.header, init.read_text() if init.is_file() else "")
-        with shared_runs.Entry(root, key) as entry:
-            if entry.ready():
-                result = Log(*entry.take(self.folder, name, files))
-                self._count(name, 0.0, "taken")
-                return result
-            result = self._run(name, environment)
-            entry.keep(self.folder, name, files, self.folder / name)
-            return result
+        return self._run(name, environment)
 
     def _run(self, name, environment):
         log = self.folder / f"{name}.log"
@@ -153,7 +135,7 @@ class Setup:
                                        preexec_fn=None if self.urgent else lambda: os.nice(NICE))
             _, status, usage = os.wait4(process.pid, 0)
         returncode = os.waitstatus_to_exitcode(status)
-        self._count(name, usage.ru_utime + usage.ru_stime, "ran")
+        self._count(name, usage.ru_utime + usage.ru_stime)
         result = Log(log.read_text(errors="replace"), notes.read_text(errors="replace"))
         for path, stream in ((log, result.output), (notes, result.errors)):
             if failure := FAILURE.search(stream):
@@ -162,12 +144,12 @@ class Setup:
             raise SimulationError(f"ngspice run {name} failed (exit code {returncode}); see {log} and {notes}")
         return result
 
-    def _count(self, name, seconds, how):
+    def _count(self, name, seconds):
         """Add a run's CPU time to the bench's, and list it in runs.txt."""
         with self._accounting:
             self.cpu_seconds += seconds
             with open(self.folder / "runs.txt", "a") as table:
-                table.write(f"{name} {how} {seconds:.1f}\n")
+                table.write(f"{name} {seconds:.1f}\n")
 
 
 class Log(str):
@@ -188,10 +170,31 @@ def printed(log, name):
     return [float(value) for value in found]
 
 
+def definitions(text):
+    """The cards outside any subcircuit, and every definition of each subcircuit by name, in order, each a list of
+    its cards with comments and blank lines left out. A subcircuit counts once its .ends is read."""
+    top, subcircuits, name, cards = [], {}, None, []
+    for line in text.splitlines():
+        card = " ".join(line.split("$")[0].split()).lower()
+        if not card or card.startswith("*"):
+            continue
+        words = card.split()
+        if words[0] == ".subckt":
+            name, cards = words[1], []
+        if name is None:
+            top.append(card)
+        else:
+            cards.append(card)
+        if words[0] == ".ends" and name is not None:
+            subcircuits.setdefault(name, []).append(cards)
+            name = None
+    return top, subcircuits
+
+
 def _subcircuits(text):
     """Each .subckt of a netlist by name, its cards with comments and blank lines dropped; where a name is defined
     twice, the last definition stands."""
-    return {name: bodies[-1] for name, bodies in shared_runs.definitions(text)[1].items()}
+    return {name: bodies[-1] for name, bodies in definitions(text)[1].items()}
 
 
 def subcircuit_names(netlist):

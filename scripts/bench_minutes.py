@@ -45,11 +45,21 @@ def table(top, configs):
     return rows, totals
 
 
+def reference_seconds(path):
+    """CPU seconds of the reference run (scripts/reference_run.py), which name the machine."""
+    found = last_value(Path(path).read_text(errors="replace"), "reference_cpu_s")
+    if found is None or found <= 0:
+        raise ValueError(f"{path} holds no reference_cpu_s")
+    return found
+
+
 def main(arguments):
     top = Path(arguments[0] if arguments else "build/signoff")
+    reference = Path(arguments[1] if len(arguments) > 1 else "build/reference/reference.out")
     configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     try:
         rows, totals = table(top, configs)
+        seconds = reference_seconds(reference)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"bench minutes: {error}", file=sys.stderr)
         return 1
@@ -68,6 +78,7 @@ def main(arguments):
         cpu_text = f"{cpu:7.2f}" if cpu is not None else "      -"
         print(f"{where:48s} {wall:7.2f} {cpu_text} {limit:5g}{flag}")
     print(f"CPU minutes of the rows {totals['rows']:.1f}, of the faults {totals['faults']:.1f}")
+    print(f"reference run {seconds:.1f} CPU seconds (one 56 ns oscillator deck at tt, run alone)")
     print(f"benches over half their time-out or unfinished = {over}")
     return 0
 

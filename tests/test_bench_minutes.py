@@ -83,3 +83,22 @@ def test_over_half_the_time_out_is_flagged(tmp_path, capsys, monkeypatch):
     assert any(line.startswith("pll loop tt") and line.endswith("over half its time-out") for line in printed)
     assert any(line.startswith("pll trim tt") and not line.endswith("time-out") for line in printed)
     assert "benches over half their time-out or unfinished = 1" in printed
+
+
+def test_the_reference_run_names_the_machine(tmp_path):
+    path = tmp_path / "reference.out"
+    path.write_text("reference_cpu_s = 19.88\n")
+    assert bench_minutes.reference_seconds(path) == 19.88
+
+
+@pytest.mark.parametrize("text", ["", "reference_cpu_s = nan\n", "reference_cpu_s = 0\n", "cpu = 12\n"])
+def test_a_missing_or_garbled_reference_run_fails(tmp_path, text):
+    path = tmp_path / "reference.out"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench_minutes.reference_seconds(path)
+
+
+def test_no_reference_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench_minutes.reference_seconds(tmp_path / "none.out")

@@ -1,5 +1,6 @@
 """The netlist kind that the bench logs print."""
 
+import numpy as np
 import pytest
 
 from pllbench import spice
@@ -50,41 +51,28 @@ def test_every_transient_deck_saves_what_it_writes():
 ROOT = spice.ROOT
 
 
-def held_text(comp_bias=None):
-    from pllbench import decks
-    return decks.held_vco((ROOT / "analog" / "vco.spice").read_text(),
-                          comp_bias if comp_bias is not None else (ROOT / "analog" / "comp_bias.spice").read_text())
+class RecordingSetup:
+    """A bench setup that keeps each deck's text and writes a 4 GHz tank in place of a run."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.decks = []
+
+    def includes(self, *upper):
+        return "\n".join(f'.include "{name}.spice"' for name in ("header", "cells", *upper))
+
+    def run(self, name, text):
+        self.decks.append(text)
+        time = np.arange(0, 200e-9, 12.5e-12)
+        np.savetxt(self.folder / f"{name}.txt", np.column_stack([time, np.sin(2 * np.pi * 4e9 * time)]))
 
 
-def test_held_vco_instantiates_the_stand_in_with_the_block_sizes():
-    text = held_text()
-    assert "comp_bias_held\n.ends vco" in text and ".subckt comp_bias_held" in text
-    assert " comp_bias\n" not in text
-
-
-@pytest.mark.parametrize("old, new", [("w=10 l=0.5 m=24", "w=10 l=0.5 m=20"), ("w=4 l=2 m=72", "w=4 l=2 m=70")])
-def test_held_vco_fails_on_a_resized_follower_or_sink(old, new):
-    comp_bias = (ROOT / "analog" / "comp_bias.spice").read_text()
-    assert old in comp_bias
-    with pytest.raises(ValueError, match="stand-in"):
-        held_text(comp_bias.replace(old, new))
-
-
-def test_held_vco_fails_without_comp_bias():
-    with pytest.raises(ValueError, match="no single comp_bias"):
-        held_text("* no cells\n")
-
-
-def test_held_staircase_sets_filter1_and_a_whole_one_does_not():
-    from pllbench import decks
-    steps = [(0.9, decks.code_levels(13, 4, 0, 3))]
-    held = decks.staircase_deck("* includes", 27, steps, 1.8, [56], held_filter1=1.3953712345)
-    whole = decks.staircase_deck("* includes", 27, steps, 1.8, [56])
-    assert ".param comp_filter1_v=1.39537123\n" in held
-    assert "comp_filter1_v" not in whole
-
-
-def test_held_operating_point_prints_filter1():
-    from pllbench import decks
-    deck = decks.held_operating_point_deck("* includes", -40, decks.code_levels(13, 4, 15, 3), 0.9, 1.8)
-    assert "option temp=-40\nop\nlet comp_filter1_v = v(xvco.xcompbias.filter1)\nprint comp_filter1_v" in deck
+def test_every_oscillator_run_simulates_the_whole_vco(tmp_path):
+    from pllbench import oscillator
+    setup = RecordingSetup(tmp_path)
+    reader = oscillator.Oscillator(setup, 1.8, 27)
+    reader.frequencies([(13, 0.9, 0, 3, 27), (14, 0.9, 0, 3, 27), (13, 0.9, 15, 3, -40)], "points")
+    assert len(setup.decks) == 2
+    for text in setup.decks:
+        assert '.include "vco.spice"' in text
+        assert "comp_bias" not in text and ".subckt" not in text
