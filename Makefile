@@ -52,9 +52,9 @@ signoff: layout
 
 test: build unit reference signoff
 
-# the main job: the transistor loop locking at typical, on the drawn bank's extraction
+# the main job: the transistor loop locking at typical, on the drawn bank's extraction, with its progress as it runs
 loop: layout
-	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) scripts/follow_bench.py build/signoff/pll/spec/loop/tt/command.log -- signoff sim signoff/pll.toml loop --corner tt
 
 # one bench at one corner while working
 bench: layout

@@ -9,15 +9,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import decks, fit, measure, ripple
+from . import decks, fit, measure, quadrature, ripple
 from .oscillator import (CAPSEL, CONTROL_HIGH, CONTROL_LOW, CONTROL_MID, PLAN_BAND, TAIL_CODE, TARGET_HZ, Oscillator,
                          corner_values, progress, report)
 from .spice import Setup, SimulationError, Stopwatch, netlist_kind, subcircuit_names
 
 COVER_LOW_HZ, COVER_HIGH_HZ = 3.90e9, 4.10e9
 OUTER_TEMPERATURES = [-40, 27, 105]
-# the middle bands that a mismatch sample reads first
-SAMPLE_BANDS = range(PLAN_BAND - 8, PLAN_BAND + 8)
+# the middle bands that a mismatch sample reads first (about 19 MHz a band, so 3.90 to 4.10 GHz spans about 11
+# steps), and the bands added at a time where they do not span it
+SAMPLE_BANDS = range(PLAN_BAND - 6, PLAN_BAND + 7)
+WIDEN_BANDS = 3
 # bands either side of the searched band that the bank bench reads; 3.90 to 4.10 GHz spans under 7 steps each way
 BANK_WINDOW = 8
 # the oscillator's leaves, which the bank bench takes from their schematics where signoff gives only the bank
@@ -35,7 +37,7 @@ def describe(setup, kind):
     progress(f"corner {setup.corner}{' sample ' + setup.seed if setup.seed else ''}, netlist {setup.netlist} ({kind})")
 
 
-def vco_bench(setup):
+def vco_bench(setup, late_ns=None):
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
     sample = bool(setup.seed)
@@ -55,13 +57,16 @@ def vco_bench(setup):
         table.write("band,control_v,frequency_hz\n")
         table.writelines(f"{band},{control},{value:.6e}\n" for band in tuning for control, value in sorted(tuning[band]))
 
-    # trim on the 4.0 GHz band, then drift at the trimmed code
+    # the I/Q skew on the 4.0 GHz band, beside the trim on it and the drift at the trimmed code
     centre_band = nearest_band(tuning, TARGET_HZ)
-    progress(f"trimming on band {centre_band}")
-    code, failed, predicted, per_code = oscillator.trim(centre_band)
-    bands = [centre_band] + ([] if sample else sorted({nearest_band(tuning, target) for target in (COVER_LOW_HZ, COVER_HIGH_HZ)} - {centre_band}))
-    progress(f"drift at slope code {code} on bands {bands}, the outer ones at {OUTER_TEMPERATURES} C")
-    drifts = oscillator.drift(bands, code, outer=OUTER_TEMPERATURES)
+    with ThreadPoolExecutor(1) as pool:
+        skew = pool.submit(quadrature.measure_skew, setup, centre_band, vdd, temperature, late_ns=late_ns)
+        progress(f"trimming on band {centre_band}")
+        code, failed, predicted, per_code = oscillator.trim(centre_band)
+        bands = [centre_band] + ([] if sample else sorted({nearest_band(tuning, target) for target in (COVER_LOW_HZ, COVER_HIGH_HZ)} - {centre_band}))
+        progress(f"drift at slope code {code} on bands {bands}, the outer ones at {OUTER_TEMPERATURES} C")
+        drifts = oscillator.drift(bands, code, outer=OUTER_TEMPERATURES)
+        skew.result()
     report("drift_mhz", max(measure.drift(values) for values in drifts.values()) / 1e6)
     report("drift_signed_mhz", drifts[centre_band][-1] / 1e6 - drifts[centre_band][0] / 1e6)
     report("trim_code", code)
@@ -84,17 +89,23 @@ def vco_bench(setup):
 
 
 def band_centres(oscillator, window=None):
-    """Bands and their frequencies at 0.9 V: the window's bands while they span 3.90 to 4.10 GHz, else all 32."""
+    """Bands and their frequencies at 0.9 V: all 32, or the window's bands widened until they span 3.90 to 4.10
+    GHz, with a band to spare beyond each end so that every step that touches the span is read."""
     bands = list(window) if window else list(range(32))
     progress(f"sweeping bands {bands[0]} to {bands[-1]} at {CONTROL_MID} V")
-    points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
-    centres = dict(zip(bands, oscillator.frequencies(points, "centres")))
-    if window and not (centres[bands[0]] > COVER_HIGH_HZ and centres[bands[-1]] < COVER_LOW_HZ):
-        progress(f"bands {bands[0]} to {bands[-1]} do not span 3.90 to 4.10 GHz; sweeping all 32")
-        bands = list(range(32))
-        points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in bands]
-        centres = dict(zip(bands, oscillator.frequencies(points, "centres_all")))
-    return bands, centres
+    centres = {}
+    while True:
+        missing = [band for band in bands if band not in centres]
+        points = [(band, CONTROL_MID, 0, CAPSEL, oscillator.temperature) for band in missing]
+        centres.update(zip(missing, oscillator.frequencies(points, f"centres_{missing[0]}_{missing[-1]}")))
+        low_done = bands[0] == 0 or centres[bands[0]] > COVER_HIGH_HZ
+        high_done = bands[-1] == 31 or centres[bands[-1]] < COVER_LOW_HZ
+        if low_done and high_done:
+            return bands, centres
+        first = bands[0] if low_done else max(bands[0] - WIDEN_BANDS, 0)
+        last = bands[-1] if high_done else min(bands[-1] + WIDEN_BANDS, 31)
+        progress(f"bands {bands[0]} to {bands[-1]} do not span 3.90 to 4.10 GHz; widening to {first} to {last}")
+        bands = list(range(first, last + 1))
 
 
 def bank_bench(setup):
@@ -337,11 +348,15 @@ def main(arguments=None):
     parser.add_argument("bench", choices=["vco", "spur", "loop", "bank"])
     parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
     parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
+    parser.add_argument("--quadrature-late-ns", type=float,
+                        help="run the vco bench's quadrature deck this long and read a second window at its end, for its settling")
     options = parser.parse_args(arguments)
+    if options.quadrature_late_ns is not None and options.quadrature_late_ns < quadrature.STOP_NS + quadrature.READ_NS:
+        parser.error(f"--quadrature-late-ns must be at least {quadrature.STOP_NS + quadrature.READ_NS:g}")
 
     def body(setup):
         if options.bench == "vco":
-            vco_bench(setup)
+            vco_bench(setup, options.quadrature_late_ns)
         elif options.bench == "spur":
             spur_bench(setup)
         elif options.bench == "bank":

@@ -1,11 +1,9 @@
-"""I/Q skew bench."""
-
-import argparse
-import sys
+"""I/Q skew of the 2.0 GHz outputs."""
 
 import numpy as np
 
-from . import bench, decks, measure
+from . import decks, measure
+from .oscillator import CAPSEL, TAIL_CODE, progress, report
 
 STOP_NS = 60.0
 READ_NS = 20.0
@@ -73,52 +71,30 @@ def quadrature(time, clock_i, clock_q, level, start=0.0, stop=np.inf):
 
 
 def report_window(figures, suffix=""):
-    bench.report(f"iq_skew{suffix}_ps", figures["skew_s"] * 1e12)
-    bench.report(f"iq_skew_spread{suffix}_ps", figures["skew_spread_s"] * 1e12)
-    bench.report(f"q_phase{suffix}_deg", figures["phase_deg"])
-    bench.report(f"clk2g_q_duty{suffix}_pct", figures["duty_q"] * 100)
-    bench.report(f"clk2g_duty{suffix}_pct", figures["duty_i"] * 100)
-    bench.report(f"clk2g_period{suffix}_ps", figures["period_s"] * 1e12)
+    report(f"iq_skew{suffix}_ps", figures["skew_s"] * 1e12)
+    report(f"iq_skew_spread{suffix}_ps", figures["skew_spread_s"] * 1e12)
+    report(f"q_phase{suffix}_deg", figures["phase_deg"])
+    report(f"clk2g_q_duty{suffix}_pct", figures["duty_q"] * 100)
+    report(f"clk2g_duty{suffix}_pct", figures["duty_i"] * 100)
+    report(f"clk2g_period{suffix}_ps", figures["period_s"] * 1e12)
 
 
-def quadrature_bench(setup, stop_ns=STOP_NS, late_ns=None):
-    vdd, temperature = bench.corner_values()
-    oscillator = bench.Oscillator(setup, vdd, temperature)
-
-    # find the 4.0 GHz band
-    band = oscillator.search()
-    bench.progress(f"band {band} by the search at {temperature:g} C")
-    bench.report("band", band)
-
-    # run the oscillator with both buffers
+def measure_skew(setup, band, vdd, temperature, stop_ns=STOP_NS, late_ns=None):
+    """One fresh run of the oscillator on `band` with its divider, both buffers and both feedback dividers, and
+    the I/Q figures over its last READ_NS; with late_ns, the run goes on and a second window is read at its end."""
     end = late_ns or stop_ns
-    bench.progress(f"oscillator with its divider and both buffers for {end:g} ns")
-    levels = decks.code_levels(band, bench.TAIL_CODE, 0, bench.CAPSEL)
+    progress(f"oscillator with its divider and both buffers on band {band} for {end:g} ns")
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     setup.run("quadrature", quadrature_deck(setup.includes("vco"), levels, temperature, end))
     time, clock_i, clock_q = measure.read_wrdata(setup.folder / "quadrature.txt", 2)
     (setup.folder / "quadrature.txt").unlink()
 
     # read the edges
     figures = quadrature(time, clock_i, clock_q, vdd / 2, (stop_ns - READ_NS) * 1e-9, stop_ns * 1e-9)
-    bench.progress(f"{figures['edges']} I edges from {stop_ns - READ_NS:g} to {stop_ns:g} ns, "
-                   f"Q at {figures['phase_deg']:.2f} degrees")
+    progress(f"{figures['edges']} I edges from {stop_ns - READ_NS:g} to {stop_ns:g} ns, Q at {figures['phase_deg']:.2f} degrees")
     report_window(figures)
     if late_ns:
         late = quadrature(time, clock_i, clock_q, vdd / 2, (late_ns - READ_NS) * 1e-9, late_ns * 1e-9)
-        bench.progress(f"{late['edges']} I edges from {late_ns - READ_NS:g} to {late_ns:g} ns")
+        progress(f"{late['edges']} I edges from {late_ns - READ_NS:g} to {late_ns:g} ns")
         report_window(late, "_late")
-        bench.report("iq_skew_settle_ps", (figures["skew_s"] - late["skew_s"]) * 1e12)
-    bench.report("oscillator_runs", oscillator.count + 1)
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--late-ns", type=float, help="run this long and read a second window at its end, for the settling check")
-    options = parser.parse_args(arguments)
-    if options.late_ns is not None and options.late_ns < STOP_NS + READ_NS:
-        parser.error(f"--late-ns must be at least {STOP_NS + READ_NS:g}")
-    return bench.run_corner("quadrature", lambda setup: quadrature_bench(setup, late_ns=options.late_ns))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        report("iq_skew_settle_ps", (figures["skew_s"] - late["skew_s"]) * 1e12)
