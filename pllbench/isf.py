@@ -3,6 +3,7 @@
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -55,17 +56,19 @@ def spice_number(text):
 
 
 def coil_elements(text):
-    """Series resistors [(ohms, tc1, tc2)] and total inductance of the coil subcircuit.
+    """Series resistors [(ohms, tc1, tc2)] and total inductance of the coil subcircuit in a netlist's text.
 
     The coil's resistors and inductors lie in series between its two terminals, and its capacitors are shunts."""
-    body = re.search(r"^\.subckt\s+coil\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
+    body = re.search(r"^\.subckt\s+coil\s.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
     if not body:
-        raise measure.MeasureError("no coil subcircuit")
+        raise measure.MeasureError("the netlist holds no coil subcircuit")
     resistors, inductance = [], 0.0
     for line in body[1].splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            raise measure.MeasureError("the coil continues a card on a + line, which its reader does not follow")
         kind = words[0][0].lower()
         if kind == "r":
             options = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
@@ -510,9 +513,10 @@ def reference_run(setup, vdd, temperature, band, control, label="isf"):
     }
 
 
-def tank_figures(reference, temperature):
-    """The coil's figures at the carrier and q_max, the differential tank capacitance times the peak swing."""
-    resistors, inductance = coil_elements((ROOT / "analog" / "coil.spice").read_text())
+def tank_figures(netlist, reference, temperature):
+    """The figures at the carrier of the coil in the netlist file, and q_max, the differential tank capacitance
+    times the peak swing."""
+    resistors, inductance = coil_elements(Path(netlist).read_text(errors="replace"))
     coil = coil_figures(resistors, inductance, reference["carrier_hz"], temperature)
     return coil, tank_capacitance(reference["carrier_hz"], inductance, coil["q"]) * reference["swing_v"]
 
@@ -522,7 +526,7 @@ def kick_response(setup, vdd, temperature, band, control, reference, share=KICK_
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     slots, end_ns, stop_ns = kick_slots()
     period = 1 / reference["carrier_hz"]
-    _, q_max = tank_figures(reference, temperature)
+    _, q_max = tank_figures(setup.netlist, reference, temperature)
     charge = share * q_max
     targets = 2 * math.pi * ((np.arange(KICKS) * PHASE_STRIDE) % KICKS + 0.5) / KICKS
     kicks = place_kicks(reference["rising"], period, slots, targets)
@@ -654,16 +658,16 @@ def oscillator_noise(setup, vdd, temperature, band, control):
     through capacitors (varactor gates, bank plates, divider clock gates) sit at their bias in the held decks,
     so their devices' noise is taken at that bias. The combination is the cyclostationary form in phase_noise.
 
-    q_max is the differential tank capacitance, 1 / (w0^2 L (1 + 1/Q^2)) from the coil's elements, times the
-    peak differential swing. vco_power_mw is the vco cell's supply power (core, tail bias, varactor ladder and
-    compensation bias), and fixture_power_mw adds the bias block, divider and buffer. Besides the keys that
-    every caller reads, the result gives l_tank_1mhz_dbc_hz (the noise near the carrier and its harmonics
+    q_max is the differential tank capacitance, 1 / (w0^2 L (1 + 1/Q^2)) from the elements of the supplied netlist's
+    coil, times the peak differential swing. vco_power_mw is the vco cell's supply power (core, tail bias, varactor
+    ladder and compensation bias), and fixture_power_mw adds the bias block, divider and buffer. Besides the keys
+    that every caller reads, the result gives l_tank_1mhz_dbc_hz (the noise near the carrier and its harmonics
     alone, without the up-converted low-frequency noise), isf_raw_rms and isf_raw_dc (Gamma itself) and
     settle_drift_mhz (the reference run's carrier over its last SETTLE_WINDOW_NS less its first)."""
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     reference = reference_run(setup, vdd, temperature, band, control)
     carrier = reference["carrier_hz"]
-    coil, q_max = tank_figures(reference, temperature)
+    coil, q_max = tank_figures(setup.netlist, reference, temperature)
 
     # run the kicks and the held-tank noise side by side
     with ThreadPoolExecutor(2) as pool:

@@ -249,7 +249,7 @@ def subcircuit_text(text, name):
     if not match:
         raise SimulationError(f"the netlist holds no subcircuit {name}")
     if re.search(r"^\+", match.group(0), re.M):
-        raise SimulationError(f"subcircuit {name} continues cards on + lines, which the offset edit does not follow")
+        raise SimulationError(f"subcircuit {name} continues cards on + lines, which this bench does not follow")
     return match.group(0)
 
 
@@ -408,43 +408,101 @@ def weighted_sum(name, terms):
     return lines
 
 
-def bank_unit_bits(units=31):
-    """The code bit that switches each bank unit: unit 0 on bit 0, 1 and 2 on bit 1, 3 to 6 on bit 2, and so on."""
-    return [int(math.log2(unit + 1)) for unit in range(units)]
+def device_cards(text):
+    """(model, nets) of each instance card of a subcircuit's text, the model being the last word before the first
+    parameter."""
+    devices = []
+    for line in text.splitlines()[1:]:
+        words = line.split("$")[0].lower().split()
+        if not words or words[0][0] != "x":
+            continue
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        devices.append((words[first - 1], words[1:first - 1]))
+    return devices
 
 
-def fm_terms(gains, band, capsel=CAPSEL):
+def bank_nodes(netlist_text):
+    """The capbank's plate nodes by code bit and its compensation gates by segment, in the netlist's own names.
+
+    An extraction renames the inner nodes, so they are found by their connections: a plate is the free terminal of
+    a MIM capacitor on a tank pin, a unit's two plates are the channel of a switch that its code bit drives, and a
+    compensation gate reaches, through its resistor, the node that the segment's select switch passes vcomp to.
+    Bit k must hold 2^k units and segment s must hold s + 1, each with one plate or gate a side."""
+    text = subcircuit_text(netlist_text, "capbank")
+    ports = text.lower().split("\n", 1)[0].split()[2:]
+    if len(ports) != 12:
+        raise SimulationError(f"the capbank has {len(ports)} pins, not 12")
+    tank, bits, vcomp, segments = ports[:2], ports[2:7], ports[7], ports[8:10]
+    devices = device_cards(text)
+
+    # find the plates on each tank pin
+    plates = {}
+    for model, nets in devices:
+        pins = [net for net in nets if net in tank]
+        if "cap_mim" in model and len(nets) == 2 and len(pins) == 1:
+            plates[nets[1 - nets.index(pins[0])]] = "pn"[tank.index(pins[0])]
+    transistors = [nets for model, nets in devices if re.search(r"__[np]fet", model) and len(nets) == 4]
+    resistors = [nets[:2] for model, nets in devices if "__res" in model and len(nets) >= 2]
+
+    def sided(nodes, count, what):
+        if len(nodes) != 2 * count or sorted(plates[node] for node in nodes) != ["n"] * count + ["p"] * count:
+            raise SimulationError(f"the capbank's {what} has {len(nodes)} plates, not {count} on each side")
+        return sorted(nodes, key=lambda node: (plates[node], node))
+
+    # pair the plates by the switches on each code bit
+    found = {"plates": {}, "gates": {}}
+    for bit, pin in enumerate(bits):
+        units = {frozenset((drain, source)) for drain, gate, source, _ in transistors
+                 if gate == pin and drain in plates and source in plates}
+        found["plates"][bit] = sided(set().union(*units), 2 ** bit, f"bit {bit}")
+
+    # follow each segment's select switch from vcomp to its gate resistors
+    for segment, pin in enumerate(segments):
+        passed = {source if drain == vcomp else drain for drain, gate, source, _ in transistors
+                  if gate == pin and vcomp in (drain, source)}
+        if len(passed) != 1:
+            raise SimulationError(f"the capbank's segment {segment} has no single select switch on vcomp")
+        node = passed.pop()
+        gates = {first if second == node else second for first, second in resistors if node in (first, second)}
+        found["gates"][segment] = sided(gates & set(plates), segment + 1, f"compensation segment {segment}")
+
+    claimed = [node for group in found.values() for nodes in group.values() for node in nodes]
+    if len(claimed) != len(set(claimed)) or set(claimed) != set(plates):
+        raise SimulationError("the capbank holds plates that no switch or segment claims, or claims one twice")
+    return found
+
+
+def fm_terms(gains, band, bank, capsel=CAPSEL):
     """For each bias source, the nodes whose weighted sum is its frequency noise (Hz), by the measured gains.
 
     A gain moves every node of its group together, so each node of a group of n equal nodes takes gain / n. The
     compensation gates all sit behind vcomp, a varactor section's two gates behind its feed, the tail's gates on
-    its bus, and the off bank units' nodes behind the bank's supply through their 75 kohm resistors."""
-    selected = [segment for segment in (0, 1) if (capsel >> segment) & 1]
-    gates = [f"xbank.compgate{segment}{unit}{side}" for segment in selected for unit in range(segment + 1) for side in "pn"]
-    terms = {"vcomp": [(node, gains["vcomp"] / len(gates)) for node in gates]}
+    its bus, and the off bank units' plates behind the bank's supply through their 75 kohm resistors. bank holds
+    the bank's nodes as bank_nodes finds them."""
+    gates = [node for segment in (0, 1) if (capsel >> segment) & 1 for node in bank["gates"][segment]]
+    terms = {"vcomp": [(f"xbank.{node}", gains["vcomp"] / len(gates)) for node in gates]}
     terms["varactor"] = [(f"xvaractor.gate{section}{side}", gains[f"varactor{section}"] / 2)
                          for section in range(VARACTOR_SECTIONS) for side in "pn"]
     terms["tail"] = [("xcore.bus", gains["tail"])]
-    off = [unit for unit, bit in enumerate(bank_unit_bits()) if not (band >> bit) & 1]
-    terms["bank"] = [(f"xbank.bank{unit}{side}", gains["bank"] / (2 * len(off))) for unit in off for side in "pn"]
+    off = [node for bit, nodes in bank["plates"].items() if not (band >> bit) & 1 for node in nodes]
+    terms["bank"] = [(f"xbank.{node}", gains["bank"] / len(off)) for node in off]
     return {name: nodes for name, nodes in terms.items() if nodes}
 
 
-def bias_noise_deck(includes, bank_file, levels, control, terms, temperature):
+def bias_noise_deck(includes, levels, control, terms, temperature):
     """The tank's bias network at the locked point with the tank held at its common mode: bias block, comp_bias,
-    the bank's schematic, varactor and core. Each source's weighted node sum is its frequency noise in Hz."""
+    bank, varactor and core. Each source's weighted node sum is its frequency noise in Hz."""
     sums = [line for name, nodes in terms.items() for line in weighted_sum(f"fm_{name}", nodes)]
     outputs = [(f"v(fm_{name})", f"fm_{name}.txt") for name in terms]
     return f"""* Bias noise of the tank's FM inputs
 {includes}
-.include "{bank_file}"
 {bias_block(dropped=("ibias_vco", "ibias_comp"))}
 {decks.code_sources(levels)}
 vtankp tankp 0 dc {TANK_COMMON}
 vtankn tankn 0 dc {TANK_COMMON}
 vcontrol vctrl 0 dc {control:.6f}
 xcomp vcomp s0 s1 s2 s3 ibias_comp vdd 0 comp_bias
-xbank tankp tankn b0 b1 b2 b3 b4 vcomp cc0 cc1 vdd 0 capbank_noise
+xbank tankp tankn b0 b1 b2 b3 b4 vcomp cc0 cc1 vdd 0 capbank
 xvaractor tankp tankn vctrl vdd 0 varactor
 xcore tankp tankn t0 t1 t2 ibias_vco vdd 0 vco_core
 {chr(10).join(sums)}
@@ -603,8 +661,18 @@ def noise_bench(setup):
     An estimate, never a measurement: ngspice has no periodic noise analysis and its devices are silent in a
     transient, so each source is a .noise density or an ISF estimate shaped by the linear loop, and the reference
     is an assumption (see reference_l_dbc_hz)."""
-    from .isf import oscillator_noise
+    from .isf import coil_elements, oscillator_noise
     vdd, temperature = corner_values()
+
+    # read the coil and the bank's nodes from the supplied netlist before any run
+    netlist = setup.netlist.read_text(errors="replace")
+    coil_elements(netlist)
+    bank = bank_nodes(netlist)
+    plates = sum(len(nodes) for nodes in bank["plates"].values())
+    gates = sum(len(nodes) for nodes in bank["gates"].values())
+    progress(f"bank nodes from the supplied netlist: {plates} plates and {gates} compensation gates, "
+             f"bit 1 on {', '.join(bank['plates'][1])}")
+
     oscillator = Oscillator(setup, vdd, temperature)
     progress("jitter here is an estimate from .noise, measured gains, the ISF and an assumed reference; "
                    "a noiseless transient holds no random jitter")
@@ -615,11 +683,12 @@ def noise_bench(setup):
     band, control, gain, sweep = bench.preset(oscillator, fit.CONTROLS)
     progress(f"band {band}, {control:.4f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V from the sweep")
     report("cpu_minutes_preset", setup.cpu_seconds / 60)
-    estimate(setup, oscillator, band, control, sweep, oscillator_noise)
+    estimate(setup, oscillator, band, control, sweep, oscillator_noise, bank)
 
 
-def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
-    """The budget at a preset point: every source's noise, shaped by the loop there, and the total."""
+def estimate(setup, oscillator, band, control, sweep, oscillator_noise, bank):
+    """The budget at a preset point: every source's noise, shaped by the loop there, and the total. bank holds the
+    bank's nodes as bank_nodes finds them."""
     vdd, temperature = oscillator.vdd, oscillator.temperature
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     model_setup = Setup(setup.header, setup.netlist, setup.folder / "model", setup.corner, setup.seed)
@@ -667,13 +736,8 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise):
                            "resolution; its term is negligible")
 
     # the bias nodes' frequency noise, weighted by the gains
-    terms = fm_terms(gains, band)
-    bank_file = setup.folder / "capbank_noise.spice"
-    # The bank's inner nodes are read on its schematic, since an extraction renames them; extracted
-    # capacitance moves this noise only well above 40 MHz.
-    bank_file.write_text(renamed(subcircuit_text((ROOT / "analog" / "capbank.spice").read_text(), "capbank"),
-                                 "capbank", "capbank_noise") + "\n")
-    setup.run("bias_noise", bias_noise_deck(setup.includes(), bank_file, levels, control, terms, temperature))
+    terms = fm_terms(gains, band, bank)
+    setup.run("bias_noise", bias_noise_deck(setup.includes(), levels, control, terms, temperature))
     sources = {name: spectrum(setup.folder / f"fm_{name}.txt") for name in terms}
     sources = {name: (frequencies, density ** 2) for name, (frequencies, density) in sources.items()}
     for name, (frequencies, density) in sources.items():

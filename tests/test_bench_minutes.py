@@ -77,8 +77,9 @@ def test_over_half_the_time_out_is_flagged(tmp_path, capsys, monkeypatch):
     write_log(top, "pll", "spec", "trim", "tt", text="cpu_minutes = 4\nbench_minutes = 14\n")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pll.toml").write_text(CONFIG)
+    (tmp_path / "reference.out").write_text("reference_cpu_s = 19.88\n")
     monkeypatch.setattr(bench_minutes, "ROOT", tmp_path)
-    assert bench_minutes.main([str(top)]) == 0
+    assert bench_minutes.main([str(top), str(tmp_path / "reference.out")]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert any(line.startswith("pll loop tt") and line.endswith("over half its time-out") for line in printed)
     assert any(line.startswith("pll trim tt") and not line.endswith("time-out") for line in printed)

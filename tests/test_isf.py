@@ -61,6 +61,34 @@ def test_coil_q_and_tank():
     assert capacitance == pytest.approx(1 / ((2 * math.pi * 4e9) ** 2 * 1e-9 * (1 + 1 / 121)), rel=1e-12)
 
 
+def supplied_netlist(folder, coil):
+    """A netlist of the tank's leaves, with the given coil text, as signoff would supply it."""
+    path = folder / "cells.spice"
+    cells = [(isf.ROOT / "analog" / f"{name}.spice").read_text() for name in ("capbank", "varactor")]
+    path.write_text("\n".join(["* The cells of bench noise", *cells, coil]))
+    return path
+
+
+def test_q_max_follows_the_supplied_coil(tmp_path):
+    reference = {"carrier_hz": 4e9, "swing_v": 1.1}
+    coil = (isf.ROOT / "analog" / "coil.spice").read_text()
+    figures, q_max = isf.tank_figures(supplied_netlist(tmp_path, coil), reference, 27)
+    assert figures["q"] == pytest.approx(11.0, abs=0.05)
+    assert q_max == pytest.approx(isf.tank_capacitance(4e9, 1e-9, figures["q"]) * 1.1, rel=1e-12)
+
+    # twice the loss, then twice the inductance
+    lossy, lossy_q_max = isf.tank_figures(supplied_netlist(tmp_path, coil.replace(" 1.1424 ", " 2.2848 ")), reference, 27)
+    assert lossy["q"] == pytest.approx(figures["q"] / 2, rel=1e-9)
+    assert lossy_q_max == pytest.approx(q_max * (1 + 1 / figures["q"] ** 2) / (1 + 4 / figures["q"] ** 2), rel=1e-9)
+    _, larger_q_max = isf.tank_figures(supplied_netlist(tmp_path, coil.replace(" 0.5n", " 1n")), reference, 27)
+    assert larger_q_max == pytest.approx(q_max / 2, rel=0.01)
+
+
+def test_a_supplied_netlist_without_a_coil_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        isf.tank_figures(supplied_netlist(tmp_path, ""), {"carrier_hz": 4e9, "swing_v": 1.1}, 27)
+
+
 def test_isf_of_an_ideal_tank_from_crossings():
     time, reference, kicked, slots, kicks, targets, steps = kicked_tank()
     times, phase = isf.phase_difference(isf.zero_crossings(time, reference), isf.zero_crossings(time, kicked), PERIOD)

@@ -1,6 +1,7 @@
 """Known answers for the noise bench's shaping, conversions and plans."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -214,21 +215,52 @@ def test_offset_cells_fail_on_a_netlist_they_cannot_follow():
         noise.offset_cells((ROOT / "analog" / "varactor.spice").read_text(), (ROOT / "analog" / "vco.spice").read_text(), noise.OFFSETS)
 
 
+def schematic_bank():
+    return (ROOT / "analog" / "capbank.spice").read_text()
+
+
+def extracted_bank():
+    """The schematic bank as an extraction might name it: inner nodes renamed, and the MIM terminals and the
+    bias resistors' pins swapped."""
+    text = re.sub(r"\b(bank|compgate)(\d+)([pn])\b", r"net_\2_\1_\3", schematic_bank())
+    text = re.sub(r"^(Xmim[pn]\d+) (\S+) (\S+)", r"\1 \3 \2", text, flags=re.M)
+    return re.sub(r"^(Xbias[pn]\d+) (\S+) (\S+)", r"\1 \3 \2", text, flags=re.M)
+
+
+def test_bank_nodes_follow_the_binary_weights():
+    bank = noise.bank_nodes(schematic_bank())
+    assert [len(bank["plates"][bit]) for bit in range(5)] == [2, 4, 8, 16, 32]
+    assert bank["plates"][1] == ["bank1n", "bank2n", "bank1p", "bank2p"]
+    assert bank["gates"][1] == ["compgate10n", "compgate11n", "compgate10p", "compgate11p"]
+
+
+def test_bank_nodes_of_a_renamed_bank_are_found_by_their_connections():
+    bank = noise.bank_nodes(extracted_bank())
+    assert bank["plates"][1] == ["net_1_bank_n", "net_2_bank_n", "net_1_bank_p", "net_2_bank_p"]
+    assert bank["gates"][0] == ["net_00_compgate_n", "net_00_compgate_p"]
+
+
+def test_bank_nodes_need_a_whole_capbank():
+    with pytest.raises(SimulationError):
+        noise.bank_nodes((ROOT / "analog" / "coil.spice").read_text())
+    with pytest.raises(SimulationError):
+        noise.bank_nodes(re.sub(r"^Xswitch7 .*\n", "", schematic_bank(), flags=re.M))
+    with pytest.raises(SimulationError):
+        noise.bank_nodes(re.sub(r"^Xcompbias11p .*\n", "", schematic_bank(), flags=re.M))
+
+
 def test_fm_terms_spread_each_gain_over_its_nodes():
     gains = {name: -1e8 for name in noise.OFFSETS}
-    terms = noise.fm_terms(gains, 20)
+    terms = noise.fm_terms(gains, 20, noise.bank_nodes(schematic_bank()))
     assert len(terms["vcomp"]) == 6 and sum(weight for _, weight in terms["vcomp"]) == pytest.approx(-1e8)
     assert len(terms["varactor"]) == 8 and sum(weight for _, weight in terms["varactor"]) == pytest.approx(-4e8)
     # band 20 leaves bits 0, 1 and 3 off: 11 units, 22 nodes
     nodes = [node for node, _ in terms["bank"]]
     assert len(nodes) == 22 and "xbank.bank0p" in nodes and "xbank.bank14n" in nodes and "xbank.bank15p" not in nodes
     assert sum(weight for _, weight in terms["bank"]) == pytest.approx(-1e8)
-    assert "bank" not in noise.fm_terms(gains, 31)
-
-
-def test_bank_units_follow_the_binary_weights():
-    bits = noise.bank_unit_bits()
-    assert [bits.count(bit) for bit in range(5)] == [1, 2, 4, 8, 16]
+    assert "bank" not in noise.fm_terms(gains, 31, noise.bank_nodes(schematic_bank()))
+    renamed = [node for node, _ in noise.fm_terms(gains, 20, noise.bank_nodes(extracted_bank()))["bank"]]
+    assert len(renamed) == 22 and "xbank.net_14_bank_n" in renamed and "xbank.net_15_bank_p" not in renamed
 
 
 def test_weighted_sum_chains_its_sources():

@@ -440,6 +440,19 @@ impulse-sensitivity run on the schematic cells at tt, band 20). The bench takes 
 point (timestep too small) at tt and ss_hot, even with every offset at 0 V, while the same circuit without the
 series sources ran. The offset decks run on ngspice's default sparse solver instead.
 
+**The coil and the bank come from the supplied netlist.** The bench used to read the coil's elements from
+`analog/coil.spice` and to put the bank's schematic into its bias-noise deck, so a fault in the coil or in the drawn
+bank could not reach the jitter row. It now takes both from the netlist that signoff supplies, and it stops before
+its first run if that netlist holds no coil or no capbank. The extraction renames the bank's inner nodes, so the
+plates and compensation gates that the deck sums are found by their connections (a MIM capacitor on a tank pin,
+the switch that a code bit drives, the resistor to a segment's select switch). A bank with a unit missing, or with
+a plate that nothing claims, fails. At tt the jitter reads 0.8454 ps in the last sign-off and 0.84539 ps now, with
+the same terms (pump 0.721, oscillator 0.399, filter 0.123, vcomp 0.101 and reference 0.075 ps), both from the
+schematic leaves and the extracted capbank. The supplied coil is the schematic's, so q_max and the tank's Q (11.0)
+do not move. The extracted bank's capacitance lowers the vcomp and bank noise only above 1 to 4 MHz, by 3.6 and
+10 % at 40 MHz, which changes the total by far less than 0.001 ps. The bank's own term is 0.007 ps. The run is in
+`/work/runs/noisenet/noise_tt` (10.5 CPU-minutes, 6.7 minutes wall).
+
 ## Step comparison
 
 The row step_agreement holds the model's answer to a 300 ps reference step within 20 % of the transistor loop's,
