@@ -30,8 +30,16 @@ def last_value(text, name):
     return float(found[-1]) if found else None
 
 
+def run_count(folder):
+    """ngspice runs that a bench made, from every runs.txt in its folder; None where it lists none."""
+    lists = sorted(Path(folder).rglob("runs.txt"))
+    if not lists:
+        return None
+    return sum(1 for path in lists for line in path.read_text().splitlines() if line.strip())
+
+
 def table(top, configs):
-    """Rows of (where, wall, cpu, limit) and the totals of the rows' and the faults' CPU minutes."""
+    """Rows of (where, wall, cpu, limit, runs) and the totals of the rows' and the faults' CPU minutes."""
     bounds = {Path(config).stem: limits(config) for config in configs}
     rows, totals = [], {"rows": 0.0, "faults": 0.0}
     for config, fault, bench, point, log in runs(top):
@@ -40,7 +48,7 @@ def table(top, configs):
         text = log.read_text(errors="replace")
         wall, cpu = last_value(text, "bench_minutes"), last_value(text, "cpu_minutes")
         where = f"{config} {fault + ' ' if fault else ''}{bench} {point}"
-        rows.append((where, wall, cpu, bounds[config][bench]))
+        rows.append((where, wall, cpu, bounds[config][bench], run_count(log.parent)))
         totals["faults" if fault else "rows"] += cpu or 0.0
     return rows, totals
 
@@ -66,9 +74,9 @@ def main(arguments):
     if not rows:
         print(f"bench minutes: no bench logs under {top}", file=sys.stderr)
         return 1
-    print("== bench minutes: wall, CPU, time-out")
+    print("== bench minutes: wall, CPU, time-out, ngspice runs")
     over = 0
-    for where, wall, cpu, limit in rows:
+    for where, wall, cpu, limit, count in rows:
         if wall is None:
             print(f"{where:48s}  failed or unfinished, time-out {limit:g}")
             over += 1
@@ -76,7 +84,8 @@ def main(arguments):
         flag = "  over half its time-out" if wall > limit / 2 else ""
         over += bool(flag)
         cpu_text = f"{cpu:7.2f}" if cpu is not None else "      -"
-        print(f"{where:48s} {wall:7.2f} {cpu_text} {limit:5g}{flag}")
+        count_text = f"{count:5d}" if count is not None else "    -"
+        print(f"{where:48s} {wall:7.2f} {cpu_text} {limit:5g} {count_text}{flag}")
     print(f"CPU minutes of the rows {totals['rows']:.1f}, of the faults {totals['faults']:.1f}")
     print(f"reference run {seconds:.1f} CPU seconds (one 56 ns oscillator deck at tt, run alone)")
     print(f"benches over half their time-out or unfinished = {over}")

@@ -45,15 +45,15 @@ def test_rows_and_faults_with_their_time_outs(tmp_path, config):
     write_log(top, "pll", "spec", "trim", "ss_hot", text="cpu_minutes = 5\nbench_minutes = 14\n")
     write_log(top, "pll", "faults", "comp_sign", "run", "spec", "trim", "tt", text="cpu_minutes = 4\nbench_minutes = 16\n")
     rows, totals = bench_minutes.table(top, [config])
-    assert rows == [("pll loop tt", 50.25, 31.5, 90.0), ("pll trim ss_hot", 14.0, 5.0, 30.0),
-                    ("pll comp_sign trim tt", 16.0, 4.0, 30.0)]
+    assert rows == [("pll loop tt", 50.25, 31.5, 90.0, None), ("pll trim ss_hot", 14.0, 5.0, 30.0, None),
+                    ("pll comp_sign trim tt", 16.0, 4.0, 30.0, None)]
     assert totals == {"rows": 36.5, "faults": 4.0}
 
 
 def test_an_unfinished_bench_has_no_minutes(tmp_path, config):
     top = tmp_path / "signoff"
     write_log(top, "pll", "spec", "loop", "tt", text="bench loop failed: timed out\n")
-    assert bench_minutes.table(top, [config])[0] == [("pll loop tt", None, None, 90.0)]
+    assert bench_minutes.table(top, [config])[0] == [("pll loop tt", None, None, 90.0, None)]
 
 
 def test_a_bench_missing_from_its_configuration_fails(tmp_path, config):
@@ -103,3 +103,15 @@ def test_a_missing_or_garbled_reference_run_fails(tmp_path, text):
 def test_no_reference_file_fails(tmp_path):
     with pytest.raises(OSError):
         bench_minutes.reference_seconds(tmp_path / "none.out")
+
+
+def test_runs_are_counted_in_the_bench_folder_and_below(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "runs.txt").write_text("search_11_15_0 43.0\nloop 554.2\n")
+    (tmp_path / "model" / "runs.txt").write_text("model_step 1.9\n\n")
+    assert bench_minutes.run_count(tmp_path) == 3
+    assert bench_minutes.run_count(tmp_path / "model") == 1
+
+
+def test_a_bench_without_runs_counts_none(tmp_path):
+    assert bench_minutes.run_count(tmp_path) is None

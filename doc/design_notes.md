@@ -204,19 +204,14 @@ buffers.
 **comp_bias cost over a third of every oscillator run.** On the 56 ns trim readout at tt, run alone, the deck took
 61 CPU-seconds with the whole oscillator, 32 with vcomp forced by an ideal source and 48 with cml_div2 replaced by
 capacitors, with the same number of time points and Newton iterations in each: comp_bias's 66 transistors were
-about half of the device-evaluation time. Its replica loop senses a copy of the output follower and never vcomp, and
-the follower's gate sits behind two 1 MΩ sections of 1.6 and 10 µs, so over a staircase of a few hundred ns filter1
-stays at its operating point whatever the tank does. Every oscillator staircase now holds comp_bias
-(decks.COMP_BIAS_HELD): the follower, the sink, the output capacitor, both gate filters and the input diode, with
-the second section fed from filter1's operating point. That point comes from an operating-point run of the whole
-oscillator at the staircase's temperature, slope code and capsel, and every run checks the held devices against
-the netlist's comp_bias. `scripts/held_standin.py` runs one five-point staircase (bands 11 to 15, 0.35 to 1.45 V)
-both ways at -40 and 105 °C and slope codes 0 and 15. Held reads within 0.001 MHz of the whole block at tt and
-ss_hot and within 0.016 MHz at ff_cold (step noise, as with the buffers' stand-in), for 37, 41 and 45 % less CPU
-time at tt, ss_hot and ff_cold. The whole block stays in the settle check's 110 ns runs, the offset runs of the trim
-and noise benches, and the ISF, quadrature, spur and loop decks. settle_error now also reads the held first point
-against the whole oscillator's 100 to 110 ns reading, and the vco bench prints held_error_mhz, the held first point
-against the whole one.
+about half of the device-evaluation time. For a while every oscillator staircase held part of comp_bias at an
+operating point (its sensor, difference network, replica loop and first filter replaced by a source on filter1),
+which read within 0.016 MHz of the whole block. That stand-in is gone, because the drift and trim rows carry the
+design's compensation and must be judged on the whole block: every oscillator deck now simulates comp_bias as its
+own transistors. With the whole block the vco bench at tt read every figure of the held run of 08297bf to its
+fourth digit (settle_error 0.2362 against 0.2358 MHz, drift 2.668 against 2.670 MHz) and took 12.8 CPU-minutes on
+a machine whose reference run takes 18 to 20 CPU-seconds (run vco_tt_base). The cost is met by making the block
+smaller by design (section Compensation bias).
 
 ## Divider chain
 
