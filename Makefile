@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build layout unit reference signoff test loop bench slice flow plots blocks crossings ripple clean
+.PHONY: all build layout unit reference signoff test loop bench slice spur-settling flow plots blocks crossings ripple clean
 
 all: build
 
@@ -65,6 +65,13 @@ slice:
 	mkdir -p build/slice
 	$(PYTHON) -m pllbench.kit $(CORNER) build/slice/$(CORNER) > build/slice/$(CORNER).env
 	. build/slice/$(CORNER).env && $(PYTHON) -m pllbench.bench loop --slice-ns 500
+
+# the spur deck run to SETTLING_NS on the drawn bank's extraction, its figure read every 500 ns; outside CI
+SETTLING_NS ?= 6000
+spur-settling: layout
+	mkdir -p build/spur_settling
+	$(PYTHON) -m pllbench.kit $(CORNER) build/spur_settling/$(CORNER) --extracted build/extracted/capbank_reduced.spice > build/spur_settling/$(CORNER).env
+	. build/spur_settling/$(CORNER).env && $(PYTHON) -m pllbench.bench spur_settling --stop-ns $(SETTLING_NS)
 
 # the logic through the stock OpenROAD flow on sky130hd
 FLOW_FOLDER ?= build/flow

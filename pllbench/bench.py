@@ -1,4 +1,4 @@
-"""The PLL's command benches: vco, spur, loop and bank.
+"""The PLL's command benches: vco, spur, loop and bank, and the spur deck's long run outside the sign-off.
 
 Each reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `name = number`."""
 
@@ -25,6 +25,9 @@ OSCILLATOR_LEAVES = ("bias", "coil", "vco_core", "capbank", "varactor", "comp_bi
 REACH_BANDS = (0, 16, 31)
 REACH_SLACK_HZ = 1e6
 PREAMBLE_NS, STEP_PS = 150.0, 300.0
+# The loop's slowest closed-loop pole lies near the filter zero, R1 C1 = 29 kOhm x 20 pF = 580 ns, so a 6000 ns run
+# puts its last 1000 ns more than 8 of those time constants after the start.
+SETTLING_STOP_NS, SETTLING_FIRST_NS, SETTLING_EVERY_NS = 6000, 1000, 500
 
 
 def nearest_band(tuning, target):
@@ -158,13 +161,19 @@ def preset(oscillator, controls=(0.6, CONTROL_MID, 1.2)):
     return band, control, gain, sweep
 
 
-def spur_bench(setup):
+def spur_run(setup, stop_ns=1500):
+    """The spur deck on the searched band's preset and gain. Returns the preset, the gain, vdd and the waveforms
+    (time, ref, fb, vctrl)."""
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
     band, control, gain, _ = preset(oscillator)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
-    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd))
-    time, reference, feedback, vctrl = measure.read_wrdata(setup.folder / "spur.txt", 3)
+    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd, stop_ns))
+    return control, gain, vdd, measure.read_wrdata(setup.folder / "spur.txt", 3)
+
+
+def spur_bench(setup):
+    control, gain, vdd, (time, reference, feedback, vctrl) = spur_run(setup)
     state = measure.lock_state(time, reference, feedback, 1 / decks.REFERENCE_HZ, vdd / 2)
     if not state["locked"]:
         raise SimulationError(f"the spur loop did not lock: worst offset {state['worst_offset'] * 1e12:.0f} ps")
@@ -178,6 +187,36 @@ def spur_bench(setup):
         for label in ("m40", "27", "105"):
             report(f"icp_r1_{label}_v", printed_value(log, f"icp_{label}") * printed_value(log, f"r1_{label}"))
         report("vctrl_node_ff", printed_value(log, "node_cap") * 1e15)
+
+
+def spur_settling(setup, stop_ns=SETTLING_STOP_NS):
+    """The spur deck run to stop_ns, its figure read with the window ending every SETTLING_EVERY_NS from
+    SETTLING_FIRST_NS."""
+    _, gain, vdd, waveforms = spur_run(setup, stop_ns)
+    ends = list(range(SETTLING_FIRST_NS, int(stop_ns) + 1, SETTLING_EVERY_NS))
+    if not ends or ends[-1] != stop_ns:
+        ends.append(stop_ns)
+    rows = measure.spur_by_window(*waveforms, gain, decks.REFERENCE_HZ, [end * 1e-9 for end in ends], vdd / 2)
+    if not rows[-1]["locked"]:
+        raise SimulationError(f"the spur loop did not lock by {stop_ns} ns")
+
+    # print the table and keep it beside the run
+    progress("window end (ns), ref_spur (dBc), static offset (ps), locked")
+    with open(setup.folder / "spur_settling.csv", "w") as table:
+        table.write("window_end_ns,ref_spur_dbc,static_offset_ps,locked\n")
+        for end, row in zip(ends, rows):
+            progress(f"{end:6g} {row['ref_spur_dbc']:8.2f} {row['static_offset'] * 1e12:+7.2f} {int(row['locked'])}")
+            table.write(f"{end:g},{row['ref_spur_dbc']:.4f},{row['static_offset'] * 1e12:.4f},{int(row['locked'])}\n")
+            report(f"ref_spur_dbc_{end:g}ns", row["ref_spur_dbc"])
+            report(f"static_offset_ps_{end:g}ns", row["static_offset"] * 1e12)
+
+    # compare the last window with the one 1000 ns earlier
+    earlier = [row for end, row in zip(ends, rows) if end <= stop_ns - 1000]
+    report("ref_spur_dbc", rows[-1]["ref_spur_dbc"])
+    report("static_offset_ps", rows[-1]["static_offset"] * 1e12)
+    report("kvco_mhz_per_v", gain / 1e6)
+    if earlier:
+        report("last_1000ns_change_db", rows[-1]["ref_spur_dbc"] - earlier[-1]["ref_spur_dbc"])
 
 
 def printed_value(log, name):
@@ -334,8 +373,9 @@ def run_command_bench(name, body, description, arguments=None):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["vco", "spur", "loop", "bank"])
+    parser.add_argument("bench", choices=["vco", "spur", "loop", "bank", "spur_settling"])
     parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
+    parser.add_argument("--stop-ns", type=int, default=SETTLING_STOP_NS, help="length of the spur_settling run")
     parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
     options = parser.parse_args(arguments)
 
@@ -344,6 +384,8 @@ def main(arguments=None):
             vco_bench(setup)
         elif options.bench == "spur":
             spur_bench(setup)
+        elif options.bench == "spur_settling":
+            spur_settling(setup, options.stop_ns)
         elif options.bench == "bank":
             bank_bench(setup)
         else:

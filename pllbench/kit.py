@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .spice import ROOT
+from .spice import ROOT, subcircuit_names
 
 LEAVES = ["pfd", "cp", "lpf", "vco_core", "capbank", "varactor", "comp_bias", "coil",
           "cml_div2", "cml2cmos", "tspc_div16", "tspc_div2", "bias"]
@@ -59,18 +59,33 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def cells():
-    return "".join((ROOT / "analog" / f"{name}.spice").read_text() + "\n" for name in LEAVES)
+def cells(extracted=()):
+    """The leaf cells, each extracted netlist given in place of its cell's schematic.
+
+    The extracted cells come first, since ngspice keeps a subcircuit's first definition, as in the sign-off."""
+    texts, replaced = [], set()
+    for path in extracted:
+        if not Path(path).is_file():
+            raise SystemExit(f"no extracted netlist {path}")
+        names = subcircuit_names(path)
+        if len(names) != 1 or names[0] not in LEAVES:
+            raise SystemExit(f"{path} must define exactly one of the leaf cells, not {', '.join(names) or 'none'}")
+        texts.append(Path(path).read_text())
+        replaced.add(names[0])
+    texts += [(ROOT / "analog" / f"{name}.spice").read_text() for name in LEAVES if name not in replaced]
+    return "".join(text + "\n" for text in texts)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("folder", type=Path)
+    parser.add_argument("--extracted", type=Path, action="append", default=[],
+                        help="an extracted cell netlist to use in place of that cell's schematic (repeatable)")
     options = parser.parse_args(arguments)
     options.folder.mkdir(parents=True, exist_ok=True)
     (options.folder / "header.spice").write_text(header(options.corner))
-    (options.folder / "cells.spice").write_text(cells())
+    (options.folder / "cells.spice").write_text(cells(options.extracted))
     process, vdd, temperature, _ = CORNERS[options.corner]
     print(f"export SIGNOFF_HEADER={options.folder.resolve() / 'header.spice'} SIGNOFF_NETLIST={options.folder.resolve() / 'cells.spice'} "
           f"SIGNOFF_DIR={options.folder.resolve()} SIGNOFF_CORNER={options.corner} SIGNOFF_VDD={vdd} SIGNOFF_TEMP={temperature}")

@@ -128,6 +128,30 @@ def spur_dbc(ripple_volts, kvco_hz_per_volt, reference_hz):
     return 20 * math.log10(max(beta / 2, 1e-15))
 
 
+def spur_by_window(time, reference, feedback, vctrl, kvco_hz_per_volt, reference_hz, ends, level, periods=32):
+    """ref_spur and the lock state with the run cut at each end time, as if it had stopped there.
+
+    Each cut ends on a sample interpolated at the end time, so the tone window of `periods` reference periods
+    closes exactly there. Returns one dict a cut: end (s), ref_spur_dbc, ripple (V), locked and static_offset (s)."""
+    time, reference, feedback, vctrl = _checked(time, reference, feedback, vctrl)
+    ends = sorted(float(end) for end in ends)
+    if not ends:
+        raise MeasureError("no window ends given")
+    period = 1 / reference_hz
+    rows = []
+    for end in ends:
+        if end > time[-1] * (1 + 1e-9) or end - periods * period < time[0]:
+            raise MeasureError(f"a window ending at {end:g} s does not fit in the run from {time[0]:g} to {time[-1]:g} s")
+        keep = time < end
+        cut = np.append(time[keep], end)
+        signals = [np.append(signal[keep], np.interp(end, time, signal)) for signal in (reference, feedback, vctrl)]
+        state = lock_state(cut, signals[0], signals[1], period, level)
+        ripple = tone_amplitude(cut, signals[2], reference_hz, periods)
+        rows.append({"end": end, "ref_spur_dbc": spur_dbc(ripple, kvco_hz_per_volt, reference_hz), "ripple": ripple,
+                     "locked": state["locked"], "static_offset": state["final_offset"]})
+    return rows
+
+
 def band_step_max(frequencies, low, high):
     """Largest step between adjacent band codes among the steps whose span touches [low, high].
 

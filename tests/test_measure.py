@@ -123,6 +123,51 @@ def test_spur_of_known_ripple():
         measure.spur_dbc(1e-3, -150e6, 125e6)
 
 
+def spur_run(ripple_before, ripple_after, offset_before, offset_after, switch=1.5e-6, stop=3e-6):
+    """Clocks and a 125 MHz ripple on vctrl whose amplitude and feedback offset change once, at switch."""
+    time = np.arange(0, stop + 1e-13, 5e-12)
+
+    def edges(delay):
+        phase = np.mod(time - 4e-9 - delay + 25e-12, PERIOD)
+        return 1.8 * (np.clip(phase / 50e-12, 0, 1) - np.clip((phase - PERIOD / 2) / 50e-12, 0, 1))
+
+    reference = edges(0.0)
+    feedback = edges(np.where(time < switch, offset_before, offset_after))
+    amplitude = np.where(time < switch, ripple_before, ripple_after)
+    vctrl = 0.9 + amplitude * np.sin(2 * math.pi * 125e6 * time + 0.4)
+    return time, reference, feedback, vctrl
+
+
+def test_spur_by_window_known_answer():
+    # 100 uV then 10 uV at 1 GHz/V: -67.96 then -87.96 dBc; feedback 5 ps late, then 2 ps
+    time, reference, feedback, vctrl = spur_run(100e-6, 10e-6, 5e-12, 2e-12)
+    rows = measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [1e-6, 2e-6, 3e-6], 0.9)
+    assert [row["end"] for row in rows] == [1e-6, 2e-6, 3e-6]
+    assert [row["ref_spur_dbc"] for row in rows] == pytest.approx([-67.96, -87.96, -87.96], abs=0.05)
+    assert [row["static_offset"] for row in rows] == pytest.approx([5e-12, 2e-12, 2e-12], abs=0.1e-12)
+    assert all(row["locked"] for row in rows)
+
+
+def test_spur_by_window_ends_exactly_at_each_end():
+    # a window ending 20 ns after the switch holds 20 of its 256 ns at the smaller ripple
+    time, reference, feedback, vctrl = spur_run(100e-6, 0.0, 0.0, 0.0)
+    row, = measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [1.52e-6], 0.9)
+    assert row["ripple"] == pytest.approx(100e-6 * (256 - 20) / 256, rel=0.01)
+
+
+def test_spur_by_window_bad_input_fails():
+    time, reference, feedback, vctrl = spur_run(100e-6, 10e-6, 5e-12, 2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [4e-6], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [100e-9], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [], 0.9)
+    vctrl[-100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.spur_by_window(time, reference, feedback, vctrl, 1e9, 125e6, [2e-6], 0.9)
+
+
 def test_band_step_picks_the_worst_in_either_order():
     centres = [4.30e9, 4.12e9, 4.09e9, 4.05e9, 3.98e9, 3.95e9, 3.85e9, 3.70e9]
     assert measure.band_step_max(centres, 3.9e9, 4.1e9) == pytest.approx(100e6)

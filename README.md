@@ -295,6 +295,7 @@ which signoff checks against the schematic and Magic's capacitance. `make plots`
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
+| `make spur-settling CORNER=tt` | the spur bench's deck run for 6000 ns on the extracted bank, with ref_spur and the static offset read as the window ends every 500 ns from 1000 ns (outside CI, about 9 CPU minutes) |
 | `make ripple CORNER=tt` | the spur bench's deck with a locked loop's tank driven onto the varactor and the loop's own FB edge, against the same deck without them (a diagnostic, never in the sign-off; it reads the loop bench's folder) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, with its figures (about 10 minutes on 3 cores) |
 | `make plots` | the tuning-curve, lock, ramp and layout plots in `doc/plots/` from the last sign-off run |

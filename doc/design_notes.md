@@ -289,9 +289,29 @@ it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from 
 (ci6) with the window ending earlier, ref_spur at tt is -89.8, -91.9, -95.5, -98.4 and -100.7 dBc at 600, 800, 1000,
 1200 and 1500 ns, and the static offset 4.5, 3.8, 3.4, 3.3 and 2.9 ps; ss_hot falls the same way (-95.2 to -103.2
 dBc), while ff_cold is flat from 1000 ns (-85.2 to -85.3 dBc). Removing a linear or quadratic trend before the tone
-sum changes nothing, so it is the 125 MHz ripple itself that shrinks as the pump's offset settles. The printed figure
-is therefore an upper bound on the settled spur, 45 dB inside the -40 dBc limit, and a shorter run would only raise
-it. A run long enough to show the settled spur was not made; the item stands in signoff/pending (ref_spur_settling).
+sum changes nothing, so it is the 125 MHz ripple itself that shrinks as the pump's offset settles.
+
+**The settled spur is 1.7 dB worse than the printed one at ss_hot.** `make spur-settling CORNER=tt` runs the spur
+bench's own band search, Kvco and deck for 6000 ns, about ten times the filter zero's time constant (R1 C1 = 580
+ns), and reads ref_spur and the static offset with the 32-cycle window ending every 500 ns from 1000 ns. The band
+search ran on the drawn bank's extraction (build/extracted/capbank_reduced.spice), as in the sign-off, on the tree
+of 00c1929 with this target added. At tt the figure settles by 2000 ns at -102.6 dBc, 1.9 dB below the 1500 ns
+reading, so there the printed figure is an upper bound. At ss_hot it is not. The figure is lowest near 1500 ns and
+then rises to -101.5 dBc, so the sign-off's -103.2 dBc is 1.7 dB better than the settled spur. At ff_cold it stays
+within 0.2 dB of -85.2 dBc. Over the last 1000 ns every corner moves by less than 0.03 dB, and every corner stays at
+least 45 dB inside the -40 dBc limit. The 1000 and 1500 ns readings at tt repeat those of fe2562d's waveforms to
+0.01 dB. Each run took 7.8 to 8.9 CPU minutes, 6.2 to 6.8 of them in the spur deck, with its folder in
+build/spur_settling/CORNER.
+
+| Window end (ns) | tt (dBc) | tt offset (ps) | ss_hot (dBc) | ss_hot offset (ps) | ff_cold (dBc) | ff_cold offset (ps) |
+|---|---|---|---|---|---|---|
+| 1000 | -95.49 | +3.42 | -99.11 | +4.78 | -85.20 | +0.14 |
+| 1500 | -100.68 | +2.92 | -103.15 | +4.32 | -85.28 | -0.16 |
+| 2000 | -102.64 | +2.81 | -103.04 | +4.09 | -85.27 | -0.21 |
+| 3000 | -102.50 | +2.78 | -101.96 | +3.99 | -85.27 | -0.17 |
+| 4000 | -102.55 | +2.75 | -101.58 | +3.95 | -85.18 | -0.30 |
+| 5000 | -102.55 | +2.75 | -101.48 | +3.94 | -85.14 | -0.41 |
+| 6000 | -102.55 | +2.75 | -101.46 | +3.94 | -85.13 | -0.42 |
 
 ## Logic
 
