@@ -30,6 +30,9 @@ PREAMBLE_NS, STEP_PS = 150.0, 300.0
 # The loop's slowest closed-loop pole lies near the filter zero, R1 C1 = 29 kOhm x 20 pF = 580 ns, so a 6000 ns run
 # puts its last 1000 ns more than 8 of those time constants after the start.
 SETTLING_STOP_NS, SETTLING_FIRST_NS, SETTLING_EVERY_NS = 6000, 1000, 500
+# The spur bench's run: its figure moves by under 0.4 dB over its last 1000 ns at tt, ss_hot and ff_cold and lies
+# within 0.12 dB of the 6000 ns reading, where at 1500 ns it read 1.7 dB low at ss_hot (make spur-settling).
+SPUR_STOP_NS, SPUR_SETTLE_NS = 4000, 1000
 
 
 def nearest_band(tuning, target):
@@ -172,14 +175,14 @@ def preset(oscillator, controls=(0.6, CONTROL_MID, 1.2)):
     return band, control, gain, sweep
 
 
-def spur_run(setup, stop_ns=1500):
+def spur_run(setup, stop_ns=None):
     """The spur deck on the searched band's preset and gain. Returns the preset, the gain, vdd and the waveforms
     (time, ref, fb, vctrl)."""
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
     band, control, gain, _ = preset(oscillator)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
-    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd, stop_ns))
+    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd, stop_ns or SPUR_STOP_NS))
     return control, gain, vdd, measure.read_wrdata(setup.folder / "spur.txt", 3)
 
 
@@ -190,6 +193,10 @@ def spur_bench(setup):
         raise SimulationError(f"the spur loop did not lock: worst offset {state['worst_offset'] * 1e12:.0f} ps")
     ripple = measure.tone_amplitude(time, vctrl, decks.REFERENCE_HZ, 32)
     report("ref_spur_dbc", measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ))
+    # the same figure 1000 ns earlier, which shows that the loop had settled
+    earlier = measure.spur_by_window(time, reference, feedback, vctrl, gain, decks.REFERENCE_HZ,
+                                     [(SPUR_STOP_NS - SPUR_SETTLE_NS) * 1e-9], vdd / 2)[0]
+    report("ref_spur_settle_db", measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ) - earlier["ref_spur_dbc"])
     report("ripple_uv", ripple * 1e6)
     report("kvco_mhz_per_v", gain / 1e6)
     report("static_offset_ps", state["final_offset"] * 1e12)

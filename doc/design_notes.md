@@ -308,6 +308,12 @@ build/spur_settling/CORNER.
 | 5000 | -102.55 | +2.75 | -101.48 | +3.94 | -85.14 | -0.41 |
 | 6000 | -102.55 | +2.75 | -101.46 | +3.94 | -85.13 | -0.42 |
 
+**The spur bench now runs 4000 ns.** Its 1500 ns reading was not settled, so the bench now runs its deck for 4000
+ns and reads the last 32 cycles. There the figure lies within 0.12 dB of the 6000 ns reading at every corner and
+moves by under 0.4 dB over the last 1000 ns, and every run prints that move as ref_spur_settle_db. The deck costs
+about 2.7 CPU-minutes more a run on a machine whose reference run takes 18 to 20 CPU-seconds, about 24 over the
+three corners and six mismatch samples.
+
 ## Logic
 
 **Lock samples on REF alone never see FB leading.** When FB leads, dn rises at FB's edge and falls with the reset
