@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reading it against the specifica
 cases by hand, with no simulation. A second reading later added the cases C1 and C2. The first transistor loop
 was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the updated plan once more by hand
 (R16 to R20). The tree with the logic, the model and the drawn capbank was rerun with its own decks and cases at
-limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40). Each row gives the failing
+limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40). The complete specification was
+then reviewed with its CI timed on a clean clone and with readers on the benches, the model and noise arithmetic,
+and the oscillator and pump netlists (R42 to R50). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
@@ -347,3 +349,71 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        60 minutes, so the loop, model, noise and vco time-outs are now twice that run's worst wall times; on the
        same machine the clean-clone run of 08297bf took 101.6 minutes, both configurations SIGNOFF PASS, every
        bench under half its time-out
+   * - R42
+     - Benches took each other's ngspice runs (137 of the rows' 564 runs in the sign-off run of 08297bf), so a
+       figure could come from another bench's run.
+     - high
+     - The shared runs are gone. Every bench runs every deck that its figures need. Where the trim and
+       quadrature rows read the vco bench's own runs, they now take the vco bench's figures, and the trim bench
+       runs at tt alone, for comp_jitter and for the compensation-sign fault (slope_step_tt).
+     - every bench's ngspice runs, listed with their CPU seconds in its runs.txt and counted in CI's bench
+       minutes; tests/test_decks.py.
+     - run: see the design notes, section CPU time of the sign-off
+   * - R43
+     - comp_bias was held at an operating point in every oscillator staircase, so the drift and trim rows were
+       judged with an ideal source in place of part of the block that carries the compensation.
+     - high
+     - Every oscillator deck simulates the whole comp_bias, and the block is made smaller by design.
+     - the vco and trim benches at every corner; tests/test_decks.py checks that an oscillator run instantiates
+       the whole vco.
+     - run: the vco bench at tt on the whole block read every figure of the held run of 08297bf to its fourth
+       digit (run vco_tt_base)
+   * - R44
+     - The clock buffers and tspc_div16 behind cml_div2 are capacitors and mirror diodes in the tank's runs.
+     - low
+     - None needed. The oscillator meets its real next stage, cml_div2, and the stand-in is the stage after it,
+       which scripts/buffer_standin.py shows leaves the tank within 0.013 to 0.041 MHz at a 2.5 ps step. Every
+       deck whose figure depends on the buffers or dividers keeps them as transistors.
+     - scripts/buffer_standin.py, a recorded study outside CI.
+     - run (study recorded in the design notes, section Oscillator settling)
+   * - R45
+     - The noise bench read the coil from analog/coil.spice and took the schematic capbank, so a fault in either
+       would not reach the jitter row.
+     - medium
+     - Both come from the netlist that signoff supplies. The bank's plates and compensation gates are found by
+       their connections, since the extraction renames them.
+     - tests/test_isf.py (a changed coil in the supplied netlist changes q_max; a netlist without one fails) and
+       tests/test_noise.py (the bank's nodes on the schematic and on an extraction-like copy).
+     - run: the noise bench at tt on the extraction gives 0.845 ps, as before (run noise_tt)
+   * - R46
+     - The pump's band-limited noise is scaled by the on-time instead of its square.
+     - medium
+     - Open: the pump's .noise split by element, each term scaled by its bandwidth against the pulse.
+     - a seeded transient with the measured spectrum injected at the servo's node.
+     - pending
+   * - R47
+     - The step comparison cannot see the loop's damping.
+     - high
+     - Open: the undershoot and the rms difference of the cycle-averaged responses join the step figures, and
+       the model is mended to agree.
+     - unit cases with C1 halved and Kvco 1.7 times; step_agreement at every corner.
+     - pending
+   * - R48
+     - The oscillator sits about 23 dB above its Leeson estimate, from the tail's bias noise.
+     - medium
+     - Open: the tail's gate filtered after the bus, and the amplitude-to-frequency conversion reduced.
+     - the noise bench's free-running L(1 MHz) and tail check at three corners.
+     - pending
+   * - R49
+     - Phase margin has 1.9° to spare at ss_hot.
+     - medium
+     - Open: the loop's values moved toward 60° at every corner.
+     - phase_margin and the bandwidth rows at every corner, and a project goal of 60°.
+     - pending
+   * - R50
+     - tests/faults/pump_mirror.patch named bandwidth_low in its opening lines, while the fault is aimed at
+       bandwidth_tt.
+     - low
+     - Its opening lines name bandwidth_tt.
+     - the fault's own run in the sign-off.
+     - run

@@ -216,8 +216,8 @@ The upper levels `analog/vco.spice` and `analog/pll.spice` only instantiate thes
 
 The benches are the command benches of `signoff/pll.toml`. Each builds its decks from the corner's model header and
 the cell netlist that signoff supplies, and prints the corner and the netlist kind (schematic, or the cells that
-differ from their schematics) in its log, with its wall and CPU minutes. The spur, loop and trim benches find the
-4.0 GHz band as the logic's search keeps it: they read bands 11 to 15 in one oscillator run and widen the window
+differ from their schematics) in its log, with its wall and CPU minutes. The spur, loop, noise and trim benches find
+the 4.0 GHz band as the logic's search keeps it: they read bands 11 to 15 in one oscillator run and widen the window
 until 4.0 GHz lies inside it. The transistor decks use ngspice's KLU solver. Every ngspice run of every bench takes
 one of as many machine-wide slots as the machine has cores (file locks in the temporary folder), because more runs
 than cores cost more CPU time than they gain. Every run starts at niceness 5 except the loop bench's own oscillator
@@ -225,48 +225,46 @@ and loop runs, which also go ahead of the queue for a slot, so that the transist
 length, keeps its core. `make test` ends with each bench's wall and CPU minutes beside its time-out
 (`scripts/bench_minutes.py`), flagging any bench that took over half its time-out.
 
-Within one `make signoff`, benches share the runs that they have in common (the band search in five benches, the
-preset band's sweep in three, the trim readouts in three, and the pump's and delays' decks in two or three). The
-first bench to need a deck runs it and keeps its log and data in `build/shared_runs`. A later bench whose deck has
-the same cards, models, reached subcircuits, ngspice start-up file and ngspice version takes those files instead
-(`pllbench/shared_runs.py`). The folder is emptied at the start of every `make signoff`. A bench run alone, with
-`make bench` or `signoff sim`, shares nothing. Each bench's folder lists its runs in `runs.txt`, each with its CPU
-seconds, or `taken` for a run another bench made.
+Every bench runs each deck that its figures need, and benches share no results and write no cache. Where one
+bench's runs give another row's figure, that bench prints it: the vco bench gives the trim rows and the I/Q skew
+from its own runs on the 4.0 GHz band. Each bench's folder lists its runs in `runs.txt`, each with its CPU
+seconds. `make test` runs one fixed reference deck first (56 ns of the oscillator at tt, alone,
+`scripts/reference_run.py`) and prints its CPU seconds beside the benches' minutes, so that minutes from different
+machines can be compared.
 
 | Bench | Work at each corner |
 |---|---|
-| vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, and the settle check; a mismatch sample reads bands 5 to 20 (all bands if they do not span 3.90 to 4.10 GHz) and the 4.0 GHz band's drift |
-| bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, the band search, then the 17 bands around the band that it keeps at 0.9 V (all bands if they do not span 3.90 to 4.10 GHz), and the largest band step there |
-| spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner; the spur from the control ripple at 125 MHz; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
+| vco | every band at 0.9 V, the varactor's ends on bands 0, 16 and 31 (all bands if their reach does not fall with the code), the trim by the logic's rule from -40 and 105 °C, drift on the 4.0 GHz band at -40, -10, 27, 65 and 105 °C and on the bands nearest 3.90 and 4.10 GHz at -40, 27 and 105 °C, the settle check, and one 60 ns run of the oscillator with its divider, both buffers and both feedback dividers on the 4.0 GHz band, whose clk2g and clk2g_q rising edges over 40 to 60 ns give the I/Q skew (the Q edge's mean deviation from a quarter period); a mismatch sample reads bands 7 to 19, widened 3 bands at a time until they span 3.90 to 4.10 GHz, the trim and drift on the 4.0 GHz band and the I/Q skew |
+| bank | (signoff/capbank.toml) the oscillator with the extracted bank and the other leaves from their schematics, the band search, then the 17 bands around the band that it keeps at 0.9 V (widened 3 bands at a time if they do not span 3.90 to 4.10 GHz), and the largest band step there |
+| spur | pfd, cp, lpf and bias on transistors, closed through an oscillator of the gain measured at the corner, for 4000 ns; the spur from the control ripple at 125 MHz over the last 32 cycles, and its move over the last 1000 ns; Icp·R1 at -40, 27 and 105 °C and the control node's capacitance |
 | loop | the whole transistor loop from the searched band and the control voltage for 4.0 GHz (nine control voltages on that band), vctrl held at the preset through 1 kΩ for 150 ns with the reference following FB, then, in the same run, the reference on the last held FB edge, vctrl released and a 300 ps reference step and 64 cycles; the model on that band and temperature, offset to the tank's frequency in its loop, from the state at the release; the step comparison, the tank's sidebands, the offset's drift, and the final offset split into the step's tail (C1 still settling) and the rest |
 | model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit; the ramps replay the cold starts' codes, and the RTL, run in Icarus on each ramp's recorded REF, TAP, up and dn (checked against d_cosim on the cold starts), gives their lock and unlock flags; a planted loss (pump off and 1 µA into vctrl after lock) must raise the RTL's unlock; the logic's failure cases (a search out of the bank's reach, the pump off at release with 6 MHz left either way, the pump off in lock) run through d_cosim on the model loop; the model's pump is fitted to static currents and to the charge of 450 to 900 ps pulses |
 | noise | the locked band and control voltage, the model's loop at the corner, the oscillator's phase noise from its impulse sensitivity function (20 charge kicks) and .noise at 16 points of its cycle, .noise of the pump, filter and every bias node that moves the tank with its measured gain, the dividers' and buffer's edge noise, and an assumed reference; each shaped by the loop and integrated from 10 kHz to 40 MHz at the 2.0 GHz output (an estimate) |
-| trim | the band by the search, the four trim readouts (the vco bench's runs) and the logic's rule; at tt also vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop |
+| trim | (tt alone) the band by the search, the four trim readouts and the logic's rule, vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop; the compensation-sign fault reruns it |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off, pgood glitches and drops, a TAP stall inside a window, a failed search and its recovery by a band write, band 1 against band 0, implausible readouts), a readout pair through d_cosim, and the reset test; no corner bears on it |
-| quadrature | the band by the search, one 60 ns run of the oscillator with its divider, both buffers and both feedback dividers, and the rising edges of clk2g and clk2g_q over 40 to 60 ns; the I/Q skew is the Q edge's mean deviation from a quarter period; six mismatch samples at tt |
 | flow | (no corners) the logic through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc), then each of the slow and fast corners timed alone on the routed design with a 5 % derate; route and antenna violations from the flow's own reports, the worst setup and hold slack, cell count, area and power |
 
 An oscillator point is read only once it has settled. A fresh start is read over 50 to 56 ns; later points of the
 same run follow after a step of the codes or the control voltage, and stay 16 to 40 ns by the bank units and control
 volts that the step switched. A change of temperature, slope code or capsel, a switch of half the bank, or a
-control step of over 0.6 V starts afresh. These oscillator runs hold comp_bias at its operating point: its output
-follower, sink and output capacitor are simulated, with the follower's gate filter fed from filter1's operating
-point, which an operating-point run of the whole oscillator gives for each temperature, slope code and capsel. The
-vco bench's `settle_error_mhz` compares a fresh reading of the whole oscillator, the same reading with comp_bias
-held, and a stepped one with the same point 100 to 110 ns after a fresh start of the whole oscillator, at -40 and
-105 °C.
+control step of over 0.6 V starts afresh. Every oscillator run simulates every block of the oscillator as its own
+transistors, comp_bias included. Behind cml_div2, the clock buffers and feedback dividers are their measured input
+capacitance and mirror diodes wherever a bench reads the tank alone (`scripts/buffer_standin.py` shows the tank
+within 0.013 to 0.041 MHz of the real buffers at a 2.5 ps step). The vco bench's `settle_error_mhz` compares a
+fresh reading and a stepped one with the same point 100 to 110 ns after a fresh start, at -40 and 105 °C.
 
 The loop counts as locked when, over its last 20 reference cycles, every REF-to-FB edge offset is within 2 % of the
 reference period and FB has exactly as many edges as REF. The block benches in `benches/blocks/` are run with
 `make blocks CORNER=tt`. The project's own goals stand in `signoff/pll.toml` as rows of their own, each with a
-goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code),
+goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code, from
+the vco bench), `slope_step_tt` (the same goal on the trim bench at tt alone, the compensation-sign fault's row),
 `comp_jitter` (0.3 ps at tt), `ramp_loss_flagged` (the planted loss raises the RTL's unlock), `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
 same figure that `bandwidth_low` holds at every corner), `logic_cases_model` (no failed check of the logic's cases on the model loop), and `iq_skew` and `iq_skew_mismatch` (the I/Q skew within ±2 ps, about ±1.4° at 2.0 GHz, at every corner and mismatch sample).
 
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
 (tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
 (tests/faults/pump_mirror.patch, caught by bandwidth_tt, so that the fault reruns one model bench) and the compensation applied with the wrong sign
-(tests/faults/comp_sign.patch, caught by slope_step). A fourth, in `signoff/capbank.toml`, wires one unit of
+(tests/faults/comp_sign.patch, caught by slope_step_tt, so that the fault reruns one trim bench). A fourth, in `signoff/capbank.toml`, wires one unit of
 band bit 1 to the b2 line in the layout script (tests/faults/bank_bit_layout.patch, caught by lvs).
 
 ## Layout
