@@ -29,6 +29,83 @@ now.
 which added 27 mV of drift to the code-0 overdrive. The fixed part of the gain ladder was retuned from 270 kΩ to
 420 kΩ to cancel it. A change of the bias block's temperature coefficient needs this value retuned.
 
+**comp_bias cost a third of every oscillator run.** Every oscillator deck simulates the whole block, and its 66
+MOSFETs were about a third of the roughly 212 in a deck without clock buffers. The block was redesigned with 29
+MOSFETs, the same ports and the same function. The cuts are listed below.
+
+| Part | Before | After | MOSFETs |
+|---|---|---|---|
+| Slope ladder | an LVT transmission gate for each bit and side, and four code inverters | one LVT PMOS for each bit and side, gated by s<n> directly, in its own well tied to its upper node | 24 to 8 |
+| Reference | the threshold replica at 1.25 µA behind a five-transistor buffer with a 10 µA tail | the replica at 10 µA (eight units) drives the ladder directly | 7 to 2 |
+| Sinks | L = 2 µm mirrors, the output one behind a 1 MΩ and 1.6 pF filter with a start-up bypass | 24 + 1 units of one 38 kΩ res_high_po resistor | 3 and a MOS capacitor to 0 |
+| Gate filter | two MOS inversion capacitors | MIM capacitors of 1.6 and 10 pF | 2 to 0 |
+| Start-up | detector, timer, three inverters, six bypass switches, and a tail source with its switch | the timer node fast with its discharge and reset, a bias detector, one inverter, two bypass switches and one boost device | 18 to 7 |
+
+The ladder sits at 0.5 to 1.0 V over the corners. With each well tied to its switch's upper node, a W = 16 µm
+switch has 2 to 3.5 kΩ against the 93 kΩ of bit 0. With the well on vdd it has about 40 kΩ at 0.7 V at ss and
+-40 °C. At 10 µA the replica sits at about 4 kΩ, so the ladder's current moves ref by about 1 mV over the codes,
+against the old buffer's 2 mV. The buffer's offset is gone, which raises vcomp by about 2.4 mV at every code and
+temperature. Both sinks are made of the same resistor unit, so the replica and the output follower keep one
+current density at every vcomp. The old mirror sink ran at 426 µA at tt and 27 °C (72 W = 4 µm units on a diode
+of W = 1 µm units), and the resistors are sized to 422 µA there. They carry more current cold and less hot than the
+mirror (about 457 and 390 µA at code 0 and -40 and 105 °C, against 351 and 505 µA). They add only their own
+thermal noise, where the mirror passed the bias block's noise. The start-up timer is the node fast, which a PMOS
+holds at vdd while the bias is off (biason low) and one mirror unit discharges once the bias current appears.
+Above about 0.65 V it adds amplifier tail, and until it falls to about 0.5 V, fastb holds the two bypass switches
+on.
+
+The MIM area grows from 3,160 to 10,030 µm², because 13.2 pF of MOS capacitors (1,600 µm² of gate) became MIM and
+the timer capacitor went from 0.5 to 3.7 pF. The res_high_po lines at W = 0.35 µm grow from 7.95 to 13.9 mm,
+mostly for the 4 and 2 MΩ pull-ups of the start-up logic. The supply current with en low rises from 2.3 to 3.3 µA
+(bias block and comp_bias together).
+
+The figures before and after are schematic figures. Before are the README's figures of the sign-off run ci7 (with
+comp_bias held in the staircases, which agreed with the whole block within 0.016 MHz) and, where no figure was
+recorded, runs of the old netlist. The run folders are under /work/runs/compbias.
+
+| Figure (tt) | Before | After | Runs, before and after |
+|---|---|---|---|
+| MOSFETs | 66 | 29 | |
+| reference_cpu_s, one 56 ns oscillator deck | 18.80 | 14.73 to 15.52 | ref_before_1, ref_before_2; ref_after, ref_after_1, ref_after_2 |
+| trim_code, trim_failed | 6, 0 | 6, 0 | ci7; trim_tt |
+| mhz_per_slope_code | 7.390 | 7.317 | ci7; trim_tt |
+| drift_code0_mhz | -43.62 | -43.44 | ci7; trim_tt |
+| vcomp noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz (nV/√Hz) | 341, 35.1, 4.35, 2.35 | 175, 14.6, 2.31, 1.57 | ci7; trim_tt |
+| vcomp_gain_mhz_per_mv | -0.48 | -0.476 | ci7; trim_tt |
+| comp_jitter_ps | 0.0893 | 0.0462 | ci7; trim_tt |
+| drift_mhz | 2.67 | 2.41 | ci7; vco_tt |
+| settle_error_mhz | 0.236 | 0.237 | ci7; vco_tt |
+| drift_uncomp_mhz | 43.62 | 43.48 | ci7; vco_tt |
+| vcomp, code 0, 27 °C (V) | 0.6713 | 0.6736 | blocks_before_tt; blocks_after_tt |
+| code 0 to 15 step at -40 °C (mV) | 114.5 | 112.1 | blocks_before_tt; blocks_after_tt |
+| step settling to 2 mV (µs) | 81.8 | 84.8 | blocks_before_tt; blocks_after_tt |
+| rout_kohm | 0.112 | 0.106 | blocks_before_tt; blocks_after_tt |
+| power at 27 °C (µW) | 852 | 844 | blocks_before_tt; blocks_after_tt |
+
+The start-up transient feeds comp_bias from the bias block, with the supply ramped from 0 to vdd in 1 µs, en tied
+to the supply, slope code 8 and the capbank's compensation gates on vcomp with the tank held at 0.9 V. It reads
+vcomp against its operating point. After 6 µs vcomp is -3.07, -7.70 and -1.52 mV off at tt, ss_hot and ff_cold
+before and -0.26, -1.48 and +0.88 mV after (startup_before_CORNER, startup_after_CORNER). It stays within 1 mV from
+4.9, 16.1 and 4.2 µs after, against never in 20 µs, never in 20 µs and 13.7 µs before, because the old bypass
+ended while drive was still 3 to 9 mV short. At ss_hot it is within 2 mV from 5.4 µs. With en dropped for 1.5 µs,
+vcomp is within 1 mV 4.0 µs after en returns, against 3.6 µs before (en_before_tt, en_after_tt).
+
+Five failures were met on the way.
+
+- **A boost device in triode.** A single tail device of W/L 0.1 gated by the timer sat in triode at 70 mV of tail
+  and added about 2 µA, so drive rose at 0.5 V/µs and the bypass ended 40 mV short at tt. At W/L 16 the pair sets
+  the tail current.
+- **Switches gated by a rising timer.** PMOS bypass switches gated by an RC timer released gradually while drive
+  was still moving, and the gate ended 12 mV low at tt. They are gated by fastb, which stays at 0 V until it
+  switches.
+- **A timer cleared through 4 MΩ.** The first falling timer was cleared only through its 4 MΩ pull-up (13 µs),
+  so after a 1.5 µs drop of en it ran no bypass, and vcomp was still 5 mV high 4.5 µs after en returned. The PMOS
+  driven by biason now clears it within the drop.
+- **A sink without its filter.** Dropping the sink mirror's gate filter, to save its bypass, raised vcomp's noise
+  at 1 MHz from 4.3 to 28.6 nV/√Hz. The resistor sinks replace the mirrors.
+- **A sink sized to its comment.** The resistor sinks were first sized to the 360 µA that the old netlist named,
+  and the output resistance rose to 0.122 kΩ. They are now sized to the old mirror's measured current.
+
 ## Oscillator
 
 **Tail in triode at 2.4 mA of 4 mA.** The first tail mirror ran at a high overdrive (0.85 V on the diode), and the
