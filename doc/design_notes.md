@@ -31,28 +31,29 @@ which added 27 mV of drift to the code-0 overdrive. The fixed part of the gain l
 
 **comp_bias cost a third of every oscillator run.** Every oscillator deck simulates the whole block, and its 66
 MOSFETs were about a third of the roughly 212 in a deck without clock buffers. The block was redesigned with 29
-MOSFETs, the same ports and the same function. The cuts are listed below.
+MOSFETs, the same ports and the same function. The bias input, the sensor, the amplifier and the two followers (12
+MOSFETs) are unchanged, and the other parts were cut as below.
 
 | Part | Before | After | MOSFETs |
 |---|---|---|---|
 | Slope ladder | an LVT transmission gate for each bit and side, and four code inverters | one LVT PMOS for each bit and side, gated by s<n> directly, in its own well tied to its upper node | 24 to 8 |
 | Reference | the threshold replica at 1.25 µA behind a five-transistor buffer with a 10 µA tail | the replica at 10 µA (eight units) drives the ladder directly | 7 to 2 |
-| Sinks | L = 2 µm mirrors, the output one behind a 1 MΩ and 1.6 pF filter with a start-up bypass | 24 + 1 units of one 38 kΩ res_high_po resistor | 3 and a MOS capacitor to 0 |
+| Sinks | L = 2 µm mirrors, the output one behind a 1 MΩ filter with a MOS capacitor and a start-up bypass | 24 + 1 units of one 38 kΩ res_high_po resistor | 3 to 0 |
 | Gate filter | two MOS inversion capacitors | MIM capacitors of 1.6 and 10 pF | 2 to 0 |
 | Start-up | detector, timer, three inverters, six bypass switches, and a tail source with its switch | the timer node fast with its discharge and reset, a bias detector, one inverter, two bypass switches and one boost device | 18 to 7 |
 
 The ladder sits at 0.5 to 1.0 V over the corners. With each well tied to its switch's upper node, a W = 16 µm
 switch has 2 to 3.5 kΩ against the 93 kΩ of bit 0. With the well on vdd it has about 40 kΩ at 0.7 V at ss and
 -40 °C. At 10 µA the replica sits at about 4 kΩ, so the ladder's current moves ref by about 1 mV over the codes,
-against the old buffer's 2 mV. The buffer's offset is gone, which raises vcomp by about 2.4 mV at every code and
-temperature. Both sinks are made of the same resistor unit, so the replica and the output follower keep one
-current density at every vcomp. The old mirror sink ran at 426 µA at tt and 27 °C (72 W = 4 µm units on a diode
-of W = 1 µm units), and the resistors are sized to 422 µA there. They carry more current cold and less hot than the
-mirror (about 457 and 390 µA at code 0 and -40 and 105 °C, against 351 and 505 µA). They add only their own
-thermal noise, where the mirror passed the bias block's noise. The start-up timer is the node fast, which a PMOS
-holds at vdd while the bias is off (biason low) and one mirror unit discharges once the bias current appears.
-Above about 0.65 V it adds amplifier tail, and until it falls to about 0.5 V, fastb holds the two bypass switches
-on.
+against 2 to 2.7 mV at the old buffer's output. Without the buffer's offset, vcomp sits 2.4 to 2.7 mV higher at
+code 0 and 0.3 to 1.9 mV higher at code 15. Both sinks are made of the same resistor unit, so the replica and the
+output follower keep one current density at every vcomp. The old mirror sink ran at 426 µA at tt and 27 °C (72 W =
+4 µm units on a diode of W = 1 µm units), and the resistors are sized to 422 µA there. They carry more current cold
+and less hot than the mirror (455 and 386 µA at code 0 and -40 and 105 °C, against 379 and 464 µA). They add only
+their own thermal noise, where the mirror passed the bias block's noise. The start-up timer is the node fast, which
+a PMOS holds at vdd while the bias is off (biason low) and one mirror unit discharges once the bias current
+appears. Above about 0.65 V it adds amplifier tail, and until it falls to about 0.5 V, fastb holds the two bypass
+switches on.
 
 The MIM area grows from 3,160 to 10,030 µm², because 13.2 pF of MOS capacitors (1,600 µm² of gate) became MIM and
 the timer capacitor went from 0.5 to 3.7 pF. The res_high_po lines at W = 0.35 µm grow from 7.95 to 13.9 mm,
@@ -61,45 +62,56 @@ mostly for the 4 and 2 MΩ pull-ups of the start-up logic. The supply current wi
 
 The figures before and after are schematic figures. Before are the README's figures of the sign-off run ci7 (with
 comp_bias held in the staircases, which agreed with the whole block within 0.016 MHz) and, where no figure was
-recorded, runs of the old netlist. The run folders are under /work/runs/compbias.
+recorded, runs of the old netlist (blocks_before_CORNER, ref_before_N, startup_before_CORNER). After come from
+trim_CORNER, vco_CORNER, blocks_after_CORNER, ref_after_N and startup_after_CORNER. The run folders are under
+/work/runs/compbias.
 
-| Figure (tt) | Before | After | Runs, before and after |
-|---|---|---|---|
-| MOSFETs | 66 | 29 | |
-| reference_cpu_s, one 56 ns oscillator deck | 18.80 | 14.73 to 15.52 | ref_before_1, ref_before_2; ref_after, ref_after_1, ref_after_2 |
-| trim_code, trim_failed | 6, 0 | 6, 0 | ci7; trim_tt |
-| mhz_per_slope_code | 7.390 | 7.317 | ci7; trim_tt |
-| drift_code0_mhz | -43.62 | -43.44 | ci7; trim_tt |
-| vcomp noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz (nV/√Hz) | 341, 35.1, 4.35, 2.35 | 175, 14.6, 2.31, 1.57 | ci7; trim_tt |
-| vcomp_gain_mhz_per_mv | -0.48 | -0.476 | ci7; trim_tt |
-| comp_jitter_ps | 0.0893 | 0.0462 | ci7; trim_tt |
-| drift_mhz | 2.67 | 2.41 | ci7; vco_tt |
-| settle_error_mhz | 0.236 | 0.237 | ci7; vco_tt |
-| drift_uncomp_mhz | 43.62 | 43.48 | ci7; vco_tt |
-| vcomp, code 0, 27 °C (V) | 0.6713 | 0.6736 | blocks_before_tt; blocks_after_tt |
-| code 0 to 15 step at -40 °C (mV) | 114.5 | 112.1 | blocks_before_tt; blocks_after_tt |
-| step settling to 2 mV (µs) | 81.8 | 84.8 | blocks_before_tt; blocks_after_tt |
-| rout_kohm | 0.112 | 0.106 | blocks_before_tt; blocks_after_tt |
-| power at 27 °C (µW) | 852 | 844 | blocks_before_tt; blocks_after_tt |
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| MOSFETs | 66 | 29 | | | | |
+| reference_cpu_s, one 56 ns oscillator deck | 18.80 | 14.73 to 15.52 | | | | |
+| trim_code, trim_failed | 6, 0 | 6, 0 | 7, 0 | 7, 0 | 5, 0 | 5, 0 |
+| mhz_per_slope_code | 7.390 | 7.317 | 8.189 | 7.904 | 6.327 | 6.285 |
+| drift_code0_mhz | -43.62 | -43.44 | -57.87 | -56.45 | -33.44 | -34.10 |
+| drift_mhz | 2.67 | 2.41 | 6.48 | 5.25 | 4.74 | 4.92 |
+| settle_error_mhz | 0.236 | 0.237 | 0.359 | 0.322 | 0.156 | 0.155 |
+| drift_uncomp_mhz | 43.62 | 43.48 | 57.87 | 57.39 | 33.44 | 33.41 |
+| vcomp noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz (nV/√Hz) | 341, 35.1, 4.35, 2.35 | 175, 14.6, 2.31, 1.57 | | | | |
+| vcomp_gain_mhz_per_mv | -0.48 | -0.476 | | | | |
+| comp_jitter_ps | 0.0893 | 0.0462 | | | | |
+| vcomp, code 0, 27 °C (V) | 0.6713 | 0.6736 | 0.6830 | 0.6856 | 0.6622 | 0.6642 |
+| code 0 to 15 step at -40 °C (mV) | 114.5 | 112.1 | 148.8 | 139.9 | 61.5 | 60.0 |
+| step settling to 2 mV (µs) | 81.8 | 84.8 | 93.9 | 103.9 | 61.5 | 57.1 |
+| rout_kohm | 0.112 | 0.106 | 0.134 | 0.146 | 0.095 | 0.077 |
+| power at 27 °C (µW) | 852 | 844 | 724 | 737 | 1058 | 999 |
+
+The code step at ss_hot lost 6 % at -40 °C. There vcomp reads 0.86 V at code 15, drive sits within 0.11 V of the
+1.71 V supply, and the amplifier's offset grows with drive. The resistor sink carries more current cold than the
+mirror did, which raises the follower's VGS and drive by 11 mV, and code 15 reads 5.7 mV lower. The trim
+absorbs it (7.90 MHz a code against 8.19).
+
+The planted fault tests/faults/comp_sign.patch applies to the new netlist with its hunks moved, and the trim bench
+at tt on the patched copy reads -7.29 MHz a code and trim_failed 1, so slope_step and trim_acts fail (fault_trim_tt).
 
 The start-up transient feeds comp_bias from the bias block, with the supply ramped from 0 to vdd in 1 µs, en tied
 to the supply, slope code 8 and the capbank's compensation gates on vcomp with the tank held at 0.9 V. It reads
 vcomp against its operating point. After 6 µs vcomp is -3.07, -7.70 and -1.52 mV off at tt, ss_hot and ff_cold
 before and -0.26, -1.48 and +0.88 mV after (startup_before_CORNER, startup_after_CORNER). It stays within 1 mV from
-4.9, 16.1 and 4.2 µs after, against never in 20 µs, never in 20 µs and 13.7 µs before, because the old bypass
-ended while drive was still 3 to 9 mV short. At ss_hot it is within 2 mV from 5.4 µs. With en dropped for 1.5 µs,
-vcomp is within 1 mV 4.0 µs after en returns, against 3.6 µs before (en_before_tt, en_after_tt).
+4.9, 16.1 and 4.2 µs after, against never in 20 µs, never in 20 µs and 13.7 µs before, because the old bypass ended
+while the gate was still 2 to 9 mV short of drive's final value. At ss_hot it is within 2 mV from 5.4 µs. With en
+dropped for 1.5 µs, vcomp is within 1 mV 4.0 µs after en returns, against 3.6 µs before (en_before_tt,
+en_after_tt).
 
 Five failures were met on the way.
 
-- **A boost device in triode.** A single tail device of W/L 0.1 gated by the timer sat in triode at 70 mV of tail
-  and added about 2 µA, so drive rose at 0.5 V/µs and the bypass ended 40 mV short at tt. At W/L 16 the pair sets
+- **A boost device in triode.** Single tail devices of W/L 0.1 and 0.7 gated by the timer sat in triode at 40 to
+  70 mV of tail and added only a few µA, so the bypass ended with drive 40 mV short at tt. At W/L 16 the pair sets
   the tail current.
 - **Switches gated by a rising timer.** PMOS bypass switches gated by an RC timer released gradually while drive
   was still moving, and the gate ended 12 mV low at tt. They are gated by fastb, which stays at 0 V until it
   switches.
 - **A timer cleared through 4 MΩ.** The first falling timer was cleared only through its 4 MΩ pull-up (13 µs),
-  so after a 1.5 µs drop of en it ran no bypass, and vcomp was still 5 mV high 4.5 µs after en returned. The PMOS
+  so after a 1.5 µs drop of en it ran no bypass, and vcomp was still 10 mV high 4.5 µs after en returned. The PMOS
   driven by biason now clears it within the drop.
 - **A sink without its filter.** Dropping the sink mirror's gate filter, to save its bypass, raised vcomp's noise
   at 1 MHz from 4.3 to 28.6 nV/√Hz. The resistor sinks replace the mirrors.
