@@ -76,6 +76,15 @@ def cells(extracted=()):
     return "".join(text + "\n" for text in texts)
 
 
+def write_netlists(folder, corner, extracted=()):
+    """The corner's model header and the cell netlist in folder, as header.spice and cells.spice; returns both paths."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(cells(extracted))
+    return folder / "header.spice", folder / "cells.spice"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(CORNERS))
@@ -83,11 +92,9 @@ def main(arguments=None):
     parser.add_argument("--extracted", type=Path, action="append", default=[],
                         help="an extracted cell netlist to use in place of that cell's schematic (repeatable)")
     options = parser.parse_args(arguments)
-    options.folder.mkdir(parents=True, exist_ok=True)
-    (options.folder / "header.spice").write_text(header(options.corner))
-    (options.folder / "cells.spice").write_text(cells(options.extracted))
+    header_path, cells_path = write_netlists(options.folder, options.corner, options.extracted)
     process, vdd, temperature, _ = CORNERS[options.corner]
-    print(f"export SIGNOFF_HEADER={options.folder.resolve() / 'header.spice'} SIGNOFF_NETLIST={options.folder.resolve() / 'cells.spice'} "
+    print(f"export SIGNOFF_HEADER={header_path} SIGNOFF_NETLIST={cells_path} "
           f"SIGNOFF_DIR={options.folder.resolve()} SIGNOFF_CORNER={options.corner} SIGNOFF_VDD={vdd} SIGNOFF_TEMP={temperature}")
     return 0
 

@@ -22,10 +22,7 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path)
     options = parser.parse_args(arguments)
     folder = options.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(kit.header("tt"))
-    (folder / "cells.spice").write_text(kit.cells())
-    setup = Setup(folder / "header.spice", folder / "cells.spice", folder)
+    setup = Setup(*kit.write_netlists(folder, "tt"), folder)
 
     # one fresh start on the plan's band at 0.9 V
     print(f"# reference run: band {PLAN_BAND} at {CONTROL_MID} V, tt, 27 C, {STOP_NS:g} ns", flush=True)

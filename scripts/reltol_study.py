@@ -21,16 +21,14 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path)
     options = parser.parse_args(arguments)
     folder = options.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(kit.header("tt"))
-    (folder / "cells.spice").write_text(kit.cells())
+    netlists = kit.write_netlists(folder, "tt")
     points = [(band, control, 0, oscillator.CAPSEL, 27) for control in CONTROLS for band in BANDS]
 
     # read the same points at each setting
     found = {}
     for setting in SETTINGS:
         decks.OPTIONS = f".options method=trap reltol={setting} klu"
-        setup = spice.Setup(folder / "header.spice", folder / "cells.spice", folder / f"reltol_{setting}")
+        setup = spice.Setup(*netlists, folder / f"reltol_{setting}")
         values = oscillator.Oscillator(setup, 1.8, 27).frequencies(points, "staircase")
         found[setting] = (values, setup.cpu_seconds)
         print(f"# reltol {setting}: {setup.cpu_seconds:.1f} CPU seconds", flush=True)
