@@ -30,9 +30,14 @@ which added 27 mV of drift to the code-0 overdrive. The fixed part of the gain l
 420 kΩ to cancel it. A change of the bias block's temperature coefficient needs this value retuned.
 
 **comp_bias cost a third of every oscillator run.** Every oscillator deck simulates the whole block, and its 66
-MOSFETs were about a third of the roughly 212 in a deck without clock buffers. The block was redesigned with 29
-MOSFETs, the same ports and the same function. The bias input, the sensor, the amplifier and the two followers (12
-MOSFETs) are unchanged, and the other parts were cut as below.
+MOSFETs are about a third of the roughly 212 in a deck without clock buffers. A redesign with 29 MOSFETs, the same
+ports and the same function, was built and measured (commit 75120b7), and is held back from this tree. It met every
+row of a whole sign-off (run ci8) but one: ngspice draws each instance's mismatch in netlist order, so the smaller
+block gave every device after it, the divider and both clock buffers among them, other draws, and on the fourth
+mismatch sample the I/Q skew read 3.15 ps against the goal of ±2 ps (section Quadrature output). The skew's spread
+is the buffer's own, so the redesign waits for a buffer whose skew spread lies well inside the goal. The rest of
+this entry describes the held-back design. Its bias input, sensor, amplifier and two followers (12 MOSFETs) are
+the present block's, and the other parts were cut as below.
 
 | Part | Before | After | MOSFETs |
 |---|---|---|---|
@@ -90,8 +95,8 @@ The code step at ss_hot lost 6 % at -40 °C. There vcomp reads 0.86 V at code 15
 mirror did, which raises the follower's VGS and drive by 11 mV, and code 15 reads 5.7 mV lower. The trim
 absorbs it (7.90 MHz a code against 8.19).
 
-The planted fault tests/faults/comp_sign.patch applies to the new netlist with its hunks moved, and the trim bench
-at tt on the patched copy reads -7.29 MHz a code and trim_failed 1, so slope_step and trim_acts fail (fault_trim_tt).
+The planted fault tests/faults/comp_sign.patch applied to that netlist with its hunks moved, and the trim bench at
+tt on the patched copy read -7.29 MHz a code and trim_failed 1 (fault_trim_tt); run ci8 caught it on slope_step_tt.
 
 The start-up transient feeds comp_bias from the bias block, with the supply ramped from 0 to vdd in 1 µs, en tied
 to the supply, slope code 8 and the capbank's compensation gates on vcomp with the tank held at 0.9 V. It reads
@@ -299,8 +304,8 @@ which read within 0.016 MHz of the whole block. That stand-in is gone, because t
 design's compensation and must be judged on the whole block: every oscillator deck now simulates comp_bias as its
 own transistors. With the whole block the vco bench at tt read every figure of the held run of 08297bf to its
 fourth digit (settle_error 0.2362 against 0.2358 MHz, drift 2.668 against 2.670 MHz) and took 12.8 CPU-minutes on
-a machine whose reference run takes 18 to 20 CPU-seconds (run vco_tt_base). The cost is met by making the block
-smaller by design (section Compensation bias).
+a machine whose reference run takes 18 to 20 CPU-seconds (run vco_tt_base). A smaller block by design was built
+and is held back for now (section Compensation bias).
 
 ## Divider chain
 
@@ -337,6 +342,32 @@ amplifier's pair widened to 24 µm and its tail mirror lengthened to 1 µm as we
 worst of twelve seeds 1.76 ps, and the buffer is 20 % faster at the same current. clk2g's duty is 47.5 to 51.2 % at
 the three corners (chain bench), against 48.4 to 51.3 % before. These runs were made on the quadrature work's own
 branch before the merge, on the schematic cells with the capbank extracted.
+
+**The skew's spread leaves a die in twenty-five outside ±2 ps.** With the 29-MOSFET comp_bias (section
+Compensation bias), the six mismatch samples of run ci8 drew other values for every device after it and read
+-1.63 to +3.15 ps, where the same samples of the present netlist read -0.97 to +1.56 ps. With the 0.96 ps spread
+above, a die lies outside ±2 ps about once in twenty-five, so six samples all pass only about three times in four.
+A gate offset of 5 mV on one device of the Q path at a time, at tt with no mismatch, moves the skew as below (run
+skew, schematic cells). Weighted by each device's Vth spread, which goes as one over the root of its gate area, the
+first inverter's PMOS and the second inverter of each buffer set most of the spread, and the amplifier pair and
+the divider little.
+
+| Device, 5 mV on its gate | Skew moved (ps) |
+|---|---|
+| cml2cmos xm1, amplifier pair (24 / 0.15 µm) | +0.08 |
+| cml2cmos xmp1p, first inverter PMOS (12 / 0.15 µm) | +0.56 |
+| cml2cmos xmn1p, first inverter NMOS (4 / 0.15 µm) | -0.16 |
+| cml2cmos xmn2p, second inverter NMOS (3 / 0.15 µm) | -0.32 |
+| cml2cmos xmn3p, output stage NMOS | +0.01 |
+| cml2cmos xmnkp, keeper | +0.02 |
+| cml_div2 xmcm1 and xmcs1, clock pairs | +0.21 and -0.22 |
+| cml_div2 track and hold pairs | -0.03 to +0.02 |
+| cml_div2 xmts, slave tail mirror (48 µm² of gate) | -0.51 |
+
+Larger inverters would load the 200 fF couplers and the amplifier's 1 kΩ loads, so a spread of half the present
+one needs about four times the gate area behind an amplifier with four times the current, or an offset-free first
+stage. That is the next change to the buffer; until it is made the I/Q goal holds on the present samples but has
+little margin over other draws.
 
 ## Detector and pump
 
