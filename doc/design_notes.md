@@ -346,10 +346,10 @@ branch before the merge, on the schematic cells with the capbank extracted.
 **The skew's spread leaves a die in twenty-five outside ±2 ps.** With the 29-MOSFET comp_bias (section
 Compensation bias), the six mismatch samples of run ci8 drew other values for every device after it and read
 -1.63 to +3.15 ps, where the same samples of the present netlist read -0.97 to +1.56 ps. With the 0.96 ps spread
-above, a die lies outside ±2 ps about once in twenty-five, so six samples all pass only about three times in four.
+above, a die lies outside ±2 ps about once in twenty-five, so six samples all pass only about four times in five.
 A gate offset of 5 mV on one device of the Q path at a time, at tt with no mismatch, moves the skew as below (run
 skew, schematic cells). Weighted by each device's Vth spread, which goes as one over the root of its gate area, the
-first inverter's PMOS and the second inverter of each buffer set most of the spread, and the amplifier pair and
+first inverter's PMOS and the second inverter's NMOS of each buffer set most of the spread, and the amplifier pair and
 the divider little.
 
 | Device, 5 mV on its gate | Skew moved (ps) |
