@@ -54,7 +54,7 @@ test: build unit reference signoff
 
 # the main job: the transistor loop locking at typical, on the drawn bank's extraction, with its progress as it runs
 loop: layout
-	$(PYTHON) scripts/follow_bench.py build/signoff/pll/spec/loop/tt/command.log -- signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) scripts/follow_bench.py build/loop/spec/loop/tt/command.log -- signoff sim signoff/pll.toml loop --corner tt --out build/loop
 
 # one bench at one corner while working
 bench: layout

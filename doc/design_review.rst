@@ -363,11 +363,13 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - comp_bias was held at an operating point in every oscillator staircase, so the drift and trim rows were
        judged with an ideal source in place of part of the block that carries the compensation.
      - high
-     - Every oscillator deck simulates the whole comp_bias, and the block is made smaller by design.
+     - Every oscillator deck simulates the whole comp_bias. A redesign with 29 of its 66 MOSFETs met every
+       figure that it moves but is held back, since it gives every later device other mismatch draws and the
+       I/Q skew's spread then showed on one sample (pending iq_skew_spread).
      - the vco and trim benches at every corner; tests/test_decks.py checks that an oscillator run instantiates
        the whole vco.
      - run: the vco bench at tt on the whole block read every figure of the held run of 08297bf to its fourth
-       digit (run vco_tt_base)
+       digit (run vco_tt_base); see the design notes, sections Compensation bias and Quadrature output
    * - R44
      - The clock buffers and tspc_div16 behind cml_div2 are capacitors and mirror diodes in the tank's runs.
      - low

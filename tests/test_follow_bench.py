@@ -35,3 +35,13 @@ def test_follow_prints_the_log_and_returns_the_exit_code(tmp_path):
     output = io.StringIO()
     assert follow_bench.follow([sys.executable, "-c", script], log, poll=0.05, output=output) == 3
     assert "# step one" in output.getvalue() and "locked = 1" in output.getvalue()
+
+
+def test_make_loop_follows_the_log_that_its_signoff_sim_writes():
+    makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if "follow_bench.py" in line)
+    words = line.split()
+    log = words[words.index("scripts/follow_bench.py") + 1]
+    out = words[words.index("--out") + 1]
+    corner = words[words.index("--corner") + 1]
+    assert log == f"{out}/spec/loop/{corner}/command.log"

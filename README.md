@@ -24,51 +24,51 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-08297bf (run ci7), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+96ca96d (run ci9), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
-its parallel fingers merged) and the other blocks from their schematics. Rows of the oscillator, spur, loop and
-trim benches are transistor figures; the oscillator staircases hold comp_bias at its operating point (section
-Benches). Rows of the model bench (ramps, lock time, bandwidth, margin) come from the loop model fitted to
-transistor runs at the same corner; the jitter row is an estimate from the noise budget on those transistor runs
-and the model's loop; logic rows are event-driven, and the flow rows come from the routed logic at the slow and
-fast corners. Limits are the specification's; the last nine rows are the project's own goals. Both configurations
-ended SIGNOFF PASS, with every fault caught.
+its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
+the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
+bandwidth, margin) come from the loop model fitted to transistor runs at the same corner; the jitter row is an
+estimate from the noise budget on those transistor runs and the model's loop; logic rows are event-driven, and the
+flow rows come from the routed logic at the slow and fast corners. Limits are the specification's; the last ten
+rows are the project's own goals. Both configurations ended SIGNOFF PASS, with every fault caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.91 | 19.72 | 12.64 |  | met |
+| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met |
 | power | ≤ 36 mW | 20.28 |  |  |  | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8835 | 0.8781 | 0.9327 |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met |
 | ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.33 |  | met |
+| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.35 |  | met |
 | bandwidth_low | ≥ 1.3 MHz | 2.034 | 2.092 | 2.023 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.156 |  | met |
-| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.97 |  | met |
-| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4655 |  | printed only |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6698 |  | met |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met |
+| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met |
+| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met |
 | coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
 | coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
 | band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.47 to 18.63 | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.56 to 18.85 | met |
 | tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met |
 | tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met |
-| drift | ≤ 20 MHz | 2.67 | 6.482 | 4.739 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7768 to 2.812 | met |
+| drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met |
 | drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |
-| ref_spur | ≤ -40 dBc | -100.6 | -103.2 | -85.33 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -105.2 to -80.35 | met |
+| ref_spur | ≤ -40 dBc | -102.5 | -101.6 | -85.18 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -106.1 to -80.97 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met |
-| settle_error | ≤ 0.5 MHz | 0.2358 | 0.3587 | 0.1562 |  | met |
+| settle_error | ≤ 0.5 MHz | 0.2362 | 0.3579 | 0.1565 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
 | slope_step | ≥ 4 MHz | 7.39 | 8.189 | 6.327 |  | met |
+| slope_step_tt | ≥ 4 MHz | 7.39 |  |  |  | met |
 | comp_jitter | ≤ 0.3 ps | 0.08926 |  |  |  | met |
 | bandwidth_tt | ≥ 1.3 MHz | 2.034 |  |  |  | met |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
@@ -80,51 +80,49 @@ Figures of the same run beside the rows, at tt unless stated:
 
 - **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 6 over the six mismatch samples; 7.4, 8.2 and 6.3
   MHz a code. Drift at code 0 is -43.6, -57.9 and -33.4 MHz with the compensation capacitors biased, and -59.4,
-  -72.3 and -48.2 MHz with them parked. Drift after trim is 2.7, 6.5 and 4.7 MHz, and 0.8 to 2.8 MHz over the
-  samples.
+  -72.3 and -48.2 MHz with them parked. Drift after trim is 2.7, 6.5 and 4.7 MHz, and 0.7 to 2.8 MHz over the
+  samples (vco bench).
 - **Compensation path.** vcomp's noise is 341, 35, 4.3 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
   gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
-- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.16 MHz against the 100 to 110 ns reading of a fresh run. With
-  comp_bias held, the first point reads within 0.0008 MHz of the whole oscillator's (held_error_mhz).
+- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.16 MHz against the 100 to 110 ns reading of a fresh run.
 - **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
-  (2.5 %; 3.0 % at ss_hot). The pump's onsets predict the short pulse pairs within 2.1 fC (2.4 fC at ff_cold). The
-  ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging each ramp's recorded edges in
-  Icarus, flags no loss of lock; the planted loss raises its unlock at every corner, and the logic's four failure
-  cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.03 to 2.15 MHz, with a -3 dB
-  frequency of 3.50 to 3.71 MHz, and the margin is at least 54.3° (51.9° at ss_hot). Lock takes 52.1 µs from
-  power-good at 27 °C at tt and at most 61.3 µs at any corner and temperature, through the logic in d_cosim: a
-  start whose band counts 513 against the 512 target takes one more search window (design notes, Loop model).
+  (2.5 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging
+  each ramp's recorded edges in Icarus, flags no loss of lock; the planted loss raises its unlock at every corner,
+  and the logic's four failure cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.02 to
+  2.16 MHz and the margin is at least 54.3° (51.9° at ss_hot). Lock takes at most 61.4 µs from power-good at any
+  corner and temperature, through the logic in d_cosim.
 - **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
-  output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot), the oscillator 0.40 ps, the filter 0.12 ps,
-  vcomp 0.10 ps and the assumed reference 0.075 ps. The free-running oscillator is at -102.0 dBc/Hz at 1 MHz
-  (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
-- **Pump.** Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and 105 °C (spur bench), and the spur bench's static
-  offset is +3.0, +4.3 and -0.0 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** Step at tt, transistors against model: peak 70.6 against 68.4 mV, 50 % rise 13.3 against
-  11.2 ns, 10 % settling 189 against 186 ns, so step_error_pct is 15.9 % (19.7 % at ss_hot, where the rise reads
-  16.2 against 13.0 ns). The model's step runs converged (5 ps largest step, edges landed to 0.1 ps). After its step the loop ends at -11.3 ps (-7.5 ps at ss_hot, -18.7 ps at ff_cold), moving
-  0.4 ps over its last 10 cycles. Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
-  gives up 64 cycles after the step, and the rest (+4.8, +6.7 and -0.9 ps) lies within 2.4 ps of the spur bench.
-  Its tank sidebands are -71.9 and -82.5 dBc at 125 and 250 MHz, against the spur bench's -100.6 dBc.
+  output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot) and the oscillator 0.40 ps. The free-running
+  oscillator is at -102.0 dBc/Hz at 1 MHz (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
+- **Spur and pump.** The spur bench now runs 4000 ns, and its figure moves by -0.05, +0.38 and +0.10 dB over the
+  last 1000 ns at tt, ss_hot and ff_cold (ref_spur_settle_db). Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and
+  105 °C, and the static offset is +2.8, +3.9 and -0.3 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** step_error_pct is 15.9, 19.7 and 12.9 %. After its step the loop ends at -11.3 ps (-7.5 ps at
+  ss_hot, -18.7 ps at ff_cold). Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
+  gives up 64 cycles after the step, and the rest is +4.8, +6.7 and -0.9 ps. Its tank sidebands are -71.9 and
+  -82.5 dBc at 125 and 250 MHz.
 - **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
-  clk2g and clk2g_q duty 47.5 to 51.2 % (quadrature bench).
+  clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). The skew's spread over mismatch seeds is about 0.96 ps, so the
+  goal of ±2 ps has little margin on other draws (pending iq_skew_spread).
 - **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
   buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 101.6 minutes on 8 cores in all, the pll sign-off's rows 89.3 and its faults 11.0,
-  with the capbank configuration beside it, on a machine whose 8 processors do about a third of the earlier
-  machine's work with every one busy. The rows used 648 CPU-minutes and the faults 54; 137 of the rows' 564 ngspice
-  runs were taken from another bench. With every core busy the transistor loop takes 48 to 53 minutes of wall time
-  a corner, the model bench 44 to 45, the noise bench 22 to 36, the vco bench 32 to 34 and 11 to 17 a mismatch
-  sample, the spur bench 7 to 10, the trim bench 3 at tt, the quadrature bench 2 to 4 and the flow 13. Every bench
-  stayed under half its time-out. On the same machine the run of fe2562d had taken 158 minutes and failed on a
-  time-out. On the earlier machine the run of eb295d1 took 54.2 minutes; this tree was not run there (design notes,
-  section CPU time of the sign-off).
+- **Minutes.** `.ci/run` took 52.7 minutes on 8 cores in all, on a machine whose reference run (one 56 ns oscillator
+  deck at tt, run alone) takes 17.8 CPU-seconds. The rows used 314.6 CPU-minutes and the faults 27.8, every run its
+  own bench's. The model bench took 21.5 to 22.3 minutes of wall time a corner, the transistor loop 14.7 to 18.3,
+  the noise bench 14.7 to 19.0, the vco bench 14.3 to 16.3 and 3.6 to 7.9 a mismatch sample, the spur bench 6.5 to
+  8.7 and the flow 6.0. Every bench stayed under half its time-out. On the slower machine, where the clean-clone
+  run of 08297bf took 101.6 minutes with runs shared between benches and part of comp_bias held, this tree was not
+  run; from the per-bench CPU time of the two machines it would take about 150 minutes there (design notes, section
+  CPU time of the sign-off, and pending ci_minutes).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
+
+Against the run of 08297bf, which shared runs between benches and held part of comp_bias, no row moved by more than
+a tenth of its margin (`scripts/compare_runs.py`, table in the design notes, section CPU time of the sign-off).
 
 When the capbank was first drawn, its extraction moved the figures of the schematic run (e536751) to those of
 the run of a9bc21e as below, printed by `scripts/compare_runs.py`.
