@@ -358,7 +358,8 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        runs at tt alone, for comp_jitter and for the compensation-sign fault (slope_step_tt).
      - every bench's ngspice runs, listed with their CPU seconds in its runs.txt and counted in CI's bench
        minutes; tests/test_decks.py.
-     - run: see the design notes, section CPU time of the sign-off
+     - run: the clean-clone run ci9 of 96ca96d, both configurations SIGNOFF PASS, every run its own bench's
+       (385 ngspice runs of the pll rows and 11 of the bank bench, 314.6 CPU-minutes); the sign-off's minutes stay open (pending ci_minutes)
    * - R43
      - comp_bias was held at an operating point in every oscillator staircase, so the drift and trim rows were
        judged with an ideal source in place of part of the block that carries the compensation.
@@ -386,7 +387,8 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
        their connections, since the extraction renames them.
      - tests/test_isf.py (a changed coil in the supplied netlist changes q_max; a netlist without one fails) and
        tests/test_noise.py (the bank's nodes on the schematic and on an extraction-like copy).
-     - run: the noise bench at tt on the extraction gives 0.845 ps, as before (run noise_tt)
+     - run: the noise bench on the extraction gives 0.845, 1.065 and 0.670 ps at tt, ss_hot and ff_cold (run ci9),
+       as before
    * - R46
      - The pump's band-limited noise is scaled by the on-time instead of its square.
      - medium
@@ -418,4 +420,4 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - low
      - Its opening lines name bandwidth_tt.
      - the fault's own run in the sign-off.
-     - run
+     - run (caught on bandwidth_tt in run ci9)

@@ -89,7 +89,7 @@ Figures of the same run beside the rows, at tt unless stated:
   (2.5 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging
   each ramp's recorded edges in Icarus, flags no loss of lock; the planted loss raises its unlock at every corner,
   and the logic's four failure cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.02 to
-  2.16 MHz and the margin is at least 54.3° (51.9° at ss_hot). Lock takes at most 61.4 µs from power-good at any
+  2.16 MHz and the margin is at least 54.3° (51.9° at ss_hot). Lock takes at most 61.35 µs from power-good at any
   corner and temperature, through the logic in d_cosim.
 - **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
   output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot) and the oscillator 0.40 ps. The free-running
@@ -291,6 +291,7 @@ which signoff checks against the schematic and Magic's capacitance. `make plots`
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
+| `make reference` | the reference run that names a machine's speed: one 56 ns oscillator deck at tt, alone, with its CPU seconds |
 | `make spur-settling CORNER=tt` | the spur bench's deck run for 6000 ns on the extracted bank, with ref_spur and the static offset read as the window ends every 500 ns from 1000 ns (outside CI, about 9 CPU minutes) |
 | `make ripple CORNER=tt` | the spur bench's deck with a locked loop's tank driven onto the varactor and the loop's own FB edge, against the same deck without them (a diagnostic, never in the sign-off; it reads the loop bench's folder) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, with its figures (about 10 minutes on 3 cores) |

@@ -91,7 +91,7 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 4. The logic releases hold and the loop pulls in. Lock rises after 256 reference cycles with the detector quiet.
    Lock takes 52 to 61 µs from power-good, depending on the path of the search. The search ends with the extra
    window on the next code (about 61 µs) unless its last trial was already that code (about 52 µs). The model
-   bench's worst figure is 61.3 µs at ff_cold (sign-off run of 08297bf), and the logic bench's cold starts lock at 60.9 µs (-40 °C) and
+   bench's worst figure is 61.35 µs at ff_cold (sign-off run of 96ca96d), and the logic bench's cold starts lock at 60.9 µs (-40 °C) and
    52.5 µs (27 °C).
 5. After a failed search, lock stays low and search failed stays set. Write the band register (for example with
    a band found by your own search), or power up from manual codes, and lock returns within about 5 µs of the
@@ -110,49 +110,49 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 08297bf (`signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone, run ci7) and is printed by `scripts/results_table.py --datasheet` from that run's
+Every figure below comes from the sign-off run of commit 96ca96d (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone, run ci9) and is printed by `scripts/results_table.py --datasheet` from that run's
 `spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
-schematics with estimated wire loads; the oscillator staircases hold comp_bias at its operating point, which reads
-within 0.001 MHz of the whole block (held_error_mhz). The model rows come from the behavioural loop fitted to those
-transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's distance inside the
-limit, in the row's unit. The last nine rows are the project's own goals.
+schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
+loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
+distance inside the limit, in the row's unit. The last ten rows are the project's own goals.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.91 | 19.72 | 12.64 |  | met | 0.28 | schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met | 0.272 | schematic with capbank extracted |
 | power | ≤ 36 mW | 20.28 |  |  |  | met | 15.7 | schematic with capbank extracted |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8835 | 0.8781 | 0.9327 |  | met | 0.528 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met | 0.528 | model fitted to schematic with capbank extracted |
 | ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met | 0.489 | model fitted to schematic with capbank extracted |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.33 |  | met | 8.67 | model fitted to schematic with capbank extracted |
+| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.35 |  | met | 8.65 | model fitted to schematic with capbank extracted |
 | bandwidth_low | ≥ 1.3 MHz | 2.034 | 2.092 | 2.023 |  | met | 0.723 | model fitted to schematic with capbank extracted |
-| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.156 |  | met | 0.844 | model fitted to schematic with capbank extracted |
-| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.97 |  | met | 1.88 | model fitted to schematic with capbank extracted |
-| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4655 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6698 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
+| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met | 1.88 | model fitted to schematic with capbank extracted |
+| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |  | model fitted to schematic with capbank extracted |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
 | coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
 | coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met | 0.21 | schematic with capbank extracted |
 | band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met | 12.1 | schematic with capbank extracted |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.47 to 18.63 | met | 16.4 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.56 to 18.85 | met | 16.2 | schematic with capbank extracted |
 | tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met | 9.04 | schematic with capbank extracted |
 | tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met | 10.2 | schematic with capbank extracted |
-| drift | ≤ 20 MHz | 2.67 | 6.482 | 4.739 |  | met | 13.5 | schematic with capbank extracted |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7768 to 2.812 | met | 17.2 | schematic with capbank extracted |
+| drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met | 13.5 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met | 17.2 | schematic with capbank extracted |
 | drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |  | schematic with capbank extracted |
-| ref_spur | ≤ -40 dBc | -100.6 | -103.2 | -85.33 |  | met | 45.3 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -105.2 to -80.35 | met | 40.3 | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -102.5 | -101.6 | -85.18 |  | met | 45.2 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -106.1 to -80.97 | met | 41 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met | 0.509 | routed logic, slow and fast corners |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met | 0.151 | routed logic, slow and fast corners |
-| settle_error | ≤ 0.5 MHz | 0.2358 | 0.3587 | 0.1562 |  | met | 0.141 | schematic with capbank extracted |
+| settle_error | ≤ 0.5 MHz | 0.2362 | 0.3579 | 0.1565 |  | met | 0.142 | schematic with capbank extracted |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met | 0 | schematic with capbank extracted |
 | slope_step | ≥ 4 MHz | 7.39 | 8.189 | 6.327 |  | met | 2.33 | schematic with capbank extracted |
+| slope_step_tt | ≥ 4 MHz | 7.39 |  |  |  | met | 3.39 | schematic with capbank extracted |
 | comp_jitter | ≤ 0.3 ps | 0.08926 |  |  |  | met | 0.211 | schematic with capbank extracted |
 | bandwidth_tt | ≥ 1.3 MHz | 2.034 |  |  |  | met | 0.734 | model fitted to schematic with capbank extracted |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met | 0 | model fitted to schematic with capbank extracted |
@@ -164,7 +164,7 @@ Other figures of the same run, at tt unless stated:
 
 | Figure | Value |
 |---|---|
-| Lock time from power-good | 52.1 µs at 27 °C at tt, at most 61.3 µs at any corner and temperature (model, band search through the logic); about 61 µs whenever the search ends with its extra window, as at -40 °C at tt |
+| Lock time from power-good | 52.1 µs at 27 °C at tt, at most 61.35 µs at any corner and temperature (model, band search through the logic); about 61 µs whenever the search ends with its extra window, as at -40 °C at tt |
 | Loop bandwidth | 2.02 to 2.16 MHz over every corner, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
 | Phase offset after a 300 ps step | -11.3 ps at 64 cycles (-7.5 ps at ss_hot, -18.7 ps at ff_cold, transistor loop), of which -16.1, -14.1 and -17.9 ps is the step's tail still settling; +4.8, +6.7 and -0.9 ps without it |
 | Kvco at the preset | 163.7 MHz/V (two transistor runs), 176.5 at ss_hot, 156.2 at ff_cold |
@@ -175,7 +175,7 @@ Other figures of the same run, at tt unless stated:
 
 | Spur at 125 MHz | tt | ss_hot | ff_cold | Method |
 |---|---|---|---|---|
-| ref_spur, the specification's figure | -100.6 dBc | -103.2 dBc | -85.3 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner; the spur from vctrl's ripple at 125 MHz |
+| ref_spur, the specification's figure | -102.5 dBc | -101.6 dBc | -85.2 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles, which moves by under 0.4 dB over the last 1000 ns |
 | Tank sideband of the transistor loop | -71.9 dBc | -74.1 dBc | -67.3 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
 
 The loop's sideband is what the PHY sees right after a phase step, and it is larger because the step's tail still
@@ -183,7 +183,7 @@ drives C1: 64 cycles after the step the pump delivers about 1.7 fC a cycle into 
 tt, and vctrl's 125 MHz content then predicts the sideband within 1.5 dB. The varactors' 8 GHz ripple on vctrl
 (about 50 mV peak to peak) moves the pump's offset by 3 to 6 ps and is not what sets the sideband. The loop's final
 offset after its step is -11.3, -7.5 and -18.7 ps, and -16.1, -14.1 and -17.9 ps of it is the tail, so the settled
-offset, +4.8, +6.7 and -0.9 ps, lies within 2.4 ps of the spur bench's +3.0, +4.3 and -0.0 ps.
+offset, +4.8, +6.7 and -0.9 ps, lies within 2.8 ps of the spur bench's +2.8, +3.9 and -0.3 ps.
 
 ### Quadrature output
 
@@ -196,8 +196,9 @@ its own 50 µA bias output.
 | clk2g_q duty | 49.8 % | 51.1 % | 47.5 % | 49.6 to 50.2 % |
 | Quadrature buffer and its divider load, supply power | 3.9 mW | | | |
 
-The skew is read over 40 to 60 ns of a run on the 4.0 GHz band with both buffers and both dividers (quadrature
-bench, schematic with the capbank extracted). The falling edges are not judged; over twelve mismatch seeds of the buffer alone they were at
+The skew is read over 40 to 60 ns of a run on the 4.0 GHz band with both buffers and both dividers (vco
+bench, schematic with the capbank extracted). The skew's spread over mismatch seeds is about 0.96 ps,
+so about one die in twenty-five lies outside ±2 ps. The falling edges are not judged; over twelve mismatch seeds of the buffer alone they were at
 most 2.3 ps apart.
 
 ### Jitter budget
@@ -221,7 +222,7 @@ devices are silent in transient, so no figure here comes from a transient's jitt
 | bank bias | 0.007 | 0.006 | 0.007 |
 | **total (root sum of squares)** | **0.845** | **1.065** | **0.670** |
 
-These come from the sign-off run of 08297bf.
+These come from the sign-off run of 96ca96d (run ci9).
 The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.8 at ff_cold), and the
 locked output at 2.0 GHz at -108.2 dBc/Hz at 1 MHz. The pump sets most of the figure, through its replica servo's
 own devices during the 5 % of each period that both branches conduct.
@@ -287,4 +288,4 @@ The picture is drawn from the GDS by `scripts/plot_layout.py` (`make plots`).
 | ![ramps](plots/ramps_tt.png) | the filter capacitor's voltage through the 1 ms temperature ramps, tt | model bench |
 | ![phase noise](plots/phase_noise_tt.png) | phase noise at the 2.0 GHz output by source, tt (an estimate) | noise bench |
 
-Each is drawn by its script in `scripts/` (`make plots`) from the sign-off run of 03c8212.
+Each is drawn by its script in `scripts/` (`make plots`) from the sign-off run of 96ca96d (run ci9).

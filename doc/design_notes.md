@@ -969,6 +969,112 @@ runs. The mismatch rows moved within their spreads: band_step_mismatch from 18.5
 MHz, drift_mismatch from 0.66 to 2.77 MHz to 0.78 to 2.81 MHz, and ref_spur_mismatch from -104.3 to -80.9 dBc to
 -105.2 to -80.4 dBc.
 
+**Seventh attempt: every bench its own, every block whole.** Runs taken from another bench and a held part of
+comp_bias gave figures that no bench of their own had made, so both are gone: every bench runs each deck that its
+figures need, and every oscillator deck simulates the whole comp_bias. The cut comes from structure instead, one
+lever at a time, each measured on this machine, whose reference run (one 56 ns oscillator deck at tt, run alone,
+`scripts/reference_run.py`) takes 17.8 CPU-seconds.
+
+- The vco bench reads the I/Q skew from one run of the oscillator with both buffers on its own 4.0 GHz band, and
+  the trim rows from its own readouts, so the quadrature bench and its nine band searches are gone, and the trim
+  bench runs at tt alone, for comp_jitter and the compensation-sign fault (row slope_step_tt). Its runs at ss_hot
+  and ff_cold and their two fault reruns took about 2.5 CPU-minutes each.
+- A mismatch sample reads bands 7 to 19 and widens 3 bands at a time until they span 3.90 to 4.10 GHz, instead of
+  bands 5 to 20 with a fall-back to all 32.
+- reltol 1e-3 against 1e-4 on one 15-point staircase at tt (`scripts/reltol_study.py`, schematic cells, run
+  reltol_study) saved 4.4 % of the CPU time and moved the frequency by up to 0.15 MHz, ten times a tenth of
+  settle_error's margin at ss_hot (0.014 MHz), so it is not kept. The transistor loop was not tried, since a tenth of
+  step_agreement's margin at ss_hot is 0.03 %.
+- A comp_bias of 29 MOSFETs took the reference run from 18.8 to 14.6 CPU-seconds and the rows from 314.6 to 264.7
+  CPU-minutes (run ci8, 45.3 minutes), but is held back (section Compensation bias).
+- The spur bench runs 4000 ns instead of 1500 ns, since its figure had not settled (section Detector and pump),
+  about 24 CPU-minutes more over its three corners and six samples.
+
+The clean-clone run of 96ca96d (run ci9, an empty HOME, CI=true) took 52.7 minutes on 8 cores, with both
+configurations SIGNOFF PASS, 38 of 38 rows, 12 of 12 goals and every fault caught, and every bench under half its
+time-out. Its budget, from CI's bench minutes (the logic bench's Icarus and the flow's OpenROAD are not counted by
+their benches):
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point |
+|---|---|---|---|---|
+| model | 3 corners | 93 | 67.3 | 21.5 to 22.2 |
+| loop | 3 corners | 35 | 50.3 | 14.7 to 18.3 |
+| vco | 3 corners | 75 | 44.6 | 14.3 to 16.3 |
+| vco | 6 mismatch samples | 76 | 36.7 | 3.6 to 7.9 |
+| spur | 3 corners | 14 | 22.0 | 8.0 to 8.7 |
+| spur | 6 mismatch samples | 18 | 41.5 | 6.5 to 7.4 |
+| noise | 3 corners | 65 | 36.4 | 14.7 to 19.0 |
+| trim | tt | 9 | 3.5 | 2.5 |
+| bank (capbank configuration) | 3 corners | 11 | 12.3 | 7.3 to 13.2 |
+| logic | no corners | Icarus, not counted | | 2.1 |
+| flow | no corners | OpenROAD, not counted | | 6.0 |
+| fault comp_sign (trim at tt) | 1 | 9 | 3.3 | 2.3 |
+| fault pump_mirror (model at tt) | 1 | 31 | 24.6 | 7.5 |
+| fault search_compare (logic) | 1 | Icarus, not counted | | 2.3 |
+
+That is 314.6 CPU-minutes for the rows and 27.8 for the faults. The slower machine was not met in this work. On it,
+the clean-clone run of fe2562d, with every bench its own and comp_bias whole as here, took 51.9 to 64.6
+CPU-minutes a corner for the loop bench and 54.4 to 60.1 for the model bench, against 15.6 to 18.7 and 21.1 to 24.4
+here, so it runs these benches 2.5 to 3.5 times slower with every core busy. At three times, this tree needs about
+1,000 CPU-minutes there, about 150 minutes on 8 cores, past the landing's 120 minutes and far past the aim of 60.
+The aim needs the rows and faults within about 140 CPU-minutes on this machine, less than half of today's. The
+levers left are the clock buffers' skew spread, so that the smaller comp_bias can come in (about 50 CPU-minutes),
+and the benches' repeated decks that their own rows need: the band search in four benches and the preset band's
+sweep in three (about 0.8 and 1.4 CPU-minutes a bench and corner), the model's three 1 ms ramps (6.6 a corner), and the
+spur's mismatch samples (6 to 7 each). ci_minutes stays open with these figures.
+
+Against the run of 08297bf, whose figures come from the README of 8c630ca, no row moved by more than a tenth of
+the margin that it had (`scripts/compare_runs.py`). The spur rows moved the most, by the longer run (-100.6 to
+-102.5 dBc at tt, -103.2 to -101.6 dBc at ss_hot). The mismatch rows of the vco bench moved within their spreads,
+because the held staircases had drawn other mismatch for the devices after comp_bias.
+
+| Row | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now | samples before | samples now |
+|---|---|---|---|---|---|---|---|---|
+| lock_typical | 1 | 1 |  |  |  |  |  |  |
+| loop_lock | 1 | 1 | 1 | 1 | 1 | 1 |  |  |
+| step_agreement | 15.91 | 15.91 | 19.72 | 19.73 | 12.64 | 12.89 |  |  |
+| power | 20.28 | 20.28 |  |  |  |  |  |  |
+| ramp_vctrl_low | 0.8835 | 0.8836 | 0.8781 | 0.8781 | 0.9327 | 0.9327 |  |  |
+| ramp_vctrl_high | 0.8961 | 0.8961 | 0.8864 | 0.8864 | 0.9614 | 0.9614 |  |  |
+| ramp_unlocks | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| lock_time | 61.3 | 61.3 | 61.25 | 61.25 | 61.33 | 61.35 |  |  |
+| bandwidth_low | 2.034 | 2.034 | 2.092 | 2.092 | 2.023 | 2.023 |  |  |
+| bandwidth_high | 2.15 | 2.15 | 2.141 | 2.141 | 2.156 | 2.157 |  |  |
+| phase_margin | 54.28 | 54.28 | 51.88 | 51.88 | 55.97 | 55.96 |  |  |
+| ramp_offcode | 0.5114 | 0.5114 | 0.497 | 0.497 | 0.4655 | 0.4654 |  |  |
+| jitter | 0.8454 | 0.8454 | 1.065 | 1.065 | 0.6698 | 0.6699 |  |  |
+| coverage_low | 3.657 | 3.657 | 3.534 | 3.534 | 3.738 | 3.738 |  |  |
+| coverage_high | 4.345 | 4.345 | 4.31 | 4.31 | 4.358 | 4.358 |  |  |
+| band_step | 18.68 | 18.68 | 22.93 | 22.93 | 15.89 | 15.89 |  |  |
+| band_step_mismatch |  |  |  |  |  |  | 18.47 to 18.63 | 18.56 to 18.85 |
+| tune_up | 67.21 | 67.21 | 64.04 | 64.04 | 68.9 | 68.9 |  |  |
+| tune_down | 67.49 | 67.49 | 68.44 | 68.44 | 65.24 | 65.24 |  |  |
+| drift | 2.67 | 2.668 | 6.482 | 6.482 | 4.739 | 4.733 |  |  |
+| drift_mismatch |  |  |  |  |  |  | 0.7768 to 2.812 | 0.6593 to 2.766 |
+| drift_uncompensated | 43.62 | 43.62 | 57.87 | 57.87 | 33.44 | 33.44 |  |  |
+| ref_spur | -100.6 | -102.5 | -103.2 | -101.6 | -85.33 | -85.18 |  |  |
+| ref_spur_mismatch |  |  |  |  |  |  | -105.2 to -80.35 | -106.1 to -80.97 |
+| logic_failures | 0 | 0 |  |  |  |  |  |  |
+| logic_reset | 0 | 0 |  |  |  |  |  |  |
+| route_violations | 0 | 0 |  |  |  |  |  |  |
+| antenna_violations | 0 | 0 |  |  |  |  |  |  |
+| setup_slack | 0.5095 | 0.5095 |  |  |  |  |  |  |
+| hold_slack | 0.1512 | 0.1512 |  |  |  |  |  |  |
+| settle_error | 0.2358 | 0.2362 | 0.3587 | 0.3579 | 0.1562 | 0.1565 |  |  |
+| trim_acts | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| slope_step | 7.39 | 7.39 | 8.189 | 8.189 | 6.327 | 6.327 |  |  |
+| slope_step_tt |  | 7.39 |  |  |  |  |  |  |
+| comp_jitter | 0.08926 | 0.08926 |  |  |  |  |  |  |
+| bandwidth_tt | 2.034 | 2.034 |  |  |  |  |  |  |
+| ramp_loss_flagged | 1 | 1 | 1 | 1 | 1 | 1 |  |  |
+| logic_cases_model | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| iq_skew | 0.0004573 | 0.0004573 | 0.002965 | 0.002965 | 0.009943 | 0.009943 |  |  |
+| iq_skew_mismatch |  |  |  |  |  |  | -0.9734 to 1.563 | -0.9734 to 1.563 |
+| trim_code |  | 6 |  | 7 |  | 5 |  |  |
+
+`*`: moved by more than 10% of the margin that the row had.
+rows moved by more than a tenth of their margin: none
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
