@@ -1091,3 +1091,13 @@ for the rows and 29 for the faults).
 On a clean clone of fe2562d on the slower machine, with an empty HOME and the whole CI running beside it, the first
 command printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 48.0 minutes. On a clean clone of 08297bf on the same machine, with an empty
 HOME and nothing else running, it printed `locked=1`, step_agreement 15.91 % and power 20.28 mW in 23.9 minutes.
+
+`make loop` printed nothing between signoff's start and its summary line, so it now runs `signoff sim` under
+`scripts/follow_bench.py`, which prints each line of the bench's log as it comes, with the minutes since the start.
+Its first form followed build/signoff/pll, while `signoff sim` writes to a folder of its own (build/signoff/pll.sim.loop),
+so it printed nothing; `make loop` now names that folder (`--out build/loop`), and a unit test checks that the log it
+follows lies in the folder that it names. On a clean clone of 1049b0f, with an empty HOME and nothing else running
+on a machine whose reference run takes 17.8 CPU-seconds, the first command printed the bench's progress, then
+`locked=1`, step_agreement 15.91 % and power 20.28 mW after 12.3 minutes, pip and the layout included. The second
+command is the run ci9 of 96ca96d (52.7 minutes); the commits after it change the docs, the pending list and the
+`make loop` target alone.
