@@ -192,11 +192,12 @@ def spur_bench(setup):
     if not state["locked"]:
         raise SimulationError(f"the spur loop did not lock: worst offset {state['worst_offset'] * 1e12:.0f} ps")
     ripple = measure.tone_amplitude(time, vctrl, decks.REFERENCE_HZ, 32)
-    report("ref_spur_dbc", measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ))
+    spur = measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ)
+    report("ref_spur_dbc", spur)
     # the same figure 1000 ns earlier, which shows that the loop had settled
     earlier = measure.spur_by_window(time, reference, feedback, vctrl, gain, decks.REFERENCE_HZ,
                                      [(SPUR_STOP_NS - SPUR_SETTLE_NS) * 1e-9], vdd / 2)[0]
-    report("ref_spur_settle_db", measure.spur_dbc(ripple, gain, decks.REFERENCE_HZ) - earlier["ref_spur_dbc"])
+    report("ref_spur_settle_db", spur - earlier["ref_spur_dbc"])
     report("ripple_uv", ripple * 1e6)
     report("kvco_mhz_per_v", gain / 1e6)
     report("static_offset_ps", state["final_offset"] * 1e12)

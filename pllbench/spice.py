@@ -171,9 +171,9 @@ def printed(log, name):
 
 
 def definitions(text):
-    """The cards outside any subcircuit, and every definition of each subcircuit by name, in order, each a list of
-    its cards with comments and blank lines left out. A subcircuit counts once its .ends is read."""
-    top, subcircuits, name, cards = [], {}, None, []
+    """Every definition of each subcircuit by name, in order, each a list of its cards with comments and blank
+    lines left out. A subcircuit counts once its .ends is read."""
+    subcircuits, name, cards = {}, None, []
     for line in text.splitlines():
         card = " ".join(line.split("$")[0].split()).lower()
         if not card or card.startswith("*"):
@@ -181,20 +181,18 @@ def definitions(text):
         words = card.split()
         if words[0] == ".subckt":
             name, cards = words[1], []
-        if name is None:
-            top.append(card)
-        else:
+        if name is not None:
             cards.append(card)
         if words[0] == ".ends" and name is not None:
             subcircuits.setdefault(name, []).append(cards)
             name = None
-    return top, subcircuits
+    return subcircuits
 
 
 def _subcircuits(text):
     """Each .subckt of a netlist by name, its cards with comments and blank lines dropped; where a name is defined
     twice, the last definition stands."""
-    return {name: bodies[-1] for name, bodies in definitions(text)[1].items()}
+    return {name: bodies[-1] for name, bodies in definitions(text).items()}
 
 
 def subcircuit_names(netlist):
