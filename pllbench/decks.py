@@ -270,18 +270,23 @@ xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd
 """
 
 
+# the spur deck's largest time step: the ripple is read at 125 MHz, and at 100 ps the spur moved 0.3 dB from its
+# 20 ps reading at tt and ff_cold (runs spurstep and spurstep_ff) for 58 % less CPU time
+SPUR_LARGEST_PS = 100
+
 SPUR_TANK = """vtankp tankp 0 dc 0.9
 vtankn tankn 0 dc 0.9"""
 
 
 def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20, tank=SPUR_TANK, probes="v(ref) v(fb) v(vctrl)",
-              sharpness=30):
+              sharpness=30, largest_ps=SPUR_LARGEST_PS):
     """Detector, pump and filter on transistors, closed through an oscillator of the measured gain.
 
     The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles.
     tank holds the sources of the varactor's tank nodes, tankp and tankn; v(deviation) is the carrier's phase
     error in cycles, for a tank that follows the loop's phase. sharpness sets the feedback clock's edge: its slope at
-    vdd / 2 is vdd / 2 times sharpness times 2 pi times the reference frequency."""
+    vdd / 2 is vdd / 2 times sharpness times 2 pi times the reference frequency. largest_ps bounds the time step; the
+    truncation error sets it near every edge."""
     return f"""* Reference spur loop
 {includes}
 {bias_fixture()}
@@ -300,7 +305,7 @@ rfeedback fbsource fb 100
 .ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
 {save_card(probes)}
 {OPTIONS}
-.tran {step_ps}p {stop_ns}n 0 {step_ps}p
+.tran {step_ps}p {stop_ns}n 0 {largest_ps}p
 .control
 run
 wrdata spur.txt {probes}

@@ -171,12 +171,16 @@ def fit_law(data, order=VARACTOR_ORDER):
 
 
 def polynomial_fit(controls, temperatures, values, order=3):
-    """Coefficients c[k][j] of sum c[k][j] x^k dT^j (x = control - CENTRE, j to 2), least squares."""
+    """Coefficients c[k][j] of sum c[k][j] x^k dT^j (x = control - CENTRE, j to 2), least squares. With fewer
+    than three temperatures the powers of dT stop at their count less one, and the rest are zero."""
     x = np.asarray(controls, dtype=float) - CENTRE
     dt = np.asarray(temperatures, dtype=float) - TNOM
-    columns = [x ** k * dt ** j for k in range(order + 1) for j in range(3)]
+    powers = min(3, len(np.unique(dt)))
+    columns = [x ** k * dt ** j for k in range(order + 1) for j in range(powers)]
     solution, *_ = np.linalg.lstsq(np.stack(columns, axis=1), np.asarray(values, dtype=float), rcond=None)
-    return solution.reshape(order + 1, 3)
+    coefficients = np.zeros((order + 1, 3))
+    coefficients[:, :powers] = solution.reshape(order + 1, powers)
+    return coefficients
 
 
 def polynomial_value(coefficients, control, temperature):
@@ -343,12 +347,14 @@ def pump_deck(includes, vdd, temperatures=TEMPERATURES):
     return "\n".join(lines)
 
 
-def measure_pump(setup, vdd, onsets=True):
+def measure_pump(setup, vdd, onsets=True, pulse_temperatures=TEMPERATURES):
     """The pump's static currents, the filter and the control node, and unless onsets is False the onsets fitted
-    to short pulses; a model used only for its linearised loop needs no onsets."""
+    to short pulses at pulse_temperatures; a model used only for its linearised loop needs no onsets. Onsets
+    pulsed at one temperature hold at that temperature alone."""
     # the static sweep, the short pulses and the node's capacitance are independent runs, so they go side by side
     with ThreadPoolExecutor(2) as pool:
-        pulsing = pool.submit(pump_charge.measure_pulses, setup, vdd, pump_charge.fit_schedule()) if onsets else None
+        pulsing = (pool.submit(pump_charge.measure_pulses, setup, vdd, pump_charge.fit_schedule(), pulse_temperatures)
+                   if onsets else None)
         node_run = pool.submit(setup.run, "model_node", decks.pump_deck(setup.includes(), vdd / 2))
         log = setup.run("model_pump", pump_deck(setup.includes(), vdd))
         pulses, node_log = pulsing.result() if onsets else None, node_run.result()
@@ -554,7 +560,8 @@ def characterise_at(setup, band, sweep, temperature, vdd, onsets=True):
     terms = np.polynomial.polynomial.polyfit(controls - CENTRE, capacitance(values), VARACTOR_ORDER)
     law = FrequencyLaw((float(terms[0]), 0.0, 0.0), (0.0,) * 5, tuple((float(term), 0.0, 0.0) for term in terms[1:]), (0.0, 0.0))
     residual = float(np.max(np.abs(law.frequency(band, controls, temperature) - values)))
-    pump, loop_filter, _ = measure_pump(setup, vdd, onsets)
+    # pulse the pump at this temperature alone, since the loop never leaves it
+    pump, loop_filter, _ = measure_pump(setup, vdd, onsets, (temperature,))
     delays = measure_delays(setup, vdd, temperature, band)
     return LoopModel(law, pump, loop_filter, delays, vdd), residual
 

@@ -225,7 +225,8 @@ def main(arguments=None):
 
     def run(case):
         tank, step, sharpness = case_deck(case, record, options.scale, edge)
-        deck = decks.spur_deck(setup.includes(), record["control"], record["gain"], vdd, STOP_NS, step, tank, PROBES, sharpness)
+        deck = decks.spur_deck(setup.includes(), record["control"], record["gain"], vdd, STOP_NS, step, tank, PROBES, sharpness,
+                               largest_ps=step)
         deck = deck.replace("wrdata spur.txt", f"wrdata {case}.txt")
         progress(f"running case {case}")
         setup.run(case, deck)

@@ -100,6 +100,18 @@ def test_pump_polynomial():
     assert fit.polynomial_value(table, 1.2, 60) == pytest.approx(100e-6 + 1.5e-6 - 0.081e-6 + 6.6e-7, rel=1e-9)
 
 
+def test_pump_polynomial_one_temperature():
+    print("pump polynomial from one temperature holds its values there")
+    controls = np.linspace(0.6, 1.2, 5)
+    truth = 30e-12 - 8e-12 * (controls - 0.9) + 20e-12 * (controls - 0.9) ** 2
+    table = fit.polynomial_fit(controls, [105] * 5, truth, order=2)
+    assert np.all(table[:, 1:] == 0)
+    assert table[1][0] == pytest.approx(-8e-12, rel=1e-6)
+    assert fit.polynomial_value(table, 1.05, 105) == pytest.approx(30e-12 - 1.2e-12 + 0.45e-12, rel=1e-9)
+    # slope sign
+    assert fit.polynomial_value(table, 0.75, 105) > fit.polynomial_value(table, 1.05, 105)
+
+
 def test_temperature_interpolation():
     print("quadratic and line through temperatures")
     c0, c1, c2 = fit.quadratic_through((-40, 27, 105), [1 - 67 * 0.01 + 67 ** 2 * 1e-4, 1.0, 1 + 78 * 0.01 + 78 ** 2 * 1e-4])
