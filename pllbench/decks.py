@@ -90,7 +90,7 @@ cphyq clk2g_q 0 100f"""
     return f"""vsupply vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd 0 bias
-* terminate the pump's bias output as the pump's own input would
+* end the pump's bias line in a diode; the whole pump there moves no reading (scripts/pump_bias_standin.py)
 xcpload ibias_cp ibias_cp 0 0 {BIAS_DIODE}
 xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd 0 vco
 xdiv vp vn ip in qp qn ibias_div vdd 0 cml_div2
