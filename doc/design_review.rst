@@ -376,9 +376,12 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - low
      - None needed. The oscillator meets its real next stage, cml_div2, and the stand-in is the stage after it,
        which scripts/buffer_standin.py shows leaves the tank within 0.013 to 0.041 MHz at a 2.5 ps step. Every
-       deck whose figure depends on the buffers or dividers keeps them as transistors.
-     - scripts/buffer_standin.py, a recorded study outside CI.
-     - run (study recorded in the design notes, section Oscillator settling)
+       deck whose figure depends on the buffers or dividers keeps them as transistors. The bias block's pump
+       output ends in a diode in the oscillator decks, and scripts/pump_bias_standin.py shows that the whole pump
+       there moves no reading by 0.1 kHz at tt and ss_hot.
+     - scripts/buffer_standin.py and scripts/pump_bias_standin.py, recorded studies outside CI.
+     - run (studies recorded in the design notes, section Oscillator settling; runs pump_bias_tt and
+       pump_bias_ss_hot for the pump's bias line)
    * - R45
      - The noise bench read the coil from analog/coil.spice and took the schematic capbank, so a fault in either
        would not reach the jitter row.

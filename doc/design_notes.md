@@ -295,6 +295,13 @@ one tt staircase run side by side took 82 to 88 CPU-seconds with the buffers and
 quadrature and loop benches, the noise bench's edge, ISF and delay decks, and the model's delay deck keep both
 buffers.
 
+**The pump's bias line in the oscillator decks.** The oscillator decks have no pump, so the bias block's pump
+output ends in a small diode (W/L = 4/1 µm) where the pump's own input is a 45/6 µm diode with its mirrors' gates.
+The same staircase with that line ended in the diode, in a copy of the pump's input diode, and in the whole pump
+with its output held at vdd / 2 and both switches off read the same to 0.1 kHz at every point, at tt and ss_hot
+(scripts/pump_bias_standin.py, runs pump_bias_tt and pump_bias_ss_hot, schematic cells). The bias block's outputs
+are separate mirror branches, so the line's voltage does not reach the tank.
+
 **comp_bias cost over a third of every oscillator run.** On the 56 ns trim readout at tt, run alone, the deck took
 61 CPU-seconds with the whole oscillator, 32 with vcomp forced by an ideal source and 48 with cml_div2 replaced by
 capacitors, with the same number of time points and Newton iterations in each: comp_bias's 66 transistors were
