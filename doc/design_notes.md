@@ -376,6 +376,31 @@ one needs about four times the gate area behind an amplifier with four times the
 stage. That is the next change to the buffer; until it is made the I/Q goal holds on the present samples but has
 little margin over other draws.
 
+**A wider study puts the spread at 1.46 ps.** A seeded Monte-Carlo of the I/Q path alone (the bias block, cml_div2
+driven by a tank stand-in of 0.56 V a side at 4.0 GHz through 100 Ω, both buffers, both tspc_div16 and the 100 fF
+PHY loads, seeds 1 to 24 at tt, schematic cells, run folders under /work/runs/skew outside the project) reads a
+standard deviation of 1.46 ps and a worst seed of -3.48 ps. The 0.96 ps above came from 12 seeds. With mismatch
+switched on in one cell at a time (a `.param MC_MM_SWITCH=0` inside each other subcircuit), the figures are as
+below.
+
+| Mismatch only in | Spread (ps) |
+|---|---|
+| every cell | 1.46 |
+| cml_div2 | 0.71 |
+| both cml2cmos | 1.28 |
+| the bias block (ibias_buf and ibias_bufq) | 0.67 |
+
+The bias output of the Q buffer moves the skew by 0.76 ps for 5 mV, because the amplifier's tail current sets both
+its falling edge and the divider's load. In this ngspice a device with m = N draws the mismatch of one finger unless
+mult = N is given as well (checked on one mirror: m = 40 spread like a single finger, W = 160 µm about six times
+less), so the bias outputs (m = 10), the buffer's tail (m = 40) and the divider's tails (m = 24) are simulated with
+more spread than the drawn devices have. Resizing the buffer barely moves each device's sensitivity, since the
+first inverter's input edge is set by the amplifier pair. The best buffer tried, with a 2 mA tail, half the load
+resistance, 24/8 µm first inverters behind 400 fF couplers and 18/6 µm second inverters, reads 1.05 ps, but it adds
+about 2.5 mA for the two buffers (about 4.6 mW at tt) and puts clk2g's duty at 51.8 % at ss_hot against 51.1 %
+today, so it was not kept. The next steps are mult on every multi-finger device, larger divider clock pairs, and
+one bias output for both buffers (pending item iq_skew_spread).
+
 ## Detector and pump
 
 **Up and down currents differ with vctrl.** Channel-length modulation of the current sources leaves about ±3 %
