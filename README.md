@@ -24,7 +24,7 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-96ca96d (run ci9), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+1bb621f (run ci10), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
 the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
@@ -57,8 +57,8 @@ rows are the project's own goals. Both configurations ended SIGNOFF PASS, with e
 | drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met |
 | drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met |
 | drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |
-| ref_spur | ≤ -40 dBc | -102.5 | -101.6 | -85.18 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -106.1 to -80.97 | met |
+| ref_spur | ≤ -40 dBc | -102.2 | -100.2 | -85.46 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -108.9 to -80.89 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
@@ -94,28 +94,29 @@ Figures of the same run beside the rows, at tt unless stated:
 - **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
   output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot) and the oscillator 0.40 ps. The free-running
   oscillator is at -102.0 dBc/Hz at 1 MHz (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
-- **Spur and pump.** The spur bench now runs 4000 ns, and its figure moves by -0.05, +0.38 and +0.10 dB over the
-  last 1000 ns at tt, ss_hot and ff_cold (ref_spur_settle_db). Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and
-  105 °C, and the static offset is +2.8, +3.9 and -0.3 ps at tt, ss_hot and ff_cold.
+- **Spur and pump.** The spur bench runs 4000 ns with its time step bounded at 100 ps, and its figure moves by
+  +0.25, +0.74 and -0.06 dB over the last 1000 ns at tt, ss_hot and ff_cold (ref_spur_settle_db). At the 20 ps
+  bound of run ci9 it read -102.5, -101.6 and -85.2 dBc. Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and
+  105 °C, and the static offset is +2.9, +3.7 and +0.2 ps at tt, ss_hot and ff_cold.
 - **Transistor loop.** step_error_pct is 15.9, 19.7 and 12.9 %. After its step the loop ends at -11.3 ps (-7.5 ps at
   ss_hot, -18.7 ps at ff_cold). Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
   gives up 64 cycles after the step, and the rest is +4.8, +6.7 and -0.9 ps. Its tank sidebands are -71.9 and
   -82.5 dBc at 125 and 250 MHz.
 - **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
-  clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). The skew's spread over mismatch seeds is about 0.96 ps, so the
-  goal of ±2 ps has little margin on other draws (pending iq_skew_spread).
+  clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). Over 24 mismatch seeds of the I/Q path alone the skew's spread
+  is 1.46 ps, so the goal of ±2 ps has little margin on other draws (pending iq_skew_spread).
 - **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
   buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 52.7 minutes on 8 cores in all, on a machine whose reference run (one 56 ns oscillator
-  deck at tt, run alone) takes 17.8 CPU-seconds. The rows used 314.6 CPU-minutes and the faults 27.8, every run its
-  own bench's. The model bench took 21.5 to 22.3 minutes of wall time a corner, the transistor loop 14.7 to 18.3,
-  the noise bench 14.7 to 19.0, the vco bench 14.3 to 16.3 and 3.6 to 7.9 a mismatch sample, the spur bench 6.5 to
-  8.7 and the flow 6.0. Every bench stayed under half its time-out. On the slower machine, where the clean-clone
-  run of 08297bf took 101.6 minutes with runs shared between benches and part of comp_bias held, this tree was not
-  run; from the per-bench CPU time of the two machines it would take about 150 minutes there (design notes, section
+- **Minutes.** `.ci/run` took 51.7 minutes on 8 cores in all (run ci10, with other work on the machine for most of
+  it), on a machine whose reference run (one 56 ns oscillator deck at tt, run alone) takes 16.4 CPU-seconds. The
+  rows used 255.1 CPU-minutes and the faults 24.1, every run its own bench's. The model bench took 25.2 to 26.8
+  minutes of wall time a corner, the noise bench 16.9 to 25.0, the transistor loop 14.5 to 15.7, the vco bench 16.0
+  to 19.2 and 3.2 to 6.7 a mismatch sample, the spur bench 3.8 to 5.3 and the flow 5.5. Every bench stayed under half
+  its time-out. The slower machine was not met. Scaled by the reference run and by the per-bench CPU time of the two
+  machines in the runs of eb295d1 and fe2562d, this tree would take about 130 minutes there (design notes, section
   CPU time of the sign-off, and pending ci_minutes).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and

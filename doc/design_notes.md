@@ -1107,6 +1107,60 @@ because the held staircases had drawn other mismatch for the devices after comp_
 `*`: moved by more than 10% of the margin that the row had.
 rows moved by more than a tenth of their margin: none
 
+**Eighth attempt: the spur deck's step and the loop's pulses.** Two levers were kept, each measured on one bench
+at one corner first.
+
+- The spur deck bounded its time step at 20 ps over its 4000 ns, so that ngspice took about 223,000 points. At a
+  100 ps bound the truncation error still sets the step near every edge, and the deck takes about 90,000 points and
+  58 % less CPU time. On the same deck the spur read -102.55 against -102.24 dBc at tt and -85.10 against
+  -84.95 dBc at ff_cold (runs spurstep and spurstep_ff, schematic cells), and the bench at tt read -102.19 dBc in
+  3.5 CPU-minutes against 6.6 (run spur_tt_step100). A tenth of the row's margin is 4.5 dB. In the sign-off run
+  below the spur moved from -102.5, -101.6 and -85.2 dBc to -102.2, -100.2 and -85.5 dBc, and its change over the
+  last 1000 ns (ref_spur_settle_db) is +0.25, +0.74 and -0.06 dB, where at 20 ps it was under 0.4 dB at every
+  corner. `make spur-settling` now runs the same 100 ps bound; its recorded table (section Detector and pump) was
+  made at 20 ps.
+- The loop bench fits its model to the pump's short pulses at its own temperature alone, since its loop never leaves
+  that temperature. Two of its three pulse runs (about 35 CPU-seconds each) are gone at every corner. The loop bench
+  at ss_hot printed every figure of run ci9 to its last digit, step_error_pct 19.7279 % (run loop_ss_hot_pulses).
+  A pump fit from one temperature keeps no temperature terms (tests/test_model.py).
+
+Three levers were tried and not kept. reltol 1e-3 against 1e-4 on the model's 1 ms ramp at tt took 3.5 % fewer
+time points and moved its lowest vctrl by 0.1 mV (run rampsteps), since the ramp's points are set by the detector's
+and pump's edges, about 32 a reference cycle. The logic flow at 25 % core utilisation instead of 40 % routes without
+the router's stubborn-tile pass and antenna reroute and takes about 430 against 710 to 860 CPU-seconds (runs under
+/work/runs/flowcut, outside the project), but its core grows from 64,348 to 102,473 µm², a cost in area that the
+sign-off's minutes do not justify; it is not merged. The I/Q skew study above found the spread larger than
+thought (1.46 ps), so the 29-MOSFET comp_bias stays held back. Work on the noise bench's ISF and offset runs was
+under way and is not in this run.
+
+The clean-clone run of 1bb621f (run ci10, an empty HOME, CI=true, with a study running beside it for most of its
+time) took 51.7 minutes on 8 cores of a machine whose reference run takes 16.4 CPU-seconds. Both configurations
+ended SIGNOFF PASS, with 38 of 38 rows, 12 of 12 goals and every fault caught, and every bench under half its
+time-out. Its budget, from CI's bench minutes:
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point |
+|---|---|---|---|---|
+| model | 3 corners | 93 | 61.0 | 25.2 to 26.8 |
+| loop | 3 corners | 29 | 39.4 | 14.5 to 15.7 |
+| vco | 3 corners | 75 | 40.0 | 16.0 to 19.2 |
+| vco | 6 mismatch samples | 76 | 33.5 | 3.2 to 6.7 |
+| noise | 3 corners | 65 | 32.4 | 16.9 to 25.0 |
+| spur | 3 corners | 14 | 12.4 | 4.5 to 5.3 |
+| spur | 6 mismatch samples | 18 | 23.0 | 3.8 to 4.5 |
+| trim | tt | 9 | 3.2 | 2.2 |
+| bank (capbank configuration) | 3 corners | 11 | 10.2 | 10.4 to 14.7 |
+| logic | no corners | Icarus, not counted | | 1.8 |
+| flow | no corners | OpenROAD, not counted | | 5.5 |
+| fault comp_sign (trim at tt) | 1 | 9 | 3.0 | 2.1 |
+| fault pump_mirror (model at tt) | 1 | 31 | 21.2 | 6.4 |
+| fault search_compare (logic) | 1 | Icarus, not counted | | 2.1 |
+
+That is 255.1 CPU-minutes for the rows and 24.1 for the faults. Scaled to run ci9's machine by the reference runs
+(17.8 against 16.4 CPU-seconds) it is about 303 CPU-minutes against 342, so the two levers cut about 11 %. At the
+slower machine's 2.5 to 3.5 times, this tree needs about 130 minutes there, against the aim of 60 and past the 90
+asked. Against the README of 8c630ca no row moved by more than a tenth of its margin (`scripts/compare_runs.py`);
+the spur rows moved the most, as above. ci_minutes stays open.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
