@@ -1130,8 +1130,13 @@ and pump's edges, about 32 a reference cycle. The logic flow at 25 % core utilis
 the router's stubborn-tile pass and antenna reroute and takes about 430 against 710 to 860 CPU-seconds (runs under
 /work/runs/flowcut, outside the project), but its core grows from 64,348 to 102,473 µm², a cost in area that the
 sign-off's minutes do not justify; it is not merged. The I/Q skew study above found the spread larger than
-thought (1.46 ps), so the 29-MOSFET comp_bias stays held back. Work on the noise bench's ISF and offset runs was
-under way and is not in this run.
+thought (1.46 ps), so the 29-MOSFET comp_bias stays held back. The noise bench's ISF as one kicked run at a 2.5 ps step, each kick read against
+the same run's 20 ns quiet stretch before the kicks instead of a separate unkicked run, took the bench from 9.6 to 6.9
+CPU-minutes at tt and from 12.5 to 7.2 at ss_hot, with L(1 MHz) within 0.022 dB, isf_rms within 0.28 % and jitter
+within 0.0001 ps (runs base_tt, final_tt, base_ss_hot and final_ss_hot under /work/runs/noisecut, outside the
+project, schematic cells with the extracted capbank). It came too late for a clean-clone run and is not merged. One
+staircase for the eight offset runs was rejected: after a vcomp or tail step the tank was still moving 0.3 to 1.5 MHz
+24 ns later, and the gains moved by up to 74 %.
 
 The clean-clone run of 1bb621f (run ci10, an empty HOME, CI=true, with a study running beside it for most of its
 time) took 51.7 minutes on 8 cores of a machine whose reference run takes 16.4 CPU-seconds. Both configurations
