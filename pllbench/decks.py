@@ -270,8 +270,8 @@ xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd
 """
 
 
-# the spur deck's largest time step: the ripple is read at 125 MHz, and at 100 ps the spur moved 0.3 dB from its
-# 20 ps reading at tt and ff_cold (runs spurstep and spurstep_ff) for 58 % less CPU time
+# the spur deck's largest time step: at 100 ps instead of 20 ps the deck takes 58 % less CPU time, and the spur
+# moved by 0.3, 1.4 and 0.15 dB at tt, ss_hot and ff_cold (runs spurstep, spurstep_ff and ci10), a tenth of its margin
 SPUR_LARGEST_PS = 100
 
 SPUR_TANK = """vtankp tankp 0 dc 0.9
