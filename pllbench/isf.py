@@ -2,13 +2,12 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import decks, measure
-from .oscillator import CAPSEL, TAIL_CODE
+from .oscillator import CAPSEL, TAIL_CODE, TARGET_HZ
 from .spice import ROOT, SimulationError, printed
 
 BOLTZMANN = 1.380649e-23
@@ -16,15 +15,21 @@ KELVIN = 273.15
 # ngspice's default nominal temperature, at which the coil's resistors take their drawn value
 NOMINAL_C = 27.0
 
-# kick runs: a fresh start is read only after 50 ns, when its bias nodes have settled
+# kick run: a fresh start is read only after 50 ns, when its bias nodes have settled, and runs free for QUIET_NS
+# more before its first kick slot, which gives its tank figures and the phase that every kick is read against
 SETTLE_NS = 50.0
-STEP_PS = 1.25
+QUIET_NS = 20.0
+STEP_PS = 2.5
 KICKS = 20
 # kick k sits at phase index (k * PHASE_STRIDE) mod KICKS, so that kicks next to each other in time lie far apart in phase
 PHASE_STRIDE = 7
 SPACING_NS = 2.0
 WINDOW_NS = 0.5
 GUARD_NS = 0.01
+# The kick run pauses PAUSE_NS before its first slot to place its kicks. ngspice takes the corners of a PWL as
+# breakpoints only by following them from one to the next, which an altered PWL cannot join, so the kick source
+# first carries a corner RESTART_NS after the pause, where the new corners' chain starts.
+PAUSE_NS, RESTART_NS = 0.3, 0.1
 KICK_SHARE = 0.01
 EDGE_PS, FLAT_PS = 1.25, 7.5
 SETTLE_WINDOW_NS = 5.0
@@ -103,6 +108,27 @@ def zero_crossings(time, signal):
     return np.sort(np.concatenate([measure.crossings(time, signal, 0.0), measure.crossings(time, signal, 0.0, rising=False)]))
 
 
+def free_running_edges(rising, falling, start, stop, until):
+    """The crossings that the oscillator would have made from start to until without kicks: a straight line
+    through its rising crossings in [start, stop], another through its falling ones, both carried on to until.
+
+    Each kind is fitted on its own, so that a skew between the rising and falling crossings does not enter the
+    phase read against them."""
+    found = []
+    for edges in (rising, falling):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError("crossings must be finite times in rising order")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 4:
+            raise measure.MeasureError(f"only {len(inside)} crossings of one kind between {start:g} and {stop:g} s")
+        period, first = np.polyfit(np.arange(len(inside)), inside, 1)
+        if np.any(np.abs(np.diff(inside) / period - 1) > 0.1):
+            raise measure.MeasureError("the oscillator does not run free before its kicks: a period is 10 % off")
+        found.append(first + period * np.arange(int((until - first) / period) + 1))
+    return np.sort(np.concatenate(found))
+
+
 def phase_difference(reference, kicked, period):
     """Phase of the kicked run against the reference at each reference crossing, in rad and positive where the
     kicked run leads, over the span that both runs cover.
@@ -166,18 +192,23 @@ def kick_phases(rising, kick_times, period):
     return np.array(phases)
 
 
-def place_kicks(rising, period, slots, phases):
-    """Kick times: for each slot, the rising crossing before it plus the target phase's share of a period, moved on
-    a period where that falls before the slot."""
-    rising = np.asarray(rising, dtype=float)
-    times = []
-    for slot, phase in zip(slots, phases):
-        before = rising[rising <= slot]
-        if len(before) == 0:
-            raise measure.MeasureError(f"no rising crossing before the kick slot at {slot:g} s")
-        moment = before[-1] + ((phase - 1.5 * math.pi) % (2 * math.pi)) / (2 * math.pi) * period
-        times.append(moment + period if moment < slot + GUARD_NS * 1e-9 else moment)
-    return np.array(times)
+def kick_fractions(count=KICKS, stride=PHASE_STRIDE):
+    """Where each kick's target phase lies after a rising crossing, as a share of a period. Kick k aims at phase
+    2 pi ((k stride) mod count + 1/2) / count."""
+    targets = 2 * math.pi * ((np.arange(count) * stride) % count + 0.5) / count
+    return ((targets - 1.5 * math.pi) % (2 * math.pi)) / (2 * math.pi)
+
+
+def checked_kicks(kicks, slots, period):
+    """The kick times that a run printed, each within a period and a half after its own slot."""
+    kicks = np.asarray(kicks, dtype=float)
+    slots = np.asarray(slots, dtype=float)
+    if kicks.shape != slots.shape or not np.all(np.isfinite(kicks)):
+        raise measure.MeasureError(f"the run printed {kicks.size} kick times for {slots.size} slots")
+    late = kicks - slots
+    if np.any(late < GUARD_NS * 1e-9 * 0.99) or np.any(late > 1.5 * period):
+        raise measure.MeasureError("a kick lies before its slot or more than a period and a half after it")
+    return kicks
 
 
 def periodic_grid(phases, values, count=GRID_POINTS):
@@ -396,23 +427,48 @@ def edited_fixture(control, held=False):
     return pattern.sub(r"\1 vddvco 0 vco\nvvco vdd vddvco dc 0", text)
 
 
-def kick_source(kicks, current):
-    """A differential current pulse into vp and out of vn, centred on each kick time, as a PWL."""
-    width = (2 * EDGE_PS + FLAT_PS) * 1e-12
-    points = ["0 0"]
-    for centre in kicks:
-        start = centre - width / 2
-        for offset, level in ((0, 0), (EDGE_PS, current), (EDGE_PS + FLAT_PS, current), (2 * EDGE_PS + FLAT_PS, 0)):
-            points.append(f"{(start + offset * 1e-12) * 1e9:.6f}n {level:.6g}")
-    return f"iisf vn vp pwl({' '.join(points)})"
+def kick_deck(includes, levels, control, temperature, file, coil_ohm, coil_henry, share=KICK_SHARE):
+    """One fresh start of the oscillator that pauses PAUSE_NS before its first kick slot, places its kicks and
+    runs on.
 
-
-def transient_deck(includes, levels, control, temperature, stop_ns, file, kicks=(), current=0.0):
-    lines = ["* Oscillator kick response", includes, edited_fixture(control), decks.code_sources(levels)]
-    if len(kicks):
-        lines.append(kick_source(kicks, current))
-    lines += [f".save {PROBES}", decks.OPTIONS, f".tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p", ".control",
-              f"option temp={temperature:g}", "run", f"wrdata {file} {PROBES}", ".endc", ".end", ""]
+    At the pause the run reads the period and the swing (half the peak-to-peak) over the quiet stretch, sets the
+    kick current to `share` of q_max by the coil's series resistance and inductance, and puts kick k a share
+    kick_fractions()[k] of a period after the rising crossing before slot k, a period later where that falls
+    before the slot. Each kick is a differential current pulse into vp and out of vn, centred on its time. The
+    run prints the current (kick_current) and each kick's centre (kick_0 ...)."""
+    slots, _, stop_ns = kick_slots()
+    pause = slots[0] - PAUSE_NS * 1e-9
+    cycles = int((QUIET_NS - PAUSE_NS) * 1e-9 * TARGET_HZ * 0.9)
+    shape = [(0.0, False), (EDGE_PS, True), (EDGE_PS + FLAT_PS, True), (2 * EDGE_PS + FLAT_PS, False)]
+    width = shape[-1][0] * 1e-12
+    lines = ["* Oscillator kick response", includes, edited_fixture(control), decks.code_sources(levels),
+             f"iisf vn vp pwl(0 0 {pause:.6e} 0 {pause + RESTART_NS * 1e-9:.6e} 0)", f".save {PROBES}",
+             decks.OPTIONS,
+             f".tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p", ".control", f"option temp={temperature:g}",
+             f"stop when time > {pause:.6e}", "run",
+             "let kick_tank = v(vp)-v(vn)",
+             f"meas tran kick_span trig kick_tank val=0 rise=1 td={SETTLE_NS:g}n "
+             f"targ kick_tank val=0 rise={cycles + 1} td={SETTLE_NS:g}n",
+             "meas tran kick_rise when kick_tank=0 rise=last",
+             f"meas tran kick_high max kick_tank from={SETTLE_NS:g}n to={pause:.6e}",
+             f"meas tran kick_low min kick_tank from={SETTLE_NS:g}n to={pause:.6e}",
+             f"let kick_period = kick_span/{cycles}",
+             f"let kick_reactance = 2*pi*{coil_henry:.6e}/kick_period",
+             f"let kick_capacitance = 1/((2*pi/kick_period)*kick_reactance*(1+({coil_ohm:.6e}/kick_reactance)^2))",
+             f"let kick_current = {share:g}*kick_capacitance*(kick_high-kick_low)/2/{(EDGE_PS + FLAT_PS) * 1e-12:.6e}",
+             "print kick_current",
+             f"let kick_points = vector({2 * len(shape) * KICKS})*0"]
+    for index, (slot, fraction) in enumerate(zip(slots, kick_fractions())):
+        name = f"kick_{index}"
+        lines += [f"let {name} = kick_rise+(floor(({slot:.6e}-kick_rise)/kick_period)+{fraction:.6f})*kick_period",
+                  f"if {name} < {slot + GUARD_NS * 1e-9:.6e}", f"let {name} = {name}+kick_period", "end",
+                  f"print {name}"]
+        for point, (offset, high) in enumerate(shape):
+            place = 2 * (len(shape) * index + point)
+            lines.append(f"let kick_points[{place}] = {name}{offset * 1e-12 - width / 2:+.6e}")
+            if high:
+                lines.append(f"let kick_points[{place + 1}] = kick_current")
+    lines += ["alter @iisf[pwl] = kick_points", "delete all", "resume", f"wrdata {file} {PROBES}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -474,42 +530,39 @@ def read_transient(path, vdd):
 
 
 def kick_slots():
-    """The kick slots (s), the end of the last reading window and the runs' stop (ns)."""
-    first = SETTLE_NS + WINDOW_NS
+    """The kick slots (s), the end of the last reading window and the run's stop (ns)."""
+    first = SETTLE_NS + QUIET_NS + WINDOW_NS
     end = first + SPACING_NS * KICKS
-    # run a little past the last reading window, so that its crossings are whole in both runs
+    # run a little past the last reading window, so that its crossings are whole
     return (first + SPACING_NS * np.arange(KICKS)) * 1e-9, end, end + 0.1
 
 
-def reference_run(setup, vdd, temperature, band, control, label="isf"):
-    """The run without kicks: its waveforms and crossings, the carrier, swing and power after SETTLE_NS, and the
-    carrier's drift from its first to its last SETTLE_WINDOW_NS, which must stay within SETTLE_LIMIT_HZ."""
-    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
-    _, end_ns, stop_ns = kick_slots()
-    file = f"{label}_reference.txt"
-    setup.run(f"{label}_reference", transient_deck(setup.includes("vco"), levels, control, temperature, stop_ns, file))
-    time, positive, negative, current, vco_current = read_transient(setup.folder / file, vdd)
-    (setup.folder / file).unlink()
-    settled = time >= SETTLE_NS * 1e-9
+def quiet_stretch(time, positive, negative, current, vco_current, vdd):
+    """The free-running stretch from SETTLE_NS to the first kick slot: its waveforms and crossings, the carrier,
+    swing and power, and the carrier's drift from its first to its last SETTLE_WINDOW_NS, which must stay within
+    SETTLE_LIMIT_HZ."""
+    start, stop = SETTLE_NS * 1e-9, kick_slots()[0][0]
+    inside = (time >= start) & (time <= stop)
+    time, positive, negative = time[inside], positive[inside], negative[inside]
     differential = positive - negative
     rising = measure.crossings(time, differential, 0.0)
-    first_hz, last_hz = [measure.frequency(time, differential, 0.0, start * 1e-9, (start + SETTLE_WINDOW_NS) * 1e-9)
-                         for start in (SETTLE_NS, end_ns - SETTLE_WINDOW_NS)]
+    first_hz, last_hz = [measure.frequency(time, differential, 0.0, begin, begin + SETTLE_WINDOW_NS * 1e-9)
+                         for begin in (start, stop - SETTLE_WINDOW_NS * 1e-9)]
     if abs(last_hz - first_hz) > SETTLE_LIMIT_HZ:
         raise measure.MeasureError(f"the tank moved {(last_hz - first_hz) / 1e6:+.3f} MHz from its first to its last "
-                                   f"{SETTLE_WINDOW_NS:g} ns after {SETTLE_NS:g} ns: not settled")
-    whole = [(start, end) for start, end in zip(rising[:-1], rising[1:]) if start >= SETTLE_NS * 1e-9]
+                                   f"{SETTLE_WINDOW_NS:g} ns before the kicks: not settled")
+    whole = list(zip(rising[:-1], rising[1:]))
     if len(whole) < 10:
-        raise measure.MeasureError(f"only {len(whole)} whole cycles after {SETTLE_NS:g} ns")
-    swings = [np.ptp(differential[(time >= start) & (time < end)]) / 2 for start, end in whole]
+        raise measure.MeasureError(f"only {len(whole)} whole cycles before the kicks")
+    swings = [np.ptp(differential[(time >= begin) & (time < end)]) / 2 for begin, end in whole]
     return {
         "time": time, "positive": positive, "negative": negative, "rising": rising,
-        "edges": zero_crossings(time[settled], differential[settled]),
-        "carrier_hz": measure.frequency(time, differential, 0.0, SETTLE_NS * 1e-9, end_ns * 1e-9),
+        "falling": measure.crossings(time, differential, 0.0, rising=False),
+        "carrier_hz": measure.frequency(time, differential, 0.0, start, stop),
         "swing_v": float(np.mean(swings)),
         "settle_drift_hz": last_hz - first_hz,
-        "fixture_power_mw": -vdd * float(np.mean(current[settled])) * 1e3,
-        "vco_power_mw": vdd * float(np.mean(vco_current[settled])) * 1e3,
+        "fixture_power_mw": -vdd * float(np.mean(current[inside])) * 1e3,
+        "vco_power_mw": vdd * float(np.mean(vco_current[inside])) * 1e3,
     }
 
 
@@ -521,30 +574,45 @@ def tank_figures(netlist, reference, temperature):
     return coil, tank_capacitance(reference["carrier_hz"], inductance, coil["q"]) * reference["swing_v"]
 
 
-def kick_response(setup, vdd, temperature, band, control, reference, share=KICK_SHARE, label="isf"):
-    """Gamma at each kick of a run with kicks of share q_max, read against the reference run."""
-    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
-    slots, end_ns, stop_ns = kick_slots()
-    period = 1 / reference["carrier_hz"]
-    _, q_max = tank_figures(setup.netlist, reference, temperature)
-    charge = share * q_max
-    targets = 2 * math.pi * ((np.arange(KICKS) * PHASE_STRIDE) % KICKS + 0.5) / KICKS
-    kicks = place_kicks(reference["rising"], period, slots, targets)
+def kick_response(setup, vdd, temperature, band, control, share=KICK_SHARE, label="isf"):
+    """Gamma at each kick of one run with kicks of `share` q_max, each read against the phase that the same run
+    had in its quiet stretch before the kicks. Returns the response and the quiet stretch's figures.
 
-    # run it again with the kicks
+    The free-running crossings are fitted over the last SETTLE_WINDOW_NS before the first slot and carried on. A
+    carrier that drifts by df after that adds 2 pi df SPACING_NS to every step alike. Such a constant in Gamma
+    barely reaches the phase noise, because each source's current into the held tank averages to nearly nothing
+    over a cycle; only a drift that changes from slot to slot enters Gamma's shape."""
+    levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
+    slots, end_ns, _ = kick_slots()
+    resistors, inductance = coil_elements(Path(setup.netlist).read_text(errors="replace"))
+    resistance = coil_figures(resistors, inductance, TARGET_HZ, temperature)["resistance_ohm"]
     file = f"{label}_kicked.txt"
-    setup.run(f"{label}_kicked", transient_deck(setup.includes("vco"), levels, control, temperature, stop_ns, file,
-                                                kicks, charge / ((EDGE_PS + FLAT_PS) * 1e-12)))
-    time, positive, negative, _, _ = read_transient(setup.folder / file, vdd)
+    log = setup.run(f"{label}_kicked", kick_deck(setup.includes("vco"), levels, control, temperature, file, resistance,
+                                                 inductance, share))
+    time, positive, negative, current, vco_current = read_transient(setup.folder / file, vdd)
     (setup.folder / file).unlink()
+
+    # the quiet stretch gives the tank figures and the free-running phase
+    quiet = quiet_stretch(time, positive, negative, current, vco_current, vdd)
+    period = 1 / quiet["carrier_hz"]
+    _, q_max = tank_figures(setup.netlist, quiet, temperature)
+    charge = printed(log, "kick_current")[-1] * (EDGE_PS + FLAT_PS) * 1e-12
+    if not (math.isfinite(charge) and 0.5 * share < charge / q_max < 2 * share):
+        raise measure.MeasureError(f"the run's kicks carry {charge / q_max:.3g} of q_max, not about {share:g}")
+    kicks = checked_kicks([printed(log, f"kick_{index}")[-1] for index in range(KICKS)], slots, period)
+    free = free_running_edges(quiet["rising"], quiet["falling"], slots[0] - SETTLE_WINDOW_NS * 1e-9, slots[0],
+                              end_ns * 1e-9 + period)
+
+    # read each kick's step against the free-running crossings
     differential = positive - negative
     settled = time >= SETTLE_NS * 1e-9
-    times, phase = phase_difference(reference["edges"], zero_crossings(time[settled], differential[settled]), period)
+    times, phase = phase_difference(free, zero_crossings(time[settled], differential[settled]), period)
     steps = phase_steps(times, phase, slots, end_ns * 1e-9, WINDOW_NS * 1e-9)
-    return {
+    response = {
         "charge_c": charge, "kick_times": kicks, "steps": steps, "isf": steps * q_max / charge,
         "phases": kick_phases(measure.crossings(time, differential, 0.0), kicks, period),
     }
+    return response, quiet
 
 
 def path_of(element):
@@ -581,15 +649,14 @@ def common_mode_balanced(differential, common, hold_differential, hold_common):
 
 
 def held_noise(setup, levels, control, temperature, reference, carrier_hz, label="isf"):
-    """Noise current into the tank at NOISE_PHASES points of the settled cycle.
+    """Noise current into the tank at NOISE_PHASES points of the settled cycle, which reference holds (the quiet
+    stretch of the kick run).
 
     Returns the phases, the differential total at the carrier (A^2/Hz), each source's signed differential current
     at the carrier and, with the common mode free, at each low frequency (A/rtHz), the low frequencies, whether
     each source is flicker, and the sources' names. A source takes the sign of its path's transfer."""
     phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
-    time = reference["time"]
-    settled = time >= SETTLE_NS * 1e-9
-    holds = list(zip(*cycle_profile(time[settled], [reference["positive"][settled], reference["negative"][settled]],
+    holds = list(zip(*cycle_profile(reference["time"], [reference["positive"], reference["negative"]],
                                     reference["rising"], phases)))
     (setup.folder / TRANSFERS).unlink(missing_ok=True)
     setup.run(f"{label}_noise", noise_deck(setup.includes(), levels, control, temperature, holds, carrier_hz))
@@ -647,34 +714,32 @@ def oscillator_noise(setup, vdd, temperature, band, control):
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from
     simulated sensitivities and device noise. Gamma comes from KICKS charge kicks of KICK_SHARE q_max into the
-    settled tank, each kick's phase step read against a run without kicks. The noise current into the tank comes
-    from .noise with the tank held at NOISE_PHASES points of its settled cycle and every other node at its DC
-    point, with the coil left out and added as its own 4 k T G. Near the carrier every source is taken as white.
-    Near DC each source takes the sign of its path into the tank (its own channel for the cross-coupled pairs, the
-    tail node for the bias and core devices, capacitors for the rest), and the tank's common mode is let free,
-    which sends the tail's noise through the PMOS pair as well as the NMOS pair. Gamma includes the phase that
-    the kick's amplitude change brings as it decays, so the up-conversion of the tail's low-frequency noise
-    through the tank's amplitude-to-frequency conversion is part of the estimate. Nodes that follow the tank
-    through capacitors (varactor gates, bank plates, divider clock gates) sit at their bias in the held decks,
-    so their devices' noise is taken at that bias. The combination is the cyclostationary form in phase_noise.
+    settled tank, each kick's phase step read against the same run's free-running phase before its kicks. The
+    noise current into the tank comes from .noise with the tank held at NOISE_PHASES points of its settled cycle
+    and every other node at its DC point, with the coil left out and added as its own 4 k T G. Near the carrier
+    every source is taken as white. Near DC each source takes the sign of its path into the tank (its own channel
+    for the cross-coupled pairs, the tail node for the bias and core devices, capacitors for the rest), and the
+    tank's common mode is let free, which sends the tail's noise through the PMOS pair as well as the NMOS pair.
+    Gamma includes the phase that the kick's amplitude change brings as it decays, so the up-conversion of the
+    tail's low-frequency noise through the tank's amplitude-to-frequency conversion is part of the estimate. Nodes
+    that follow the tank through capacitors (varactor gates, bank plates, divider clock gates) sit at their bias in
+    the held decks, so their devices' noise is taken at that bias. The combination is the cyclostationary form in
+    phase_noise.
 
     q_max is the differential tank capacitance, 1 / (w0^2 L (1 + 1/Q^2)) from the elements of the supplied netlist's
     coil, times the peak differential swing. vco_power_mw is the vco cell's supply power (core, tail bias, varactor
     ladder and compensation bias), and fixture_power_mw adds the bias block, divider and buffer. Besides the keys
     that every caller reads, the result gives l_tank_1mhz_dbc_hz (the noise near the carrier and its harmonics
     alone, without the up-converted low-frequency noise), isf_raw_rms and isf_raw_dc (Gamma itself) and
-    settle_drift_mhz (the reference run's carrier over its last SETTLE_WINDOW_NS less its first)."""
+    settle_drift_mhz (the quiet stretch's carrier over its last SETTLE_WINDOW_NS less its first)."""
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
-    reference = reference_run(setup, vdd, temperature, band, control)
+    response, reference = kick_response(setup, vdd, temperature, band, control)
     carrier = reference["carrier_hz"]
     coil, q_max = tank_figures(setup.netlist, reference, temperature)
 
-    # run the kicks and the held-tank noise side by side
-    with ThreadPoolExecutor(2) as pool:
-        kicked = pool.submit(kick_response, setup, vdd, temperature, band, control, reference)
-        noise = pool.submit(held_noise, setup, levels, control, temperature, reference, carrier)
-        response = kicked.result()
-        phases, white, carrier_terms, low_hz, low_terms, flicker, _ = noise.result()
+    # hold the tank on the quiet stretch's cycle
+    phases, white, carrier_terms, low_hz, low_terms, flicker, _ = held_noise(setup, levels, control, temperature,
+                                                                             reference, carrier)
 
     # add the coil's own noise, which the held decks leave out
     white = white + 4 * BOLTZMANN * (temperature + KELVIN) * coil["conductance_s"]

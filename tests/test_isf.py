@@ -15,27 +15,32 @@ PERIOD = 1 / CARRIER
 STEP = 0.5e-12
 
 
-def tank(phases_at, stop, amplitude=1.2):
-    """A tank voltage A cos(w t + phi(t)) on a fine time axis, phi stepping by each (time, step) of phases_at."""
+def tank(phases_at, stop, amplitude=1.2, drift=0.0):
+    """A tank voltage A cos(w t + phi(t)) on a fine time axis, phi stepping by each (time, step) of phases_at and
+    gaining 2 pi drift (t - 2 ns) after 2 ns."""
     time = np.arange(0, stop, STEP)
-    phase = np.zeros_like(time)
+    phase = 2 * math.pi * drift * np.maximum(time - 2e-9, 0.0)
     for moment, step in phases_at:
         phase += np.where(time >= moment, step, 0.0)
     return time, amplitude * np.cos(2 * math.pi * CARRIER * time + phase)
 
 
-def kicked_tank(share=0.01, count=12):
+def kicked_tank(share=0.01, count=12, drift=0.0):
     """Kicks placed on a tank whose phase steps by -share sin(theta) at each, as an ideal LC tank's would, theta
-    being the kick's phase on the kicked tank."""
+    being the kick's phase on the kicked tank. Each kick lies a share of a period after the rising crossing before
+    its slot, as kick_fractions places it."""
     slots = 2e-9 + 1.5e-9 * np.arange(count)
     time, reference = tank([], slots[-1] + 1.5e-9)
-    targets = 2 * math.pi * (np.arange(count) + 0.25) / count
-    kicks = isf.place_kicks(isf.measure.crossings(time, reference, 0.0), PERIOD, slots, targets)
+    fractions = isf.kick_fractions(count, 5)
+    rising = isf.measure.crossings(time, reference, 0.0)
+    kicks = np.array([rising[rising <= slot][-1] + fraction * PERIOD for slot, fraction in zip(slots, fractions)])
+    kicks = np.where(kicks < slots + isf.GUARD_NS * 1e-9, kicks + PERIOD, kicks)
+    targets = (1.5 * math.pi + 2 * math.pi * fractions) % (2 * math.pi)
     steps = []
     for target in targets:
         steps.append(-share * math.sin(target + sum(steps)))
     steps = np.array(steps)
-    _, kicked = tank(list(zip(kicks, steps)), slots[-1] + 1.5e-9)
+    _, kicked = tank(list(zip(kicks, steps)), slots[-1] + 1.5e-9, drift=drift)
     return time, reference, kicked, slots, kicks, targets, steps
 
 
@@ -101,6 +106,69 @@ def test_isf_of_an_ideal_tank_from_crossings():
     assert np.angle(np.exp(1j * (phases - moved))) == pytest.approx(np.zeros(len(targets)), abs=2e-3)
     # Gamma = -sin(theta) for charge into an ideal LC tank whose voltage is A cos(theta)
     assert found / 0.01 == pytest.approx(-np.sin(phases), abs=0.02)
+
+
+def free_edges(time, kicked, slots, window=1.0e-9):
+    rising = isf.measure.crossings(time, kicked, 0.0)
+    falling = isf.measure.crossings(time, kicked, 0.0, rising=False)
+    return isf.free_running_edges(rising, falling, slots[0] - window, slots[0], time[-1])
+
+
+def test_isf_of_an_ideal_tank_against_its_own_phase_before_the_kicks():
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank()
+    # the free-running crossings carried on from before the first slot are the unkicked tank's own
+    free = free_edges(time, kicked, slots)
+    edges = isf.zero_crossings(time, reference)
+    edges = edges[(edges > free[0] - PERIOD / 4) & (edges < free[-1] + PERIOD / 4)]
+    assert free == pytest.approx(edges, abs=1e-15)
+    times, phase = isf.phase_difference(free, isf.zero_crossings(time, kicked), PERIOD)
+    found = isf.phase_steps(times, phase, slots, slots[-1] + 1.5e-9, 0.5e-9)
+    assert found == pytest.approx(steps, abs=2e-5)
+
+
+def test_a_carrier_drift_after_the_quiet_stretch_adds_to_every_step_alike():
+    drift = 50e3
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank(drift=drift)
+    times, phase = isf.phase_difference(free_edges(time, kicked, slots), isf.zero_crossings(time, kicked), PERIOD)
+    found = isf.phase_steps(times, phase, slots, slots[-1] + 1.5e-9, 0.5e-9)
+    # a higher carrier leads by 2 pi 50 kHz 1.5 ns = 4.7e-4 rad a slot, the first slot's window holding part of it
+    assert found[1:] - steps[1:] == pytest.approx(np.full(len(steps) - 1, 2 * math.pi * drift * 1.5e-9), abs=2e-5)
+
+
+def test_kick_targets_spread_over_the_cycle():
+    fractions = isf.kick_fractions()
+    assert len(fractions) == isf.KICKS and np.all((fractions >= 0) & (fractions < 1))
+    # kick 0 aims at pi / 20, a quarter period and a fortieth after the rising crossing at 3 pi / 2
+    assert fractions[0] == pytest.approx(0.25 + 0.025)
+    phases = np.sort((1.5 * math.pi + 2 * math.pi * fractions) % (2 * math.pi))
+    assert np.diff(phases) == pytest.approx(np.full(isf.KICKS - 1, 2 * math.pi / isf.KICKS))
+
+
+def test_printed_kicks_must_follow_their_slots():
+    slots = np.array([60.5e-9, 62.5e-9])
+    assert isf.checked_kicks([60.6e-9, 62.7e-9], slots, PERIOD) == pytest.approx([60.6e-9, 62.7e-9])
+    for kicks in ([60.4e-9, 62.7e-9], [60.6e-9, 63.0e-9], [60.6e-9], [60.6e-9, math.nan]):
+        with pytest.raises(MeasureError):
+            isf.checked_kicks(kicks, slots, PERIOD)
+
+
+def test_kick_deck_places_its_kicks_at_the_pause():
+    deck = isf.kick_deck("* models", {"b0": 1}, 0.9, 27, "kicked.txt", 1.1424, 0.5e-9)
+    lines = deck.splitlines()
+    slots, _, stop_ns = isf.kick_slots()
+    assert f".tran {isf.STEP_PS}p {stop_ns:.4f}n 0 {isf.STEP_PS}p" in lines
+    alter = lines.index("alter @iisf[pwl] = kick_points")
+    pause = slots[0] - isf.PAUSE_NS * 1e-9
+    assert lines.index(f"stop when time > {pause:.6e}") < lines.index("run") < alter
+    assert alter < lines.index("delete all") < lines.index("resume")
+    # the source's corner after the pause lies before the earliest kick's first corner
+    source = next(line for line in lines if line.startswith("iisf "))
+    restart = float(source.split()[-2])
+    assert pause < restart < slots[0] - 5e-12
+    assert all(f"print kick_{index}" in lines for index in range(isf.KICKS)) and "print kick_current" in lines
+    # two points of every kick's four carry the current
+    assert sum(line.endswith("] = kick_current") for line in lines) == 2 * isf.KICKS
+    assert f"let kick_points = vector({8 * isf.KICKS})*0" in lines and "let kick_points[0] = kick_0-5.000000e-12" in lines
 
 
 def test_a_later_kicked_run_lags():
@@ -202,6 +270,14 @@ def test_garbled_inputs_raise():
         isf.phase_steps(times, phase[:-1], slots, slots[-1] + 1.5e-9, 0.5e-9)
     with pytest.raises(MeasureError):
         isf.phase_difference(edges[:3], kicked_edges[:3], PERIOD)
+
+    # a crossing lost before the kicks, and a window too short to fit
+    rising = isf.measure.crossings(time, kicked, 0.0)
+    falling = isf.measure.crossings(time, kicked, 0.0, rising=False)
+    with pytest.raises(MeasureError):
+        isf.free_running_edges(np.delete(rising, 4), falling, 0.5e-9, slots[0], time[-1])
+    with pytest.raises(MeasureError):
+        isf.free_running_edges(rising, falling, slots[0] - 0.5e-9, slots[0], time[-1])
 
     # a NaN or a short row in the phase-noise inputs
     isf_phases, gamma = ideal_isf()
