@@ -581,7 +581,8 @@ after the split on its own branch).
 The noise bench (`python3 -m pllbench.noise`) estimates the integrated jitter at the 2.0 GHz output from 10 kHz to
 40 MHz at each corner. It finds the band by the logic's search and the control voltage for 4.0 GHz, fits the model's
 loop there, and shapes every source by that loop: the oscillator's phase noise from its impulse sensitivity
-function (20 differential charge kicks of 1 % of q_max in one transient, against an identical run without them)
+function (20 differential charge kicks of 1 % of q_max in one transient, each read against the same run's
+free-running phase before its first kick)
 and `.noise` at 16 points of its settled cycle; the pump's `.noise` with both branches on, scaled by the measured
 reset overlap; the filter's `.noise` at vctrl; every bias node that moves the tank (vcomp, the four varactor gate
 feeds, the tail bus and the bank's switch bias), each with its gain from eight settled offset runs; the dividers'
@@ -607,7 +608,7 @@ The pump is now the largest share: 18 pA/√Hz with both branches on at tt, most
 ss_hot, where Icp is 81 µA). The duty scaling is taken as linear for the flicker part too, which overstates it. The
 free-running oscillator at tt, band 13 and 0.885 V, has Γ_rms 0.81 and Γ_dc 0.43 (a kick near the peak moves the
 amplitude, and the amplitude the frequency), a 1/f³ corner at 5.3 MHz, and the vco cell draws 9.4 mW (the
-impulse-sensitivity run on the schematic cells at tt, band 20). The bench takes 11 to 13 CPU-minutes a corner.
+impulse-sensitivity run on the schematic cells at tt, band 20). The bench takes about 7 CPU-minutes a corner (section CPU time of the sign-off).
 
 **KLU stopped the offset runs.** On the drawn bank's extraction the eight offset decks failed at their first time
 point (timestep too small) at tt and ss_hot, even with every offset at 0 V, while the same circuit without the
@@ -1165,6 +1166,48 @@ That is 255.1 CPU-minutes for the rows and 24.1 for the faults. Scaled to run ci
 slower machine's 2.5 to 3.5 times, this tree needs about 130 minutes there, against the aim of 60 and past the 90
 asked. Against the README of 8c630ca no row moved by more than a tenth of its margin (`scripts/compare_runs.py`);
 the spur rows moved the most, as above. ci_minutes stays open.
+
+**Ninth attempt, first lever: the noise bench's repeated start-ups.** The noise bench spent about 4.5 of its 10 CPU-minutes a
+corner on its impulse-sensitivity transients, a run without kicks and an identical run with them, each a fresh
+start of about 90 ns at a 1.25 ps step. Four levers were tried at tt, one at a time, on the schematic cells with the
+extracted capbank (run folders under `/work/runs/noisecut`). CPU seconds are those of the changed runs. The machine
+was shared with other work, so the unchanged runs varied by up to 20 % between runs.
+
+| Lever | Runs before | Runs after | CPU seconds before | CPU seconds after | l_free_1mhz (dBc/Hz) | isf_rms | jitter (ps) | Kept |
+|---|---|---|---|---|---|---|---|---|
+| None (base_tt) | | | | | -102.017 | 0.80868 | 0.84539 | |
+| Kicks read against the run's own quiet stretch (lever1_tt) | isf_reference, isf_kicked | isf_kicked | 240 | 136 | -102.002 | 0.81083 | 0.84572 | yes |
+| ISF step 2.5 ps instead of 1.25 ps (step25_tt) | isf_reference, isf_kicked | the same | 240 | 134 | -102.013 | 0.80893 | 0.84546 | yes |
+| One staircase for the eight offset runs (lever3_offsets) | offset_0 to offset_7 | offsets | 160 | 89 | | | | no |
+| Both kept levers, 20 ns quiet stretch (final_tt) | isf_reference, isf_kicked | isf_kicked | 240 | 76 | -102.015 | 0.80947 | 0.84543 | |
+
+The kick run now starts afresh, runs free from 50 ns for 20 ns, and pauses 0.3 ns before its first slot. At the
+pause it reads its own period and swing, sets the kick current to 1 % of q_max and places the kicks on the same
+target phases as before, then runs on. Each kick's phase step is read against straight lines through the rising
+and falling crossings of the last 5 ns before the first slot. ngspice follows a PWL's corners as breakpoints only
+from one corner to the next, so an altered PWL gets none, and the kicks then fell between time points. The kick
+source therefore carries a corner 0.1 ns after the pause, from which ngspice follows the new corners. Without it the
+kicks read at 2.5 ps differed from those at 1.25 ps by 0.06 in Γ (rms), and with it by 0.006.
+
+The carrier still drifts after 50 ns (68 kHz from 50 to 90 ns at tt), and that drift adds nearly the same phase to
+every step. Such a constant in Γ barely reaches L(f), because each source's current into the held tank averages to
+nearly nothing over a cycle, but it raises isf_rms. With a 10 ns quiet stretch isf_rms rose 0.34 % at tt and
+1.01 % at ss_hot (run both2_ss_hot), past the 1 % that later work relies on. Read against an unkicked run of the
+same deck (folder `ssh`), a quiet stretch of 10, 15, 20 and 30 ns gives +0.99, +0.52, +0.29 and +0.10 % at ss_hot,
+so the bench runs free for 20 ns. The kick run is then 110.6 ns instead of two runs of 90.6 ns.
+
+The offset staircase (56 ns, then 24 ns a run) is not kept. A vcomp offset step of 20 mV still moved the tank by
+0.3 to 0.8 MHz within the last 6 ns of its 24 ns stay, and the tail's step by up to 1.5 MHz, so gain_vcomp moved
+from -0.477 to -0.446 MHz/mV and the varactor and bank gains by up to 74 %. Any order of the plan flips four nodes a
+step and vcomp at least once, so stays long enough to settle would leave little of the saving. The search and the
+preset sweep are the only other start-ups that one run could share, and the preset's band is known only after the
+search, so they stay apart.
+
+At ss_hot the whole bench took 12.5 CPU-minutes before (base_ss_hot) and 7.2 after (final_ss_hot), and
+at tt 9.6 before (base_tt) and 6.9 after (final_tt), counting the runs of the bench and of its ISF. The ISF part fell
+from 308 to 92 CPU-seconds at ss_hot and from 273 to 109 at tt. At ss_hot l_free_1mhz moved from -107.492 to
+-107.470 dBc/Hz, isf_rms from 0.71992 to 0.72197 (+0.28 %) and the jitter row from 1.0647 to 1.0648 ps, against a
+tenth of its margin of 0.0435 ps.
 
 ## The README's commands on a fresh clone
 
