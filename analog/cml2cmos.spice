@@ -2,8 +2,8 @@
 .subckt cml2cmos inp inn clk2g clkdiv ibias_buf vdd vss
 
 * Mirror ibias_buf into the amplifier tail
-xmd ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA a finger; L of 1 um so that the I and Q tails match
-xmt tail ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x20 for 1.0 mA
+xmd ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA a finger; L of 1 um so that the I and Q tails match
+xmt tail ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x20 for 1.0 mA
 
 * Amplify the CML level
 xm1 an inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ full switching at 0.25 V input amplitude, 1 mA; wide for a low offset, which shifts the rising edge

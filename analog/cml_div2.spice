@@ -2,9 +2,9 @@
 .subckt cml_div2 inp inn ip in qp qn ibias_div vdd vss
 
 * Mirror ibias_div into the two latch tails
-xmd ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA a finger, low vdsat for the tails
-xmtm tm ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x12 for 0.6 mA a latch
-xmts ts ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x12 for 0.6 mA a latch
+xmd ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA a finger, low vdsat for the tails
+xmtm tm ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x12 for 0.6 mA a latch
+xmts ts ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x12 for 0.6 mA a latch
 
 * Bias the clock gates above the tank common mode
 * The clock pairs sit on a raised 1.1 V so that the tails keep their headroom whatever common mode the tank has.

@@ -2,16 +2,16 @@
 .subckt comp_bias vcomp s0 s1 s2 s3 ibias_comp vdd vss
 
 * bias input and PMOS mirror
-xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA diode, pin near 0.7 V; L=2 for matching
-xnmir pbias ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the PMOS diode
-xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per unit, wide for a low VSG
-xptref tailref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, reference buffer
+xnin ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA diode, pin near 0.7 V; L=2 for matching
+xnmir pbias ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the PMOS diode
+xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per unit, wide for a low VSG
+xptref tailref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, reference buffer
 xprep thr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the threshold replica
 xpsen wi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA into the sensor
 
 * threshold replica and weak-inversion sensor
 xrep thr thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same L as the capbank device, sits about 45 mV above its Vth at 1.25 uA
-xsen wi wi vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 160 at 1.25 uA, deep weak inversion, about -1 mV/K
+xsen wi wi vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 160 at 1.25 uA, deep weak inversion, about -1 mV/K
 
 * flat reference from vdd
 xrtop vdd flat vss sky130_fd_pr__res_high_po w=0.35 l=577 $ sets flat equal to the sensor at 30 C
@@ -69,7 +69,7 @@ xsn3n ln3 s3b replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 xsn3p ln3 s3 replica vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the positive side
 
 * loop amplifier, NMOS pair so that its output can sit a follower VGS above vcomp
-xtamp tailamp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA tail, low gm keeps the loop slower than the pole at inn
+xtamp tailamp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA tail, low gm keeps the loop slower than the pole at inn
 xamp1 xamp inp tailamp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ LVT and wide for a low VGS, leaves the tail its headroom
 xamp2 drive inn tailamp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xamp1
 xamp3 xamp xamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT load, so the diode sits near the output level
@@ -80,22 +80,22 @@ xcdrive drive vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, dominant pole o
 * The loop closes on this copy of the output follower, so the low-pass below sits outside the loop and
 * the loop's own noise (MOhm network, 5 uA amplifier, bias block) reaches vcomp only below about 15 kHz.
 xrepf vdd drive replica vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the output follower at 1/24 of its current
-xrepsink replica ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, same current density as the output follower
+xrepsink replica ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, same current density as the output follower
 cwrep replica vss 5f
 
 * low-pass into the output follower gate, two RC sections
 xfilt1 drive filter1 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, no DC current
-xcfilt1 vss filter1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pF inversion capacitor, 100 kHz
+xcfilt1 vss filter1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pF inversion capacitor, 100 kHz
 xfilt2 filter1 gate vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm
-xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 pF, 16 kHz, and holds the gate against the follower's Cgs when vcomp is kicked
+xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 mult=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 pF, 16 kHz, and holds the gate against the follower's Cgs when vcomp is kicked
 
 * output follower and sink
 * At start-up the tank common mode rises about 40 mV and the compensation MIMs push its charge into vcomp.
 * The follower stays on through that step only with a large standing current, so the sink carries 360 uA.
-xfollow vdd gate vcomp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 360 uA near weak inversion, about 10 mS
+xfollow vdd gate vcomp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=24 mult=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 360 uA near weak inversion, about 10 mS
 xsinkfilt ibias_comp sinkgate vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, keeps the bias block's noise off the sink
-xcsink vss sinkgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pF, 100 kHz
-xsink vcomp sinkgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 360 uA, 72x the input diode
+xcsink vss sinkgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pF, 100 kHz
+xsink vcomp sinkgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=72 mult=72 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 360 uA, 72x the input diode
 xcout vcomp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vcomp against the tank ripple
 
 * start-up bypass of the low-pass
@@ -124,7 +124,7 @@ xbyp3n ibias_comp fast sinkgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xbyp3p ibias_comp fastb sinkgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbyp1p
 
 * amplifier boost
-xtampfast tailfast ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA more amplifier tail, so drive slews onto the filter capacitors
+xtampfast tailfast ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA more amplifier tail, so drive slews onto the filter capacitors
 xtampsw tailamp boost tailfast vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the extra tail shifts the loop's offset, so it ends well before the bypass
 
 * wire loads

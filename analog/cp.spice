@@ -3,17 +3,17 @@
 .subckt cp up upb dn dnb hold vctrl vref09 ibias_cp vdd vss
 
 * Mirror ibias_cp into the sink and source biases
-Xnbias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units at 25 uA, long for low DIBL
-Xnsink sn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 12 units = 100 uA, W/L 30 keeps it saturated at vctrl 0.35 V
-Xnmir gp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=14.85 l=6 m=3 ad=4.3065 as=4.3065 pd=30.28 ps=30.28 $ 1 % narrow, centres the mismatch that the match loop trims
-Xpdiode gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 4 units at 25 uA
-Xpsource sp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 units = 100 uA, W/L 160 for 0.25 V headroom at vctrl 1.45 V
+Xnbias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units at 25 uA, long for low DIBL
+Xnsink sn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=12 mult=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 12 units = 100 uA, W/L 30 keeps it saturated at vctrl 0.35 V
+Xnmir gp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=14.85 l=6 m=3 mult=3 ad=4.3065 as=4.3065 pd=30.28 ps=30.28 $ 1 % narrow, centres the mismatch that the match loop trims
+Xpdiode gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 4 units at 25 uA
+Xpsource sp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 units = 100 uA, W/L 160 for 0.25 V headroom at vctrl 1.45 V
 
 * Match the source to the sink at vctrl through a quarter-size replica
-Xrsource rp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units of psource
+Xrsource rp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units of psource
 Xrswup rp vss vrep vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of swup, same drop
 Xrswdn vrep vdd rn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of swdn
-Xrsink rn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units of nsink
+Xrsink rn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 units of nsink
 Xcrep vrep vbuf sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF dominant pole, on vbuf so that vrep moves with vctrl without a trim
 Xmtail mt ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=6 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ tail 4 uA
 Xmn1 md vrep mt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,12 +54,12 @@ Xtrefn vref09 hold bin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 Xtrefp vref09 holdb bin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Rail-to-rail replica buffer, two five-transistor stages sharing the output
-Xbtn tn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail 17 uA
+Xbtn tn ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 m=2 mult=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail 17 uA
 Xbn1 x1 bin tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt pair reaches down to vctrl 0.7 V
 Xbn2 vbuf vbuf tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xbp3 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the output up to vdd - 0.2 V
 Xbp4 vbuf x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbtp tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail 19 uA
+Xbtp tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=3 mult=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail 19 uA
 Xbp1 x2 bin tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt pair reaches up to vctrl 0.9 V
 Xbp2 vbuf vbuf tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xbn3 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load

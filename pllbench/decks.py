@@ -57,7 +57,7 @@ def kick(positive, negative):
 # at 0.35 to 1.45 V; tt, ss_hot and ff_cold at a 2.5 ps step; scripts/buffer_standin.py). Its CMOS stages'
 # fast edges cost an oscillator run about a fifth of its CPU time.
 BUFFER_INPUT_FF = 62
-BUFFER_MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+BUFFER_MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 
 def oscillator_fixture(control="dc 0.9", feedback_divider=True, buffers=True):

@@ -3,8 +3,10 @@
 Magic writes every finger and every unit of a multiplied device as an instance of its own, which more than doubles
 the transistors that the oscillator decks evaluate. Transistors of one model and size whose gate, bulk and pair of
 source and drain nets are the same are one device with m set to their count, and their junction areas and
-perimeters averaged, which leaves every current and charge unchanged because both enter the model linearly. Every
-other line, parasitic capacitors included, is kept as written."""
+perimeters averaged, which leaves every current and charge unchanged because both enter the model linearly. mult
+carries the same count, since the kit scales a device's mismatch with the root of its gate area times mult, so that
+the merged device draws the mismatch of all its fingers rather than of one. Every other line, parasitic capacitors
+included, is kept as written."""
 
 import argparse
 import re
@@ -50,6 +52,7 @@ def reduce(text):
             continue
         name, (drain, gate, source, bulk), model, parameters = found
         count = _number(parameters.pop("m", "1"))
+        parameters.pop("mult", None)
         areas = {key: _number(parameters.pop(key, "0")) for key in JUNCTIONS}
         before += count
         key = (model, gate, bulk, frozenset((drain, source)), tuple(sorted(parameters.items())))
@@ -70,7 +73,7 @@ def reduce(text):
             count = line["count"]
             junctions = " ".join(f"{key}={line['sums'][key] / count:.6g}" for key in JUNCTIONS)
             others = " ".join(f"{key}={value}" for key, value in line["parameters"].items())
-            written.append(f"{line['name']} {' '.join(line['nets'])} {line['model']} {junctions} {others} m={count:g}")
+            written.append(f"{line['name']} {' '.join(line['nets'])} {line['model']} {junctions} {others} m={count:g} mult={count:g}")
         else:
             written.append(line)
     return "\n".join(written) + "\n", before, len(groups)

@@ -18,7 +18,7 @@ from buffer_standin import BANDS, CONTROLS, STAYS_NS, read_points, staircase_ste
 FIXTURE_LINE = f"xcpload ibias_cp ibias_cp 0 0 {decks.BIAS_DIODE}"
 ENDINGS = {
     "diode": FIXTURE_LINE,
-    "input": "xcpinput ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58",
+    "input": "xcpinput ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58",
     "pump": "\n".join(["vcpup cpup 0 dc 0", "vcpupb cpupb 0 dc {vdd}", "vcpdn cpdn 0 dc 0", "vcpdnb cpdnb 0 dc {vdd}",
                        "vcphold cphold 0 dc 0", "vcpout cpout 0 dc {vdd/2}",
                        "xcp cpup cpupb cpdn cpdnb cphold cpout vref09 ibias_cp vdd 0 cp"]),

@@ -32,3 +32,29 @@ def test_extracted_file_must_hold_one_leaf(tmp_path):
     for path in (empty, stranger, tmp_path / "missing.spice"):
         with pytest.raises(SystemExit):
             kit.cells([path])
+
+
+def multi_finger_without_mult(text):
+    """Transistor lines whose m differs from mult: ngspice's m copies one finger's mismatch draw to every finger, and
+    the kit divides a device's mismatch by the root of its gate area times mult, so both must carry the count."""
+    wrong = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or not any(word.startswith("sky130_fd_pr__") and "fet" in word for word in words):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if values.get("m", "1") != values.get("mult", "1"):
+            wrong.append(line.strip())
+    return wrong
+
+
+def test_every_multi_finger_device_passes_mult():
+    for name in kit.LEAVES:
+        assert multi_finger_without_mult((spice.ROOT / "analog" / f"{name}.spice").read_text()) == [], name
+
+
+def test_mult_check_sees_a_missing_or_different_mult():
+    assert multi_finger_without_mult("X1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=40") != []
+    assert multi_finger_without_mult("X1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 mult=4") != []
+    assert multi_finger_without_mult("X1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 mult=40") == []
+    assert multi_finger_without_mult("X1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1") == []

@@ -20,7 +20,7 @@ def test_parallel_pair_drawn_both_ways_is_one_instance():
     text, before, after = reduce.reduce(NETLIST)
     merged = [line for line in text.splitlines() if line.startswith("X0 ")][0]
     # X1 is turned round: its source junction (1, 4) joins X0's drain side (1, 4), its drain (5, 12) the source side (3, 8)
-    assert "m=2" in merged and "ad=1 " in merged and "as=4 " in merged and "pd=4 " in merged and "ps=10 " in merged
+    assert merged.endswith("m=2 mult=2") and "ad=1 " in merged and "as=4 " in merged and "pd=4 " in merged and "ps=10 " in merged
     assert before == 5 and after == 3
     assert not any(line.startswith("X1 ") for line in text.splitlines())
 
@@ -28,8 +28,8 @@ def test_parallel_pair_drawn_both_ways_is_one_instance():
 def test_other_size_or_nets_stay_apart_and_m_adds_up():
     text, _, _ = reduce.reduce(NETLIST)
     lines = text.splitlines()
-    assert any(line.startswith("X2 ") and "w=2" in line and line.endswith("m=1") for line in lines)
-    assert any(line.startswith("X3 ") and line.endswith("m=2") for line in lines)
+    assert any(line.startswith("X2 ") and "w=2" in line and line.endswith("m=1 mult=1") for line in lines)
+    assert any(line.startswith("X3 ") and line.endswith("m=2 mult=2") for line in lines)
     assert "X4 a b sky130_fd_pr__cap_mim_m3_1 l=4.25 w=4.25" in lines and "Cw0 a vss 1.5e-15" in lines
 
 
@@ -44,3 +44,10 @@ def test_missing_netlist_fails(tmp_path):
     assert reduce.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     (tmp_path / "empty.spice").write_text("* nothing\n")
     assert reduce.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_a_written_mult_is_replaced_by_the_count():
+    text, _, _ = reduce.reduce(".subckt cell a g b\nX0 a g b b sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3\n"
+                               "X1 b g a b sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends cell\n")
+    merged = [line for line in text.splitlines() if line.startswith("X0 ")][0]
+    assert merged.endswith("m=4 mult=4") and merged.count("mult=") == 1

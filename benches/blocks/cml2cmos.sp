@@ -11,11 +11,11 @@ xbias vdd_aux biascp biasvco biasdiv biasbuf biasbufq biascomp vref09 vdd_aux 0 
 vmbuf biasbuf ibias_buf 0
 
 * End the unused outputs in their blocks' input diodes
-xendcp biascp biascp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xendvco biasvco biasvco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xenddiv biasdiv biasdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xendbufq biasbufq biasbufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xendcomp biascomp biascomp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xendcp biascp biascp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xendvco biasvco biasvco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xenddiv biasdiv biasdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendbufq biasbufq biasbufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendcomp biascomp biascomp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CML stand-in, 0.25 V a side around vdd - 0.25 V through the 800 ohm latch load, 40 ps edges
 vsp srcp 0 pulse({vdd-0.5} {vdd} 0 40p 40p 210p 500p)

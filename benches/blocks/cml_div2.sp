@@ -16,9 +16,9 @@ vmbuf biasbuf ibias_buf 0
 vmq biasbufq ibias_q 0
 
 * End the pump, oscillator and compensation outputs in their blocks' input diodes
-xendcp biascp biascp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xendvco biasvco biasvco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xendcomp biascomp biascomp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xendcp biascp biascp 0 0 sky130_fd_pr__nfet_01v8 w=15 l=6 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xendvco biasvco biasvco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xendcomp biascomp biascomp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tank stand-in, 0.5 V a side around 0.9 V through 100 ohm
 vsp srcp 0 dc 0.9 sin(0.9 0.5 4e9) ac 0.5

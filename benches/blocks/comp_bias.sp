@@ -9,11 +9,11 @@ vmeter vdd vddblock 0
 
 * bias block as the source of ibias_comp, other outputs into diode loads
 xbias vdd ibcp ibvco ibdiv ibbuf ibbufq ibias vref09 vdd 0 bias
-xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbufq ibbufq ibbufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbufq ibbufq ibbufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vibias ibias ibiasblock 0
 
 * slope code drivers, 2 kOhm logic output and 200 ps edges
@@ -35,8 +35,8 @@ itest 0 vcomp dc 0
 vtank tank 0 0.9
 xfeedp vcomp gatep 0 sky130_fd_pr__res_high_po w=0.35 l=200
 xfeedn vcomp gaten 0 sky130_fd_pr__res_high_po w=0.35 l=200
-xcompp 0 gatep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcompn 0 gaten 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcompp 0 gatep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcompn 0 gaten 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcoupp gatep tank sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 xcoupn gaten tank sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 

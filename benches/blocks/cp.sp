@@ -8,11 +8,11 @@
 xbias vbias ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vbias vss bias
 vinput ibias_cp ibias 0
 xcp up upb dn dnb hold vctrl vref09 ibias vdd vss cp
-xendvco ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xenddiv ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xendbuf ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xendbufq ibias_bufq ibias_bufq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xendcomp ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xendvco ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xenddiv ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendbuf ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendbufq ibias_bufq ibias_bufq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xendcomp ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends biasedcp
 
 * Pump supply, and the bias blocks on their own supply so that the pump's figure stays its own
