@@ -398,8 +398,15 @@ more spread than the drawn devices have. Resizing the buffer barely moves each d
 first inverter's input edge is set by the amplifier pair. The best buffer tried, with a 2 mA tail, half the load
 resistance, 24/8 µm first inverters behind 400 fF couplers and 18/6 µm second inverters, reads 1.05 ps, but it adds
 about 2.5 mA for the two buffers (about 4.6 mW at tt) and puts clk2g's duty at 51.8 % at ss_hot against 51.1 %
-today, so it was not kept. The next steps are mult on every multi-finger device, larger divider clock pairs, and
-one bias output for both buffers (pending item iq_skew_spread).
+today, so it was not kept.
+
+**mult on every multi-finger device.** Every transistor with m = N now passes mult = N as well, in the cells, the
+decks' stand-in mirrors, the block benches and the merged extraction (a unit test holds every leaf cell to it), so
+that the kit draws the mismatch of the whole gate area. Nominal runs are unchanged, since the kit's models use mult
+only in their mismatch terms. The same Monte-Carlo then reads a spread of 1.41 ps instead of 1.46 ps (worst seed
+-2.85 ps), 0.67 ps with mismatch in cml_div2 alone and 1.13 ps in both cml2cmos alone (runs mult24, split_div and
+split_buf under /work/runs/mult, outside the project). The buffers' single-finger inverters set the spread, so mult
+alone does not bring it inside the goal.
 
 ## Detector and pump
 
