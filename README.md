@@ -24,7 +24,7 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-1bb621f (run ci10), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+69c2826 (run ci11), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
 the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
@@ -47,18 +47,18 @@ rows are the project's own goals. Both configurations ended SIGNOFF PASS, with e
 | bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met |
 | phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met |
 | ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6687 |  | met |
 | coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
 | coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
 | band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.56 to 18.85 | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.82 | met |
 | tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met |
 | tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met |
 | drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7176 to 3.889 | met |
 | drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |
 | ref_spur | ≤ -40 dBc | -102.2 | -100.2 | -85.46 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -108.9 to -80.89 | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102 to -86.45 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
@@ -74,7 +74,7 @@ rows are the project's own goals. Both configurations ended SIGNOFF PASS, with e
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
 | logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met |
 | iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met |
-| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.9734 to 1.563 | met |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.2101 to 1.569 | met |
 
 Figures of the same run beside the rows, at tt unless stated:
 
@@ -110,14 +110,14 @@ Figures of the same run beside the rows, at tt unless stated:
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 51.7 minutes on 8 cores in all (run ci10, with other work on the machine for most of
-  it), on a machine whose reference run (one 56 ns oscillator deck at tt, run alone) takes 16.4 CPU-seconds. The
-  rows used 255.1 CPU-minutes and the faults 24.1, every run its own bench's. The model bench took 25.2 to 26.8
-  minutes of wall time a corner, the noise bench 16.9 to 25.0, the transistor loop 14.5 to 15.7, the vco bench 16.0
-  to 19.2 and 3.2 to 6.7 a mismatch sample, the spur bench 3.8 to 5.3 and the flow 5.5. Every bench stayed under half
-  its time-out. The slower machine was not met. Scaled by the reference run and by the per-bench CPU time of the two
-  machines in the runs of eb295d1 and fe2562d, this tree would take about 130 minutes there (design notes, section
-  CPU time of the sign-off, and pending ci_minutes).
+- **Minutes.** `.ci/run` took 46.2 minutes on 8 cores in all (run ci11, nothing else on the machine), on a machine
+  whose reference run (one 56 ns oscillator deck at tt, run alone) takes 16.4 CPU-seconds. The rows used 260.0
+  CPU-minutes and the faults 29.2, every run its own bench's. The model bench took 17.5 to 18.4 minutes of wall time
+  a corner, the noise bench 11.1 to 15.4, the transistor loop 12.0 to 15.4, the vco bench 14.3 to 16.2 and 4.8 to
+  7.9 a mismatch sample, the spur bench 4.3 to 5.7 and the flow 6.4. Every bench stayed under half its time-out.
+  The slower machine was not met. Scaled by the per-bench CPU time of the two machines in the runs of eb295d1 and
+  fe2562d (2.5 to 3.5 times), this tree would take about 120 to 130 minutes there (design notes, section CPU time
+  of the sign-off, and pending ci_minutes).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.

@@ -110,8 +110,8 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 1bb621f (`signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone, run ci10) and is printed by `scripts/results_table.py --datasheet` from that run's
+Every figure below comes from the sign-off run of commit 69c2826 (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone, run ci11) and is printed by `scripts/results_table.py --datasheet` from that run's
 `spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
 loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
@@ -131,18 +131,18 @@ distance inside the limit, in the row's unit. The last ten rows are the project'
 | bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
 | phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met | 1.88 | model fitted to schematic with capbank extracted |
 | ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6699 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6687 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
 | coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
 | coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met | 0.21 | schematic with capbank extracted |
 | band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met | 12.1 | schematic with capbank extracted |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.56 to 18.85 | met | 16.2 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.82 | met | 16.2 | schematic with capbank extracted |
 | tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met | 9.04 | schematic with capbank extracted |
 | tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met | 10.2 | schematic with capbank extracted |
 | drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met | 13.5 | schematic with capbank extracted |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.6593 to 2.766 | met | 17.2 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7176 to 3.889 | met | 16.1 | schematic with capbank extracted |
 | drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |  | schematic with capbank extracted |
 | ref_spur | ≤ -40 dBc | -102.2 | -100.2 | -85.46 |  | met | 45.5 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -108.9 to -80.89 | met | 40.9 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102 to -86.45 | met | 46.5 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
@@ -158,7 +158,7 @@ distance inside the limit, in the row's unit. The last ten rows are the project'
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met | 0 | model fitted to schematic with capbank extracted |
 | logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
 | iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met | 1.99 | schematic with capbank extracted |
-| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.9734 to 1.563 | met | 0.437 | schematic with capbank extracted |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.2101 to 1.569 | met | 0.431 | schematic with capbank extracted |
 
 Other figures of the same run, at tt unless stated:
 
@@ -175,7 +175,7 @@ Other figures of the same run, at tt unless stated:
 
 | Spur at 125 MHz | tt | ss_hot | ff_cold | Method |
 |---|---|---|---|---|
-| ref_spur, the specification's figure (run ci10, 100 ps step bound) | -102.2 dBc | -100.2 dBc | -85.5 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles, which moves by under 0.4 dB over the last 1000 ns |
+| ref_spur, the specification's figure (run ci11, 100 ps step bound) | -102.2 dBc | -100.2 dBc | -85.5 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles, which moves by under 0.4 dB over the last 1000 ns |
 | Tank sideband of the transistor loop | -71.9 dBc | -74.1 dBc | -67.3 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
 
 The loop's sideband is what the PHY sees right after a phase step, and it is larger because the step's tail still
@@ -222,7 +222,7 @@ devices are silent in transient, so no figure here comes from a transient's jitt
 | bank bias | 0.007 | 0.006 | 0.007 |
 | **total (root sum of squares)** | **0.845** | **1.065** | **0.670** |
 
-These come from the sign-off run of 96ca96d (run ci9); run ci10 of 1bb621f printed the same jitter figures.
+These come from the sign-off run of 96ca96d (run ci9). Run ci11 of 69c2826, whose ISF is one kicked run at a 2.5 ps step, printed the same totals at tt and ss_hot and 0.669 ps at ff_cold.
 The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.8 at ff_cold), and the
 locked output at 2.0 GHz at -108.2 dBc/Hz at 1 MHz. The pump sets most of the figure, through its replica servo's
 own devices during the 5 % of each period that both branches conduct.

@@ -408,6 +408,20 @@ only in their mismatch terms. The same Monte-Carlo then reads a spread of 1.41 p
 split_buf under /work/runs/mult, outside the project). The buffers' single-finger inverters set the spread, so mult
 alone does not bring it inside the goal.
 
+**A larger clk2g side leaves the stand-in behind.** A buffer with a 48/16 µm first inverter behind an 800 fF coupler on the
+clk2g side, 18/6 µm second inverters, 2 µm wide load resistors and a tail mirror of 4 µm long fingers read a spread
+of 1.11 ps and a worst seed of -2.17 ps over the same 24 seeds, for 1.27 mW more in the two buffers at tt and a
+clk2g duty of 48.3 to 52.5 % at the three corners (runs mc_s2 and blocks_s2 under /work/runs/skewfix, outside the
+project). A two-inverter chain read 0.88 ps but put the duty at 43.7 % at ss_hot. The larger buffer is not kept,
+because the tank no longer reads the same behind it as behind the buffers' input stand-in of the oscillator decks
+(decks.BUFFER_INPUT_FF). On scripts/buffer_standin.py's staircase the stand-in read 0.24 to 0.27 MHz low at tt,
+0.09 MHz at ss_hot and 0.52 to 1.09 MHz at ff_cold, against 0.04 MHz or less behind the present buffer. No
+capacitance fits it, since 40 fF instead of 62 fF moved the readings by 0.06 MHz at most. The same buffer with both
+sides enlarged read 0.33 to 0.38 MHz low at tt. With the present stages and only the new tail mirror, or only the new
+load resistors, the stand-in read within 0.02 MHz at tt, so the larger inverters and couplers cause it (runs
+standin_*, standin_fit, standin_sym_* and diag_* under /work/runs, outside the project). A larger buffer needs a new
+stand-in and its study first.
+
 ## Detector and pump
 
 **Up and down currents differ with vctrl.** Channel-length modulation of the current sources leaves about ±3 %
@@ -1142,7 +1156,7 @@ thought (1.46 ps), so the 29-MOSFET comp_bias stays held back. The noise bench's
 the same run's 20 ns quiet stretch before the kicks instead of a separate unkicked run, took the bench from 9.6 to 6.9
 CPU-minutes at tt and from 12.5 to 7.2 at ss_hot, with L(1 MHz) within 0.022 dB, isf_rms within 0.28 % and jitter
 within 0.0001 ps (runs base_tt, final_tt, base_ss_hot and final_ss_hot under /work/runs/noisecut, outside the
-project, schematic cells with the extracted capbank). It came too late for a clean-clone run and is not merged. One
+project, schematic cells with the extracted capbank). It came too late for run ci10 and was merged after it. One
 staircase for the eight offset runs was rejected: after a vcomp or tail step the tank was still moving 0.3 to 1.5 MHz
 24 ns later, and the gains moved by up to 74 %.
 
@@ -1174,7 +1188,7 @@ slower machine's 2.5 to 3.5 times, this tree needs about 130 minutes there, agai
 asked. Against the README of 8c630ca no row moved by more than a tenth of its margin (`scripts/compare_runs.py`);
 the spur rows moved the most, as above. ci_minutes stays open.
 
-**Ninth attempt, first lever: the noise bench's repeated start-ups.** The noise bench spent about 4.5 of its 10 CPU-minutes a
+**Ninth attempt: the noise bench's repeated start-ups.** The noise bench spent about 4.5 of its 10 CPU-minutes a
 corner on its impulse-sensitivity transients, a run without kicks and an identical run with them, each a fresh
 start of about 90 ns at a 1.25 ps step. Four levers were tried at tt, one at a time, on the schematic cells with the
 extracted capbank (run folders under `/work/runs/noisecut`). CPU seconds are those of the changed runs. The machine
@@ -1215,6 +1229,54 @@ at tt 9.6 before (base_tt) and 6.9 after (final_tt), counting the runs of the be
 from 308 to 92 CPU-seconds at ss_hot and from 273 to 109 at tt. At ss_hot l_free_1mhz moved from -107.492 to
 -107.470 dBc/Hz, isf_rms from 0.71992 to 0.72197 (+0.28 %) and the jitter row from 1.0647 to 1.0648 ps, against a
 tenth of its margin of 0.0435 ps.
+
+The 29-MOSFET comp_bias was tried again with mult on every multi-finger device and with a larger clock buffer
+(section Quadrature output). With mult alone its six samples read up to +2.75 ps of I/Q skew, and with the larger
+buffer -0.80 to +1.42 ps, but the tank then reads 0.09 to 1.09 MHz apart behind the buffers and behind their
+stand-in, so neither came in.
+
+A fresh oscillator start was studied for a shorter first stay (scripts outside the project, run folders under
+/work/runs/startup, tt, band 13 at 0.9 V, schematic cells with the extracted bank). The kick brings the swing to its
+final 2.24 V within 4 ns, but the frequency still reads -22.9, -7.6, -2.6, -0.95, -0.36 and -0.14 MHz off its
+100 to 110 ns value at 4, 12, 20, 28, 36 and 44 ns, and -0.065 MHz over 52 to 56 ns, a time constant of 8 to 9 ns.
+The nodes that move most are the varactor's gate and ladder taps (tap3 28 mV above its bias at 10 ns, 4 mV at 30 ns),
+cml_div2's clock bias and the bank's switch nodes: as the swing grows, each nonlinear capacitor's mean charge moves,
+and the difference drains through the bias resistors. Their final mean voltages equal the operating point's, so
+initial conditions on those nodes, taken from the late part of the same run, changed no reading (runs ic_div,
+ic_bank and ic_var). The 56 ns first stay is therefore the varactor's own bias settling, and it stays.
+
+The clean-clone run of 69c2826 (run ci11, an empty HOME, CI=true, nothing else on the machine) took 46.2 minutes on
+8 cores of a machine whose reference run takes 16.4 CPU-seconds. Both configurations ended SIGNOFF PASS, with 38 of
+38 rows, 12 of 12 goals and every fault caught, and every bench under half its time-out. Its budget, from CI's bench
+minutes:
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point |
+|---|---|---|---|---|
+| model | 3 corners | 93 | 61.7 | 17.5 to 18.4 |
+| loop | 3 corners | 29 | 39.1 | 12.0 to 15.4 |
+| vco | 3 corners | 75 | 43.5 | 14.3 to 16.2 |
+| vco | 6 mismatch samples | 77 | 37.4 | 4.8 to 7.9 |
+| noise | 3 corners | 62 | 25.5 | 11.1 to 15.4 |
+| spur | 3 corners | 14 | 13.7 | 5.4 to 5.7 |
+| spur | 6 mismatch samples | 18 | 25.5 | 4.3 to 4.8 |
+| trim | tt | 9 | 3.5 | 2.5 |
+| bank (capbank configuration) | 3 corners | 11 | 10.0 | 3.5 to 8.6 |
+| logic | no corners | Icarus, not counted | | 2.0 |
+| flow | no corners | OpenROAD, not counted | | 6.4 |
+| fault comp_sign (trim at tt) | 1 | 9 | 4.0 | 2.7 |
+| fault pump_mirror (model at tt) | 1 | 31 | 25.2 | 7.5 |
+| fault search_compare (logic) | 1 | Icarus, not counted | | 2.8 |
+
+That is 260.0 CPU-minutes for the rows and 29.2 for the faults. The noise bench fell from 32.4 to 25.5 CPU-minutes,
+but the vco, spur and trim benches took 9 to 12 % more than in run ci10 and the two faults 19 and 33 % more, on the
+same machine with the same reference run, while the model, loop and bank benches stayed within 2 %, so the whole
+moved from 279.2 to 289.2. Between the two runs the benches other than the noise bench changed only by mult,
+which moves no nominal figure. At the slower machine's 2.5 to 3.5 times this tree still needs about 120 to 130
+minutes there. Against run ci10 the figures at the corners are the same to their printed digits, but for the jitter
+at ff_cold (0.6699 to 0.6687 ps). The mismatch rows moved with mult: ref_spur_mismatch from -108.9 to -80.9 dBc to
+-102.0 to -86.5 dBc, iq_skew_mismatch from -0.97 to +1.56 ps to -0.21 to +1.57 ps, drift_mismatch from 0.66 to 2.77
+MHz to 0.72 to 3.89 MHz and band_step_mismatch from 18.56 to 18.85 MHz to 18.59 to 18.82 MHz
+(`scripts/compare_runs.py` on the spec folders of ci10 and ci11). ci_minutes stays open.
 
 ## The README's commands on a fresh clone
 
