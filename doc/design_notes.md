@@ -1235,6 +1235,10 @@ The 29-MOSFET comp_bias was tried again with mult on every multi-finger device a
 buffer -0.80 to +1.42 ps, but the tank then reads 0.09 to 1.09 MHz apart behind the buffers and behind their
 stand-in, so neither came in.
 
+Adding mult broke the pump-mirror fault: its patch's context lines named the mirror without mult, so it no longer
+applied, which only the sign-off's fault stage would have shown. The patch now follows the cell, and a unit test
+(tests/test_faults.py) checks with `git apply --check` that every configured fault patch applies to the tree.
+
 A fresh oscillator start was studied for a shorter first stay (scripts outside the project, run folders under
 /work/runs/startup, tt, band 13 at 0.9 V, schematic cells with the extracted bank). The kick brings the swing to its
 final 2.24 V within 4 ns, but the frequency still reads -22.9, -7.6, -2.6, -0.95, -0.36 and -0.14 MHz off its
