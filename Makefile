@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all build layout unit reference signoff test loop bench slice spur-settling flow plots blocks crossings ripple clean
+.PHONY: all build layout unit yardstick signoff test loop bench slice spur-settling flow plots blocks crossings ripple clean
 
 all: build
 
@@ -29,9 +29,9 @@ build/extracted/capbank_reduced.spice: build/layout/capbank.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the machine's speed: one 56 ns oscillator deck at tt, run alone before the sign-off
-reference:
-	$(PYTHON) scripts/reference_run.py build/reference
+# the machine's yardstick: eight copies of a frozen oscillator deck at once, before the sign-off
+yardstick:
+	$(PYTHON) scripts/yardstick.py run build/yardstick
 
 # the whole sign-off, every configuration side by side; SIGNOFF OPEN or PASS exits 0
 signoff: layout
@@ -50,7 +50,7 @@ signoff: layout
 	$(PYTHON) scripts/bench_minutes.py build/signoff || status=1; \
 	exit $$status
 
-test: build unit reference signoff
+test: build unit yardstick signoff
 
 # the main job: the transistor loop locking at typical, on the drawn bank's extraction, with its progress as it runs
 loop: layout

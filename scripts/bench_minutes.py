@@ -53,21 +53,28 @@ def table(top, configs):
     return rows, totals
 
 
-def reference_seconds(path):
-    """CPU seconds of the reference run (scripts/reference_run.py), which name the machine."""
-    found = last_value(Path(path).read_text(errors="replace"), "reference_cpu_s")
+def yardstick_seconds(path):
+    """Median CPU seconds of the yardstick's copies (scripts/yardstick.py), which name the machine."""
+    found = last_value(Path(path).read_text(errors="replace"), "yardstick_median_cpu_s")
     if found is None or found <= 0:
-        raise ValueError(f"{path} holds no reference_cpu_s")
+        raise ValueError(f"{path} holds no yardstick_median_cpu_s")
     return found
+
+
+def loaded_runs(cpu_minutes, seconds):
+    """A sign-off's cost in loaded reference runs: its CPU seconds over the yardstick's median."""
+    if seconds <= 0:
+        raise ValueError("the yardstick's median must be above zero")
+    return cpu_minutes * 60 / seconds
 
 
 def main(arguments):
     top = Path(arguments[0] if arguments else "build/signoff")
-    reference = Path(arguments[1] if len(arguments) > 1 else "build/reference/reference.out")
+    yardstick = Path(arguments[1] if len(arguments) > 1 else "build/yardstick/yardstick.out")
     configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     try:
         rows, totals = table(top, configs)
-        seconds = reference_seconds(reference)
+        seconds = yardstick_seconds(yardstick)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"bench minutes: {error}", file=sys.stderr)
         return 1
@@ -87,7 +94,10 @@ def main(arguments):
         count_text = f"{count:5d}" if count is not None else "    -"
         print(f"{where:48s} {wall:7.2f} {cpu_text} {limit:5g} {count_text}{flag}")
     print(f"CPU minutes of the rows {totals['rows']:.1f}, of the faults {totals['faults']:.1f}")
-    print(f"reference run {seconds:.1f} CPU seconds (one 56 ns oscillator deck at tt, run alone)")
+    print(f"yardstick median {seconds:.2f} CPU seconds (eight copies of the frozen oscillator deck at once)")
+    rows_runs, faults_runs = loaded_runs(totals["rows"], seconds), loaded_runs(totals["faults"], seconds)
+    print(f"loaded reference runs of the rows {rows_runs:.0f}, of the faults {faults_runs:.0f}, "
+          f"together {rows_runs + faults_runs:.0f}")
     print(f"benches over half their time-out or unfinished = {over}")
     return 0
 

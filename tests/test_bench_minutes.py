@@ -77,32 +77,41 @@ def test_over_half_the_time_out_is_flagged(tmp_path, capsys, monkeypatch):
     write_log(top, "pll", "spec", "trim", "tt", text="cpu_minutes = 4\nbench_minutes = 14\n")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pll.toml").write_text(CONFIG)
-    (tmp_path / "reference.out").write_text("reference_cpu_s = 19.88\n")
+    (tmp_path / "yardstick.out").write_text("yardstick_median_cpu_s = 24.00\n")
     monkeypatch.setattr(bench_minutes, "ROOT", tmp_path)
-    assert bench_minutes.main([str(top), str(tmp_path / "reference.out")]) == 0
+    assert bench_minutes.main([str(top), str(tmp_path / "yardstick.out")]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert any(line.startswith("pll loop tt") and line.endswith("over half its time-out") for line in printed)
     assert any(line.startswith("pll trim tt") and not line.endswith("time-out") for line in printed)
     assert "benches over half their time-out or unfinished = 1" in printed
+    assert "loaded reference runs of the rows 110, of the faults 0, together 110" in printed
 
 
-def test_the_reference_run_names_the_machine(tmp_path):
-    path = tmp_path / "reference.out"
-    path.write_text("reference_cpu_s = 19.88\n")
-    assert bench_minutes.reference_seconds(path) == 19.88
+def test_the_yardstick_names_the_machine(tmp_path):
+    path = tmp_path / "yardstick.out"
+    path.write_text("yardstick_median_cpu_s = 23.41\nyardstick_least_cpu_s = 21.10\n")
+    assert bench_minutes.yardstick_seconds(path) == 23.41
 
 
-@pytest.mark.parametrize("text", ["", "reference_cpu_s = nan\n", "reference_cpu_s = 0\n", "cpu = 12\n"])
-def test_a_missing_or_garbled_reference_run_fails(tmp_path, text):
-    path = tmp_path / "reference.out"
+@pytest.mark.parametrize("text", ["", "yardstick_median_cpu_s = nan\n", "yardstick_median_cpu_s = 0\n",
+                                  "reference_cpu_s = 19.88\n", "yardstick_least_cpu_s = 21\n"])
+def test_a_missing_or_garbled_yardstick_fails(tmp_path, text):
+    path = tmp_path / "yardstick.out"
     path.write_text(text)
     with pytest.raises(ValueError):
-        bench_minutes.reference_seconds(path)
+        bench_minutes.yardstick_seconds(path)
 
 
-def test_no_reference_file_fails(tmp_path):
+def test_no_yardstick_file_fails(tmp_path):
     with pytest.raises(OSError):
-        bench_minutes.reference_seconds(tmp_path / "none.out")
+        bench_minutes.yardstick_seconds(tmp_path / "none.out")
+
+
+def test_cost_in_loaded_reference_runs():
+    assert bench_minutes.loaded_runs(260.0, 20.0) == pytest.approx(780.0)
+    assert bench_minutes.loaded_runs(29.2, 23.4) == pytest.approx(74.87, abs=0.01)
+    with pytest.raises(ValueError):
+        bench_minutes.loaded_runs(260.0, 0.0)
 
 
 def test_runs_are_counted_in_the_bench_folder_and_below(tmp_path):
