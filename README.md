@@ -104,7 +104,7 @@ Figures of the same run beside the rows, at tt unless stated:
   -82.5 dBc at 125 and 250 MHz.
 - **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
   clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). Over 24 mismatch seeds of the I/Q path alone the skew's spread
-  is 1.46 ps, so the goal of ±2 ps has little margin on other draws (pending iq_skew_spread).
+  is 1.41 ps with mult on every multi-finger device, so about one die in six lies outside the goal of ±2 ps (pending iq_skew_spread).
 - **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
   buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
   with TAP counted at the SDC's 13.6 ns.

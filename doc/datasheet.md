@@ -197,8 +197,8 @@ its own 50 µA bias output.
 | Quadrature buffer and its divider load, supply power | 3.9 mW | | | |
 
 The skew is read over 40 to 60 ns of a run on the 4.0 GHz band with both buffers and both dividers (vco
-bench, schematic with the capbank extracted). The skew's spread over mismatch seeds is about 0.96 ps,
-so about one die in twenty-five lies outside ±2 ps. The falling edges are not judged; over twelve mismatch seeds of the buffer alone they were at
+bench, schematic with the capbank extracted). The skew's spread over 24 mismatch seeds of the I/Q path is
+1.41 ps at tt, so about one die in six lies outside ±2 ps. The falling edges are not judged; over twelve mismatch seeds of the buffer alone they were at
 most 2.3 ps apart.
 
 ### Jitter budget

@@ -332,7 +332,7 @@ constant) and read 40 to 44 % at ss_hot. It now measures after 20 ns.
 cml_div2's Q outputs drive a second cml2cmos, whose clk2g_q is the PHY's second 2.0 GHz clock, 90° after clk2g.
 Its divider-clock output drives a second tspc_div16 whose output is left open, so the I and Q latches and buffers
 carry the same loads. The oscillator benches' fixture has the real Q buffer, and the loop bench's power includes it
-(3.9 mW more at tt). The quadrature bench (`python3 -m pllbench.quadrature`) finds the 4.0 GHz band, runs the
+(3.9 mW more at tt). The vco bench reads the skew on its own 4.0 GHz band (pllbench/quadrature.py): it runs the
 oscillator with its divider, both buffers and both dividers for 60 ns, and reads the rising edges of both clocks
 from 40 to 60 ns. A reading over 140 to 160 ns agreed within 0.012 ps on the worst mismatch sample.
 
@@ -350,10 +350,12 @@ worst of twelve seeds 1.76 ps, and the buffer is 20 % faster at the same current
 the three corners (chain bench), against 48.4 to 51.3 % before. These runs were made on the quadrature work's own
 branch before the merge, on the schematic cells with the capbank extracted.
 
-**The skew's spread leaves a die in twenty-five outside ±2 ps.** With the 29-MOSFET comp_bias (section
+**The skew's spread and the die-level odds.** With the 29-MOSFET comp_bias (section
 Compensation bias), the six mismatch samples of run ci8 drew other values for every device after it and read
--1.63 to +3.15 ps, where the same samples of the present netlist read -0.97 to +1.56 ps. With the 0.96 ps spread
-above, a die lies outside ±2 ps about once in twenty-five, so six samples all pass only about four times in five.
+-1.63 to +3.15 ps, where the same samples of the netlist of that time read -0.97 to +1.56 ps. The 0.96 ps spread
+above, from twelve seeds, would put a die outside ±2 ps about once in twenty-five. The 24-seed study below reads
+1.41 ps with mult on every multi-finger device, so a die lies outside ±2 ps about once in six, and six samples all
+pass only about 36 % of the time.
 A gate offset of 5 mV on one device of the Q path at a time, at tt with no mismatch, moves the skew as below (run
 skew, schematic cells). Weighted by each device's Vth spread, which goes as one over the root of its gate area, the
 first inverter's PMOS and the second inverter's NMOS of each buffer set most of the spread, and the amplifier pair and
