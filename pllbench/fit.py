@@ -7,8 +7,9 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import decks, measure, pump_charge
-from .loopdeck import (CENTRE, PERIOD, PUMP_RANGE, SEARCH_TARGET, SEARCH_WINDOW, STEP_LEAD, TNOM, LoopModel, bit_levels,
-                       compile_logic, compile_models, pwl)
+from .linear import Loop
+from .loopdeck import (CENTRE, DIVIDE, PERIOD, PUMP_RANGE, REFERENCE_HZ, SEARCH_TARGET, SEARCH_WINDOW, STEP_LEAD, TNOM,
+                       LoopModel, bit_levels, compile_logic, compile_models, pwl)
 from .oscillator import CAPSEL, CONTROL_HIGH, CONTROL_LOW, TAIL_CODE, TARGET_HZ, Oscillator, corner_values, progress
 from .spice import Setup, printed
 
@@ -240,6 +241,13 @@ class Delays:
     reset: float       # later of up and down to both cleared
     divider: float     # tank edge to feedback edge
     tap: float         # feedback edge to tap edge
+
+
+def linear_loop(pump, loop_filter, delays, control, temperature, kvco_hz_per_v):
+    """The model's linearised loop at one control voltage and temperature, with the given oscillator gain."""
+    return Loop(float(pump.mean(control, temperature)), float(kvco_hz_per_v), float(loop_filter.resistance(temperature)),
+                loop_filter.c1, loop_filter.c2 + loop_filter.node, divide=DIVIDE, reference_hz=REFERENCE_HZ,
+                delay_s=delays.up + delays.divider)
 
 
 # transistor measurements

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ramp_judge
-from .fit import TEMPERATURES, capacitance, characterise, search_law, search_rule
-from .loopdeck import (DIVIDE, GATE_DELAY, LOGIC_HZ, PERIOD, POWER_GOOD, RAMP_START, RAMP_TAIL, RAMP_TIME, REFERENCE_HZ,
+from .fit import TEMPERATURES, capacitance, characterise, linear_loop, search_law, search_rule
+from .loopdeck import (DIVIDE, GATE_DELAY, LOGIC_HZ, PERIOD, POWER_GOOD, RAMP_START, RAMP_TAIL, RAMP_TIME,
                        RESET_RELEASE, SEARCH_SETTLE, SEARCH_STEP, SEARCH_WINDOW, START_WAIT, TAIL_CODE, LoopModel,
                        Scenario, compile_models, logic_scenario, scheduled)
 from .oscillator import CONTROL_HIGH, CONTROL_LOW, TARGET_HZ, corner_values, progress, report
@@ -639,12 +639,10 @@ def off_code(law, band, code, hold):
 
 def loop_points(model, states, band, slope):
     """Bandwidth, margin and -3 dB frequency of the linearised loop at each (control, temperature) state."""
-    from .linear import Loop
     found = []
     for control, temperature in states:
-        loop = Loop(float(model.pump.mean(control, temperature)), float(model.law.kvco(band, control, temperature, slope)),
-                    float(model.filter.resistance(temperature)), model.filter.c1, model.filter.c2 + model.filter.node,
-                    divide=DIVIDE, reference_hz=REFERENCE_HZ, delay_s=model.delays.up + model.delays.divider)
+        loop = linear_loop(model.pump, model.filter, model.delays, control, temperature,
+                           model.law.kvco(band, control, temperature, slope))
         found.append((control, temperature, loop.unity_gain_hz(), loop.phase_margin_deg(), loop.f3db_hz()))
     return np.array(found)
 

@@ -125,6 +125,10 @@ class Oscillator:
         whose frequency is above 4.0 GHz, since frequency falls with the code. The bench reads the bands around
         the plan's 4.0 GHz band in one run, and widens the window until the crossing lies inside it, which gives
         the same code at a fraction of the oscillator time."""
+        return self.search_readings()[0]
+
+    def search_readings(self):
+        """The searched band as search() gives it, and every band's reading at 0.9 V in Hz that the search took."""
         found = {}
         low, high = PLAN_BAND - 2, PLAN_BAND + 2
         while True:
@@ -137,7 +141,7 @@ class Oscillator:
         above = [band for band in range(low, high + 1) if found[band] > TARGET_HZ]
         code = max(above) if above else 0
         candidates = [code] + ([code + 1] if code < 31 else [])
-        return min(candidates, key=lambda band: abs(found[band] - TARGET_HZ))
+        return min(candidates, key=lambda band: abs(found[band] - TARGET_HZ)), found
 
     def trim(self, band):
         """Readouts at both temperature ends with slope codes 0 and 15, held at vdd / 2, then the logic's trim."""

@@ -597,6 +597,25 @@ fails on any import cycle in pllbench. Every function body moved unchanged, and 
 printed the same figures and wrote the same decks as the clean-clone run of 1ef152b (47, 14 and 28 figures, run
 after the split on its own branch).
 
+**The pump-mirror fault has a short bench.** Aimed at bandwidth_tt, the fault reran the whole model bench at tt (31
+ngspice runs, about 25 CPU-minutes) to read a pump current a quarter of its value. It is now aimed at
+bandwidth_preset, a row held at tt alone on the preset bench (pllbench/preset.py). That bench takes the band from the
+logic's search on transistors and estimates the preset from the band's 0.9 V reading with the plan's 150 MHz/V. It
+then reads the band 50 mV either side of the estimate in one staircase and takes the preset and Kvco from that pair,
+which is read again about the new preset where the two lie more than 20 mV apart. Beside the oscillator it runs the
+model bench's pump characterisation (the pump on its bias block with up or down held, the filter's kit R and C, and
+the vctrl node's capacitance) and its detector and divider delay deck on the searched band. Bandwidth and margin come
+from the linearised loop that gives bandwidth_low and phase_margin (fit.linear_loop, which the model bench now calls
+as well, with the same arithmetic), with the pair's Kvco in place of the fit's. At tt the bench read band 13, a
+preset of 0.8846 V, 163.6 MHz/V (163.7 from the model bench's two runs, 167.8 from its fit) and 100.8 µA, which give
+2.063 MHz, 54.88° and a closed-loop -3 dB frequency of 3.547 MHz. Over the ramps the model bench reads 2.034 to 2.15
+MHz and at least 54.28°, and the same loop at the preset with the fit's Kvco gives 2.108 MHz and 54.50°. The bench
+took 5 ngspice runs (7 oscillator readings), 2.47 CPU-minutes and 1.79 minutes of wall time. With the patch applied to
+a copy of the tree, the pump carried 28.7 µA and the bench read 0.678 MHz (the model bench read about 0.68) and
+58.40°, which fails the row's 1.3 MHz floor, in 2.59 CPU-minutes and 2.36 minutes. Both runs were `signoff sim` of
+the one bench at tt, so the fault stage, with every core busy, will take longer. bandwidth_tt and
+bandwidth_low still hold the model's own figure.
+
 ## Noise budget
 
 The noise bench (`python3 -m pllbench.noise`) estimates the integrated jitter at the 2.0 GHz output from 10 kHz to
