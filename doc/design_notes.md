@@ -611,11 +611,11 @@ preset of 0.8846 V, 163.6 MHz/V (163.7 from the model bench's two runs, 167.8 fr
 2.063 MHz, 54.88° and a closed-loop -3 dB frequency of 3.547 MHz. A model bench run of this branch at tt printed its
 figures unchanged (2.034 to 2.150 MHz and at least 54.28° over the ramps), the same filter, node capacitance and
 delays to every digit, and a preset of 0.8849 V, in 31 runs and 22.3 CPU-minutes. The same loop at the preset with
-the fit's Kvco gives 2.108 MHz and 54.50°. The bench
-took 5 ngspice runs (7 oscillator readings), 2.47 CPU-minutes and 1.79 minutes of wall time. With the patch applied to
-a copy of the tree, the pump carried 28.7 µA and the bench read 0.678 MHz (the model bench read about 0.68) and
-58.40°, which fails the row's 1.3 MHz floor, in 2.59 CPU-minutes and 2.36 minutes. Both runs were `signoff sim` of
-the one bench at tt, so the fault stage, with every core busy, will take longer. bandwidth_tt and
+the fit's Kvco gives 2.108 MHz and 54.50°. The preset
+bench took 5 ngspice runs (7 oscillator readings), 2.47 CPU-minutes and 1.79 minutes of wall time. With the patch
+applied to a copy of the tree, the pump carried 28.7 µA and the bench read 0.678 MHz (the model bench read about
+0.68) and 58.40°, which fails the row's 1.3 MHz floor, in 2.59 CPU-minutes and 2.36 minutes. Both runs were `signoff
+sim` of the one bench at tt, so the fault stage, with every core busy, will take longer. bandwidth_tt and
 bandwidth_low still hold the model's own figure.
 
 ## Noise budget
