@@ -227,9 +227,11 @@ length, keeps its core. `make test` ends with each bench's wall and CPU minutes 
 Every bench runs each deck that its figures need, and benches share no results and write no cache. Where one
 bench's runs give another row's figure, that bench prints it: the vco bench gives the trim rows and the I/Q skew
 from its own runs on the 4.0 GHz band. Each bench's folder lists its runs in `runs.txt`, each with its CPU
-seconds. `make test` runs one fixed reference deck first (56 ns of the oscillator at tt, alone,
-`scripts/reference_run.py`) and prints its CPU seconds beside the benches' minutes, so that minutes from different
-machines can be compared.
+seconds. `make test` first runs the machine's yardstick (`scripts/yardstick.py`): eight copies at once of one 56 ns
+oscillator deck at tt, frozen with the cells and deck builder of commit 56d298b in `scripts/yardstick.spice`, so that
+no design change moves it. It prints their median and spread, and the bench minutes state the sign-off's cost as the
+rows' and faults' CPU seconds over that median, in loaded reference runs, so that sign-offs on different machines
+and trees can be compared.
 
 | Bench | Work at each corner |
 |---|---|
@@ -240,6 +242,7 @@ machines can be compared.
 | model | block measurements and the fit, cold starts through the logic at -40, 27 and 105 °C, the 1 ms ramps both ways after a search at each end, the up ramp one slope code off, and bandwidth and margin at every state the ramps visit; the ramps replay the cold starts' codes, and the RTL, run in Icarus on each ramp's recorded REF, TAP, up and dn (checked against d_cosim on the cold starts), gives their lock and unlock flags; a planted loss (pump off and 1 µA into vctrl after lock) must raise the RTL's unlock; the logic's failure cases (a search out of the bank's reach, the pump off at release with 6 MHz left either way, the pump off in lock) run through d_cosim on the model loop; the model's pump is fitted to static currents and to the charge of 450 to 900 ps pulses |
 | noise | the locked band and control voltage, the model's loop at the corner, the oscillator's phase noise from its impulse sensitivity function (20 charge kicks) and .noise at 16 points of its cycle, .noise of the pump, filter and every bias node that moves the tank with its measured gain, the dividers' and buffer's edge noise, and an assumed reference; each shaped by the loop and integrated from 10 kHz to 40 MHz at the 2.0 GHz output (an estimate) |
 | trim | (tt alone) the band by the search, the four trim readouts and the logic's rule, vcomp's noise and its gain into the tank, and the compensation path's jitter through the linear loop; the compensation-sign fault reruns it |
+| preset | (tt alone) the pump's current on the bias block and the pump as transistors, the band by the search and its Kvco at the preset from two settled oscillator readings, and the loop model's bandwidth and phase margin there from the model's linearised loop; the pump-mirror fault reruns it |
 | logic | the logic's self-checking Icarus bench (cold starts, band sweep, trim cases, stopped and slow TAP, pump off, pgood glitches and drops, a TAP stall inside a window, a failed search and its recovery by a band write, band 1 against band 0, implausible readouts), a readout pair through d_cosim, and the reset test; no corner bears on it |
 | flow | (no corners) the logic through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc), then each of the slow and fast corners timed alone on the routed design with a 5 % derate; route and antenna violations from the flow's own reports, the worst setup and hold slack, cell count, area and power |
 
@@ -292,7 +295,7 @@ which signoff checks against the schematic and Magic's capacitance. `make plots`
 | `make blocks CORNER=tt` | the block benches |
 | `make crossings` | the shortest bench of every block at the crossing corners (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make layout` | the capbank's GDS from its Magic script, and its merged extraction |
-| `make reference` | the reference run that names a machine's speed: one 56 ns oscillator deck at tt, alone, with its CPU seconds |
+| `make yardstick` | the yardstick that names a machine's speed: eight copies of the frozen 56 ns oscillator deck at once, with their median and spread |
 | `make spur-settling CORNER=tt` | the spur bench's deck run for 6000 ns on the extracted bank, with ref_spur and the static offset read as the window ends every 500 ns from 1000 ns (outside CI, about 9 CPU minutes) |
 | `make ripple CORNER=tt` | the spur bench's deck with a locked loop's tank driven onto the varactor and the loop's own FB edge, against the same deck without them (a diagnostic, never in the sign-off; it reads the loop bench's folder) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, with its figures (about 10 minutes on 3 cores) |
