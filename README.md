@@ -261,11 +261,11 @@ reference period and FB has exactly as many edges as REF. The block benches in `
 goal on it: `settle_error` (0.5 MHz), `trim_acts` (the trim succeeds), `slope_step` (at least 4 MHz a code, from
 the vco bench), `slope_step_tt` (the same goal on the trim bench at tt alone, the compensation-sign fault's row),
 `comp_jitter` (0.3 ps at tt), `ramp_loss_flagged` (the planted loss raises the RTL's unlock), `bandwidth_tt` (the model's least bandwidth at tt alone, at least 1.3 MHz, the
-same figure that `bandwidth_low` holds at every corner), `logic_cases_model` (no failed check of the logic's cases on the model loop), and `iq_skew` and `iq_skew_mismatch` (the I/Q skew within ±2 ps, about ±1.4° at 2.0 GHz, at every corner and mismatch sample).
+same figure that `bandwidth_low` holds at every corner), `bandwidth_preset` (the loop model's bandwidth at the preset from the preset bench at tt alone, at least 1.3 MHz, the pump-mirror fault's row), `logic_cases_model` (no failed check of the logic's cases on the model loop), and `iq_skew` and `iq_skew_mismatch` (the I/Q skew within ±2 ps, about ±1.4° at 2.0 GHz, at every corner and mismatch sample).
 
 The planted faults, each a patch that signoff applies to a copy: the band search's comparison inverted
 (tests/faults/search_compare.patch, caught by logic_failures), the pump's bias mirror at a quarter of its ratio
-(tests/faults/pump_mirror.patch, caught by bandwidth_tt, so that the fault reruns one model bench) and the compensation applied with the wrong sign
+(tests/faults/pump_mirror.patch, caught by bandwidth_preset, so that the fault reruns the short preset bench) and the compensation applied with the wrong sign
 (tests/faults/comp_sign.patch, caught by slope_step_tt, so that the fault reruns one trim bench). A fourth, in `signoff/capbank.toml`, wires one unit of
 band bit 1 to the b2 line in the layout script (tests/faults/bank_bit_layout.patch, caught by lvs).
 
