@@ -68,6 +68,29 @@ def loaded_runs(cpu_minutes, seconds):
     return cpu_minutes * 60 / seconds
 
 
+def budget(rows, seconds):
+    """The budget table in markdown: every bench and fault, its points, ngspice runs, CPU-minutes, wall minutes a
+    point and loaded reference runs, corners and mismatch samples apart."""
+    groups = {}
+    for where, wall, cpu, _, count in rows:
+        *head, point = where.split(" ")
+        kind = "mismatch samples" if "_sample_" in point else "corners"
+        group = groups.setdefault((" ".join(head), kind), {"points": 0, "runs": 0, "cpu": 0.0, "walls": []})
+        group["points"] += 1
+        group["runs"] += count or 0
+        group["cpu"] += cpu or 0.0
+        if wall is not None:
+            group["walls"].append(wall)
+    lines = ["| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point | Loaded reference runs |",
+             "|---|---|---|---|---|---|"]
+    for (name, kind), group in groups.items():
+        walls = group["walls"]
+        spread = (f"{min(walls):.1f} to {max(walls):.1f}" if len(walls) > 1 else f"{walls[0]:.1f}") if walls else "unfinished"
+        lines.append(f"| {name} | {group['points']} {kind if group['points'] > 1 else kind.rstrip('s')} | {group['runs']} | "
+                     f"{group['cpu']:.1f} | {spread} | {loaded_runs(group['cpu'], seconds):.0f} |")
+    return lines
+
+
 def main(arguments):
     top = Path(arguments[0] if arguments else "build/signoff")
     yardstick = Path(arguments[1] if len(arguments) > 1 else "build/yardstick/yardstick.out")
@@ -98,6 +121,8 @@ def main(arguments):
     rows_runs, faults_runs = loaded_runs(totals["rows"], seconds), loaded_runs(totals["faults"], seconds)
     print(f"loaded reference runs of the rows {rows_runs:.0f}, of the faults {faults_runs:.0f}, "
           f"together {rows_runs + faults_runs:.0f}")
+    print("== budget")
+    print("\n".join(budget(rows, seconds)))
     print(f"benches over half their time-out or unfinished = {over}")
     return 0
 

@@ -124,3 +124,14 @@ def test_runs_are_counted_in_the_bench_folder_and_below(tmp_path):
 
 def test_a_bench_without_runs_counts_none(tmp_path):
     assert bench_minutes.run_count(tmp_path) is None
+
+
+def test_the_budget_groups_corners_samples_and_faults():
+    rows = [("pll vco tt", 15.0, 14.0, 120.0, 26), ("pll vco ss_hot", 17.0, 16.0, 120.0, 24),
+            ("pll vco tt_sample_2", 6.0, 5.0, 120.0, 12), ("pll vco tt_sample_1", 4.0, 7.0, 120.0, 13),
+            ("pll comp_sign trim tt", 2.5, 3.0, 60.0, 9), ("pll loop tt", None, None, 120.0, None)]
+    lines = bench_minutes.budget(rows, 20.0)
+    assert lines[2] == "| pll vco | 2 corners | 50 | 30.0 | 15.0 to 17.0 | 90 |"
+    assert lines[3] == "| pll vco | 2 mismatch samples | 25 | 12.0 | 4.0 to 6.0 | 36 |"
+    assert lines[4] == "| pll comp_sign trim | 1 corner | 9 | 3.0 | 2.5 | 9 |"
+    assert lines[5] == "| pll loop | 1 corner | 0 | 0.0 | unfinished | 0 |"
