@@ -67,11 +67,14 @@ slice:
 	. build/slice/$(CORNER).env && $(PYTHON) -m pllbench.bench loop --slice-ns 500
 
 # the spur deck run to SETTLING_NS on the drawn bank's extraction, its figure read every 500 ns; outside CI
+# RELTOL, where set, replaces the spur deck's relative tolerance, and the run gets a folder of its own
 SETTLING_NS ?= 6000
+RELTOL ?=
+SETTLING_RUN = $(CORNER)$(if $(RELTOL),_reltol$(RELTOL))
 spur-settling: layout
 	mkdir -p build/spur_settling
-	$(PYTHON) -m pllbench.kit $(CORNER) build/spur_settling/$(CORNER) --extracted build/extracted/capbank_reduced.spice > build/spur_settling/$(CORNER).env
-	. build/spur_settling/$(CORNER).env && $(PYTHON) -m pllbench.bench spur_settling --stop-ns $(SETTLING_NS)
+	$(PYTHON) -m pllbench.kit $(CORNER) build/spur_settling/$(SETTLING_RUN) --extracted build/extracted/capbank_reduced.spice > build/spur_settling/$(SETTLING_RUN).env
+	. build/spur_settling/$(SETTLING_RUN).env && $(PYTHON) -m pllbench.bench spur_settling --stop-ns $(SETTLING_NS) $(if $(RELTOL),--reltol $(RELTOL))
 
 # the logic through the stock OpenROAD flow on sky130hd
 FLOW_FOLDER ?= build/flow

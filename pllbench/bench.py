@@ -175,14 +175,16 @@ def preset(oscillator, controls=(0.6, CONTROL_MID, 1.2)):
     return band, control, gain, sweep
 
 
-def spur_run(setup, stop_ns=None):
-    """The spur deck on the searched band's preset and gain. Returns the preset, the gain, vdd and the waveforms
-    (time, ref, fb, vctrl)."""
+def spur_run(setup, stop_ns=None, reltol=None):
+    """The spur deck on the searched band's preset and gain, at the deck's own reltol unless one is given. Returns
+    the preset, the gain, vdd and the waveforms (time, ref, fb, vctrl)."""
     vdd, temperature = corner_values()
     oscillator = Oscillator(setup, vdd, temperature)
     band, control, gain, _ = preset(oscillator)
     progress(f"band {band}, {control:.3f} V for 4.0 GHz, Kvco {gain / 1e6:.1f} MHz/V")
-    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd, stop_ns or SPUR_STOP_NS))
+    if reltol is not None:
+        progress(f"spur deck at reltol {reltol:g}")
+    setup.run("spur", decks.spur_deck(setup.includes(), control, gain, vdd, stop_ns or SPUR_STOP_NS, reltol=reltol))
     return control, gain, vdd, measure.read_wrdata(setup.folder / "spur.txt", 3)
 
 
@@ -208,10 +210,10 @@ def spur_bench(setup):
         report("vctrl_node_ff", printed_value(log, "node_cap") * 1e15)
 
 
-def spur_settling(setup, stop_ns=SETTLING_STOP_NS):
+def spur_settling(setup, stop_ns=SETTLING_STOP_NS, reltol=None):
     """The spur deck run to stop_ns, its figure read with the window ending every SETTLING_EVERY_NS from
     SETTLING_FIRST_NS."""
-    _, gain, vdd, waveforms = spur_run(setup, stop_ns)
+    _, gain, vdd, waveforms = spur_run(setup, stop_ns, reltol)
     ends = list(range(SETTLING_FIRST_NS, int(stop_ns) + 1, SETTLING_EVERY_NS))
     if not ends or ends[-1] != stop_ns:
         ends.append(stop_ns)
@@ -395,6 +397,7 @@ def main(arguments=None):
     parser.add_argument("bench", choices=["vco", "spur", "loop", "bank", "spur_settling"])
     parser.add_argument("--slice-ns", type=float, help="run only this much of the transistor loop, for timing")
     parser.add_argument("--stop-ns", type=int, default=SETTLING_STOP_NS, help="length of the spur_settling run")
+    parser.add_argument("--reltol", type=float, help="relative tolerance of the spur_settling run's spur deck")
     parser.add_argument("--cycles", type=int, default=64, help="reference cycles of the transistor loop")
     parser.add_argument("--quadrature-late-ns", type=float,
                         help="run the vco bench's quadrature deck this long and read a second window at its end, for its settling")
@@ -408,7 +411,7 @@ def main(arguments=None):
         elif options.bench == "spur":
             spur_bench(setup)
         elif options.bench == "spur_settling":
-            spur_settling(setup, options.stop_ns)
+            spur_settling(setup, options.stop_ns, options.reltol)
         elif options.bench == "bank":
             bank_bench(setup)
         else:

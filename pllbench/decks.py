@@ -279,14 +279,15 @@ vtankn tankn 0 dc 0.9"""
 
 
 def spur_deck(includes, control, gain, vdd, stop_ns=1500, step_ps=20, tank=SPUR_TANK, probes="v(ref) v(fb) v(vctrl)",
-              sharpness=30, largest_ps=SPUR_LARGEST_PS):
+              sharpness=30, largest_ps=SPUR_LARGEST_PS, reltol=None):
     """Detector, pump and filter on transistors, closed through an oscillator of the measured gain.
 
     The oscillator is a phase integrator of its deviation from 4.0 GHz, so the integrator holds only a few cycles.
     tank holds the sources of the varactor's tank nodes, tankp and tankn; v(deviation) is the carrier's phase
     error in cycles, for a tank that follows the loop's phase. sharpness sets the feedback clock's edge: its slope at
     vdd / 2 is vdd / 2 times sharpness times 2 pi times the reference frequency. largest_ps bounds the time step; the
-    truncation error sets it near every edge."""
+    truncation error sets it near every edge. reltol, where given, replaces the solver's relative tolerance."""
+    options = OPTIONS if reltol is None else re.sub(r"reltol=\S+", f"reltol={reltol:g}", OPTIONS)
     return f"""* Reference spur loop
 {includes}
 {bias_fixture()}
@@ -304,7 +305,7 @@ bfeedback fbsource 0 v={{vdd}}/2*(1+tanh({sharpness:g}*sin(2*pi*(125e6*time+v(de
 rfeedback fbsource fb 100
 .ic v(vctrl)={control:.6f} v(xlpf.z)={control:.6f} v(deviation)=0 {detector_reset("xpfd.", vdd)}
 {save_card(probes)}
-{OPTIONS}
+{options}
 .tran {step_ps}p {stop_ns}n 0 {largest_ps}p
 .control
 run

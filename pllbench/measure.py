@@ -109,13 +109,24 @@ def settle_time(time, reference, feedback, period, level, tolerance=0.02):
 
 
 def tone_amplitude(time, signal, frequency_hz, periods):
-    """Amplitude of one tone over the last whole `periods` of it, by a Fourier sum on a uniform grid."""
+    """Amplitude of one tone over the last whole `periods` of it, by a Fourier sum on a uniform grid, with the
+    window's straight-line trend taken out first.
+
+    The line is the least-squares fit through the mean of each period, which the tone and its harmonics leave
+    alone, so a signal still settling across the window does not read as tone. A ramp of height h would otherwise
+    read h / (pi periods)."""
     time, signal = _checked(time, signal)
     span = periods / frequency_hz
     if time[-1] - time[0] < span * 0.999:
         raise MeasureError("the waveform is shorter than the analysis window")
-    grid = np.linspace(time[-1] - span, time[-1], 64 * periods, endpoint=False)
+    samples = 64
+    grid = np.linspace(time[-1] - span, time[-1], samples * periods, endpoint=False)
     values = np.interp(grid, time, signal)
+
+    # remove the trend through the period means
+    trend = np.polyfit(grid.reshape(periods, samples).mean(axis=1), values.reshape(periods, samples).mean(axis=1), 1)
+    values = values - np.polyval(trend, grid)
+
     phase = 2 * math.pi * frequency_hz * grid
     return float(2 * abs(np.mean(values * np.exp(-1j * phase))))
 

@@ -112,7 +112,30 @@ def test_tone_amplitude():
     time = np.linspace(0, 600e-9, 120001)
     signal = 0.9 + 1e-3 * np.sin(2 * math.pi * 125e6 * time) + 5e-4 * np.sin(2 * math.pi * 250e6 * time)
     assert measure.tone_amplitude(time, signal, 125e6, 32) == pytest.approx(1e-3, rel=1e-3)
-    assert measure.tone_amplitude(time, signal, 250e6, 32) == pytest.approx(5e-4, rel=1e-3)
+    # Read at 250 MHz, the 125 MHz tone gives alternating period means, and the trend through them reads as
+    # 12 A / (pi^2 N^2) of tone, 1.2 uV for A = 1 mV and N = 32.
+    assert measure.tone_amplitude(time, signal, 250e6, 32) == pytest.approx(5e-4, abs=1.5e-6)
+
+
+def test_tone_on_a_ramp_reads_as_without_it():
+    # a 12 uV tone, about -102 dBc at 165 MHz/V, on a 1.2 mV ramp across the 256 ns window
+    time = np.linspace(0, 600e-9, 120001)
+    tone = 12e-6 * np.sin(2 * math.pi * 125e6 * time + 0.3)
+    ramp = 1.2e-3 * (time - time[-1]) / 256e-9
+    flat = measure.tone_amplitude(time, 0.9 + tone, 125e6, 32)
+    sloped = measure.tone_amplitude(time, 0.9 + tone + ramp, 125e6, 32)
+    assert flat == pytest.approx(12e-6, rel=1e-3)
+    assert 20 * math.log10(sloped / flat) == pytest.approx(0.0, abs=0.1)
+    # a ramp alone reads as no tone
+    assert measure.tone_amplitude(time, 0.9 + ramp, 125e6, 32) < 1e-9
+
+    # a garbled waveform still fails
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time[:1000], tone[:1000], 125e6, 32)
+    broken = tone.copy()
+    broken[-50] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, broken, 125e6, 32)
 
 
 def test_spur_of_known_ripple():
