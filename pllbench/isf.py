@@ -33,7 +33,18 @@ PAUSE_NS, RESTART_NS = 0.3, 0.1
 KICK_SHARE = 0.01
 EDGE_PS, FLAT_PS = 1.25, 7.5
 SETTLE_WINDOW_NS = 5.0
-SETTLE_LIMIT_HZ = 0.5e6
+# A carried-forward carrier that is off by df adds 2 pi df SPACING_NS to every step, which Gamma divides by
+# KICK_SHARE: 2 pi x 15.9 kHz x 2 ns / 0.01 = 0.02. The run fails where the fit's drift leaves more than that open.
+DRIFT_BIAS_LIMIT = 0.02
+# time constants that the quiet stretch's drift is fitted with, the last a ramp that never decays
+DRIFT_TAUS_S = (*np.geomspace(2e-9, 2e-6, 121), math.inf)
+# A time constant whose fit leaves up to this times the best fit's residual power counts as just as likely. The
+# residual is the solver's own and far from white, so no F-test applies. Unkicked runs of the same deck ran 6.6 kHz
+# (tt) and 5.6 kHz (ss_hot) off the fit over the kicks, which a ratio of 2 bounded by 6.3 and 4.1 kHz and a ratio
+# of 3 by 8.5 and 8.1 kHz.
+DRIFT_RESIDUAL_RATIO = 3.0
+# a corner of a kick's PWL is a time point of the written waveform within this
+CORNER_TOLERANCE_S = 1e-15
 
 # held-tank noise runs
 NOISE_PHASES = 16
@@ -108,25 +119,113 @@ def zero_crossings(time, signal):
     return np.sort(np.concatenate([measure.crossings(time, signal, 0.0), measure.crossings(time, signal, 0.0, rising=False)]))
 
 
-def free_running_edges(rising, falling, start, stop, until):
-    """The crossings that the oscillator would have made from start to until without kicks: a straight line
-    through its rising crossings in [start, stop], another through its falling ones, both carried on to until.
+def drift_limit_hz(share=KICK_SHARE, spacing_ns=SPACING_NS):
+    """The carrier error that biases every kick's Gamma by DRIFT_BIAS_LIMIT."""
+    return DRIFT_BIAS_LIMIT * share / (2 * math.pi * spacing_ns * 1e-9)
 
-    Each kind is fitted on its own, so that a skew between the rising and falling crossings does not enter the
-    phase read against them."""
-    found = []
-    for edges in (rising, falling):
+
+def _drift_columns(offset, kind, tau):
+    """Columns of the cycle count of one kind of crossing: one offset each kind, the carrier at the fit's end, and
+    a frequency ramp that decays with time constant tau (a plain ramp, the quadratic, where tau is infinite)."""
+    if math.isinf(tau):
+        curve = offset ** 2 / 2
+    else:
+        curve = tau ** 2 * np.expm1(-offset / tau) + tau * offset
+    return np.column_stack([1 - kind, kind, offset, curve])
+
+
+def _drift_frequency(offset, tau):
+    """Rows that give the carrier at each offset from the fit's coefficients."""
+    ramp = offset if math.isinf(tau) else -tau * np.expm1(-offset / tau)
+    return np.column_stack([np.zeros_like(offset), np.zeros_like(offset), np.ones_like(offset), ramp])
+
+
+def _drift_fit(offset, kind, count, tau):
+    columns = _drift_columns(offset, kind, tau)
+    scale = np.abs(columns).max(axis=0)
+    scaled = columns / scale
+    coefficients = np.linalg.lstsq(scaled, count, rcond=None)[0]
+    residual = count - scaled @ coefficients
+    power = float(residual @ residual)
+    covariance = power / (len(count) - 4) * np.linalg.pinv(scaled.T @ scaled)
+    return {"tau": tau, "coefficients": coefficients / scale, "covariance": covariance / np.outer(scale, scale),
+            "power": power, "worst": float(np.max(np.abs(residual)))}
+
+
+def free_running_edges(rising, falling, start, stop, until, share=KICK_SHARE):
+    """The crossings that the oscillator would have made from start to until without kicks, and the fit's figures.
+
+    The cycle count of the rising crossings in [start, stop] and of the falling ones, each kind with an offset of
+    its own, is fitted with a carrier whose frequency ramps and settles with a time constant from DRIFT_TAUS_S, the
+    one that leaves the least residual, and carried on to until. Every time constant that fits almost as well
+    (DRIFT_RESIDUAL_RATIO) gives the frequency another course after stop. The widest gap between those courses over
+    (stop, until], plus three standard errors of the best fit, is the carrier's open error, and a run whose error
+    biases Gamma by more than DRIFT_BIAS_LIMIT at this kick share fails.
+
+    Returns the crossings and {tau_s, drift_hz (the carrier's move from stop to until), error_hz, bias}."""
+    counts, offsets, kinds, firsts = [], [], [], []
+    for index, edges in enumerate((rising, falling)):
         edges = np.asarray(edges, dtype=float)
         if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
             raise measure.MeasureError("crossings must be finite times in rising order")
         inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) < 4:
+        if len(inside) < 8:
             raise measure.MeasureError(f"only {len(inside)} crossings of one kind between {start:g} and {stop:g} s")
-        period, first = np.polyfit(np.arange(len(inside)), inside, 1)
+        period = np.median(np.diff(inside))
         if np.any(np.abs(np.diff(inside) / period - 1) > 0.1):
             raise measure.MeasureError("the oscillator does not run free before its kicks: a period is 10 % off")
-        found.append(first + period * np.arange(int((until - first) / period) + 1))
-    return np.sort(np.concatenate(found))
+        counts.append(np.arange(len(inside), dtype=float))
+        offsets.append(inside - stop)
+        kinds.append(np.full(len(inside), float(index)))
+        firsts.append(inside[0])
+    count, offset, kind = (np.concatenate(values) for values in (counts, offsets, kinds))
+
+    # pick the time constant that fits best, and keep those that fit almost as well
+    fits = [_drift_fit(offset, kind, count, tau) for tau in DRIFT_TAUS_S]
+    best = min(fits, key=lambda fit: fit["power"])
+    if best["worst"] > 0.05:
+        raise measure.MeasureError("the oscillator does not run free before its kicks: a crossing lies "
+                                   f"{best['worst']:.2f} of a period off the fitted carrier")
+    likely = [fit for fit in fits if fit["power"] <= DRIFT_RESIDUAL_RATIO * best["power"]]
+
+    # carry the best fit on, and bound the carrier's error over the kicks
+    ahead = np.linspace(0, until - stop, 201)
+    rows = _drift_frequency(ahead, best["tau"])
+    carrier = rows @ best["coefficients"]
+    spread = max(float(np.max(np.abs(_drift_frequency(ahead, fit["tau"]) @ fit["coefficients"] - carrier)))
+                 for fit in likely)
+    standard = float(np.max(np.sqrt(np.einsum("ij,jk,ik->i", rows, best["covariance"], rows))))
+    error = spread + 3 * standard
+    bias = 2 * math.pi * error * SPACING_NS * 1e-9 / share
+    if not bias <= DRIFT_BIAS_LIMIT:
+        raise measure.MeasureError(f"the carrier's drift before the kicks leaves {error / 1e3:.1f} kHz open over "
+                                   f"them, a bias of {bias:.3f} in Gamma against {DRIFT_BIAS_LIMIT:g}")
+
+    found = []
+    for index, first in enumerate(firsts):
+        cycles = np.arange(int((until - first) * carrier[0]) + 2, dtype=float)
+        moments = first - stop + cycles / carrier[0]
+        # Newton steps on the fitted count from a guess at the carrier of stop
+        for _ in range(4):
+            value = _drift_columns(moments, np.full(len(moments), float(index)), best["tau"]) @ best["coefficients"]
+            moments = moments - (value - cycles) / (_drift_frequency(moments, best["tau"]) @ best["coefficients"])
+        found.append(moments + stop)
+    edges = np.sort(np.concatenate(found))
+    figures = {"tau_s": best["tau"], "drift_hz": float(carrier[-1] - carrier[0]), "error_hz": error, "bias": bias}
+    return edges[edges <= until], figures
+
+
+def checked_corners(time, kicks):
+    """Fail unless the time vector holds every corner of every kick's PWL."""
+    time = np.asarray(time, dtype=float)
+    shape = np.array([0.0, EDGE_PS, EDGE_PS + FLAT_PS, 2 * EDGE_PS + FLAT_PS]) * 1e-12
+    corners = (np.asarray(kicks, dtype=float)[:, None] + shape[None, :] - shape[-1] / 2).ravel()
+    place = np.clip(np.searchsorted(time, corners), 1, len(time) - 1)
+    gap = np.minimum(np.abs(time[place] - corners), np.abs(time[place - 1] - corners))
+    missing = np.count_nonzero(gap > CORNER_TOLERANCE_S)
+    if missing:
+        raise measure.MeasureError(f"{missing} of the kicks' {len(corners)} corners are not time points of the run: "
+                                   "the kick source lost its breakpoints")
 
 
 def phase_difference(reference, kicked, period):
@@ -539,8 +638,7 @@ def kick_slots():
 
 def quiet_stretch(time, positive, negative, current, vco_current, vdd):
     """The free-running stretch from SETTLE_NS to the first kick slot: its waveforms and crossings, the carrier,
-    swing and power, and the carrier's drift from its first to its last SETTLE_WINDOW_NS, which must stay within
-    SETTLE_LIMIT_HZ."""
+    swing and power, and the carrier's drift from its first to its last SETTLE_WINDOW_NS."""
     start, stop = SETTLE_NS * 1e-9, kick_slots()[0][0]
     inside = (time >= start) & (time <= stop)
     time, positive, negative = time[inside], positive[inside], negative[inside]
@@ -548,9 +646,6 @@ def quiet_stretch(time, positive, negative, current, vco_current, vdd):
     rising = measure.crossings(time, differential, 0.0)
     first_hz, last_hz = [measure.frequency(time, differential, 0.0, begin, begin + SETTLE_WINDOW_NS * 1e-9)
                          for begin in (start, stop - SETTLE_WINDOW_NS * 1e-9)]
-    if abs(last_hz - first_hz) > SETTLE_LIMIT_HZ:
-        raise measure.MeasureError(f"the tank moved {(last_hz - first_hz) / 1e6:+.3f} MHz from its first to its last "
-                                   f"{SETTLE_WINDOW_NS:g} ns before the kicks: not settled")
     whole = list(zip(rising[:-1], rising[1:]))
     if len(whole) < 10:
         raise measure.MeasureError(f"only {len(whole)} whole cycles before the kicks")
@@ -578,10 +673,9 @@ def kick_response(setup, vdd, temperature, band, control, share=KICK_SHARE, labe
     """Gamma at each kick of one run with kicks of `share` q_max, each read against the phase that the same run
     had in its quiet stretch before the kicks. Returns the response and the quiet stretch's figures.
 
-    The free-running crossings are fitted over the last SETTLE_WINDOW_NS before the first slot and carried on. A
-    carrier that drifts by df after that adds 2 pi df SPACING_NS to every step alike. Such a constant in Gamma
-    barely reaches the phase noise, because each source's current into the held tank averages to nearly nothing
-    over a cycle; only a drift that changes from slot to slot enters Gamma's shape."""
+    The free-running crossings are fitted over the whole quiet stretch with a settling frequency ramp and carried
+    on (free_running_edges), and the run fails where that leaves more than DRIFT_BIAS_LIMIT open in Gamma. The
+    written time vector must hold every corner of every kick."""
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     slots, end_ns, _ = kick_slots()
     resistors, inductance = coil_elements(Path(setup.netlist).read_text(errors="replace"))
@@ -600,8 +694,9 @@ def kick_response(setup, vdd, temperature, band, control, share=KICK_SHARE, labe
     if not (math.isfinite(charge) and 0.5 * share < charge / q_max < 2 * share):
         raise measure.MeasureError(f"the run's kicks carry {charge / q_max:.3g} of q_max, not about {share:g}")
     kicks = checked_kicks([printed(log, f"kick_{index}")[-1] for index in range(KICKS)], slots, period)
-    free = free_running_edges(quiet["rising"], quiet["falling"], slots[0] - SETTLE_WINDOW_NS * 1e-9, slots[0],
-                              end_ns * 1e-9 + period)
+    checked_corners(time, kicks)
+    free, drift = free_running_edges(quiet["rising"], quiet["falling"], SETTLE_NS * 1e-9, slots[0],
+                                     end_ns * 1e-9 + period, share)
 
     # read each kick's step against the free-running crossings
     differential = positive - negative
@@ -610,7 +705,7 @@ def kick_response(setup, vdd, temperature, band, control, share=KICK_SHARE, labe
     steps = phase_steps(times, phase, slots, end_ns * 1e-9, WINDOW_NS * 1e-9)
     response = {
         "charge_c": charge, "kick_times": kicks, "steps": steps, "isf": steps * q_max / charge,
-        "phases": kick_phases(measure.crossings(time, differential, 0.0), kicks, period),
+        "phases": kick_phases(measure.crossings(time, differential, 0.0), kicks, period), "drift": drift,
     }
     return response, quiet
 
@@ -731,7 +826,9 @@ def oscillator_noise(setup, vdd, temperature, band, control):
     ladder and compensation bias), and fixture_power_mw adds the bias block, divider and buffer. Besides the keys
     that every caller reads, the result gives l_tank_1mhz_dbc_hz (the noise near the carrier and its harmonics
     alone, without the up-converted low-frequency noise), isf_raw_rms and isf_raw_dc (Gamma itself) and
-    settle_drift_mhz (the quiet stretch's carrier over its last SETTLE_WINDOW_NS less its first)."""
+    settle_drift_mhz (the quiet stretch's carrier over its last SETTLE_WINDOW_NS less its first), and from the fit
+    of the quiet stretch that every kick is read against, drift_tau_ns, drift_ahead_khz (the carrier's move that
+    it carries over the kicks) and drift_bias (the bias in Gamma that its open error allows)."""
     levels = decks.code_levels(band, TAIL_CODE, 0, CAPSEL)
     response, reference = kick_response(setup, vdd, temperature, band, control)
     carrier = reference["carrier_hz"]
@@ -764,4 +861,7 @@ def oscillator_noise(setup, vdd, temperature, band, control):
         "flicker_corner_hz": result["flicker_corner_hz"],
         "kicks": len(response["isf"]),
         "settle_drift_mhz": reference["settle_drift_hz"] / 1e6,
+        "drift_tau_ns": response["drift"]["tau_s"] * 1e9,
+        "drift_ahead_khz": response["drift"]["drift_hz"] / 1e3,
+        "drift_bias": response["drift"]["bias"],
     }

@@ -775,7 +775,8 @@ def estimate(setup, oscillator, band, control, sweep, oscillator_noise, bank):
     # the oscillator's own noise
     sources["oscillator"] = oscillator_spectrum(isf)
     report("l_free_1mhz_dbc_hz", isf["l_1mhz_dbc_hz"])
-    for key in ("isf_rms", "isf_dc", "tank_q", "swing_v", "flicker_corner_hz"):
+    for key in ("isf_rms", "isf_dc", "tank_q", "swing_v", "flicker_corner_hz", "drift_tau_ns", "drift_ahead_khz",
+                "drift_bias"):
         if key in isf:
             report(key, isf[key])
 

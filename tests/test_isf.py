@@ -15,22 +15,22 @@ PERIOD = 1 / CARRIER
 STEP = 0.5e-12
 
 
-def tank(phases_at, stop, amplitude=1.2, drift=0.0):
+def tank(phases_at, stop, amplitude=1.2, drift=None):
     """A tank voltage A cos(w t + phi(t)) on a fine time axis, phi stepping by each (time, step) of phases_at and
-    gaining 2 pi drift (t - 2 ns) after 2 ns."""
+    gaining 2 pi drift(t), drift being a function of time in cycles."""
     time = np.arange(0, stop, STEP)
-    phase = 2 * math.pi * drift * np.maximum(time - 2e-9, 0.0)
+    phase = 2 * math.pi * drift(time) if drift else np.zeros_like(time)
     for moment, step in phases_at:
         phase += np.where(time >= moment, step, 0.0)
     return time, amplitude * np.cos(2 * math.pi * CARRIER * time + phase)
 
 
-def kicked_tank(share=0.01, count=12, drift=0.0):
+def kicked_tank(share=0.01, count=12, drift=None, first=2e-9, spacing=1.5e-9):
     """Kicks placed on a tank whose phase steps by -share sin(theta) at each, as an ideal LC tank's would, theta
     being the kick's phase on the kicked tank. Each kick lies a share of a period after the rising crossing before
     its slot, as kick_fractions places it."""
-    slots = 2e-9 + 1.5e-9 * np.arange(count)
-    time, reference = tank([], slots[-1] + 1.5e-9)
+    slots = first + spacing * np.arange(count)
+    time, reference = tank([], slots[-1] + spacing)
     fractions = isf.kick_fractions(count, 5)
     rising = isf.measure.crossings(time, reference, 0.0)
     kicks = np.array([rising[rising <= slot][-1] + fraction * PERIOD for slot, fraction in zip(slots, fractions)])
@@ -40,7 +40,7 @@ def kicked_tank(share=0.01, count=12, drift=0.0):
     for target in targets:
         steps.append(-share * math.sin(target + sum(steps)))
     steps = np.array(steps)
-    _, kicked = tank(list(zip(kicks, steps)), slots[-1] + 1.5e-9, drift=drift)
+    _, kicked = tank(list(zip(kicks, steps)), slots[-1] + spacing, drift=drift)
     return time, reference, kicked, slots, kicks, targets, steps
 
 
@@ -108,16 +108,23 @@ def test_isf_of_an_ideal_tank_from_crossings():
     assert found / 0.01 == pytest.approx(-np.sin(phases), abs=0.02)
 
 
-def free_edges(time, kicked, slots, window=1.0e-9):
+def free_edges(time, kicked, slots, start=0.1e-9):
     rising = isf.measure.crossings(time, kicked, 0.0)
     falling = isf.measure.crossings(time, kicked, 0.0, rising=False)
-    return isf.free_running_edges(rising, falling, slots[0] - window, slots[0], time[-1])
+    return isf.free_running_edges(rising, falling, start, slots[0], time[-1])
+
+
+def steps_against_the_quiet_stretch(time, kicked, slots, spacing=1.5e-9):
+    free, drift = free_edges(time, kicked, slots)
+    times, phase = isf.phase_difference(free, isf.zero_crossings(time, kicked), PERIOD)
+    return isf.phase_steps(times, phase, slots, slots[-1] + spacing, 0.5e-9), drift
 
 
 def test_isf_of_an_ideal_tank_against_its_own_phase_before_the_kicks():
-    time, reference, kicked, slots, kicks, targets, steps = kicked_tank()
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank(first=4e-9)
     # the free-running crossings carried on from before the first slot are the unkicked tank's own
-    free = free_edges(time, kicked, slots)
+    free, drift = free_edges(time, kicked, slots)
+    assert drift["drift_hz"] == pytest.approx(0.0, abs=100) and drift["bias"] < 1e-3
     edges = isf.zero_crossings(time, reference)
     edges = edges[(edges > free[0] - PERIOD / 4) & (edges < free[-1] + PERIOD / 4)]
     assert free == pytest.approx(edges, abs=1e-15)
@@ -127,12 +134,61 @@ def test_isf_of_an_ideal_tank_against_its_own_phase_before_the_kicks():
 
 
 def test_a_carrier_drift_after_the_quiet_stretch_adds_to_every_step_alike():
-    drift = 50e3
-    time, reference, kicked, slots, kicks, targets, steps = kicked_tank(drift=drift)
-    times, phase = isf.phase_difference(free_edges(time, kicked, slots), isf.zero_crossings(time, kicked), PERIOD)
-    found = isf.phase_steps(times, phase, slots, slots[-1] + 1.5e-9, 0.5e-9)
+    offset = 50e3
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank(drift=lambda t: offset * np.maximum(t - 4e-9, 0),
+                                                                        first=4e-9)
+    found, _ = steps_against_the_quiet_stretch(time, kicked, slots)
     # a higher carrier leads by 2 pi 50 kHz 1.5 ns = 4.7e-4 rad a slot, the first slot's window holding part of it
-    assert found[1:] - steps[1:] == pytest.approx(np.full(len(steps) - 1, 2 * math.pi * drift * 1.5e-9), abs=2e-5)
+    assert found[1:] - steps[1:] == pytest.approx(np.full(len(steps) - 1, 2 * math.pi * offset * 1.5e-9), abs=2e-5)
+
+
+def test_a_carrier_ramp_through_the_quiet_stretch_is_carried_over_the_kicks():
+    # 2 kHz/ns from the start moves the carrier by 48 kHz over the kicks, 0.06 in Gamma by the last of them if a
+    # straight line were carried on
+    ramp = 2e12
+    time, reference, kicked, slots, kicks, targets, steps = kicked_tank(drift=lambda t: ramp * t ** 2 / 2, first=20e-9,
+                                                                        spacing=2e-9)
+    found, drift = steps_against_the_quiet_stretch(time, kicked, slots, 2e-9)
+    assert drift["drift_hz"] == pytest.approx(ramp * (time[-1] - slots[0]), rel=0.01)
+    assert drift["bias"] < isf.DRIFT_BIAS_LIMIT
+    assert found / 0.01 == pytest.approx(steps / 0.01, abs=0.02)
+
+
+def solver_ripple(drift, cycles=2e-6):
+    """A drift with a 370 MHz phase ripple of the size that the solver leaves on a quiet stretch's crossings."""
+    return lambda t: drift(t) + cycles * np.sin(2 * math.pi * 370e6 * t)
+
+
+def test_a_carrier_still_settling_over_the_kicks_fails():
+    # settling by 1 MHz with a 40 ns time constant, twice the quiet stretch, with the solver's ripple on it
+    settle = solver_ripple(lambda t: -1e6 * 40e-9 * -np.expm1(-t / 40e-9))
+    time, reference, kicked, slots, *_ = kicked_tank(drift=settle, first=20e-9, spacing=2e-9)
+    with pytest.raises(MeasureError, match="drift"):
+        steps_against_the_quiet_stretch(time, kicked, slots, 2e-9)
+
+    # a ramp that starts halfway through the quiet stretch
+    time, reference, kicked, slots, *_ = kicked_tank(drift=lambda t: 3e12 * np.maximum(t - 12e-9, 0) ** 2 / 2,
+                                                     first=20e-9, spacing=2e-9)
+    with pytest.raises(MeasureError, match="drift"):
+        steps_against_the_quiet_stretch(time, kicked, slots, 2e-9)
+
+
+def test_the_drift_limit_follows_the_kick_share():
+    assert isf.drift_limit_hz() == pytest.approx(0.02 * 0.01 / (2 * math.pi * 2e-9))
+    assert isf.drift_limit_hz(0.02) == pytest.approx(2 * isf.drift_limit_hz())
+
+
+def test_every_kick_corner_must_be_a_time_point():
+    kicks = np.array([20.3e-9, 22.41e-9, 24.55e-9])
+    shape = np.array([0.0, isf.EDGE_PS, isf.EDGE_PS + isf.FLAT_PS, 2 * isf.EDGE_PS + isf.FLAT_PS]) * 1e-12
+    corners = (kicks[:, None] + shape - shape[-1] / 2).ravel()
+    time = np.union1d(np.arange(0, 30e-9, 2.5e-12), corners)
+    isf.checked_corners(time, kicks)
+    with pytest.raises(MeasureError, match="corners"):
+        isf.checked_corners(np.delete(time, np.searchsorted(time, corners[6])), kicks)
+    # a time step that merely lies near a corner is not enough
+    with pytest.raises(MeasureError, match="corners"):
+        isf.checked_corners(np.union1d(np.arange(0, 30e-9, 2.5e-12), corners + 0.1e-12), kicks)
 
 
 def test_kick_targets_spread_over_the_cycle():
@@ -275,9 +331,9 @@ def test_garbled_inputs_raise():
     rising = isf.measure.crossings(time, kicked, 0.0)
     falling = isf.measure.crossings(time, kicked, 0.0, rising=False)
     with pytest.raises(MeasureError):
-        isf.free_running_edges(np.delete(rising, 4), falling, 0.5e-9, slots[0], time[-1])
+        isf.free_running_edges(np.delete(rising, 4), falling, 0.1e-9, slots[0], time[-1])
     with pytest.raises(MeasureError):
-        isf.free_running_edges(rising, falling, slots[0] - 0.5e-9, slots[0], time[-1])
+        isf.free_running_edges(rising, falling, slots[0] - 1.0e-9, slots[0], time[-1])
 
     # a NaN or a short row in the phase-noise inputs
     isf_phases, gamma = ideal_isf()
