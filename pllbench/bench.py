@@ -30,8 +30,10 @@ PREAMBLE_NS, STEP_PS = 150.0, 300.0
 # The loop's slowest closed-loop pole lies near the filter zero, R1 C1 = 29 kOhm x 20 pF = 580 ns, so a 6000 ns run
 # puts its last 1000 ns more than 8 of those time constants after the start.
 SETTLING_STOP_NS, SETTLING_FIRST_NS, SETTLING_EVERY_NS = 6000, 1000, 500
-# The spur bench's run: its figure moves by under 0.4 dB over its last 1000 ns at tt, ss_hot and ff_cold and lies
-# within 0.12 dB of the 6000 ns reading, where at 1500 ns it read 1.7 dB low at ss_hot (make spur-settling).
+# The spur bench's run. At the 100 ps step bound its figure moves by +0.24, +0.45 and -0.04 dB from 3000 to 4000 ns
+# at tt, ss_hot and ff_cold, and the 4000 ns reading lies within 0.03, 0.23 and 0.03 dB of the 6000 ns one (make
+# spur-settling). The same deck at reltol 1e-5 reads 1.0 dB higher at tt and 2.3 dB lower at ss_hot at 4000 ns, so
+# the printed figure carries the solver's tolerance of a few dB, at least 60 dB inside the limit at both corners.
 SPUR_STOP_NS, SPUR_SETTLE_NS = 4000, 1000
 
 

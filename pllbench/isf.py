@@ -39,9 +39,9 @@ DRIFT_BIAS_LIMIT = 0.02
 # time constants that the quiet stretch's drift is fitted with, the last a ramp that never decays
 DRIFT_TAUS_S = (*np.geomspace(2e-9, 2e-6, 121), math.inf)
 # A time constant whose fit leaves up to this times the best fit's residual power counts as just as likely. The
-# residual is the solver's own and far from white, so no F-test applies. Unkicked runs of the same deck ran 6.6 kHz
-# (tt) and 5.6 kHz (ss_hot) off the fit over the kicks, which a ratio of 2 bounded by 6.3 and 4.1 kHz and a ratio
-# of 3 by 8.5 and 8.1 kHz.
+# residual is the solver's own and far from white, so no F-test applies. With 3 the open error is 5.4, 8.1 and
+# 5.7 kHz at tt, ss_hot and ff_cold, where runs of the same deck without the kicks' corners lay within 0.6 kHz of
+# the fit over the kicks.
 DRIFT_RESIDUAL_RATIO = 3.0
 # a corner of a kick's PWL is a time point of the written waveform within this
 CORNER_TOLERANCE_S = 1e-15
@@ -695,7 +695,8 @@ def kick_response(setup, vdd, temperature, band, control, share=KICK_SHARE, labe
         raise measure.MeasureError(f"the run's kicks carry {charge / q_max:.3g} of q_max, not about {share:g}")
     kicks = checked_kicks([printed(log, f"kick_{index}")[-1] for index in range(KICKS)], slots, period)
     checked_corners(time, kicks)
-    free, drift = free_running_edges(quiet["rising"], quiet["falling"], SETTLE_NS * 1e-9, slots[0],
+    # fit up to the pause, since the pause and the restart corner each leave a phase step of their own
+    free, drift = free_running_edges(quiet["rising"], quiet["falling"], SETTLE_NS * 1e-9, slots[0] - PAUSE_NS * 1e-9,
                                      end_ns * 1e-9 + period, share)
 
     # read each kick's step against the free-running crossings
