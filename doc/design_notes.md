@@ -459,33 +459,51 @@ it to 420 ps at tt (block bench benches/blocks/pfd.sp), about 260 ps of it from 
 dBc), while ff_cold is flat from 1000 ns (-85.2 to -85.3 dBc). Removing a linear or quadratic trend before the tone
 sum changes nothing, so it is the 125 MHz ripple itself that shrinks as the pump's offset settles.
 
-**The settled spur is 1.7 dB worse than the printed one at ss_hot.** `make spur-settling CORNER=tt` runs the spur
-bench's own band search, Kvco and deck for 6000 ns, about ten times the filter zero's time constant (R1 C1 = 580
-ns), and reads ref_spur and the static offset with the 32-cycle window ending every 500 ns from 1000 ns. The band
-search ran on the drawn bank's extraction (build/extracted/capbank_reduced.spice), as in the sign-off, on the tree
-of 00c1929 with this target added. At tt the figure settles by 2000 ns at -102.6 dBc, 1.9 dB below the 1500 ns
-reading, so there the printed figure is an upper bound. At ss_hot it is not. The figure is lowest near 1500 ns and
-then rises to -101.5 dBc, so the sign-off's -103.2 dBc is 1.7 dB better than the settled spur. At ff_cold it stays
-within 0.2 dB of -85.2 dBc. Over the last 1000 ns every corner moves by less than 0.03 dB, and every corner stays at
-least 45 dB inside the -40 dBc limit. The 1000 and 1500 ns readings at tt repeat those of fe2562d's waveforms to
-0.01 dB. Each run took 7.8 to 8.9 CPU minutes, 6.2 to 6.8 of them in the spur deck, with its folder in
-build/spur_settling/CORNER.
+**The spur's settling at the 100 ps step.** `make spur-settling CORNER=tt` runs the spur bench's own band search,
+Kvco and deck for 6000 ns, about ten times the filter zero's time constant (R1 C1 = 580 ns), and reads ref_spur and
+the static offset with the 32-cycle window ending every 500 ns from 1000 ns. With `RELTOL=1e-5` the spur deck runs
+at that relative tolerance instead of 1e-4, in a folder of its own. The runs below were made on the tree of b7e5f9c
+with the drawn bank's extraction and the time step bounded at 100 ps, as in the sign-off, and read the tone with the
+window's trend taken out (below). Each took 6.2 to 6.9 CPU-minutes at reltol 1e-4 and 10.1 to 10.3 at 1e-5, with
+its folder in build/spur_settling (tt, ss_hot, ff_cold, tt_reltol1e-5 and ss_hot_reltol1e-5).
 
-| Window end (ns) | tt (dBc) | tt offset (ps) | ss_hot (dBc) | ss_hot offset (ps) | ff_cold (dBc) | ff_cold offset (ps) |
-|---|---|---|---|---|---|---|
-| 1000 | -95.49 | +3.42 | -99.11 | +4.78 | -85.20 | +0.14 |
-| 1500 | -100.68 | +2.92 | -103.15 | +4.32 | -85.28 | -0.16 |
-| 2000 | -102.64 | +2.81 | -103.04 | +4.09 | -85.27 | -0.21 |
-| 3000 | -102.50 | +2.78 | -101.96 | +3.99 | -85.27 | -0.17 |
-| 4000 | -102.55 | +2.75 | -101.58 | +3.95 | -85.18 | -0.30 |
-| 5000 | -102.55 | +2.75 | -101.48 | +3.94 | -85.14 | -0.41 |
-| 6000 | -102.55 | +2.75 | -101.46 | +3.94 | -85.13 | -0.42 |
+| Window end (ns) | tt (dBc) | tt offset (ps) | ss_hot (dBc) | ss_hot offset (ps) | ff_cold (dBc) | ff_cold offset (ps) | tt at 1e-5 (dBc) | ss_hot at 1e-5 (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| 1000 | -95.15 | +3.50 | -98.48 | +4.54 | -85.40 | +0.59 | -95.31 | -99.62 |
+| 1500 | -100.90 | +3.05 | -101.62 | +4.09 | -85.47 | +0.40 | -100.03 | -105.34 |
+| 2000 | -102.17 | +2.95 | -101.39 | +3.90 | -85.34 | -0.04 | -101.16 | -105.03 |
+| 3000 | -102.44 | +2.82 | -100.81 | +3.74 | -85.41 | +0.07 | -101.19 | -103.16 |
+| 4000 | -102.20 | +2.85 | -100.36 | +3.74 | -85.44 | +0.19 | -101.16 | -102.65 |
+| 5000 | -102.31 | +2.81 | -100.40 | +3.77 | -85.44 | +0.15 | -101.17 | -102.54 |
+| 6000 | -102.23 | +2.83 | -100.13 | +3.67 | -85.42 | +0.17 | -101.19 | -102.50 |
 
-**The spur bench now runs 4000 ns.** Its 1500 ns reading was not settled, so the bench now runs its deck for 4000
-ns and reads the last 32 cycles. There the figure lies within 0.12 dB of the 6000 ns reading at every corner and
-moves by under 0.4 dB over the last 1000 ns, and every run prints that move as ref_spur_settle_db. The deck costs
-about 2.7 CPU-minutes more a run on a machine whose reference run takes 18 to 20 CPU-seconds, about 24 over the
-three corners and six mismatch samples.
+At reltol 1e-4 the tt figure settles by 2500 ns and then wanders within 0.3 dB of -102.3 dBc, and ff_cold stays
+within 0.15 dB of -85.4 dBc throughout. At ss_hot the figure is lowest near 1500 ns and then creeps up to
+-100.1 dBc at 6000 ns. At reltol 1e-5 both tt and ss_hot settle smoothly, tt within 0.05 dB of -101.2 dBc from
+2500 ns and ss_hot to -102.5 dBc, and their static offsets are 0.25 and 0.46 ps larger. The tighter tolerance
+therefore moves the settled figure by +1.0 dB at tt and -2.3 dB at ss_hot. The ripple behind these figures is 11 to
+14 µV, below the solver's voltage tolerance on vctrl at reltol 1e-4 (about 86 µV at 0.85 V), so the differences
+between corners at the 1 to 2 dB level, and the 1.4 dB that ss_hot moved between the 20 and 100 ps step bounds, are
+tolerance rather than circuit. The verdict does not depend on it, since every corner lies at least 45 dB inside the
+-40 dBc limit. The earlier table of these runs, made at the 20 ps bound on the tree of 00c1929, had every corner
+within 0.03 dB over the last 1000 ns and ss_hot settling at -101.5 dBc.
+
+**The spur bench runs 4000 ns.** Its 1500 ns reading was not settled, so the bench runs its deck for 4000 ns and
+reads the last 32 cycles. At the 100 ps bound and reltol 1e-4 the figure moves by +0.24, +0.45 and -0.04 dB from
+3000 to 4000 ns at tt, ss_hot and ff_cold, and the 4000 ns reading lies within 0.03, 0.23 and 0.03 dB of the
+6000 ns one. Every run prints its move over the last 1000 ns as ref_spur_settle_db. At reltol 1e-5 the ss_hot figure
+still rises by 0.51 dB from 3000 to 4000 ns and by 0.16 dB more to 6000 ns, while tt moves by 0.03 dB. The
+deck costs about 2.7 CPU-minutes more a run than at 1500 ns on a machine whose reference run takes 18 to 20
+CPU-seconds, about 24 over the three corners and six mismatch samples.
+
+**The tone is read with the window's trend taken out.** `measure.tone_amplitude` fits a straight line by least
+squares through the mean of each reference period of its 256 ns window and subtracts it before the Fourier sum.
+The period means hold none of the tone or its harmonics, so a pure tone reads as before, while a ramp of height h,
+which the plain sum reads as h/(32π) of tone, now reads as none. A vctrl slope of 1.2 mV across the window would
+otherwise equal the whole 12 µV ripple behind -102 dBc. In the runs above the slope across the window was 0.2 to
+119 µV, and taking it out moved the figure by at most 0.18 dB (ss_hot at 6000 ns) and by at most 0.04 dB at tt from
+2000 ns on. The spur bench at tt reads -102.20 dBc with ref_spur_settle_db at +0.24 dB (build/sim_spur_tt, 4.1
+CPU-minutes), against -102.2 dBc and +0.25 dB in run ci11.
 
 ## Logic
 
@@ -647,6 +665,53 @@ schematic leaves and the extracted capbank. The supplied coil is the schematic's
 do not move. The extracted bank's capacitance lowers the vcomp and bank noise only above 1 to 4 MHz, by 3.6 and
 10 % at 40 MHz, which changes the total by far less than 0.001 ps. The bank's own term is 0.007 ps. The run is in
 `/work/runs/noisenet/noise_tt` (10.5 CPU-minutes, 6.7 minutes wall).
+
+**Each kick is read against a settling carrier.** The kick run's carrier is still settling after 50 ns, by 60, 104
+and 16 kHz over the quiet stretch at tt, ss_hot and ff_cold and by 9, 20 and 1 kHz more over the kicks, with a
+time constant of 8 to 11 ns. A carrier that is off by Δf over the kicks adds 2π·Δf·2 ns to every step, which is
+1.3·10⁻⁶ in Γ per hertz at a kick of 1 % of q_max. The bench now fits the cycle count of the rising and falling
+crossings from 50 ns to the pause with a frequency ramp that decays with a time constant τ, chosen from 2 ns to 2 µs
+or infinite (the plain ramp) by the least residual, and carries that course on over the kicks. Every τ whose fit
+leaves at most three times the best residual power gives another course, and the widest gap to the best one, plus
+three standard errors, is the open error. The run fails where the open error biases Γ by more than 0.02, which is
+15.9 kHz at 1 % of q_max and 2 ns between kicks. The fit ends at the pause, because the pause and the kick source's
+restart corner each leave a phase step of about 3·10⁻⁵ rad, which a fit up to the first slot took for drift
+(ff_cold then failed with 39.5 kHz open). The run also fails unless every corner of every kick is a time point of
+the written waveform within 1 fs, so a kick source that loses its breakpoints no longer passes unnoticed.
+
+The fits were judged on runs of the same deck that pause and resume but never place their kicks (study_free20 in
+build/isf_study/CORNER), whose crossings after the pause follow nothing but the carrier. Read against each fit as if
+they had been kicked, they give the bias in Γ below, as the mean over the 20 slots with the worst slot in
+parentheses. The plain ramp carries the carrier on by 39 to 250 kHz over the kicks, where it has nearly settled, so
+it is not used.
+
+| Fit of the quiet stretch | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Straight lines through the last 5 ns (before) | +0.014 (0.018) | +0.031 (0.040) | +0.002 (0.008) |
+| Plain ramp from 50 ns | -0.094 (0.175) | -0.153 (0.292) | -0.026 (0.048) |
+| Settling ramp from 50 ns (now) | +0.001 (0.005) | +0.000 (0.005) | +0.001 (0.008) |
+| Open error of the settling ramp | 0.007 | 0.010 | 0.007 |
+
+On the kicked study runs of the same decks the raw Γ_rms moves from 0.8500 to 0.8493 at tt, from 0.7431 to 0.7411
+at ss_hot and not at all at ff_cold, and the noise bench's figures barely move:
+
+| Corner | jitter_ps before | jitter_ps now | l_free_1mhz (dBc/Hz) | isf_rms | drift_tau_ns | drift_ahead_khz | drift_bias | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8454 | 0.8453 | -102.02 | 0.8087 | 9.5 | 10.6 | 0.0068 | 9.4 |
+| ss_hot | 1.065 | 1.0646 | -107.50 | 0.7200 | 11.2 | 26.0 | 0.0101 | 9.2 |
+| ff_cold | 0.6687 | 0.6687 | -101.85 | 0.8335 | 8.0 | 1.9 | 0.0070 | 11.1 |
+
+The jitter before is that of run ci11, and the runs now are in build/sim_noise2_CORNER, on a machine shared with
+other work. L(1 MHz) and isf_rms lie within 0.03 dB and 0.3 % of the ninth attempt's final runs at tt and ss_hot
+(-102.015 and -107.470 dBc/Hz, 0.80947 and 0.72197). The margin of drift_bias to its limit is smallest at ss_hot.
+
+**The kicks' own corners leave a phase step.** The same deck with kicks of zero current (study_quiet) reads
++0.009, +0.007 and +0.009 in Γ at tt, ss_hot and ff_cold (mean over the slots, 0.004 to 0.015 a slot). ngspice
+cuts its 2.5 ps step to 0.1 to 0.5 ps at each kick's four corners, and the trapezoidal rule's phase error over
+those short steps differs from that of full steps, by about 1.2·10⁻⁴ rad a kick at tt. It is not drift, so the
+guard does not see it. It adds nearly the same to every kick, so it barely reaches L(f), and it is most of the raw
+Γ's mean (0.009, 0.008 and 0.006 at the three corners). The first slot's reading window also holds the pause and
+the restart corner.
 
 ## Step comparison
 
