@@ -2,13 +2,14 @@
 .include header.spice
 .include cells.spice
 
-* supply with its wiring resistance
-vsupply vsrc 0 {vdd}
+* supply with its wiring resistance, and enable; both ramp or drop in the start-up runs
+vsupply vsrc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply vsrc vdd 1
 vmeter vdd vddblock 0
+ven en 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * bias block as the source of ibias_comp, other outputs into diode loads
-xbias vdd ibcp ibvco ibdiv ibbuf ibbufq ibias vref09 vdd 0 bias
+xbias en ibcp ibvco ibdiv ibbuf ibbufq ibias vref09 vdd 0 bias
 xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,6 +150,87 @@ let overshoot_mv = (v_peak - v_after)*1000
 echo "step_mv = $&step_mv"
 echo "step_settle_us = $&settle_us"
 echo "step_overshoot_mv = $&overshoot_mv"
+
+* start-up at slope code 8 against the operating point, at the corner temperature
+* The bias block's en follows the supply, and s3 rises with it as a logic output would. A settling time of -1
+* means that vcomp is not within that error by the end of the run.
+set temp = $tcorner
+alter vcode3 dc = $vsup
+op
+let vtmp = v(vcomp)
+set vcompop = "$&vtmp"
+echo "startup_vcomp_op = $vcompop"
+let off = vector(7)*0
+let rising = vector(7)*0
+let rising[1] = $vsup
+let rising[3] = 1u
+let rising[4] = 1u
+let rising[5] = 1
+let rising[6] = 2
+let ramp = vector(4)*0
+let ramp[2] = 1u
+let ramp[3] = $vsup
+alter @vcode0[pulse] = off
+alter @vcode1[pulse] = off
+alter @vcode2[pulse] = off
+alter @vcode3[pulse] = rising
+alter @vsupply[pwl] = ramp
+alter @ven[pwl] = ramp
+tran 10n 20u
+let error = v(vcomp) - $vcompop
+let error_mv = error*1000
+let magnitude = abs(error)
+meas tran startup_error_6us find error_mv at=6u
+meas tran startup_error_end find error_mv at=19.99u
+let final = magnitude[length(magnitude)-1]
+let within1 = -1
+let within2 = -1
+if final < 1e-3
+  meas tran startup_within_1mv when magnitude=1e-3 cross=last
+  let within1 = startup_within_1mv*1e6
+end
+if final < 2e-3
+  meas tran startup_within_2mv when magnitude=2e-3 cross=last
+  let within2 = startup_within_2mv*1e6
+end
+echo "startup_error_6us_mv = $&startup_error_6us"
+echo "startup_error_20us_mv = $&startup_error_end"
+echo "startup_within_1mv_us = $&within1"
+echo "startup_within_2mv_us = $&within2"
+
+* en dropped for 1.5 us from 2 us with the supply steady
+let steady = vector(4)
+let steady[0] = 0
+let steady[1] = $vsup
+let steady[2] = 1
+let steady[3] = $vsup
+let high = vector(7)*0
+let high[0] = $vsup
+let high[1] = $vsup
+let drop = vector(10)*0
+let drop[1] = $vsup
+let drop[2] = 2u
+let drop[3] = $vsup
+let drop[4] = 2.01u
+let drop[6] = 3.5u
+let drop[8] = 3.51u
+let drop[9] = $vsup
+alter @vcode3[pulse] = high
+alter @vsupply[pwl] = steady
+alter @ven[pwl] = drop
+tran 10n 20u
+let error = v(vcomp) - $vcompop
+let error_mv = error*1000
+let magnitude = abs(error)
+meas tran en_error_end find error_mv at=19.99u
+let final = magnitude[length(magnitude)-1]
+let within1 = -1
+if final < 1e-3
+  meas tran en_within_1mv when magnitude=1e-3 cross=last
+  let within1 = (en_within_1mv - 3.51u)*1e6
+end
+echo "en_error_20us_mv = $&en_error_end"
+echo "en_within_1mv_us = $&within1"
 echo "bench done"
 .endc
 .end
