@@ -30,14 +30,13 @@ which added 27 mV of drift to the code-0 overdrive. The fixed part of the gain l
 420 kΩ to cancel it. A change of the bias block's temperature coefficient needs this value retuned.
 
 **comp_bias cost a third of every oscillator run.** Every oscillator deck simulates the whole block, and its 66
-MOSFETs are about a third of the roughly 212 in a deck without clock buffers. A redesign with 29 MOSFETs, the same
-ports and the same function, was built and measured (commit 75120b7), and is held back from this tree. It met every
-row of a whole sign-off (run ci8) but one: ngspice draws each instance's mismatch in netlist order, so the smaller
-block gave every device after it, the divider and both clock buffers among them, other draws, and on the fourth
-mismatch sample the I/Q skew read 3.15 ps against the goal of ±2 ps (section Quadrature output). The skew's spread
-is the buffer's own, so the redesign waits for a buffer whose skew spread lies well inside the goal. The rest of
-this entry describes the held-back design. Its bias input, sensor, amplifier and two followers (12 MOSFETs) are
-the present block's, and the other parts were cut as below.
+MOSFETs were about a third of the roughly 212 in a deck without clock buffers. A redesign with 29 MOSFETs, the same
+ports and the same function, was built and measured (commit 75120b7) and first held back. It met every row of a
+whole sign-off (run ci8) but one: ngspice draws each instance's mismatch in netlist order, so the smaller block gave
+every device after it, the divider and both clock buffers among them, other draws, and on the fourth mismatch
+sample the I/Q skew read 3.15 ps against the goal of ±2 ps (section Quadrature output). No wire joins comp_bias to
+the I/Q path, so the redesign is now in the tree, judged on its own figures (end of this section). Its bias input,
+sensor, amplifier and two followers (12 MOSFETs) are the old block's, and the other parts were cut as below.
 
 | Part | Before | After | MOSFETs |
 |---|---|---|---|
@@ -122,6 +121,90 @@ Five failures were met on the way.
   at 1 MHz from 4.3 to 28.6 nV/√Hz. The resistor sinks replace the mirrors.
 - **A sink sized to its comment.** The resistor sinks were first sized to the 360 µA that the old netlist named,
   and the output resistance rose to 0.122 kΩ. They are now sized to the old mirror's measured current.
+
+**The block in the tree.** The 29-MOSFET block came in with two changes to the netlist of 75120b7. Every multi-unit
+device passes mult equal to m, the 24-unit resistor sink xrsink included, because the kit divides res_high_po's
+mismatch by the root of w·l·mult as it does a MOSFET's. The ten PMOS switches whose wells are tied to their own
+nodes (eight slope switches and the two bypass switches) load those nodes with the n-well junction to the
+substrate, which the kit's MOSFET model leaves out. The kit models that junction as
+sky130_fd_pr__model__parasitic__diode_ps2nw, which the header's combined models do not hold, so each well is a
+capacitor and a current source. A run of that model alone gives 0.090 fF/µm² and 0.576 fF/µm at 0 V and tt (at
+most 0.078 and 0.529 at 0.5 V over the corners), and 0.046 pA/µm² and 0.112 pA/µm at 105 °C. A slope switch's well
+(16.36 × 1.85 µm, with its tap) then carries 24 fF and 5.5 pA, and a bypass switch's well (2.36 × 1.85 µm) 5.2 fF
+and 1.1 pA. They move vcomp by 1 µV in the block bench. The start-up error 6 µs after the ramp at tt goes from
+-0.26 to -0.07 mV, because the bypass switches' wells now share their charge with drive and filter1.
+
+The figures below compare the README's run ci11 with this block on the same tree (the capbank extracted, mismatch
+off unless stated). The run folders are under build/ in the work tree of this change: sim_vco_CORNER,
+sim_trim_tt, sim_vco_tt_samples, blocks_before_CORNER and blocks/comp_bias/CORNER.
+
+| Figure | tt ci11 | tt now | ss_hot ci11 | ss_hot now | ff_cold ci11 | ff_cold now |
+|---|---|---|---|---|---|---|
+| coverage_low (GHz) | 3.657 | 3.656 | 3.534 | 3.533 | 3.738 | 3.737 |
+| coverage_high (GHz) | 4.345 | 4.344 | 4.31 | 4.309 | 4.358 | 4.358 |
+| band_step (MHz) | 18.68 | 18.67 | 22.93 | 22.89 | 15.89 | 15.83 |
+| tune_up, tune_down (MHz) | 67.21, 67.49 | 67.17, 67.44 | 64.04, 68.44 | 63.99, 68.38 | 68.9, 65.24 | 68.88, 65.21 |
+| drift (MHz) | 2.668 | 2.404 | 6.482 | 5.250 | 4.733 | 4.926 |
+| drift_uncompensated (MHz) | 43.62 | 43.48 | 57.87 | 57.39 | 33.44 | 33.41 |
+| settle_error (MHz) | 0.2362 | 0.2373 | 0.3579 | 0.3220 | 0.1565 | 0.1552 |
+| trim_code, trim_acts | 6, 0 | 6, 0 | 7, 0 | 7, 0 | 5, 0 | 5, 0 |
+| slope_step (MHz a code) | 7.39 | 7.318 | 8.189 | 7.904 | 6.327 | 6.285 |
+| iq_skew (ps) | 0.0005 | -0.0007 | 0.0030 | 0.0042 | 0.0099 | -0.0072 |
+| comp_jitter (ps, trim bench) | 0.0893 | 0.0462 | | | | |
+| vcomp noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz (nV/√Hz) | 341, 35, 4.3, 2.3 | 175, 14.6, 2.31, 1.57 | | | | |
+| vcomp_gain_mhz_per_mv | -0.48 | -0.476 | | | | |
+
+The trim bench at tt read slope_step_tt 7.318 MHz a code (7.39 in ci11) in 3.6 CPU-minutes. The comp_sign fault,
+applied to a copy of the tree, took it to -7.29 MHz a code with trim_failed 1. The vco bench took 15.5, 13.0 and
+14.5 CPU-minutes at tt, ss_hot and ff_cold (9.5, 6.3 and 7.2 minutes), 43.1 in all against 43.5 in ci11 on
+another machine, and 5.8 to 6.4 CPU-minutes a mismatch sample, 36.0 for the six against 37.4. One 56 ns oscillator
+deck at tt (scripts/reference_run.py) took 17.4 to 20.8 CPU-seconds with this block and 21.0 to 23.0 with the
+66-MOSFET one, three runs of each taken in turn on the same machine while other benches ran.
+
+The six mismatch samples at tt read as below (seeds 1 to 6, as in the sign-off).
+
+| Sample | iq_skew_ps | drift_mhz | band_step_max_mhz | trim_code |
+|---|---|---|---|---|
+| 1 | 0.424 | 0.931 | 18.59 | 6 |
+| 2 | -1.261 | 3.309 | 18.63 | 6 |
+| 3 | 0.999 | 1.489 | 18.78 | 6 |
+| 4 | 2.751 | 2.143 | 18.73 | 5 |
+| 5 | -0.674 | 0.895 | 18.77 | 5 |
+| 6 | 2.094 | 0.786 | 18.72 | 6 |
+
+drift_mismatch (20 MHz) and band_step_mismatch (35 MHz) pass, and iq_skew_mismatch misses on samples 4 and 6.
+With comp_bias's own mismatch switched off (`.param MC_MM_SWITCH=0` inside the subcircuit, which leaves every
+later draw in place), the quadrature runs of those samples read 2.751 and 2.100 ps, so the misses are the I/Q
+path's own draws and not this block. At the path's spread of 1.41 ps a die lies outside ±2 ps about once in six,
+six samples all pass 36 % of the time, and two or more of six miss 24 % of the time.
+
+The start-up transient of the block bench (benches/blocks/comp_bias.sp) ramps the supply from 0 to vdd in 1 µs,
+with en and s3 rising with it (slope code 8), and then drops en for 1.5 µs from 2 µs with the supply steady.
+vcomp is read against its operating point, and -1 means not within that error by 20 µs. The same bench was run on
+the 66-MOSFET block (before).
+
+| Figure | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
+|---|---|---|---|---|---|---|
+| error 6 µs after the ramp (mV) | -3.13 | -0.07 | -7.79 | -1.11 | -1.54 | +1.11 |
+| error at 20 µs (mV) | -1.61 | -0.02 | -4.42 | -0.64 | -0.71 | +0.48 |
+| within 2 mV from (µs) | 15.5 | 4.7 | -1 | 5.3 | 4.2 | 4.1 |
+| within 1 mV from (µs) | -1 | 4.8 | -1 | 7.8 | 14.0 | 8.0 |
+| within 1 mV after en returns (µs) | 3.6 | 4.0 | 4.5 | 10.1 | 2.8 | 7.1 |
+
+After an en drop the block is slower than the old one at ss_hot and ff_cold, because vcomp is still 1 to 1.3 mV off
+when the bypass ends and then follows the filter's 20 µs time constant. At ss_hot the amplifier boost ends only
+about 1 µs before the bypass, and drive is still 1.2 mV low. At ff_cold the bypass switches' charge, as fastb
+rises, lifts the gate 1.3 mV above drive. Both are under 0.7 MHz at the tank's -0.48 MHz/mV, and the loop takes
+them out. They were not mended.
+
+Two failures were met on the way, both in the bench.
+
+- **Vectors lost across a transient.** A pulse vector defined before the first start-up transient was gone after
+  it (`no such vector`), because the transient opens a new plot. Each run's vectors are now defined just before
+  the run.
+- **A settling time that was never reached.** On the 66-MOSFET block vcomp is not within 1 mV by 20 µs at tt, and
+  a `meas ... when` with no crossing is an ngspice error that failed the bench. The bench now reads the error at
+  the end first and prints -1 when it is outside the bound.
 
 ## Oscillator
 
