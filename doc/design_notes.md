@@ -157,9 +157,12 @@ sim_trim_tt, sim_vco_tt_samples, blocks_before_CORNER and blocks/comp_bias/CORNE
 The trim bench at tt read slope_step_tt 7.318 MHz a code (7.39 in ci11) in 3.6 CPU-minutes. The comp_sign fault,
 applied to a copy of the tree, took it to -7.29 MHz a code with trim_failed 1. The vco bench took 15.5, 13.0 and
 14.5 CPU-minutes at tt, ss_hot and ff_cold (9.5, 6.3 and 7.2 minutes), 43.1 in all against 43.5 in ci11 on
-another machine, and 5.8 to 6.4 CPU-minutes a mismatch sample, 36.0 for the six against 37.4. One 56 ns oscillator
-deck at tt (scripts/reference_run.py) took 17.4 to 20.8 CPU-seconds with this block and 21.0 to 23.0 with the
-66-MOSFET one, three runs of each taken in turn on the same machine while other benches ran.
+another machine, and 5.8 to 6.4 CPU-minutes a mismatch sample, 36.0 for the six against 37.4. Those runs shared
+the machine with other benches. Run one after the other on the same machine, the vco bench at tt took 15.8
+CPU-minutes (7.3 minutes) with the 66-MOSFET block, whose figures equal ci11's to every printed digit, and 12.8
+(6.4 minutes) with this one (sim_vco_tt_again), 19 % less. One 56 ns oscillator deck at tt
+(scripts/reference_run.py) took 17.4 to 20.8 CPU-seconds with this block and 21.0 to 23.0 with the 66-MOSFET one,
+three runs of each taken in turn.
 
 The six mismatch samples at tt read as below (seeds 1 to 6, as in the sign-off).
 
@@ -180,22 +183,21 @@ six samples all pass 36 % of the time, and two or more of six miss 24 % of the t
 
 The start-up transient of the block bench (benches/blocks/comp_bias.sp) ramps the supply from 0 to vdd in 1 µs,
 with en and s3 rising with it (slope code 8), and then drops en for 1.5 µs from 2 µs with the supply steady.
-vcomp is read against its operating point, and -1 means not within that error by 20 µs. The same bench was run on
-the 66-MOSFET block (before).
+vcomp is read against its operating point over 20 µs. The same bench was run on the 66-MOSFET block (before).
 
 | Figure | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
 |---|---|---|---|---|---|---|
 | error 6 µs after the ramp (mV) | -3.13 | -0.07 | -7.79 | -1.11 | -1.54 | +1.11 |
 | error at 20 µs (mV) | -1.61 | -0.02 | -4.42 | -0.64 | -0.71 | +0.48 |
-| within 2 mV from (µs) | 15.5 | 4.7 | -1 | 5.3 | 4.2 | 4.1 |
-| within 1 mV from (µs) | -1 | 4.8 | -1 | 7.8 | 14.0 | 8.0 |
+| within 2 mV from (µs) | 15.5 | 4.7 | over 20 | 5.3 | 4.2 | 4.1 |
+| within 1 mV from (µs) | over 20 | 4.8 | over 20 | 7.8 | 14.0 | 8.0 |
 | within 1 mV after en returns (µs) | 3.6 | 4.0 | 4.5 | 10.1 | 2.8 | 7.1 |
 
 After an en drop the block is slower than the old one at ss_hot and ff_cold, because vcomp is still 1 to 1.3 mV off
 when the bypass ends and then follows the filter's 20 µs time constant. At ss_hot the amplifier boost ends only
 about 1 µs before the bypass, and drive is still 1.2 mV low. At ff_cold the bypass switches' charge, as fastb
-rises, lifts the gate 1.3 mV above drive. Both are under 0.7 MHz at the tank's -0.48 MHz/mV, and the loop takes
-them out. They were not mended.
+rises, lifts the gate 1.3 mV above drive. Both are under 0.7 MHz at the tank's -0.48 MHz/mV, which the loop
+follows on vctrl, so they were left as they are.
 
 Two failures were met on the way, both in the bench.
 
