@@ -135,7 +135,7 @@ and 1.1 pA. They move vcomp by 1 µV in the block bench. The start-up error 6 µ
 -0.26 to -0.07 mV, because the bypass switches' wells now share their charge with drive and filter1.
 
 The figures below compare the README's run ci11 with this block on the same tree (the capbank extracted, mismatch
-off unless stated). The run folders are under build/ in the work tree of this change: sim_vco_CORNER,
+off unless stated). The run folders are under /work/wt/compbias/build, outside the project: sim_vco_CORNER,
 sim_trim_tt, sim_vco_tt_samples, blocks_before_CORNER and blocks/comp_bias/CORNER.
 
 | Figure | tt ci11 | tt now | ss_hot ci11 | ss_hot now | ff_cold ci11 | ff_cold now |
@@ -161,7 +161,7 @@ another machine, and 5.8 to 6.4 CPU-minutes a mismatch sample, 36.0 for the six 
 the machine with other benches. Run one after the other on the same machine, the vco bench at tt took 15.8
 CPU-minutes (7.3 minutes) with the 66-MOSFET block, whose figures equal ci11's to every printed digit, and 12.8
 (6.4 minutes) with this one (sim_vco_tt_again), 19 % less. One 56 ns oscillator deck at tt
-(scripts/reference_run.py) took 17.4 to 20.8 CPU-seconds with this block and 21.0 to 23.0 with the 66-MOSFET one,
+(the reference run of that time, since replaced by the frozen yardstick) took 17.4 to 20.8 CPU-seconds with this block and 21.0 to 23.0 with the 66-MOSFET one,
 three runs of each taken in turn.
 
 The six mismatch samples at tt read as below (seeds 1 to 6, as in the sign-off).
@@ -552,7 +552,7 @@ the static offset with the 32-cycle window ending every 500 ns from 1000 ns. Wit
 at that relative tolerance instead of 1e-4, in a folder of its own. The runs below were made on the tree of b7e5f9c
 with the drawn bank's extraction and the time step bounded at 100 ps, as in the sign-off, and read the tone with the
 window's trend taken out (below). Each took 6.2 to 6.9 CPU-minutes at reltol 1e-4 and 10.1 to 10.3 at 1e-5, with
-its folder in build/spur_settling (tt, ss_hot, ff_cold, tt_reltol1e-5 and ss_hot_reltol1e-5).
+its folder in /work/wt/measures/build/spur_settling, outside the project (tt, ss_hot, ff_cold, tt_reltol1e-5 and ss_hot_reltol1e-5).
 
 | Window end (ns) | tt (dBc) | tt offset (ps) | ss_hot (dBc) | ss_hot offset (ps) | ff_cold (dBc) | ff_cold offset (ps) | tt at 1e-5 (dBc) | ss_hot at 1e-5 (dBc) |
 |---|---|---|---|---|---|---|---|---|
@@ -589,7 +589,7 @@ The period means hold none of the tone or its harmonics, so a pure tone reads as
 which the plain sum reads as h/(32π) of tone, now reads as none. A vctrl slope of 1.2 mV across the window would
 otherwise equal the whole 12 µV ripple behind -102 dBc. In the runs above the slope across the window was 0.2 to
 119 µV, and taking it out moved the figure by at most 0.18 dB (ss_hot at 6000 ns) and by at most 0.04 dB at tt from
-2000 ns on. The spur bench at tt reads -102.20 dBc with ref_spur_settle_db at +0.24 dB (build/sim_spur_tt, 4.1
+2000 ns on. The spur bench at tt reads -102.20 dBc with ref_spur_settle_db at +0.24 dB (/work/wt/measures/build/sim_spur_tt, outside the project, 4.1
 CPU-minutes), against -102.2 dBc and +0.25 dB in run ci11.
 
 ## Logic
@@ -788,7 +788,7 @@ restart corner each leave a phase step of about 3·10⁻⁵ rad, which a fit up 
 the written waveform within 1 fs, so a kick source that loses its breakpoints no longer passes unnoticed.
 
 The fits were judged on runs of the same deck that pause and resume but never place their kicks (study_free20 in
-build/isf_study/CORNER), whose crossings after the pause follow nothing but the carrier. Read against each fit as if
+/work/wt/measures/build/isf_study/CORNER, outside the project), whose crossings after the pause follow nothing but the carrier. Read against each fit as if
 they had been kicked, they give the bias in Γ below, as the mean over the 20 slots with the worst slot in
 parentheses. The plain ramp carries the carrier on by 39 to 250 kHz over the kicks, where it has nearly settled, so
 it is not used.
@@ -809,7 +809,7 @@ at ss_hot and not at all at ff_cold, and the noise bench's figures barely move:
 | ss_hot | 1.065 | 1.0646 | -107.50 | 0.7200 | 11.2 | 26.0 | 0.0101 | 9.2 |
 | ff_cold | 0.6687 | 0.6687 | -101.85 | 0.8335 | 8.0 | 1.9 | 0.0070 | 11.1 |
 
-The jitter before is that of run ci11, and the runs now are in build/sim_noise2_CORNER, on a machine shared with
+The jitter before is that of run ci11, and the runs now are in /work/wt/measures/build/sim_noise2_CORNER, outside the project, on a machine shared with
 other work. L(1 MHz) and isf_rms lie within 0.03 dB and 0.3 % of the ninth attempt's final runs at tt and ss_hot
 (-102.015 and -107.470 dBc/Hz, 0.80947 and 0.72197). The margin of drift_bias to its limit is smallest at ss_hot.
 
