@@ -7,7 +7,8 @@ was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the u
 (R16 to R20). The tree with the logic, the model and the drawn capbank was rerun with its own decks and cases at
 limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40). The complete specification was
 then reviewed with its CI timed on a clean clone and with readers on the benches, the model and noise arithmetic,
-and the oscillator and pump netlists (R42 to R50). Each row gives the failing
+and the oscillator and pump netlists (R42 to R50). The whole-block sign-off was read by one more reviewer, with
+its CI timed on a clean clone (R51 to R57). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
@@ -424,3 +425,69 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - Its opening lines name bandwidth_tt.
      - the fault's own run in the sign-off.
      - run (caught on bandwidth_tt in run ci9)
+   * - R51
+     - The 29-MOSFET comp_bias, better on its own figures, was held back because it gives the I/Q path other
+       mismatch draws, and the I/Q goal passed on lucky draws (a die outside ±2 ps about once in six).
+     - high
+     - The block is merged and judged on its own figures, with mult on every multi-unit device (its 24-unit
+       resistor sink included) and each PMOS well that is not on vdd loaded with its junction to the substrate
+       (capacitance and 105 °C leakage from the kit's ps2nw model). No instance was reordered. The I/Q samples read
+       what they read, and iq_skew_mismatch is listed with the spread and its odds.
+     - the comp_bias block bench (start-up from a supply ramp, en dropped and raised), the vco bench at three
+       corners, the trim bench at tt, and the six samples.
+     - pending (iq_skew_mismatch: samples 4 and 6 read +2.75 and +2.09 ps; every figure of comp_bias met, see
+       the design notes, section Compensation bias)
+   * - R52
+     - The single-run impulse-sensitivity function had no guard against the carrier's drift (0.5 MHz accepted,
+       about 0.63 in Γ).
+     - medium
+     - Each kick is read against a settling frequency ramp fitted over the whole quiet stretch up to the pause.
+       The run fails where the fit leaves more than 0.02 open in Γ, or where a kick's corner is not a time point.
+     - tests/test_isf.py (a known ramp recovered within 0.02, a drift over the limit and a missing corner fail);
+       the noise bench at three corners.
+     - run: drift_bias 0.0068, 0.0101 and 0.0070 at tt, ss_hot and ff_cold, jitter 0.8453, 1.0646 and
+       0.6687 ps (noise bench runs of the branch measures)
+   * - R53
+     - The spur's settling figure was solver tolerance, and its tone took no trend out.
+     - low
+     - A least-squares line through the period means is taken out of the window before the tone. The spur
+       deck was rerun for 6000 ns at the 100 ps bound at three corners and at reltol 1e-5 at tt and ss_hot, and
+       the comment beside its 4000 ns restated from those runs.
+     - tests/test_measure.py (a tone on a ramp reads within 0.1 dB of the same tone without it); make
+       spur-settling.
+     - run: the 4000 ns reading lies within 0.03, 0.23 and 0.03 dB of the 6000 ns one; reltol 1e-5 moves it by
+       +1.0 and -2.3 dB at tt and ss_hot (pending spur_solver_tolerance)
+   * - R54
+     - The mult test held only the MOSFETs of analog/ to mult = m.
+     - low
+     - It now covers every multi-unit kit instance (MOSFETs, res_high_po and MIM capacitors) in analog/,
+       benches/blocks/ and the SPICE of every deck and fixture builder, and fails on a builder that it does not
+       build.
+     - tests/test_kit.py
+     - run: nothing in the tree lacks mult
+   * - R55
+     - The design notes, README, datasheet and pending list gave a quadrature bench that no longer exists, a
+       spread of 1.46 or 0.96 ps and odds of one die in nine or twenty-five.
+     - low
+     - Rewritten from the runs that made them: the vco bench reads the skew, the spread is 1.41 ps, and about
+       one die in six lies outside ±2 ps.
+     - reading of the documents
+     - done
+   * - R56
+     - The machine's yardstick moved with the design and with the machine's noise.
+     - medium
+     - A 56 ns oscillator deck frozen with the cells and deck builder of 56d298b (scripts/yardstick.spice, with
+       its generator) runs as eight copies at once before the sign-off. Their median names the machine, and the
+       bench minutes state the sign-off's cost in loaded reference runs.
+     - tests/test_yardstick.py (the deck is the frozen commit's own, whatever analog/ holds); CI prints the median.
+     - run: run ci12 printed a median of 20.81 CPU seconds (19.36 to 25.05) and the sign-off's cost of 844
+       loaded reference runs against the aim of 620 (pending ci_minutes)
+   * - R57
+     - The pump-mirror fault reran the whole model bench at tt (31 runs, about 25 CPU-minutes).
+     - medium
+     - The preset bench (tt alone) measures the pump on its bias block as transistors and the preset band's
+       Kvco from two settled readings, and gives the loop model's bandwidth and margin at the preset from the
+       model's own linearised loop. The fault is aimed at its row bandwidth_preset.
+     - tests/test_preset.py; the fault's run in the sign-off.
+     - run: caught in run ci12's fault stage (bandwidth_preset 0.679 MHz under the fault, 2.066 clean), 2.0 CPU-minutes against 25.2 in
+       run ci11

@@ -24,106 +24,115 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-69c2826 (run ci11), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+a2d970e (run ci12), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
 `spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
 the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
 bandwidth, margin) come from the loop model fitted to transistor runs at the same corner; the jitter row is an
 estimate from the noise budget on those transistor runs and the model's loop; logic rows are event-driven, and the
-flow rows come from the routed logic at the slow and fast corners. Limits are the specification's; the last ten
-rows are the project's own goals. Both configurations ended SIGNOFF PASS, with every fault caught.
+flow rows come from the routed logic at the slow and fast corners. Limits are the specification's; the last eleven
+rows are the project's own goals. The capbank configuration ended SIGNOFF PASS, and the pll configuration SIGNOFF
+OPEN, with every fault caught and every row met but iq_skew_mismatch, which stands on `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met |
+| step_agreement | ≤ 20 % | 15.59 | 19.25 | 12.28 |  | met |
 | power | ≤ 36 mW | 20.28 |  |  |  | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8757 | 0.9363 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8883 | 0.9662 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.35 |  | met |
-| bandwidth_low | ≥ 1.3 MHz | 2.034 | 2.092 | 2.023 |  | met |
-| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met |
-| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met |
-| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6687 |  | met |
-| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.82 | met |
-| tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met |
-| tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met |
-| drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7176 to 3.889 | met |
-| drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |
-| ref_spur | ≤ -40 dBc | -102.2 | -100.2 | -85.46 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102 to -86.45 | met |
+| lock_time | ≤ 70 us | 52.36 | 61.61 | 61.3 |  | met |
+| bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.091 | 2.024 |  | met |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.142 | 2.156 |  | met |
+| phase_margin | ≥ 50 deg | 54.27 | 51.89 | 55.97 |  | met |
+| ramp_offcode | stretch | 0.517 | 0.4962 | 0.4604 |  | printed only |
+| jitter | ≤ 1.5 ps | 0.8413 | 1.06 | 0.6656 |  | met |
+| coverage_low | ≤ 3.9 GHz | 3.656 | 3.533 | 3.737 |  | met |
+| coverage_high | ≥ 4.1 GHz | 4.344 | 4.309 | 4.357 |  | met |
+| band_step | ≤ 35 MHz | 18.66 | 22.89 | 15.83 |  | met |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.78 | met |
+| tune_up | ≥ 55 MHz | 67.17 | 63.99 | 68.88 |  | met |
+| tune_down | ≥ 55 MHz | 67.44 | 68.38 | 65.21 |  | met |
+| drift | ≤ 20 MHz | 2.404 | 5.25 | 4.926 |  | met |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7857 to 3.309 | met |
+| drift_uncompensated | stretch | 43.48 | 57.39 | 33.41 |  | printed only |
+| ref_spur | ≤ -40 dBc | -101.5 | -99.99 | -85.4 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102.2 to -85.26 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met |
-| settle_error | ≤ 0.5 MHz | 0.2362 | 0.3579 | 0.1565 |  | met |
+| settle_error | ≤ 0.5 MHz | 0.2373 | 0.322 | 0.1552 |  | met |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met |
-| slope_step | ≥ 4 MHz | 7.39 | 8.189 | 6.327 |  | met |
-| slope_step_tt | ≥ 4 MHz | 7.39 |  |  |  | met |
-| comp_jitter | ≤ 0.3 ps | 0.08926 |  |  |  | met |
-| bandwidth_tt | ≥ 1.3 MHz | 2.034 |  |  |  | met |
+| slope_step | ≥ 4 MHz | 7.318 | 7.904 | 6.285 |  | met |
+| slope_step_tt | ≥ 4 MHz | 7.318 |  |  |  | met |
+| comp_jitter | ≤ 0.3 ps | 0.0462 |  |  |  | met |
+| bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met |
+| bandwidth_preset | ≥ 1.3 MHz | 2.066 |  |  |  | met |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met |
 | logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met |
-| iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met |
-| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.2101 to 1.569 | met |
+| iq_skew | ≥ -2 and ≤ 2 ps | -0.0007202 | 0.00421 | -0.007206 |  | met |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -1.261 to 2.751 | missed, pending |
 
 Figures of the same run beside the rows, at tt unless stated:
 
-- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 4 to 6 over the six mismatch samples; 7.4, 8.2 and 6.3
-  MHz a code. Drift at code 0 is -43.6, -57.9 and -33.4 MHz with the compensation capacitors biased, and -59.4,
-  -72.3 and -48.2 MHz with them parked. Drift after trim is 2.7, 6.5 and 4.7 MHz, and 0.7 to 2.8 MHz over the
+- **Trim.** Codes 6, 7 and 5 at tt, ss_hot and ff_cold, and 5 to 6 over the six mismatch samples; 7.3, 7.9 and 6.3
+  MHz a code. Drift at code 0 is -43.5, -57.4 and -33.4 MHz with the compensation capacitors biased, and -59.4,
+  -72.3 and -48.2 MHz with them parked. Drift after trim is 2.4, 5.2 and 4.9 MHz, and 0.8 to 3.3 MHz over the
   samples (vco bench).
-- **Compensation path.** vcomp's noise is 341, 35, 4.3 and 2.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
-  gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.089 ps (trim bench).
-- **Settling.** settle_error_mhz is 0.24, 0.36 and 0.16 MHz against the 100 to 110 ns reading of a fresh run.
+- **Compensation path.** vcomp's noise is 175, 14.6, 2.3 and 1.6 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. Its
+  gain into the tank is -0.48 MHz/mV, and the path's jitter estimate is 0.046 ps (trim bench).
+- **Settling.** settle_error_mhz is 0.24, 0.32 and 0.16 MHz against the 100 to 110 ns reading of a fresh run.
 - **Model fit.** Kvco from the fit is 167.8 MHz/V at the preset, against 163.7 MHz/V from two transistor runs
-  (2.5 %; 3.0 % at ss_hot). The ramps keep the filter capacitor within 0.884 to 0.896 V at tt, and the RTL, judging
+  (2.5 %; 2.9 % at ss_hot). The ramps keep the filter capacitor within 0.889 to 0.901 V at tt, and the RTL, judging
   each ramp's recorded edges in Icarus, flags no loss of lock; the planted loss raises its unlock at every corner,
   and the logic's four failure cases on the model loop pass their 8 checks at every corner. Bandwidth is 2.02 to
-  2.16 MHz and the margin is at least 54.3° (51.9° at ss_hot). Lock takes at most 61.35 µs from power-good at any
-  corner and temperature, through the logic in d_cosim.
-- **Jitter (estimate).** 0.85, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
+  2.16 MHz and the margin is at least 54.3° (51.9° at ss_hot). Lock takes at most 61.6 µs from power-good at any
+  corner and temperature, through the logic in d_cosim. The preset bench gives 2.066 MHz at the preset at tt, and
+  0.679 MHz under the pump-mirror fault.
+- **Jitter (estimate).** 0.84, 1.06 and 0.67 ps at tt, ss_hot and ff_cold, from 10 kHz to 40 MHz at the 2.0 GHz
   output. The pump gives 0.72 ps of it at tt (1.01 ps at ss_hot) and the oscillator 0.40 ps. The free-running
-  oscillator is at -102.0 dBc/Hz at 1 MHz (noise bench). `doc/plots/phase_noise_tt.png` shows each source.
-- **Spur and pump.** The spur bench runs 4000 ns with its time step bounded at 100 ps, and its figure moves by
-  +0.25, +0.74 and -0.06 dB over the last 1000 ns at tt, ss_hot and ff_cold (ref_spur_settle_db). At the 20 ps
-  bound of run ci9 it read -102.5, -101.6 and -85.2 dBc. Icp·R1 is 2.921, 2.925 and 2.931 V at -40, 27 and
-  105 °C, and the static offset is +2.9, +3.7 and +0.2 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** step_error_pct is 15.9, 19.7 and 12.9 %. After its step the loop ends at -11.3 ps (-7.5 ps at
-  ss_hot, -18.7 ps at ff_cold). Of that, -16.1, -14.1 and -17.9 ps is the step's tail, the charge that C1 still
-  gives up 64 cycles after the step, and the rest is +4.8, +6.7 and -0.9 ps. Its tank sidebands are -71.9 and
-  -82.5 dBc at 125 and 250 MHz.
-- **Quadrature.** I/Q skew within 0.01 ps at the three corners and -0.97 to +1.56 ps over the six mismatch samples;
-  clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). Over 24 mismatch seeds of the I/Q path alone the skew's spread
+  oscillator is at -102.0 dBc/Hz at 1 MHz (noise bench). Each impulse-sensitivity kick is read against a settling
+  frequency ramp fitted to the run's own quiet stretch, which leaves 0.007, 0.010 and 0.007 open in Γ against the
+  bench's bound of 0.02. `doc/plots/phase_noise_tt.png` shows each source.
+- **Spur and pump.** The spur bench runs 4000 ns with its time step bounded at 100 ps and reads its tone with the
+  window's straight-line trend taken out. Its figure moves by -0.08, +0.29 and +0.04 dB over the last 1000 ns at
+  tt, ss_hot and ff_cold (ref_spur_settle_db), and reltol 1e-5 moves it by +1.0 and -2.3 dB at tt and ss_hot
+  (`make spur-settling`), so its last decibels are solver tolerance. Icp·R1 is 2.921, 2.926 and 2.931 V at -40, 27
+  and 105 °C, and the static offset is +2.5, +2.9 and -0.1 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** step_error_pct is 15.6, 19.3 and 12.3 %. After its step the loop ends at -11.3 ps (-8.0 ps at
+  ss_hot, -18.9 ps at ff_cold). Of that, -15.9, -13.9 and -17.8 ps is the step's tail, the charge that C1 still
+  gives up 64 cycles after the step, and the rest is +4.5, +5.9 and -1.1 ps. Its tank sidebands are -72.0 and
+  -82.6 dBc at 125 and 250 MHz.
+- **Quadrature.** I/Q skew within 0.01 ps at the three corners and -1.26 to +2.75 ps over the six mismatch samples,
+  two of which (+2.75 and +2.09 ps) lie outside the ±2 ps goal; clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). Over 24 mismatch seeds of the I/Q path alone the skew's spread
   is 1.41 ps with mult on every multi-finger device, so about one die in six lies outside the goal of ±2 ps (pending iq_skew_spread).
-- **Power.** The locked loop draws 20.3 mW at tt (18.6 at ss_hot, 22.4 at ff_cold), 3.9 mW of it the quadrature
+- **Power.** The locked loop draws 20.3 mW at tt (18.5 at ss_hot, 22.6 at ff_cold), 3.9 mW of it the quadrature
   buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 46.2 minutes on 8 cores in all (run ci11, nothing else on the machine), on a machine
-  whose reference run (one 56 ns oscillator deck at tt, run alone) takes 16.4 CPU-seconds. The rows used 260.0
-  CPU-minutes and the faults 29.2, every run its own bench's. The model bench took 17.5 to 18.4 minutes of wall time
-  a corner, the noise bench 11.1 to 15.4, the transistor loop 12.0 to 15.4, the vco bench 14.3 to 16.2 and 4.8 to
-  7.9 a mismatch sample, the spur bench 4.3 to 5.7 and the flow 6.4. Every bench stayed under half its time-out.
-  The slower machine was not met. Scaled by the per-bench CPU time of the two machines in the runs of eb295d1 and
-  fe2562d (2.5 to 3.5 times), this tree would take about 120 to 130 minutes there (design notes, section CPU time
-  of the sign-off, and pending ci_minutes).
+- **Minutes.** `.ci/run` took 45.6 minutes on 8 cores in all (run ci12, nothing else on the machine). The
+  yardstick's eight copies read 19.36 to 25.05 CPU seconds, median 20.81. The rows used 287.5 CPU-minutes and the
+  faults 5.3, every run its own bench's, which is 829 and 15 loaded reference runs, 844 in all against the aim of
+  620 (pending ci_minutes). The model bench took 19.4 to 22.9 minutes of wall time a corner, the noise bench 12.0
+  to 18.9, the transistor loop 16.0 to 19.4, the vco bench 12.9 to 15.7 and 4.2 to 8.0 a mismatch sample, the spur
+  bench 4.2 to 6.0 and the flow 6.8. Every bench stayed under half its time-out. The slower machine was not met;
+  at about three times this machine's CPU time with every core busy this tree would need about 130 minutes there
+  (design notes, section CPU time of the sign-off, with the budget table).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
 
-Against the run of 08297bf, which shared runs between benches and held part of comp_bias, no row moved by more than
-a tenth of its margin (`scripts/compare_runs.py`, table in the design notes, section CPU time of the sign-off).
+Against run ci11 of 69c2826, five rows moved by more than a tenth of their margin (`scripts/compare_runs.py`, table
+and causes in the design notes, section CPU time of the sign-off): comp_jitter and settle_error at ss_hot fell with
+the 29-MOSFET comp_bias, step_agreement at ss_hot moved from 19.73 to 19.25 % with the preset sweep that the loop's
+model is fitted to, lock_time at tt fell from 61.3 to 52.4 µs because the cold starts' search skips its extra window
+on a count of 512, and iq_skew_mismatch reads the I/Q path's other draws.
 
 When the capbank was first drawn, its extraction moved the figures of the schematic run (e536751) to those of
 the run of a9bc21e as below, printed by `scripts/compare_runs.py`.

@@ -110,80 +110,82 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 69c2826 (`signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone, run ci11) and is printed by `scripts/results_table.py --datasheet` from that run's
+Every figure below comes from the sign-off run of commit a2d970e (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone, run ci12) and is printed by `scripts/results_table.py --datasheet` from that run's
 `spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
 loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
-distance inside the limit, in the row's unit. The last ten rows are the project's own goals.
+distance inside the limit, in the row's unit. The last eleven rows are the project's own goals. iq_skew_mismatch misses on two of its six samples and
+stands on the pending list.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.91 | 19.73 | 12.89 |  | met | 0.272 | schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.59 | 19.25 | 12.28 |  | met | 0.748 | schematic with capbank extracted |
 | power | ≤ 36 mW | 20.28 |  |  |  | met | 15.7 | schematic with capbank extracted |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8836 | 0.8781 | 0.9327 |  | met | 0.528 | model fitted to schematic with capbank extracted |
-| ramp_vctrl_high | ≤ 1.45 V | 0.8961 | 0.8864 | 0.9614 |  | met | 0.489 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8757 | 0.9363 |  | met | 0.526 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8883 | 0.9662 |  | met | 0.484 | model fitted to schematic with capbank extracted |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| lock_time | ≤ 70 us | 61.3 | 61.25 | 61.35 |  | met | 8.65 | model fitted to schematic with capbank extracted |
-| bandwidth_low | ≥ 1.3 MHz | 2.034 | 2.092 | 2.023 |  | met | 0.723 | model fitted to schematic with capbank extracted |
-| bandwidth_high | ≤ 3 MHz | 2.15 | 2.141 | 2.157 |  | met | 0.843 | model fitted to schematic with capbank extracted |
-| phase_margin | ≥ 50 deg | 54.28 | 51.88 | 55.96 |  | met | 1.88 | model fitted to schematic with capbank extracted |
-| ramp_offcode | stretch | 0.5114 | 0.497 | 0.4654 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps | 0.8454 | 1.065 | 0.6687 |  | met | 0.435 | estimate: noise budget on schematic with capbank extracted and the model's loop |
-| coverage_low | ≤ 3.9 GHz | 3.657 | 3.534 | 3.738 |  | met | 0.162 | schematic with capbank extracted |
-| coverage_high | ≥ 4.1 GHz | 4.345 | 4.31 | 4.358 |  | met | 0.21 | schematic with capbank extracted |
-| band_step | ≤ 35 MHz | 18.68 | 22.93 | 15.89 |  | met | 12.1 | schematic with capbank extracted |
-| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.82 | met | 16.2 | schematic with capbank extracted |
-| tune_up | ≥ 55 MHz | 67.21 | 64.04 | 68.9 |  | met | 9.04 | schematic with capbank extracted |
-| tune_down | ≥ 55 MHz | 67.49 | 68.44 | 65.24 |  | met | 10.2 | schematic with capbank extracted |
-| drift | ≤ 20 MHz | 2.668 | 6.482 | 4.733 |  | met | 13.5 | schematic with capbank extracted |
-| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7176 to 3.889 | met | 16.1 | schematic with capbank extracted |
-| drift_uncompensated | stretch | 43.62 | 57.87 | 33.44 |  | printed only |  | schematic with capbank extracted |
-| ref_spur | ≤ -40 dBc | -102.2 | -100.2 | -85.46 |  | met | 45.5 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102 to -86.45 | met | 46.5 | schematic with capbank extracted |
+| lock_time | ≤ 70 us | 52.36 | 61.61 | 61.3 |  | met | 8.39 | model fitted to schematic with capbank extracted |
+| bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.091 | 2.024 |  | met | 0.724 | model fitted to schematic with capbank extracted |
+| bandwidth_high | ≤ 3 MHz | 2.15 | 2.142 | 2.156 |  | met | 0.844 | model fitted to schematic with capbank extracted |
+| phase_margin | ≥ 50 deg | 54.27 | 51.89 | 55.97 |  | met | 1.89 | model fitted to schematic with capbank extracted |
+| ramp_offcode | stretch | 0.517 | 0.4962 | 0.4604 |  | printed only |  | model fitted to schematic with capbank extracted |
+| jitter | ≤ 1.5 ps | 0.8413 | 1.06 | 0.6656 |  | met | 0.44 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| coverage_low | ≤ 3.9 GHz | 3.656 | 3.533 | 3.737 |  | met | 0.163 | schematic with capbank extracted |
+| coverage_high | ≥ 4.1 GHz | 4.344 | 4.309 | 4.357 |  | met | 0.209 | schematic with capbank extracted |
+| band_step | ≤ 35 MHz | 18.66 | 22.89 | 15.83 |  | met | 12.1 | schematic with capbank extracted |
+| band_step_mismatch | ≤ 35 MHz |  |  |  | 18.59 to 18.78 | met | 16.2 | schematic with capbank extracted |
+| tune_up | ≥ 55 MHz | 67.17 | 63.99 | 68.88 |  | met | 8.99 | schematic with capbank extracted |
+| tune_down | ≥ 55 MHz | 67.44 | 68.38 | 65.21 |  | met | 10.2 | schematic with capbank extracted |
+| drift | ≤ 20 MHz | 2.404 | 5.25 | 4.926 |  | met | 14.8 | schematic with capbank extracted |
+| drift_mismatch | ≤ 20 MHz |  |  |  | 0.7857 to 3.309 | met | 16.7 | schematic with capbank extracted |
+| drift_uncompensated | stretch | 43.48 | 57.39 | 33.41 |  | printed only |  | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -101.5 | -99.99 | -85.4 |  | met | 45.4 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102.2 to -85.26 | met | 45.3 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | antenna_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
 | setup_slack | ≥ 0 ns | 0.5095 |  |  |  | met | 0.509 | routed logic, slow and fast corners |
 | hold_slack | ≥ 0 ns | 0.1512 |  |  |  | met | 0.151 | routed logic, slow and fast corners |
-| settle_error | ≤ 0.5 MHz | 0.2362 | 0.3579 | 0.1565 |  | met | 0.142 | schematic with capbank extracted |
+| settle_error | ≤ 0.5 MHz | 0.2373 | 0.322 | 0.1552 |  | met | 0.178 | schematic with capbank extracted |
 | trim_acts | ≤ 0 | 0 | 0 | 0 |  | met | 0 | schematic with capbank extracted |
-| slope_step | ≥ 4 MHz | 7.39 | 8.189 | 6.327 |  | met | 2.33 | schematic with capbank extracted |
-| slope_step_tt | ≥ 4 MHz | 7.39 |  |  |  | met | 3.39 | schematic with capbank extracted |
-| comp_jitter | ≤ 0.3 ps | 0.08926 |  |  |  | met | 0.211 | schematic with capbank extracted |
-| bandwidth_tt | ≥ 1.3 MHz | 2.034 |  |  |  | met | 0.734 | model fitted to schematic with capbank extracted |
+| slope_step | ≥ 4 MHz | 7.318 | 7.904 | 6.285 |  | met | 2.28 | schematic with capbank extracted |
+| slope_step_tt | ≥ 4 MHz | 7.318 |  |  |  | met | 3.32 | schematic with capbank extracted |
+| comp_jitter | ≤ 0.3 ps | 0.0462 |  |  |  | met | 0.254 | schematic with capbank extracted |
+| bandwidth_tt | ≥ 1.3 MHz | 2.057 |  |  |  | met | 0.757 | model fitted to schematic with capbank extracted |
+| bandwidth_preset | ≥ 1.3 MHz | 2.066 |  |  |  | met | 0.766 | schematic with capbank extracted |
 | ramp_loss_flagged | ≥ 1 | 1 | 1 | 1 |  | met | 0 | model fitted to schematic with capbank extracted |
 | logic_cases_model | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| iq_skew | ≥ -2 and ≤ 2 ps | 0.0004573 | 0.002965 | 0.009943 |  | met | 1.99 | schematic with capbank extracted |
-| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -0.2101 to 1.569 | met | 0.431 | schematic with capbank extracted |
+| iq_skew | ≥ -2 and ≤ 2 ps | -0.0007202 | 0.00421 | -0.007206 |  | met | 1.99 | schematic with capbank extracted |
+| iq_skew_mismatch | ≥ -2 and ≤ 2 ps |  |  |  | -1.261 to 2.751 | missed, pending | -0.751 | schematic with capbank extracted |
 
 Other figures of the same run, at tt unless stated:
 
 | Figure | Value |
 |---|---|
-| Lock time from power-good | 52.1 µs at 27 °C at tt, at most 61.35 µs at any corner and temperature (model, band search through the logic); about 61 µs whenever the search ends with its extra window, as at -40 °C at tt |
+| Lock time from power-good | 52.1 to 52.4 µs at tt, at most 61.6 µs at any corner and temperature (model, band search through the logic); about 61 µs whenever the search ends with its extra window, as at ss_hot and ff_cold |
 | Loop bandwidth | 2.02 to 2.16 MHz over every corner, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
-| Phase offset after a 300 ps step | -11.3 ps at 64 cycles (-7.5 ps at ss_hot, -18.7 ps at ff_cold, transistor loop), of which -16.1, -14.1 and -17.9 ps is the step's tail still settling; +4.8, +6.7 and -0.9 ps without it |
-| Kvco at the preset | 163.7 MHz/V (two transistor runs), 176.5 at ss_hot, 156.2 at ff_cold |
-| Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.4 MHz a code at tt |
-| Power, locked | 20.3 mW at tt, 18.6 at ss_hot, 22.4 at ff_cold (transistor loop with the quadrature buffer, whole vdd, logic not included) |
+| Phase offset after a 300 ps step | -11.3 ps at 64 cycles (-8.0 ps at ss_hot, -18.9 ps at ff_cold, transistor loop), of which -15.9, -13.9 and -17.8 ps is the step's tail still settling; +4.5, +5.9 and -1.1 ps without it |
+| Kvco at the preset | 163.8 MHz/V (two transistor runs), 176.6 at ss_hot, 156.3 at ff_cold |
+| Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.3 MHz a code at tt |
+| Power, locked | 20.3 mW at tt, 18.5 at ss_hot, 22.6 at ff_cold (transistor loop with the quadrature buffer, whole vdd, logic not included) |
 
 ### Reference spur
 
 | Spur at 125 MHz | tt | ss_hot | ff_cold | Method |
 |---|---|---|---|---|
-| ref_spur, the specification's figure (run ci11, 100 ps step bound) | -102.2 dBc | -100.2 dBc | -85.5 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles, which moves by under 0.4 dB over the last 1000 ns |
-| Tank sideband of the transistor loop | -71.9 dBc | -74.1 dBc | -67.3 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
+| ref_spur, the specification's figure (run ci12, 100 ps step bound) | -101.5 dBc | -100.0 dBc | -85.4 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles with its straight-line trend taken out, which moves by under 0.3 dB over the last 1000 ns; reltol 1e-5 moves it by +1.0 and -2.3 dB at tt and ss_hot, so its last decibels are solver tolerance |
+| Tank sideband of the transistor loop | -72.0 dBc | -74.3 dBc | -67.3 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
 
 The loop's sideband is what the PHY sees right after a phase step, and it is larger because the step's tail still
 drives C1: 64 cycles after the step the pump delivers about 1.7 fC a cycle into it, worth -16 ps of phase error at
 tt, and vctrl's 125 MHz content then predicts the sideband within 1.5 dB. The varactors' 8 GHz ripple on vctrl
 (about 50 mV peak to peak) moves the pump's offset by 3 to 6 ps and is not what sets the sideband. The loop's final
-offset after its step is -11.3, -7.5 and -18.7 ps, and -16.1, -14.1 and -17.9 ps of it is the tail, so the settled
-offset, +4.8, +6.7 and -0.9 ps, lies within 2.8 ps of the spur bench's +2.8, +3.9 and -0.3 ps.
+offset after its step is -11.3, -8.0 and -18.9 ps, and -15.9, -13.9 and -17.8 ps of it is the tail, so the settled
+offset, +4.5, +5.9 and -1.1 ps, lies within 3.0 ps of the spur bench's +2.5, +2.9 and -0.1 ps.
 
 ### Quadrature output
 
@@ -192,8 +194,8 @@ its own 50 µA bias output.
 
 | Figure | tt | ss_hot | ff_cold | Mismatch samples at tt |
 |---|---|---|---|---|
-| I/Q skew (Q edge less a quarter period, rising edges) | +0.0005 ps | +0.003 ps | +0.010 ps | -0.97 to +1.56 ps |
-| clk2g_q duty | 49.8 % | 51.1 % | 47.5 % | 49.6 to 50.2 % |
+| I/Q skew (Q edge less a quarter period, rising edges) | -0.0007 ps | +0.004 ps | -0.007 ps | -1.26 to +2.75 ps, two of six outside ±2 ps |
+| clk2g_q duty | 49.8 % | 51.1 % | 47.5 % | 49.3 to 49.8 % |
 | Quadrature buffer and its divider load, supply power | 3.9 mW | | | |
 
 The skew is read over 40 to 60 ns of a run on the 4.0 GHz band with both buffers and both dividers (vco
@@ -212,18 +214,18 @@ devices are silent in transient, so no figure here comes from a transient's jitt
 | Source | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|
 | charge pump | 0.721 | 1.013 | 0.527 |
-| oscillator (impulse sensitivity) | 0.399 | 0.227 | 0.384 |
+| oscillator (impulse sensitivity) | 0.398 | 0.226 | 0.381 |
 | loop filter | 0.123 | 0.160 | 0.094 |
-| vcomp | 0.102 | 0.122 | 0.077 |
 | reference (assumed) | 0.075 | 0.075 | 0.076 |
+| vcomp | 0.068 | 0.084 | 0.051 |
 | feedback dividers | 0.047 | 0.070 | 0.037 |
 | output path | 0.035 | 0.051 | 0.027 |
 | varactor bias | 0.028 | 0.037 | 0.025 |
 | bank bias | 0.007 | 0.006 | 0.007 |
-| **total (root sum of squares)** | **0.845** | **1.065** | **0.670** |
+| **total (root sum of squares)** | **0.841** | **1.060** | **0.666** |
 
-These come from the sign-off run of 96ca96d (run ci9). Run ci11 of 69c2826, whose ISF is one kicked run at a 2.5 ps step, printed the same totals at tt and ss_hot and 0.669 ps at ff_cold.
-The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.8 at ff_cold), and the
+These come from run ci12 of a2d970e. Each ISF kick is read against a settling frequency ramp fitted to the run's own quiet stretch, which leaves 0.007, 0.010 and 0.007 open in Γ at the three corners against the bench's bound of 0.02.
+The free-running oscillator is at -102.0 dBc/Hz at 1 MHz at tt (-107.5 at ss_hot, -101.9 at ff_cold), and the
 locked output at 2.0 GHz at -108.2 dBc/Hz at 1 MHz. The pump sets most of the figure, through its replica servo's
 own devices during the 5 % of each period that both branches conduct.
 

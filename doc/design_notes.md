@@ -1455,6 +1455,120 @@ at ff_cold (0.6699 to 0.6687 ps). The mismatch rows moved with mult: ref_spur_mi
 MHz to 0.72 to 3.89 MHz and band_step_mismatch from 18.56 to 18.85 MHz to 18.59 to 18.82 MHz
 (`scripts/compare_runs.py` on the spec folders of ci10 and ci11). ci_minutes stays open.
 
+**Tenth attempt: a yardstick, the smaller comp_bias and a short fault bench.** A single reference deck of today's
+cells moved with the design and, run alone, named a machine only within a fifth, so the machine is now named by a
+frozen yardstick: the 56 ns oscillator deck at tt with the cells and deck builder of 56d298b
+(`scripts/yardstick.spice`, written by `scripts/yardstick.py write`), run as eight copies at once before the
+sign-off. A sign-off's cost is its rows' and faults' CPU seconds over the copies' median, in loaded reference runs,
+and `make test` ends with the budget table below. The aim is 620 loaded reference runs, about 30 minutes of CI on
+the faster machine of this kind and about 100 on the slower one. Three levers were taken.
+
+- The 29-MOSFET comp_bias is in the tree (section Compensation bias). Run in turn on one machine, the vco bench at tt
+  took 12.8 CPU-minutes with it against 15.8 with the 66-MOSFET block.
+- The pump-mirror fault reruns the preset bench (section Loop model) instead of the model bench at tt, 2.0
+  CPU-minutes against 25.2 in run ci11.
+- A mismatch sample already runs only what its rows need: the vco bench's sample skips the varactor's ends, the
+  settle check, the uncompensated and bare drift and the outer bands' drift, and the spur bench's sample skips the
+  pump deck. Nothing more was cut there.
+
+Each deck once a corner was not taken further. The band search and the preset band's sweep repeat only in benches
+that hold locked rows of their own (loop, model, noise, vco and spur), each of which must run the decks that its
+figures need, so one bench cannot run them for the others.
+
+The clean-clone run of a2d970e (run ci12, an empty HOME, CI=true, nothing else on the machine) took 45.6 minutes
+on 8 cores. Both configurations ended as expected: capbank SIGNOFF PASS, and pll SIGNOFF OPEN with every fault caught
+and every row met but iq_skew_mismatch, which stands on the pending list (section Compensation bias), and every
+bench under half its time-out. The yardstick's eight copies read 19.36 to 25.05 CPU seconds, median 20.81. The rows
+used 287.5 CPU-minutes and the faults 5.3, which is 829 and 15 loaded reference runs, 844 in all against the aim
+of 620. Its budget, printed by `scripts/bench_minutes.py` in that run (the logic bench's Icarus and the flow's
+OpenROAD are not counted by their benches):
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point | Loaded reference runs |
+|---|---|---|---|---|---|
+| capbank bank | 3 corners | 11 | 11.7 | 5.8 to 10.9 | 34 |
+| pll flow | 1 corner | 0 | 0.0 | 6.8 | 0 |
+| pll logic | 1 corner | 0 | 0.0 | 2.0 | 0 |
+| pll loop | 3 corners | 29 | 52.6 | 16.0 to 19.4 | 152 |
+| pll model | 3 corners | 93 | 72.7 | 19.4 to 22.9 | 210 |
+| pll noise | 3 corners | 62 | 26.2 | 12.0 to 18.9 | 75 |
+| pll preset | 1 corner | 5 | 1.7 | 1.3 | 5 |
+| pll spur | 3 corners | 14 | 14.3 | 5.3 to 6.0 | 41 |
+| pll spur | 6 mismatch samples | 18 | 25.2 | 4.2 to 4.6 | 73 |
+| pll trim | 1 corner | 9 | 3.0 | 2.1 | 9 |
+| pll vco | 3 corners | 75 | 43.1 | 12.9 to 15.7 | 124 |
+| pll vco | 6 mismatch samples | 78 | 37.0 | 4.2 to 8.0 | 107 |
+| pll comp_sign trim | 1 corner | 9 | 3.2 | 2.1 | 9 |
+| pll pump_mirror preset | 1 corner | 5 | 2.0 | 1.5 | 6 |
+| pll search_compare logic | 1 corner | 0 | 0.0 | 2.5 | 0 |
+
+The review put 56d298b at about 950 loaded reference runs (its clean-clone run on a machine between the two kinds,
+with eight copies of the old reference deck read there), so the three levers cut about 11 %, not a third. The faults
+fell from 29.2 to 5.3 CPU-minutes, but the rows took more CPU time on this machine than in run ci11 (287.5 against
+260.0), whose machine had no yardstick, so the two runs' minutes cannot be compared directly. Where the rest goes, at
+tt in this run: the model bench's three 1 ms ramps took 456 CPU seconds of its 1,410 (about 27 CPU-minutes over
+the three corners, the stretch ramp at the off code a third of it), its nine-voltage sweeps at three temperatures
+262 and the bank 91. The transistor loop's own run took 745 of the loop bench's 977 and is the floor of the wall
+time. A vco sample's 13 runs took 6 CPU-minutes, 30 seconds of it a widening run for bands 20 to 22, and a spur
+sample's 4000 ns deck 166 of its 253 seconds. ci_minutes stays open with these figures, as the first of the
+recorded attempts against 620 loaded reference runs. The next levers are the model's ramps (their time points are
+set by the detector's and pump's edges), the sample window of the vco bench and the spur deck's length, which its
+settling table (section Detector and pump) does not yet allow to shorten.
+
+Against run ci11 (`scripts/compare_runs.py` on the README of 56d298b and this run's spec folder), five rows moved by
+more than a tenth of the margin that they had. comp_jitter fell from 0.089 to 0.046 ps and settle_error at ss_hot
+from 0.358 to 0.322 MHz, both by the quieter and faster comp_bias. step_agreement at ss_hot moved from 19.73 to
+19.25 %, through the preset band's sweep that the loop's model is fitted to, which the new comp_bias moves by a few
+hundredths of a MHz. lock_time at tt fell from 61.3 to 52.4 µs, because the cold starts' search at tt now counts 512
+on band 13 and skips its extra window (section Loop model, a cold start's search sits on the 512 count).
+iq_skew_mismatch reads -1.26 to +2.75 ps, the I/Q path's other draws behind the smaller comp_bias.
+
+| Row | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now | samples before | samples now |
+|---|---|---|---|---|---|---|---|---|
+| lock_typical | 1 | 1 |  |  |  |  |  |  |
+| loop_lock | 1 | 1 | 1 | 1 | 1 | 1 |  |  |
+| step_agreement | 15.91 | 15.59 | 19.73 | 19.25 * | 12.89 | 12.28 |  |  |
+| power | 20.28 | 20.28 |  |  |  |  |  |  |
+| ramp_vctrl_low | 0.8836 | 0.8892 | 0.8781 | 0.8757 | 0.9327 | 0.9363 |  |  |
+| ramp_vctrl_high | 0.8961 | 0.9005 | 0.8864 | 0.8883 | 0.9614 | 0.9662 |  |  |
+| ramp_unlocks | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| lock_time | 61.3 | 52.36 * | 61.25 | 61.61 | 61.35 | 61.3 |  |  |
+| bandwidth_low | 2.034 | 2.057 | 2.092 | 2.091 | 2.023 | 2.024 |  |  |
+| bandwidth_high | 2.15 | 2.15 | 2.141 | 2.142 | 2.157 | 2.156 |  |  |
+| phase_margin | 54.28 | 54.27 | 51.88 | 51.89 | 55.96 | 55.97 |  |  |
+| ramp_offcode | 0.5114 | 0.517 | 0.497 | 0.4962 | 0.4654 | 0.4604 |  |  |
+| jitter | 0.8454 | 0.8413 | 1.065 | 1.06 | 0.6687 | 0.6656 |  |  |
+| coverage_low | 3.657 | 3.656 | 3.534 | 3.533 | 3.738 | 3.737 |  |  |
+| coverage_high | 4.345 | 4.344 | 4.31 | 4.309 | 4.358 | 4.357 |  |  |
+| band_step | 18.68 | 18.66 | 22.93 | 22.89 | 15.89 | 15.83 |  |  |
+| band_step_mismatch |  |  |  |  |  |  | 18.59 to 18.82 | 18.59 to 18.78 |
+| tune_up | 67.21 | 67.17 | 64.04 | 63.99 | 68.9 | 68.88 |  |  |
+| tune_down | 67.49 | 67.44 | 68.44 | 68.38 | 65.24 | 65.21 |  |  |
+| drift | 2.668 | 2.404 | 6.482 | 5.25 | 4.733 | 4.926 |  |  |
+| drift_mismatch |  |  |  |  |  |  | 0.7176 to 3.889 | 0.7857 to 3.309 |
+| drift_uncompensated | 43.62 | 43.48 | 57.87 | 57.39 | 33.44 | 33.41 |  |  |
+| ref_spur | -102.2 | -101.5 | -100.2 | -99.99 | -85.46 | -85.4 |  |  |
+| ref_spur_mismatch |  |  |  |  |  |  | -102 to -86.45 | -102.2 to -85.26 |
+| logic_failures | 0 | 0 |  |  |  |  |  |  |
+| logic_reset | 0 | 0 |  |  |  |  |  |  |
+| route_violations | 0 | 0 |  |  |  |  |  |  |
+| antenna_violations | 0 | 0 |  |  |  |  |  |  |
+| setup_slack | 0.5095 | 0.5095 |  |  |  |  |  |  |
+| hold_slack | 0.1512 | 0.1512 |  |  |  |  |  |  |
+| settle_error | 0.2362 | 0.2373 | 0.3579 | 0.322 * | 0.1565 | 0.1552 |  |  |
+| trim_acts | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| slope_step | 7.39 | 7.318 | 8.189 | 7.904 | 6.327 | 6.285 |  |  |
+| slope_step_tt | 7.39 | 7.318 |  |  |  |  |  |  |
+| comp_jitter | 0.08926 | 0.0462 * |  |  |  |  |  |  |
+| bandwidth_tt | 2.034 | 2.057 |  |  |  |  |  |  |
+| bandwidth_preset |  | 2.066 |  |  |  |  |  |  |
+| ramp_loss_flagged | 1 | 1 | 1 | 1 | 1 | 1 |  |  |
+| logic_cases_model | 0 | 0 | 0 | 0 | 0 | 0 |  |  |
+| iq_skew | 0.0004573 | -0.0007202 | 0.002965 | 0.00421 | 0.009943 | -0.007206 |  |  |
+| iq_skew_mismatch |  |  |  |  |  |  | -0.2101 to 1.569 | -1.261 to 2.751 * |
+| trim_code |  | 6 |  | 7 |  | 5 |  |  |
+
+`*`: moved by more than 10 % of the margin that the row had.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
