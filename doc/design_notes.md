@@ -1510,9 +1510,13 @@ the three corners, the stretch ramp at the off code a third of it), its nine-vol
 262 and the bank 91. The transistor loop's own run took 745 of the loop bench's 977 and is the floor of the wall
 time. A vco sample's 13 runs took 6 CPU-minutes, 30 seconds of it a widening run for bands 20 to 22, and a spur
 sample's 4000 ns deck 166 of its 253 seconds. ci_minutes stays open with these figures, as the first of the
-recorded attempts against 620 loaded reference runs. The next levers are the model's ramps (their time points are
-set by the detector's and pump's edges), the sample window of the vco bench and the spur deck's length, which its
-settling table (section Detector and pump) does not yet allow to shorten.
+recorded attempts against 620 loaded reference runs. The next levers are the model's ramps, the sample window of
+the vco bench and the spur deck's length, which its settling table (section Detector and pump) does not yet allow
+to shorten. The first 200 µs of the tt up ramp, run alone outside the sign-off (folder /tmp/rampstudy), took 732,761
+accepted and 179,593 rejected time points, about 29 and 7 a reference cycle, set by the detector's and pump's edges.
+With the model pump's switch edges at 100 ps instead of 20 ps the same stretch took 17 % fewer points and 16 % less
+time; that changes the model's pump, so it must first be judged against step_agreement, whose margin at ss_hot is
+0.75 %, and it was not merged.
 
 Against run ci11 (`scripts/compare_runs.py` on the README of 56d298b and this run's spec folder), five rows moved by
 more than a tenth of the margin that they had. comp_jitter fell from 0.089 to 0.046 ps and settle_error at ss_hot
