@@ -1599,3 +1599,8 @@ on a machine whose reference run takes 17.8 CPU-seconds, the first command print
 `locked=1`, step_agreement 15.91 % and power 20.28 mW after 12.3 minutes, pip and the layout included. The second
 command is the run ci9 of 96ca96d (52.7 minutes); the commits after it change the docs, the pending list and the
 `make loop` target alone.
+
+On a clean clone of 2d37027 (run ci12's tree with two documentation commits after it), with ../shared beside it, an
+empty HOME and nothing else running, the first command printed the bench's progress, then `locked=1`,
+step_agreement 15.59 % and power 20.28 mW after 12.8 minutes, pip and the layout included. The second command is
+run ci12 of a2d970e (45.6 minutes).
