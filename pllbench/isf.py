@@ -196,7 +196,7 @@ def free_running_edges(rising, falling, start, stop, until, share=KICK_SHARE):
                  for fit in likely)
     standard = float(np.max(np.sqrt(np.einsum("ij,jk,ik->i", rows, best["covariance"], rows))))
     error = spread + 3 * standard
-    bias = 2 * math.pi * error * SPACING_NS * 1e-9 / share
+    bias = DRIFT_BIAS_LIMIT * error / drift_limit_hz(share)
     if not bias <= DRIFT_BIAS_LIMIT:
         raise measure.MeasureError(f"the carrier's drift before the kicks leaves {error / 1e3:.1f} kHz open over "
                                    f"them, a bias of {bias:.3f} in Gamma against {DRIFT_BIAS_LIMIT:g}")
