@@ -335,6 +335,12 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     count = int((time[-1] - edge) / (period * 1e-9))
     middles, ours = measure.cycle_averages(time, vctrl, edge, period * 1e-9, count)
     _, theirs = measure.cycle_averages(model_time, model_vctrl, 0.0, period * 1e-9, count)
+
+    # compare the damping: the undershoot and the whole cycle-averaged response
+    report("step_undershoot_mv_transistor", transistor["undershoot_v"] * 1e3)
+    report("step_undershoot_mv_model", model["undershoot_v"] * 1e3)
+    report("step_rms_difference_mv", float(np.sqrt(np.mean((ours - theirs) ** 2))) * 1e3)
+    report("step_damping_error_pct", measure.step_damping_error_pct(model, transistor, theirs, ours))
     np.savetxt(setup.folder / "step.csv", np.column_stack([middles - edge, ours, theirs]), delimiter=",",
                header="time from the first stepped reference edge (s), cycle-averaged vctrl of transistors (V), of the model (V)")
 

@@ -281,8 +281,11 @@ def step_metrics(time, signal, step_time, period, baseline=None, tolerance=0.1):
     neighbouring averages. final_v is the average over the last whole period. settling_time_s is the time
     after which the averages stay within tolerance times the absolute peak excursion of final_v: the last
     average outside that band and the next one, inside it, are joined by a straight line, and the line's
-    crossing of the band edge is the settling time. The waveform must hold at least four whole periods
-    after the step, and its next-to-last average must lie inside the band, or it has not settled."""
+    crossing of the band edge is the settling time. undershoot_v is the farthest that an average after the
+    peak swings past the pre-step value on the side away from the peak, or 0 where none does: a phase step
+    leaves the control voltage where it was, and 64 cycles after the step final_v still lies in the swing. The waveform must hold at
+    least four whole periods after the step, and its next-to-last average must lie inside the band, or it has
+    not settled."""
     time, signal = _checked(time, signal)
     if not (math.isfinite(period) and period > 0 and math.isfinite(step_time)):
         raise MeasureError(f"step needs a finite step time and a positive period: {step_time}, {period}")
@@ -326,6 +329,10 @@ def step_metrics(time, signal, step_time, period, baseline=None, tolerance=0.1):
     fraction = (edge - error[last]) / (error[last + 1] - error[last])
     settling = moments[last] + fraction * (moments[last + 1] - moments[last])
 
+    # measure the swing past the pre-step value
+    beyond = -excursion[peak_index:] * math.copysign(1, peak)
+    undershoot = max(0.0, float(np.max(beyond)))
+
     return {
         "baseline_v": float(baseline),
         "final_v": final,
@@ -333,6 +340,7 @@ def step_metrics(time, signal, step_time, period, baseline=None, tolerance=0.1):
         "peak_time_s": float(moments[peak_index]),
         "rise_time_s": float(rise),
         "settling_time_s": float(settling),
+        "undershoot_v": undershoot,
     }
 
 
@@ -348,6 +356,32 @@ def step_error_pct(model, transistor):
             raise MeasureError(f"step figure {name} can't be compared: model {ours}, transistors {theirs}")
         errors.append(abs(ours - theirs) / abs(theirs) * 100)
     return max(errors)
+
+
+def step_damping_error_pct(model, transistor, model_averages, transistor_averages):
+    """Worst of two differences that see the loop's damping, in percent: the model's undershoot against the
+    transistor loop's, relative to the transistor loop's, and the rms difference of the two cycle-averaged
+    responses over the transistor loop's absolute peak excursion.
+
+    The averages are the responses' reference-cycle averages from the step on, cycle for cycle. An undershoot
+    under 1 % of the peak is taken as 1 % of the peak, so that a loop with almost none is not compared against
+    noise."""
+    try:
+        ours, theirs = float(model["undershoot_v"]), float(transistor["undershoot_v"])
+        peak = abs(float(transistor["peak_excursion_v"]))
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("an undershoot or peak excursion is missing or not a number") from None
+    if not all(math.isfinite(value) for value in (ours, theirs, peak)) or ours < 0 or theirs < 0 or peak == 0:
+        raise MeasureError(f"undershoots {ours} and {theirs} at a peak of {peak} can't be compared")
+    modelled = np.asarray(model_averages, dtype=float)
+    measured = np.asarray(transistor_averages, dtype=float)
+    if modelled.ndim != 1 or modelled.shape != measured.shape or len(measured) < 4:
+        raise MeasureError("the responses need the same number of cycle averages, at least four")
+    if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(measured))):
+        raise MeasureError("a response holds a value that is not a number")
+    undershoot = abs(ours - theirs) / max(theirs, 0.01 * peak) * 100
+    rms = float(np.sqrt(np.mean((modelled - measured) ** 2))) / peak * 100
+    return max(undershoot, rms)
 
 
 def sidebands_dbc(time, tank, period, cycles=20, frequencies_hz=(125e6, 250e6)):

@@ -371,6 +371,100 @@ def test_step_error_needs_every_figure():
         measure.step_error_pct(dict(transistor, settling_time_s="late"), transistor)
 
 
+
+def test_step_metrics_undershoot():
+    # after the 100 mV peak the averages swing to -12 mV against the pre-step 0 mV
+    time, signal = staircase(STEP_LEVELS_MV)
+    assert measure.step_metrics(time, signal, STEP_AT, PERIOD)["undershoot_v"] == pytest.approx(0.012, abs=5e-5)
+    falling = measure.step_metrics(*staircase(STEP_LEVELS_MV, sign=-1), STEP_AT, PERIOD)
+    assert falling["undershoot_v"] == pytest.approx(0.012, abs=5e-5)
+    # a response that never swings past its pre-step value has none
+    time, signal = staircase([20, 60, 100, 80, 40, 20, 10, 5, 2, 0, 0, 0])
+    assert measure.step_metrics(time, signal, STEP_AT, PERIOD)["undershoot_v"] == pytest.approx(0.0, abs=5e-5)
+
+
+def linear_step(c1=20e-12, kvco=167.8e6, r1=29e3, c2=1.23e-12, icp=101e-6, cycles=64, step=20e-12):
+    """Control voltage of the linear charge-pump loop (divide by 32) after the reference moves 300 ps early."""
+    phase_step = 2 * math.pi * 0.3e-9 / PERIOD
+
+    def slope(state):
+        vctrl, vz, phase = state
+        resistor = (vctrl - vz) / r1
+        return np.array([(icp / (2 * math.pi) * (phase_step - phase) - resistor) / c2, resistor / c1,
+                         2 * math.pi * kvco * vctrl / 32])
+
+    points = int(round(cycles * PERIOD / step))
+    state, trace = np.zeros(3), np.empty(points + 1)
+    trace[0] = 0.0
+    for index in range(points):
+        k1 = slope(state)
+        k2 = slope(state + step / 2 * k1)
+        k3 = slope(state + step / 2 * k2)
+        k4 = slope(state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        trace[index + 1] = state[0]
+    return np.arange(points + 1) * step, 0.9 + trace
+
+
+def damping_inputs(time, signal, cycles=64):
+    figures = measure.step_metrics(time, signal, 0.0, PERIOD, baseline=0.9)
+    return figures, measure.cycle_averages(time, signal, 0.0, PERIOD, cycles)[1]
+
+
+def test_step_damping_sees_the_loop():
+    nominal = damping_inputs(*linear_step())
+    halved = damping_inputs(*linear_step(c1=10e-12))
+    faster = damping_inputs(*linear_step(kvco=1.7 * 167.8e6))
+    against_itself = measure.step_damping_error_pct(nominal[0], nominal[0], nominal[1], nominal[1])
+    by_c1 = measure.step_damping_error_pct(halved[0], nominal[0], halved[1], nominal[1])
+    by_kvco = measure.step_damping_error_pct(faster[0], nominal[0], faster[1], nominal[1])
+    print(f"undershoot {nominal[0]['undershoot_v'] * 1e3:.2f}, {halved[0]['undershoot_v'] * 1e3:.2f} and "
+          f"{faster[0]['undershoot_v'] * 1e3:.2f} mV; damping error {by_c1:.1f} % (C1 halved), {by_kvco:.1f} % (Kvco x1.7)")
+    assert against_itself == 0.0
+    # both pass the peak, rise and settling comparison's 20 % limit, and fail this one
+    assert measure.step_error_pct(halved[0], nominal[0]) < 20
+    assert by_c1 > 20 and by_kvco > 20
+    # the nominal loop's undershoot is about 4.3 mV under a 71 mV peak
+    assert nominal[0]["undershoot_v"] == pytest.approx(4.3e-3, rel=0.1)
+    assert nominal[0]["peak_excursion_v"] == pytest.approx(71e-3, rel=0.05)
+
+
+def test_step_damping_takes_the_worse_term():
+    transistor = {"peak_excursion_v": 0.100, "undershoot_v": 0.010}
+    averages = np.zeros(8)
+    # the undershoot 30 % out, the responses 5 mV rms apart (5 %)
+    model = {"peak_excursion_v": 0.100, "undershoot_v": 0.013}
+    assert measure.step_damping_error_pct(model, transistor, averages + 0.005, averages) == pytest.approx(30.0)
+    # the undershoot 10 % out, the responses 25 mV rms apart (25 %)
+    model = {"peak_excursion_v": 0.100, "undershoot_v": 0.009}
+    assert measure.step_damping_error_pct(model, transistor, averages - 0.025, averages) == pytest.approx(25.0)
+    # the transistor loop is the reference: 13 against 10 mV is 30 %, 10 against 13 mV is 23 %
+    swapped = measure.step_damping_error_pct(transistor, dict(transistor, undershoot_v=0.013), averages, averages)
+    assert swapped == pytest.approx(300 / 13)
+    # an undershoot under 1 % of the peak counts as 1 % of it
+    tiny = {"peak_excursion_v": 0.100, "undershoot_v": 0.0001}
+    assert measure.step_damping_error_pct(dict(tiny, undershoot_v=0.0), tiny, averages, averages) == pytest.approx(10.0)
+
+
+def test_step_damping_needs_whole_responses():
+    transistor = {"peak_excursion_v": 0.100, "undershoot_v": 0.010}
+    averages = np.zeros(8)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct({"peak_excursion_v": 0.1}, transistor, averages, averages)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct(dict(transistor, undershoot_v=math.nan), transistor, averages, averages)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct(transistor, transistor, averages[:7], averages)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct(transistor, transistor, averages[:3], averages[:3])
+    garbled = averages.copy()
+    garbled[2] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct(transistor, transistor, garbled, averages)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping_error_pct(transistor, dict(transistor, peak_excursion_v=0.0), averages, averages)
+
+
 TANK_HZ = 4.0e9
 
 

@@ -1573,6 +1573,29 @@ iq_skew_mismatch reads -1.26 to +2.75 ps, the I/Q path's other draws behind the 
 
 `*`: moved by more than 10 % of the margin that the row had.
 
+**Second recorded attempt against 620: simulator settings and the model's edges, none kept.** Each setting was
+studied on one deck at tt, run with one thread beside at most three others, in folders outside the project
+(/tmp/study). None was kept, for the reasons given with each.
+
+| Lever | Deck | CPU seconds before and after | What it moved | Kept |
+|---|---|---|---|---|
+| oscillator time step bounded at 10 ps instead of 5 ps | the yardstick (56 ns at tt) | 17.3 and 13.2 (-24 %) | time points 11,222 to 6,495; the tank reads 4144.26 and 4132.48 MHz (-11.8 MHz, -0.28 %) | no |
+| the model ramp's reltol 1e-3 instead of 1e-4 | the up ramp at tt, whole 1.1 ms | 115.4 and 111.8 (-3 %) | least vctrl 0.88928 to 0.88938 V, greatest unchanged | no |
+| the model's trtol 20 instead of 7 | the up ramp's first 300 us | time points unchanged (1,262,710) | nothing | no |
+| FB and REF high for a tenth of the cycle instead of a half | the up ramp's first 300 us | 29.3 and 42.1 (+44 %) | time points 1,262,710 to 1,656,921 | no |
+
+The oscillator decks are bounded by their 5 ps step, since the truncation error alone would allow about 9 ps
+(the 56 ns deck takes 6,256 time points with a 20 ps bound, 6,495 with 10 ps and 11,222 with 5 ps). Trapezoidal integration reads an LC tank low by about
+(omega h)^2 / 12, so the 10 ps bound takes 11.8 MHz off every reading, and by the same square law the 5 ps bound
+already reads about 3.9 MHz low. A shift of 11.8 MHz moves the control voltage of the 4.0 GHz lock by about 70 mV at
+168 MHz/V, more than a tenth of the ramps' 0.53 V margin, so the bound stays at 5 ps. The model's ramps are set by
+their breakpoints, not their tolerance: about 35 accepted points a reference cycle, most of them the steps that
+ngspice cuts after each event of the detector, the pump's switch edges and the clocks' edges, which no
+tolerance moves. Moving the clocks' falling edges next to their rising edges added points, since ngspice then
+grows its step from a cut twice within the pump's pulse. The reltol of 1e-3 saves about 1.5 loaded reference
+runs over the sign-off, inside the yardstick's own spread, and would still need every ramp judged again, so it was
+not taken. ci_minutes stays open after this second attempt.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
