@@ -1596,6 +1596,27 @@ grows its step from a cut twice within the pump's pulse. The reltol of 1e-3 save
 runs over the sign-off, inside the yardstick's own spread, and would still need every ramp judged again, so it was
 not taken. ci_minutes stays open after this second attempt.
 
+**Third recorded attempt against 620: the vco bench's band window at the corners, not kept.** A corner read all 32
+bands at 0.9 V in two runs, while band_step needs only the steps that touch 3.90 to 4.10 GHz and the reach needs the
+0.9 V points of bands 0, 16 and 31. The corner was given the mismatch sample's window (bands 7 to 19, widened three
+bands at a time until it spans the range with a band to spare) and the reach bands' 0.9 V points in the reach run.
+Run alone at ss_hot (folders /work/runs/window, outside the project), the bench took 621.1 CPU seconds against 669.5
+(-7 %), the 0.9 V and reach runs 206.6 against 273.8, and the wall time rose from 6.0 to 6.2 minutes. Three figures
+moved: band_step from 22.893 to 23.220 MHz, tune_up from 63.99 to 64.54 MHz and tune_down from 68.38 to 68.10 MHz,
+because a reading depends on how the staircase reached it. The window's first band is read after a fresh start
+instead of a step from the band below (band 7 read 0.30 MHz lower), and a reach band's 0.9 V point after a 0.55 V
+control step read 0.28 MHz lower. Lead-in bands that restore each point's history bring the readings within 9 kHz,
+but they take back the saving (632 to 776 ns of oscillator time against the full sweep's 688 ns). The cut is about
+seven loaded reference runs over the sign-off, under 1 %, so it was not kept. ci_minutes stays open after this third
+attempt, with the figure of the clean-clone run below.
+
+The same study found that a band reached by a step reads up to about 1.2 MHz from the same band read after a fresh
+start: at ss_hot band 2 reads 4166.881 MHz in the full sweep and 4165.543 and 4165.702 MHz read alone at 56 and 200
+ns, band 7 4051.909 against 4051.612 and 4051.745, band 16 (a fresh start in both) 3864.488 against 3864.488 and
+3864.583 (runs in /work/runs/s13/history). The settle check compares fresh starts only (the 4.0 GHz band read at 56
+and 100 to 110 ns), so the stays after a band step in `stay_ns` are not covered by it. No row is near its limit
+through it (band_step reads 22.9 against 35 MHz), and it stands on the pending list as staircase_history.
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
