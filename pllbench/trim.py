@@ -20,10 +20,10 @@ CONTROL_STEP = 0.05
 SETTLED_STOP_NS = 50.0
 
 # loop values at tt; Icp*R1 follows vdd alone, so the pump current is scaled by vdd
-PUMP_A = 200e-6
-FILTER_R1 = 14.5e3
-FILTER_C1 = 40e-12
-FILTER_C2 = 0.1e-12 + 1.165e-12
+PUMP_A = 100e-6
+FILTER_R1 = 29e3
+FILTER_C1 = 20e-12
+FILTER_C2 = 0.1e-12 + 1.13e-12
 
 
 def noise_deck(includes, vdd, slope=0):

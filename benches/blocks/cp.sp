@@ -61,7 +61,7 @@ voo4 vco4 0 dc 1.45 ac 1
 
 * Kit R1 alone for Icp*R1
 vr rtop 0 1
-xr1 rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=124.7 m=2 mult=2
+xr1 rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=124.7
 
 * Hold from 0.35 V and 1.45 V with the filter attached
 vhold hstep 0 pulse(0 {vdd} 10n 50p 50p 1 2)
@@ -134,8 +134,7 @@ let cn = -1e15*imag(voo4#branch)/(2*pi*1e6)
 echo "cnode_fF_1p45 = $&cn"
 * Settle vctrl in hold to 10 mV of its final value
 * Measure from the vectors, because vctrl can end more than 10 mV from vref09 and a meas on that band would fail.
-* Run 8 us, because the hold needs over 4 us at ss_hot to bring C1's 40 pF within 10 mV.
-tran 2n 8u
+tran 2n 4u
 let index = vector(length(time))
 foreach side 1 2
   if $side = 1
@@ -143,8 +142,8 @@ foreach side 1 2
   else
     set label = "1p45"
   end
-  meas tran final find v(vh$side) at=8u
-  meas tran reference find v(refh$side) at=8u
+  meas tran final find v(vh$side) at=4u
+  meas tran reference find v(refh$side) at=4u
   let held = v(vh$side)
   let outside = (abs(held - final) gt 0.01) and (time ge 10n)
   let last = vecmax(outside*index)

@@ -22,7 +22,7 @@ let r1 = 1e-3/gh
 let c2mim = 1e12*bh/(2*pi*3e8)
 let c1 = ctot-c2mim
 * C2 total adds the measured pump output (cp bench, 0.9 V) and 0.15 pF assumed for varactor and wiring
-let c2tot = c2mim + 0.105 + 0.15
+let c2tot = c2mim + 0.082 + 0.15
 let fz = 1e-6/(2*pi*r1*1e3*c1*1e-12)
 let fp = 1e-6/(2*pi*r1*1e3*(c1*c2tot/(c1+c2tot))*1e-12)
 echo "r1_kohm = $&r1"

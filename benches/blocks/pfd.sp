@@ -84,7 +84,7 @@ meas tran qe integ i(vme) from=146n to=154n
 let q0f = 1e15*q0
 let qlf = 1e15*ql
 let qef = 1e15*qe
-let spo = 1e12*q0/200e-6
+let spo = 1e12*q0/100e-6
 echo "net_charge_equal_fC = $&q0f"
 echo "net_charge_ref_leads_100ps_fC = $&qlf"
 echo "net_charge_ref_lags_100ps_fC = $&qef"

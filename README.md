@@ -203,8 +203,8 @@ means that everything that failed is on the pending list, which CI accepts while
 | Block | File | Function |
 |---|---|---|
 | pfd | analog/pfd.spice | tristate phase-frequency detector, two resettable flip-flops and a delayed reset |
-| cp | analog/cp.spice | current-steering pump, 200 µA each way, replica buffer, hold to vref09 |
-| lpf | analog/lpf.spice | R1 14.5 kΩ res_high_po, C1 40 pF and C2 cap_mim_m3_1 |
+| cp | analog/cp.spice | current-steering pump, 100 µA each way, replica buffer, hold to vref09 |
+| lpf | analog/lpf.spice | R1 29 kΩ res_high_po, C1 20 pF and C2 cap_mim_m3_1 |
 | coil | analog/coil.spice | pi model, 1 nH differential, Q of 11 at 4 GHz and 27 °C |
 | vco_core | analog/vco_core.spice | NMOS and PMOS cross-coupled pairs, 3-bit binary tail |
 | capbank | analog/capbank.spice, layout/capbank.tcl | 5-bit binary MIM bank and two compensation segments, drawn in Magic |

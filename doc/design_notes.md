@@ -302,41 +302,6 @@ aim of 10 ps, because reading the tail out would take about 1.2 µs more of the 
 pump_offset_fast_hot). The loop's 125 MHz sidebands (-71.9, -74.3 and -68.4 dBc) follow the tail's charge, which
 vctrl's 125 MHz content predicts to 1.5 dB, not the ripple.
 
-**Loop values for 60° at every corner.** With C1/C2 at 16.4 the continuous-time margin could not pass 63°, and the
-model's least margin was 54.3, 51.9 and 56.0° at tt, ss_hot and ff_cold. The pump now runs 200 µA each way, R1 is
-14.5 kΩ (two of the old 29 kΩ units in parallel, so R1 still tracks the bias block's V-to-I resistor) and C1 is
-40 pF (two of the old 100 × 100 µm units). Icp·R1 and the zero stay where they were, and C1/C2 roughly doubles. The
-source, sink and replica unit counts, the steering switches and their idle twins double, and so do the switch
-drivers, which otherwise slowed the switch gates' edges from 50 to 140 ps to 75 to 225 ps (10 to 90 % at tt). The
-replica node's capacitor doubles with the replica, because the servo's crossover would otherwise double too. Its
-margin is then at least 74° with 21 dB of gain margin over 0.35 to 1.45 V at the three corners, against 82° and
-24 dB before. The detector's outputs carry the larger drivers, and ref_to_up rises by 6 to 9 ps.
-
-The linear loop (pllbench.linear.Loop with the 0.85 ns detector and divider delay, C2 the 0.1 pF MIM plus the
-measured node, 1.15 pF before and 1.165 pF now) gives the margin and the bandwidth below.
-
-| Kvco (MHz/V) | 110 | 140 | 170 | 200 |
-|---|---|---|---|---|
-| before: margin (°), bandwidth (MHz) | 59.4, 1.46 | 57.0, 1.81 | 54.3, 2.14 | 51.7, 2.44 |
-| now: margin (°), bandwidth (MHz) | 67.4, 1.54 | 66.4, 1.93 | 64.7, 2.32 | 62.7, 2.69 |
-
-The preset bench at tt reads 2.25 MHz and 64.8° against 2.07 MHz and 54.9°, and the pump-mirror fault still leaves
-0.70 MHz there. The pump bench's currents double exactly, the up/down mismatch moves by under 0.01 % at every
-control voltage and corner, and Icp·R1 is unchanged to four digits. The pump's output adds about 18 fF to vctrl at 0.9 V.
-
-The price is the reference spur. The spur bench at tt reads -91.5 dBc with 41 µV of ripple and +7.4 ps of static
-offset, against -101.5 dBc, 13 µV and +2.5 ps. Twice the charge on the same C2 accounts for about 6 dB. The rest comes
-from the pump's net charge at equal phase, which grew from -10.5 to -14.8 ps of pump current (detector, pump and
-filter with 1.05 pF on vctrl, open loop, at tt). A doubled vbuf capacitor did not change it.
-
-The hold also settles more slowly. The buffer's output resistance of about 5 kΩ, not the hold switch, sets the
-time to within 10 mV of vref09: 2.6 to 2.8 µs at tt, 3.6 to 4.0 µs at ss_hot and 1.7 to 1.8 µs at ff_cold from
-0.35 and 1.45 V, against 1.2 to 2.5 µs before. A hold switch and buffer tails of twice the size gained only 0.7
-to 0.9 µs at tt. Neither the old hold nor the new one settles within the sequencer's 0.5 µs wait. Only the search's first window
-is affected. From a rail start its mean error is at most 34 mV at ss_hot (about 0.75 of a count at 170 MHz/V),
-which can only flip the MSB of a band that lies within a count of the target, and the final c against c + 1
-window then corrects it. The pump bench now runs its hold for 8 µs.
-
 ## Oscillator settling
 
 **Slow compensation gates.** Gate bias resistors of 95 kΩ and a 38 kΩ comp_bias output gave a 190 ns recovery
