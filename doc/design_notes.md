@@ -302,6 +302,33 @@ aim of 10 ps, because reading the tail out would take about 1.2 µs more of the 
 pump_offset_fast_hot). The loop's 125 MHz sidebands (-71.9, -74.3 and -68.4 dBc) follow the tail's charge, which
 vctrl's 125 MHz content predicts to 1.5 dB, not the ripple.
 
+**Loop values for 60°, a first attempt that is not merged.** With C1/C2 at 16.4 the continuous-time margin cannot
+pass 63°, and the model's least margin is 54.3, 51.9 and 56.0° at tt, ss_hot and ff_cold. The first attempt doubled
+the pump to 200 µA each way and halved R1 to 14.5 kΩ (two of the 29 kΩ units in parallel, so R1 still tracks the
+bias block's V-to-I resistor), with C1 at 40 pF (two 100 × 100 µm MIMs), so that Icp·R1 and the zero stay where they
+are and C1/C2 roughly doubles. The source, sink and replica units, the steering switches and their idle twins, the
+switch drivers (whose gate edges would otherwise slow from 50 to 140 ps to 75 to 225 ps) and the replica node's
+capacitor (for the servo's crossover) all doubled. On its own branch it gave:
+
+| Figure | Before | 200 µA, 14.5 kΩ, 40 pF | Run |
+|---|---|---|---|
+| linear loop, margin and bandwidth at Kvco 110 and 200 MHz/V | 59.4° at 1.46 MHz, 51.7° at 2.44 MHz | 67.4° at 1.54 MHz, 62.7° at 2.69 MHz | pllbench.linear.Loop, 0.85 ns delay |
+| model bench at ss_hot: pm_min_deg, bandwidth, lock time | 51.9°, 2.09 to 2.14 MHz, 61.6 µs | 62.9°, 2.33 to 2.37 MHz, 61.3 µs | model bench, schematic |
+| pump current up and down at 0.9 V, tt | 100.9 and 100.9 µA | 201.8 and 201.9 µA | cp block bench |
+| servo's least phase and gain margins | 82°, 23.8 dB | 74.5°, 21.5 dB | cp block bench, loop broken at Xmn1 |
+| ref_spur at tt | -101.5 dBc | -91.5 dBc | spur bench, schematic |
+| hold settling to 10 mV from 0.35 V, tt and ss_hot | 1.8 and 2.3 µs | 2.6 and 3.6 µs | cp block bench |
+| step_error_pct at ss_hot | 19.25 % | 28.60 % | loop bench, schematic |
+| step_error_pct at ss, 1.89 V, 105 °C, passives high | 21.97 % | 32.28 % | loop bench, schematic, outside CI |
+| step_error_pct at ff, 1.71 V, 105 °C, passives low | not run | 39.86 % | loop bench, schematic, outside CI |
+
+The margin is met, but the transistor loop no longer agrees with the model: at ss_hot the model rises in 6.9 ns
+against 9.7 ns and peaks at 71.7 against 63.8 mV, and step_agreement, a met row of the specification, would fail.
+The model's pump gives its fitted charge at once, while the transistor pump's first pulses after the step deliver
+less into a moving vctrl (pending item model_pump_charge), and twice the current doubles that error. The values stay
+on their own branch until the model's pump agrees, and phase_margin_60 stays on the pending list after this first
+recorded attempt. Both crossings locked (1 and 1) with 22.4 and 26.0 mW.
+
 ## Oscillator settling
 
 **Slow compensation gates.** Gate bias resistors of 95 kΩ and a 38 kΩ comp_bias output gave a 190 ns recovery
