@@ -402,10 +402,12 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R47
      - The step comparison cannot see the loop's damping.
      - high
-     - Open: the undershoot and the rms difference of the cycle-averaged responses join the step figures, and
-       the model is mended to agree.
-     - unit cases with C1 halved and Kvco 1.7 times; step_agreement at every corner.
-     - pending
+     - The loop bench prints step_damping_error_pct beside step_error_pct: the worse of the undershoot's
+       difference from the transistor loop's and the rms difference of the cycle-averaged responses over the
+       peak. It joins step_error_pct once the model is mended to agree; the model is not mended yet.
+     - tests/test_measure.py (C1 halved 65 %, Kvco 1.7 times 112 %, a response against itself 0, missing and
+       garbled responses fail); the loop bench at tt reads 26.2 % (undershoot 4.37 mV against 3.22 mV).
+     - pending (step_damping, model_pump_charge)
    * - R48
      - The oscillator sits about 23 dB above its Leeson estimate, from the tail's bias noise.
      - medium
@@ -415,9 +417,11 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
    * - R49
      - Phase margin has 1.9° to spare at ss_hot.
      - medium
-     - Open: the loop's values moved toward 60° at every corner.
-     - phase_margin and the bandwidth rows at every corner, and a project goal of 60°.
-     - pending
+     - Open: a first attempt (the pump at 200 µA, R1 14.5 kΩ, C1 40 pF) gives 62.9° at ss_hot on the model
+       bench, but the step comparison then reads 28.6 % there, so it waits for the model's pump.
+     - phase_margin and the bandwidth rows at every corner, and a project goal of 60°; the model and loop
+       benches at ss_hot and the loop bench at two crossings on the attempt's branch (design notes, Loop).
+     - pending (phase_margin_60)
    * - R50
      - tests/faults/pump_mirror.patch named bandwidth_low in its opening lines, while the fault is aimed at
        bandwidth_tt.
