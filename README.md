@@ -24,8 +24,8 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-a2d970e (run ci12), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
-`spec/values.csv`. Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
+abc2ed1 (run ci13), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+`spec/values.csv`. Every figure in it equals that of run ci12 of a2d970e (`scripts/compare_runs.py`: none moved). Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
 the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
 bandwidth, margin) come from the loop model fitted to transistor runs at the same corner; the jitter row is an
@@ -116,14 +116,17 @@ Figures of the same run beside the rows, at tt unless stated:
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 45.6 minutes on 8 cores in all (run ci12, nothing else on the machine). The
-  yardstick's eight copies read 19.36 to 25.05 CPU seconds, median 20.81. The rows used 287.5 CPU-minutes and the
-  faults 5.3, every run its own bench's, which is 829 and 15 loaded reference runs, 844 in all against the aim of
-  620 (pending ci_minutes). The model bench took 19.4 to 22.9 minutes of wall time a corner, the noise bench 12.0
-  to 18.9, the transistor loop 16.0 to 19.4, the vco bench 12.9 to 15.7 and 4.2 to 8.0 a mismatch sample, the spur
-  bench 4.2 to 6.0 and the flow 6.8. Every bench stayed under half its time-out. The slower machine was not met;
-  at about three times this machine's CPU time with every core busy this tree would need about 130 minutes there
-  (design notes, section CPU time of the sign-off, with the budget table).
+- **Minutes.** `.ci/run` took 51.5 minutes on 8 cores in all (run ci13). The yardstick's eight copies read 21.31
+  to 27.10 CPU seconds, median 24.13. The rows used 294.0 CPU-minutes and the faults 4.5, every run its own bench's,
+  which is 731 and 11 loaded reference runs, 742 in all. One ngspice run of a model study outside the project shared
+  the machine during that run, its yardstick copies included, and the median rose 16 % over run ci12's while the
+  rows' CPU time rose 2.3 %, so the figure of record stays that of run ci12 (45.6 minutes, nothing else on the
+  machine, median 20.81, rows 287.5 and faults 5.3 CPU-minutes): 844 loaded reference runs against the aim of 620
+  (pending ci_minutes). In run ci13 the model bench took 21.3 to 27.4 minutes of wall time a corner, the noise
+  bench 15.6 to 19.0, the transistor loop 15.0 to 19.1, the vco bench 17.9 to 20.6 and 5.1 to 10.7 a mismatch
+  sample, the spur bench 5.3 to 7.2 and the flow 7.3. Every bench stayed under half its time-out. The slower
+  machine was not met; at about three times this machine's CPU time with every core busy this tree would need
+  about 130 minutes there (design notes, section CPU time of the sign-off, with the budget tables).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.

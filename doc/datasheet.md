@@ -110,9 +110,9 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit a2d970e (`signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone, run ci12) and is printed by `scripts/results_table.py --datasheet` from that run's
-`spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
+Every figure below comes from the sign-off run of commit abc2ed1 (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone, run ci13) and is printed by `scripts/results_table.py --datasheet` from that run's
+`spec/values.csv`. Each equals the figure of run ci12 of a2d970e. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
 loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
 distance inside the limit, in the row's unit. The last eleven rows are the project's own goals. iq_skew_mismatch misses on two of its six samples and

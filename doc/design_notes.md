@@ -1644,6 +1644,34 @@ ns, band 7 4051.909 against 4051.612 and 4051.745, band 16 (a fresh start in bot
 and 100 to 110 ns), so the stays after a band step in `stay_ns` are not covered by it. No row is near its limit
 through it (band_step reads 22.9 against 35 MHz), and it stands on the pending list as staircase_history.
 
+**The run after the three attempts.** The clean-clone run of abc2ed1 (run ci13, an empty HOME, CI=true) simulated
+the same decks as run ci12, since nothing merged since then changes a deck (the loop bench only prints more step
+figures), and every row's figure equals ci12's (`scripts/compare_runs.py`: none moved). It took 51.5 minutes on 8 cores, with
+capbank SIGNOFF PASS, pll SIGNOFF OPEN on iq_skew_mismatch alone as before, every fault caught and every bench under
+half its time-out. One ngspice run of a model study outside the project shared the machine during that run, its
+yardstick copies included. The copies read 21.31 to 27.10 CPU seconds, median 24.13, 16 % above run ci12's, while
+the rows took 294.0 CPU-minutes against 287.5 (+2.3 %) and the faults 4.5 against 5.3. Over its own median that is
+731 and 11, 742 loaded reference runs, and over run ci12's median it would be 861, so the yardstick moved with the
+extra run and the figure of record stays 844 from run ci12. Its budget, printed by `scripts/bench_minutes.py`:
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point | Loaded reference runs |
+|---|---|---|---|---|---|
+| capbank bank | 3 corners | 11 | 11.0 | 4.5 to 7.6 | 27 |
+| pll flow | 1 corner | 0 | 0.0 | 7.3 | 0 |
+| pll logic | 1 corner | 0 | 0.0 | 3.4 | 0 |
+| pll loop | 3 corners | 29 | 48.8 | 15.0 to 19.1 | 121 |
+| pll model | 3 corners | 93 | 75.1 | 21.3 to 27.4 | 187 |
+| pll noise | 3 corners | 62 | 27.4 | 15.6 to 19.0 | 68 |
+| pll preset | 1 corner | 5 | 2.1 | 2.6 | 5 |
+| pll spur | 3 corners | 14 | 14.8 | 6.1 to 7.2 | 37 |
+| pll spur | 6 mismatch samples | 18 | 25.9 | 5.3 to 6.9 | 64 |
+| pll trim | 1 corner | 9 | 3.4 | 3.3 | 9 |
+| pll vco | 3 corners | 75 | 46.2 | 17.9 to 20.6 | 115 |
+| pll vco | 6 mismatch samples | 78 | 39.4 | 5.1 to 10.7 | 98 |
+| pll comp_sign trim | 1 corner | 9 | 2.7 | 1.9 | 7 |
+| pll pump_mirror preset | 1 corner | 5 | 1.7 | 1.2 | 4 |
+| pll search_compare logic | 1 corner | 0 | 0.0 | 2.2 | 0 |
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
