@@ -339,7 +339,7 @@ def loop_bench(setup, cycles=64, slice_ns=None):
     # compare the damping: the undershoot and the whole cycle-averaged response
     report("step_undershoot_mv_transistor", transistor["undershoot_v"] * 1e3)
     report("step_undershoot_mv_model", model["undershoot_v"] * 1e3)
-    report("step_rms_difference_mv", float(np.sqrt(np.mean((ours - theirs) ** 2))) * 1e3)
+    report("step_rms_difference_mv", measure.rms_difference_v(theirs, ours) * 1e3)
     report("step_damping_error_pct", measure.step_damping_error_pct(model, transistor, theirs, ours))
     np.savetxt(setup.folder / "step.csv", np.column_stack([middles - edge, ours, theirs]), delimiter=",",
                header="time from the first stepped reference edge (s), cycle-averaged vctrl of transistors (V), of the model (V)")

@@ -283,9 +283,9 @@ def step_metrics(time, signal, step_time, period, baseline=None, tolerance=0.1):
     average outside that band and the next one, inside it, are joined by a straight line, and the line's
     crossing of the band edge is the settling time. undershoot_v is the farthest that an average after the
     peak swings past the pre-step value on the side away from the peak, or 0 where none does: a phase step
-    leaves the control voltage where it was, and 64 cycles after the step final_v still lies in the swing. The waveform must hold at
-    least four whole periods after the step, and its next-to-last average must lie inside the band, or it has
-    not settled."""
+    leaves the control voltage where it was, and 64 cycles after the step final_v still lies in the swing.
+    The waveform must hold at least four whole periods after the step, and its next-to-last average must lie
+    inside the band, or it has not settled."""
     time, signal = _checked(time, signal)
     if not (math.isfinite(period) and period > 0 and math.isfinite(step_time)):
         raise MeasureError(f"step needs a finite step time and a positive period: {step_time}, {period}")
@@ -373,15 +373,19 @@ def step_damping_error_pct(model, transistor, model_averages, transistor_average
         raise MeasureError("an undershoot or peak excursion is missing or not a number") from None
     if not all(math.isfinite(value) for value in (ours, theirs, peak)) or ours < 0 or theirs < 0 or peak == 0:
         raise MeasureError(f"undershoots {ours} and {theirs} at a peak of {peak} can't be compared")
+    undershoot = abs(ours - theirs) / max(theirs, 0.01 * peak) * 100
+    return max(undershoot, rms_difference_v(model_averages, transistor_averages) / peak * 100)
+
+
+def rms_difference_v(model_averages, transistor_averages):
+    """Rms difference of two responses' cycle averages, cycle for cycle, in volts."""
     modelled = np.asarray(model_averages, dtype=float)
     measured = np.asarray(transistor_averages, dtype=float)
     if modelled.ndim != 1 or modelled.shape != measured.shape or len(measured) < 4:
         raise MeasureError("the responses need the same number of cycle averages, at least four")
     if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(measured))):
         raise MeasureError("a response holds a value that is not a number")
-    undershoot = abs(ours - theirs) / max(theirs, 0.01 * peak) * 100
-    rms = float(np.sqrt(np.mean((modelled - measured) ** 2))) / peak * 100
-    return max(undershoot, rms)
+    return float(np.sqrt(np.mean((modelled - measured) ** 2)))
 
 
 def sidebands_dbc(time, tank, period, cycles=20, frequencies_hz=(125e6, 250e6)):
