@@ -193,7 +193,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. While the bench runs, it prints each line of the bench's log with the minutes since the start. On a clean clone of 2d37027, with an empty HOME and nothing else running, it printed `locked=1`, step_agreement 15.59 % and power 20.28 mW after 12.8 minutes, pip and the layout included, on the machine of run ci12 (yardstick median 20.81 CPU seconds). On the slower machine a clean clone of 08297bf took 23.9 minutes with nothing else running; expect a little more there now, since the loop bench's band search and preset sweep no longer hold part of comp_bias (not run there). `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. While the bench runs, it prints each line of the bench's log with the minutes since the start. On a clean clone of 2668c5d, with an empty HOME and nothing else running, it printed `locked=1`, step_agreement 15.59 % and power 20.28 mW after 14.1 minutes, pip and the layout included, on the machine of run ci13 (12.8 minutes for a clean clone of 2d37027 on the machine of run ci12). On the slower machine a clean clone of 08297bf took 23.9 minutes with nothing else running; expect a little more there now, since the loop bench's band search and preset sweep no longer hold part of comp_bias (not run there). `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 

@@ -1703,3 +1703,6 @@ On a clean clone of 2d37027 (run ci12's tree with two documentation commits afte
 empty HOME and nothing else running, the first command printed the bench's progress, then `locked=1`,
 step_agreement 15.59 % and power 20.28 mW after 12.8 minutes, pip and the layout included. The second command is
 run ci12 of a2d970e (45.6 minutes).
+
+On a clean clone of 2668c5d, with ../shared beside it, an empty HOME and nothing else running, the first command printed `locked=1`,
+step_agreement 15.59 % and power 20.28 mW in 14.1 minutes, pip and the layout included, on the machine of run ci13.
