@@ -118,8 +118,8 @@ Figures of the same run beside the rows, at tt unless stated:
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
 - **Minutes.** `.ci/run` took 51.5 minutes on 8 cores in all (run ci13). The yardstick's eight copies read 21.31
   to 27.10 CPU seconds, median 24.13. The rows used 294.0 CPU-minutes and the faults 4.5, every run its own bench's,
-  which is 731 and 11 loaded reference runs, 742 in all. One ngspice run of a model study outside the project shared
-  the machine during that run, its yardstick copies included, and the median rose 16 % over run ci12's while the
+  which is 731 and 11 loaded reference runs, 742 in all. A model study outside the project ran its own ngspice runs
+  (a loop bench among them) on the machine during that run, one to a few at a time, and the median rose 16 % over run ci12's while the
   rows' CPU time rose 2.3 %, so the figure of record stays that of run ci12 (45.6 minutes, nothing else on the
   machine, median 20.81, rows 287.5 and faults 5.3 CPU-minutes): 844 loaded reference runs against the aim of 620
   (pending ci_minutes). In run ci13 the model bench took 21.3 to 27.4 minutes of wall time a corner, the noise

@@ -1648,8 +1648,8 @@ through it (band_step reads 22.9 against 35 MHz), and it stands on the pending l
 the same decks as run ci12, since nothing merged since then changes a deck (the loop bench only prints more step
 figures), and every row's figure equals ci12's (`scripts/compare_runs.py`: none moved). It took 51.5 minutes on 8 cores, with
 capbank SIGNOFF PASS, pll SIGNOFF OPEN on iq_skew_mismatch alone as before, every fault caught and every bench under
-half its time-out. One ngspice run of a model study outside the project shared the machine during that run, its
-yardstick copies included. The copies read 21.31 to 27.10 CPU seconds, median 24.13, 16 % above run ci12's, while
+half its time-out. A model study outside the project ran its own ngspice runs (a loop bench among them) on the machine
+during that run, one to a few at a time. The copies read 21.31 to 27.10 CPU seconds, median 24.13, 16 % above run ci12's, while
 the rows took 294.0 CPU-minutes against 287.5 (+2.3 %) and the faults 4.5 against 5.3. Over its own median that is
 731 and 11, 742 loaded reference runs, and over run ci12's median it would be 861, so the yardstick moved with the
 extra run and the figure of record stays 844 from run ci12. Its budget, printed by `scripts/bench_minutes.py`:
