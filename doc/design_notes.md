@@ -1651,8 +1651,8 @@ capbank SIGNOFF PASS, pll SIGNOFF OPEN on iq_skew_mismatch alone as before, ever
 half its time-out. A model study outside the project ran its own ngspice runs (a loop bench among them) on the machine
 during that run, one to a few at a time. The copies read 21.31 to 27.10 CPU seconds, median 24.13, 16 % above run ci12's, while
 the rows took 294.0 CPU-minutes against 287.5 (+2.3 %) and the faults 4.5 against 5.3. Over its own median that is
-731 and 11, 742 loaded reference runs, and over run ci12's median it would be 861, so the yardstick moved with the
-extra run and the figure of record stays 844 from run ci12. Its budget, printed by `scripts/bench_minutes.py`:
+731 and 11, 742 loaded reference runs, and over run ci12's median it would be 861. Between the two runs the median
+did not follow the rows' CPU time, so the figure of record stays 844 from run ci12, which had the machine to itself. Its budget, printed by `scripts/bench_minutes.py`:
 
 | Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point | Loaded reference runs |
 |---|---|---|---|---|---|
