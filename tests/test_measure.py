@@ -371,7 +371,6 @@ def test_step_error_needs_every_figure():
         measure.step_error_pct(dict(transistor, settling_time_s="late"), transistor)
 
 
-
 def test_step_metrics_undershoot():
     # after the 100 mV peak the averages swing to -12 mV against the pre-step 0 mV
     time, signal = staircase(STEP_LEVELS_MV)
