@@ -1,0 +1,81 @@
+"""The analog top level's pins against the logic's ports."""
+
+import re
+
+import pytest
+
+from pllbench import spice
+
+ROOT = spice.ROOT
+
+# logic port: the pll pins that it connects to, bit 0 first
+FROM_ANALOG = {"ref_clk": ["ref"], "tap": ["tap"], "up": ["up"], "dn": ["dn"]}
+TO_ANALOG = {"band": ["b0", "b1", "b2", "b3", "b4"], "tail": ["t0", "t1", "t2"], "slope": ["s0", "s1", "s2", "s3"],
+             "capsel": ["cc0", "cc1"], "en": ["en"], "hold": ["hold"]}
+
+PORT = re.compile(r"^[ \t]*(input|output)[ \t]+logic[ \t]*(?:\[(\d+):(\d+)\])?[ \t]*(\w+)[ \t]*,?[ \t]*$", re.M)
+
+
+def logic_ports(text):
+    """Direction and width of each port in the header of module pll_logic."""
+    header = re.search(r"module\s+pll_logic\s*\((.*?)\);", text, re.S)
+    if not header:
+        raise ValueError("no module pll_logic header")
+    ports = {name: (direction, int(high) - int(low) + 1 if high else 1)
+             for direction, high, low, name in PORT.findall(header[1])}
+    if not ports:
+        raise ValueError("module pll_logic declares no ports")
+    return ports
+
+
+def pll_pins(text):
+    """The pins of subcircuit pll, in order."""
+    found = spice.definitions(text).get("pll")
+    if not found:
+        raise ValueError("no subcircuit pll")
+    return found[-1][0].split()[2:]
+
+
+@pytest.fixture(scope="module")
+def ports():
+    return logic_ports((ROOT / "rtl" / "pll_logic.sv").read_text())
+
+
+@pytest.fixture(scope="module")
+def pins():
+    return pll_pins((ROOT / "analog" / "pll.spice").read_text())
+
+
+@pytest.mark.parametrize("port", sorted(FROM_ANALOG))
+def test_every_logic_input_from_the_analog_side_has_its_pin(port, ports, pins):
+    print(f"logic input {port} against pll pins {FROM_ANALOG[port]}")
+    assert ports[port] == ("input", len(FROM_ANALOG[port]))
+    missing = [pin for pin in FROM_ANALOG[port] if pin not in pins]
+    assert not missing, f"pll has no pin {', '.join(missing)} for the logic's {port}"
+
+
+@pytest.mark.parametrize("port", sorted(TO_ANALOG))
+def test_every_logic_output_to_the_analog_side_has_its_pins(port, ports, pins):
+    print(f"logic output {port} against pll pins {TO_ANALOG[port]}")
+    assert ports[port] == ("output", len(TO_ANALOG[port]))
+    missing = [pin for pin in TO_ANALOG[port] if pin not in pins]
+    assert not missing, f"pll has no pin {', '.join(missing)} for the logic's {port}"
+
+
+def test_port_reader_gives_direction_and_width():
+    text = "module pll_logic (\n    input  logic       tap,\n    output logic [4:0] band,\n    input logic [1:0] capsel\n);"
+    assert logic_ports(text) == {"tap": ("input", 1), "band": ("output", 5), "capsel": ("input", 2)}
+
+
+def test_port_reader_fails_on_a_file_without_the_module():
+    with pytest.raises(ValueError):
+        logic_ports("module other (input logic a);\nendmodule\n")
+    with pytest.raises(ValueError):
+        logic_ports("module pll_logic ();\nendmodule\n")
+
+
+def test_pin_reader_reads_the_last_definition_and_fails_without_one():
+    text = ".subckt pll a b\n.ends pll\n.subckt pll ref up dn vdd vss\n.ends pll\n"
+    assert pll_pins(text) == ["ref", "up", "dn", "vdd", "vss"]
+    with pytest.raises(ValueError):
+        pll_pins(".subckt vco a b\n.ends vco\n")
