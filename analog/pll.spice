@@ -1,13 +1,17 @@
 * PLL top level
-.subckt pll ref clk2g clk2g_q tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd vss
+.subckt pll ref clk2g clk2g_q tap fb up dn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd vss
 
 * bias and reference
 xbias en ibias_cp ibias_vco ibias_div ibias_buf ibias_bufq ibias_comp vref09 vdd vss bias
 
 * detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb hold vctrl vref09 ibias_cp vdd vss cp
+xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vdd vss pfd
+xcp pfd_up pfd_upb pfd_dn pfd_dnb hold vctrl vref09 ibias_cp vdd vss cp
 xlpf vctrl vss lpf
+
+* detector outputs to the logic's lock samples
+* The buffer keeps the route to the logic off the pump's switch drive.
+xlock pfd_up pfd_upb pfd_dn pfd_dnb up dn vdd vss lockbuf
 
 * oscillator
 xvco vp vn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 ibias_vco ibias_comp vdd vss vco

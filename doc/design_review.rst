@@ -8,7 +8,8 @@ was then reviewed by rerunning its own decks (R10 to R15, R21 to R23), and the u
 limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40). The complete specification was
 then reviewed with its CI timed on a clean clone and with readers on the benches, the model and noise arithmetic,
 and the oscillator and pump netlists (R42 to R50). The whole-block sign-off was read by one more reviewer, with
-its CI timed on a clean clone (R51 to R57). Each row gives the failing
+its CI timed on a clean clone (R51 to R57). A reading of the top level's pins against the logic's ports added
+R58. Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
@@ -495,3 +496,10 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - tests/test_preset.py; the fault's run in the sign-off.
      - run: caught in run ci12's fault stage (bandwidth_preset 0.679 MHz under the fault, 2.066 clean), 2.0 CPU-minutes against 25.2 in
        run ci11
+   * - R58
+     - pll had no up and dn pins, so the logic's lock detector read them tied low and raised lock at any
+       phase error.
+     - high
+     - lockbuf drives up and dn as pins, loaded as the logic loads them.
+     - tests/test_pins.py
+     - done

@@ -158,6 +158,22 @@ def detector_reset(prefix, vdd, feedback_high=False, reference_high=False):
     return " ".join(cleared("u", reference_high) + cleared("d", feedback_high))
 
 
+# What the logic presents at up and dn: the D pins of its two lock-sample flip-flops (sky130_fd_sc_hd__dfrtp_1,
+# 1.98 fF each in the kit's tt Liberty) and an estimated route of 400 um of met2 at the flow's 0.136 fF/um. The
+# logic's core is about 270 um square at the flow's 40 % utilisation, and the two flip-flops may sit anywhere in it.
+LOGIC_SAMPLE_FF = 58
+
+
+def logic_sample_loads(up="up", dn="dn"):
+    return f"clogicup {up} 0 {LOGIC_SAMPLE_FF}f\nclogicdn {dn} 0 {LOGIC_SAMPLE_FF}f"
+
+
+def lock_buffer():
+    """The lock-sample buffer on the detector's outputs up to dnb, as the top level places it, its pins loaded by
+    the logic."""
+    return f"xlock up upb dn dnb lock_up lock_dn vdd 0 lockbuf\n{logic_sample_loads('lock_up', 'lock_dn')}"
+
+
 LOOP_PROBES = "v(ref) v(fb) v(vctrl) i(vsupply) v(xpll.vp) v(xpll.vn) v(xpll.xlpf.z)"
 LOOP_COLUMNS = 7
 
@@ -169,10 +185,11 @@ ven en 0 dc {{vdd}}
 vhold hold 0 dc 0
 {reference}
 rreference refsource ref 100
-xpll ref clk2g clk2g_q tap fb vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
+xpll ref clk2g clk2g_q tap fb up dn vctrl b0 b1 b2 b3 b4 t0 t1 t2 s0 s1 s2 s3 cc0 cc1 en hold vdd 0 pll
 cphy clk2g 0 100f
 cphyq clk2g_q 0 100f
 ctap tap 0 10f
+{logic_sample_loads()}
 {code_sources(levels)}"""
 
 
@@ -297,6 +314,7 @@ rreference refsource ref 100
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold vctrl vref09 ibias_cp vdd 0 cp
 xlpf vctrl 0 lpf
+{lock_buffer()}
 xvaractor tankp tankn vctrl vdd 0 varactor
 {tank}
 bdeviation 0 deviation i={gain:.6e}*(v(vctrl)-{control:.6f})

@@ -460,6 +460,7 @@ vfeedback fbsource 0 {clock_pwl(FEEDBACK_EDGES, vdd)}
 rfeedback fbsource fbin 100
 xpfd ref fbin up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold pumpnode detector_ref detector_cp vdd 0 cp
+{decks.lock_buffer()}
 vpumpnode pumpnode 0 dc {vdd / 2:.4f}
 .ic {decks.detector_reset("xpfd.", vdd)}
 {decks.save_card(DELAY_PROBES)}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .spice import ROOT, subcircuit_names
 
-LEAVES = ["pfd", "cp", "lpf", "vco_core", "capbank", "varactor", "comp_bias", "coil",
+LEAVES = ["pfd", "lockbuf", "cp", "lpf", "vco_core", "capbank", "varactor", "comp_bias", "coil",
           "cml_div2", "cml2cmos", "tspc_div16", "tspc_div2", "bias"]
 
 # name: process, vdd, temperature, passive corner

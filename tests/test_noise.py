@@ -169,7 +169,9 @@ def test_plan_gains_do_not_depend_on_the_sign_of_the_offsets():
     plan = noise.offset_plan(offsets)
     flipped = [{name: -value for name, value in run.items()} for run in plan]
     reading = lambda run: 4.0e9 + sum(gains[name] * run[name] for name in run)
-    assert noise.plan_gains(flipped, [reading(run) for run in flipped]) == pytest.approx(gains, rel=1e-9)
+    # Each 4 GHz reading is rounded to a double (0.48 uHz apart there), which leaves about 0.5 uHz/V on the node
+    # whose gain is zero.
+    assert noise.plan_gains(flipped, [reading(run) for run in flipped]) == pytest.approx(gains, rel=1e-9, abs=1e-3)
 
 
 def test_plan_of_one_node_is_the_trim_bench_pair():

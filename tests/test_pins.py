@@ -79,3 +79,26 @@ def test_pin_reader_reads_the_last_definition_and_fails_without_one():
     assert pll_pins(text) == ["ref", "up", "dn", "vdd", "vss"]
     with pytest.raises(ValueError):
         pll_pins(".subckt vco a b\n.ends vco\n")
+
+
+def loads_on(deck, node):
+    return [line for line in deck.splitlines() if line.lower().startswith("c") and line.split()[1:3] == [node, "0"]]
+
+
+def test_loop_deck_connects_every_pin_and_loads_up_and_dn_as_the_logic_does(pins):
+    from pllbench import decks
+    deck = decks.held_loop_deck("* models", decks.code_levels(13, 4, 0, 3), 0.9, 100, 4, 50, 1.8)
+    nodes = next(line for line in deck.splitlines() if line.startswith("xpll ")).split()[1:-1]
+    print(f"xpll connects {len(nodes)} nodes to {len(pins)} pins")
+    assert len(nodes) == len(pins)
+    connected = dict(zip(pins, nodes))
+    for pin in ("up", "dn"):
+        assert loads_on(deck, connected[pin]) == [f"clogic{pin} {connected[pin]} 0 {decks.LOGIC_SAMPLE_FF}f"]
+
+
+def test_detector_decks_carry_the_lock_buffer_and_its_load():
+    from pllbench import decks, fit
+    for deck in (decks.spur_deck("* models", 0.9, 1e9, 1.8), fit.delay_deck("* models", 1.8, 27, 13)):
+        assert "xlock up upb dn dnb lock_up lock_dn vdd 0 lockbuf" in deck.splitlines()
+        for node in ("lock_up", "lock_dn"):
+            assert len(loads_on(deck, node)) == 1

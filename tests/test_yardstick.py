@@ -27,7 +27,11 @@ def test_the_committed_deck_is_the_frozen_commits_own():
 
 def test_the_deck_holds_the_frozen_cells_whatever_the_tree_holds():
     deck = definitions(yardstick.DECK.read_text())
-    cells = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in ("pll",))
+    # the frozen commit's cells, so that a cell added since then is not looked for there
+    listed = subprocess.run(["git", "-C", str(ROOT), "ls-tree", "--name-only", yardstick.FROZEN_COMMIT, "analog/"],
+                            check=True, capture_output=True, text=True).stdout.split()
+    cells = sorted(Path(path).stem for path in listed if path.endswith(".spice") and Path(path).stem != "pll")
+    assert len(cells) >= 13
     for cell in cells:
         frozen = definitions(frozen_text(f"analog/{cell}.spice"))[cell]
         assert deck[cell] == frozen, f"{cell} in the yardstick is not the frozen commit's"

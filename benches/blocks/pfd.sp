@@ -1,5 +1,5 @@
 * Detector, pump and filter bench at 125 MHz
-* equal phase, ref leading by 100 ps and ref lagging by 100 ps, three copies
+* equal phase, ref leading and lagging by 100 ps and by 10 ps, five copies
 .include header.spice
 .include cells.spice
 
@@ -28,30 +28,64 @@ vref refs 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
 vfb0 fbs0 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
 vfbl fbsl 0 pulse(0 {vdd} 2.1n 50p 50p 3.95n 8n)
 vfbe fbse 0 pulse(0 {vdd} 1.9n 50p 50p 3.95n 8n)
+vfbl10 fbsl10 0 pulse(0 {vdd} 2.01n 50p 50p 3.95n 8n)
+vfbe10 fbse10 0 pulse(0 {vdd} 1.99n 50p 50p 3.95n 8n)
 rref refs ref 100
 rfb0 fbs0 fb0 100
 rfbl fbsl fbl 100
 rfbe fbse fbe 100
+rfbl10 fbsl10 fbl10 100
+rfbe10 fbse10 fbe10 100
+
+* Each detector drives its pump and the lock-sample buffer, whose pins carry the logic's two sample flip-flops
+* and route (58 fF, as in the loop bench). Copy 0's buffer draws from the detector's supply.
 
 * Equal phase, meter between pump and filter
 xpfd0 ref fb0 up0 upb0 dn0 dnb0 vddd vss pfd
 xcp0 up0 upb0 dn0 dnb0 hold vp0 vref09 ib0 vddc vbias vss biasedcp
 vm0 vp0 vc0 0
 xlpf0 vc0 vss lpf
+xlock0 up0 upb0 dn0 dnb0 lup0 ldn0 vddd vss lockbuf
+clup0 lup0 vss 58f
+cldn0 ldn0 vss 58f
 
 * Ref leads by 100 ps
 xpfdl ref fbl upl upbl dnl dnbl vdd vss pfd
 xcpl upl upbl dnl dnbl hold vpl refl ibl vdd vbias vss biasedcp
 vml vpl vcl 0
 xlpfl vcl vss lpf
+xlockl upl upbl dnl dnbl lupl ldnl vdd vss lockbuf
+clupl lupl vss 58f
+cldnl ldnl vss 58f
 
 * Ref lags by 100 ps
 xpfde ref fbe upe upbe dne dnbe vdd vss pfd
 xcpe upe upbe dne dnbe hold vpe refe ibe vdd vbias vss biasedcp
 vme vpe vce 0
 xlpfe vce vss lpf
+xlocke upe upbe dne dnbe lupe ldne vdd vss lockbuf
+clupe lupe vss 58f
+cldne ldne vss 58f
 
-.ic v(vc0)=0.9 v(xlpf0.z)=0.9 v(vcl)=0.9 v(xlpfl.z)=0.9 v(vce)=0.9 v(xlpfe.z)=0.9
+* Ref leads by 10 ps
+xpfdl10 ref fbl10 upl10 upbl10 dnl10 dnbl10 vdd vss pfd
+xcpl10 upl10 upbl10 dnl10 dnbl10 hold vpl10 refl10 ibl10 vdd vbias vss biasedcp
+vml10 vpl10 vcl10 0
+xlpfl10 vcl10 vss lpf
+xlockl10 upl10 upbl10 dnl10 dnbl10 lupl10 ldnl10 vdd vss lockbuf
+clupl10 lupl10 vss 58f
+cldnl10 ldnl10 vss 58f
+
+* Ref lags by 10 ps
+xpfde10 ref fbe10 upe10 upbe10 dne10 dnbe10 vdd vss pfd
+xcpe10 upe10 upbe10 dne10 dnbe10 hold vpe10 refe10 ibe10 vdd vbias vss biasedcp
+vme10 vpe10 vce10 0
+xlpfe10 vce10 vss lpf
+xlocke10 upe10 upbe10 dne10 dnbe10 lupe10 ldne10 vdd vss lockbuf
+clupe10 lupe10 vss 58f
+cldne10 ldne10 vss 58f
+
+.ic v(vc0)=0.9 v(xlpf0.z)=0.9 v(vcl)=0.9 v(xlpfl.z)=0.9 v(vce)=0.9 v(xlpfe.z)=0.9 v(vcl10)=0.9 v(xlpfl10.z)=0.9 v(vce10)=0.9 v(xlpfe10.z)=0.9
 .options method=trap
 
 .control
@@ -77,10 +111,19 @@ echo "reset_pulse_dn_ps = $&wdn"
 echo "ref_to_up_ps = $&clk2q"
 echo "up_upb_cross_skew_ps = $&skewu"
 echo "dn_dnb_cross_skew_ps = $&skewd"
+* Read when the lock pins fall after REF, which the logic's delayed sample must follow
+meas tran lock_up_fall when v(lup0)=0.9 fall=1 td=153.9n
+meas tran lock_dn_fall when v(ldn0)=0.9 fall=1 td=153.9n
+let lockup = 1e12*(lock_up_fall-ref_rise)
+let lockdn = 1e12*(lock_dn_fall-ref_rise)
+echo "ref_to_lock_up_fall_ps = $&lockup"
+echo "ref_to_lock_dn_fall_ps = $&lockdn"
 * Read charge per cycle and ripple over cycles 18 to 20
 meas tran q0 integ i(vm0) from=146n to=154n
 meas tran ql integ i(vml) from=146n to=154n
 meas tran qe integ i(vme) from=146n to=154n
+meas tran ql10 integ i(vml10) from=146n to=154n
+meas tran qe10 integ i(vme10) from=146n to=154n
 let q0f = 1e15*q0
 let qlf = 1e15*ql
 let qef = 1e15*qe
@@ -88,6 +131,13 @@ let spo = 1e12*q0/100e-6
 echo "net_charge_equal_fC = $&q0f"
 echo "net_charge_ref_leads_100ps_fC = $&qlf"
 echo "net_charge_ref_lags_100ps_fC = $&qef"
+* Compare the gain within 10 ps with the gain over 100 ps, which a dead zone would lower
+let ql10f = 1e15*ql10
+let qe10f = 1e15*qe10
+let gain_small = (ql10f-qe10f)/(qlf-qef)*10
+echo "net_charge_ref_leads_10ps_fC = $&ql10f"
+echo "net_charge_ref_lags_10ps_fC = $&qe10f"
+echo "gain_10ps_over_100ps = $&gain_small"
 echo "static_phase_offset_ps = $&spo"
 meas tran vmax max v(vc0) from=146n to=154n
 meas tran vmin min v(vc0) from=146n to=154n

@@ -206,6 +206,7 @@ means that everything that failed is on the pending list, which CI accepts while
 | Block | File | Function |
 |---|---|---|
 | pfd | analog/pfd.spice | tristate phase-frequency detector, two resettable flip-flops and a delayed reset |
+| lockbuf | analog/lockbuf.spice | buffers the detector's up and dn to the pins up and dn for the logic's lock samples, with matched dummies on upb and dnb |
 | cp | analog/cp.spice | current-steering pump, 100 µA each way, replica buffer, hold to vref09 |
 | lpf | analog/lpf.spice | R1 29 kΩ res_high_po, C1 20 pF and C2 cap_mim_m3_1 |
 | coil | analog/coil.spice | pi model, 1 nH differential, Q of 11 at 4 GHz and 27 °C |

@@ -37,7 +37,8 @@ compensation slope from two frequency readouts.
 ## Pins of the analog top level
 
 The analog top level is the subcircuit `pll` in `analog/pll.spice`. Codes are static CMOS levels from the logic,
-bit 0 first.
+bit 0 first. Connect every logic port of the same function to its pin: ref_clk to ref, tap, up and dn to the pins of
+the same names, and band, tail, slope, capsel, en and hold to b0 to b4, t0 to t2, s0 to s3, cc0 and cc1, en and hold.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -46,6 +47,7 @@ bit 0 first.
 | clk2g_q | out | 2.0 GHz CMOS clock to the PHY's second domain, 90° after clk2g |
 | fb | out | 125 MHz feedback clock (VCO / 32), also to the detector |
 | tap | out | 62.5 MHz tap (VCO / 64) for the logic's counters |
+| up, dn | out | the detector's up and dn, buffered, for the logic's lock detector (ports up and dn of pll_logic) |
 | vctrl | inout | control voltage, for observation only |
 | b0 to b4 | in | band code, 5 bits; code 0 is the highest frequency, about 20 MHz a code |
 | t0 to t2 | in | tail current code, 3 bits |
@@ -54,6 +56,10 @@ bit 0 first.
 | en | in | enable of the bias and the blocks |
 | hold | in | holds vctrl at 0.9 V through the pump's hold buffer |
 | vdd, vss | supply | 1.8 V and ground |
+
+up and dn are buffered inside the top level for the logic's input and its route, 58 fF each. In lock they fall
+0.60, 0.75 and 0.97 ns after REF's rising edge at ff_cold, tt and ss_hot (detector block bench, schematic), before
+the logic samples them through its delay cells.
 
 ## Logic ports and registers
 

@@ -31,7 +31,7 @@ sky130_fd_sc_hd library, so the two delay cells are known.
 |---|---|---|---|
 | ref_clk | in | 1 | 125 MHz reference, divided by 2 for the logic clock |
 | tap | in | 1 | VCO / 64, asynchronous until lock |
-| up, dn | in | 1, 1 | detector outputs, sampled for lock detection |
+| up, dn | in | 1, 1 | detector outputs from the analog top level's pins up and dn, sampled for lock detection |
 | rst_n | in | 1 | asynchronous reset, active low |
 | pgood | in | 1 | supplies good, synchronised and filtered; its rise starts the sequence, a low of 64 cycles returns to idle |
 | preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | loaded into the slope, capsel and tail registers in the first logic cycle after reset |
