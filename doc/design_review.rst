@@ -9,7 +9,7 @@ limits (R24 to R35, R41), and the fixes were read once more by hand (R36 to R40)
 then reviewed with its CI timed on a clean clone and with readers on the benches, the model and noise arithmetic,
 and the oscillator and pump netlists (R42 to R50). The whole-block sign-off was read by one more reviewer, with
 its CI timed on a clean clone (R51 to R57). A reading of the top level's pins against the logic's ports added
-R58. Each row gives the failing
+R58, and one of the datasheet's calibration steps R59. Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its state in this
 tree. "Pending" means that the covering part is not built yet or misses, and the case stands on ``signoff/pending``.
 
@@ -502,4 +502,11 @@ tree. "Pending" means that the covering part is not built yet or misses, and the
      - high
      - lockbuf drives up and dn as pins, loaded as the logic loads them.
      - tests/test_pins.py
+     - done
+   * - R59
+     - The datasheet allowed readouts from two power-ups, which may search two bands, and named no tail code
+       (code 7 misses tune_down).
+     - medium
+     - Both readouts in one power-up and band; tail code 4 for new parts.
+     - the datasheet
      - done

@@ -71,7 +71,7 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 | ref_clk | in | 1 | the 125 MHz reference |
 | rst_n | in | 1 | asynchronous reset, active low |
 | pgood | in | 1 | supplies good; its rise starts the sequence |
-| preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | codes loaded at reset, stable until the first logic cycle after it |
+| preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | codes loaded at reset, stable until the first logic cycle after it; a new part uses slope code 0, capsel 3 and tail code 4 |
 | reg_addr, reg_wdata, reg_we, reg_rdata | in, in, in, out | 4, 8, 1, 8 | register bus on the logic clock |
 | lock | out | 1 | lock flag |
 | unlock | out | 1 | sticky loss-of-lock flag |
@@ -87,8 +87,8 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 
 ## Start-up and calibration
 
-1. Hold rst_n low and set the preset inputs. A new part uses slope code 0 and capsel 3; a trimmed part uses the slope
-   code stored from its trim.
+1. Hold rst_n low and set the preset inputs. A new part uses slope code 0, capsel 3 and tail code 4. A trimmed part
+   uses the slope code stored from its trim.
 2. Release rst_n and raise pgood once the supply is good. The logic enables the blocks, waits 6 µs for the bias,
    vcomp and the oscillator, and asserts hold, which holds vctrl at 0.9 V.
 3. The band search runs with hold asserted: a binary search, MSB first, over 512-cycle TAP windows, then one more
@@ -102,11 +102,16 @@ given in full in `rtl/README.md`. The ports that you connect at the PHY are thes
 5. After a failed search, lock stays low and search failed stays set. Write the band register (for example with
    a band found by your own search), or power up from manual codes, and lock returns within about 5 µs of the
    write once the loop has settled.
-6. Calibrate the compensation once per part, at production test or at the first power-up at each temperature end:
-   write readout cold at the cold end and readout hot at the hot end (each counts over 65,536 cycles at slope codes 0
-   and 15, with hold asserted), then write trim. The trim keeps the code from 0 to 15 where the interpolated drift
-   is nearest zero, and fails without changing the slope register if a count lies outside 0.85 to 1.15 of 65,536
-   or the drift left exceeds 10 MHz. Store the slope code and give it as preset_slope from then on.
+6. Calibrate the compensation once per part, at production test. Take both readouts in the same band, within one
+   power-up, with the loop tracking from one temperature end to the other: write readout cold at the cold end, let
+   the part reach the hot end while the loop tracks, write readout hot there, then write trim. Each readout counts
+   over 65,536 cycles at slope codes 0 and 15, with hold asserted. A new power-up searches the band again, and
+   since the drift at slope code 0 (-43.5 MHz from -40 to 105 °C at tt, run ci13) spans more than two band steps
+   (18.7 MHz), a power-up at the other end can keep another band. Readouts from two bands give a wrong code that
+   misses the drift limit. The trim keeps the
+   code from 0 to 15 where the interpolated drift is nearest zero, and fails without changing the slope register if
+   a count lies outside 0.85 to 1.15 of 65,536 or the drift left exceeds 10 MHz. Store the slope code and give it
+   as preset_slope from then on.
 
 The logic never searches again by itself, and a new search is a register command. pgood lows shorter than 64 logic
 cycles (1 µs) are ignored, so a supply monitor's glitch never restarts a locked loop. A longer low returns the
@@ -121,7 +126,8 @@ Every figure below comes from the sign-off run of commit abc2ed1 (`signoff run s
 `spec/values.csv`. Each equals the figure of run ci12 of a2d970e. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
 loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
-distance inside the limit, in the row's unit. The last eleven rows are the project's own goals. iq_skew_mismatch misses on two of its six samples and
+distance inside the limit, in the row's unit. The last eleven rows are the project's own goals. Every figure is at
+tail code 4. Tail code 7 misses the varactor's downward reach of 55 MHz on the lowest band at fast, hot corners. iq_skew_mismatch misses on two of its six samples and
 stands on the pending list.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples | Status | Margin | Kind |

@@ -34,7 +34,7 @@ sky130_fd_sc_hd library, so the two delay cells are known.
 | up, dn | in | 1, 1 | detector outputs from the analog top level's pins up and dn, sampled for lock detection |
 | rst_n | in | 1 | asynchronous reset, active low |
 | pgood | in | 1 | supplies good, synchronised and filtered; its rise starts the sequence, a low of 64 cycles returns to idle |
-| preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | loaded into the slope, capsel and tail registers in the first logic cycle after reset |
+| preset_slope, preset_capsel, preset_tail | in | 4, 2, 3 | loaded into the slope, capsel and tail registers in the first logic cycle after reset; a new part uses slope code 0, capsel 3 and tail code 4 |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register bus, written on the rising edge of the logic clock |
 | reg_rdata | out | 8 | read data, combinational from reg_addr |
 | band, tail, slope, capsel | out | 5, 3, 4, 2 | codes to the analog blocks, registered |
@@ -127,7 +127,9 @@ does not apply after a search that succeeds, so the normal path locks as soon as
 
 A readout asserts hold, sets slope code 0, waits 0.5 µs, counts TAP over 65,536 cycles (61.035 kHz a
 count, 4.0 GHz reads 65,536), then does the same at code 15, restores the slope register and releases
-hold. Run the cold readout at the cold end and the hot readout at the hot end.
+hold. Run the cold readout at the cold end and the hot readout at the hot end. Take both readouts in the same
+band, within one power-up, with the loop tracking from one temperature end to the other. A new power-up
+searches the band again, and readouts from two bands give a wrong code that misses the drift limit.
 
 The trim takes the drift (hot minus cold) at codes 0 and 15, interpolates it linearly and keeps the code
 from 0 to 15 where it is nearest zero. An exact tie between two codes goes to the even one. The trim
