@@ -46,19 +46,13 @@ def pins():
     return pll_pins((ROOT / "analog" / "pll.spice").read_text())
 
 
-@pytest.mark.parametrize("port", sorted(FROM_ANALOG))
-def test_every_logic_input_from_the_analog_side_has_its_pin(port, ports, pins):
-    print(f"logic input {port} against pll pins {FROM_ANALOG[port]}")
-    assert ports[port] == ("input", len(FROM_ANALOG[port]))
-    missing = [pin for pin in FROM_ANALOG[port] if pin not in pins]
-    assert not missing, f"pll has no pin {', '.join(missing)} for the logic's {port}"
-
-
-@pytest.mark.parametrize("port", sorted(TO_ANALOG))
-def test_every_logic_output_to_the_analog_side_has_its_pins(port, ports, pins):
-    print(f"logic output {port} against pll pins {TO_ANALOG[port]}")
-    assert ports[port] == ("output", len(TO_ANALOG[port]))
-    missing = [pin for pin in TO_ANALOG[port] if pin not in pins]
+@pytest.mark.parametrize("port, direction", [(port, "input") for port in sorted(FROM_ANALOG)] +
+                         [(port, "output") for port in sorted(TO_ANALOG)])
+def test_every_logic_port_to_or_from_the_analog_side_has_its_pins(port, direction, ports, pins):
+    wanted = (FROM_ANALOG if direction == "input" else TO_ANALOG)[port]
+    print(f"logic {direction} {port} against pll pins {wanted}")
+    assert ports[port] == (direction, len(wanted))
+    missing = [pin for pin in wanted if pin not in pins]
     assert not missing, f"pll has no pin {', '.join(missing)} for the logic's {port}"
 
 
