@@ -605,7 +605,8 @@ The transistor loop (loop bench, extracted capbank, one run a corner) locks at e
 of -72.2, -74.4 and -68.6 dBc at 125 MHz. Its settled offset after the step's tail moves by about 3 ps, from +4.5,
 +5.9 and -1.1 ps to +7.2, +8.8 and +1.7 ps. The first cut, with 60 % of this input width, moved the spur bench's
 offset by 0.6 to 1.1 ps against 1.0 to 1.8 ps, so the move follows the load added on the detector's outputs. The logic's
-constraints still place up and dn 0.42 ns after REF, earlier than the pins fall (pending lock_sample_constraint).
+constraints still place up and dn 0.42 ns after REF, earlier than the pins fall, and the model's logic reads its
+XSPICE detector without the buffer's delay (pending lock_sample_timing).
 
 **The spur bench's figure is still falling at 1500 ns.** Reading the spur bench's own waveforms of the run of fe2562d
 (ci6) with the window ending earlier, ref_spur at tt is -89.8, -91.9, -95.5, -98.4 and -100.7 dBc at 600, 800, 1000,
