@@ -24,8 +24,9 @@ cools. Every analog block is hand-written SPICE on the SKY130 kit at 1.8 V.
 ## Results
 
 The table comes from the sign-off run `signoff run signoff/pll.toml` made by `.ci/run` on a clean clone of commit
-abc2ed1 (run ci13), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
-`spec/values.csv`. Every figure in it equals that of run ci12 of a2d970e (`scripts/compare_runs.py`: none moved). Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
+f424ef4 (run ci14), with ../shared beside it and an empty HOME, printed by `scripts/results_table.py` from that run's
+`spec/values.csv`. Against run ci13 of abc2ed1, which had no pins up and dn on the top level, the lock-sample buffer
+moved step_agreement, power and the spur rows, and the model and jitter rows moved in their last digit through the detector's delay; every other figure is unchanged (design notes, section Detector and pump). Every bench of the loop simulates the drawn capbank's extraction (signoff's extraction with
 its parallel fingers merged) and the other blocks from their schematics, each block as its own transistors. Rows of
 the oscillator, spur, loop and trim benches are transistor figures. Rows of the model bench (ramps, lock time,
 bandwidth, margin) come from the loop model fitted to transistor runs at the same corner; the jitter row is an
@@ -38,17 +39,17 @@ OPEN, with every fault caught and every row met but iq_skew_mismatch, which stan
 |---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met |
-| step_agreement | ≤ 20 % | 15.59 | 19.25 | 12.28 |  | met |
-| power | ≤ 36 mW | 20.28 |  |  |  | met |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8757 | 0.9363 |  | met |
-| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8883 | 0.9662 |  | met |
+| step_agreement | ≤ 20 % | 15.37 | 19.17 | 12.38 |  | met |
+| power | ≤ 36 mW | 20.36 |  |  |  | met |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8756 | 0.9363 |  | met |
+| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8882 | 0.9662 |  | met |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met |
-| lock_time | ≤ 70 us | 52.36 | 61.61 | 61.3 |  | met |
+| lock_time | ≤ 70 us | 52.36 | 61.62 | 61.3 |  | met |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.091 | 2.024 |  | met |
 | bandwidth_high | ≤ 3 MHz | 2.15 | 2.142 | 2.156 |  | met |
-| phase_margin | ≥ 50 deg | 54.27 | 51.89 | 55.97 |  | met |
+| phase_margin | ≥ 50 deg | 54.27 | 51.88 | 55.96 |  | met |
 | ramp_offcode | stretch | 0.517 | 0.4962 | 0.4604 |  | printed only |
-| jitter | ≤ 1.5 ps | 0.8413 | 1.06 | 0.6656 |  | met |
+| jitter | ≤ 1.5 ps | 0.8405 | 1.06 | 0.665 |  | met |
 | coverage_low | ≤ 3.9 GHz | 3.656 | 3.533 | 3.737 |  | met |
 | coverage_high | ≥ 4.1 GHz | 4.344 | 4.309 | 4.357 |  | met |
 | band_step | ≤ 35 MHz | 18.66 | 22.89 | 15.83 |  | met |
@@ -58,8 +59,8 @@ OPEN, with every fault caught and every row met but iq_skew_mismatch, which stan
 | drift | ≤ 20 MHz | 2.404 | 5.25 | 4.926 |  | met |
 | drift_mismatch | ≤ 20 MHz |  |  |  | 0.7857 to 3.309 | met |
 | drift_uncompensated | stretch | 43.48 | 57.39 | 33.41 |  | printed only |
-| ref_spur | ≤ -40 dBc | -101.5 | -99.99 | -85.4 |  | met |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102.2 to -85.26 | met |
+| ref_spur | ≤ -40 dBc | -97.62 | -109.8 | -85.87 |  | met |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -117.5 to -84.8 | met |
 | logic_failures | ≤ 0 | 0 |  |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | met |
 | route_violations | ≤ 0 | 0 |  |  |  | met |
@@ -100,33 +101,32 @@ Figures of the same run beside the rows, at tt unless stated:
   frequency ramp fitted to the run's own quiet stretch, which leaves 0.007, 0.010 and 0.007 open in Γ against the
   bench's bound of 0.02. `doc/plots/phase_noise_tt.png` shows each source.
 - **Spur and pump.** The spur bench runs 4000 ns with its time step bounded at 100 ps and reads its tone with the
-  window's straight-line trend taken out. Its figure moves by -0.08, +0.29 and +0.04 dB over the last 1000 ns at
+  window's straight-line trend taken out. Its figure moves by -0.04, +0.64 and -0.05 dB over the last 1000 ns at
   tt, ss_hot and ff_cold (ref_spur_settle_db), and reltol 1e-5 moves it by +1.0 and -2.3 dB at tt and ss_hot
   (`make spur-settling`), so its last decibels are solver tolerance. Icp·R1 is 2.921, 2.926 and 2.931 V at -40, 27
-  and 105 °C, and the static offset is +2.5, +2.9 and -0.1 ps at tt, ss_hot and ff_cold.
-- **Transistor loop.** step_error_pct is 15.6, 19.3 and 12.3 %. After its step the loop ends at -11.3 ps (-8.0 ps at
-  ss_hot, -18.9 ps at ff_cold). Of that, -15.9, -13.9 and -17.8 ps is the step's tail, the charge that C1 still
-  gives up 64 cycles after the step, and the rest is +4.5, +5.9 and -1.1 ps. Its tank sidebands are -72.0 and
-  -82.6 dBc at 125 and 250 MHz.
+  and 105 °C, and the static offset is +3.6, +4.7 and +0.8 ps at tt, ss_hot and ff_cold.
+- **Transistor loop.** step_error_pct is 15.4, 19.2 and 12.4 %. After its step the loop ends at -8.5 ps (-5.0 ps at
+  ss_hot, -15.9 ps at ff_cold). Of that, -15.7, -13.7 and -17.6 ps is the step's tail, the charge that C1 still
+  gives up 64 cycles after the step, and the rest is +7.2, +8.8 and +1.7 ps. Its tank sidebands are -72.2 and
+  -82.5 dBc at 125 and 250 MHz.
 - **Quadrature.** I/Q skew within 0.01 ps at the three corners and -1.26 to +2.75 ps over the six mismatch samples,
   two of which (+2.75 and +2.09 ps) lie outside the ±2 ps goal; clk2g and clk2g_q duty 47.5 to 51.2 % (vco bench). Over 24 mismatch seeds of the I/Q path alone the skew's spread
   is 1.41 ps with mult on every multi-finger device, so about one die in six lies outside the goal of ±2 ps (pending iq_skew_spread).
-- **Power.** The locked loop draws 20.3 mW at tt (18.5 at ss_hot, 22.6 at ff_cold), 3.9 mW of it the quadrature
+- **Power.** The locked loop draws 20.4 mW at tt (18.6 at ss_hot, 22.7 at ff_cold), 3.9 mW of it the quadrature
   buffer and its divider load. The logic, from the flow's power report at the fast corner, adds at most 6.3 mW,
   with TAP counted at the SDC's 13.6 ns.
 - **Logic flow.** 3,113 cells and 28,471 µm² of standard cells on sky130hd, 0 route and 0 antenna violations,
   worst setup slack +0.51 ns and hold slack +0.15 ns (both at the fast corner), with a 5 % derate.
-- **Minutes.** `.ci/run` took 51.5 minutes on 8 cores in all (run ci13). The yardstick's eight copies read 21.31
-  to 27.10 CPU seconds, median 24.13. The rows used 294.0 CPU-minutes and the faults 4.5, every run its own bench's,
-  which is 731 and 11 loaded reference runs, 742 in all. A model study outside the project ran its own ngspice runs
-  (a loop bench among them) on the machine during that run, one to a few at a time, and the median rose 16 % over run ci12's while the
-  rows' CPU time rose 2.3 %, so the figure of record stays that of run ci12 (45.6 minutes, nothing else on the
-  machine, median 20.81, rows 287.5 and faults 5.3 CPU-minutes): 844 loaded reference runs against the aim of 620
-  (pending ci_minutes). In run ci13 the model bench took 21.3 to 27.4 minutes of wall time a corner, the noise
-  bench 15.6 to 19.0, the transistor loop 15.0 to 19.1, the vco bench 17.9 to 20.6 and 5.1 to 10.7 a mismatch
-  sample, the spur bench 5.3 to 7.2 and the flow 7.3. Every bench stayed under half its time-out. The slower
-  machine was not met; at about three times this machine's CPU time with every core busy this tree would need
-  about 130 minutes there (design notes, section CPU time of the sign-off, with the budget tables).
+- **Minutes.** `.ci/run` took 40.3 minutes on 8 cores in all (run ci14), with nothing else on the machine. The
+  yardstick's eight copies read 19.25 to 27.74 CPU seconds, median 20.09. The rows used 257.7 CPU-minutes and the
+  faults 4.0, every run its own bench's, which is 770 and 12 loaded reference runs, 781 in all, against the aim of
+  620 (pending ci_minutes). Run ci12 of the same decks without the lock-sample buffer read 844 on the same kind of
+  machine, so the measure itself spreads by several percent between runs. In run ci14 the model bench took 17.1 to
+  19.1 minutes of wall time a corner, the noise bench 11.6 to 13.9, the transistor loop 17.2 to 21.6, the vco bench
+  11.3 to 13.9 and 4.0 to 6.6 a mismatch sample, the spur bench 4.9 to 5.1 and the flow 5.6. Every bench stayed under
+  half its time-out. The slower machine was not met; at about three times this machine's CPU time with every core
+  busy this tree would need about 120 minutes there (design notes, section CPU time of the sign-off, with the budget
+  tables).
 - **Capbank.** `signoff run signoff/capbank.toml` passes (SIGNOFF PASS): DRC, LVS, extraction, the layout fault,
   and extracted_band_step at 18.7, 22.9 and 15.9 MHz. capbank.area_um2 is 53,028 µm² (272.5 × 194.6 µm) and
   capbank.wiring_fF is 1,752 fF.
@@ -193,7 +193,7 @@ bash .ci/run                                                # installs what it n
 
 `make loop` first draws the capbank and extracts it (`make layout`), then runs the loop bench at the typical corner
 on that extraction and prints `locked=1` in its summary line when the loop holds lock by the criterion below, with
-the model's step beside it. While the bench runs, it prints each line of the bench's log with the minutes since the start. On a clean clone of 2668c5d, with an empty HOME and nothing else running, it printed `locked=1`, step_agreement 15.59 % and power 20.28 mW after 14.1 minutes, pip and the layout included, on the machine of run ci13 (12.8 minutes for a clean clone of 2d37027 on the machine of run ci12). On the slower machine a clean clone of 08297bf took 23.9 minutes with nothing else running; expect a little more there now, since the loop bench's band search and preset sweep no longer hold part of comp_bias (not run there). `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
+the model's step beside it. While the bench runs, it prints each line of the bench's log with the minutes since the start. On a clean clone of 792a616, with ../shared beside it, an empty HOME and nothing else running, it printed `locked=1`, step_agreement 15.37 % and power 20.36 mW after 13.6 minutes, pip and the layout included, on the machine of run ci14. On the slower machine a clean clone of 08297bf took 23.9 minutes with nothing else running; expect a little more there now, since the loop bench's band search and preset sweep no longer hold part of comp_bias (not run there). `.ci/run` installs its packages and runs `make test`, which elaborates the whole netlist, runs the
 measurement tests (pytest), runs `signoff run` on each configuration in `signoff/`, prints the open items of
 `signoff/pending` and prints the minutes of every bench.
 

@@ -121,9 +121,9 @@ the loop, or a long pgood low.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit abc2ed1 (`signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone, run ci13) and is printed by `scripts/results_table.py --datasheet` from that run's
-`spec/values.csv`. Each equals the figure of run ci12 of a2d970e. The transistor benches simulate the capbank's extraction and the other blocks from their
+Every figure below comes from the sign-off run of commit f424ef4 (`signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone, run ci14) and is printed by `scripts/results_table.py --datasheet` from that run's
+`spec/values.csv`. The transistor benches simulate the capbank's extraction and the other blocks from their
 schematics with estimated wire loads, every block as its own transistors. The model rows come from the behavioural
 loop fitted to those transistor runs at the same corner; the jitter row is an estimate. Margin is the worst corner's
 distance inside the limit, in the row's unit. The last eleven rows are the project's own goals. Every figure is at
@@ -134,17 +134,17 @@ stands on the pending list.
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  |  |  | met | 0 | schematic with capbank extracted |
 | loop_lock | ≥ 1 | 1 | 1 | 1 |  | met | 0 | schematic with capbank extracted |
-| step_agreement | ≤ 20 % | 15.59 | 19.25 | 12.28 |  | met | 0.748 | schematic with capbank extracted |
-| power | ≤ 36 mW | 20.28 |  |  |  | met | 15.7 | schematic with capbank extracted |
-| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8757 | 0.9363 |  | met | 0.526 | model fitted to schematic with capbank extracted |
-| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8883 | 0.9662 |  | met | 0.484 | model fitted to schematic with capbank extracted |
+| step_agreement | ≤ 20 % | 15.37 | 19.17 | 12.38 |  | met | 0.828 | schematic with capbank extracted |
+| power | ≤ 36 mW | 20.36 |  |  |  | met | 15.6 | schematic with capbank extracted |
+| ramp_vctrl_low | ≥ 0.35 V | 0.8892 | 0.8756 | 0.9363 |  | met | 0.526 | model fitted to schematic with capbank extracted |
+| ramp_vctrl_high | ≤ 1.45 V | 0.9005 | 0.8882 | 0.9662 |  | met | 0.484 | model fitted to schematic with capbank extracted |
 | ramp_unlocks | ≤ 0 | 0 | 0 | 0 |  | met | 0 | model fitted to schematic with capbank extracted |
-| lock_time | ≤ 70 us | 52.36 | 61.61 | 61.3 |  | met | 8.39 | model fitted to schematic with capbank extracted |
+| lock_time | ≤ 70 us | 52.36 | 61.62 | 61.3 |  | met | 8.38 | model fitted to schematic with capbank extracted |
 | bandwidth_low | ≥ 1.3 MHz | 2.057 | 2.091 | 2.024 |  | met | 0.724 | model fitted to schematic with capbank extracted |
 | bandwidth_high | ≤ 3 MHz | 2.15 | 2.142 | 2.156 |  | met | 0.844 | model fitted to schematic with capbank extracted |
-| phase_margin | ≥ 50 deg | 54.27 | 51.89 | 55.97 |  | met | 1.89 | model fitted to schematic with capbank extracted |
+| phase_margin | ≥ 50 deg | 54.27 | 51.88 | 55.96 |  | met | 1.88 | model fitted to schematic with capbank extracted |
 | ramp_offcode | stretch | 0.517 | 0.4962 | 0.4604 |  | printed only |  | model fitted to schematic with capbank extracted |
-| jitter | ≤ 1.5 ps | 0.8413 | 1.06 | 0.6656 |  | met | 0.44 | estimate: noise budget on schematic with capbank extracted and the model's loop |
+| jitter | ≤ 1.5 ps | 0.8405 | 1.06 | 0.665 |  | met | 0.44 | estimate: noise budget on schematic with capbank extracted and the model's loop |
 | coverage_low | ≤ 3.9 GHz | 3.656 | 3.533 | 3.737 |  | met | 0.163 | schematic with capbank extracted |
 | coverage_high | ≥ 4.1 GHz | 4.344 | 4.309 | 4.357 |  | met | 0.209 | schematic with capbank extracted |
 | band_step | ≤ 35 MHz | 18.66 | 22.89 | 15.83 |  | met | 12.1 | schematic with capbank extracted |
@@ -154,8 +154,8 @@ stands on the pending list.
 | drift | ≤ 20 MHz | 2.404 | 5.25 | 4.926 |  | met | 14.8 | schematic with capbank extracted |
 | drift_mismatch | ≤ 20 MHz |  |  |  | 0.7857 to 3.309 | met | 16.7 | schematic with capbank extracted |
 | drift_uncompensated | stretch | 43.48 | 57.39 | 33.41 |  | printed only |  | schematic with capbank extracted |
-| ref_spur | ≤ -40 dBc | -101.5 | -99.99 | -85.4 |  | met | 45.4 | schematic with capbank extracted |
-| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -102.2 to -85.26 | met | 45.3 | schematic with capbank extracted |
+| ref_spur | ≤ -40 dBc | -97.62 | -109.8 | -85.87 |  | met | 45.9 | schematic with capbank extracted |
+| ref_spur_mismatch | ≤ -40 dBc |  |  |  | -117.5 to -84.8 | met | 44.8 | schematic with capbank extracted |
 | logic_failures | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | 0 | event-driven |
 | route_violations | ≤ 0 | 0 |  |  |  | met | 0 | routed logic, slow and fast corners |
@@ -180,24 +180,24 @@ Other figures of the same run, at tt unless stated:
 |---|---|
 | Lock time from power-good | 52.1 to 52.4 µs at tt, at most 61.6 µs at any corner and temperature (model, band search through the logic); about 61 µs whenever the search ends with its extra window, as at ss_hot and ff_cold |
 | Loop bandwidth | 2.02 to 2.16 MHz over every corner, -3 dB frequency 3.46 to 3.71 MHz (model, over the ramps) |
-| Phase offset after a 300 ps step | -11.3 ps at 64 cycles (-8.0 ps at ss_hot, -18.9 ps at ff_cold, transistor loop), of which -15.9, -13.9 and -17.8 ps is the step's tail still settling; +4.5, +5.9 and -1.1 ps without it |
+| Phase offset after a 300 ps step | -8.5 ps at 64 cycles (-5.0 ps at ss_hot, -15.9 ps at ff_cold, transistor loop), of which -15.7, -13.7 and -17.6 ps is the step's tail still settling; +7.2, +8.8 and +1.7 ps without it |
 | Kvco at the preset | 163.8 MHz/V (two transistor runs), 176.6 at ss_hot, 156.3 at ff_cold |
 | Trim | codes 6, 7, 5 at tt, ss_hot, ff_cold; 7.3 MHz a code at tt |
-| Power, locked | 20.3 mW at tt, 18.5 at ss_hot, 22.6 at ff_cold (transistor loop with the quadrature buffer, whole vdd, logic not included) |
+| Power, locked | 20.4 mW at tt, 18.6 at ss_hot, 22.7 at ff_cold (transistor loop with the quadrature buffer, whole vdd, logic not included) |
 
 ### Reference spur
 
 | Spur at 125 MHz | tt | ss_hot | ff_cold | Method |
 |---|---|---|---|---|
-| ref_spur, the specification's figure (run ci12, 100 ps step bound) | -101.5 dBc | -100.0 dBc | -85.4 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles with its straight-line trend taken out, which moves by under 0.3 dB over the last 1000 ns; reltol 1e-5 moves it by +1.0 and -2.3 dB at tt and ss_hot, so its last decibels are solver tolerance |
-| Tank sideband of the transistor loop | -72.0 dBc | -74.3 dBc | -67.3 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
+| ref_spur, the specification's figure (run ci14, 100 ps step bound) | -97.6 dBc | -109.8 dBc | -85.9 dBc | detector-and-pump bench: pump, detector, filter and bias on transistors, closed through a behavioural oscillator with the Kvco measured at the corner, for 4000 ns; the spur from vctrl's ripple at 125 MHz over the last 32 cycles with its straight-line trend taken out, which moves by under 0.3 dB over the last 1000 ns; reltol 1e-5 moves it by +1.0 and -2.3 dB at tt and ss_hot, so its last decibels are solver tolerance |
+| Tank sideband of the transistor loop | -72.2 dBc | -74.4 dBc | -68.6 dBc | the whole loop on transistors, 64 cycles after a 300 ps step; the sideband from the tank's zero crossings over the last 20 reference cycles with a cubic trend removed |
 
 The loop's sideband is what the PHY sees right after a phase step, and it is larger because the step's tail still
 drives C1: 64 cycles after the step the pump delivers about 1.7 fC a cycle into it, worth -16 ps of phase error at
 tt, and vctrl's 125 MHz content then predicts the sideband within 1.5 dB. The varactors' 8 GHz ripple on vctrl
 (about 50 mV peak to peak) moves the pump's offset by 3 to 6 ps and is not what sets the sideband. The loop's final
-offset after its step is -11.3, -8.0 and -18.9 ps, and -15.9, -13.9 and -17.8 ps of it is the tail, so the settled
-offset, +4.5, +5.9 and -1.1 ps, lies within 3.0 ps of the spur bench's +2.5, +2.9 and -0.1 ps.
+offset after its step is -8.5, -5.0 and -15.9 ps, and -15.7, -13.7 and -17.6 ps of it is the tail, so the settled
+offset, +7.2, +8.8 and +1.7 ps, lies within 4.1 ps of the spur bench's +3.6, +4.7 and +0.8 ps (run ci14).
 
 ### Quadrature output
 
@@ -264,8 +264,8 @@ LVS of the logic is not claimed, because the flow's `make lvs` fails as installe
 
 ### Totals
 
-At tt the analog blocks draw 20.3 mW in lock, 3.9 mW of it the quadrature path, and the logic at most 6.3 mW more,
-about 26.6 mW against the specification's 36 mW, which it sets for the analog loop on transistors. The drawn capbank is 53,028 µm² and the
+At tt the analog blocks draw 20.4 mW in lock, 3.9 mW of it the quadrature path, and the logic at most 6.3 mW more,
+about 26.7 mW against the specification's 36 mW, which it sets for the analog loop on transistors. The drawn capbank is 53,028 µm² and the
 logic's standard cells 28,471 µm²; the other blocks are not drawn, so no total area is given for them.
 
 ## Drawn capbank

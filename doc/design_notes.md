@@ -1713,6 +1713,30 @@ did not follow the rows' CPU time, so the figure of record stays 844 from run ci
 | pll pump_mirror preset | 1 corner | 5 | 1.7 | 1.2 | 4 |
 | pll search_compare logic | 1 corner | 0 | 0.0 | 2.2 | 0 |
 
+**Run ci14.** The clean-clone `.ci/run` of f424ef4, with the lock-sample buffer on the detector's outputs, ../shared
+beside it, an empty HOME and nothing else on the machine, took 40.3 minutes. The yardstick's median was 20.09 CPU
+seconds (19.25 to 27.74). The rows used 257.7 CPU-minutes and the faults 4.0, 781 loaded reference runs in all,
+against 844 in run ci12, whose decks lacked only the buffer. The decks did not get cheaper, so the 7 % between the two
+runs lies in the measure, not in the design. Its budget, as `scripts/bench_minutes.py` printed it:
+
+| Bench | Points | ngspice runs | CPU-minutes | Wall minutes a point | Loaded reference runs |
+|---|---|---|---|---|---|
+| capbank bank | 3 corners | 11 | 9.7 | 5.8 to 11.6 | 29 |
+| pll flow | 1 corner | 0 | 0.0 | 5.6 | 0 |
+| pll logic | 1 corner | 0 | 0.0 | 1.5 | 0 |
+| pll loop | 3 corners | 29 | 58.5 | 17.2 to 21.6 | 175 |
+| pll model | 3 corners | 93 | 54.3 | 17.1 to 19.1 | 162 |
+| pll noise | 3 corners | 62 | 24.2 | 11.6 to 13.9 | 72 |
+| pll preset | 1 corner | 5 | 1.6 | 1.2 | 5 |
+| pll spur | 3 corners | 14 | 12.3 | 4.9 to 5.1 | 37 |
+| pll spur | 6 mismatch samples | 18 | 21.8 | 3.6 to 4.0 | 65 |
+| pll trim | 1 corner | 9 | 2.5 | 1.8 | 8 |
+| pll vco | 3 corners | 75 | 37.8 | 11.3 to 13.9 | 113 |
+| pll vco | 6 mismatch samples | 78 | 34.9 | 4.0 to 6.6 | 104 |
+| pll comp_sign trim | 1 corner | 9 | 2.4 | 1.7 | 7 |
+| pll pump_mirror preset | 1 corner | 5 | 1.6 | 1.1 | 5 |
+| pll search_compare logic | 1 corner | 0 | 0.0 | 1.9 | 0 |
+
 ## The README's commands on a fresh clone
 
 `make loop` stopped at once on a fresh clone ("there is no file build/extracted/capbank_reduced.spice"), because only
@@ -1747,3 +1771,8 @@ run ci12 of a2d970e (45.6 minutes).
 
 On a clean clone of 2668c5d, with ../shared beside it, an empty HOME and nothing else running, the first command printed `locked=1`,
 step_agreement 15.59 % and power 20.28 mW in 14.1 minutes, pip and the layout included, on the machine of run ci13.
+
+On a clean clone of 792a616 (the lock-sample buffer in, run ci14's tree with a test and two documentation commits
+after it), with ../shared beside it, an empty HOME and nothing else running, the first command printed `locked=1`,
+step_agreement 15.37 % and power 20.36 mW in 13.6 minutes, pip and the layout included. The second command is run
+ci14 of f424ef4 (40.3 minutes).
